@@ -1,0 +1,39 @@
+PYTHON ?= python3
+CORNER ?= tt
+BUILD := build
+CONFIG := signoff/sumilo.toml
+
+.PHONY: all deps build unit signoff test loop ring clean
+
+all: build
+
+deps: $(BUILD)/.deps
+
+$(BUILD)/.deps: requirements.txt
+	mkdir -p $(BUILD)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+build: deps
+	bash rtl/cosim/build.sh $(BUILD)/cosim
+
+unit: build
+	$(PYTHON) -m pytest -q tests
+	bash tests/rtl/run.sh $(BUILD)/rtl_tests
+
+# signoff's own exit code carries the verdict: 0 for PASS and OPEN, 1 for FAIL, 2 for ERROR
+signoff: build
+	signoff run $(CONFIG); status=$$?; \
+	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
+
+test: unit signoff
+
+# the main job: the closed loop on transistors at one corner, with its figures
+loop: build
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+ring: deps
+	signoff sim $(CONFIG) ring --corner $(CORNER)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,96 @@
+"""Shared plumbing for the command benches: corner, decks, ngspice runs and logs."""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ngspice lines that void a run; measures are checked one by one by the caller
+FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|"
+                   r"unable to open|no such vector|too (few|many) parameters|undefined parameter|"
+                   r"could not find a valid modelname|unknown subckt", re.I | re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Corner:
+    """What signoff tells a command bench through its environment."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.folder = Path(environ["SIGNOFF_DIR"])
+            self.name = environ["SIGNOFF_CORNER"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise BenchError(f"environment variable {missing} is not set: run this bench through signoff") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} does not exist")
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def preamble(self, title):
+        """Title line and the corner's models, parameters and cells."""
+        return "\n".join([f"* {title}", f'.include "{self.header}"', f'.include "{self.netlist}"',
+                          f'.include "{ROOT}/circuits/sumilo.sp"', f'.include "{ROOT}/benches/lib/fixtures.sp"', ""])
+
+
+def run_ngspice(deck_text, folder, name):
+    """Run one deck in batch mode. Any fatal line in the log fails the bench."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    bad = FATAL.search(text)
+    if done.returncode != 0 or bad:
+        reason = bad.group(0).strip() if bad else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice run {name} failed ({reason}); see {log}")
+    return text
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file: time and one value per vector (time repeated between vectors)."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise BenchError(f"{path} is missing or empty")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path} could not be read: {error}") from None
+    if data.shape[1] < 2 or data.shape[1] % 2 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} is not a wrdata table of finite values")
+    return data[:, 0], [data[:, column] for column in range(1, data.shape[1], 2)]
+
+
+def echoed(text, key):
+    """Values of lines 'key name = value' that a control block echoed, in order."""
+    found = re.findall(rf"(?m)^{re.escape(key)}\s+(.*)$", text)
+    return [line.split() for line in found]
+
+
+def figure(name, value, digits=4):
+    if value is None or not math.isfinite(value):
+        raise BenchError(f"figure {name} has no finite value")
+    print(f"{name} = {value:.{digits}g}")
+
+
+def main(body):
+    """Run a bench body; a failure prints nothing that looks like a figure and exits non-zero."""
+    try:
+        body(Corner())
+    except BenchError as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

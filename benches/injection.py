@@ -1,0 +1,525 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# ring node of each output phase, ph0 to ph15
+PHASE_NODES = ["n0", "p1", "n2", "p3", "n4", "p5", "n6", "p7",
+               "p0", "n1", "p2", "n3", "p4", "n5", "p6", "n7"]
+
+TARGET_PERIOD = 250e-12
+PROBE_BANDS = (0, 16)
+TRIM_CODE = 256                   # mid-code
+STRENGTH_CODE = {"tt": 3, "ss": 3, "ff": 3}
+SWEEP_POINTS = 8
+BETA_OFFSET_UI = 0.04
+WARMUP_PERIODS = 8.0              # slow settling of the ring, once, before the snapshot
+RESTART_PERIODS = 0.35            # from the snapshot to the first injection
+PULSE_ESTIMATE_UI = 0.55          # buffer delay plus pulse, for placing windows only
+SETTLE_PERIODS = 0.75             # from the end of the pulse to the measured window
+REF_RISE = 20e-12
+REF_RESISTANCE = 50.0
+STEP_TIMING = 1.25e-12
+STEP_FREQUENCY = 3e-12
+EDGE_SPREAD_LIMIT_UI = 0.02
+OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+
+# nodes held by the bench's sources, and the injector's own, which the operating point sets
+DRIVEN_NODES = ({"vdd", "bias_en", "inj_en", "str0", "str1", "refsrc", "ref"}
+                | {"trim%d" % k for k in range(9)} | {"band%d" % k for k in range(5)})
+FREE_PREFIXES = ("xinj.",)
+
+
+class MeasureError(Exception):
+    pass
+
+
+# MEASUREMENT ARITHMETIC
+
+def check_log(log):
+    for pattern in (r"^[ \t]*error", r"failed!", r"aborted", r"timestep too small",
+                    r"singular matrix", r"no such vector"):
+        match = re.search(pattern, log, re.I | re.M)
+        if match:
+            start = log.rfind("\n", 0, match.start()) + 1
+            end = log.find("\n", match.end())
+            raise MeasureError("simulation log: " + log[start:end if end >= 0 else None].strip())
+
+
+def parse_measures(log, names):
+    values = {}
+    for name in names:
+        match = re.search(r"^\s*%s\s*=\s*(\S+)" % re.escape(name), log, re.I | re.M)
+        if match is None:
+            raise MeasureError("measure %s missing" % name)
+        try:
+            value = float(match.group(1))
+        except ValueError:
+            raise MeasureError("measure %s unreadable: %s" % (name, match.group(1)))
+        if not math.isfinite(value):
+            raise MeasureError("measure %s is %s" % (name, value))
+        values[name] = value
+    return values
+
+
+def clean_edges(edges):
+    times = np.asarray(edges, dtype=float).ravel()
+    if times.size == 0:
+        raise MeasureError("no edges")
+    if not np.all(np.isfinite(times)):
+        raise MeasureError("edge time not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("edge times not increasing")
+    return times
+
+
+def period_from_edges(edges):
+    times = clean_edges(edges)
+    if times.size < 3:
+        raise MeasureError("at least three edges are needed for a period")
+    steps = np.diff(times)
+    period = (times[-1] - times[0]) / steps.size
+    if np.max(np.abs(steps - period)) > 0.05 * period:
+        raise MeasureError("edges are not periodic")
+    return period
+
+
+def wrap_ui(value):
+    return (np.asarray(value, dtype=float) + 0.5) % 1.0 - 0.5
+
+
+def phase_error_ui(natural_edges, instant, period):
+    """Lag of the free-running edge nearest the instant, in UI."""
+    times = clean_edges(natural_edges)
+    if not (math.isfinite(instant) and period > 0):
+        raise MeasureError("bad instant or period")
+    nearest = times[np.argmin(np.abs(times - instant))]
+    if abs(nearest - instant) > 0.75 * period:
+        raise MeasureError("no free-running edge near the injection")
+    return float(wrap_ui((nearest - instant) / period))
+
+
+def phase_shift_ui(natural_edges, injected_edges, period):
+    """Advance of the injected ring against the free-running one, in UI.
+
+    natural_edges maps each node (or node and direction) to its free-running
+    crossings, injected_edges maps the same keys to one crossing each, taken
+    well after the pulse. Returns the mean over the nodes and their spread.
+    """
+    if not injected_edges:
+        raise MeasureError("no injected edges")
+    if not period > 0:
+        raise MeasureError("bad period")
+    shifts = []
+    for node, instant in injected_edges.items():
+        if node not in natural_edges:
+            raise MeasureError("node %s has no free-running edges" % node)
+        times = clean_edges(natural_edges[node])
+        if not math.isfinite(instant):
+            raise MeasureError("edge of node %s not finite" % node)
+        if instant < times[0] - 0.5 * period or instant > times[-1] + 0.5 * period:
+            raise MeasureError("edge of node %s outside the free-running run" % node)
+        nearest = times[np.argmin(np.abs(times - instant))]
+        shifts.append(float(wrap_ui((nearest - instant) / period)))
+    shifts = np.array(shifts)
+    # every node moves by the same amount once the ring has settled
+    centre = shifts[0]
+    offsets = wrap_ui(shifts - centre)
+    mean = float(wrap_ui(centre + offsets.mean()))
+    spread = float(offsets.max() - offsets.min())
+    return mean, spread
+
+
+def lock_point(phases, shifts):
+    """Phase where the shift crosses zero upwards (the stable point), by interpolation."""
+    phases, shifts = sorted_samples(phases, shifts)
+    count = phases.size
+    crossings = []
+    for index in range(count):
+        following = (index + 1) % count
+        low, high = shifts[index], shifts[following]
+        if low < 0 <= high:
+            span = (phases[following] - phases[index]) % 1.0
+            crossings.append(float(wrap_ui(phases[index] + span * (-low) / (high - low))))
+    if len(crossings) != 1:
+        raise MeasureError("expected one stable point, found %d" % len(crossings))
+    return crossings[0]
+
+
+def sorted_samples(phases, shifts):
+    phases = np.asarray(phases, dtype=float).ravel()
+    shifts = np.asarray(shifts, dtype=float).ravel()
+    if phases.size != shifts.size or phases.size < 3:
+        raise MeasureError("too few phase samples")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(shifts))):
+        raise MeasureError("phase sample not finite")
+    phases = wrap_ui(phases)
+    order = np.argsort(phases)
+    return phases[order], shifts[order]
+
+
+def slope(phase_low, shift_low, phase_high, shift_high):
+    span = float(wrap_ui(phase_high - phase_low))
+    values = (phase_low, shift_low, phase_high, shift_high)
+    if not all(math.isfinite(v) for v in values) or abs(span) < 1e-4:
+        raise MeasureError("points for the slope coincide or are not finite")
+    return (shift_high - shift_low) / span
+
+
+def peaks(phases, shifts):
+    """Positive and negative peak of evenly spaced samples over one period.
+
+    A parabola through the largest sample and its two neighbours refines each peak.
+    """
+    phases, shifts = sorted_samples(phases, shifts)
+    steps = np.diff(np.append(phases, phases[0] + 1.0))
+    if np.max(np.abs(steps - 1.0 / phases.size)) > 0.1 / phases.size:
+        raise MeasureError("phase samples are not evenly spaced")
+
+    def refined(values):
+        index = int(np.argmax(values))
+        left, centre, right = values[index - 1], values[index], values[(index + 1) % values.size]
+        curvature = left - 2 * centre + right
+        if curvature >= 0:
+            return float(centre)
+        offset = 0.5 * (left - right) / curvature
+        return float(centre - 0.25 * (left - right) * offset)
+
+    return refined(shifts), -refined(-shifts)
+
+
+def figures(sweep_phases, sweep_shifts, beta_points):
+    """Pmax, beta, lock range and correction cap from the measured phase response.
+
+    beta_points holds (phase, shift) on either side of the stable point.
+    """
+    positive, negative = peaks(sweep_phases, sweep_shifts)
+    if not (positive > 0 > negative):
+        raise MeasureError("response does not change sign")
+    (phase_low, shift_low), (phase_high, shift_high) = sorted(beta_points)
+    beta = slope(phase_low, shift_low, phase_high, shift_high)
+    largest = max(positive, -negative, abs(shift_low), abs(shift_high))
+    pmax = min(positive, -negative)
+    return {"pmax_ui": pmax, "beta": beta, "lock_range_pct": 100.0 * pmax / 8.0,
+            "pulse_cap_ui": largest}
+
+
+def restart_lines(snapshot):
+    """.ic lines of a node-voltage snapshot, less the driven nodes and the injector's own."""
+    lines = []
+    for line in snapshot.splitlines():
+        match = re.match(r"\s*\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line, re.I)
+        if match is None:
+            continue
+        node, value = match.group(1).lower(), match.group(2)
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError("snapshot value unreadable: %s" % line.strip())
+        if not math.isfinite(number):
+            raise MeasureError("snapshot value not finite: %s" % line.strip())
+        if node in DRIVEN_NODES or node.startswith(FREE_PREFIXES):
+            continue
+        lines.append(".ic v(%s)=%.9g" % (node, number))
+    if not any("(%s)" % node in line for line in lines for node in PHASE_NODES):
+        raise MeasureError("snapshot holds no ring node")
+    return lines
+
+
+# DECKS
+
+def bits(value, count):
+    return [(value >> k) & 1 for k in range(count)]
+
+
+def source_lines(band, strength, inject, ref_edge):
+    lines = ["Vdd vdd 0 {vdd}", "Vbias_en bias_en 0 {vdd}"]
+    for k, bit in enumerate(bits(TRIM_CODE, 9)):
+        lines.append("Vtrim%d trim%d 0 %s" % (k, k, "{vdd}" if bit else "0"))
+    for k, bit in enumerate(bits(band, 5)):
+        lines.append("Vband%d band%d 0 %s" % (k, k, "{vdd}" if bit else "0"))
+    for k, bit in enumerate(bits(strength, 2)):
+        lines.append("Vstr%d str%d 0 %s" % (k, k, "{vdd}" if bit else "0"))
+    lines.append("Vinj_en inj_en 0 %s" % ("{vdd}" if inject else "0"))
+    if ref_edge is None:
+        lines.append("Vref refsrc 0 0")
+    else:
+        lines.append("Vref refsrc 0 PWL(0 0 %.6e 0 %.6e {vdd})" % (ref_edge, ref_edge + REF_RISE))
+    lines.append("Rref refsrc ref %g" % REF_RESISTANCE)
+    return lines
+
+
+def initial_lines():
+    # ph0 and ph8 mid-swing, the phases ahead of ph0 low, their complements high
+    values = []
+    for index, node in enumerate(PHASE_NODES):
+        if index % 8 == 0:
+            level = "{vdd/2}"
+        elif index < 8:
+            level = "0"
+        else:
+            level = "{vdd}"
+        values.append("v(%s)=%s" % (node, level))
+    return [".ic " + " ".join(values)]
+
+
+def deck(header, netlist, band, strength, inject, ref_edge, stop, step, measures,
+         initial=None, snapshot=None):
+    ring_ports = " ".join("p%d" % k for k in range(8)) + " " + " ".join("n%d" % k for k in range(8))
+    band_ports = " ".join("band%d" % k for k in range(5))
+    trim_ports = " ".join("trim%d" % k for k in range(9))
+    lines = ["* injection phase response",
+             ".include %s" % header,
+             ".include %s" % netlist,
+             "",
+             "* LOADS",
+             "* refb drives the sampler clock and one logic clock input",
+             ".subckt bench_clock_load a vdd vss",
+             "Nn y a vss vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} "
+             "psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}",
+             "Np y a vdd vdd pmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} "
+             "psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}",
+             "Cwy y vss {cwire}",
+             ".ends",
+             "",
+             "* SOURCES"]
+    lines += source_lines(band, strength, inject, ref_edge)
+    lines += ["",
+              "* BLOCKS",
+              "Xbias bias_en %s vtn vtp vdd 0 bias" % trim_ports,
+              "Xring %s %s vtn vtp vdd 0 ring" % (ring_ports, band_ports),
+              "Xinj ref inj_en str0 str1 %s vtn vtp %s refb vdd 0 injector" % (band_ports, ring_ports),
+              "Xrefload refb vdd 0 bench_clock_load"]
+    for index, node in enumerate(PHASE_NODES):
+        lines.append("Xbuf%d %s ph%d aux%d vdd 0 phase_buffer" % (index, node, index, index))
+        lines.append("Cph%d ph%d 0 3f" % (index, index))
+        lines.append("Cwph%d ph%d 0 {cwire}" % (index, index))
+        lines.append("Caux%d aux%d 0 0.5f" % (index, index))  # one TSPC clock input
+    lines += [""] + (initial if initial is not None else initial_lines())
+    lines += [".options method=trap",
+              "",
+              ".control",
+              "set num_threads=1",
+              "tran 1p %.6e 0 %.4e" % (stop, step)]
+    lines += ["meas tran %s" % text for text in measures]
+    if snapshot is not None:
+        lines.append("wrnodev %s" % snapshot)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def edge_measure(name, node, level, direction, index, delay):
+    return "%s when v(%s)=%.6g %s=%d td=%.6e" % (name, node, level, direction, index, delay)
+
+
+class Bench:
+    def __init__(self, header, netlist, folder, corner, vdd, report):
+        self.header = header
+        self.netlist = netlist
+        self.folder = folder
+        self.half = vdd / 2
+        self.strength = STRENGTH_CODE.get(corner, 3)
+        self.report = report
+        self.restart = None
+        self.runs = 0
+        self.steps = 0
+
+    def simulate(self, name, band, inject, ref_edge, stop, step, measures, names, snapshot=None):
+        text = deck(self.header, self.netlist, band, self.strength, inject, ref_edge, stop, step,
+                    measures, self.restart, snapshot)
+        (self.folder / (name + ".sp")).write_text(text)
+        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.folder,
+                                capture_output=True, text=True)
+        log = result.stdout + "\n" + result.stderr
+        (self.folder / (name + ".log")).write_text(log)
+        self.runs += 1
+        if result.returncode != 0:
+            raise MeasureError("ngspice exited with %d in %s" % (result.returncode, name))
+        check_log(log)
+        rows = re.search(r"No\. of Data Rows\s*:\s*(\d+)", log)
+        if rows is None:
+            raise MeasureError("no transient result in %s" % name)
+        self.steps += int(rows.group(1))
+        return parse_measures(log, names)
+
+    def free_period(self, name, band, stop, longest, snapshot=None):
+        start = stop - 2.1 * longest
+        measures = [edge_measure("t%d" % rise, "n0", self.half, "rise", rise, start)
+                    for rise in (1, 2)]
+        values = self.simulate(name, band, False, None, stop, STEP_FREQUENCY, measures,
+                               ["t1", "t2"], snapshot)
+        period = values["t2"] - values["t1"]
+        if not 0 < period < longest:
+            raise MeasureError("free-running period of band %d out of range" % band)
+        self.report("%s: band %d free-running period %.2f ps" % (name, band, period * 1e12))
+        return period
+
+    def choose_band(self):
+        low, high = PROBE_BANDS
+        longest = 1.6 * TARGET_PERIOD
+        period_low = self.free_period("probe%d" % low, low, 3.1 * longest, longest)
+        if period_low >= 0.98 * TARGET_PERIOD:
+            return low, period_low
+        longest = 2.5 * TARGET_PERIOD
+        period_high = self.free_period("probe%d" % high, high, 3.1 * longest, longest)
+        per_code = (period_high - period_low) / (high - low)
+        if per_code <= 0:
+            raise MeasureError("period does not grow with the band code")
+        band = min(max(int(round((TARGET_PERIOD - period_low) / per_code)), low), high)
+        return band, period_low + per_code * band
+
+    def warm_up(self, band, period_guess):
+        longest = 1.15 * period_guess
+        period = self.free_period("warmup", band, WARMUP_PERIODS * period_guess, longest,
+                                  "warmup.ic")
+        self.restart = restart_lines((self.folder / "warmup.ic").read_text())
+        return period
+
+    def natural(self, band, period, stop):
+        start = 0.25 * period
+        count = int((stop - start) / period - 0.2)
+        names, measures = [], []
+        for node in PHASE_NODES:
+            for direction in ("rise", "fall"):
+                for index in range(1, count + 1):
+                    names.append("f_%s_%s%d" % (node, direction, index))
+                    measures.append(edge_measure(names[-1], node, self.half, direction, index,
+                                                 start))
+        values = self.simulate("natural", band, False, None, stop, STEP_TIMING, measures, names)
+        return {(node, direction): np.array([values["f_%s_%s%d" % (node, direction, index)]
+                                             for index in range(1, count + 1)])
+                for node in PHASE_NODES for direction in ("rise", "fall")}
+
+    def injected(self, name, band, instant, natural, period, width_probe):
+        ref_edge = instant - REF_RISE / 2
+        window = measure_window(instant, period)
+        # the first crossing of each node after the window, rising or falling
+        chosen = {}
+        for node in PHASE_NODES:
+            candidates = []
+            for direction in ("rise", "fall"):
+                later = natural[(node, direction)]
+                later = later[later >= window]
+                if later.size == 0:
+                    raise MeasureError("free-running run too short for %s" % name)
+                candidates.append((later[0], direction))
+            chosen[node] = min(candidates)[1]
+        names, measures = [], []
+        for node in PHASE_NODES:
+            names.append("i_%s" % node)
+            measures.append(edge_measure(names[-1], node, self.half, chosen[node], 1,
+                                         window - 0.25 * period))
+        if width_probe:
+            names += ["w_start", "w_end"]
+            measures.append(edge_measure("w_start", "xinj.gpa", self.half, "fall", 1, ref_edge))
+            measures.append(edge_measure("w_end", "xinj.gpa", self.half, "rise", 1, ref_edge))
+        values = self.simulate(name, band, True, ref_edge, window + 0.85 * period, STEP_TIMING,
+                               measures, names)
+        edges = {(node, chosen[node]): values["i_%s" % node] for node in PHASE_NODES}
+        width = values["w_end"] - values["w_start"] if width_probe else None
+        return edges, width
+
+
+def measure_window(instant, period):
+    return instant + (PULSE_ESTIMATE_UI + SETTLE_PERIODS) * period
+
+
+def run(header, netlist, folder, corner, vdd, report):
+    bench = Bench(header, netlist, folder, corner, vdd, report)
+
+    # BAND NEAR 4 GHZ AND A SETTLED START
+    band, period_guess = bench.choose_band()
+    period_warm = bench.warm_up(band, period_guess)
+
+    # FREE-RUNNING EDGES
+    first = RESTART_PERIODS * period_warm
+    latest = first + 2.0 * period_warm
+    natural = bench.natural(band, period_warm, measure_window(latest, period_warm)
+                            + 2.0 * period_warm)
+    rising = natural[("n0", "rise")]
+    period = period_from_edges(rising)
+    anchor = rising[np.searchsorted(rising, first)]
+
+    def measure(name, fraction, width_probe=False):
+        instant = anchor + fraction * period
+        edges, width = bench.injected(name, band, instant, natural, period, width_probe)
+        shift, spread = phase_shift_ui(natural, edges, period)
+        if spread > EDGE_SPREAD_LIMIT_UI:
+            raise MeasureError("ring not settled after the pulse in %s (spread %.4f UI)"
+                               % (name, spread))
+        phase = phase_error_ui(rising, instant, period)
+        report("%s: phase %+.4f shift %+.5f spread %.5f" % (name, phase, shift, spread))
+        return phase, shift, width
+
+    # SWEEP OVER ONE PERIOD
+    phases, shifts, width = [], [], None
+    for index in range(SWEEP_POINTS):
+        phase, shift, probe = measure("sweep%d" % index, index / SWEEP_POINTS, index == 0)
+        phases.append(phase)
+        shifts.append(shift)
+        width = probe if probe is not None else width
+
+    # BOTH SIDES OF THE STABLE POINT
+    zero = lock_point(phases, shifts)
+    beta_points = []
+    for sign, label in ((-1, "low"), (1, "high")):
+        phase, shift, _ = measure("beta_" + label,
+                                  float((-(zero + sign * BETA_OFFSET_UI)) % 1.0))
+        beta_points.append((phase, shift))
+
+    result = figures(phases, shifts, beta_points)
+    report("corner %s band %d strength %d period %.2f ps (%.3f GHz) stable point %+.4f UI"
+           % (corner, band, bench.strength, period * 1e12, 1e-9 / period, zero))
+    report("pulse width %.2f ps, %.1f %% of the period" % (width * 1e12, 100 * width / period))
+    report("ngspice runs %d, time points %d" % (bench.runs, bench.steps))
+    return result
+
+
+def write_spiceinit(folder):
+    path = folder / ".spiceinit"
+    if path.exists():
+        return
+    path.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi %s\n" % OSDI)
+
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        corner = os.environ["SIGNOFF_CORNER"]
+    except KeyError as missing:
+        print("environment variable %s is not set" % missing, file=sys.stderr)
+        return 2
+    vdd_text = os.environ.get("SIGNOFF_VDD")
+    if vdd_text is None:
+        match = re.search(r"\bvdd\s*=\s*([0-9.eE+-]+)", header.read_text())
+        vdd_text = match.group(1) if match else None
+    if vdd_text is None:
+        print("supply voltage not found", file=sys.stderr)
+        return 2
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    details = open(folder / "injection.txt", "w")
+
+    def report(text):
+        print(text, file=sys.stderr)
+        details.write(text + "\n")
+
+    try:
+        result = run(header, netlist, folder, corner, float(vdd_text), report)
+    except MeasureError as error:
+        report("injection bench failed: %s" % error)
+        return 1
+    for name in ("pmax_ui", "beta", "lock_range_pct", "pulse_cap_ui"):
+        print("%s = %.6g" % (name, result[name]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,211 @@
+* injector: reference buffer and pulse injection into ring stage 0
+
+* INVERTER
+.subckt injector_inv a y vdd vss nfin=2
+Nn y a vss vss nmos_lvt nfin={nfin} l=21n asej={nfin*27n*44n} adej={nfin*27n*44n} psej={2*(nfin*27n+44n)} pdej={2*(nfin*27n+44n)}
+Np y a vdd vdd pmos_lvt nfin={nfin} l=21n asej={nfin*27n*44n} adej={nfin*27n*44n} psej={2*(nfin*27n+44n)} pdej={2*(nfin*27n+44n)}
+.ends
+
+* TWO-INPUT NAND
+.subckt injector_nand2 a b y vdd vss nfin=2
+Nna y a x vss nmos_lvt nfin={nfin} l=21n asej={nfin*27n*44n} adej={nfin*27n*44n} psej={2*(nfin*27n+44n)} pdej={2*(nfin*27n+44n)}
+Nnb x b vss vss nmos_lvt nfin={nfin} l=21n asej={nfin*27n*44n} adej={nfin*27n*44n} psej={2*(nfin*27n+44n)} pdej={2*(nfin*27n+44n)}
+Npa y a vdd vdd pmos_lvt nfin={nfin} l=21n asej={nfin*27n*44n} adej={nfin*27n*44n} psej={2*(nfin*27n+44n)} pdej={2*(nfin*27n+44n)}
+Npb y b vdd vdd pmos_lvt nfin={nfin} l=21n asej={nfin*27n*44n} adej={nfin*27n*44n} psej={2*(nfin*27n+44n)} pdej={2*(nfin*27n+44n)}
+Cwx x vss {cwire}
+.ends
+
+* THREE-INPUT NAND
+.subckt injector_nand3 a b c y vdd vss nfin=2
+Nna y a x1 vss nmos_lvt nfin={nfin} l=21n asej={nfin*27n*44n} adej={nfin*27n*44n} psej={2*(nfin*27n+44n)} pdej={2*(nfin*27n+44n)}
+Nnb x1 b x2 vss nmos_lvt nfin={nfin} l=21n asej={nfin*27n*44n} adej={nfin*27n*44n} psej={2*(nfin*27n+44n)} pdej={2*(nfin*27n+44n)}
+Nnc x2 c vss vss nmos_lvt nfin={nfin} l=21n asej={nfin*27n*44n} adej={nfin*27n*44n} psej={2*(nfin*27n+44n)} pdej={2*(nfin*27n+44n)}
+Npa y a vdd vdd pmos_lvt nfin={nfin} l=21n asej={nfin*27n*44n} adej={nfin*27n*44n} psej={2*(nfin*27n+44n)} pdej={2*(nfin*27n+44n)}
+Npb y b vdd vdd pmos_lvt nfin={nfin} l=21n asej={nfin*27n*44n} adej={nfin*27n*44n} psej={2*(nfin*27n+44n)} pdej={2*(nfin*27n+44n)}
+Npc y c vdd vdd pmos_lvt nfin={nfin} l=21n asej={nfin*27n*44n} adej={nfin*27n*44n} psej={2*(nfin*27n+44n)} pdej={2*(nfin*27n+44n)}
+Cwx1 x1 vss {cwire}
+Cwx2 x2 vss {cwire}
+.ends
+
+* LATCH, TRANSPARENT WHILE CLK IS LOW
+* minimum logic devices, 2 fins
+.subckt injector_latch d q qb clk clkb vdd vss
+Npi1 xp1 d vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+Npi2 qb clk xp1 vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+Nni2 qb clkb xn1 vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+Nni1 xn1 d vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+Npo q qb vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+Nno q qb vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+Npf1 xp2 q vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+Npf2 qb clkb xp2 vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+Nnf2 qb clk xn2 vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+Nnf1 xn2 q vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+Cwxp1 xp1 vss {cwire}
+Cwxn1 xn1 vss {cwire}
+Cwxp2 xp2 vss {cwire}
+Cwxn2 xn2 vss {cwire}
+.ends
+
+* PULL-UP AND PULL-DOWN SEGMENTS
+* base 4 fins, str0 adds 1 and str1 adds 2, so the codes give 4 to 7 fins
+.subckt injector_pull_up node gbase gstr0 gstr1 vdd
+Nbase node gbase vdd vdd pmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}
+Nstr0 node gstr0 vdd vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
+Nstr1 node gstr1 vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+.ends
+
+.subckt injector_pull_down node gbase gstr0 gstr1 vss
+Nbase node gbase vss vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}
+Nstr0 node gstr0 vss vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
+Nstr1 node gstr1 vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+.ends
+
+* DUMMY SEGMENTS
+* One device, held off, stands for the three segments: the same 7 fins, and the junction perimeter of
+* three devices, so the node load matches while the simulation carries a third of the devices.
+.subckt injector_up_dummy node vdd
+Nup node vdd vdd vdd pmos_lvt nfin=7 l=21n asej={7*27n*44n} adej={7*27n*44n} psej={2*(7*27n+3*44n)} pdej={2*(7*27n+3*44n)}
+.ends
+
+.subckt injector_down_dummy node vss
+Ndown node vss vss vss nmos_lvt nfin=7 l=21n asej={7*27n*44n} adej={7*27n*44n} psej={2*(7*27n+3*44n)} pdej={2*(7*27n+3*44n)}
+.ends
+
+* REPLICA RING STAGES
+.subckt injector_replica inp inn outp outn band0 band1 band2 band3 band4 vtn vtp vdd vss
+Xs1 inp inn mp mn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
+Xs2 mp mn outn outp band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
+Xnmp mp nxmp vdd vss vdd vss ring_inverter nfin=16 l=30n m={rm1}
+Xbmp mp bxmp vdd vss vdd vss ring_inverter nfin=8 l=21n m={rm1}
+Xcmp mp band0 band1 band2 band3 band4 vss ring_band m={rm1}
+Xump mp vdd injector_up_dummy m={rm1}
+Xdmp mp vss injector_down_dummy m={rm1}
+Cxmp mp vss {{rm1}*cwire}
+Xnmn mn nxmn vdd vss vdd vss ring_inverter nfin=16 l=30n m={rm1}
+Xbmn mn bxmn vdd vss vdd vss ring_inverter nfin=8 l=21n m={rm1}
+Xcmn mn band0 band1 band2 band3 band4 vss ring_band m={rm1}
+Xumn mn vdd injector_up_dummy m={rm1}
+Xdmn mn vss injector_down_dummy m={rm1}
+Cxmn mn vss {{rm1}*cwire}
+Xnoutp outp nxoutp vdd vss vdd vss ring_inverter nfin=16 l=30n m={rm2}
+Xboutp outp bxoutp vdd vss vdd vss ring_inverter nfin=8 l=21n m={rm2}
+Xcoutp outp band0 band1 band2 band3 band4 vss ring_band m={rm2}
+Xuoutp outp vdd injector_up_dummy m={rm2}
+Xdoutp outp vss injector_down_dummy m={rm2}
+Cxoutp outp vss {{rm2}*cwire}
+Xnoutn outn nxoutn vdd vss vdd vss ring_inverter nfin=16 l=30n m={rm2}
+Xboutn outn bxoutn vdd vss vdd vss ring_inverter nfin=8 l=21n m={rm2}
+Xcoutn outn band0 band1 band2 band3 band4 vss ring_band m={rm2}
+Xuoutn outn vdd injector_up_dummy m={rm2}
+Xdoutn outn vss injector_down_dummy m={rm2}
+Cxoutn outn vss {{rm2}*cwire}
+Cwmp mp vss {cwire}
+Cwmn mn vss {cwire}
+Cwnxmp nxmp vss {cwire}
+Cwbxmp bxmp vss {cwire}
+Cwnxmn nxmn vss {cwire}
+Cwbxmn bxmn vss {cwire}
+Cwnxoutp nxoutp vss {cwire}
+Cwbxoutp bxoutp vss {cwire}
+Cwnxoutn nxoutn vss {cwire}
+Cwbxoutn bxoutn vss {cwire}
+.ends
+
+* INJECTOR
+.subckt injector ref inj_en str0 str1 band0 band1 band2 band3 band4 vtn vtp p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 refb vdd vss
+
+* REFERENCE BUFFER
+* input 12 fins for a sharp edge into a fanout of about 3
+Xbin ref refn vdd vss injector_inv nfin=12
+* refb drives the sampler clock and one logic clock input
+Xbout refn refb vdd vss injector_inv nfin=8
+Xbclk refn rclk vdd vss injector_inv nfin=8 $ pulse gate and latch clocks
+Xbrp refn rrep vdd vss injector_inv nfin=8 $ replica input, 32 gate fins
+Xbrx refn rrepx vdd vss injector_inv nfin=4 $ complement one gate later
+Xbrn rrepx rrepn vdd vss injector_inv nfin=8 $ replica input, 32 gate fins
+
+* ENABLE AND STRENGTH LATCHES
+* The control bits change just after the reference's rising edge, in the middle of the pulse.
+* They are latched while ref is low so that every pulse is whole.
+Xlen inj_en enq enqb rclk refn vdd vss injector_latch
+Xls0 str0 s0q s0qb rclk refn vdd vss injector_latch
+Xls1 str1 s1q s1qb rclk refn vdd vss injector_latch
+
+* PULSE WIDTH REPLICA
+Xrep rrep rrepn dp dn band0 band1 band2 band3 band4 vtn vtp vdd vss injector_replica
+
+* PULSE
+* The replica output is slow, so it is squared up before it ends the pulse.
+Xsq1 dp dpn vdd vss injector_inv nfin=2
+Xsq2 dpn dps vdd vss injector_inv nfin=4
+Xpg rclk dps enq plsb vdd vss injector_nand3 nfin=4
+Xpi plsb pls vdd vss injector_inv nfin=4
+
+* SEGMENT DRIVERS
+* The pull-down gates follow the pull-up gates by one inverter.
+Xga pls vdd gpa vdd vss injector_nand2 nfin=4
+Xg0 pls s0q gp0 vdd vss injector_nand2 nfin=2
+Xg1 pls s1q gp1 vdd vss injector_nand2 nfin=2
+Xha gpa gna vdd vss injector_inv nfin=4
+Xh0 gp0 gn0 vdd vss injector_inv nfin=2
+Xh1 gp1 gn1 vdd vss injector_inv nfin=2
+
+* TAPS
+* n0 is pulled up and p0 down, the natural direction of ph0's rising edge.
+Xupn0 n0 gpa gp0 gp1 vdd injector_pull_up
+Xdnn0 n0 vss injector_down_dummy
+Xupp0 p0 vdd injector_up_dummy
+Xdnp0 p0 gna gn0 gn1 vss injector_pull_down
+Xupn1 n1 vdd injector_up_dummy
+Xdnn1 n1 vss injector_down_dummy
+Xupp1 p1 vdd injector_up_dummy
+Xdnp1 p1 vss injector_down_dummy
+Xupn2 n2 vdd injector_up_dummy
+Xdnn2 n2 vss injector_down_dummy
+Xupp2 p2 vdd injector_up_dummy
+Xdnp2 p2 vss injector_down_dummy
+Xupn3 n3 vdd injector_up_dummy
+Xdnn3 n3 vss injector_down_dummy
+Xupp3 p3 vdd injector_up_dummy
+Xdnp3 p3 vss injector_down_dummy
+Xupn4 n4 vdd injector_up_dummy
+Xdnn4 n4 vss injector_down_dummy
+Xupp4 p4 vdd injector_up_dummy
+Xdnp4 p4 vss injector_down_dummy
+Xupn5 n5 vdd injector_up_dummy
+Xdnn5 n5 vss injector_down_dummy
+Xupp5 p5 vdd injector_up_dummy
+Xdnp5 p5 vss injector_down_dummy
+Xupn6 n6 vdd injector_up_dummy
+Xdnn6 n6 vss injector_down_dummy
+Xupp6 p6 vdd injector_up_dummy
+Xdnp6 p6 vss injector_down_dummy
+Xupn7 n7 vdd injector_up_dummy
+Xdnn7 n7 vss injector_down_dummy
+Xupp7 p7 vdd injector_up_dummy
+Xdnp7 p7 vss injector_down_dummy
+
+Cwrefn refn vss {cwire}
+Cwrclk rclk vss {cwire}
+Cwrrep rrep vss {cwire}
+Cwrrepn rrepn vss {cwire}
+Cwrrepx rrepx vss {cwire}
+Cwdpn dpn vss {cwire}
+Cwdps dps vss {cwire}
+Cwenq enq vss {cwire}
+Cwenqb enqb vss {cwire}
+Cws0q s0q vss {cwire}
+Cws0qb s0qb vss {cwire}
+Cws1q s1q vss {cwire}
+Cws1qb s1qb vss {cwire}
+Cwdp dp vss {cwire}
+Cwdn dn vss {cwire}
+Cwplsb plsb vss {cwire}
+Cwpls pls vss {cwire}
+Cwgpa gpa vss {cwire}
+Cwgp0 gp0 vss {cwire}
+Cwgp1 gp1 vss {cwire}
+Cwgna gna vss {cwire}
+Cwgn0 gn0 vss {cwire}
+Cwgn1 gn1 vss {cwire}
+.ends

@@ -1,0 +1,114 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases through the plan by arithmetic; nothing was simulated at that stage. A second reading of the
+plan added four cases (R1 to R4). Every finding is listed with the test or run that covers it now, or
+with the entry in ``signoff/pending`` that keeps it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 30 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - Lock range taken from beta instead of the peak of the phase response; the ring slips after
+       hand-over and a 0.5 % reference step slips.
+     - serious
+     - Lock range is Pmax/8. Pmax is held between 0.055 and 0.08 UI by the strength bits, with the
+       pulse width from a replica stage. The fine search hands over within 0.2 %.
+     - loop bench prints ``pmax_ui`` and ``lock_range_pct`` (transistors, every corner); the 0.5 %
+       step and the hand-over case are pending
+   * - 2
+     - Band search at mid trim leaves the target up to a whole band step away; calibration fails at
+       ss with a 500 MHz reference.
+     - serious
+     - Count the neighbouring band and keep the nearer. A calibration failure needs a trim end, not
+       an end band. Trim range at least 12 %.
+     - ring bench ``trim_range_min_pct``; model cold start and the cocotb case are pending (``model``,
+       ``logic``)
+   * - 3
+     - Tracking bandwidth of 1.5 MHz with a 0.05 % LSB and G = 96.
+     - serious
+     - G at most 19, LSB at most 0.03 %, g = 9: at most 0.6 MHz.
+     - row ``tracking_bw`` (model, pending)
+   * - 4
+     - The sample clock left out the divider's clock path, so delta was near 20 ps.
+     - serious
+     - The sample clock passes through a replica of the injector path and of the divider's whole
+       clock path.
+     - loop bench prints ``delta_ps`` (transistors); row ``freq_hold`` (model, pending)
+   * - 5
+     - Sign-off simulation time near 470 CPU-minutes.
+     - serious
+     - Every bench starts near its end state and has a CPU budget.
+     - CPU time per bench is listed in the datasheet
+   * - 6
+     - Phase spacing: 0.64 ps sigma per pair fails the 8-seed row 21 % of the time.
+     - serious
+     - 16-fin ring stages and an 8-fin buffer input stage, for 0.44 ps per pair.
+     - ring stage and ``phase_buffer`` sizes; row ``phase_spacing`` (pending)
+   * - 7
+     - Tuning ratio at ff too small for 3.2 GHz once the band capacitors shrink by 0.8.
+     - serious
+     - Tuning ratio at least 2.5 at ff, largest band step at most 6.5 %, 9-bit trim.
+     - ring bench rows ``range_low``, ``range_high``, ``band_overlap`` at every corner
+   * - 8
+     - A divider off by whole ring cycles goes unseen.
+     - serious
+     - The sampler also takes the divider's other three bits; any other pattern drops lock and
+       re-aligns.
+     - sampler outputs ``div_state``; the alignment check and its cocotb cases are pending (``logic``)
+   * - 9
+     - Lock asserted on a slowly slipping ring.
+     - serious
+     - Lock needs exactly 512 counts per window, with the monitor enable retimed far from the
+       counted edge.
+     - loop bench ``locked`` counts exactly 8 ring cycles in each of 4 reference cycles; row
+       ``monitor_false`` (pending)
+   * - 10
+     - A 0.1 UI correction cap leaves 39.5 % pulses with buffer duty mismatch.
+     - moderate
+     - Cap at 0.08 UI at every phase.
+     - loop bench ``pulse_cap_ui``; row ``refstop_pulse`` (pending)
+   * - 11
+     - Monitor latency counted in time can never be one window.
+     - moderate
+     - The figure counts whole windows read.
+     - row ``monitor_latency`` (model, pending)
+   * - 12
+     - A trim held at its end after drift had no way out.
+     - moderate
+     - The search leaves 2.3 % of reach either way; a trim at its end is flagged.
+     - accumulator ``at_end`` flag (RTL testbench); model temperature ramp pending
+   * - R1
+     - After a long reference stop with 1.5 % of drift, the ring slips faster than realignment can
+       settle, so lock never returns although the trim could reach the frequency.
+     - serious
+     - The sequencer must return to the band search when lock is not regained within a set number
+       of cycles, or when the trim reaches an end with lock lost.
+     - not built yet: logic bench cases listed in ``signoff/pending`` (``review_r1``)
+   * - R2
+     - The alignment check can pass a divider one ring cycle off when a sampler offset hides the
+       revealing edge.
+     - serious
+     - Sample a copy of all four divider bits retimed half a ring cycle away from the measured edge.
+     - not built yet: listed in ``signoff/pending`` (``review_r2``)
+   * - R3
+     - The deterministic jitter row measured at the preset trim cannot see the duty error, the
+       sampler offset or the trim dither.
+     - serious
+     - Measure at the trim where tracking settles, at both codes it toggles between, against one
+       grid.
+     - listed in ``signoff/pending`` (``review_r3``) until the loop bench measures at the settled codes
+   * - R4
+     - The reference-stop bench returns the reference almost in phase, so the worst injection is
+       never tested.
+     - serious
+     - Return the reference at eight or more phases over one ring period and report the shortest
+       pulse of all runs.
+     - not built yet: listed in ``signoff/pending`` (``review_r4``)

@@ -1,0 +1,24 @@
+// Two-vector shell that lets ngspice's d_cosim load the tracking accumulator.
+`timescale 1ps / 1fs
+
+module tracking_accumulator_cosim (
+  input  logic [16:0] din,  // clk rst_n sample enable gear auto_gear hold load preset[8:0]
+  output logic [10:0] dout  // trim[8:0] at_end tracking
+);
+
+  tracking_accumulator accumulator (
+    .clk       (din[16]),
+    .rst_n     (din[15]),
+    .sample    (din[14]),
+    .enable    (din[13]),
+    .gear      (din[12]),
+    .auto_gear (din[11]),
+    .hold      (din[10]),
+    .load      (din[9]),
+    .preset    (din[8:0]),
+    .trim      (dout[10:2]),
+    .at_end    (dout[1]),
+    .tracking  (dout[0])
+  );
+
+endmodule

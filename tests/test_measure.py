@@ -1,0 +1,83 @@
+import numpy as np
+import pytest
+
+from benches import measure
+
+
+def square(frequency, stop, step=1e-13, delay=0.0, duty=0.5):
+    time = np.arange(0.0, stop, step)
+    phase = ((time - delay) * frequency) % 1.0
+    return time, np.where(phase < duty, 0.7, 0.0)
+
+
+def test_crossings_find_known_edges():
+    time, value = square(4e9, 2e-9, delay=10e-12)
+    rises = measure.crossings(time, value, 0.35, "rise")
+    falls = measure.crossings(time, value, 0.35, "fall")
+    assert rises[0] == pytest.approx(10e-12, abs=0.2e-12)
+    assert falls[0] == pytest.approx(10e-12 + 125e-12, abs=0.2e-12)
+    assert np.diff(rises) == pytest.approx(np.full(rises.size - 1, 250e-12), abs=0.2e-12)
+
+
+def test_frequency_is_not_off_by_two():
+    time, value = square(4e9, 3e-9)
+    rises = measure.crossings(time, value, 0.35)
+    assert measure.mean_frequency(rises, 5) == pytest.approx(4e9, rel=1e-3)
+
+
+def test_counts_and_lock():
+    ring = np.arange(0, 20e-9, 250e-12) + 3e-12
+    ref = np.arange(0, 20e-9, 2e-9)
+    is_locked, counts, movement = measure.locked(ring, ref)
+    assert is_locked and list(counts) == [8, 8, 8, 8]
+    assert movement == pytest.approx(0.0, abs=1e-15)
+    slipping = np.arange(0, 20e-9, 251e-12)
+    assert not measure.locked(slipping, ref)[0]
+
+
+def test_lock_sees_phase_drift_below_a_count():
+    ref = np.arange(0, 20e-9, 2e-9)
+    ring = np.sort(np.concatenate([np.arange(start, start + 2e-9 - 1e-12, 250e-12) + 5e-12 + 2e-12 * k
+                                   for k, start in enumerate(ref)]))
+    is_locked, counts, movement = measure.locked(ring, ref)
+    assert list(counts) == [8, 8, 8, 8]
+    assert movement == pytest.approx(2e-12, rel=1e-6)
+    assert not is_locked
+
+
+def test_tie_of_a_sawtooth():
+    period = 250e-12
+    edges = np.arange(16) * period + np.tile(np.arange(8) * 0.5e-12, 2)
+    assert measure.tie_peak_to_peak(edges, period) == pytest.approx(3.5e-12, rel=1e-6)
+    assert measure.tie_peak_to_peak(np.arange(16) * period, period) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_tie_of_an_off_frequency_ring_grows():
+    edges = np.arange(32) * 251e-12
+    assert measure.tie_peak_to_peak(edges, 250e-12) == pytest.approx(31e-12, rel=1e-6)
+
+
+def test_worst_in_both_orders():
+    assert measure.worst([1.0, 3.0, 2.0]) == 3.0
+    assert measure.worst([3.0, 1.0, 2.0]) == 3.0
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")]])
+def test_worst_of_a_missing_figure_fails(values):
+    with pytest.raises(measure.MeasureError):
+        measure.worst(values)
+
+
+def test_garbled_waveforms_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1, 2], [0, 1], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 2, 1], [0, 1, 0], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1, 2], [0, float("nan"), 1], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, edge="both")
+    with pytest.raises(measure.MeasureError):
+        measure.mean_frequency([1e-9], 1)
+    with pytest.raises(measure.MeasureError):
+        measure.tie_peak_to_peak([0, 250e-12, 750e-12], 250e-12)

@@ -1,0 +1,57 @@
+# sumilo
+
+sumilo is a 16-phase injection-locked clock multiplier for the receiver of an ASAP7 serial link. A
+400 to 500 MHz reference is multiplied by 8 to 3.2 to 4.0 GHz, and sixteen phases feed the data and
+edge samplers of four 32 Gb/s lanes. An eight-stage pseudo-differential ring is injected on every
+rising edge of the reference. At the falling edge, four ring cycles later, one flip-flop samples the
+ring divided by 8, and the accumulated sign retunes the ring's free-running frequency through its
+fine trim (background frequency acquisition with alternate injection, after the report on ILRO
+frequency tuning, Section IV.B). It is a pre-layout design on the predictive low-threshold FinFET
+models of the ASAP7 PDK.
+
+```
+ ref ──┬─► injector ──► pulse ───────────────┐
+       │                                     ▼
+       │   bias ──► starving bias ──► ring (8 pseudo-differential stages) ──► 16 phase buffers ──► ph[15:0], 3 fF each
+       │    ▲ trim[8:0]                 ▲ band[4:0]      │ auxiliary taps
+       │    │                           │                ├──► div8 (TSPC) ──────────► sampler D (4 bits)
+       └─► sample clock (falling edge) ─┼────────────────┼──► sampler (TSPC) ────────► bb_sample, div_state[2:0]
+            │                           │                └──► monitor front end ─────► cnt[10:0]
+            ▼                           │
+          logic (reference domain): tracking accumulator (built), sequencer and monitor (not built yet)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+Two commands do all set-up on a fresh machine with the ASAP7 PDK under `$PDK_ROOT`, ngspice,
+Icarus Verilog and the `signoff` command:
+
+| Command | What it does |
+|---|---|
+| `make loop` | the main job: builds the logic and runs the closed loop on transistors at the typical corner, printing its figures (`CORNER=ss` or `ff` for the others) |
+| `make test` | the tests: unit tests of the measurements and the logic, then `signoff run signoff/sumilo.toml` whole, then prints `signoff/pending` |
+
+`make ring CORNER=tt` runs the ring bench alone. CI runs `.ci/run`, which installs the packages it
+uses and then runs `make test`.
+
+`signoff` is a tool the project needs. It judges the benches against the specification's rows,
+which live in `signoff/sumilo.limits.toml`, an exact copy of the locked limits. Only a run whose
+last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only items that
+are listed in `signoff/pending`, each with its reason, and that list is the one record of what is
+not met yet.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one hand-written SPICE subcircuit per block, and `sumilo.sp`, the analog top level |
+| `rtl/` | the logic in SystemVerilog and its co-simulation shell |
+| `benches/` | the command benches that signoff runs (`ring.py`, `loop.py`, `injection.py`), their measurement code, bench fixtures, and each block's development decks |
+| `benches/dev/` | the behavioural development loop, never used by a signed-off bench |
+| `tests/` | unit tests of the measurements and the logic; `tests/cases/` holds inputs written here |
+| `doc/` | the datasheet, the review table and one note for every design failure |
+| `signoff/` | the configuration, the locked limits and the pending list |
