@@ -15,13 +15,14 @@ PHASE_NODES = ["n0", "p1", "n2", "p3", "n4", "p5", "n6", "p7",
 TARGET_PERIOD = 250e-12
 PROBE_BANDS = (0, 16)
 TRIM_CODE = 256                   # mid-code
-STRENGTH_CODE = {"tt": 3, "ss": 3, "ff": 3}
+STRENGTH_CODE = {"tt": 3, "ss": 2, "ff": 3}
 SWEEP_POINTS = 8
 BETA_OFFSET_UI = 0.04
-WARMUP_PERIODS = 8.0              # slow settling of the ring, once, before the snapshot
-RESTART_PERIODS = 0.35            # from the snapshot to the first injection
-PULSE_ESTIMATE_UI = 0.55          # buffer delay plus pulse, for placing windows only
-SETTLE_PERIODS = 0.75             # from the end of the pulse to the measured window
+WARMUP_PERIODS = 6.0              # slow settling of the ring, once, before the snapshot
+RESTART_PERIODS = 0.15            # from the snapshot to the first injection
+PULSE_ESTIMATE_UI = 0.7           # buffer delay plus pulse, for placing windows only
+SETTLE_PERIODS = 0.5              # from the end of the pulse to the measured window
+WINDOW_CROSSINGS = 8              # ring crossings compared in each injected run
 REF_RISE = 20e-12
 REF_RESISTANCE = 50.0
 STEP_TIMING = 1.25e-12
@@ -29,10 +30,11 @@ STEP_FREQUENCY = 3e-12
 EDGE_SPREAD_LIMIT_UI = 0.02
 OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 
-# nodes held by the bench's sources, and the injector's own, which the operating point sets
-DRIVEN_NODES = ({"vdd", "bias_en", "inj_en", "str0", "str1", "refsrc", "ref"}
-                | {"trim%d" % k for k in range(9)} | {"band%d" % k for k in range(5)})
-FREE_PREFIXES = ("xinj.",)
+# nodes held by the bench's sources, and the enable latch, which differs between runs:
+# the operating point sets them
+DRIVEN_NODES = ({"vdd", "bias_en", "inj_en", "str0", "str1", "refsrc", "ref", "xinj.enq",
+                 "xinj.enqb"} | {"trim%d" % k for k in range(9)} | {"band%d" % k for k in range(5)})
+FREE_PREFIXES = ("xinj.xlen.",)
 
 
 class MeasureError(Exception):
@@ -42,8 +44,9 @@ class MeasureError(Exception):
 # MEASUREMENT ARITHMETIC
 
 def check_log(log):
+    # a singular matrix inside gmin stepping is only a warning, and the stepping goes on
     for pattern in (r"^[ \t]*error", r"failed!", r"aborted", r"timestep too small",
-                    r"singular matrix", r"no such vector"):
+                    r"no such vector", r"gmin stepping failed", r"source stepping failed"):
         match = re.search(pattern, log, re.I | re.M)
         if match:
             start = log.rfind("\n", 0, match.start()) + 1
@@ -118,12 +121,12 @@ def phase_shift_ui(natural_edges, injected_edges, period):
     shifts = []
     for node, instant in injected_edges.items():
         if node not in natural_edges:
-            raise MeasureError("node %s has no free-running edges" % node)
+            raise MeasureError("%s has no free-running edges" % (node,))
         times = clean_edges(natural_edges[node])
         if not math.isfinite(instant):
-            raise MeasureError("edge of node %s not finite" % node)
+            raise MeasureError("edge of %s not finite" % (node,))
         if instant < times[0] - 0.5 * period or instant > times[-1] + 0.5 * period:
-            raise MeasureError("edge of node %s outside the free-running run" % node)
+            raise MeasureError("edge of %s outside the free-running run" % (node,))
         nearest = times[np.argmin(np.abs(times - instant))]
         shifts.append(float(wrap_ui((nearest - instant) / period)))
     shifts = np.array(shifts)
@@ -171,46 +174,50 @@ def slope(phase_low, shift_low, phase_high, shift_high):
     return (shift_high - shift_low) / span
 
 
-def peaks(phases, shifts):
+def peaks(phases, shifts, refine=False):
     """Positive and negative peak of evenly spaced samples over one period.
 
-    A parabola through the largest sample and its two neighbours refines each peak.
+    With refine, a parabola through the largest sample and its two neighbours
+    sets each peak; on a flat-topped response it errs high.
     """
     phases, shifts = sorted_samples(phases, shifts)
     steps = np.diff(np.append(phases, phases[0] + 1.0))
     if np.max(np.abs(steps - 1.0 / phases.size)) > 0.1 / phases.size:
         raise MeasureError("phase samples are not evenly spaced")
 
-    def refined(values):
+    def largest(values):
         index = int(np.argmax(values))
         left, centre, right = values[index - 1], values[index], values[(index + 1) % values.size]
         curvature = left - 2 * centre + right
-        if curvature >= 0:
+        if not refine or curvature >= 0:
             return float(centre)
         offset = 0.5 * (left - right) / curvature
         return float(centre - 0.25 * (left - right) * offset)
 
-    return refined(shifts), -refined(-shifts)
+    return largest(shifts), -largest(-shifts)
 
 
 def figures(sweep_phases, sweep_shifts, beta_points):
     """Pmax, beta, lock range and correction cap from the measured phase response.
 
-    beta_points holds (phase, shift) on either side of the stable point.
+    beta_points holds (phase, shift) on either side of the stable point. Pmax is
+    the smaller of the two sampled peaks, so that the lock range holds both ways
+    and errs low; the cap takes the refined peaks, so it errs high.
     """
     positive, negative = peaks(sweep_phases, sweep_shifts)
     if not (positive > 0 > negative):
         raise MeasureError("response does not change sign")
     (phase_low, shift_low), (phase_high, shift_high) = sorted(beta_points)
     beta = slope(phase_low, shift_low, phase_high, shift_high)
-    largest = max(positive, -negative, abs(shift_low), abs(shift_high))
+    refined_positive, refined_negative = peaks(sweep_phases, sweep_shifts, refine=True)
+    largest = max(refined_positive, -refined_negative, abs(shift_low), abs(shift_high))
     pmax = min(positive, -negative)
     return {"pmax_ui": pmax, "beta": beta, "lock_range_pct": 100.0 * pmax / 8.0,
             "pulse_cap_ui": largest}
 
 
 def restart_lines(snapshot):
-    """.ic lines of a node-voltage snapshot, less the driven nodes and the injector's own."""
+    """.ic lines of a node-voltage snapshot, less the driven nodes and the enable latch."""
     lines = []
     for line in snapshot.splitlines():
         match = re.match(r"\s*\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line, re.I)
@@ -237,21 +244,33 @@ def bits(value, count):
     return [(value >> k) & 1 for k in range(count)]
 
 
+def control_levels(band, strength, inject):
+    levels = {"bias_en": 1, "inj_en": int(inject)}
+    levels.update(("trim%d" % k, bit) for k, bit in enumerate(bits(TRIM_CODE, 9)))
+    levels.update(("band%d" % k, bit) for k, bit in enumerate(bits(band, 5)))
+    levels.update(("str%d" % k, bit) for k, bit in enumerate(bits(strength, 2)))
+    return levels
+
+
 def source_lines(band, strength, inject, ref_edge):
-    lines = ["Vdd vdd 0 {vdd}", "Vbias_en bias_en 0 {vdd}"]
-    for k, bit in enumerate(bits(TRIM_CODE, 9)):
-        lines.append("Vtrim%d trim%d 0 %s" % (k, k, "{vdd}" if bit else "0"))
-    for k, bit in enumerate(bits(band, 5)):
-        lines.append("Vband%d band%d 0 %s" % (k, k, "{vdd}" if bit else "0"))
-    for k, bit in enumerate(bits(strength, 2)):
-        lines.append("Vstr%d str%d 0 %s" % (k, k, "{vdd}" if bit else "0"))
-    lines.append("Vinj_en inj_en 0 %s" % ("{vdd}" if inject else "0"))
+    lines = ["Vdd vdd 0 {vdd}"]
+    for node, bit in control_levels(band, strength, inject).items():
+        lines.append("V%s %s 0 %s" % (node, node, "{vdd}" if bit else "0"))
     if ref_edge is None:
         lines.append("Vref refsrc 0 0")
     else:
         lines.append("Vref refsrc 0 PWL(0 0 %.6e 0 %.6e {vdd})" % (ref_edge, ref_edge + REF_RISE))
     lines.append("Rref refsrc ref %g" % REF_RESISTANCE)
     return lines
+
+
+def source_initials(band, strength, inject):
+    # the run starts without an operating point, so the driven nodes and the enable latch
+    # are set here; the reference is low at the start of every run
+    levels = control_levels(band, strength, inject)
+    levels.update({"vdd": 1, "refsrc": 0, "ref": 0, "xinj.enq": int(inject),
+                   "xinj.enqb": 1 - int(inject)})
+    return [".ic v(%s)=%s" % (node, "{vdd}" if bit else "0") for node, bit in levels.items()]
 
 
 def initial_lines():
@@ -300,12 +319,13 @@ def deck(header, netlist, band, strength, inject, ref_edge, stop, step, measures
         lines.append("Cph%d ph%d 0 3f" % (index, index))
         lines.append("Cwph%d ph%d 0 {cwire}" % (index, index))
         lines.append("Caux%d aux%d 0 0.5f" % (index, index))  # one TSPC clock input
-    lines += [""] + (initial if initial is not None else initial_lines())
+    lines += [""] + source_initials(band, strength, inject)
+    lines += initial if initial is not None else initial_lines()
     lines += [".options method=trap",
               "",
               ".control",
               "set num_threads=1",
-              "tran 1p %.6e 0 %.4e" % (stop, step)]
+              "tran 1p %.6e 0 %.4e uic" % (stop, step)]
     lines += ["meas tran %s" % text for text in measures]
     if snapshot is not None:
         lines.append("wrnodev %s" % snapshot)
@@ -323,7 +343,8 @@ class Bench:
         self.netlist = netlist
         self.folder = folder
         self.half = vdd / 2
-        self.strength = STRENGTH_CODE.get(corner, 3)
+        process = os.environ.get("SIGNOFF_PROCESS", corner)
+        self.strength = STRENGTH_CODE.get(corner, STRENGTH_CODE.get(process, 3))
         self.report = report
         self.restart = None
         self.runs = 0
@@ -362,15 +383,15 @@ class Bench:
     def choose_band(self):
         low, high = PROBE_BANDS
         longest = 1.6 * TARGET_PERIOD
-        period_low = self.free_period("probe%d" % low, low, 3.1 * longest, longest)
+        period_low = self.free_period("probe%d" % low, low, 2.7 * longest, longest)
         if period_low >= 0.98 * TARGET_PERIOD:
             return low, period_low
         longest = 2.5 * TARGET_PERIOD
-        period_high = self.free_period("probe%d" % high, high, 3.1 * longest, longest)
+        period_high = self.free_period("probe%d" % high, high, 2.7 * longest, longest)
         per_code = (period_high - period_low) / (high - low)
         if per_code <= 0:
             raise MeasureError("period does not grow with the band code")
-        band = min(max(int(round((TARGET_PERIOD - period_low) / per_code)), low), high)
+        band = min(max(int(round((TARGET_PERIOD - period_low) / per_code)), 0), 31)
         return band, period_low + per_code * band
 
     def warm_up(self, band, period_guess):
@@ -381,8 +402,8 @@ class Bench:
         return period
 
     def natural(self, band, period, stop):
-        start = 0.25 * period
-        count = int((stop - start) / period - 0.2)
+        start = 0.0
+        count = int((stop - start) / period - 0.05)
         names, measures = [], []
         for node in PHASE_NODES:
             for direction in ("rise", "fall"):
@@ -398,29 +419,25 @@ class Bench:
     def injected(self, name, band, instant, natural, period, width_probe):
         ref_edge = instant - REF_RISE / 2
         window = measure_window(instant, period)
-        # the first crossing of each node after the window, rising or falling
-        chosen = {}
-        for node in PHASE_NODES:
-            candidates = []
-            for direction in ("rise", "fall"):
-                later = natural[(node, direction)]
-                later = later[later >= window]
-                if later.size == 0:
-                    raise MeasureError("free-running run too short for %s" % name)
-                candidates.append((later[0], direction))
-            chosen[node] = min(candidates)[1]
+        # the first crossings after the window, a quarter period of them
+        upcoming = sorted((times[times >= window][0], node, direction)
+                          for (node, direction), times in natural.items()
+                          if np.any(times >= window))
+        if len(upcoming) < len(natural):
+            raise MeasureError("free-running run too short for %s" % name)
+        chosen = [(node, direction) for _, node, direction in upcoming[:WINDOW_CROSSINGS]]
         names, measures = [], []
-        for node in PHASE_NODES:
-            names.append("i_%s" % node)
-            measures.append(edge_measure(names[-1], node, self.half, chosen[node], 1,
+        for node, direction in chosen:
+            names.append("i_%s_%s" % (node, direction))
+            measures.append(edge_measure(names[-1], node, self.half, direction, 1,
                                          window - 0.25 * period))
         if width_probe:
             names += ["w_start", "w_end"]
             measures.append(edge_measure("w_start", "xinj.gpa", self.half, "fall", 1, ref_edge))
             measures.append(edge_measure("w_end", "xinj.gpa", self.half, "rise", 1, ref_edge))
-        values = self.simulate(name, band, True, ref_edge, window + 0.85 * period, STEP_TIMING,
+        values = self.simulate(name, band, True, ref_edge, window + 0.45 * period, STEP_TIMING,
                                measures, names)
-        edges = {(node, chosen[node]): values["i_%s" % node] for node in PHASE_NODES}
+        edges = {key: values["i_%s_%s" % key] for key in chosen}
         width = values["w_end"] - values["w_start"] if width_probe else None
         return edges, width
 
@@ -438,7 +455,7 @@ def run(header, netlist, folder, corner, vdd, report):
 
     # FREE-RUNNING EDGES
     first = RESTART_PERIODS * period_warm
-    latest = first + 2.0 * period_warm
+    latest = first + 1.05 * period_warm
     natural = bench.natural(band, period_warm, measure_window(latest, period_warm)
                             + 2.0 * period_warm)
     rising = natural[("n0", "rise")]
@@ -446,7 +463,9 @@ def run(header, netlist, folder, corner, vdd, report):
     anchor = rising[np.searchsorted(rising, first)]
 
     def measure(name, fraction, width_probe=False):
+        # the earliest instant at this phase after the restart
         instant = anchor + fraction * period
+        instant -= period * math.floor((instant - first) / period)
         edges, width = bench.injected(name, band, instant, natural, period, width_probe)
         shift, spread = phase_shift_ui(natural, edges, period)
         if spread > EDGE_SPREAD_LIMIT_UI:

@@ -1,4 +1,5 @@
 """Loop bench: the whole transistor loop with the tracking accumulator in co-simulation, from preset codes."""
+import re
 import subprocess
 import sys
 
@@ -15,10 +16,13 @@ EDGE = 20e-12
 SOURCE_OHMS = 50
 PRESET_ERROR = 0.002
 PHASE_ERROR_UI = 0.2
-SETTLE_CYCLES = 10
+SETTLE_CYCLES = 8
 MEASURE_CYCLES = 4
+ALIGN_CYCLE = 3
+LOGIC_DELAY = 30e-12
 STEP = "1.25p"
 FIRST_EDGE_AFTER = 0.6e-9
+INJECTION_DELAY = 20e-12  # reference pad to the injected ph0 edge in lock, near 20 ps at tt
 
 
 def target():
@@ -26,45 +30,42 @@ def target():
 
 
 # FREE-RUNNING SEARCH
-def free_frequency(corner, points, name):
-    """Free-running frequency of the ring bench's deck at (band, code) points."""
-    return ring.sweep(corner, points, lambda band: 1.6e-9, name)
+def free_frequency(corner, band, code, lowest=None):
+    """Free-running frequency of the ring bench's deck at one band and trim code, long enough for
+    three edges at the lowest frequency expected."""
+    name = f"search_{band}_{code}"
+    lowest = lowest or 0.9 * target()
+    return ring.sweep(corner, [(band, code)], lambda band: 0.1e-9 + 3.4 / lowest, name)[band, code]
 
 
 def choose_codes(corner):
-    """Band by binary search at mid trim, then the trim by secant, for a ring PRESET_ERROR fast."""
+    """Band from the period's straight line over the band code, then the trim by secant, for a ring
+    PRESET_ERROR fast. The band capacitors add period in equal steps, so two end points place it."""
     goal = target() * (1 + PRESET_ERROR)
-    low, high = 0, 31
-    seen = {}
-    while low < high:
-        band = (low + high + 1) // 2
-        seen[band] = free_frequency(corner, [(band, 256)], f"search_band{band}")[band, 256]
-        if seen[band] >= goal:
-            low = band
-        else:
-            high = band - 1
-    band = low
-    if band not in seen:
-        seen[band] = free_frequency(corner, [(band, 256)], f"search_band{band}")[band, 256]
-    # the next band may sit nearer the goal at mid trim
-    if band < 31:
-        if band + 1 not in seen:
-            seen[band + 1] = free_frequency(corner, [(band + 1, 256)], f"search_band{band + 1}")[band + 1, 256]
-        if abs(seen[band + 1] - goal) < abs(seen[band] - goal):
-            band += 1
+    ends = {0: free_frequency(corner, 0, 256)}
+    ends[8] = free_frequency(corner, 8, 256, ends[0] / 2)
+    step = (1 / ends[8] - 1 / ends[0]) / 8
+    if step <= 0:
+        raise BenchError("period does not grow with the band code")
+    band = int(min(max(round((1 / goal - 1 / ends[0]) / step), 0), 31))
+    seen = dict(ends)
+    seen.setdefault(band, free_frequency(corner, band, 256))
+    neighbour = band + 1 if seen[band] > goal else band - 1
+    if 0 <= neighbour <= 31:
+        seen.setdefault(neighbour, free_frequency(corner, neighbour, 256))
+        if abs(seen[neighbour] - goal) < abs(seen[band] - goal):
+            band = neighbour
 
     codes = {256: seen[band]}
     code = 256
     slope = 0.00026 * seen[band]
     for attempt in range(3):
-        step = int(round((goal - codes[code]) / slope))
-        if step == 0:
+        change = int(round((goal - codes[code]) / slope))
+        following = min(max(code + change, 0), 511)
+        if change == 0 or following in codes:
             break
-        following = min(max(code + step, 0), 511)
-        if following in codes:
-            break
-        codes[following] = free_frequency(corner, [(band, following)], f"search_code{following}")[band, following]
-        slope = (codes[following] - codes[code]) / (following - code) if following != code else slope
+        codes[following] = free_frequency(corner, band, following)
+        slope = (codes[following] - codes[code]) / (following - code)
         if slope <= 0:
             raise BenchError(f"frequency does not rise with the trim code in band {band}")
         code = following
@@ -86,11 +87,77 @@ def logic_model(corner, code):
     return f'.model accumulator d_cosim simulation="ivlng" sim_args=["{folder / "accumulator.vvp"}"] delay=2.013p'
 
 
+def bias_point(corner, code):
+    """Node voltages of the bias at a trim code, from an operating point of the bias alone.
+
+    The bias sits inside a shell instance named like the IP, so its node names match the loop deck's.
+    """
+    trims = " ".join(f"trim{index}" for index in range(9))
+    lines = [corner.preamble("bias operating point"), "Vdd vdd 0 {vdd}", "Vbias_en bias_en_src 0 {vdd}",
+             "Xbias_en bias_en_src bias_en vdd 0 logic_out"]
+    for index, bit in enumerate(bits(code, 9)):
+        lines += [f"Vtrim{index} trim_src{index} 0 {corner.vdd if bit else 0}",
+                  f"Xtrim{index} trim_src{index} trim{index} vdd 0 logic_out"]
+    lines += [f".subckt bias_shell bias_en {trims} vdd vss",
+              f"Xbias bias_en {trims} vtn vtp vdd vss bias", ".ends",
+              f"Xip bias_en {trims} vdd 0 bias_shell",
+              ".control", "op", "print all", "echo point op done", ".endc", ".end"]
+    text = run_ngspice("\n".join(lines), corner.folder, "bias_op")
+    if not echoed(text, "point"):
+        raise BenchError("bias operating point did not finish")
+    held = {}
+    for name, value in re.findall(r"(?m)^(?:v\()?(xip\.[\w.#]+?)\)?\s*=\s*([-+0-9.eE]+)\s*$", text):
+        if "#" not in name:
+            held[name] = float(value)
+    if "xip.vtn" not in held or "xip.vtp" not in held:
+        raise BenchError("bias operating point gave no vtn or vtp")
+    return held
+
+
+def sampler_balance(corner, steps=12):
+    """Data-to-clock offset at which the bb_sample flop is balanced, found by bisection.
+
+    Returned as t(db) - t(sclk) at the decision, on the sampler's own inner nodes, so the loop run can
+    turn its measured margin into a timing offset.
+    """
+    falling = 1.0e-9
+    lines = [corner.preamble("sampler balance"), ".param skew=0", "Vdd vdd 0 {vdd}",
+             f"Vref refsrc 0 PWL(0 {{vdd}} {falling - EDGE / 2:.6e} {{vdd}} {falling + EDGE / 2:.6e} 0)",
+             "Xref refsrc refb vdd 0 logic_out",
+             f"Vd0 d0src 0 PWL(0 0 {{{falling:.6e}+skew}} 0 {{{falling + EDGE:.6e}+skew}} {{vdd}})",
+             "Xd0 d0src d0 vdd 0 logic_out",
+             "Vd1 d1 0 0", "Vd2 d2 0 0", "Vd3 d3 0 0",
+             "Xsampler refb d0 d1 d2 d3 q0 q1 q2 q3 vdd 0 sampler",
+             "Xread q0 vdd 0 logic_in",
+             ".control"]
+    low, high = -60e-12, 60e-12
+    # one run per step; the interval halves each time on the sign of the sampled bit
+    for step in range(steps):
+        skew = (low + high) / 2
+        deck = "\n".join(lines + [f"alterparam skew={skew:.6e}", "reset", f"tran {STEP} {falling + 0.6e-9:.6e} uic",
+                                   "wrdata balance.txt v(q0) v(xsampler.db) v(xsampler.sclk)", "echo point done", ".endc", ".end"])
+        text = run_ngspice(deck, corner.folder, "balance")
+        if not echoed(text, "point"):
+            raise BenchError("sampler balance run did not finish")
+        time, (q0, data, clock) = read_wrdata(corner.folder / "balance.txt")
+        if q0[-1] > corner.vdd / 2:
+            low = skew
+        else:
+            high = skew
+    data_edge = measure.crossings(time, data, corner.vdd / 2)
+    clock_edge = measure.crossings(time, clock, corner.vdd / 2)
+    if data_edge.size == 0 or clock_edge.size == 0:
+        raise BenchError("sampler balance run shows no data or clock edge")
+    if high - low > 0.1e-12 or low <= -59e-12 or high >= 59e-12:
+        raise BenchError("sampler balance did not converge inside the search window")
+    return float(data_edge[-1] - clock_edge[-1])
+
+
 def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
 
-def loop_deck(corner, band, code, strength, first_edge, stop, model, probes):
+def loop_deck(corner, band, code, strength, first_edge, stop, model, probes, held=None):
     vdd = corner.vdd
     period = 1 / REFERENCE
     width = period / 2 + DUTY_ERROR - EDGE
@@ -103,15 +170,23 @@ def loop_deck(corner, band, code, strength, first_edge, stop, model, probes):
              "* STATIC CONTROLS"]
     static = {f"band{index}": bit for index, bit in enumerate(bits(band, 5))}
     static |= {f"str{index}": bit for index, bit in enumerate(bits(strength, 2))}
-    static |= {"inj_en": 1, "bias_en": 1, "div_rst": 0, "cnt_clr": 0}
+    static |= {"inj_en": 1, "bias_en": 1}
     for name, bit in static.items():
         lines += [f"V{name} {name}_src 0 {vdd if bit else 0}", f"X{name} {name}_src {name} vddl 0 logic_out"]
+    # The divider is held in reset and released just after a reference edge, as the logic's align
+    # step does, once the injection has pulled the ring in; the accumulator starts after that.
+    release = first_edge + ALIGN_CYCLE * period + LOGIC_DELAY
+    enable = first_edge + (ALIGN_CYCLE + 2) * period + LOGIC_DELAY
+    lines += [f"Vdiv_rst div_rst_src 0 PWL(0 {{vdd}} {release:.6e} {{vdd}} {release + EDGE:.6e} 0)",
+              "Xdiv_rst div_rst_src div_rst vddl 0 logic_out"]
     count_from = first_edge + (SETTLE_CYCLES - 0.25) * period
     count_to = count_from + MEASURE_CYCLES * period
     lines += ["* monitor window over the measured cycles",
               f"Vcnt_en cnt_en_src 0 PWL(0 0 {count_from:.6e} 0 {count_from + EDGE:.6e} {vdd} "
               f"{count_to:.6e} {vdd} {count_to + EDGE:.6e} 0)",
               "Xcnt_en cnt_en_src cnt_en vddl 0 logic_out",
+              "Vcnt_clr cnt_clr_src 0 PWL(0 {vdd} 0.3013n {vdd} 0.3213n 0)",
+              "Xcnt_clr cnt_clr_src cnt_clr vddl 0 logic_out",
               "* TRACKING ACCUMULATOR",
               model,
               ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=2.013p fall_delay=2.013p)",
@@ -120,7 +195,8 @@ def loop_deck(corner, band, code, strength, first_edge, stop, model, probes):
               "Vhigh logic_high 0 {vdd}",
               "Vlow logic_low 0 0",
               "Ain [refb rst_src bb_sample] [d_clk d_rst_n d_sample] to_logic",
-              "Actl [logic_high logic_high logic_low logic_low logic_low] [d_enable d_gear d_auto d_hold d_load] to_logic",
+              f"Venable enable_src 0 PWL(0 0 {enable:.6e} 0 {enable + EDGE:.6e} {{vdd}})",
+              "Actl [enable_src logic_high logic_low logic_low logic_low] [d_enable d_gear d_auto d_hold d_load] to_logic",
               "Aacc [d_clk d_rst_n d_sample d_enable d_gear d_auto d_hold d_load "
               + " ".join(["d_low"] * 9) + "] [" + " ".join(f"d_trim{index}" for index in range(8, -1, -1))
               + " d_at_end d_tracking] accumulator",
@@ -138,8 +214,12 @@ def loop_deck(corner, band, code, strength, first_edge, stop, model, probes):
     lines += [f"Xlane{k} ph{k} 0 lane_load" for k in range(16)]
     lines += [f"Xread_{net} {net} vddl 0 logic_in" for net in ["refb", "bb_sample", "div_state0", "div_state1", "div_state2"]
               + [f"cnt{index}" for index in range(11)]]
+    # The dynamic nodes of the TSPC blocks have no DC solution, so the run starts from uic with the ring
+    # on a travelling edge and the bias at its own operating point; the divider is then reset.
     lines += [ring.START.replace("v(", "v(xip.")]
-    lines += [".control", f"tran {STEP} {stop:.6e}", f"wrdata loop.txt {' '.join(probes)}",
+    if held:
+        lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in held.items())]
+    lines += [".control", f"tran {STEP} {stop:.6e} uic", f"wrdata loop.txt {' '.join(probes)}",
               "echo point loop done", ".endc", ".end"]
     return "\n".join(lines)
 
@@ -152,11 +232,13 @@ def bench(corner):
                              lambda text: print(text, file=sys.stderr))
     strength = injection.STRENGTH_CODE.get(corner.name, 3)
     model = logic_model(corner, code)
+    held = bias_point(corner, code)
+    balance = sampler_balance(corner)
 
     # free-running run of the closed-loop deck, to place the first reference edge
     probes = ["v(xip.n0)"]
-    free = loop_deck(corner, band, code, strength, 50e-9, 1.4e-9, model, probes)
-    text = run_ngspice(free.replace("PULSE(0 {vdd} 4.999", "PULSE(0 {vdd} 4.999"), corner.folder, "free")
+    free = loop_deck(corner, band, code, strength, 50e-9, 1.0e-9, model, probes, held)
+    text = run_ngspice(free, corner.folder, "free")
     if not echoed(text, "point"):
         raise BenchError("free-running run did not finish")
     time, (node,) = read_wrdata(corner.folder / "loop.txt")
@@ -166,18 +248,19 @@ def bench(corner):
         raise BenchError("ring did not start in the free-running run")
     period = float(np.mean(np.diff(edges)))
     anchor = edges[np.searchsorted(edges, FIRST_EDGE_AFTER)]
-    delay_guess = response.get("delay_s", 0.0)
-    first_edge = anchor - delay_guess - PHASE_ERROR_UI * period
+    # the ring starts early by PHASE_ERROR_UI, so the injection must retard it
+    first_edge = anchor - INJECTION_DELAY + PHASE_ERROR_UI * period
 
     # closed loop
     cycles = SETTLE_CYCLES + MEASURE_CYCLES
     stop = first_edge + (cycles + 0.3) / REFERENCE
-    probes = [f"v(ph{k})" for k in range(16)] + ["v(ref)", "v(bb_sample)", "i(vdd)"] + [f"v(cnt{index})" for index in range(11)]
-    text = run_ngspice(loop_deck(corner, band, code, strength, first_edge, stop, model, probes), corner.folder, "loop")
+    probes = ([f"v(ph{k})" for k in range(16)] + ["v(ref)", "v(bb_sample)", "i(vdd)", "v(xip.xsampler.sclk)", "v(xip.xsampler.db)"]
+              + [f"v(cnt{index})" for index in range(11)])
+    text = run_ngspice(loop_deck(corner, band, code, strength, first_edge, stop, model, probes, held), corner.folder, "loop")
     if not echoed(text, "point"):
         raise BenchError("closed-loop run did not finish")
     time, columns = read_wrdata(corner.folder / "loop.txt")
-    outputs, (reference, sample, supply), counts = columns[:16], columns[16:19], columns[19:]
+    outputs, (reference, sample, supply, clock, data), counts = columns[:16], columns[16:21], columns[21:]
 
     ref_edges = measure.crossings(time, reference, corner.vdd / 2)
     ring_edges = [measure.crossings(time, output, corner.vdd / 2) for output in outputs]
@@ -189,7 +272,16 @@ def bench(corner):
     tie = [measure.tie_peak_to_peak(edges[(edges >= window[0]) & (edges < window[-1])], 1 / target())
            for edges in ring_edges]
     inside = (time >= window[0]) & (time <= window[-1])
-    power = -np.trapz(supply[inside], time[inside]) / (window[-1] - window[0]) * corner.vdd
+    power = -np.trapezoid(supply[inside], time[inside]) / (window[-1] - window[0]) * corner.vdd
+    # timing offset: the ring's lead at the sample against the sampler's margin there
+    falls = measure.crossings(time, reference, corner.vdd / 2, "fall")
+    falls = falls[(falls > window[0]) & (falls < window[-1])]
+    clock_edges = measure.first_after(measure.crossings(time, clock, corner.vdd / 2), falls) + falls
+    data_edges = measure.first_after(measure.crossings(time, data, corner.vdd / 2), falls) + falls
+    margin = float(np.mean(clock_edges + balance - data_edges))
+    gain = 4 * (2 / response["beta"] - 1)
+    lead = gain * (preset_frequency / target() - 1) / target()
+    delta = lead - margin
     settled = measure.first_after(ring_edges[0], window).mean()
     initial = ((anchor - first_edge) - settled) / period
     initial -= np.round(initial)
@@ -197,12 +289,16 @@ def bench(corner):
     figure("locked", 1.0 if is_locked and sign_right else 0.0)
     figure("dj_pp_ps", measure.worst(tie) * 1e12)
     figure("power_mw", power * 1e3)
+    figure("delta_ps", delta * 1e12)
+    figure("sampler_margin_ps", margin * 1e12)
     figure("pmax_ui", response["pmax_ui"])
     figure("lock_range_pct", response["lock_range_pct"])
     figure("beta", response["beta"])
     figure("preset_error_pct", (preset_frequency / target() - 1) * 100)
     figure("initial_error_ui", initial)
     figure("phase_movement_ps", movement * 1e12)
+    count = sum(1 << index for index, bit in enumerate(counts) if bit[-1] > corner.vdd / 2)
+    figure("monitor_count", count)
     figure("band", band)
     figure("trim", code)
     print(f"ring cycles per reference cycle {list(counts_per_cycle)}, samples {list(reads.astype(int))}", file=sys.stderr)

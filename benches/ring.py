@@ -103,6 +103,27 @@ def startup(corner):
     return good == len(cases)
 
 
+def tuning_figures(low, high):
+    """Range, overlap and step figures from each band's slowest and fastest free-running frequency."""
+    low = np.asarray(low, dtype=float)
+    high = np.asarray(high, dtype=float)
+    if low.ndim != 1 or low.shape != high.shape or low.size < 2 or not np.all(np.isfinite(low) & np.isfinite(high)):
+        raise BenchError("tuning table is incomplete")
+    if np.any(high <= low):
+        raise BenchError("a band's fastest trim is not faster than its slowest")
+    if np.any(np.diff(low) >= 0):
+        raise BenchError("frequency does not fall with every band step")
+    overlap = (high[1:] - low[:-1]) / low[:-1] * 100
+    return {
+        "f_low_ghz": low[-1] / 1e9,
+        "f_high_ghz": high[0] / 1e9,
+        "overlap_min_pct": overlap.min(),
+        "band_step_max_pct": ((low[:-1] / low[1:] - 1) * 100).max(),
+        "trim_range_min_pct": ((high / low - 1) * 100).min(),
+        "tuning_ratio": high[0] / low[-1],
+    }
+
+
 def bench(corner):
     first = sweep(corner, [(0, 0), (BANDS - 1, 0)], lambda band: 2.5e-9, "ring_ends")
     fast, slow = first[0, 0], first[BANDS - 1, 0]
@@ -115,16 +136,11 @@ def bench(corner):
     freq = sweep(corner, points, stop_of, "ring")
     low = np.array([freq[band, TRIM_ENDS[0]] for band in range(BANDS)])
     high = np.array([freq[band, TRIM_ENDS[1]] for band in range(BANDS)])
-    if np.any(np.diff(low) >= 0):
-        raise BenchError("frequency does not fall with every band step")
-    overlap = (high[1:] - low[:-1]) / low[:-1] * 100
-    step = (low[:-1] / low[1:] - 1) * 100
-    figure("f_low_ghz", low[-1] / 1e9)
-    figure("f_high_ghz", high[0] / 1e9)
-    figure("overlap_min_pct", overlap.min())
-    figure("band_step_max_pct", step.max())
-    figure("trim_range_min_pct", ((high / low - 1) * 100).min())
-    figure("tuning_ratio", high[0] / low[-1])
+    table = corner.folder / "tuning.csv"
+    table.write_text("band,slowest_ghz,fastest_ghz\n" + "".join(
+        f"{band},{low[band] / 1e9:.5f},{high[band] / 1e9:.5f}\n" for band in range(BANDS)))
+    for name, value in tuning_figures(low, high).items():
+        figure(name, value)
     figure("start_ok", 1.0 if startup(corner) else 0.0)
 
 

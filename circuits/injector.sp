@@ -47,64 +47,86 @@ Cwxn2 xn2 vss {cwire}
 .ends
 
 * PULL-UP AND PULL-DOWN SEGMENTS
-* base 4 fins, str0 adds 1 and str1 adds 2, so the codes give 4 to 7 fins
+* base 3 fins, str0 adds 1 and str1 adds 2, so the codes give 3 to 6 fins
 .subckt injector_pull_up node gbase gstr0 gstr1 vdd
-Nbase node gbase vdd vdd pmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}
+Nbase node gbase vdd vdd pmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+44n)} pdej={2*(3*27n+44n)}
 Nstr0 node gstr0 vdd vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 Nstr1 node gstr1 vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
 .ends
 
 .subckt injector_pull_down node gbase gstr0 gstr1 vss
-Nbase node gbase vss vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}
+Nbase node gbase vss vss nmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+44n)} pdej={2*(3*27n+44n)}
 Nstr0 node gstr0 vss vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 Nstr1 node gstr1 vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
 .ends
 
 * DUMMY SEGMENTS
-* One device, held off, stands for the three segments: the same 7 fins, and the junction perimeter of
+* One device, held off, stands for the three segments: the same 6 fins and the junction perimeter of
 * three devices, so the node load matches while the simulation carries a third of the devices.
 .subckt injector_up_dummy node vdd
-Nup node vdd vdd vdd pmos_lvt nfin=7 l=21n asej={7*27n*44n} adej={7*27n*44n} psej={2*(7*27n+3*44n)} pdej={2*(7*27n+3*44n)}
+Nup node vdd vdd vdd pmos_lvt nfin=6 l=21n asej={6*27n*44n} adej={6*27n*44n} psej={2*(6*27n+3*44n)} pdej={2*(6*27n+3*44n)}
 .ends
 
 .subckt injector_down_dummy node vss
-Ndown node vss vss vss nmos_lvt nfin=7 l=21n asej={7*27n*44n} adej={7*27n*44n} psej={2*(7*27n+3*44n)} pdej={2*(7*27n+3*44n)}
+Ndown node vss vss vss nmos_lvt nfin=6 l=21n asej={6*27n*44n} adej={6*27n*44n} psej={2*(6*27n+3*44n)} pdej={2*(6*27n+3*44n)}
 .ends
 
 * REPLICA RING STAGES
+* Three ring stages, each output carrying two more ring-node loads (next stage input, phase buffer
+* input, band bank, dummy segments and wire), give about 0.48 of the ring period. This split tracks
+* the ring within 4 % over the bands, where one stage with more load drifts by 30 %.
 .subckt injector_replica inp inn outp outn band0 band1 band2 band3 band4 vtn vtp vdd vss
-Xs1 inp inn mp mn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
-Xs2 mp mn outn outp band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
-Xnmp mp nxmp vdd vss vdd vss ring_inverter nfin=16 l=30n m={rm1}
-Xbmp mp bxmp vdd vss vdd vss ring_inverter nfin=8 l=21n m={rm1}
-Xcmp mp band0 band1 band2 band3 band4 vss ring_band m={rm1}
-Xump mp vdd injector_up_dummy m={rm1}
-Xdmp mp vss injector_down_dummy m={rm1}
-Cxmp mp vss {{rm1}*cwire}
-Xnmn mn nxmn vdd vss vdd vss ring_inverter nfin=16 l=30n m={rm1}
-Xbmn mn bxmn vdd vss vdd vss ring_inverter nfin=8 l=21n m={rm1}
-Xcmn mn band0 band1 band2 band3 band4 vss ring_band m={rm1}
-Xumn mn vdd injector_up_dummy m={rm1}
-Xdmn mn vss injector_down_dummy m={rm1}
-Cxmn mn vss {{rm1}*cwire}
-Xnoutp outp nxoutp vdd vss vdd vss ring_inverter nfin=16 l=30n m={rm2}
-Xboutp outp bxoutp vdd vss vdd vss ring_inverter nfin=8 l=21n m={rm2}
-Xcoutp outp band0 band1 band2 band3 band4 vss ring_band m={rm2}
-Xuoutp outp vdd injector_up_dummy m={rm2}
-Xdoutp outp vss injector_down_dummy m={rm2}
-Cxoutp outp vss {{rm2}*cwire}
-Xnoutn outn nxoutn vdd vss vdd vss ring_inverter nfin=16 l=30n m={rm2}
-Xboutn outn bxoutn vdd vss vdd vss ring_inverter nfin=8 l=21n m={rm2}
-Xcoutn outn band0 band1 band2 band3 band4 vss ring_band m={rm2}
-Xuoutn outn vdd injector_up_dummy m={rm2}
-Xdoutn outn vss injector_down_dummy m={rm2}
-Cxoutn outn vss {{rm2}*cwire}
-Cwmp mp vss {cwire}
-Cwmn mn vss {cwire}
-Cwnxmp nxmp vss {cwire}
-Cwbxmp bxmp vss {cwire}
-Cwnxmn nxmn vss {cwire}
-Cwbxmn bxmn vss {cwire}
+Xs1 inp inn ap an band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
+Xs2 ap an bp bn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
+Xs3 bp bn outp outn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
+Xnap ap nxap vdd vss vdd vss ring_inverter nfin=16 l=21n m=2
+Xbap ap bxap vdd vss vdd vss ring_inverter nfin=8 l=21n m=2
+Xcap ap band0 band1 band2 band3 band4 vss ring_band m=2
+Xuap ap vdd injector_up_dummy m=2
+Xdap ap vss injector_down_dummy m=2
+Xnan an nxan vdd vss vdd vss ring_inverter nfin=16 l=21n m=2
+Xban an bxan vdd vss vdd vss ring_inverter nfin=8 l=21n m=2
+Xcan an band0 band1 band2 band3 band4 vss ring_band m=2
+Xuan an vdd injector_up_dummy m=2
+Xdan an vss injector_down_dummy m=2
+Xnbp bp nxbp vdd vss vdd vss ring_inverter nfin=16 l=21n m=2
+Xbbp bp bxbp vdd vss vdd vss ring_inverter nfin=8 l=21n m=2
+Xcbp bp band0 band1 band2 band3 band4 vss ring_band m=2
+Xubp bp vdd injector_up_dummy m=2
+Xdbp bp vss injector_down_dummy m=2
+Xnbn bn nxbn vdd vss vdd vss ring_inverter nfin=16 l=21n m=2
+Xbbn bn bxbn vdd vss vdd vss ring_inverter nfin=8 l=21n m=2
+Xcbn bn band0 band1 band2 band3 band4 vss ring_band m=2
+Xubn bn vdd injector_up_dummy m=2
+Xdbn bn vss injector_down_dummy m=2
+Xnoutp outp nxoutp vdd vss vdd vss ring_inverter nfin=16 l=21n m=2
+Xboutp outp bxoutp vdd vss vdd vss ring_inverter nfin=8 l=21n m=2
+Xcoutp outp band0 band1 band2 band3 band4 vss ring_band m=2
+Xuoutp outp vdd injector_up_dummy m=2
+Xdoutp outp vss injector_down_dummy m=2
+Xnoutn outn nxoutn vdd vss vdd vss ring_inverter nfin=16 l=21n m=2
+Xboutn outn bxoutn vdd vss vdd vss ring_inverter nfin=8 l=21n m=2
+Xcoutn outn band0 band1 band2 band3 band4 vss ring_band m=2
+Xuoutn outn vdd injector_up_dummy m=2
+Xdoutn outn vss injector_down_dummy m=2
+Cxap ap vss {2*cwire}
+Cxan an vss {2*cwire}
+Cxbp bp vss {2*cwire}
+Cxbn bn vss {2*cwire}
+Cxoutp outp vss {2*cwire}
+Cxoutn outn vss {2*cwire}
+Cwap ap vss {cwire}
+Cwan an vss {cwire}
+Cwbp bp vss {cwire}
+Cwbn bn vss {cwire}
+Cwnxap nxap vss {cwire}
+Cwbxap bxap vss {cwire}
+Cwnxan nxan vss {cwire}
+Cwbxan bxan vss {cwire}
+Cwnxbp nxbp vss {cwire}
+Cwbxbp bxbp vss {cwire}
+Cwnxbn nxbn vss {cwire}
+Cwbxbn bxbn vss {cwire}
 Cwnxoutp nxoutp vss {cwire}
 Cwbxoutp bxoutp vss {cwire}
 Cwnxoutn nxoutn vss {cwire}
@@ -132,17 +154,19 @@ Xls0 str0 s0q s0qb rclk refn vdd vss injector_latch
 Xls1 str1 s1q s1qb rclk refn vdd vss injector_latch
 
 * PULSE WIDTH REPLICA
+* same band code and trim bias as the ring, so the pulse stays near half a period
 Xrep rrep rrepn dp dn band0 band1 band2 band3 band4 vtn vtp vdd vss injector_replica
 
 * PULSE
 * The replica output is slow, so it is squared up before it ends the pulse.
-Xsq1 dp dpn vdd vss injector_inv nfin=2
-Xsq2 dpn dps vdd vss injector_inv nfin=4
-Xpg rclk dps enq plsb vdd vss injector_nand3 nfin=4
-Xpi plsb pls vdd vss injector_inv nfin=4
+Xsq1 dp dpn vdd vss injector_inv nfin=2 $ light load on the replica node
+Xsq2 dpn dps vdd vss injector_inv nfin=4 $ one pulse gate input
+Xpg rclk dps enq plsb vdd vss injector_nand3 nfin=4 $ drives one 4-fin inverter
+Xpi plsb pls vdd vss injector_inv nfin=4 $ fanout of three segment gates
 
 * SEGMENT DRIVERS
-* The pull-down gates follow the pull-up gates by one inverter.
+* Each driver is sized to its segment, so the three segments switch together.
+* The pull-down gates follow the pull-up gates by one inverter, about 5 ps, which only widens the pull-down's reach.
 Xga pls vdd gpa vdd vss injector_nand2 nfin=4
 Xg0 pls s0q gp0 vdd vss injector_nand2 nfin=2
 Xg1 pls s1q gp1 vdd vss injector_nand2 nfin=2

@@ -1,7 +1,7 @@
 * monitor_counter: gated 11-bit ripple counter of the frequency monitor
 
 * SYNCHRONISER FLIP-FLOP
-* TSPC, refreshed on every clock cycle; 2 fins settle within a quarter period at ss
+* TSPC, refreshed on every clock cycle; 2 fins settle the enable within 60 ps of sclk at ss
 .subckt monitor_sync d clock q vdd vss
 Nstage1_d pull1 d vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
 Nstage1_clock x clock pull1 vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
@@ -39,6 +39,7 @@ Nstage3_y pull3 y vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n
 * one fin at 30 nm keeps the keeper well under stage 3 and the clear device
 Nkeeper_n z q vss vss nmos_lvt nfin=1 l=30n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 Nkeeper_p z q vdd vdd pmos_lvt nfin=1 l=30n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
+* clear device and output inverters, 2 fins like the stages
 Nclear z clear_b vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
 Nstate_n q z vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
 Nstate_p q z vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
@@ -60,13 +61,14 @@ Cq q vss {cwire}
 * and a TSPC stage resting with its clock high holds its state only on floating nodes.
 .subckt monitor_stage clock clear clear_b next cnt vdd vss
 
-* local clock pair
+* local clock pair, 1 fin: the fastest ripple bit is clocked at 2 GHz
 Nclock_b_n clock_b clock vss vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 Nclock_b_p clock_b clock vdd vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 Nclock_i_n clock_i clock_b vss vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 Nclock_i_p clock_i clock_b vdd vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 
 * master, open while the clock is low
+* 1-fin pass and hold devices; the NAND stack gets 2 fins to match its parallel pull-up
 Nmaster_pass_n master clock_b next vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 Nmaster_pass_p master clock_i next vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 Nmaster_nand_a master_out master vdd vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
@@ -79,6 +81,7 @@ Nmaster_hold_n2 master clock_i master_hold_n vss nmos_lvt nfin=1 l=21n asej={1*2
 Nmaster_hold_n1 master_hold_n master_out vss vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 
 * slave, open while the clock is high
+* 1-fin pass and hold devices; the NOR stack gets 2 fins to match its parallel pull-down
 Nslave_pass_n slave clock_i master_out vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 Nslave_pass_p slave clock_b master_out vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 Nslave_nor_a slave_stack slave vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
@@ -90,7 +93,7 @@ Nslave_hold_p2 slave clock_i slave_hold_p vdd pmos_lvt nfin=1 l=21n asej={1*27n*
 Nslave_hold_n2 slave clock_b slave_hold_n vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 Nslave_hold_n1 slave_hold_n state vss vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 
-* outputs: next is the toggle input and the clock of the bit above
+* outputs, 2 fins: next is the toggle input and the clock of the bit above, cnt goes to the logic
 Nnext_n next state vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
 Nnext_p next state vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
 Ncnt_n cnt slave vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
@@ -123,10 +126,12 @@ Nsclk_i_p sclk_i sclk_b vdd vdd pmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*2
 * enable synchroniser
 * The inverted enable is sampled, so the flip-flops hold a high input while gated and their
 * dynamic nodes stop switching.
+* 1 fin keeps the load on the logic output small
 Nen_b_n en_b en vss vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 Nen_b_p en_b en vdd vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 Xsync1 en_b sclk_i sync1 vdd vss monitor_sync
 Xsync2 sync1 sclk_i sync2 vdd vss monitor_sync
+* 2 fins drive both enable inputs of the gate
 Ngate_en_n gate_en sync2 vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
 Ngate_en_p gate_en sync2 vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
 

@@ -7,19 +7,19 @@ Np y a vsp vdd pmos_lvt nfin={nfin} l={l} asej={nfin*27n*44n} adej={nfin*27n*44n
 .ends
 
 * SWITCHED-CAPACITOR BAND BANK
-* Unit 0.6 fF keeps the first band step under 6.5 % at ss; switch fins scale with the capacitor,
-* so every bit sees the same RC.
+* Unit 0.8 fF keeps the first band step near 6.5 % at ss and still reaches 3.2 GHz at ff. Switch fins
+* scale with the capacitor, so every bit sees the same RC; one fin a unit keeps the off-state load low.
 .subckt ring_band node band0 band1 band2 band3 band4 vss
-C0 node s0 {0.6f*cap_scale}
-N0 s0 band0 vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
-C1 node s1 {1.2f*cap_scale}
-N1 s1 band1 vss vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}
-C2 node s2 {2.4f*cap_scale}
-N2 s2 band2 vss vss nmos_lvt nfin=8 l=21n asej={8*27n*44n} adej={8*27n*44n} psej={2*(8*27n+44n)} pdej={2*(8*27n+44n)}
-C3 node s3 {4.8f*cap_scale}
-N3 s3 band3 vss vss nmos_lvt nfin=16 l=21n asej={16*27n*44n} adej={16*27n*44n} psej={2*(16*27n+44n)} pdej={2*(16*27n+44n)}
-C4 node s4 {9.6f*cap_scale}
-N4 s4 band4 vss vss nmos_lvt nfin=32 l=21n asej={32*27n*44n} adej={32*27n*44n} psej={2*(32*27n+44n)} pdej={2*(32*27n+44n)}
+C0 node s0 {0.8f*cap_scale}
+N0 s0 band0 vss vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
+C1 node s1 {1.6f*cap_scale}
+N1 s1 band1 vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+C2 node s2 {3.2f*cap_scale}
+N2 s2 band2 vss vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}
+C3 node s3 {6.4f*cap_scale}
+N3 s3 band3 vss vss nmos_lvt nfin=8 l=21n asej={8*27n*44n} adej={8*27n*44n} psej={2*(8*27n+44n)} pdej={2*(8*27n+44n)}
+C4 node s4 {12.8f*cap_scale}
+N4 s4 band4 vss vss nmos_lvt nfin=16 l=21n asej={16*27n*44n} adej={16*27n*44n} psej={2*(16*27n+44n)} pdej={2*(16*27n+44n)}
 Cw0 s0 vss {cwire}
 Cw1 s1 vss {cwire}
 Cw2 s2 vss {cwire}
@@ -29,19 +29,20 @@ Cw4 s4 vss {cwire}
 
 * ONE STAGE
 .subckt ring_stage inp inn outp outn band0 band1 band2 band3 band4 vtn vtp vdd vss
-* 16 fins for 0.35 ps sigma of stage delay; near-minimum channel because 4.0 GHz at ss needs the speed
-Xmainp inp outp vsp vsn vdd vss ring_inverter nfin=16 l=21n
-Xmainn inn outn vsp vsn vdd vss ring_inverter nfin=16 l=21n
-* keepers at a quarter of the main pair hold the rails complementary without stalling the edge
+* 20 fins, above the 16 that 0.35 ps of stage-delay sigma needs, so the buffer and injector loads
+* weigh less; near-minimum channel because 4.0 GHz at ss needs the speed
+Xmainp inp outp vsp vsn vdd vss ring_inverter nfin=20 l=21n
+Xmainn inn outn vsp vsn vdd vss ring_inverter nfin=20 l=21n
+* keepers at a fifth of the main pair hold the rails complementary without stalling the edge
 Xkeepp outn outp vsp vsn vdd vss ring_inverter nfin=4 l=21n
 Xkeepn outp outn vsp vsn vdd vss ring_inverter nfin=4 l=21n
 
-* fixed footer and header set the slowest trim; the trimmed pair adds about 12 % of frequency
+* fixed footer and header set the slowest trim; the trimmed pair adds about 13 % of frequency
 * at full gate drive, and 30 nm keeps their flicker noise down
-Nfixn vsn vdd vss vss nmos_lvt nfin=28 l=30n asej={28*27n*44n} adej={28*27n*44n} psej={2*(28*27n+44n)} pdej={2*(28*27n+44n)}
-Ntrimn vsn vtn vss vss nmos_lvt nfin=18 l=30n asej={18*27n*44n} adej={18*27n*44n} psej={2*(18*27n+44n)} pdej={2*(18*27n+44n)}
-Nfixp vsp vss vdd vdd pmos_lvt nfin=28 l=30n asej={28*27n*44n} adej={28*27n*44n} psej={2*(28*27n+44n)} pdej={2*(28*27n+44n)}
-Ntrimp vsp vtp vdd vdd pmos_lvt nfin=18 l=30n asej={18*27n*44n} adej={18*27n*44n} psej={2*(18*27n+44n)} pdej={2*(18*27n+44n)}
+Nfixn vsn vdd vss vss nmos_lvt nfin=36 l=30n asej={36*27n*44n} adej={36*27n*44n} psej={2*(36*27n+44n)} pdej={2*(36*27n+44n)}
+Ntrimn vsn vtn vss vss nmos_lvt nfin=22 l=30n asej={22*27n*44n} adej={22*27n*44n} psej={2*(22*27n+44n)} pdej={2*(22*27n+44n)}
+Nfixp vsp vss vdd vdd pmos_lvt nfin=36 l=30n asej={36*27n*44n} adej={36*27n*44n} psej={2*(36*27n+44n)} pdej={2*(36*27n+44n)}
+Ntrimp vsp vtp vdd vdd pmos_lvt nfin=22 l=30n asej={22*27n*44n} adej={22*27n*44n} psej={2*(22*27n+44n)} pdej={2*(22*27n+44n)}
 
 Xbandp outp band0 band1 band2 band3 band4 vss ring_band
 Xbandn outn band0 band1 band2 band3 band4 vss ring_band

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import measure
+import measure
 
 
 def square(frequency, stop, step=1e-13, delay=0.0, duty=0.5):

@@ -14,12 +14,12 @@ def run(deck_text, name):
     log = os.path.join(RUN, name + ".log")
     with open(deck, "w") as handle:
         handle.write(deck_text.replace("@HERE@", HERE))
-    with open(log, "w") as handle:
-        subprocess.run(["ngspice", "-b", deck], cwd=RUN, stdout=handle, stderr=subprocess.STDOUT, check=False)
+    with open(log, "w") as handle, open(log + ".err", "w") as errors:
+        subprocess.run(["ngspice", "-b", deck], cwd=RUN, stdout=handle, stderr=errors, check=False)
     values = {}
     failed = []
-    with open(log) as handle:
-        for line in handle:
+    with open(log) as handle, open(log + ".err") as errors:
+        for line in list(handle) + list(errors):
             if "failed" in line and "meas" in line:
                 failed.append(line.strip())
             if "aborted" in line or "Error" in line:

@@ -3,14 +3,14 @@
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7 cwire=0.15f cap_scale=1 res_scale=1
-.param period=250p
+.param period=250p node_load=12f
 .include ../../circuits/phase_buffer.sp
 
 Vsupply vdd 0 {vdd}
 Vbuffer vbuf 0 {vdd}
 
 * RING-LIKE EDGE
-* 12 fF on the node stands for the ring's own load, so the edge matches a ring node at 4 GHz (16 ps rise, 12 ps fall, 20 to 80 %)
+* node_load stands for the ring's own load; 12 fF gives the edge of a ring node at 4 GHz at tt (16 ps rise, 12 ps fall, 20 to 80 %)
 Vsource source 0 pulse(0 {vdd} 50p 20p 20p {period/2-20p} {period})
 Rsource source drive1 {50*res_scale}
 Nedge1_n drive2 drive1 0 0 nmos_lvt nfin=16 l=30n asej={16*27n*44n} adej={16*27n*44n} psej={2*(16*27n+44n)} pdej={2*(16*27n+44n)}
@@ -18,7 +18,7 @@ Nedge1_p drive2 drive1 vdd vdd pmos_lvt nfin=16 l=30n asej={16*27n*44n} adej={16
 Nedge2_n node drive2 0 0 nmos_lvt nfin=16 l=30n asej={16*27n*44n} adej={16*27n*44n} psej={2*(16*27n+44n)} pdej={2*(16*27n+44n)}
 Nedge2_p node drive2 vdd vdd pmos_lvt nfin=16 l=30n asej={16*27n*44n} adej={16*27n*44n} psej={2*(16*27n+44n)} pdej={2*(16*27n+44n)}
 Cdrive2 drive2 0 {cwire}
-Cnode node 0 {12f*cap_scale}
+Cnode node 0 {node_load*cap_scale}
 
 * BUFFER UNDER TEST
 Xbuffer node out aux vbuf 0 phase_buffer

@@ -46,7 +46,6 @@ def main():
 
     # EDGES PER REFERENCE CYCLE
     ref_rise = crossings(time, wave["v(ref)"], half)
-    ref_fall = crossings(time, wave["v(ref)"], half, rising=False)
     ring_rise = crossings(time, wave["v(ph0)"], half)
     cycles = len(ref_rise) - 1
     count = np.array([np.count_nonzero((ring_rise >= ref_rise[k]) & (ring_rise < ref_rise[k + 1])) for k in range(cycles)])

@@ -17,8 +17,10 @@
 .param open2={reference+ceil((read3-reference)/cycle+1)*cycle+enable_delay} close2={open2+second_window*cycle}
 .param read4={close2+2*cycle} stop={read4+0.2n}
 
-Vsupply vdd 0 {vdd}
-Vmonitor vmonitor 0 {vdd}
+* SUPPLIES
+* The supplies ramp up from zero, so the operating point is trivial; the bistable counter has no easy one at ff.
+Vsupply vdd 0 pwl(0 0 0.5n {vdd})
+Vmonitor vmonitor 0 pwl(0 0 0.5n {vdd})
 
 * RING-LIKE CLOCKS
 * Each phase runs through a ring-like edge and a phase buffer; clk is the tap of ph2 and sclk the tap of ph10.
@@ -98,7 +100,7 @@ Vmark_second mark_second 0 {second_window}
 .control
 set noaskquit
 run
-let half = mean(v(vdd))/2
+let half = vecmax(v(vdd))/2
 set half = $&half
 
 * COUNTS

@@ -49,7 +49,7 @@ Xclock_b source_b clock_b vdd 0 clock_driver
 Xflop_a clock_a q_a vdd 0 tspc_toggle
 Xflop_b clock_b q_b vdd 0 tspc_toggle
 
-.tran 1p {rest} 0 50p
+.tran 1p {rest} 0 10p
 .ic v(xflop_a.z)=0 v(xflop_b.z)=0 v(xflop_a.x)=0 v(xflop_b.x)=0 v(xflop_a.y)={vdd} v(xflop_b.y)={vdd}
 
 .control

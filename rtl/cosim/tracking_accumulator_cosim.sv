@@ -1,12 +1,14 @@
 // Two-vector shell that lets ngspice's d_cosim load the tracking accumulator.
 `timescale 1ps / 1fs
 
-module tracking_accumulator_cosim (
+module tracking_accumulator_cosim #(
+  parameter int RESET_TRIM = 256  // a loop bench starts from its preset code
+) (
   input  logic [16:0] din,  // clk rst_n sample enable gear auto_gear hold load preset[8:0]
   output logic [10:0] dout  // trim[8:0] at_end tracking
 );
 
-  tracking_accumulator accumulator (
+  tracking_accumulator #(.RESET_TRIM(RESET_TRIM)) accumulator (
     .clk       (din[16]),
     .rst_n     (din[15]),
     .sample    (din[14]),

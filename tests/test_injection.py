@@ -1,0 +1,263 @@
+import importlib.util
+import math
+import os
+import stat
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("injection", ROOT / "benches" / "injection.py")
+injection = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(injection)
+MeasureError = injection.MeasureError
+
+PERIOD = 250e-12
+
+
+def ring_edges(shift_ui=0.0, cycles=6, start=100e-12):
+    """Rising and falling crossings of all sixteen nodes, ph[k] rising at k/16 of the period."""
+    edges = {}
+    for index, node in enumerate(injection.PHASE_NODES):
+        rise = start + (index / 16 - shift_ui) * PERIOD + PERIOD * np.arange(cycles)
+        edges[(node, "rise")] = rise
+        edges[(node, "fall")] = rise + PERIOD / 2
+    return edges
+
+
+def one_each(edges, after):
+    return {key: float(times[times >= after][0]) for key, times in edges.items()}
+
+
+# PERIOD
+
+def test_period_of_regular_edges():
+    edges = 40e-12 + PERIOD * np.arange(5)
+    assert injection.period_from_edges(edges) == pytest.approx(PERIOD, rel=1e-9)
+
+
+def test_period_of_both_edge_directions_is_half():
+    natural = ring_edges()
+    merged = np.sort(np.concatenate([natural[("n0", "rise")], natural[("n0", "fall")]]))
+    assert injection.period_from_edges(merged) == pytest.approx(PERIOD / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-10, 2e-10], [1e-10, float("nan"), 3e-10],
+                                   [3e-10, 2e-10, 1e-10], [0, 1e-10, 2e-10, 4e-10]])
+def test_period_rejects_bad_edges(edges):
+    with pytest.raises(MeasureError):
+        injection.period_from_edges(edges)
+
+
+# PHASE SHIFT
+
+@pytest.mark.parametrize("shift", [0.06, -0.045, 0.0])
+def test_shift_of_advanced_ring(shift):
+    natural = ring_edges()
+    injected = one_each(ring_edges(shift), 700e-12)
+    value, spread = injection.phase_shift_ui(natural, injected, PERIOD)
+    assert value == pytest.approx(shift, abs=1e-9)
+    assert spread == pytest.approx(0.0, abs=1e-9)
+
+
+def test_shift_does_not_depend_on_which_cycle_is_measured():
+    natural = ring_edges()
+    early = one_each(ring_edges(0.05), 500e-12)
+    late = {key: time + PERIOD for key, time in early.items()}
+    assert injection.phase_shift_ui(natural, early, PERIOD)[0] == pytest.approx(0.05, abs=1e-9)
+    assert injection.phase_shift_ui(natural, late, PERIOD)[0] == pytest.approx(0.05, abs=1e-9)
+
+
+def test_shift_against_swapped_edge_direction_is_half_a_period_off():
+    natural = ring_edges()
+    injected = one_each(ring_edges(0.05), 700e-12)
+    swapped = {(node, "fall" if direction == "rise" else "rise"): time
+               for (node, direction), time in injected.items()}
+    value, _ = injection.phase_shift_ui(natural, swapped, PERIOD)
+    assert abs(value) == pytest.approx(0.45, abs=1e-9)
+
+
+def test_shift_spread_shows_unsettled_nodes():
+    natural = ring_edges()
+    injected = one_each(ring_edges(0.05), 700e-12)
+    injected[("p3", "rise")] += 0.01 * PERIOD
+    _, spread = injection.phase_shift_ui(natural, injected, PERIOD)
+    assert spread == pytest.approx(0.01, abs=1e-9)
+
+
+def test_shift_rejects_bad_input():
+    natural = ring_edges()
+    good = one_each(ring_edges(0.05), 700e-12)
+    with pytest.raises(MeasureError):
+        injection.phase_shift_ui(natural, {}, PERIOD)
+    with pytest.raises(MeasureError):
+        injection.phase_shift_ui(natural, {("n0", "rise"): float("nan")}, PERIOD)
+    with pytest.raises(MeasureError):
+        injection.phase_shift_ui(natural, {("q9", "rise"): 7e-10}, PERIOD)
+    with pytest.raises(MeasureError):
+        injection.phase_shift_ui(natural, {("n0", "rise"): 1e-6}, PERIOD)
+    with pytest.raises(MeasureError):
+        injection.phase_shift_ui({("n0", "rise"): []}, {("n0", "rise"): 7e-10}, PERIOD)
+    with pytest.raises(MeasureError):
+        injection.phase_shift_ui(natural, good, 0.0)
+
+
+# PHASE ERROR
+
+def test_phase_error_sign():
+    natural = 100e-12 + PERIOD * np.arange(6)
+    assert injection.phase_error_ui(natural, natural[2] - 25e-12, PERIOD) == pytest.approx(0.1)
+    assert injection.phase_error_ui(natural, natural[2] + 25e-12, PERIOD) == pytest.approx(-0.1)
+    with pytest.raises(MeasureError):
+        injection.phase_error_ui([], 1e-10, PERIOD)
+
+
+# RESPONSE
+
+def sampled(function, count=8, offset=0.0):
+    phases = injection.wrap_ui(offset + np.arange(count) / count)
+    return phases, np.array([function(phase) for phase in phases])
+
+
+def test_lock_point_is_the_upward_crossing():
+    centre = 0.12
+    phases, shifts = sampled(lambda p: 0.06 * math.sin(2 * math.pi * (p - centre)), 8)
+    assert injection.lock_point(phases, shifts) == pytest.approx(centre, abs=0.01)
+    phases, shifts = sampled(lambda p: -0.06 * math.sin(2 * math.pi * (p - centre)), 8)
+    assert injection.lock_point(phases, shifts) == pytest.approx(centre - 0.5, abs=0.01)
+
+
+def test_lock_point_needs_a_sign_change():
+    with pytest.raises(MeasureError):
+        injection.lock_point([0, 0.25, 0.5, 0.75], [0.01, 0.02, 0.03, 0.01])
+    with pytest.raises(MeasureError):
+        injection.lock_point([0, 0.25], [0.01, -0.01])
+
+
+def test_peaks_at_samples_in_both_orders():
+    phases = np.arange(8) / 8
+    shifts = np.array([0.0, 0.03, 0.07, 0.03, 0.0, -0.02, -0.05, -0.02])
+    assert injection.peaks(phases, shifts) == pytest.approx((0.07, -0.05))
+    assert injection.peaks(phases, -shifts) == pytest.approx((0.05, -0.07))
+    assert injection.peaks(phases[::-1], shifts[::-1]) == pytest.approx((0.07, -0.05))
+
+
+def test_peak_between_samples_is_refined():
+    phases, shifts = sampled(lambda p: 0.06 * math.cos(2 * math.pi * (p - 1 / 16)), 8)
+    assert injection.peaks(phases, shifts) == pytest.approx((max(shifts), min(shifts)))
+    positive, negative = injection.peaks(phases, shifts, refine=True)
+    assert max(shifts) < positive == pytest.approx(0.06, abs=0.002)
+    assert min(shifts) > negative == pytest.approx(-0.06, abs=0.002)
+
+
+def test_peaks_reject_uneven_or_broken_samples():
+    with pytest.raises(MeasureError):
+        injection.peaks([0, 0.1, 0.5, 0.75], [0.01, 0.02, -0.01, -0.02])
+    with pytest.raises(MeasureError):
+        injection.peaks([0, 0.25, 0.5, 0.75], [0.01, float("nan"), -0.01, -0.02])
+    with pytest.raises(MeasureError):
+        injection.peaks([], [])
+
+
+def test_slope():
+    assert injection.slope(0.08, -0.02, 0.16, 0.02) == pytest.approx(0.5)
+    assert injection.slope(0.46, -0.01, -0.46, 0.01) == pytest.approx(0.25)
+    with pytest.raises(MeasureError):
+        injection.slope(0.1, 0.0, 0.1, 0.01)
+
+
+@pytest.mark.parametrize("positive,negative", [(0.07, 0.05), (0.05, 0.07)])
+def test_figures_take_the_smaller_peak_for_the_lock_range(positive, negative):
+    phases = np.arange(8) / 8
+    shifts = np.array([0.0, 0.6, 1.0, 0.6, 0.0, -0.6, -1.0, -0.6])
+    shifts = np.where(shifts > 0, shifts * positive, shifts * negative)
+    result = injection.figures(phases, shifts, [(0.04, 0.018), (-0.04, -0.014)])
+    assert result["pmax_ui"] == pytest.approx(0.05)
+    assert result["pulse_cap_ui"] == pytest.approx(0.07)
+    assert result["lock_range_pct"] == pytest.approx(0.625)
+    assert result["beta"] == pytest.approx(0.4)
+
+
+def test_cap_errs_high_and_pmax_low_between_samples():
+    phases, shifts = sampled(lambda p: 0.06 * math.cos(2 * math.pi * (p - 1 / 16)), 8)
+    result = injection.figures(phases, shifts, [(0.2, 0.01), (0.3, -0.01)])
+    assert result["pmax_ui"] == pytest.approx(max(shifts))
+    assert result["pulse_cap_ui"] > max(shifts)
+
+
+def test_figures_need_both_signs():
+    phases = np.arange(8) / 8
+    with pytest.raises(MeasureError):
+        injection.figures(phases, np.full(8, 0.01), [(-0.04, 0.0), (0.04, 0.02)])
+
+
+# LOGS
+
+LOG = """
+Circuit: * injection phase response
+Warning: Model issue on line 35 :
+unrecognized parameter (version) - ignored
+No. of Data Rows : 812
+t1                  =  5.280459e-10
+t2                  =  7.821263e-10
+"""
+
+
+def test_measures_read():
+    injection.check_log(LOG)
+    values = injection.parse_measures(LOG, ["t1", "t2"])
+    assert values == {"t1": pytest.approx(5.280459e-10), "t2": pytest.approx(7.821263e-10)}
+
+
+@pytest.mark.parametrize("log", [LOG.replace("t2                  =  7.821263e-10", ""),
+                                 "Circuit: * nothing measured\n",
+                                 LOG.replace("7.821263e-10", "nan"),
+                                 LOG.replace("7.821263e-10", "7.8x")])
+def test_measures_missing_or_garbled(log):
+    with pytest.raises(MeasureError):
+        injection.parse_measures(log, ["t1", "t2"])
+
+
+@pytest.mark.parametrize("line", [" meas tran t2 when v(n0)=0.35 rise=2 failed!",
+                                  "Error: measure  t2  when(WHEN) : out of interval",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-10",
+                                  "tran simulation(s) aborted"])
+def test_log_errors(line):
+    with pytest.raises(MeasureError):
+        injection.check_log(LOG + line + "\n")
+
+
+def test_restart_lines_leave_sources_and_enable_latch_free():
+    snapshot = "\n".join(["* Recorded at simulation time: 2e-09",
+                          ".ic v(vdd) = 0.7", ".ic v(band3) = 0", ".ic v(n0) = 0.31",
+                          ".ic v(xring.xstage0.vsn) = 0.012", ".ic v(xinj.enq) = 0",
+                          ".ic v(xinj.xlen.xn1) = 0.7", ".ic v(xinj.dp) = 0.7"])
+    lines = injection.restart_lines(snapshot)
+    assert lines == [".ic v(n0)=0.31", ".ic v(xring.xstage0.vsn)=0.012", ".ic v(xinj.dp)=0.7"]
+    with pytest.raises(MeasureError):
+        injection.restart_lines(snapshot.replace("0.31", "nan"))
+    with pytest.raises(MeasureError):
+        injection.restart_lines(".ic v(vdd) = 0.7\n")
+
+
+# A BENCH THAT CANNOT RUN
+
+@pytest.mark.parametrize("script", ["exit 1", "echo 'No. of Data Rows : 10'"])
+def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch, capsys, script):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\n%s\n" % script)
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    header = tmp_path / "header.sp"
+    header.write_text(".param vdd=0.7 cwire=0.15e-15 cap_scale=1 res_scale=1\n")
+    monkeypatch.setenv("PATH", "%s%s%s" % (tools, os.pathsep, os.environ["PATH"]))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert injection.main() != 0
+    assert "=" not in capsys.readouterr().out

@@ -2,7 +2,7 @@
 
 The buffer is an 8-fin input inverter and two identical drivers (8 NMOS and 9 PMOS fins) on the same internal node, one for `out` and one for `aux`. The delay sigma comes from the testbench benches/buffer_dev/phase_buffer.sp, which offsets one device at a time by its threshold sigma (15 mV at two fins, over the square root of fins/2) and adds the delay shifts as a root sum of squares.
 
-**Symptom.** At tt the delay sigma is 0.33 ps on the rising edge of `out` and 0.30 ps on the falling edge, against a target of 0.2 ps. At ss it is 0.56 ps and 0.47 ps, and at ff 0.19 ps.
+**Symptom.** At tt the delay sigma is 0.33 ps on the rising edge of `out` and 0.30 ps on the falling edge, against a target of 0.2 ps. With the input edge matched to the ring's nodes it is 0.42 ps and 0.39 ps at ss, and 0.28 ps and 0.26 ps at ff.
 
 **Cause.** The input device that switches first sets the edge, and its threshold offset moves the edge by about the offset divided by the slope of the ring node. With 8 fins (7.5 mV) and a ring node of 16 ps rise and 12 ps fall (20 to 80 %), the input NMOS alone gives 0.29 ps on the rising edge. Resizing the drivers does not help, because a larger driver slows the internal node and raises the input stage's share.
 
@@ -15,6 +15,6 @@ The buffer is an 8-fin input inverter and two identical drivers (8 NMOS and 9 PM
 | 20 | 12 | 0.21 | 0.18 |
 | 24 | 16 | 0.19 | 0.16 |
 
-These are tt figures from the same testbench with the sizes swept.
+These are tt figures from a copy of the testbench with the sizes as parameters (drivers with equal NMOS and PMOS fins).
 
 **Fix.** None inside the buffer. The 0.2 ps target needs about 20 to 24 fins on each input device, which is 2.5 to 3 times the load on every ring node, or a sharper ring edge. We keep the 8-fin input, so the phase spacing budget must carry 0.33 ps per buffer until the ring and the buffer are sized together.

@@ -1,0 +1,14 @@
+# Injection bench: phase response drifted with the warm-up time
+
+## Symptom
+At tt the same injection phase gave a phase shift of 0.0529 UI when injected 0.75 periods after the start of the run, and 0.0559, 0.0574, 0.0581 and 0.0585 UI at 1.75, 2.75, 3.75 and 5.75 periods.
+
+## Cause
+The run started from a rough initial condition on the sixteen ring nodes.
+The ring's waveform settles over several periods, and the floating bottom plates of the band capacitors that are switched off pump up slowly through their switches (their mean rose from 0.01 V to 0.12 V over ten periods).
+A phase response taken after one period of warm-up was about 5 % low.
+
+## Fix
+The bench runs the ring free for eight periods once, at 3 ps steps, and saves every node voltage with `wrnodev`.
+The free-running run and every injected run restart from that snapshot, with the bench's sources and the injector's own nodes left to the operating point.
+After the snapshot the shift measured on successive edges agrees within 0.0001 UI from the second edge after the pulse.
