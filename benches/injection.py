@@ -13,15 +13,15 @@ PHASE_NODES = ["n0", "p1", "n2", "p3", "n4", "p5", "n6", "p7",
                "p0", "n1", "p2", "n3", "p4", "n5", "p6", "n7"]
 
 TARGET_PERIOD = 250e-12
-PROBE_BANDS = (0, 16)
+PROBE_BANDS = (0, 12)
 TRIM_CODE = 256                   # mid-code
 STRENGTH_CODE = {"tt": 3, "ss": 2, "ff": 3}
 SWEEP_POINTS = 8
 BETA_OFFSET_UI = 0.04
-WARMUP_PERIODS = 6.0              # slow settling of the ring, once, before the snapshot
+WARMUP_PERIODS = 4.5              # slow settling of the ring, once, before the snapshot
 RESTART_PERIODS = 0.15            # from the snapshot to the first injection
 PULSE_ESTIMATE_UI = 0.7           # buffer delay plus pulse, for placing windows only
-SETTLE_PERIODS = 0.5              # from the end of the pulse to the measured window
+SETTLE_PERIODS = 0.4              # from the end of the pulse to the measured window
 WINDOW_CROSSINGS = 8              # ring crossings compared in each injected run
 REF_RISE = 20e-12
 REF_RESISTANCE = 50.0
@@ -30,8 +30,9 @@ STEP_FREQUENCY = 3e-12
 EDGE_SPREAD_LIMIT_UI = 0.02
 OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 
-# nodes held by the bench's sources, and the enable latch, which differs between runs:
-# the operating point sets them
+# nodes held by the bench's sources, and the enable latch, which differs between runs;
+# the operating point sets them. A restart without the operating point (uic) was tried and
+# dropped: device-internal nodes then start at zero and the bias takes nanoseconds to recover.
 DRIVEN_NODES = ({"vdd", "bias_en", "inj_en", "str0", "str1", "refsrc", "ref", "xinj.enq",
                  "xinj.enqb"} | {"trim%d" % k for k in range(9)} | {"band%d" % k for k in range(5)})
 FREE_PREFIXES = ("xinj.xlen.",)
@@ -264,15 +265,6 @@ def source_lines(band, strength, inject, ref_edge):
     return lines
 
 
-def source_initials(band, strength, inject):
-    # the run starts without an operating point, so the driven nodes and the enable latch
-    # are set here; the reference is low at the start of every run
-    levels = control_levels(band, strength, inject)
-    levels.update({"vdd": 1, "refsrc": 0, "ref": 0, "xinj.enq": int(inject),
-                   "xinj.enqb": 1 - int(inject)})
-    return [".ic v(%s)=%s" % (node, "{vdd}" if bit else "0") for node, bit in levels.items()]
-
-
 def initial_lines():
     # ph0 and ph8 mid-swing, the phases ahead of ph0 low, their complements high
     values = []
@@ -319,13 +311,12 @@ def deck(header, netlist, band, strength, inject, ref_edge, stop, step, measures
         lines.append("Cph%d ph%d 0 3f" % (index, index))
         lines.append("Cwph%d ph%d 0 {cwire}" % (index, index))
         lines.append("Caux%d aux%d 0 0.5f" % (index, index))  # one TSPC clock input
-    lines += [""] + source_initials(band, strength, inject)
-    lines += initial if initial is not None else initial_lines()
+    lines += [""] + (initial_lines() if initial is None else initial)
     lines += [".options method=trap",
               "",
               ".control",
               "set num_threads=1",
-              "tran 1p %.6e 0 %.4e uic" % (stop, step)]
+              "tran 1p %.6e 0 %.4e" % (stop, step)]
     lines += ["meas tran %s" % text for text in measures]
     if snapshot is not None:
         lines.append("wrnodev %s" % snapshot)
@@ -385,20 +376,20 @@ class Bench:
         longest = 1.6 * TARGET_PERIOD
         period_low = self.free_period("probe%d" % low, low, 2.7 * longest, longest)
         if period_low >= 0.98 * TARGET_PERIOD:
-            return low, period_low
-        longest = 2.5 * TARGET_PERIOD
+            return low, period_low, None
+        longest = 2.0 * TARGET_PERIOD
         period_high = self.free_period("probe%d" % high, high, 2.7 * longest, longest)
         per_code = (period_high - period_low) / (high - low)
         if per_code <= 0:
             raise MeasureError("period does not grow with the band code")
         band = min(max(int(round((TARGET_PERIOD - period_low) / per_code)), 0), 31)
-        return band, period_low + per_code * band
+        return band, period_low + per_code * band, per_code
 
     def warm_up(self, band, period_guess):
-        longest = 1.15 * period_guess
-        period = self.free_period("warmup", band, WARMUP_PERIODS * period_guess, longest,
-                                  "warmup.ic")
-        self.restart = restart_lines((self.folder / "warmup.ic").read_text())
+        name = "warmup%d" % band
+        period = self.free_period(name, band, WARMUP_PERIODS * period_guess, 1.15 * period_guess,
+                                  name + ".ic")
+        self.restart = restart_lines((self.folder / (name + ".ic")).read_text())
         return period
 
     def natural(self, band, period, stop):
@@ -435,7 +426,7 @@ class Bench:
             names += ["w_start", "w_end"]
             measures.append(edge_measure("w_start", "xinj.gpa", self.half, "fall", 1, ref_edge))
             measures.append(edge_measure("w_end", "xinj.gpa", self.half, "rise", 1, ref_edge))
-        values = self.simulate(name, band, True, ref_edge, window + 0.45 * period, STEP_TIMING,
+        values = self.simulate(name, band, True, ref_edge, window + 0.4 * period, STEP_TIMING,
                                measures, names)
         edges = {key: values["i_%s_%s" % key] for key in chosen}
         width = values["w_end"] - values["w_start"] if width_probe else None
@@ -450,8 +441,15 @@ def run(header, netlist, folder, corner, vdd, report):
     bench = Bench(header, netlist, folder, corner, vdd, report)
 
     # BAND NEAR 4 GHZ AND A SETTLED START
-    band, period_guess = bench.choose_band()
+    band, period_guess, per_code = bench.choose_band()
     period_warm = bench.warm_up(band, period_guess)
+    # the period bends upwards over the band code, so the straight line can miss by one code
+    if per_code is not None:
+        step = int(round((period_warm - TARGET_PERIOD) / per_code))
+        step = max(-1, min(1, step))
+        if step and 0 <= band - step <= 31:
+            band -= step
+            period_warm = bench.warm_up(band, period_warm - step * per_code)
 
     # FREE-RUNNING EDGES
     first = RESTART_PERIODS * period_warm

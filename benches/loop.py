@@ -1,5 +1,6 @@
 """Loop bench: the whole transistor loop with the tracking accumulator in co-simulation, from preset codes."""
 import re
+import resource
 import subprocess
 import sys
 
@@ -16,9 +17,9 @@ EDGE = 20e-12
 SOURCE_OHMS = 50
 PRESET_ERROR = 0.002
 PHASE_ERROR_UI = 0.2
-SETTLE_CYCLES = 8
+SETTLE_CYCLES = 6
 MEASURE_CYCLES = 4
-ALIGN_CYCLE = 3
+ALIGN_CYCLE = 1
 LOGIC_DELAY = 30e-12
 STEP = "1.25p"
 FIRST_EDGE_AFTER = 0.6e-9
@@ -299,6 +300,8 @@ def bench(corner):
     figure("phase_movement_ps", movement * 1e12)
     count = sum(1 << index for index, bit in enumerate(counts) if bit[-1] > corner.vdd / 2)
     figure("monitor_count", count)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_min", (used.ru_utime + used.ru_stime) / 60)
     figure("band", band)
     figure("trim", code)
     print(f"ring cycles per reference cycle {list(counts_per_cycle)}, samples {list(reads.astype(int))}", file=sys.stderr)

@@ -47,66 +47,115 @@ Cwxn2 xn2 vss {cwire}
 .ends
 
 * PULL-UP AND PULL-DOWN SEGMENTS
-* base 3 fins, str0 adds 1 and str1 adds 2, so the codes give 3 to 6 fins
+* base 4 fins, str0 adds 1 and str1 adds 2, so the codes give 4 to 7 fins; beyond 7 the retard
+* breaks the 0.08 UI cap while the advance hardly grows
 .subckt injector_pull_up node gbase gstr0 gstr1 vdd
-Nbase node gbase vdd vdd pmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+44n)} pdej={2*(3*27n+44n)}
+Nbase node gbase vdd vdd pmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}
 Nstr0 node gstr0 vdd vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 Nstr1 node gstr1 vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
 .ends
 
 .subckt injector_pull_down node gbase gstr0 gstr1 vss
-Nbase node gbase vss vss nmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+44n)} pdej={2*(3*27n+44n)}
+Nbase node gbase vss vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}
 Nstr0 node gstr0 vss vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 Nstr1 node gstr1 vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
 .ends
 
 * DUMMY SEGMENTS
-* One device, held off, stands for the three segments: the same 6 fins and the junction perimeter of
+* One device, held off, stands for the three segments: the same 7 fins and the junction perimeter of
 * three devices, so the node load matches while the simulation carries a third of the devices.
 .subckt injector_up_dummy node vdd
-Nup node vdd vdd vdd pmos_lvt nfin=6 l=21n asej={6*27n*44n} adej={6*27n*44n} psej={2*(6*27n+3*44n)} pdej={2*(6*27n+3*44n)}
+Nup node vdd vdd vdd pmos_lvt nfin=7 l=21n asej={7*27n*44n} adej={7*27n*44n} psej={2*(7*27n+3*44n)} pdej={2*(7*27n+3*44n)}
 .ends
 
 .subckt injector_down_dummy node vss
-Ndown node vss vss vss nmos_lvt nfin=6 l=21n asej={6*27n*44n} adej={6*27n*44n} psej={2*(6*27n+3*44n)} pdej={2*(6*27n+3*44n)}
+Ndown node vss vss vss nmos_lvt nfin=7 l=21n asej={7*27n*44n} adej={7*27n*44n} psej={2*(7*27n+3*44n)} pdej={2*(7*27n+3*44n)}
+.ends
+
+* REPLICA OF THE RING STAGE
+* Device for device the ring's own stage, so the pulse width tracks the period; keep it equal to circuits/ring.sp.
+.subckt injector_replica_inverter a y vsp vsn vdd vss nfin=16 l=30n
+Nn y a vsn vss nmos_lvt nfin={nfin} l={l} asej={nfin*27n*44n} adej={nfin*27n*44n} psej={2*(nfin*27n+44n)} pdej={2*(nfin*27n+44n)}
+Np y a vsp vdd pmos_lvt nfin={nfin} l={l} asej={nfin*27n*44n} adej={nfin*27n*44n} psej={2*(nfin*27n+44n)} pdej={2*(nfin*27n+44n)}
+.ends
+
+.subckt injector_replica_band node band0 band1 band2 band3 band4 vss
+C0 node s0 {0.8f*cap_scale}
+N0 s0 band0 vss vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
+C1 node s1 {1.6f*cap_scale}
+N1 s1 band1 vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+C2 node s2 {3.2f*cap_scale}
+N2 s2 band2 vss vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}
+C3 node s3 {6.4f*cap_scale}
+N3 s3 band3 vss vss nmos_lvt nfin=8 l=21n asej={8*27n*44n} adej={8*27n*44n} psej={2*(8*27n+44n)} pdej={2*(8*27n+44n)}
+C4 node s4 {12.8f*cap_scale}
+N4 s4 band4 vss vss nmos_lvt nfin=16 l=21n asej={16*27n*44n} adej={16*27n*44n} psej={2*(16*27n+44n)} pdej={2*(16*27n+44n)}
+Cw0 s0 vss {cwire}
+Cw1 s1 vss {cwire}
+Cw2 s2 vss {cwire}
+Cw3 s3 vss {cwire}
+Cw4 s4 vss {cwire}
+.ends
+
+.subckt injector_replica_stage inp inn outp outn band0 band1 band2 band3 band4 vtn vtp vdd vss
+* 20 fins, above the 16 that 0.35 ps of stage-delay sigma needs, so the buffer and injector loads
+* weigh less; near-minimum channel because 4.0 GHz at ss needs the speed
+Xmainp inp outp vsp vsn vdd vss injector_replica_inverter nfin=20 l=21n
+Xmainn inn outn vsp vsn vdd vss injector_replica_inverter nfin=20 l=21n
+* keepers at a fifth of the main pair hold the rails complementary without stalling the edge
+Xkeepp outn outp vsp vsn vdd vss injector_replica_inverter nfin=4 l=21n
+Xkeepn outp outn vsp vsn vdd vss injector_replica_inverter nfin=4 l=21n
+
+* fixed footer and header set the slowest trim; the trimmed pair adds about 13 % of frequency
+* at full gate drive, and 30 nm keeps their flicker noise down
+Nfixn vsn vdd vss vss nmos_lvt nfin=36 l=30n asej={36*27n*44n} adej={36*27n*44n} psej={2*(36*27n+44n)} pdej={2*(36*27n+44n)}
+Ntrimn vsn vtn vss vss nmos_lvt nfin=22 l=30n asej={22*27n*44n} adej={22*27n*44n} psej={2*(22*27n+44n)} pdej={2*(22*27n+44n)}
+Nfixp vsp vss vdd vdd pmos_lvt nfin=36 l=30n asej={36*27n*44n} adej={36*27n*44n} psej={2*(36*27n+44n)} pdej={2*(36*27n+44n)}
+Ntrimp vsp vtp vdd vdd pmos_lvt nfin=22 l=30n asej={22*27n*44n} adej={22*27n*44n} psej={2*(22*27n+44n)} pdej={2*(22*27n+44n)}
+
+Xbandp outp band0 band1 band2 band3 band4 vss injector_replica_band
+Xbandn outn band0 band1 band2 band3 band4 vss injector_replica_band
+Cwvsp vsp vss {cwire}
+Cwvsn vsn vss {cwire}
 .ends
 
 * REPLICA RING STAGES
 * Three ring stages, each output carrying two more ring-node loads (next stage input, phase buffer
-* input, band bank, dummy segments and wire), give about 0.48 of the ring period. This split tracks
-* the ring within 4 % over the bands, where one stage with more load drifts by 30 %.
+* input, band bank, dummy segments and wire), give about half the ring period: 0.49 to 0.51 over
+* bands 0 to 16 at tt, 0.52 at ss and 0.47 at ff near 4 GHz. Two stages with heavier loads drifted
+* by 30 % over the bands. The next-stage load copies the ring's 20-fin main inverter.
 .subckt injector_replica inp inn outp outn band0 band1 band2 band3 band4 vtn vtp vdd vss
-Xs1 inp inn ap an band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
-Xs2 ap an bp bn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
-Xs3 bp bn outp outn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
-Xnap ap nxap vdd vss vdd vss ring_inverter nfin=16 l=21n m=2
-Xbap ap bxap vdd vss vdd vss ring_inverter nfin=8 l=21n m=2
-Xcap ap band0 band1 band2 band3 band4 vss ring_band m=2
+Xs1 inp inn ap an band0 band1 band2 band3 band4 vtn vtp vdd vss injector_replica_stage
+Xs2 ap an bp bn band0 band1 band2 band3 band4 vtn vtp vdd vss injector_replica_stage
+Xs3 bp bn outp outn band0 band1 band2 band3 band4 vtn vtp vdd vss injector_replica_stage
+Xnap ap nxap vdd vss vdd vss injector_replica_inverter nfin=20 l=21n m=2
+Xbap ap bxap vdd vss vdd vss injector_replica_inverter nfin=8 l=21n m=2
+Xcap ap band0 band1 band2 band3 band4 vss injector_replica_band m=2
 Xuap ap vdd injector_up_dummy m=2
 Xdap ap vss injector_down_dummy m=2
-Xnan an nxan vdd vss vdd vss ring_inverter nfin=16 l=21n m=2
-Xban an bxan vdd vss vdd vss ring_inverter nfin=8 l=21n m=2
-Xcan an band0 band1 band2 band3 band4 vss ring_band m=2
+Xnan an nxan vdd vss vdd vss injector_replica_inverter nfin=20 l=21n m=2
+Xban an bxan vdd vss vdd vss injector_replica_inverter nfin=8 l=21n m=2
+Xcan an band0 band1 band2 band3 band4 vss injector_replica_band m=2
 Xuan an vdd injector_up_dummy m=2
 Xdan an vss injector_down_dummy m=2
-Xnbp bp nxbp vdd vss vdd vss ring_inverter nfin=16 l=21n m=2
-Xbbp bp bxbp vdd vss vdd vss ring_inverter nfin=8 l=21n m=2
-Xcbp bp band0 band1 band2 band3 band4 vss ring_band m=2
+Xnbp bp nxbp vdd vss vdd vss injector_replica_inverter nfin=20 l=21n m=2
+Xbbp bp bxbp vdd vss vdd vss injector_replica_inverter nfin=8 l=21n m=2
+Xcbp bp band0 band1 band2 band3 band4 vss injector_replica_band m=2
 Xubp bp vdd injector_up_dummy m=2
 Xdbp bp vss injector_down_dummy m=2
-Xnbn bn nxbn vdd vss vdd vss ring_inverter nfin=16 l=21n m=2
-Xbbn bn bxbn vdd vss vdd vss ring_inverter nfin=8 l=21n m=2
-Xcbn bn band0 band1 band2 band3 band4 vss ring_band m=2
+Xnbn bn nxbn vdd vss vdd vss injector_replica_inverter nfin=20 l=21n m=2
+Xbbn bn bxbn vdd vss vdd vss injector_replica_inverter nfin=8 l=21n m=2
+Xcbn bn band0 band1 band2 band3 band4 vss injector_replica_band m=2
 Xubn bn vdd injector_up_dummy m=2
 Xdbn bn vss injector_down_dummy m=2
-Xnoutp outp nxoutp vdd vss vdd vss ring_inverter nfin=16 l=21n m=2
-Xboutp outp bxoutp vdd vss vdd vss ring_inverter nfin=8 l=21n m=2
-Xcoutp outp band0 band1 band2 band3 band4 vss ring_band m=2
+Xnoutp outp nxoutp vdd vss vdd vss injector_replica_inverter nfin=20 l=21n m=2
+Xboutp outp bxoutp vdd vss vdd vss injector_replica_inverter nfin=8 l=21n m=2
+Xcoutp outp band0 band1 band2 band3 band4 vss injector_replica_band m=2
 Xuoutp outp vdd injector_up_dummy m=2
 Xdoutp outp vss injector_down_dummy m=2
-Xnoutn outn nxoutn vdd vss vdd vss ring_inverter nfin=16 l=21n m=2
-Xboutn outn bxoutn vdd vss vdd vss ring_inverter nfin=8 l=21n m=2
-Xcoutn outn band0 band1 band2 band3 band4 vss ring_band m=2
+Xnoutn outn nxoutn vdd vss vdd vss injector_replica_inverter nfin=20 l=21n m=2
+Xboutn outn bxoutn vdd vss vdd vss injector_replica_inverter nfin=8 l=21n m=2
+Xcoutn outn band0 band1 band2 band3 band4 vss injector_replica_band m=2
 Xuoutn outn vdd injector_up_dummy m=2
 Xdoutn outn vss injector_down_dummy m=2
 Cxap ap vss {2*cwire}
@@ -142,9 +191,9 @@ Xbin ref refn vdd vss injector_inv nfin=12
 * refb drives the sampler clock and one logic clock input
 Xbout refn refb vdd vss injector_inv nfin=8
 Xbclk refn rclk vdd vss injector_inv nfin=8 $ pulse gate and latch clocks
-Xbrp refn rrep vdd vss injector_inv nfin=8 $ replica input, 32 gate fins
+Xbrp refn rrep vdd vss injector_inv nfin=8 $ replica input, 40 gate fins
 Xbrx refn rrepx vdd vss injector_inv nfin=4 $ complement one gate later
-Xbrn rrepx rrepn vdd vss injector_inv nfin=8 $ replica input, 32 gate fins
+Xbrn rrepx rrepn vdd vss injector_inv nfin=8 $ replica input, 40 gate fins
 
 * ENABLE AND STRENGTH LATCHES
 * The control bits change just after the reference's rising edge, in the middle of the pulse.

@@ -2,4 +2,4 @@
 .include ../../circuits/ring.sp
 .include ../../circuits/injector.sp
 .include ../../circuits/phase_buffer.sp
-.include standins.sp
+.include ../../circuits/bias.sp

@@ -6,14 +6,16 @@ Each flip-flop has a first stage that holds x while clk is low, a precharged sec
 
 | Port | Direction | Function |
 |---|---|---|
-| clk | in | tap of ph0, 3.2 to 4.0 GHz; gate load 44 fins (16 PMOS, 28 NMOS) |
-| rclk | in | tap of ph4, a quarter period after clk; gate load 8 fins |
-| rst | in | div_rst from the logic, asserted high for some reference cycles; gate load 4 fins |
+| clk | in | tap of ph0 at 3.2 to 4.0 GHz, gate load 44 fins (16 PMOS, 28 NMOS) |
+| rclk | in | tap of ph4, a quarter period after clk, gate load 8 fins |
+| rst | in | div_rst from the logic, asserted high for some reference cycles, gate load 4 fins |
 | q0 | out | divider output, to sampler d0 (bb_sample) |
 | q1, q2, q3 | out | first three stages in shift order, to sampler d1 to d3 (div_state0 to div_state2) |
 
 ## Reset and alignment
 A TSPC flip-flop on rclk retimes rst, and its held node gates stage 1 only: the next q1 is NOT q0 AND NOT rst. While rst is asserted, zeros shift through the other stages, so the counter reaches 0000 within four clk edges from any state, legal or not, and never leaves reset in an illegal state. The retimed signal changes a quarter period after a clk edge, far from both clk edges around it.
+
+At tt the retiming flop takes a falling rst at an rclk edge when rst crosses vdd/2 at least 10 ps before that edge. With 7 ps or less, the next rclk edge takes it. The logic's div_rst must therefore fall outside this window before the rclk edge that the alignment counts on.
 
 The rule is: q0 first rises on the fourth clk rising edge after the first rclk rising edge that samples rst low (q1, q2 and q3 rise on the first three). The aligned state, sampled at q0's rising edge, is q1 = q2 = q3 = 1 with q0 undecided. One ring cycle early the sampler reads q0 = 0 with q3 switching, and one ring cycle late q0 = 1 with q1 switching.
 
@@ -29,4 +31,4 @@ Testbenches benches/tspc_dev/div8_function.sp and div8_recovery.sp drive clk and
 | ss | 16.3 | 32.3 | 50.8 | 12.6 | 0.067 | 16.7 GHz |
 | ff | 9.9 | 17.6 | 50.4 | 16.3 | 0.029 | 20 GHz |
 
-The first rise of q0 fell on the fourth clk edge at every corner. At tt every one of the sixteen start states was legal within five clk edges and stayed legal. The recovery deck was not run at ss or ff. The clk pin's 44 fins (about 2.6 fF) take a further 5 uW at 4 GHz from the phase buffer tap, which the table leaves out. At 20 GHz and ss the count failed, and we did not separate the divider from the testbench's ring-like edge there.
+The first rise of q0 fell on the fourth clk edge at every corner. At every corner each of the sixteen start states was legal within five clk edges and stayed legal. The clk pin's 44 fins (about 2.6 fF) take a further 5 uW at 4 GHz from the phase buffer tap, which the table leaves out. At 20 GHz and ss the count failed, and we did not separate the divider from the testbench's ring-like edge there.

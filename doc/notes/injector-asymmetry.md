@@ -28,5 +28,7 @@ A reduced gate drive on the segments (0.5 V of overdrive with 12 fins) made the 
 
 ## Fix
 None inside the injector so far.
-Full strength is 6 fins on each side, which keeps the retard under the cap, and the advance peak of about 0.049 UI sets the lock range at about 0.61 % for a slow ring (0.69 % planned).
+The table above was taken on an earlier ring with 16-fin stages.
+On the present ring (20-fin stages) full strength is 7 fins on each side, which keeps the retard just under the cap at tt (0.076 UI).
+The advance peak of about 0.05 UI then sets the lock range at about 0.64 % for a slow ring (0.69 % planned).
 The 0.5 % reference step needs 0.04 UI of steady correction, so it still holds, with less margin.

@@ -10,5 +10,6 @@ The loaded replica output fell quickly to mid-rail and then stalled against the 
 One heavily loaded stage also tracked the ring poorly across the bands, because its intrinsic capacitance does not scale with the added load.
 
 ## Fix
-The replica is now two ring stages in a chain, each output loaded with several ring-node loads, and its output is squared by two inverters before it ends the pulse.
+The replica is now three ring stages in a chain, each output carrying two more ring-node loads, and its output is squared by two inverters before it ends the pulse.
 The pulse-start clock has its own 8-fin driver.
+At tt the pulse is 0.49 to 0.51 of the period from band 0 to band 16.

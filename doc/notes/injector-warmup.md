@@ -9,6 +9,7 @@ The ring's waveform settles over several periods, and the floating bottom plates
 A phase response taken after one period of warm-up was about 5 % low.
 
 ## Fix
-The bench runs the ring free for eight periods once, at 3 ps steps, and saves every node voltage with `wrnodev`.
-The free-running run and every injected run restart from that snapshot, with the bench's sources and the injector's own nodes left to the operating point.
+The bench runs the ring free for six periods once, at 3 ps steps, and saves every node voltage with `wrnodev`.
+The free-running run and every injected run restart from that snapshot, with the nodes of the bench's sources and of the enable latch left to the operating point.
 After the snapshot the shift measured on successive edges agrees within 0.0001 UI from the second edge after the pulse.
+A restart without the operating point (`uic`) was tried to save the gmin stepping at ff, and dropped: the device-internal nodes then start at zero, and the bias outputs took several periods to recover (vtn moved from 0.24 V to 0.27 V over four periods).

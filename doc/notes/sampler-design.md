@@ -4,9 +4,9 @@ The sampler is four TSPC flip-flops clocked on the falling edge of refb. Flop 0 
 
 | Port | Direction | Function |
 |---|---|---|
-| refb | in | buffered reference from the injector; gate load 16 fins |
-| d0 | in | divider output q0; gate load 4 fins |
-| d1, d2, d3 | in | divider bits q1, q2, q3; gate load 4 fins each |
+| refb | in | buffered reference from the injector, gate load 16 fins |
+| d0 | in | divider output q0, gate load 4 fins |
+| d1, d2, d3 | in | divider bits q1, q2, q3, gate load 4 fins each |
 | q0 | out | bb_sample |
 | q1, q2, q3 | out | div_state0 to div_state2 |
 | vdd, vss | supply | |
@@ -15,14 +15,14 @@ The sampler is four TSPC flip-flops clocked on the falling edge of refb. Flop 0 
 Each flop is a TSPC flip-flop with a 1-fin, 42 nm keeper on y and a keeper inverter of the same size on m, because the outputs must hold for a whole reference cycle at 400 MHz. The outputs are full CMOS levels from the sample until the next falling edge, and the logic takes them on the next rising edge. Flops 1 to 3 are clocked through a two-inverter buffer about 10 ps after flop 0. Their bits are a ring cycle away from any edge when the divider is aligned, so this skew does not matter.
 
 ## Sample clock replica
-The replica copies, stage by stage and with the same loads:
+The replica copies the following stages with their loads, in order. The falling edge of refb enters the copy of the pulse clock driver, so every copied stage switches in the same direction as in the injector.
 
-1. the injector's pulse clock driver, its pulse gate, pulse inverter and pull-up gate driver (the falling edge of refb is inverted first, so that every copied stage switches in the same direction as in the injector);
-2. the injection pull-up device, driving a phase buffer input in place of the ring node;
-3. a phase buffer's input stage and both drivers, the output with its 3 fF lane load;
-4. the divider's third stage and output inverter at three times their size, with three times every load, because the sample clock and the state-bit buffer weigh three data pins.
+1. The injector's pulse clock driver, pulse gate, pulse inverter and pull-up gate driver.
+2. The injection pull-up device, driving a phase buffer input in place of the ring node.
+3. A phase buffer's input stage and both drivers, the output with its 3 fF lane load.
+4. The divider's third stage and output inverter at three times their size, with three times every load, because the sample clock and the state-bit buffer weigh about three data pins.
 
-The sample clock therefore carries one stage that the injection clock does not (the injector's refb driver), and the flop decides about 5 ps after its clock because a rising d pulls x down through an unclocked device. Two loaded inverters in front of flop 0 delay d0 to cancel these, together with the injection edge stage. Their load (the 4-fin dummy on the first inverter) is the offset trim.
+The sample clock therefore carries one stage that the injection clock does not (the injector's refb driver), and the flop decides about 5 ps after its clock because a rising d pulls x down through an unclocked device. Two loaded inverters in front of flop 0 delay d0 to cancel these, together with the injection edge stage. Their load (the 7-fin dummy on the first inverter) is the offset trim.
 
 ## Timing offset
 We define the offset as the sampler's decision time minus the time at which the divider output would cross if the ring's locked edge coincided with the injection pull-up gate crossing vdd/2:
