@@ -23,7 +23,7 @@ ALIGN_CYCLE = 1
 LOGIC_DELAY = 30e-12
 STEP = "1.25p"
 FIRST_EDGE_AFTER = 0.6e-9
-INJECTION_DELAY = 20e-12  # reference pad to the injected ph0 edge in lock, near 20 ps at tt
+INJECTION_DELAY = 45e-12  # reference pad to the locked ph0 edge, near 45 ps at tt
 
 
 def target():
@@ -115,7 +115,7 @@ def bias_point(corner, code):
     return held
 
 
-def sampler_balance(corner, steps=12):
+def sampler_balance(corner, steps=13):
     """Data-to-clock offset at which the bb_sample flop is balanced, found by bisection.
 
     Returned as t(db) - t(sclk) at the decision, on the sampler's own inner nodes, so the loop run can
@@ -131,7 +131,9 @@ def sampler_balance(corner, steps=12):
              "Xsampler refb d0 d1 d2 d3 q0 q1 q2 q3 vdd 0 sampler",
              "Xread q0 vdd 0 logic_in",
              ".control"]
-    low, high = -60e-12, 60e-12
+    # the sample clock trails the reference by up to about 100 ps at ss, so the window leans late
+    low, high = -100e-12, 250e-12
+    floor, ceiling = low, high
     # one run per step; the interval halves each time on the sign of the sampled bit
     for step in range(steps):
         skew = (low + high) / 2
@@ -149,7 +151,7 @@ def sampler_balance(corner, steps=12):
     clock_edge = measure.crossings(time, clock, corner.vdd / 2)
     if data_edge.size == 0 or clock_edge.size == 0:
         raise BenchError("sampler balance run shows no data or clock edge")
-    if high - low > 0.1e-12 or low <= -59e-12 or high >= 59e-12:
+    if high - low > 0.1e-12 or low <= floor + 1e-12 or high >= ceiling - 1e-12:
         raise BenchError("sampler balance did not converge inside the search window")
     return float(data_edge[-1] - clock_edge[-1])
 
@@ -218,8 +220,16 @@ def loop_deck(corner, band, code, strength, first_edge, stop, model, probes, hel
     # The dynamic nodes of the TSPC blocks have no DC solution, so the run starts from uic with the ring
     # on a travelling edge and the bias at its own operating point; the divider is then reset.
     lines += [ring.START.replace("v(", "v(xip.")]
-    if held:
-        lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in held.items())]
+    # Every logic-driven pin starts at its level too; from zero, the band and trim bits would kick the
+    # bias filter at power-up and the ring would drift for many cycles.
+    levels = dict(held or {})
+    driven = dict(static) | {"div_rst": 1, "cnt_en": 0, "cnt_clr": 1} | {f"trim{index}": bit for index, bit in enumerate(bits(code, 9))}
+    for name, bit in driven.items():
+        levels[name] = vdd if bit else 0.0
+        levels[f"x{name}.mid"] = 0.0 if bit else vdd
+        if name.startswith("trim"):
+            levels[name.replace("trim", "trim_l")] = vdd if bit else 0.0
+    lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in levels.items())]
     lines += [".control", f"tran {STEP} {stop:.6e} uic", f"wrdata loop.txt {' '.join(probes)}",
               "echo point loop done", ".endc", ".end"]
     return "\n".join(lines)

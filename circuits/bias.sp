@@ -57,16 +57,16 @@ Nreplica ra en vss vss nmos_lvt nfin=1 l=30n asej={1*27n*44n} adej={1*27n*44n} p
 Nreplica_load ra ra vdd vdd pmos_lvt nfin=32 l=30n asej={32*27n*44n} adej={32*27n*44n} psej={2*(32*27n+44n)} pdej={2*(32*27n+44n)} $ about 1 uA per fin at tt
 Nreplica_off ra en vdd vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)} $ holds ra at vdd while disabled
 Nsplit_leg n1 ra vdd vdd pmos_lvt nfin=1 l=30n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)} $ one fin of the replica current
-Nsplit_diode n1 n1 vss vss nmos_lvt nfin=10 l=30n asej={10*27n*44n} adej={10*27n*44n} psej={2*(10*27n+44n)} pdej={2*(10*27n+44n)} $ divides the density for the unit share
+Nsplit_diode n1 n1 vss vss nmos_lvt nfin=20 l=30n asej={20*27n*44n} adej={20*27n*44n} psej={2*(20*27n+44n)} pdej={2*(20*27n+44n)} $ divides the density for the unit share
 Noffset_leg n3 ra vdd vdd pmos_lvt nfin=4 l=30n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ replica current for the vtp offset
 Noffset_diode n3 n3 vss vss nmos_lvt nfin=4 l=30n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ same density as the replica load
 
 * UNIT CURRENT
-* The unit diode takes 4 fins of replica share and 2 fins of PTAT current. That mix follows
+* The unit diode takes 7 fins of replica share and 2 fins of PTAT current. That mix follows
 * the width of the ring's linear trim window from ss to ff.
-Nunit_replica rb n1 vss vss nmos_lvt nfin=4 l=30n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ replica share
+Nunit_replica rb n1 vss vss nmos_lvt nfin=7 l=30n asej={7*27n*44n} adej={7*27n*44n} psej={2*(7*27n+44n)} pdej={2*(7*27n+44n)} $ replica share
 Nunit_ptat rb pa vss vss nmos_lvt nfin=2 l=30n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ PTAT share
-Nunit_diode rb rb vdd vdd pmos_lvt nfin=103 l=30n asej={103*27n*44n} adej={103*27n*44n} psej={2*(103*27n+44n)} pdej={2*(103*27n+44n)} $ each fin is one PMOS DAC unit; the width speeds up the cold start
+Nunit_diode rb rb vdd vdd pmos_lvt nfin=100 l=30n asej={100*27n*44n} adej={100*27n*44n} psej={2*(100*27n+44n)} pdej={2*(100*27n+44n)} $ each fin is one PMOS DAC unit; the width speeds up the cold start
 Nunit_off rb en vdd vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)} $ holds the units off while disabled
 Nunit_leg nb rb vdd vdd pmos_lvt nfin=100 l=30n asej={100*27n*44n} adej={100*27n*44n} psej={2*(100*27n+44n)} pdej={2*(100*27n+44n)} $ copies the unit current to the NMOS side
 Nunit_ndiode nb nb vss vss nmos_lvt nfin=100 l=30n asej={100*27n*44n} adej={100*27n*44n} psej={2*(100*27n+44n)} pdej={2*(100*27n+44n)} $ each fin is one NMOS DAC unit

@@ -53,7 +53,7 @@ Nr3dp vdd r3 vdd vdd pmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} pse
 
 * INJECTION EDGE
 * The pull-up copies the injection device and drives a phase buffer input, in place of the ring node.
-Nr4p r4 r3 vdd vdd pmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+44n)} pdej={2*(3*27n+44n)} $ injection device copy, base strength
+Nr4p r4 r3 vdd vdd pmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ injection device copy, base strength
 Nr4n r4 r3 vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ restores the node, off the timed edge
 
 * PHASE BUFFER REPLICA
@@ -81,12 +81,13 @@ Nsclkp sclk r8 vdd vdd pmos_lvt nfin=9 l=21n asej={9*27n*44n} adej={9*27n*44n} p
 
 * DIVIDER OUTPUT BIT
 * Two loaded inverters delay d0 by what the sample clock carries and the injection clock does not:
-* the reference buffer stage, the injection edge stage and the flop's own late decision. The first
-* inverter's dummy load trims the offset, about 0.66 ps per fin at tt.
+* the reference buffer stage, the injection edge stage and the flop's own late decision. They also
+* take the 6.7 ps by which the locked ring edge leads the injection gate at tt. The first inverter's
+* dummy load trims the offset, about 0.66 ps per fin at tt.
 Ndan da d0 vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ same input load as a flop data pin
 Ndap da d0 vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ same input load as a flop data pin
-Ndadn vss da vss vss nmos_lvt nfin=7 l=21n asej={7*27n*44n} adej={7*27n*44n} psej={2*(7*27n+44n)} pdej={2*(7*27n+44n)} $ offset trim, centred between ss and ff
-Ndadp vdd da vdd vdd pmos_lvt nfin=7 l=21n asej={7*27n*44n} adej={7*27n*44n} psej={2*(7*27n+44n)} pdej={2*(7*27n+44n)} $ offset trim, centred between ss and ff
+Ndadn vss da vss vss nmos_lvt nfin=14 l=21n asej={14*27n*44n} adej={14*27n*44n} psej={2*(14*27n+44n)} pdej={2*(14*27n+44n)} $ offset trim, includes the injection lock point
+Ndadp vdd da vdd vdd pmos_lvt nfin=14 l=21n asej={14*27n*44n} adej={14*27n*44n} psej={2*(14*27n+44n)} pdej={2*(14*27n+44n)} $ offset trim, includes the injection lock point
 Ndbn db da vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ minimum
 Ndbp db da vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ minimum
 Ndbdn vss db vss vss nmos_lvt nfin=8 l=21n asej={8*27n*44n} adej={8*27n*44n} psej={2*(8*27n+44n)} pdej={2*(8*27n+44n)} $ second half of the delay

@@ -7,8 +7,8 @@ import numpy as np
 import spice
 
 VDD = {"tt": 0.70, "ss": 0.665, "ff": 0.735}
-RING = os.environ.get("BIAS_RING", "/work/runs/bias/ring_snapshot.sp")
-BIAS = os.environ.get("BIAS_FILE", "/work/runs/bias/bias_tuned.sp")
+RING = os.environ.get("BIAS_RING", os.path.join(spice.HERE, "..", "..", "circuits", "ring.sp"))
+BIAS = os.environ.get("BIAS_FILE", os.path.join(spice.HERE, "..", "..", "circuits", "bias.sp"))
 START = ".ic v(xdut.n0)=0 v(xdut.p0)={vdd} " + " ".join(
     f"v(xdut.p{k})={{vdd*{k % 2}}} v(xdut.n{k})={{vdd*{(k + 1) % 2}}}" for k in range(1, 8))
 

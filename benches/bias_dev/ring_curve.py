@@ -4,7 +4,7 @@ import sys
 
 import spice
 
-RING = os.environ.get("BIAS_RING", "/work/runs/bias/ring_snapshot.sp")
+RING = os.environ.get("BIAS_RING", os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "circuits", "ring.sp"))
 START = ".ic v(xdut.n0)=0 v(xdut.p0)={vdd} " + " ".join(
     f"v(xdut.p{k})={{vdd*{k % 2}}} v(xdut.n{k})={{vdd*{(k + 1) % 2}}}" for k in range(1, 8))
 

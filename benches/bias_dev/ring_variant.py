@@ -7,15 +7,16 @@ VDD = {"tt": 0.70, "ss": 0.665, "ff": 0.735}
 
 
 def variant(fixed, trimmed, length="30n"):
-    text = open("/work/runs/bias/ring_snapshot.sp").read()
+    here = os.path.dirname(os.path.abspath(__file__))
+    text = open(os.path.join(here, "..", "..", "circuits", "ring.sp")).read()
     out = []
     for line in text.split("\n"):
         if line.startswith(("Nfixn", "Nfixp")):
-            line = re.sub(r"\b28\b", str(fixed), line)
+            line = re.sub(r"nfin=\d+", f"nfin={fixed}", line).replace(re.search(r"\{(\d+)\*27n", line).group(1) + "*27n", f"{fixed}*27n")
         if line.startswith(("Ntrimn", "Ntrimp")):
-            line = re.sub(r"\b18\b", str(trimmed), line).replace("l=30n", f"l={length}")
+            line = re.sub(r"nfin=\d+", f"nfin={trimmed}", line).replace(re.search(r"\{(\d+)\*27n", line).group(1) + "*27n", f"{trimmed}*27n").replace("l=30n", f"l={length}")
         out.append(line)
-    path = f"/work/runs/bias/ring_f{fixed}_t{trimmed}_{length}.sp"
+    path = os.path.join(os.environ.get("BIAS_RUN", "/tmp"), f"ring_f{fixed}_t{trimmed}_{length}.sp")
     open(path, "w").write("\n".join(out))
     return path
 

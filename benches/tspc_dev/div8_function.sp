@@ -77,7 +77,7 @@ meas tran tclock_b when v(clk)=$&half rise=5
 let tperiod = tclock_b - tclock_a
 
 * RESET RULE
-* The first rclk edge that sees rst low is counted as edge 0; q0 must rise on clk edge 4 after it.
+* The first rclk edge that sees rst low counts as edge 0, and q0 must rise on clk edge 4 after it.
 meas tran trelease when v(rst)=$&half fall=1 td=1n
 meas tran tsampled when v(rclk)=$&half rise=1 td=$&trelease
 meas tran tfirst when v(q0)=$&half rise=1 td=$&trelease

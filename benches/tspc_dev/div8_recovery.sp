@@ -74,7 +74,7 @@ Cwq3 q3 0 {cwire}
 
 * LEGAL STATES
 * A Johnson state is legal when q1 q2 q3 q0 change value at most once along the chain. Every state is
-* read 5 ps before each clk edge; once legal, it must stay legal.
+* read 5 ps before each clk edge. Once legal, it must stay legal.
 .control
 let failures = 0
 foreach s 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

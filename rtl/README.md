@@ -37,3 +37,15 @@ Reset takes priority over load, load over hold, and hold over enable. Only cycle
 ## Tests
 
 `tests/rtl/run.sh [BUILD]` compiles and runs the self-checking testbench and the reset test under Icarus and exits non-zero on any failure. Yosys maps the accumulator (`read_slang`, `synth -top tracking_accumulator`) to 214 generic cells, of which 23 are flip-flops.
+
+## Rules for the logic still to be built
+
+The sequencer, searches, monitor, alignment check and loss-of-reference detector are not built yet. Two
+rules from the review of the plan apply to them:
+
+- When lock is not regained within a set number of reference cycles after a realignment, or the trim
+  reaches either end while lock is lost, the sequencer turns injection off and restarts from the band
+  search. A long reference stop with 1.5 % of drift and a 1.5 % reference change must both end in lock.
+- The alignment check reads a copy of all four divider bits retimed half a ring cycle away from the
+  measured edge, so a sampler offset near the measured edge cannot hide a divider that is one ring cycle
+  off.

@@ -16,4 +16,12 @@ We swept the frequency along vtn = vdd - vtp at tt band 0 for resized footers. T
 | 20 | 54 | 32.6 % | 1.2 to 1.25 | 0.27 to 0.36 V |
 
 ## Fix
-The bias is designed for Nfixn and Nfixp of 20 fins and Ntrimn and Ntrimp of 54 fins, all 30 nm. The window then stays near threshold, where the trim device's own rise offsets the ring's compression, and band 0 runs about 6 % slower at code 0 than the ring with 28-fin footers at zero trim. With 18-fin trim devices the same bias gives only about 4 % of range.
+The bias is designed for fixed footers and headers of 1.25 times the main inverter's fins and trim devices of 3.4 times, all 30 nm. The window then stays near threshold, where the trim device's own rise offsets the ring's compression.
+
+| main inverter | fixed fins | trim fins | tt band 0 range | LSB at tt band 0 |
+|---|---|---|---|---|
+| 16 | 20 | 54 | 13.2 % | 0.0208 to 0.0263 % (64-code steps) |
+| 20 | 25 | 68 | 12.9 % | 0.0210 to 0.0258 % (128-code steps) |
+| 20 | 36 | 22 | 3.3 % | 0.0055 to 0.0067 % (128-code steps) |
+
+The last row is the ring with its present footers, which the bias cannot serve. Band 0 with the 20 and 54 fin footers runs about 6 % slower at code 0 than the 28 and 18 fin ring at zero trim.

@@ -22,7 +22,7 @@ The replica copies the following stages with their loads, in order. The falling 
 3. A phase buffer's input stage and both drivers, the output with its 3 fF lane load.
 4. The divider's third stage and output inverter at three times their size, with three times every load, because the sample clock and the state-bit buffer weigh about three data pins.
 
-The sample clock therefore carries one stage that the injection clock does not (the injector's refb driver), and the flop decides about 5 ps after its clock because a rising d pulls x down through an unclocked device. Two loaded inverters in front of flop 0 delay d0 to cancel these, together with the injection edge stage. Their load (the 7-fin dummy on the first inverter) is the offset trim.
+The sample clock therefore carries one stage that the injection clock does not (the injector's refb driver), and the flop decides about 5 ps after its clock because a rising d pulls x down through an unclocked device. Two loaded inverters in front of flop 0 delay d0 to cancel these, together with the injection edge stage. Their load (the 4-fin dummy on the first inverter) is the offset trim.
 
 ## Timing offset
 We define the offset as the sampler's decision time minus the time at which the divider output would cross if the ring's locked edge coincided with the injection pull-up gate crossing vdd/2:
