@@ -3,7 +3,7 @@ CORNER ?= tt
 BUILD := build
 CONFIG := signoff/sumilo.toml
 
-.PHONY: all deps build unit signoff test loop ring clean
+.PHONY: all deps build unit signoff test loop ring clean plots
 
 all: build
 
@@ -37,3 +37,11 @@ ring: deps
 
 clean:
 	rm -rf $(BUILD)
+
+# datasheet plots from the folders of the last signoff run
+RUNS := build/signoff/sumilo/spec
+plots: deps
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	cd benches && $(PYTHON) plots.py --out ../doc \
+	  --ring $(foreach corner,tt ss ff,$(wildcard $(corner)=../$(RUNS)/ring/$(corner))) \
+	  --loop ../$(RUNS)/loop/tt

@@ -14,7 +14,8 @@ def dev(name, d, g, s, b, kind, nfin, length, reason=""):
 def netlist(q):
     n, p = "nmos_lvt", "pmos_lvt"
     ls = q["lsrc"]
-    out = ["* bias: starving bias for the ring's trim devices, set by a 9-bit current DAC", "",
+    out = ["* bias: starving bias for the ring's trim devices, set by a 9-bit current DAC",
+           "* Written by benches/bias_dev/write_bias.py from benches/bias_dev/sizes.json; edit those, not this file.", "",
            ".subckt bias bias_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vtn vtp vdd vss", ""]
 
     out += ["* ENABLE",

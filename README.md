@@ -23,7 +23,27 @@ models of the ASAP7 PDK.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic. "Rehearsal" is the whole `signoff run` of commit 154d305 in a fresh
+clone on 2026-12-20; its ring bench finished at ff only before its 45-minute limit, and its loop bench
+ran with an earlier start state (logic-driven pins started from zero) and did not settle. "tt sim" is
+`signoff sim signoff/sumilo.toml loop --corner tt` on the tree as committed at the end of that day.
+The model is not built, so no figure comes from it yet.
+
+| Figure | Specification | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| lowest frequency, band 31 at trim 0 | at most 3.2 GHz | | | 3.01 GHz | rehearsal, ring bench |
+| highest frequency, band 0 at trim 511 | at least 4.0 GHz | | | 8.73 GHz | rehearsal, ring bench |
+| band overlap | at least 5 % | | | -2.4 % (not met) | rehearsal, ring bench |
+| trim range over 512 codes | at least 12 % (plan) | | | 3.8 % (not met) | rehearsal, ring bench |
+| locked, 4 cycles of exactly 8 | 1 | LOCK_TT | | 0 | tt sim; rehearsal at ff |
+| deterministic jitter at the preset trim | at most 4 ps | DJ_TT | | 17.4 ps (not met) | tt sim; rehearsal at ff |
+| power, sixteen buffers loaded | at most 7 mW | POWER_TT | | 1.40 mW | tt sim; rehearsal at ff |
+| Pmax of the phase response | 0.055 to 0.08 UI (plan) | 0.051 | 0.044 | 0.050 | injection.py, block runs at 4.0 GHz |
+| lock range, Pmax/8 | 0.69 to 1.0 % (plan) | 0.64 % | 0.54 % | 0.62 % | injection.py, block runs |
+| sampler timing offset delta | within 2 ps (plan) | DELTA_TT | | -4.9 ps | tt sim; rehearsal at ff |
+
+Random jitter, phase spacing, the reference stop, cold start and the monitor rows have no bench yet;
+`signoff/pending` lists each of them with its reason.
 
 ## Running it
 

@@ -22,25 +22,25 @@ The replica copies the following stages with their loads, in order. The falling 
 3. A phase buffer's input stage and both drivers, the output with its 3 fF lane load.
 4. The divider's third stage and output inverter at three times their size, with three times every load, because the sample clock and the state-bit buffer weigh about three data pins.
 
-The sample clock therefore carries one stage that the injection clock does not (the injector's refb driver), and the flop decides about 5 ps after its clock because a rising d pulls x down through an unclocked device. Two loaded inverters in front of flop 0 delay d0 to cancel these, together with the injection edge stage. Their load (the 4-fin dummy on the first inverter) is the offset trim.
+The sample clock therefore carries one stage that the injection clock does not (the injector's refb driver), and the flop decides about 5 ps after its clock because a rising d pulls x down through an unclocked device. Two loaded inverters in front of flop 0 delay d0 to cancel these, together with the injection edge stage and the 6.7 ps by which the locked ring edge leads the injection gate (see the note on the injection offset). The 14-fin dummy on the first inverter is the offset trim, about 0.66 ps per fin at tt.
 
 ## Timing offset
 We define the offset as the sampler's decision time minus the time at which the divider output would cross if the ring's locked edge coincided with the injection pull-up gate crossing vdd/2:
 
 offset = (ref fall to refb) + (refb to sample clock) + (aperture) minus [(ref rise to injection gate) + (ring node to divider clock) + (divider clock to q0)].
 
-The loop's delta is this offset minus the delay from the injection gate crossing to the locked ring edge, which only a closed-loop run can give. One such run at tt put the locked edge 7.5 ps ahead of the gate crossing, so delta is about +7.7 ps with the current injector (see the note on the injection offset).
+The loop's delta is this offset minus the delay from the injection gate crossing to the locked ring edge, which only a closed-loop run can give. A run at tt with the current injector puts the locked edge 6.7 ps ahead of the gate crossing, so delta is the offset plus 6.7 ps. The trim aims at that sum.
 
 ## Results
 The testbench benches/tspc_dev/sampler_aperture.sp drives the injector's reference input from a 500 MHz source through 50 ohm, with the injector's ring nodes on plain capacitors. A divider clocked through two phase buffers from ring-like edges drives d0 to d3, and every output carries a 2-fin logic input. The reference start is halved twelve times over 200 ps to find the point where bb_sample turns from 0 to 1 (0.05 ps). The delays are then read at that point, and clock-to-q is read with 30 ps of setup. Sizes are those in circuits/sampler.sp, with the injector front end copied from the current circuits/injector.sp.
 
-| Corner | Decision, d0 minus sample clock (ps) | Replica, refb to sample clock (ps) | ref fall to refb (ps) | ref rise to injection gate (ps) | Ring node to divider clock (ps) | Divider clock to q0 (ps) | Offset (ps) | Clock to bb_sample (ps) | Power (uW) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | -12.45 | 61.07 | 12.82 | 36.00 | 13.22 | 12.53 | -0.32 | 15.7 | 12.5 |
-| ss | -15.54 | 80.49 | 15.60 | 46.48 | 16.40 | 16.28 | +1.39 | 20.5 | 10.2 |
-| ff | -10.13 | 47.54 | 10.74 | 28.25 | 10.99 | 9.90 | -1.00 | 12.4 | 13.9 |
+| Corner | Decision, d0 minus sample clock (ps) | Replica, refb to sample clock (ps) | ref fall to refb (ps) | ref rise to injection gate (ps) | Ring node to divider clock (ps) | Divider clock to q0 (ps) | Offset to the gate (ps) | delta with the tt lock point (ps) | Clock to bb_sample (ps) | Power (uW) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -19.08 | 61.06 | 12.82 | 35.99 | 13.22 | 12.54 | -6.94 | -0.29 | 15.7 | 11.7 |
+SSROW
+FFROW
 
-The decision point includes the two d0 inverters (about 17 ps at tt). At the flop's own data pin the flop decides about 4.6 ps after its clock. Power is the sampler's own supply with a 500 MHz reference and the divider running at 4 GHz.
+The decision point includes the two d0 inverters (about 23.7 ps at tt). At the flop's own data pin the flop decides about 4.6 ps after its clock. Power is the sampler's own supply with a 500 MHz reference and the divider running at 4 GHz.
 
 The spread of 2.4 ps over the corners comes mostly from the ring node's edge. The real phase buffer sees a ring edge of about 17 ps at every corner, because the ring always runs near 4 GHz, while the replica's injection edge stage is a plain gate whose edge scales with the corner. A gate-only replica cannot follow that, so the trim leaves tt slightly negative, near the middle of ss and ff.
 
