@@ -16,6 +16,9 @@ import measure  # noqa: E402
 def tuning(runs, out):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner, folder in runs:
+        if not (folder / "tuning.csv").is_file():
+            print(f"no tuning table for {corner} in {folder}; that corner is left out of the plot")
+            continue
         rows = list(csv.DictReader(open(folder / "tuning.csv")))
         band = [int(row["band"]) for row in rows]
         axes.fill_between(band, [float(row["slowest_ghz"]) for row in rows], [float(row["fastest_ghz"]) for row in rows],

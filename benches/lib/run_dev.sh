@@ -1,5 +1,6 @@
 #!/bin/sh
-# usage: run.sh DECK CORNER RUNDIR [NAME=VALUE ...]   (CORNER is tt, ss or ff)
+# usage: run_dev.sh DECK CORNER RUNDIR [NAME=VALUE ...]
+# CORNER is tt, ss or ff, or a crossing: ss_cold (slow at -40 C) or ff_hot (fast at 105 C and 0.665 V)
 set -e
 deck=$(readlink -f "$1")
 corner=$2
@@ -12,6 +13,8 @@ case $corner in
   tt) model=TT; temp=25; vdd=0.7; scale=1 ;;
   ss) model=SS; temp=105; vdd=0.665; scale=1.2 ;;
   ff) model=FF; temp=-40; vdd=0.735; scale=0.8 ;;
+  ss_cold) model=SS; temp=-40; vdd=0.665; scale=1.2 ;;
+  ff_hot) model=FF; temp=105; vdd=0.665; scale=0.8 ;;
   *) echo "unknown corner $corner" >&2; exit 2 ;;
 esac
 

@@ -23,7 +23,7 @@ The rule is: q0 first rises on the fourth clk rising edge after the first rclk r
 Stage 3 computes q2 AND (q1 OR q3) instead of q2. The legal sequence is unchanged, and every one of the eight illegal states reaches the legal cycle within five clk edges.
 
 ## Results
-Testbenches benches/tspc_dev/div8_function.sp and div8_recovery.sp drive clk and rclk through phase buffers from ring-like edges of 17 to 19 ps (20 to 80 %) and load every output with a sampler data pin. They run as `sh run.sh DECK CORNER RUNDIR edge_fins=N`, with N = 6, 11 and 3 at tt, ss and ff, and `period=` sets the clk period.
+Testbenches benches/tspc_dev/div8_function.sp and div8_recovery.sp drive clk and rclk through phase buffers from ring-like edges of 17 to 19 ps (20 to 80 %) and load every output with a sampler data pin. They run as `sh benches/lib/run_dev.sh DECK CORNER RUNDIR edge_fins=N`, with N = 6, 11 and 3 at tt, ss and ff, and `period=` sets the clk period.
 
 | Corner | clk to q0 rise (ps) | clk to q0 fall (ps) | q0 duty (%) | Own supply power at 4 GHz (uW) | Glitch on a low q0 (V) | Highest clk run, divides by 8 |
 |---|---|---|---|---|---|---|

@@ -18,7 +18,7 @@ The counter counts rising edges of `clk` (the tap of ph2) while the window is op
 
 ## Testbench
 
-benches/monitor_dev/monitor_counter.sp feeds `clk` and `sclk` from ring-like edges at 4 GHz (PULSE source, 50 ohm, two 16-fin inverters, 12 fF, then circuits/phase_buffer.sp with its taps). `en` and `clr` come from PWL sources through 50 ohm and two 2-fin inverters, and every `cnt` output drives a 2-fin inverter input. `en` rises 60 ps after a reference edge and falls `window` reference cycles later at the same phase. The testbench reads the count two cycles after the close (read 1) and after the hold (read 2), clears it (read 3), and counts a second window from zero (read 4). It is run with benches/monitor_dev/run.sh, for example `run.sh monitor_counter.sp ss RUNDIR window=3 hold=100n`.
+benches/monitor_dev/monitor_counter.sp feeds `clk` and `sclk` from ring-like edges at 4 GHz (PULSE source, 50 ohm, two 16-fin inverters, 12 fF, then circuits/phase_buffer.sp with its taps). `en` and `clr` come from PWL sources through 50 ohm and two 2-fin inverters, and every `cnt` output drives a 2-fin inverter input. `en` rises 60 ps after a reference edge and falls `window` reference cycles later at the same phase. The testbench reads the count two cycles after the close (read 1) and after the hold (read 2), clears it (read 3), and counts a second window from zero (read 4). It is run with benches/lib/run_dev.sh, for example `run_dev.sh benches/monitor_dev/monitor_counter.sp ss RUNDIR window=3 hold=100n`.
 
 ## Figures
 

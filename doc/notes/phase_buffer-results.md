@@ -6,7 +6,7 @@ The buffer is two inverters. The input inverter has 8 fins per device at 21 nm a
 
 - benches/buffer_dev/phase_buffer.sp drives `in` at 4 GHz from a PULSE source through 50 ohm and two 16-fin inverters at 30 nm. The node carries `node_load` (12 fF by default, scaled by cap_scale) for the rest of the ring node's load, which gives the edge of a ring node at 4 GHz at tt (16 ps rise and 12 ps fall, 20 to 80 %). `out` carries 3 fF plus wire, and `aux` drives a 4-fin inverter input plus wire. The delay sigma adds the shifts from one device at a time, each offset by its own threshold sigma.
 - benches/buffer_dev/ring_loaded.sp runs circuits/ring.sp with sixteen loaded buffers and measures the buffer on n0.
-- benches/buffer_dev/run.sh takes a deck, a corner and a run folder, plus optional parameter overrides (for example `band=1 trim=1`).
+- benches/lib/run_dev.sh takes a deck, a corner and a run folder, plus optional parameter overrides (for example `band=1 trim=1`).
 
 ## Figures at 4 GHz (phase_buffer.sp)
 
