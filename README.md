@@ -35,12 +35,12 @@ The model is not built, so no figure comes from it yet.
 | highest frequency, band 0 at trim 511 | at least 4.0 GHz | | | 8.73 GHz | rehearsal, ring bench |
 | band overlap | at least 5 % | | | -2.4 % (not met) | rehearsal, ring bench |
 | trim range over 512 codes | at least 12 % (plan) | | | 3.8 % (not met) | rehearsal, ring bench |
-| locked, 4 cycles of exactly 8 | 1 | LOCK_TT | | 0 | tt sim; rehearsal at ff |
-| deterministic jitter at the preset trim | at most 4 ps | DJ_TT | | 17.4 ps (not met) | tt sim; rehearsal at ff |
-| power, sixteen buffers loaded | at most 7 mW | POWER_TT | | 1.40 mW | tt sim; rehearsal at ff |
+| locked, 4 cycles of exactly 8 | 1 | 0 (phase still moving 4.8 ps) | | 0 | tt sim; rehearsal at ff |
+| deterministic jitter at the preset trim | at most 4 ps | 19.1 ps (not met) | | 17.4 ps (not met) | tt sim; rehearsal at ff |
+| power, sixteen buffers loaded | at most 7 mW | 0.97 mW | | 1.40 mW | tt sim; rehearsal at ff |
 | Pmax of the phase response | 0.055 to 0.08 UI (plan) | 0.051 | 0.044 | 0.050 | injection.py, block runs at 4.0 GHz |
 | lock range, Pmax/8 | 0.69 to 1.0 % (plan) | 0.64 % | 0.54 % | 0.62 % | injection.py, block runs |
-| sampler timing offset delta | within 2 ps (plan) | DELTA_TT | | -4.9 ps | tt sim; rehearsal at ff |
+| sampler timing offset delta | within 2 ps (plan) | -4.4 ps | | -4.9 ps | tt sim; rehearsal at ff |
 
 Random jitter, phase spacing, the reference stop, cold start and the monitor rows have no bench yet;
 `signoff/pending` lists each of them with its reason.

@@ -47,7 +47,8 @@ The plots are written by `benches/plots.py` from the folders of a signoff run.
 
 - `doc/tuning.png`: free-running frequency of every band over the trim codes at ff, from the rehearsal's ring bench (the
   only corner that finished in that run).
-- `doc/lock_transient.png`: the injected phase after each reference edge in the loop bench at tt.
+- `doc/lock_transient.png`: the injected phase after each reference edge in the loop bench at tt (tt sim of
+  2026-12-20); it shows the drift that keeps lock_tt open.
 
 ## CPU time
 

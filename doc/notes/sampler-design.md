@@ -32,15 +32,15 @@ offset = (ref fall to refb) + (refb to sample clock) + (aperture) minus [(ref ri
 The loop's delta is this offset minus the delay from the injection gate crossing to the locked ring edge, which only a closed-loop run can give. A run at tt with the current injector puts the locked edge 6.7 ps ahead of the gate crossing, so delta is the offset plus 6.7 ps. The trim aims at that sum.
 
 ## Results
-The testbench benches/tspc_dev/sampler_aperture.sp drives the injector's reference input from a 500 MHz source through 50 ohm, with the injector's ring nodes on plain capacitors. A divider clocked through two phase buffers from ring-like edges drives d0 to d3, and every output carries a 2-fin logic input. The reference start is halved twelve times over 200 ps to find the point where bb_sample turns from 0 to 1 (0.05 ps). The delays are then read at that point, and clock-to-q is read with 30 ps of setup. Sizes are those in circuits/sampler.sp, with the injector front end copied from the current circuits/injector.sp.
+The testbench benches/tspc_dev/sampler_aperture.sp drives the injector's reference input from a 500 MHz source through 50 ohm, with the injector's ring nodes on plain capacitors. A divider clocked through two phase buffers from ring-like edges drives d0 to d3, and every output carries a 2-fin logic input. The reference start is halved twelve times over 200 ps to find the point where bb_sample turns from 0 to 1 (0.05 ps). The delays are then read at that point, and clock-to-q is read with 30 ps of setup. It runs as `sh benches/lib/run_dev.sh benches/tspc_dev/sampler_aperture.sp CORNER RUNDIR edge_fins=N`, with N = 6, 11 and 3 at tt, ss and ff. Sizes are those in circuits/sampler.sp, with the injector front end copied from the current circuits/injector.sp.
 
 | Corner | Decision, d0 minus sample clock (ps) | Replica, refb to sample clock (ps) | ref fall to refb (ps) | ref rise to injection gate (ps) | Ring node to divider clock (ps) | Divider clock to q0 (ps) | Offset to the gate (ps) | delta with the tt lock point (ps) | Clock to bb_sample (ps) | Power (uW) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | -19.08 | 61.06 | 12.82 | 35.99 | 13.22 | 12.54 | -6.94 | -0.29 | 15.7 | 11.7 |
-SSROW
+| ss | -23.43 | 80.49 | 15.59 | 46.63 | 16.40 | 16.28 | -6.67 | -0.02 | 20.5 | 10.2 |
 FFROW
 
 The decision point includes the two d0 inverters (about 23.7 ps at tt). At the flop's own data pin the flop decides about 4.6 ps after its clock. Power is the sampler's own supply with a 500 MHz reference and the divider running at 4 GHz.
 
-The spread of 2.4 ps over the corners comes mostly from the ring node's edge. The real phase buffer sees a ring edge of about 17 ps at every corner, because the ring always runs near 4 GHz, while the replica's injection edge stage is a plain gate whose edge scales with the corner. A gate-only replica cannot follow that, so the trim leaves tt slightly negative, near the middle of ss and ff.
+The delta column assumes the tt lock point at every corner, because the lock point was run at tt only. With the earlier 4-fin trim, the offset to the gate spread from +1.39 ps at ss to -1.00 ps at ff (-0.32 ps at tt). That spread comes mostly from the ring node's edge. The real phase buffer sees a ring edge of about 17 ps at every corner, because the ring always runs near 4 GHz, while the replica's injection edge stage is a plain gate whose edge scales with the corner. The longer d0 delay also scales with the corner and cancels most of that spread, provided the lock point stays near 6.7 ps at ss and ff.
 
