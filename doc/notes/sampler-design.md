@@ -38,7 +38,7 @@ The testbench benches/tspc_dev/sampler_aperture.sp drives the injector's referen
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | -19.08 | 61.06 | 12.82 | 35.99 | 13.22 | 12.54 | -6.94 | -0.29 | 15.7 | 11.7 |
 | ss | -23.43 | 80.49 | 15.59 | 46.63 | 16.40 | 16.28 | -6.67 | -0.02 | 20.5 | 10.2 |
-FFROW
+| ff | -15.79 | 47.53 | 10.73 | 28.35 | 10.99 | 9.90 | -6.77 | -0.12 | 12.4 | 14.7 |
 
 The decision point includes the two d0 inverters (about 23.7 ps at tt). At the flop's own data pin the flop decides about 4.6 ps after its clock. Power is the sampler's own supply with a 500 MHz reference and the divider running at 4 GHz.
 
