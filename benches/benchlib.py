@@ -75,6 +75,27 @@ def read_wrdata(path):
     return data[:, 0], [data[:, column] for column in range(1, data.shape[1], 2)]
 
 
+def read_snapshot(text):
+    """Node voltages of an ngspice wrnodev file, as a dict of node name to volts."""
+    values = {}
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        match = re.fullmatch(r"\s*\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*", line, re.I)
+        if match is None:
+            raise BenchError(f"snapshot line not understood: {line.strip()[:80]}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"snapshot value not a number: {line.strip()[:80]}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"snapshot value not finite: {line.strip()[:80]}")
+        values[match.group(1).lower()] = value
+    if not values:
+        raise BenchError("snapshot holds no node")
+    return values
+
+
 def echoed(text, key):
     """Values of lines 'key name = value' that a control block echoed, in order."""
     found = re.findall(rf"(?m)^{re.escape(key)}\s+(.*)$", text)

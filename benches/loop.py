@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from benchlib import ROOT, BenchError, echoed, figure, main, read_wrdata, run_ngspice
+from benchlib import ROOT, BenchError, echoed, figure, main, read_snapshot, read_wrdata, run_ngspice
 import injection
 import measure
 import ring
@@ -17,13 +17,20 @@ EDGE = 20e-12
 SOURCE_OHMS = 50
 PRESET_ERROR = 0.002
 PHASE_ERROR_UI = 0.2
-SETTLE_CYCLES = 6
+CYCLES = 20  # cap on the closed-loop run; lock is judged on its last MEASURE_CYCLES
 MEASURE_CYCLES = 4
+SETTLE_PS = 1
+WARM_UP = 0.4e-9
+FREE_RUN = 1.0e-9
 ALIGN_CYCLE = 1
 LOGIC_DELAY = 30e-12
 STEP = "1.25p"
 FIRST_EDGE_AFTER = 0.6e-9
 INJECTION_DELAY = 45e-12  # reference pad to the locked ph0 edge, near 45 ps at tt
+
+
+# nodes held by the bench's own sources
+BENCH_DRIVEN = re.compile(r"vdd|vddl|ref|refsrc|logic_high|logic_low|trim_l\d+|\w+_src")
 
 
 def target():
@@ -160,7 +167,7 @@ def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
 
-def loop_deck(corner, band, code, strength, first_edge, stop, model, probes, held=None):
+def loop_deck(corner, band, code, strength, first_edge, model, start, control, cold=False):
     vdd = corner.vdd
     period = 1 / REFERENCE
     width = period / 2 + DUTY_ERROR - EDGE
@@ -182,11 +189,8 @@ def loop_deck(corner, band, code, strength, first_edge, stop, model, probes, hel
     enable = first_edge + (ALIGN_CYCLE + 2) * period + LOGIC_DELAY
     lines += [f"Vdiv_rst div_rst_src 0 PWL(0 {{vdd}} {release:.6e} {{vdd}} {release + EDGE:.6e} 0)",
               "Xdiv_rst div_rst_src div_rst vddl 0 logic_out"]
-    count_from = first_edge + (SETTLE_CYCLES - 0.25) * period
-    count_to = count_from + MEASURE_CYCLES * period
-    lines += ["* monitor window over the measured cycles",
-              f"Vcnt_en cnt_en_src 0 PWL(0 0 {count_from:.6e} 0 {count_from + EDGE:.6e} {vdd} "
-              f"{count_to:.6e} {vdd} {count_to + EDGE:.6e} 0)",
+    lines += ["* monitor window, opened and closed by the settling control",
+              "Vcnt_en cnt_en_src 0 0",
               "Xcnt_en cnt_en_src cnt_en vddl 0 logic_out",
               "Vcnt_clr cnt_clr_src 0 PWL(0 {vdd} 0.3013n {vdd} 0.3213n 0)",
               "Xcnt_clr cnt_clr_src cnt_clr vddl 0 logic_out",
@@ -217,12 +221,11 @@ def loop_deck(corner, band, code, strength, first_edge, stop, model, probes, hel
     lines += [f"Xlane{k} ph{k} 0 lane_load" for k in range(16)]
     lines += [f"Xread_{net} {net} vddl 0 logic_in" for net in ["refb", "bb_sample", "div_state0", "div_state1", "div_state2"]
               + [f"cnt{index}" for index in range(11)]]
-    # The dynamic nodes of the TSPC blocks have no DC solution, so the run starts from uic with the ring
-    # on a travelling edge and the bias at its own operating point; the divider is then reset.
-    lines += [ring.START.replace("v(", "v(xip.")]
-    # Every logic-driven pin starts at its level too; from zero, the band and trim bits would kick the
-    # bias filter at power-up and the ring would drift for many cycles.
-    levels = dict(held or {})
+    # A cold start (uic) puts the ring on a travelling edge; a restart takes every other node from
+    # the snapshot and lets the operating point solve the device-internal ones.
+    if cold:
+        lines += [ring.START.replace("v(", "v(xip.")]
+    levels = dict(start)
     driven = dict(static) | {"div_rst": 1, "cnt_en": 0, "cnt_clr": 1} | {f"trim{index}": bit for index, bit in enumerate(bits(code, 9))}
     for name, bit in driven.items():
         levels[name] = vdd if bit else 0.0
@@ -230,9 +233,69 @@ def loop_deck(corner, band, code, strength, first_edge, stop, model, probes, hel
         if name.startswith("trim"):
             levels[name.replace("trim", "trim_l")] = vdd if bit else 0.0
     lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in levels.items())]
-    lines += [".control", f"tran {STEP} {stop:.6e} uic", f"wrdata loop.txt {' '.join(probes)}",
-              "echo point loop done", ".endc", ".end"]
+    lines += [".control", *control, "echo point loop done", ".endc", ".end"]
     return "\n".join(lines)
+
+
+def settle_control(corner, first_edge, probes):
+    """Control lines of the closed-loop run: it pauses after every reference edge and stops once the
+    injection-instant phase has moved less than SETTLE_PS in each of MEASURE_CYCLES cycles, or at CYCLES.
+
+    Only the length of the run is decided here; measure.locked judges the written waveforms. The monitor
+    window opens as the phase comes within twice SETTLE_PS and closes MEASURE_CYCLES cycles later, at
+    least one cycle before the stop, so that the counter is gated and static when it is read.
+    """
+    period = 1 / REFERENCE
+    half = corner.vdd / 2
+    return [
+        f"let mark = {first_edge - 0.25 * period:.6e}",
+        "let cycle = 0", "let calm = 0", "let lag = 0", "let window = 0", "let opened = 0", "let closed = 0",
+        f"stop when time > {first_edge + 0.3 * period:.6e}",
+        f"tran {STEP} {first_edge + (CYCLES + 0.5) * period:.6e}",
+        f"while cycle lt {CYCLES}",
+        f"  meas tran refedge when v(ref)={half:.4f} rise=1 td=$&mark",
+        f"  meas tran ringedge when v(ph0)={half:.4f} rise=1 td=$&refedge",
+        "  let move = abs(ringedge - refedge - lag)",
+        "  let lag = ringedge - refedge",
+        f"  if move lt {SETTLE_PS}e-12",
+        "    let calm = calm + 1",
+        "  else",
+        "    let calm = 0",
+        "  end",
+        f"  if window eq 1 and cycle ge opened + {MEASURE_CYCLES}",
+        "    alter vcnt_en dc=0",
+        "    let window = 2",
+        "    let closed = cycle",
+        "  end",
+        f"  if window eq 0 and move lt {2 * SETTLE_PS}e-12 and cycle ge {ALIGN_CYCLE + 2}",
+        f"    alter vcnt_en dc={corner.vdd}",
+        "    let window = 1",
+        "    let opened = cycle",
+        "  end",
+        "  echo settle $&cycle $&lag $&move $&window",
+        f"  if calm ge {MEASURE_CYCLES} and window eq 2 and cycle gt closed",
+        "    break",
+        "  end",
+        "  let cycle = cycle + 1",
+        f"  let mark = mark + {period:.6e}",
+        f"  let next = mark + {0.55 * period:.6e}",
+        "  delete all",
+        "  stop when time > $&next",
+        "  resume",
+        "end",
+        "echo point window $&window",
+        f"wrdata loop.txt {' '.join(probes)}"]
+
+
+def restart_levels(snapshot, held):
+    """Start levels from a written snapshot. The bias takes its own operating point, so that the
+    transient's operating point also solves its device-internal nodes; the bench's sources set the nodes
+    that they drive."""
+    levels = {node: value for node, value in read_snapshot(snapshot).items()
+              if not (BENCH_DRIVEN.fullmatch(node) or node.startswith("xip.xbias.") or node in held)}
+    if not any(node.startswith("xip.xring.") for node in levels):
+        raise BenchError("snapshot holds no ring node")
+    return levels | held
 
 
 def bench(corner):
@@ -246,30 +309,40 @@ def bench(corner):
     held = bias_point(corner, code)
     balance = sampler_balance(corner)
 
-    # free-running run of the closed-loop deck, to place the first reference edge
-    probes = ["v(xip.n0)"]
-    free = loop_deck(corner, band, code, strength, 50e-9, 1.0e-9, model, probes, held)
-    text = run_ngspice(free, corner.folder, "free")
+    # A cold start leaves the bias's device-internal nodes at zero, and the bias then dips for about
+    # 8 ns. A short warm-up writes every node, and the runs below restart from it with the bias at its
+    # operating point.
+    far = 50e-9
+    control = [f"tran {STEP} {WARM_UP:.6e} uic", "wrnodev warm.ic"]
+    warm = loop_deck(corner, band, code, strength, far, model, held, control, cold=True)
+    if not echoed(run_ngspice(warm, corner.folder, "warm"), "point"):
+        raise BenchError("warm-up run did not finish")
+    start = restart_levels((corner.folder / "warm.ic").read_text(), held)
+
+    # free-running run from the same start, to place the first reference edge
+    control = [f"tran {STEP} {FREE_RUN:.6e}", "wrdata loop.txt v(xip.n0)"]
+    text = run_ngspice(loop_deck(corner, band, code, strength, far, model, start, control), corner.folder, "free")
     if not echoed(text, "point"):
         raise BenchError("free-running run did not finish")
     time, (node,) = read_wrdata(corner.folder / "loop.txt")
     edges = measure.crossings(time, node, corner.vdd / 2)
     edges = edges[edges > 0.3e-9]
     if edges.size < 3:
-        raise BenchError("ring did not start in the free-running run")
+        raise BenchError("ring did not run in the free-running run")
     period = float(np.mean(np.diff(edges)))
     anchor = edges[np.searchsorted(edges, FIRST_EDGE_AFTER)]
     # the ring starts early by PHASE_ERROR_UI, so the injection must retard it
     first_edge = anchor - INJECTION_DELAY + PHASE_ERROR_UI * period
 
-    # closed loop
-    cycles = SETTLE_CYCLES + MEASURE_CYCLES
-    stop = first_edge + (cycles + 0.3) / REFERENCE
+    # closed loop, settled by count
     probes = ([f"v(ph{k})" for k in range(16)] + ["v(ref)", "v(bb_sample)", "i(vdd)", "v(xip.xsampler.sclk)", "v(xip.xsampler.db)"]
               + [f"v(cnt{index})" for index in range(11)])
-    text = run_ngspice(loop_deck(corner, band, code, strength, first_edge, stop, model, probes, held), corner.folder, "loop")
+    control = settle_control(corner, first_edge, probes)
+    text = run_ngspice(loop_deck(corner, band, code, strength, first_edge, model, start, control), corner.folder, "loop")
     if not echoed(text, "point"):
         raise BenchError("closed-loop run did not finish")
+    trace = [[float(value) for value in row[:3]] for row in echoed(text, "settle")]
+    window_state = echoed(text, "point window")
     time, columns = read_wrdata(corner.folder / "loop.txt")
     outputs, (reference, sample, supply, clock, data), counts = columns[:16], columns[16:21], columns[21:]
 
@@ -308,13 +381,17 @@ def bench(corner):
     figure("preset_error_pct", (preset_frequency / target() - 1) * 100)
     figure("initial_error_ui", initial)
     figure("phase_movement_ps", movement * 1e12)
-    count = sum(1 << index for index, bit in enumerate(counts) if bit[-1] > corner.vdd / 2)
-    figure("monitor_count", count)
+    figure("settle_cycles", len(trace))
+    if window_state and window_state[-1] == ["2"]:
+        figure("monitor_count", sum(1 << index for index, bit in enumerate(counts) if bit[-1] > corner.vdd / 2))
+    else:
+        print("monitor window did not close before the cap; no monitor count", file=sys.stderr)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_min", (used.ru_utime + used.ru_stime) / 60)
     figure("band", band)
     figure("trim", code)
     print(f"ring cycles per reference cycle {list(counts_per_cycle)}, samples {list(reads.astype(int))}", file=sys.stderr)
+    print("injection-instant phase by cycle, ps: " + " ".join(f"{lag * 1e12:.2f}" for _, lag, _ in trace), file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -112,3 +112,86 @@ with the entry in ``signoff/pending`` that keeps it open.
      - Return the reference at eight or more phases over one ring period and report the shortest
        pulse of all runs.
      - not built yet: listed in ``signoff/pending`` (``review_r4``)
+
+Review of the first loop
+------------------------
+
+The first closed loop was read at tt with short block runs (second section of the design review).
+Finding 13 is mended, and the loop bench's run is its test. Findings 14 to 24 are open, and each
+stands in ``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 30 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 13
+     - ``locked`` read 0 at tt because the bench measured cycles 6 to 10 while the phase still moved
+       4.8 ps a cycle. The uic start left the bias's device-internal nodes at zero, the bias dipped
+       and the ring ran slow for the first cycles.
+     - serious
+     - The loop bench restarts from a snapshot that a short warm-up writes, with the bias at its own
+       operating point, and settles by count: it stops once the injection-instant phase has moved
+       less than 1 ps in each of 4 cycles, with a cap of 20 cycles.
+     - row ``lock_tt`` (loop bench at tt); ``doc/notes/loop-phase-drift.md``
+   * - 14
+     - The stand-alone phase response used the first pulse after a DC rest (0.50 T); in the loop
+       every later pulse is 0.41 T, which leaves a dead zone and a slope of 0.2 to 0.4.
+     - serious
+     - Open: a steady pulse of 0.47 to 0.5 T and the response measured on a train of edges.
+     - ``injector_pulse_width``, ``injector_pmax``
+   * - 15
+     - The ring has a stable static state (pk = nk alternating) that 4-fin keepers cannot break.
+     - serious
+     - Open: keepers near half the main inverter and a latched start case in the ring bench.
+     - ``ring_latched_start``
+   * - 16
+     - The trim spans 3.3 to 3.8 % against 12 %, so adjacent bands do not overlap.
+     - serious
+     - Open: a current-steered trim leg of about 13 % of the starving current; bias written by hand.
+     - row ``band_overlap``, ``bias_lsb``
+   * - 17
+     - The starving bias is unfiltered (pole near 206 MHz), worth 0.7 to 3.2 ps rms of jitter.
+     - serious
+     - Open: a pole near 3 MHz, bypassed during the searches.
+     - ``bias_filter``, row ``rj``
+   * - 18
+     - Off band-capacitor plates float and pump, so the frequency creeps 0.10 % after a band change.
+     - serious
+     - Open: a high-impedance DC tie on every off plate.
+     - ``band_plate_tie``
+   * - 19
+     - div_rst is retimed on aux4, so some logic delays misalign the divider by a ring cycle.
+     - serious
+     - Open: retime div_rst and cnt_en on refb's falling edge inside the circuits.
+     - ``reset_retiming``
+   * - 20
+     - The sampler's offset was sized for a tt lock point and measured while the phase moved.
+     - serious
+     - Open: delta measured cycle by cycle in lock; a 4-bit delay trim where it misses 2 ps.
+     - ``sampler_delta``
+   * - 21
+     - Buffer delay sigma 0.33 ps and unequal tap loads fail the spacing row 7.5 % of the time at tt.
+     - serious
+     - Open: 20-fin buffer inputs and a local clock buffer in div8.
+     - ``phase_buffer_sigma``, ``tap_loads``, row ``phase_spacing``
+   * - 22
+     - dj was printed out of lock and at the preset trim.
+     - serious
+     - Partly mended: dj is now taken over the settled window. The two toggling trim codes and the
+       worse duty sign are open.
+     - row ``dj``, ``review_r3``
+   * - 23
+     - The ring bench's 64 runs cost 21 to 40 CPU-minutes a corner.
+     - serious
+     - Open: chained transients at 125 steps a period.
+     - ``ring_bench_cpu``, ``loop_bench_cpu``
+   * - 24
+     - The measurement tests let seven slips pass.
+     - moderate
+     - Open: a known-answer case for each slip.
+     - ``measurement_tests``
