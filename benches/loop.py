@@ -26,7 +26,7 @@ ALIGN_CYCLE = 1
 LOGIC_DELAY = 30e-12
 STEP = "1.25p"
 FIRST_EDGE_AFTER = 0.6e-9
-INJECTION_DELAY = 45e-12  # reference pad to the locked ph0 edge, near 45 ps at tt
+INJECTION_DELAY = 31e-12  # reference pad to the locked ph0 edge: 31 ps at tt, 35 at ss, 26 at ff
 
 
 # nodes held by the bench's own sources
@@ -348,7 +348,7 @@ def bench(corner):
 
     ref_edges = measure.crossings(time, reference, corner.vdd / 2)
     ring_edges = [measure.crossings(time, output, corner.vdd / 2) for output in outputs]
-    is_locked, counts_per_cycle, movement = measure.locked(ring_edges[0], ref_edges, MEASURE_CYCLES)
+    is_locked, counts_per_cycle, movement = measure.locked(ring_edges[0], ref_edges, MEASURE_CYCLES, settle_s=SETTLE_PS * 1e-12)
     window = ref_edges[-(MEASURE_CYCLES + 1):]
     # the sample taken at each falling edge is read just before the following rising edge
     reads = np.interp(window[1:] - 30e-12, time, sample) > corner.vdd / 2
