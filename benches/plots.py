@@ -38,6 +38,9 @@ def lock(folder, out, vdd):
     edges = measure.crossings(time, ring, vdd / 2)
     marks = measure.crossings(time, reference, vdd / 2)
     phase = measure.first_after(edges, marks[:-1])
+    # the first injected edge can land a whole ring period away; show it against the settled phase
+    ring_period = np.median(np.diff(edges))
+    phase -= np.round((phase - phase[-1]) / ring_period) * ring_period
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.plot(np.arange(phase.size), phase * 1e12, "o-")
     axes.set_xlabel("reference cycle")

@@ -1,4 +1,6 @@
 """Ring bench: free-running frequency over every band at both trim ends, and start-up from power-up states."""
+import resource
+
 import numpy as np
 
 from benchlib import BenchError, echoed, figure, main, read_wrdata, run_ngspice
@@ -142,6 +144,8 @@ def bench(corner):
     for name, value in tuning_figures(low, high).items():
         figure(name, value)
     figure("start_ok", 1.0 if startup(corner) else 0.0)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_min", (used.ru_utime + used.ru_stime) / 60)
 
 
 if __name__ == "__main__":

@@ -23,27 +23,29 @@ models of the ASAP7 PDK.
 
 ## Results
 
-All figures are from the schematic. "Rehearsal" is the whole `signoff run` of commit 154d305 in a fresh
-clone on 2026-12-20; its ring bench finished at ff only before its 45-minute limit, and its loop bench
-ran with an earlier start state (logic-driven pins started from zero) and did not settle. "tt sim" is
-`signoff sim signoff/sumilo.toml loop --corner tt` on the tree as committed at the end of that day.
-The model is not built, so no figure comes from it yet.
+All figures are from the schematic; the model is not built yet, so no figure comes from it. Each was
+printed by `signoff sim signoff/sumilo.toml BENCH --corner CORNER` on commit 31fc964, one bench at one
+corner, six such runs sharing the 8-core machine on 2026-12-20. "Target" marks a block figure of the
+architecture rather than a row of the specification.
 
-| Figure | Specification | tt | ss | ff | Run |
+| Figure | Specification | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lowest frequency, band 31 at trim 0 | at most 3.2 GHz | | | 3.01 GHz | rehearsal, ring bench |
-| highest frequency, band 0 at trim 511 | at least 4.0 GHz | | | 8.73 GHz | rehearsal, ring bench |
-| band overlap | at least 5 % | | | -2.4 % (not met) | rehearsal, ring bench |
-| trim range over 512 codes | at least 12 % (plan) | | | 3.8 % (not met) | rehearsal, ring bench |
-| locked, 4 cycles of exactly 8 | 1 | 0 (phase still moving 4.8 ps) | | 0 | tt sim; rehearsal at ff |
-| deterministic jitter at the preset trim | at most 4 ps | 19.1 ps (not met) | | 17.4 ps (not met) | tt sim; rehearsal at ff |
-| power, sixteen buffers loaded | at most 7 mW | 0.97 mW | | 1.40 mW | tt sim; rehearsal at ff |
-| Pmax of the phase response | 0.055 to 0.08 UI (plan) | 0.051 | 0.044 | 0.050 | injection.py, block runs at 4.0 GHz |
-| lock range, Pmax/8 | 0.69 to 1.0 % (plan) | 0.64 % | 0.54 % | 0.62 % | injection.py, block runs |
-| sampler timing offset delta | within 2 ps (plan) | -4.4 ps | | -4.9 ps | tt sim; rehearsal at ff |
+| lowest frequency, band 31 at trim 0 | at most 3.2 GHz | 1.79 GHz | 1.08 GHz | 3.01 GHz | ring |
+| highest frequency, band 0 at trim 511 | at least 4.0 GHz | 6.43 GHz | 4.70 GHz | 8.72 GHz | ring |
+| band overlap | at least 5 % | -4.1 % (not met) | -4.6 % (not met) | -2.5 % (not met) | ring |
+| trim range over 512 codes | at least 12 % (target) | 3.3 % | 3.8 % | 3.7 % | ring |
+| locked: 4 settled cycles of exactly 8, phase moving under 1 ps, right sample sign | 1 | 1 | 1 | 1 | loop |
+| reference cycles run until settled, from a -0.2 UI start error | | 11 | 12 | 11 | loop |
+| deterministic jitter over the settled cycles, preset trim 0.2 % fast | at most 4 ps | 5.4 ps (not met) | 5.2 ps (not met) | 5.1 ps (not met) | loop |
+| power, sixteen buffers loaded | at most 7 mW | 0.97 mW | 0.69 mW | 1.39 mW | loop |
+| Pmax of the phase response | 0.055 to 0.08 UI (target) | 0.051 | 0.043 | 0.050 | loop (injection.py) |
+| lock range, Pmax/8 | 0.69 to 1.0 % (target) | 0.64 % | 0.54 % | 0.62 % | loop (injection.py) |
+| sampler timing offset delta in lock | within 2 ps (target) | -17.2 ps | -30.6 ps | -7.8 ps | loop |
 
-Random jitter, phase spacing, the reference stop, cold start and the monitor rows have no bench yet;
-`signoff/pending` lists each of them with its reason.
+The deterministic jitter is that of a noiseless run taken at the preset trim, where the 8 dT sawtooth
+alone is 4 ps; the tracking loop does not reach its toggling codes within the run. Random jitter,
+phase spacing, the reference stop, cold start and the monitor rows have no bench yet.
+`signoff/pending` lists each unmet or unbuilt item with its reason.
 
 ## Running it
 

@@ -45,20 +45,22 @@ row of the specification that is not met yet is in `signoff/pending` with its re
 
 The plots are written by `benches/plots.py` from the folders of a signoff run.
 
-- `doc/tuning.png`: free-running frequency of every band over the trim codes at ff, from the rehearsal's ring bench (the
-  only corner that finished in that run).
-- `doc/lock_transient.png`: the injected phase after each reference edge in the loop bench at tt (tt sim of
-  2026-12-20); it shows the drift that keeps lock_tt open.
+- `doc/tuning.png`: free-running frequency of every band over the trim codes at tt, ss and ff, from
+  the ring bench (schematic, `signoff sim signoff/sumilo.toml ring` at each corner on commit 31fc964).
+- `doc/lock_transient.png`: the ph0 edge after each reference edge in the loop bench at tt, from the
+  start error of -0.20 UI until the phase has moved less than 1 ps in each of 4 cycles (schematic,
+  `signoff sim signoff/sumilo.toml loop --corner tt` on commit 31fc964).
 
 ## CPU time
 
-CPU time of each command bench at one corner, from the rehearsal run of 2026-12-20 on the 8-core machine
-with all six bench runs sharing it:
+CPU time of each command bench at one corner, from `signoff sim` runs of one bench at one corner on
+commit 31fc964, six of them sharing the 8-core machine:
 
-| Bench | CPU-minutes a corner | Plan |
-|---|---|---|
-| ring (66 runs of about 1 ns at 1.25 ps) | about 40; tt and ss passed the 45-minute limit of that run | 5 |
-| loop (code search, injection.py, sampler balance, free run, 12 reference cycles) | 27.2 at tt, 28.2 at ff | 20 |
-| injection.py alone (14 or 15 runs) | 3.6 to 4.6 | |
+| Bench | tt | ss | ff | Architecture's table |
+|---|---|---|---|---|
+| ring (66 runs of about 1 ns at 1.25 ps) | about 46 wall | about 59 wall | about 41 wall | 15 |
+| loop (code search, phase response, sampler balance, warm-up, free run, closed loop of 11 or 12 reference cycles) | 28.1 | 27.0 | 28.2 | 20 |
 
-Both are over the plan and stand in `signoff/pending`.
+The ring bench printed no CPU figure on that commit, so its row gives wall minutes with six runs
+sharing the machine; it prints `cpu_min` from the next commit on. Both benches are over the table and
+stand in `signoff/pending`.
