@@ -53,14 +53,13 @@ The plots are written by `benches/plots.py` from the folders of a signoff run.
 
 ## CPU time
 
-CPU time of each command bench at one corner, from `signoff sim` runs of one bench at one corner on
-commit 31fc964, six of them sharing the 8-core machine:
+CPU time of each command bench at one corner, as printed by the bench (`cpu_min`) in the whole
+`.ci/run` of commit b52de57 in a fresh clone on 2026-12-20, with the six bench runs sharing the 8-core
+machine. The whole run took 53 minutes and 206 CPU-minutes.
 
 | Bench | tt | ss | ff | Architecture's table |
 |---|---|---|---|---|
-| ring (66 runs of about 1 ns at 1.25 ps) | about 46 wall | about 59 wall | about 41 wall | 15 |
-| loop (code search, phase response, sampler balance, warm-up, free run, closed loop of 11 or 12 reference cycles) | 28.1 | 27.0 | 28.2 | 20 |
+| ring (66 runs of about 1 ns at 1.25 ps) | 42.3 | 52.6 | 34.9 | 15 |
+| loop (code search, phase response, sampler balance, warm-up, free run, closed loop of 11 or 12 reference cycles) | 25.3 | 24.8 | 25.9 | 20 |
 
-The ring bench printed no CPU figure on that commit, so its row gives wall minutes with six runs
-sharing the machine; it prints `cpu_min` from the next commit on. Both benches are over the table and
-stand in `signoff/pending`.
+Both benches are over the table and stand in `signoff/pending`.
