@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from benchlib import BenchError, read_snapshot
+
 # ring node of each output phase, ph0 to ph15
 PHASE_NODES = ["n0", "p1", "n2", "p3", "n4", "p5", "n6", "p7",
                "p0", "n1", "p2", "n3", "p4", "n5", "p6", "n7"]
@@ -219,21 +221,12 @@ def figures(sweep_phases, sweep_shifts, beta_points):
 
 def restart_lines(snapshot):
     """.ic lines of a node-voltage snapshot, less the driven nodes and the enable latch."""
-    lines = []
-    for line in snapshot.splitlines():
-        match = re.match(r"\s*\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line, re.I)
-        if match is None:
-            continue
-        node, value = match.group(1).lower(), match.group(2)
-        try:
-            number = float(value)
-        except ValueError:
-            raise MeasureError("snapshot value unreadable: %s" % line.strip())
-        if not math.isfinite(number):
-            raise MeasureError("snapshot value not finite: %s" % line.strip())
-        if node in DRIVEN_NODES or node.startswith(FREE_PREFIXES):
-            continue
-        lines.append(".ic v(%s)=%.9g" % (node, number))
+    try:
+        values = read_snapshot(snapshot)
+    except BenchError as error:
+        raise MeasureError(str(error)) from None
+    lines = [".ic v(%s)=%.9g" % (node, value) for node, value in values.items()
+             if node not in DRIVEN_NODES and not node.startswith(FREE_PREFIXES)]
     if not any("(%s)" % node in line for line in lines for node in PHASE_NODES):
         raise MeasureError("snapshot holds no ring node")
     return lines

@@ -339,7 +339,7 @@ def bench(corner):
               + [f"v(cnt{index})" for index in range(11)])
     control = settle_control(corner, first_edge, probes)
     text = run_ngspice(loop_deck(corner, band, code, strength, first_edge, model, start, control), corner.folder, "loop")
-    if not echoed(text, "point"):
+    if ["loop", "done"] not in echoed(text, "point"):
         raise BenchError("closed-loop run did not finish")
     trace = [[float(value) for value in row[:3]] for row in echoed(text, "settle")]
     window_state = echoed(text, "point window")

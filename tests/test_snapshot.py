@@ -1,6 +1,7 @@
 import pytest
 
 from benchlib import BenchError, read_snapshot
+from injection import MeasureError, restart_lines
 from loop import restart_levels
 
 CASE = "tests/cases/warm_snapshot.ic"
@@ -47,3 +48,14 @@ def test_restart_leaves_driven_nodes_to_their_sources():
 def test_restart_without_ring_nodes_fails():
     with pytest.raises(BenchError):
         restart_levels(".ic v(vdd) = 0.7\n.ic v(xip.vtn) = 0.4\n", {"xip.vtn": 0.4})
+
+
+def test_injection_restart_drops_its_driven_nodes():
+    lines = restart_lines(".ic v(vdd) = 0.7\n.ic v(band3) = 0.7\n.ic v(n0) = 0.5125\n.ic v(xinj.enq) = 0.7\n")
+    assert lines == [".ic v(n0)=0.5125"]
+
+
+@pytest.mark.parametrize("text", [".ic v(n0) = nan", ".ic v(n0) 0.3", ".ic v(vdd) = 0.7"])
+def test_injection_restart_fails_on_a_garbled_or_ringless_snapshot(text):
+    with pytest.raises(MeasureError):
+        restart_lines(text)

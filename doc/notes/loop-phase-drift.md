@@ -13,8 +13,9 @@ bias's node voltages were set from its own operating point, but the device-inter
 zero, and the bias took about 8 ns to recover. The ring therefore ran slow for the first reference
 cycles and the injection had to pull the phase back from well past its 0.2 UI start.
 
-The run that isolates it is the loop bench's own deck with the reference held low, run free for 12 ns
-at tt (band 8, trim 263) twice: once from the uic start and once from the restart described below.
+The run that isolates it is the loop bench's own deck (`loop_deck` of benches/loop.py at commit
+e017306) with the reference held low, run free for 12 ns at tt (band 8, trim 263) twice: once from
+the uic start and once from the restart described below.
 
 | Time | Period, uic start | vtn, uic start | Period, restart | vtn, restart |
 |---|---|---|---|---|
