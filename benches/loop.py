@@ -26,6 +26,8 @@ ALIGN_CYCLE = 1
 LOGIC_DELAY = 30e-12
 STEP = "1.25p"
 FIRST_EDGE_AFTER = 0.6e-9
+TOGGLE_RUNS = 4  # cap on restarts that look for tracking's two codes
+TOGGLE_CYCLES = 12
 INJECTION_DELAY = 31e-12  # reference pad to the locked ph0 edge: 31 ps at tt, 35 at ss, 26 at ff
 
 
@@ -78,7 +80,7 @@ def choose_codes(corner):
             raise BenchError(f"frequency does not rise with the trim code in band {band}")
         code = following
     code = min(codes, key=lambda one: abs(codes[one] - goal))
-    return band, code, codes[code]
+    return band, code, codes[code], slope
 
 
 # CLOSED-LOOP DECK
@@ -167,10 +169,13 @@ def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
 
-def loop_deck(corner, band, code, strength, first_edge, model, start, control, cold=False):
+def loop_deck(corner, band, code, strength, first_edge, model, start, control, cold=False, duty=DUTY_ERROR,
+              aligned=False):
+    """The whole IP with its loads, the reference and the accumulator. An aligned deck restarts a settled
+    loop: the divider is already released and the trim is held at the code."""
     vdd = corner.vdd
     period = 1 / REFERENCE
-    width = period / 2 + DUTY_ERROR - EDGE
+    width = period / 2 + duty - EDGE
     lines = [corner.preamble("closed loop"), ".options method=trap",
              "* IP SUPPLY AND BENCH LOGIC SUPPLY",
              "Vdd vdd 0 {vdd}", "Vlogic vddl 0 {vdd}",
@@ -187,8 +192,11 @@ def loop_deck(corner, band, code, strength, first_edge, model, start, control, c
     # step does, once the injection has pulled the ring in; the accumulator starts after that.
     release = first_edge + ALIGN_CYCLE * period + LOGIC_DELAY
     enable = first_edge + (ALIGN_CYCLE + 2) * period + LOGIC_DELAY
-    lines += [f"Vdiv_rst div_rst_src 0 PWL(0 {{vdd}} {release:.6e} {{vdd}} {release + EDGE:.6e} 0)",
-              "Xdiv_rst div_rst_src div_rst vddl 0 logic_out"]
+    if aligned:
+        lines += ["Vdiv_rst div_rst_src 0 0"]
+    else:
+        lines += [f"Vdiv_rst div_rst_src 0 PWL(0 {{vdd}} {release:.6e} {{vdd}} {release + EDGE:.6e} 0)"]
+    lines += ["Xdiv_rst div_rst_src div_rst vddl 0 logic_out"]
     lines += ["* monitor window, opened and closed by the settling control",
               "Vcnt_en cnt_en_src 0 0",
               "Xcnt_en cnt_en_src cnt_en vddl 0 logic_out",
@@ -202,6 +210,7 @@ def loop_deck(corner, band, code, strength, first_edge, model, start, control, c
               "Vhigh logic_high 0 {vdd}",
               "Vlow logic_low 0 0",
               "Ain [refb rst_src bb_sample] [d_clk d_rst_n d_sample] to_logic",
+              "Venable enable_src 0 0" if aligned else
               f"Venable enable_src 0 PWL(0 0 {enable:.6e} 0 {enable + EDGE:.6e} {{vdd}})",
               "Actl [enable_src logic_high logic_low logic_low logic_low] [d_enable d_gear d_auto d_hold d_load] to_logic",
               "Aacc [d_clk d_rst_n d_sample d_enable d_gear d_auto d_hold d_load "
@@ -226,7 +235,7 @@ def loop_deck(corner, band, code, strength, first_edge, model, start, control, c
     if cold:
         lines += [ring.START.replace("v(", "v(xip.")]
     levels = dict(start)
-    driven = dict(static) | {"div_rst": 1, "cnt_en": 0, "cnt_clr": 1} | {f"trim{index}": bit for index, bit in enumerate(bits(code, 9))}
+    driven = dict(static) | {"div_rst": 0 if aligned else 1, "cnt_en": 0, "cnt_clr": 1} | {f"trim{index}": bit for index, bit in enumerate(bits(code, 9))}
     for name, bit in driven.items():
         levels[name] = vdd if bit else 0.0
         levels[f"x{name}.mid"] = 0.0 if bit else vdd
@@ -237,22 +246,23 @@ def loop_deck(corner, band, code, strength, first_edge, model, start, control, c
     return "\n".join(lines)
 
 
-def settle_control(corner, first_edge, probes):
-    """Control lines of the closed-loop run: it pauses after every reference edge and stops once the
-    injection-instant phase has moved less than SETTLE_PS in each of MEASURE_CYCLES cycles, or at CYCLES.
+def settle_control(corner, first_edge, probes, cap=CYCLES, monitor=True, name="loop"):
+    """Control lines of a closed-loop run: it pauses after every reference edge and stops once the
+    injection-instant phase has moved less than SETTLE_PS in each of MEASURE_CYCLES cycles, or at cap.
 
     Only the length of the run is decided here; measure.locked judges the written waveforms. The monitor
     window opens as the phase comes within twice SETTLE_PS and closes MEASURE_CYCLES cycles later, at
-    least one cycle before the stop, so that the counter is gated and static when it is read.
+    least one cycle before the stop, so that the counter is gated and static when it is read. The run
+    then goes on to the low half of the reference and writes every node for the runs that restart from it.
     """
     period = 1 / REFERENCE
     half = corner.vdd / 2
-    return [
+    lines = [
         f"let mark = {first_edge - 0.25 * period:.6e}",
         "let cycle = 0", "let calm = 0", "let lag = 0", "let window = 0", "let opened = 0", "let closed = 0",
         f"stop when time > {first_edge + 0.3 * period:.6e}",
-        f"tran {STEP} {first_edge + (CYCLES + 0.5) * period:.6e}",
-        f"while cycle lt {CYCLES}",
+        f"tran {STEP} {first_edge + (cap + 1) * period:.6e}",
+        f"while cycle lt {cap}",
         f"  meas tran refedge when v(ref)={half:.4f} rise=1 td=$&mark",
         f"  meas tran ringedge when v(ph0)={half:.4f} rise=1 td=$&refedge",
         "  let move = abs(ringedge - refedge - lag)",
@@ -261,21 +271,30 @@ def settle_control(corner, first_edge, probes):
         "    let calm = calm + 1",
         "  else",
         "    let calm = 0",
-        "  end",
-        f"  if window eq 1 and cycle ge opened + {MEASURE_CYCLES}",
-        "    alter vcnt_en dc=0",
-        "    let window = 2",
-        "    let closed = cycle",
-        "  end",
-        f"  if window eq 0 and move lt {2 * SETTLE_PS}e-12 and cycle ge {ALIGN_CYCLE + 2}",
-        f"    alter vcnt_en dc={corner.vdd}",
-        "    let window = 1",
-        "    let opened = cycle",
-        "  end",
-        "  echo settle $&cycle $&lag $&move $&window",
-        f"  if calm ge {MEASURE_CYCLES} and window eq 2 and cycle gt closed",
-        "    break",
-        "  end",
+        "  end"]
+    if monitor:
+        lines += [
+            f"  if window eq 1 and cycle ge opened + {MEASURE_CYCLES}",
+            "    alter vcnt_en dc=0",
+            "    let window = 2",
+            "    let closed = cycle",
+            "  end",
+            f"  if window eq 0 and move lt {2 * SETTLE_PS}e-12 and cycle ge {ALIGN_CYCLE + 2}",
+            f"    alter vcnt_en dc={corner.vdd}",
+            "    let window = 1",
+            "    let opened = cycle",
+            "  end",
+            "  echo settle $&cycle $&lag $&move $&window",
+            f"  if calm ge {MEASURE_CYCLES} and window eq 2 and cycle gt closed",
+            "    break",
+            "  end"]
+    else:
+        lines += [
+            "  echo settle $&cycle $&lag $&move $&window",
+            f"  if calm ge {MEASURE_CYCLES}",
+            "    break",
+            "  end"]
+    lines += [
         "  let cycle = cycle + 1",
         f"  let mark = mark + {period:.6e}",
         f"  let next = mark + {0.55 * period:.6e}",
@@ -284,7 +303,14 @@ def settle_control(corner, first_edge, probes):
         "  resume",
         "end",
         "echo point window $&window",
-        f"wrdata loop.txt {' '.join(probes)}"]
+        f"let park = mark + {period:.6e}",
+        "delete all",
+        "stop when time > $&park",
+        "resume",
+        "echo park $&park",
+        f"wrnodev {name}.ic",
+        f"wrdata {name}.txt {' '.join(probes)}"]
+    return lines
 
 
 def restart_levels(snapshot, held):
@@ -298,9 +324,58 @@ def restart_levels(snapshot, held):
     return levels | held
 
 
+PROBES = ([f"v(ph{k})" for k in range(16)] + ["v(ref)", "v(bb_sample)", "i(vdd)", "v(xip.xsampler.sclk)",
+                                               "v(xip.xsampler.db)"] + [f"v(cnt{index})" for index in range(11)])
+
+
+def settled_figures(corner, name, balance, cycles=MEASURE_CYCLES):
+    """Lock verdict, samples, jitter, power and the timing offset, cycle by cycle, over the last cycles of a
+    closed-loop run.
+
+    The lead is how early the ring's edge four ring periods after the injection arrives against the
+    reference's falling edge, where an ideal ring would put it. The margin is how early the divider's edge
+    reaches the sampler against the sampler's balance point. Their difference is the timing offset delta
+    that tracking drives the lead to.
+    """
+    time, columns = read_wrdata(corner.folder / f"{name}.txt")
+    outputs, (reference, sample, supply, clock, data), counts = columns[:16], columns[16:21], columns[21:]
+    half = corner.vdd / 2
+    ref_edges = measure.crossings(time, reference, half)
+    ring_edges = [measure.crossings(time, output, half) for output in outputs]
+    is_locked, per_cycle, movement = measure.locked(ring_edges[0], ref_edges, cycles, settle_s=SETTLE_PS * 1e-12)
+    window = ref_edges[-(cycles + 1):]
+    # the sample taken at each falling edge is read just before the following rising edge
+    reads = (np.interp(window[1:] - 30e-12, time, sample) > half).astype(int)
+    tie = [measure.tie_peak_to_peak(edges[(edges >= window[0]) & (edges < window[-1])], 1 / target())
+           for edges in ring_edges]
+    inside = (time >= window[0]) & (time <= window[-1])
+    power = -np.trapezoid(supply[inside], time[inside]) / (window[-1] - window[0]) * corner.vdd
+    falls = measure.crossings(time, reference, half, "fall")
+    falls = falls[(falls > window[0]) & (falls < window[-1])]
+    if falls.size != cycles:
+        raise BenchError(f"{falls.size} falling reference edges in {cycles} cycles")
+    clock_edges = measure.first_after(measure.crossings(time, clock, half), falls) + falls
+    data_edges = measure.first_after(measure.crossings(time, data, half), falls) + falls
+    margin = clock_edges + balance - data_edges
+    lead = measure.sample_lead(ring_edges[0], window[:-1], 1 / REFERENCE, 8)
+    return {"locked": is_locked, "counts": per_cycle, "movement": movement, "reads": reads, "tie": tie,
+            "power": power, "margin": margin, "lead": lead, "delta": lead - margin, "counts_bits": counts,
+            "window": window, "ring_edges": ring_edges}
+
+
+def loop_slope(trace):
+    """Slope of the injection's phase response as the loop sees it, from the settling trace: near the lock
+    point each cycle leaves (1 - slope) of the previous cycle's move."""
+    moves = np.diff([lag for _, lag, _ in trace])
+    ratios = [after / before for before, after in zip(moves[:-1], moves[1:]) if abs(before) > 2e-12]
+    if len(ratios) < 2:
+        return None
+    return float(1 - np.median(ratios))
+
+
 def bench(corner):
     # preset codes and the free-running error
-    band, code, preset_frequency = choose_codes(corner)
+    band, code, preset_frequency, trim_slope = choose_codes(corner)
     (corner.folder / "injection").mkdir(exist_ok=True)
     response = injection.run(corner.header, corner.netlist, corner.folder / "injection", corner.name, corner.vdd,
                              lambda text: print(text, file=sys.stderr))
@@ -334,64 +409,129 @@ def bench(corner):
     # the ring starts early by PHASE_ERROR_UI, so the injection must retard it
     first_edge = anchor - INJECTION_DELAY + PHASE_ERROR_UI * period
 
-    # closed loop, settled by count
-    probes = ([f"v(ph{k})" for k in range(16)] + ["v(ref)", "v(bb_sample)", "i(vdd)", "v(xip.xsampler.sclk)", "v(xip.xsampler.db)"]
-              + [f"v(cnt{index})" for index in range(11)])
-    control = settle_control(corner, first_edge, probes)
+    # CLOSED LOOP FROM PRESET CODES, SETTLED BY COUNT
+    control = settle_control(corner, first_edge, PROBES)
     text = run_ngspice(loop_deck(corner, band, code, strength, first_edge, model, start, control), corner.folder, "loop")
     if ["loop", "done"] not in echoed(text, "point"):
         raise BenchError("closed-loop run did not finish")
     trace = [[float(value) for value in row[:3]] for row in echoed(text, "settle")]
     window_state = echoed(text, "point window")
-    time, columns = read_wrdata(corner.folder / "loop.txt")
-    outputs, (reference, sample, supply, clock, data), counts = columns[:16], columns[16:21], columns[21:]
-
-    ref_edges = measure.crossings(time, reference, corner.vdd / 2)
-    ring_edges = [measure.crossings(time, output, corner.vdd / 2) for output in outputs]
-    is_locked, counts_per_cycle, movement = measure.locked(ring_edges[0], ref_edges, MEASURE_CYCLES, settle_s=SETTLE_PS * 1e-12)
-    window = ref_edges[-(MEASURE_CYCLES + 1):]
-    # the sample taken at each falling edge is read just before the following rising edge
-    reads = np.interp(window[1:] - 30e-12, time, sample) > corner.vdd / 2
-    sign_right = bool(np.all(reads == (preset_frequency > target())))
-    tie = [measure.tie_peak_to_peak(edges[(edges >= window[0]) & (edges < window[-1])], 1 / target())
-           for edges in ring_edges]
-    inside = (time >= window[0]) & (time <= window[-1])
-    power = -np.trapezoid(supply[inside], time[inside]) / (window[-1] - window[0]) * corner.vdd
-    # timing offset: the ring's lead at the sample against the sampler's margin there
-    falls = measure.crossings(time, reference, corner.vdd / 2, "fall")
-    falls = falls[(falls > window[0]) & (falls < window[-1])]
-    clock_edges = measure.first_after(measure.crossings(time, clock, corner.vdd / 2), falls) + falls
-    data_edges = measure.first_after(measure.crossings(time, data, corner.vdd / 2), falls) + falls
-    margin = float(np.mean(clock_edges + balance - data_edges))
-    gain = 4 * (2 / response["beta"] - 1)
-    lead = gain * (preset_frequency / target() - 1) / target()
-    delta = lead - margin
-    settled = measure.first_after(ring_edges[0], window).mean()
+    preset = settled_figures(corner, "loop", balance)
+    sign_right = bool(np.all(preset["reads"] == int(preset_frequency > target())))
+    settled = measure.first_after(preset["ring_edges"][0], preset["window"]).mean()
     initial = ((anchor - first_edge) - settled) / period
     initial -= np.round(initial)
+    slope = loop_slope(trace)
 
-    figure("locked", 1.0 if is_locked and sign_right else 0.0)
-    figure("dj_pp_ps", measure.worst(tie) * 1e12)
-    figure("power_mw", power * 1e3)
-    figure("delta_ps", delta * 1e12)
-    figure("sampler_margin_ps", margin * 1e12)
+    figure("locked", 1.0 if preset["locked"] and sign_right else 0.0)
+    figure("power_mw", preset["power"] * 1e3)
+    figure("delta_ps", float(np.mean(preset["delta"])) * 1e12)
+    figure("delta_spread_ps", float(np.ptp(preset["delta"])) * 1e12)
+    figure("sampler_margin_ps", float(np.mean(preset["margin"])) * 1e12)
+    figure("lead_ps", float(np.mean(preset["lead"])) * 1e12)
     figure("pmax_ui", response["pmax_ui"])
     figure("lock_range_pct", response["lock_range_pct"])
     figure("beta", response["beta"])
+    if slope is not None:
+        figure("beta_loop", slope)
     figure("preset_error_pct", (preset_frequency / target() - 1) * 100)
     figure("initial_error_ui", initial)
-    figure("phase_movement_ps", movement * 1e12)
+    figure("phase_movement_ps", preset["movement"] * 1e12)
     figure("settle_cycles", len(trace))
     if window_state and window_state[-1] == ["2"]:
-        figure("monitor_count", sum(1 << index for index, bit in enumerate(counts) if bit[-1] > corner.vdd / 2))
+        figure("monitor_count", sum(1 << index for index, bit in enumerate(preset["counts_bits"])
+                                    if bit[-1] > corner.vdd / 2))
     else:
         print("monitor window did not close before the cap; no monitor count", file=sys.stderr)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_min", (used.ru_utime + used.ru_stime) / 60)
     figure("band", band)
     figure("trim", code)
-    print(f"ring cycles per reference cycle {list(counts_per_cycle)}, samples {list(reads.astype(int))}", file=sys.stderr)
+    print(f"preset: ring cycles per reference cycle {list(preset['counts'])}, samples {list(preset['reads'])}, "
+          f"delta by cycle ps {[round(value * 1e12, 2) for value in preset['delta']]}", file=sys.stderr)
     print("injection-instant phase by cycle, ps: " + " ".join(f"{lag * 1e12:.2f}" for _, lag, _ in trace), file=sys.stderr)
+
+    # TRACKING'S TWO CODES
+    toggling(corner, band, code, preset_frequency, trim_slope, strength, preset, trace, slope or response["beta"],
+             balance)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_min", (used.ru_utime + used.ru_stime) / 60)
+
+
+def toggle_codes(preset_error, lead, delta, slope_per_code, preset_frequency, code):
+    """Trim codes on either side of the point where tracking settles. In lock the lead at the sample is G dT,
+    so it scales with the free-running error, and tracking drives it to delta."""
+    if lead == 0 or slope_per_code <= 0:
+        raise BenchError("no lead or no trim slope to place the tracking point")
+    error = preset_error * delta / lead
+    frequency = target() * (1 + error)
+    point = code + (frequency - preset_frequency) / slope_per_code
+    low = int(np.floor(point))
+    return error, point, low
+
+
+def worse_duty(delta_plus):
+    """Duty-error sign whose timing offset lies farther from zero. A falling edge 2 ps earlier samples 2 ps
+    earlier, which raises delta by 2 ps."""
+    delta_minus = delta_plus + 2 * DUTY_ERROR
+    return (DUTY_ERROR, delta_plus) if abs(delta_plus) >= abs(delta_minus) else (-DUTY_ERROR, delta_minus)
+
+
+def toggling(corner, band, code, preset_frequency, trim_slope, strength, preset, trace, slope, balance):
+    """Restart the settled loop at the codes on either side of the tracking point, with the worse sign of duty
+    error, and take the deterministic jitter at both."""
+    duty, delta = worse_duty(float(np.mean(preset["delta"])))
+    preset_error = preset_frequency / target() - 1
+    error, point, low = toggle_codes(preset_error, float(np.mean(preset["lead"])), delta, trim_slope,
+                                     preset_frequency, code)
+    print(f"tracking point {error * 100:+.4f} %, code {point:.2f}, duty error {duty * 1e12:+.0f} ps", file=sys.stderr)
+    snapshot = (corner.folder / "loop.ic").read_text()
+    period = 1 / REFERENCE
+    runs = {}
+    candidates = [low, low + 1]
+    while candidates and len(runs) < TOGGLE_RUNS:
+        trial = candidates.pop(0)
+        if not 0 <= trial <= 511 or trial in runs:
+            continue
+        frequency = preset_frequency + (trial - code) * trim_slope
+        # The ring's phase at injection moves by 8 dT / slope; the reference is placed there so that the
+        # restart settles in a few cycles.
+        shift = -8 * (frequency / preset_frequency - 1) / slope * period / 8
+        first_edge = 0.25 * period - shift
+        name = f"code{trial}"
+        held = bias_point(corner, trial)
+        start = restart_levels(snapshot, held)
+        model = logic_model(corner, trial)
+        control = settle_control(corner, first_edge, PROBES, cap=TOGGLE_CYCLES, monitor=False, name=name)
+        deck = loop_deck(corner, band, trial, strength, first_edge, model, start, control, duty=duty, aligned=True)
+        text = run_ngspice(deck, corner.folder, name)
+        if ["loop", "done"] not in echoed(text, "point"):
+            raise BenchError(f"closed-loop run at code {trial} did not finish")
+        runs[trial] = settled_figures(corner, name, balance)
+        result = runs[trial]
+        print(f"code {trial}: locked {int(result['locked'])}, counts {list(result['counts'])}, samples "
+              f"{list(result['reads'])}, dj {measure.worst(result['tie']) * 1e12:.2f} ps, "
+              f"{len(echoed(text, 'settle'))} cycles", file=sys.stderr)
+        # the pair must read opposite signs; step outwards while it doesn't
+        reads = {one: set(run["reads"]) for one, run in runs.items()}
+        fast = [one for one, seen in reads.items() if seen == {1}]
+        slow = [one for one, seen in reads.items() if seen == {0}]
+        if fast and slow and min(fast) - max(slow) == 1:
+            break
+        if not candidates:
+            if fast and not slow:
+                candidates.append(min(runs) - 1)
+            elif slow and not fast:
+                candidates.append(max(runs) + 1)
+    fast = [one for one, run in runs.items() if set(run["reads"]) == {1} and run["locked"]]
+    slow = [one for one, run in runs.items() if set(run["reads"]) == {0} and run["locked"]]
+    pair = (max(slow), min(fast)) if fast and slow and min(fast) - max(slow) == 1 else None
+    if pair is None:
+        print("no pair of adjacent locked codes with opposite samples was found; dj is not printed", file=sys.stderr)
+        figure("toggle_found", 0)
+        return
+    figure("toggle_found", 1)
+    figure("toggle_low", pair[0])
+    figure("dj_duty_ps", duty * 1e12)
+    figure("dj_pp_ps", max(measure.worst(runs[one]["tie"]) for one in pair) * 1e12)
 
 
 if __name__ == "__main__":
