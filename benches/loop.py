@@ -329,14 +329,9 @@ PROBES = ([f"v(ph{k})" for k in range(16)] + ["v(ref)", "v(bb_sample)", "i(vdd)"
 
 
 def settled_figures(corner, name, balance, cycles=MEASURE_CYCLES):
-    """Lock verdict, samples, jitter, power and the timing offset, cycle by cycle, over the last cycles of a
-    closed-loop run.
-
-    The lead is how early the ring's edge four ring periods after the injection arrives against the
-    reference's falling edge, where an ideal ring would put it. The margin is how early the divider's edge
-    reaches the sampler against the sampler's balance point. Their difference is the timing offset delta
-    that tracking drives the lead to.
-    """
+    """Lock verdict, samples, jitter, power and the sampler's margin, cycle by cycle, over the last cycles of
+    a closed-loop run. The margin is how early the divider's edge reaches the sampler against the sampler's
+    balance point."""
     time, columns = read_wrdata(corner.folder / f"{name}.txt")
     outputs, (reference, sample, supply, clock, data), counts = columns[:16], columns[16:21], columns[21:]
     half = corner.vdd / 2
@@ -357,9 +352,8 @@ def settled_figures(corner, name, balance, cycles=MEASURE_CYCLES):
     clock_edges = measure.first_after(measure.crossings(time, clock, half), falls) + falls
     data_edges = measure.first_after(measure.crossings(time, data, half), falls) + falls
     margin = clock_edges + balance - data_edges
-    lead = measure.sample_lead(ring_edges[0], window[:-1], 1 / REFERENCE, 8)
     return {"locked": is_locked, "counts": per_cycle, "movement": movement, "reads": reads, "tie": tie,
-            "power": power, "margin": margin, "lead": lead, "delta": lead - margin, "counts_bits": counts,
+            "power": power, "margin": margin, "counts_bits": counts,
             "window": window, "ring_edges": ring_edges}
 
 
@@ -422,13 +416,16 @@ def bench(corner):
     initial = ((anchor - first_edge) - settled) / period
     initial -= np.round(initial)
     slope = loop_slope(trace)
+    gain = 4 * (2 / (slope or response["beta"]) - 1)
+    preset_lead = gain * (preset_frequency / target() - 1) / target()
+    delta = preset_lead - preset["margin"]
 
     figure("locked", 1.0 if preset["locked"] and sign_right else 0.0)
     figure("power_mw", preset["power"] * 1e3)
-    figure("delta_ps", float(np.mean(preset["delta"])) * 1e12)
-    figure("delta_spread_ps", float(np.ptp(preset["delta"])) * 1e12)
+    figure("delta_ps", float(np.mean(delta)) * 1e12)
+    figure("delta_spread_ps", float(np.ptp(delta)) * 1e12)
     figure("sampler_margin_ps", float(np.mean(preset["margin"])) * 1e12)
-    figure("lead_ps", float(np.mean(preset["lead"])) * 1e12)
+    figure("loop_gain", gain)
     figure("pmax_ui", response["pmax_ui"])
     figure("lock_range_pct", response["lock_range_pct"])
     figure("beta", response["beta"])
@@ -446,43 +443,52 @@ def bench(corner):
     figure("band", band)
     figure("trim", code)
     print(f"preset: ring cycles per reference cycle {list(preset['counts'])}, samples {list(preset['reads'])}, "
-          f"delta by cycle ps {[round(value * 1e12, 2) for value in preset['delta']]}", file=sys.stderr)
+          f"delta by cycle ps {[round(float(value) * 1e12, 2) for value in delta]}", file=sys.stderr)
     print("injection-instant phase by cycle, ps: " + " ".join(f"{lag * 1e12:.2f}" for _, lag, _ in trace), file=sys.stderr)
 
     # TRACKING'S TWO CODES
-    toggling(corner, band, code, preset_frequency, trim_slope, strength, preset, trace, slope or response["beta"],
-             balance)
+    toggling(corner, band, code, preset_frequency, trim_slope, strength, preset, slope or response["beta"], gain,
+             preset_lead, response["lock_range_pct"], balance)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_min", (used.ru_utime + used.ru_stime) / 60)
 
 
-def toggle_codes(preset_error, lead, delta, slope_per_code, preset_frequency, code):
-    """Trim codes on either side of the point where tracking settles. In lock the lead at the sample is G dT,
-    so it scales with the free-running error, and tracking drives it to delta."""
-    if lead == 0 or slope_per_code <= 0:
-        raise BenchError("no lead or no trim slope to place the tracking point")
-    error = preset_error * delta / lead
+def toggle_codes(preset_error, margin, gain, slope_per_code, preset_frequency, code):
+    """Trim codes on either side of the point where tracking settles. The sampled error moves by G dT with
+    the free-running error, and the sample turns over where it has used up the sampler's margin."""
+    if not gain > 0 or slope_per_code <= 0:
+        raise BenchError("no loop gain or no trim slope to place the tracking point")
+    error = preset_error - margin / (gain / target())
     frequency = target() * (1 + error)
     point = code + (frequency - preset_frequency) / slope_per_code
-    low = int(np.floor(point))
-    return error, point, low
+    return error, point, int(np.floor(point))
 
 
-def worse_duty(delta_plus):
-    """Duty-error sign whose timing offset lies farther from zero. A falling edge 2 ps earlier samples 2 ps
-    earlier, which raises delta by 2 ps."""
-    delta_minus = delta_plus + 2 * DUTY_ERROR
-    return (DUTY_ERROR, delta_plus) if abs(delta_plus) >= abs(delta_minus) else (-DUTY_ERROR, delta_minus)
+def worse_duty(margin_plus, preset_lead):
+    """Duty-error sign that puts the tracking point farther from zero error, with the sampler's margin under
+    it. A falling edge 2 ps earlier samples 2 ps earlier, which takes 2 ps off the margin. Tracking settles
+    where the sampled error has used up the margin, so the worse sign is the one whose margin lies farther
+    from the preset's own sampled error."""
+    margin_minus = margin_plus - 2 * DUTY_ERROR
+    if abs(preset_lead - margin_plus) >= abs(preset_lead - margin_minus):
+        return DUTY_ERROR, margin_plus
+    return -DUTY_ERROR, margin_minus
 
 
-def toggling(corner, band, code, preset_frequency, trim_slope, strength, preset, trace, slope, balance):
+def toggling(corner, band, code, preset_frequency, trim_slope, strength, preset, slope, gain, preset_lead,
+             lock_range_pct, balance):
     """Restart the settled loop at the codes on either side of the tracking point, with the worse sign of duty
     error, and take the deterministic jitter at both."""
-    duty, delta = worse_duty(float(np.mean(preset["delta"])))
+    duty, margin = worse_duty(float(np.mean(preset["margin"])), preset_lead)
     preset_error = preset_frequency / target() - 1
-    error, point, low = toggle_codes(preset_error, float(np.mean(preset["lead"])), delta, trim_slope,
-                                     preset_frequency, code)
+    error, point, low = toggle_codes(preset_error, margin, gain, trim_slope, preset_frequency, code)
     print(f"tracking point {error * 100:+.4f} %, code {point:.2f}, duty error {duty * 1e12:+.0f} ps", file=sys.stderr)
+    figure("tracking_error_pct", error * 100)
+    if abs(error) * 100 >= lock_range_pct:
+        print("the tracking point lies outside the lock range, so tracking cannot hold lock there; "
+              "dj is not printed", file=sys.stderr)
+        figure("toggle_found", 0)
+        return
     snapshot = (corner.folder / "loop.ic").read_text()
     period = 1 / REFERENCE
     runs = {}

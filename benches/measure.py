@@ -97,16 +97,3 @@ def locked(ring_edges, ref_edges, cycles=4, ratio=8, settle_s=1e-12):
     movement = float(np.max(np.abs(np.diff(phase))))
     return bool(np.all(counts == ratio) and movement < settle_s), counts, movement
 
-
-def sample_lead(ring_edges, rises, ref_period, ratio=8):
-    """For each reference rise, how early the ring's edge half a reference period after the injection-instant
-    edge arrives, against an ideal ring of ratio edges a reference period. Positive means the ring runs fast."""
-    edges = np.sort(np.asarray(ring_edges, dtype=float))
-    rises = np.asarray(rises, dtype=float)
-    if ratio < 2 or ratio % 2 or not ref_period > 0 or rises.size == 0:
-        raise MeasureError("need an even ratio, a positive period and one or more rises")
-    index = np.searchsorted(edges, rises)
-    later = index + ratio // 2
-    if np.any(later >= edges.size):
-        raise MeasureError("a rise has too few ring edges after it")
-    return edges[index] + ref_period / 2 - edges[later]

@@ -5,34 +5,36 @@ from benchlib import BenchError
 import loop
 
 
-def test_worse_duty_picks_the_offset_farther_from_zero():
-    assert loop.worse_duty(-3e-12) == (pytest.approx(1e-12), pytest.approx(-3e-12))
-    assert loop.worse_duty(0.5e-12) == (pytest.approx(-1e-12), pytest.approx(2.5e-12))
-    # -1.2 ps against +0.8 ps: the first is farther
-    assert loop.worse_duty(-1.2e-12)[0] == pytest.approx(1e-12)
-    # -0.8 ps against +1.2 ps: the second is farther
-    assert loop.worse_duty(-0.8e-12)[0] == pytest.approx(-1e-12)
+def test_worse_duty_takes_the_margin_farther_from_the_preset_error():
+    # preset sampled error 6 ps; margins 3 ps (+1 ps duty) and 1 ps (-1 ps): the second is farther
+    assert loop.worse_duty(3e-12, 6e-12) == (pytest.approx(-1e-12), pytest.approx(1e-12))
+    # margins 9 ps and 7 ps against 6 ps: the first is farther
+    assert loop.worse_duty(9e-12, 6e-12) == (pytest.approx(1e-12), pytest.approx(9e-12))
+    # a slow preset, sampled error -6 ps
+    assert loop.worse_duty(-3e-12, -6e-12) == (pytest.approx(1e-12), pytest.approx(-3e-12))
 
 
-def test_toggle_codes_scale_the_preset_error_by_the_offset():
+def test_toggle_codes_use_up_the_margin():
     target = loop.target()
     preset = target * 1.002
-    # lead 6 ps at +0.2 %, delta +3 ps: tracking settles at +0.1 %, 10 codes below at 0.01 % a code
-    error, point, low = loop.toggle_codes(0.002, 6e-12, 3e-12, 1e-4 * target, preset, 300)
+    # G = 12 and a 250 ps ring period: 0.1 % of frequency moves the sampled error by 3 ps
+    error, point, low = loop.toggle_codes(0.002, 3e-12, 12, 1e-4 * target, preset, 300)
     assert error == pytest.approx(0.001)
     assert point == pytest.approx(290, abs=1e-6)
     assert low in (289, 290)
-    # a negative offset puts the point on the slow side
-    error, point, _ = loop.toggle_codes(0.002, 6e-12, -3e-12, 1e-4 * target, preset, 300)
-    assert error == pytest.approx(-0.001)
-    assert point == pytest.approx(270, abs=1e-6)
+    # a negative margin puts the point on the fast side of the preset
+    error, point, _ = loop.toggle_codes(0.002, -3e-12, 12, 1e-4 * target, preset, 300)
+    assert error == pytest.approx(0.003)
+    assert point == pytest.approx(310, abs=1e-6)
+    # twice the gain, half the move
+    assert loop.toggle_codes(0.002, 3e-12, 24, 1e-4 * target, preset, 300)[0] == pytest.approx(0.0015)
 
 
-def test_toggle_codes_need_a_lead_and_a_slope():
+def test_toggle_codes_need_a_gain_and_a_slope():
     with pytest.raises(BenchError):
-        loop.toggle_codes(0.002, 0.0, 3e-12, 1e5, loop.target(), 300)
+        loop.toggle_codes(0.002, 3e-12, 0.0, 1e5, loop.target(), 300)
     with pytest.raises(BenchError):
-        loop.toggle_codes(0.002, 6e-12, 3e-12, 0.0, loop.target(), 300)
+        loop.toggle_codes(0.002, 3e-12, 12, 0.0, loop.target(), 300)
 
 
 def test_loop_slope_from_a_geometric_settling():

@@ -94,21 +94,3 @@ def test_clean_log_passes(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     assert "point done" in benchlib.run_ngspice("* test\n.end\n", tmp_path, "scan")
 
-
-# LEAD AT THE SAMPLE
-def test_sample_lead_sign_and_size():
-    ref = np.arange(0, 10e-9, 2e-9)
-    exact = steady_ring(ref, 8)
-    assert measure.sample_lead(exact, ref[:-1], 2e-9) == pytest.approx(np.zeros(4), abs=1e-16)
-    fast = np.sort(np.concatenate([start + 5e-12 + np.arange(8) * 249e-12 for start in ref]))
-    slow = np.sort(np.concatenate([start + 5e-12 + np.arange(8) * 251e-12 for start in ref]))
-    assert measure.sample_lead(fast, ref[:-1], 2e-9) == pytest.approx(np.full(4, 4e-12), rel=1e-6)
-    assert measure.sample_lead(slow, ref[:-1], 2e-9) == pytest.approx(np.full(4, -4e-12), rel=1e-6)
-
-
-def test_sample_lead_needs_its_edges():
-    ref = np.arange(0, 10e-9, 2e-9)
-    with pytest.raises(measure.MeasureError):
-        measure.sample_lead(steady_ring(ref, 8)[:-4], ref, 2e-9)
-    with pytest.raises(measure.MeasureError):
-        measure.sample_lead(steady_ring(ref, 8), ref[:-1], 2e-9, ratio=7)

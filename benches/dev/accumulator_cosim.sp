@@ -1,5 +1,5 @@
 * accumulator in d_cosim between transistor inverters
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include 7nm_TT.pm
 .param vdd=0.7 cwire=0.15e-15 cap_scale=1 res_scale=1
 .temp 25
 .options method=trap

@@ -1,5 +1,5 @@
 * behavioural loop with the tracking accumulator in d_cosim: lock, then acquisition gear
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include 7nm_TT.pm
 .param vdd=0.7 cwire=0.15e-15 cap_scale=1 res_scale=1
 .param inj_level={vdd} ref_start=0.2n
 .param div_release={ref_start+4.72n} count_start={ref_start+12n} count_stop={ref_start+28n}

@@ -1,5 +1,5 @@
 * free-running ring of the behavioural loop at two trim codes
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include 7nm_TT.pm
 .param vdd=0.7 cwire=0.15e-15 cap_scale=1 res_scale=1
 .param inj_level=0 ref_start=0.2n div_release=1n count_start=30n count_stop=31n code=256
 .temp 25

@@ -10,7 +10,8 @@ engine=${2:-icarus}
 mkdir -p "$run"
 run=$(cd "$run" && pwd)
 cd "$run"
-printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n' > .spiceinit
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi %s/asap7/models/osdi/bsimcmg.osdi\nsetcs sourcepath = ( $sourcepath %s/asap7/models/ngspice )\n' "$PDK_ROOT" "$PDK_ROOT" > .spiceinit
 "$root/rtl/cosim/build.sh" "$run" "$engine" > build.log 2>&1
 
 ngspice -b "$here/accumulator_cosim.sp" > cosim.log 2>&1

@@ -13,7 +13,8 @@ gear_option=()
 mkdir -p "$run"
 run=$(cd "$run" && pwd)
 cd "$run"
-printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n' > .spiceinit
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi %s/asap7/models/osdi/bsimcmg.osdi\nsetcs sourcepath = ( $sourcepath %s/asap7/models/ngspice )\n' "$PDK_ROOT" "$PDK_ROOT" > .spiceinit
 "$root/rtl/cosim/build.sh" "$run"
 
 # a run that aborts can still exit 0, so every step checks its log

@@ -18,12 +18,15 @@ case $corner in
   *) echo "unknown corner $corner" >&2; exit 2 ;;
 esac
 
+# the kit comes from PDK_ROOT; decks include their model file by name through sourcepath
+: "${PDK_ROOT:?PDK_ROOT is not set}"
 mkdir -p "$rundir"
 cat > "$rundir/.spiceinit" <<INIT
 set num_threads=1
 set ng_nomodcheck
 set norefvalue
-osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
+setcs sourcepath = ( \$sourcepath $PDK_ROOT/asap7/models/ngspice )
 INIT
 sed -e "s#7nm_TT.pm#7nm_$model.pm#" \
     -e "s#^.temp 25#.temp $temp#" \
