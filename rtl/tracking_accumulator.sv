@@ -4,8 +4,6 @@
 module tracking_accumulator #(
   parameter int TRIM_BITS = 9,
   parameter int FRACTION_BITS = 9,
-  parameter int ACQUIRE_SHIFT = 5,
-  parameter int TRACK_SHIFT = 9,
   parameter int RESET_TRIM = 256
 ) (
   input  logic                 clk,
@@ -14,6 +12,8 @@ module tracking_accumulator #(
   input  logic                 enable,
   input  logic                 gear,       // 1 = tracking
   input  logic                 auto_gear,
+  input  logic [3:0]           acquire_shift,  // step is 2^-shift LSB
+  input  logic [3:0]           track_shift,
   input  logic                 hold,
   input  logic                 load,
   input  logic [TRIM_BITS-1:0] preset,
@@ -25,8 +25,7 @@ module tracking_accumulator #(
   localparam int WIDTH = TRIM_BITS + FRACTION_BITS;
   localparam logic [WIDTH:0] TOP = {1'b0, {WIDTH{1'b1}}};
   localparam logic [WIDTH:0] UNIT = 1;
-  localparam logic [WIDTH:0] ACQUIRE_STEP = UNIT << (FRACTION_BITS - ACQUIRE_SHIFT);
-  localparam logic [WIDTH:0] TRACK_STEP = UNIT << (FRACTION_BITS - TRACK_SHIFT);
+  localparam logic [3:0] FINEST = 4'(FRACTION_BITS);
 
   logic [WIDTH-1:0] count;
   logic             last_sample;
@@ -42,31 +41,40 @@ module tracking_accumulator #(
   assign tracking_gear = auto_gear ? auto_tracking : gear;
   assign reversal = seen_sample && (sample != last_sample);
 
-  // NEXT COUNT
+  // STEP SIZE
+  // a shift beyond the fraction is taken as the finest step
+  logic [3:0]     shift;
+  logic [3:0]     step_position;
   logic [WIDTH:0] step;
-  logic [WIDTH:0] raised;
-  logic [WIDTH:0] lowered;
-  logic [WIDTH:0] next_count;
-  logic           underflow;
-  logic           overflow;
-  logic           clipped;
 
-  assign step = tracking_gear ? TRACK_STEP : ACQUIRE_STEP;
+  always_comb begin
+    shift = tracking_gear ? track_shift : acquire_shift;
+    if (shift > FINEST) shift = FINEST;
+    step_position = FINEST - shift;
+    step = UNIT << step_position;
+  end
+
+  // NEXT COUNT
+  logic [WIDTH:0]   raised;
+  logic [WIDTH:0]   lowered;
+  logic [WIDTH-1:0] next_count;
+  logic             underflow;
+  logic             overflow;
+  logic             clipped;
+
   assign raised = {1'b0, count} + step;
   assign lowered = {1'b0, count} - step;
   assign underflow = lowered[WIDTH];
   assign overflow = raised > TOP;
 
   // sample high means the ring ran fast, so the trim goes down
-  always_comb begin
-    if (sample) begin
-      clipped = underflow;
-      next_count = underflow ? '0 : lowered;
-    end else begin
-      clipped = overflow;
-      next_count = overflow ? TOP : raised;
-    end
-  end
+  logic [WIDTH-1:0] lowered_count;
+  logic [WIDTH-1:0] raised_count;
+
+  assign lowered_count = underflow ? '0 : lowered[WIDTH-1:0];
+  assign raised_count = overflow ? TOP[WIDTH-1:0] : raised[WIDTH-1:0];
+  assign next_count = sample ? lowered_count : raised_count;
+  assign clipped = sample ? underflow : overflow;
 
   // STATE
   always_ff @(posedge clk or negedge rst_n) begin
@@ -83,7 +91,7 @@ module tracking_accumulator #(
       reversals <= 2'd0;
     end else begin
       if (enable && !hold) begin
-        count <= next_count[WIDTH-1:0];
+        count <= next_count;
         at_end <= clipped;
       end
 

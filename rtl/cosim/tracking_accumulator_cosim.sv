@@ -9,18 +9,20 @@ module tracking_accumulator_cosim #(
 );
 
   tracking_accumulator #(.RESET_TRIM(RESET_TRIM)) accumulator (
-    .clk       (din[16]),
-    .rst_n     (din[15]),
-    .sample    (din[14]),
-    .enable    (din[13]),
-    .gear      (din[12]),
-    .auto_gear (din[11]),
-    .hold      (din[10]),
-    .load      (din[9]),
-    .preset    (din[8:0]),
-    .trim      (dout[10:2]),
-    .at_end    (dout[1]),
-    .tracking  (dout[0])
+    .clk           (din[16]),
+    .rst_n         (din[15]),
+    .sample        (din[14]),
+    .enable        (din[13]),
+    .gear          (din[12]),
+    .auto_gear     (din[11]),
+    .acquire_shift (4'd5),
+    .track_shift   (4'd9),
+    .hold          (din[10]),
+    .load          (din[9]),
+    .preset        (din[8:0]),
+    .trim          (dout[10:2]),
+    .at_end        (dout[1]),
+    .tracking      (dout[0])
   );
 
 endmodule

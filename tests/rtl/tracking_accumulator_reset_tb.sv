@@ -9,6 +9,8 @@ module tracking_accumulator_reset_tb;
   logic       enable = 1'b0;
   logic       gear = 1'b0;
   logic       auto_gear = 1'b0;
+  logic [3:0] acquire_shift = 4'd5;
+  logic [3:0] track_shift = 4'd9;
   logic       hold = 1'b0;
   logic       load = 1'b0;
   logic [8:0] preset = 9'd0;

@@ -9,6 +9,8 @@ module tracking_accumulator_tb;
   logic       enable = 1'b0;
   logic       gear = 1'b0;
   logic       auto_gear = 1'b0;
+  logic [3:0] acquire_shift = 4'd5;
+  logic [3:0] track_shift = 4'd9;
   logic       hold = 1'b0;
   logic       load = 1'b0;
   logic [8:0] preset = 9'd0;
@@ -206,6 +208,22 @@ module tracking_accumulator_tb;
     set_inputs(0, 1, 1, 1, 0);
     #1;
     check("auto gear restarts", tracking === 1'b0);
+
+    // GEAR SHIFTS
+    acquire_shift = 4'd0;
+    load_code(100);
+    set_inputs(0, 1, 0, 0, 0);
+    cycle();
+    check("acquisition shift 0 is one LSB a cycle", trim === 9'd101);
+    track_shift = 4'd12;
+    load_code(100);
+    set_inputs(0, 1, 1, 0, 0);
+    cycle(511);
+    check("tracking shift above 9 is 2^-9 LSB", trim === 9'd100);
+    cycle();
+    check("512 cycles at the clamped shift", trim === 9'd101);
+    acquire_shift = 4'd5;
+    track_shift = 4'd9;
 
     // RANDOM AGAINST THE MODEL
     load_code(256);

@@ -1,0 +1,228 @@
+import copy
+import math
+
+import numpy as np
+
+from .loop import Controls, Loop
+from .noise import cycle_jitter, white_level
+from .params import TRIM_CODES
+
+FRACTION_BITS = 9
+ACQUIRE_SHIFT = 5
+TRACK_SHIFT = 9
+RJ_BAND_HZ = (1e4, 250e6)
+
+
+class Accumulator:
+    """Bang-bang trim accumulator, 9 integer and 9 fraction bits, as the logic's tracking accumulator."""
+
+    top = (TRIM_CODES << FRACTION_BITS) - 1
+
+    def __init__(self, trim, shift=TRACK_SHIFT):
+        self.count = int(trim) << FRACTION_BITS
+        self.shift = shift
+
+    @property
+    def trim(self):
+        return self.count >> FRACTION_BITS
+
+    @property
+    def value(self):
+        return self.count / (1 << FRACTION_BITS)
+
+    def step(self, sample):
+        # sample high means the ring ran fast, so the trim goes down
+        change = 1 << (FRACTION_BITS - self.shift)
+        self.count = max(self.count - change, 0) if sample else min(self.count + change, self.top)
+
+
+# SETUP SHARED BY THE ROWS
+def lock_band(params, reference_hz):
+    """Band whose mid-trim frequency is nearest 8 fref, as the band search would leave it."""
+    goal = 8 * reference_hz
+    return min(params.bands, key=lambda band: abs(params.frequency(band, TRIM_CODES // 2) / goal - 1))
+
+
+def code_for(params, band, error, reference_hz):
+    """Trim code whose free-running frequency is nearest (1 + error) 8 fref."""
+    goal = 8 * reference_hz * (1 + error)
+    return min(range(TRIM_CODES), key=lambda code: abs(params.frequency(band, code) - goal))
+
+
+def settled_error(params, reference_hz, sample_delay=0):
+    """Free-running error at which tracking holds the sampled error at delta: delta / (G T)."""
+    offset = params.delta_s + sample_delay * params.sample_delay_step_s - params.duty_error_s
+    return offset * 8 * reference_hz / params.gain()
+
+
+def tracked_loop(params, reference_hz, seed, sample_delay=0, warm_cycles=3000, shift=TRACK_SHIFT,
+                 acquire_cycles=400):
+    """A loop in lock: acquisition gear from the code that it should settle at, then warm_cycles in
+    the gear of shift."""
+    band = lock_band(params, reference_hz)
+    code = code_for(params, band, settled_error(params, reference_hz, sample_delay), reference_hz)
+    accumulator = Accumulator(code, ACQUIRE_SHIFT)
+    loop = Loop(params, reference_hz=reference_hz, seed=seed)
+    controls = Controls(band=band, trim=accumulator.trim, inj_en=1, bypass=0, sample_delay=sample_delay)
+    loop.preset(controls)
+    for _ in range(acquire_cycles):
+        track(loop, accumulator, controls)
+    accumulator.shift = shift
+    for _ in range(warm_cycles):
+        track(loop, accumulator, controls)
+    return loop, accumulator, controls
+
+
+def track(loop, accumulator, controls):
+    observation = loop.cycle(controls)
+    accumulator.step(observation.bb_sample)
+    controls.trim = accumulator.trim
+    return observation
+
+
+# RANDOM JITTER, AN ESTIMATE
+def jitter_spectra(params, offsets_hz, reference_hz=500e6):
+    """One-sided time-error spectrum of each source at the output, s^2/Hz."""
+    f = np.asarray(offsets_hz, float)
+    output_hz = 8 * reference_hz
+    injection_hz = params.beta * reference_hz / (2 * math.pi)
+    high_pass = f ** 2 / (f ** 2 + injection_hz ** 2)
+    ring = white_level(params, params.ring_white_dbc)
+    fm = 1 / (2 * math.pi * f) ** 2
+    return {
+        "ring white": ring * fm * high_pass,
+        "ring flicker": ring * params.ring_flicker_corner_hz / f * fm * high_pass,
+        "starving bias": white_level(params, params.bias_dbc) / (1 + (f / params.pole_hz) ** 2) * fm * high_pass,
+        "buffers": np.full_like(f, params.buffer_rms_s ** 2 / (output_hz / 2)),
+        "injector": params.injector_rms_s ** 2 / (reference_hz / 2) * (1 - high_pass),
+    }
+
+
+def sampler_part_s(params, reference_hz=500e6):
+    """The sampler reaches the output only through the trim: its jitter turns the tracking dither
+    between two codes into a random telegraph, taken here as half the lock-point step of one code."""
+    if params.sampler_rms_s == 0:
+        return 0.0
+    band = lock_band(params, reference_hz)
+    return 4 * params.trim_lsb(band) / params.beta / (8 * reference_hz)
+
+
+def rj_parts_ps(params, reference_hz=500e6, band_hz=RJ_BAND_HZ):
+    offsets = np.logspace(math.log10(band_hz[0]), math.log10(band_hz[1]), 4001)
+    parts = {name: math.sqrt(np.trapezoid(spectrum, offsets)) * 1e12
+             for name, spectrum in jitter_spectra(params, offsets, reference_hz).items()}
+    parts["sampler"] = sampler_part_s(params, reference_hz) * 1e12
+    return parts
+
+
+def rj_rms_ps(params, reference_hz=500e6, band_hz=RJ_BAND_HZ):
+    """Random jitter from 10 kHz to 250 MHz at 8 fref, an estimate from the sources' noise."""
+    return math.sqrt(sum(part ** 2 for part in rj_parts_ps(params, reference_hz, band_hz).values()))
+
+
+def plot_phase_noise(params, path, reference_hz=500e6):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    offsets = np.logspace(4, math.log10(reference_hz / 2), 400)
+    output_hz = 8 * reference_hz
+    parts = rj_parts_ps(params, reference_hz)
+    figure, axes = plt.subplots(figsize=(7, 4))
+    total = np.zeros_like(offsets)
+    for name, spectrum in jitter_spectra(params, offsets, reference_hz).items():
+        total += spectrum
+        level = 10 * np.log10(np.maximum((2 * math.pi * output_hz) ** 2 * spectrum / 2, 1e-30))
+        axes.semilogx(offsets, level, label=f"{name}, {parts[name]:.2f} ps")
+    axes.semilogx(offsets, 10 * np.log10((2 * math.pi * output_hz) ** 2 * total / 2), "k",
+                  label=f"total, {rj_rms_ps(params, reference_hz):.2f} ps with the sampler's {parts['sampler']:.2f} ps")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_ylim(-180, -60)
+    axes.set_title(f"Phase noise at {output_hz / 1e9:.1f} GHz by source, {params.corner} (model, estimate)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+# TRACKING LOOP
+def tracking_bw_mhz(params, reference_hz=500e6, shift=TRACK_SHIFT, seeds=16, step_codes=None, cycles=None):
+    """Bandwidth of the frequency tracking loop from a small reference step, 1 / (2 pi tau) with tau
+    the time to 63 % of the trim change that the step needs. Each seed runs the stepped loop beside
+    an unstepped copy with the same noise, and their difference is averaged over the seeds."""
+    band = lock_band(params, reference_hz)
+    lsb = params.trim_lsb(band)
+    output_hz = 8 * reference_hz
+    jitter = math.hypot(params.sampler_rms_s, 2 * cycle_jitter(params, params.ring_white_dbc))
+    if step_codes is None:
+        # a quarter of the sampled jitter keeps the bang-bang in its linear range
+        step_codes = 0.25 * jitter * output_hz / params.gain() / lsb
+    if cycles is None:
+        rate = 2.0 ** -shift * lsb * params.gain() / output_hz * math.sqrt(2 / math.pi) / max(jitter, 1e-15)
+        cycles = int(min(max(8 / rate, 200), 100000))
+
+    differences = []
+    for seed in range(1, seeds + 1):
+        steady, accumulator, controls = tracked_loop(params, reference_hz, seed, shift=shift)
+        stepped, stepped_accumulator, stepped_controls = copy.deepcopy((steady, accumulator, controls))
+        stepped.reference_hz = reference_hz * (1 + step_codes * lsb)
+        trace = []
+        for _ in range(cycles):
+            track(steady, accumulator, controls)
+            track(stepped, stepped_accumulator, stepped_controls)
+            trace.append(stepped_accumulator.value - accumulator.value)
+        differences.append(trace)
+    response = np.mean(differences, axis=0) / step_codes
+    width = max(cycles // 50, 1)
+    smooth = np.convolve(response, np.ones(width) / width, mode="same")
+    crossed = np.nonzero(smooth >= 1 - math.exp(-1))[0]
+    if crossed.size == 0:
+        raise RuntimeError(f"tracking reached {smooth.max():.2f} of a {step_codes:.2f}-code step in {cycles} cycles")
+    return reference_hz / (2 * math.pi * (crossed[0] + 1)) / 1e6
+
+
+def freq_hold_pct(params, reference_hz=500e6, sample_delay=0, seeds=4, cycles=4000, duty_error_s=1e-12):
+    """Largest free-running error against 8 fref in lock with tracking gear, at the worse sign of duty error."""
+    worst = 0.0
+    for duty in (duty_error_s, -duty_error_s):
+        varied = params.replace(duty_error_s=duty)
+        for seed in range(1, seeds + 1):
+            loop, accumulator, controls = tracked_loop(varied, reference_hz, seed, sample_delay)
+            for _ in range(cycles):
+                observation = track(loop, accumulator, controls)
+                worst = max(worst, abs(observation.frequency_error))
+    return worst * 100
+
+
+# STEP RESPONSE
+def step_response(params, reference_hz=500e6, step=0.005, cycles=10, preset_error=None):
+    """Sampled phase error, ps, from the cycle before a reference step to cycles after it.
+    Noiseless, from the tracked lock or from a trim preset_error off 8 fref."""
+    quiet = params.noiseless()
+    if preset_error is None:
+        loop, accumulator, controls = tracked_loop(quiet, reference_hz, 1)
+    else:
+        band = lock_band(quiet, reference_hz)
+        accumulator = Accumulator(code_for(quiet, band, preset_error, reference_hz))
+        loop = Loop(quiet, reference_hz=reference_hz, seed=1)
+        controls = Controls(band=band, trim=accumulator.trim, inj_en=1, bypass=0)
+        loop.preset(controls)
+        for _ in range(200):
+            track(loop, accumulator, controls)
+    before = track(loop, accumulator, controls)
+    loop.reference_hz = reference_hz * (1 + step)
+    trace = [track(loop, accumulator, controls) for _ in range(cycles)]
+    ideal = 1 / (8 * reference_hz)
+    errors = [before.sample_error_ui * ideal]
+    errors += [observation.sample_error_ui / (8 * loop.reference_hz) for observation in trace]
+    return {
+        "sample_error_ps": [error * 1e12 for error in errors],
+        "change_ps": (errors[-1] - errors[0]) * 1e12,
+        "phase_error_ui": [before.phase_error_ui] + [observation.phase_error_ui for observation in trace],
+        "slipped": any(observation.ring_cycles != 8 for observation in trace),
+        "last_move_ps": (trace[-1].phase_error_ui - trace[-2].phase_error_ui) / (8 * loop.reference_hz) * 1e12
+        if cycles > 1 else math.nan,
+        "frequency_error_before": before.frequency_error,
+    }

@@ -1,0 +1,129 @@
+import math
+
+import pytest
+
+from model import Params, rows
+
+CASE = "tests/cases/model_params_tt.json"
+LOW, HIGH = rows.RJ_BAND_HZ
+
+
+@pytest.fixture(scope="module")
+def quiet():
+    return Params.load(CASE).noiseless().replace(delta_s=0.0)
+
+
+def slope(params):
+    return (params.correction(3, 0.001) - params.correction(3, -0.001)) / 0.002
+
+
+# RANDOM JITTER
+def test_white_ring_noise_against_its_closed_form(quiet):
+    # L(f) = -90 dBc/Hz (1 MHz / f)^2 under the injection's high-pass, integrated over the band
+    params = quiet.replace(ring_white_dbc=-90.0)
+    corner = params.beta * 500e6 / (2 * math.pi)
+    level = 1e-9 * 1e12
+    phase = 2 * level / corner * (math.atan(HIGH / corner) - math.atan(LOW / corner))
+    assert rows.rj_rms_ps(params) == pytest.approx(math.sqrt(phase) / (2 * math.pi * 4e9) * 1e12, rel=0.005)
+    # 6 dB more noise doubles the jitter
+    assert rows.rj_rms_ps(params.replace(ring_white_dbc=-90.0 + 20 * math.log10(2))) == pytest.approx(
+        2 * rows.rj_rms_ps(params), rel=1e-6)
+
+
+def test_buffer_and_injector_parts_against_their_closed_forms(quiet):
+    params = quiet.replace(buffer_rms_s=0.3e-12, injector_rms_s=0.4e-12)
+    parts = rows.rj_parts_ps(params)
+    assert parts["buffers"] == pytest.approx(0.3 * math.sqrt((HIGH - LOW) / 2e9), rel=0.005)
+    corner = params.beta * 500e6 / (2 * math.pi)
+    injector = 0.4 * math.sqrt(2 * corner / 500e6 * (math.atan(HIGH / corner) - math.atan(LOW / corner)))
+    assert parts["injector"] == pytest.approx(injector, rel=0.005)
+    assert parts["ring white"] < 1e-6 and parts["sampler"] == 0.0
+
+
+def test_injection_bandwidth_shapes_the_ring(quiet):
+    params = quiet.replace(ring_white_dbc=-90.0)
+    assert rows.rj_rms_ps(params.replace(beta=0.15)) == pytest.approx(math.sqrt(2) * rows.rj_rms_ps(params), rel=0.05)
+
+
+def test_bias_pole_filters_its_noise(quiet):
+    wide = rows.rj_parts_ps(quiet.replace(bias_dbc=-90.0, pole_hz=200e6))["starving bias"]
+    narrow = rows.rj_parts_ps(quiet.replace(bias_dbc=-90.0, pole_hz=3e6))["starving bias"]
+    assert narrow < 0.45 * wide
+
+
+def test_sampler_part_is_half_the_lock_point_step_of_a_code(quiet):
+    params = quiet.replace(sampler_rms_s=0.3e-12)
+    expected = 4 * params.trim_lsb(8) / params.beta * 250e-12 * 1e12
+    assert rows.rj_parts_ps(params)["sampler"] == pytest.approx(expected, rel=0.02)
+
+
+def test_phase_noise_plot(tmp_path):
+    rows.plot_phase_noise(Params.load(CASE), tmp_path / "noise.png")
+    assert (tmp_path / "noise.png").stat().st_size > 10000
+
+
+# TRACKING
+def test_accumulator_steps_as_the_logic():
+    accumulator = rows.Accumulator(256)
+    accumulator.step(1)
+    assert accumulator.count == (256 << 9) - 1 and accumulator.trim == 255
+    accumulator.step(0)
+    accumulator.step(0)
+    assert accumulator.trim == 256 and accumulator.value == pytest.approx(256 + 1 / 512)
+    acquiring = rows.Accumulator(256, shift=5)
+    acquiring.step(0)
+    assert acquiring.value == pytest.approx(256 + 1 / 32)
+
+
+def test_accumulator_holds_at_both_ends():
+    low, high = rows.Accumulator(0, shift=5), rows.Accumulator(511, shift=5)
+    for _ in range(40):
+        low.step(1)
+        high.step(0)
+    assert low.count == 0
+    assert high.count == (512 << 9) - 1 and high.trim == 511
+
+
+@pytest.mark.parametrize("delta", [-5e-12, 5e-12])
+def test_tracking_settles_at_the_sampler_offset(quiet, delta):
+    params = quiet.replace(delta_s=delta)
+    loop, accumulator, controls = rows.tracked_loop(params, 500e6, 1, warm_cycles=400)
+    errors = [rows.track(loop, accumulator, controls).frequency_error for _ in range(400)]
+    expected = delta * 4e9 / params.gain()
+    lsb = params.trim_lsb(8)
+    assert min(errors) > expected - 1.5 * lsb and max(errors) < expected + 1.5 * lsb
+    assert rows.freq_hold_pct(params, seeds=1, cycles=400, duty_error_s=0.0) == pytest.approx(
+        abs(expected) * 100, abs=150 * lsb)
+
+
+def test_freq_hold_takes_the_worse_duty_sign(quiet):
+    params = quiet.replace(delta_s=-3e-12)
+    both = rows.freq_hold_pct(params, seeds=1, cycles=300, duty_error_s=1e-12)
+    assert both == pytest.approx(4e-12 * 4e9 / params.gain() * 100, abs=0.01)
+
+
+def test_tracking_bandwidth_in_the_linear_range(quiet):
+    params = quiet.replace(sampler_rms_s=2e-12)
+    lsb = params.trim_lsb(8)
+    rate = 2 ** -5 * lsb * params.gain() / 4e9 * math.sqrt(2 / math.pi) / 2e-12
+    measured = rows.tracking_bw_mhz(params, shift=5, seeds=8)
+    assert measured == pytest.approx(rate * 500e6 / (2 * math.pi) / 1e6, rel=0.3)
+
+
+# STEP RESPONSE
+def test_step_response_against_the_injection_recursion(quiet):
+    result = rows.step_response(quiet, step=0.0005)
+    beta = slope(quiet)
+    drift = 1 / 1.0005 - 1
+    before = after = 0.0
+    for _ in range(10):
+        after = (1 - beta) * before + 4 * drift
+        before = (1 - beta) * before + 8 * drift
+    assert result["change_ps"] == pytest.approx(after * 249.5 / 1.0005, rel=0.03)
+    assert not result["slipped"]
+    # the trim's dither of one code moves the ring by an eighth of this step, so the last move is looser
+    assert result["last_move_ps"] == pytest.approx(8 * drift * (1 - beta) ** 9 * 249.5 / 1.0005, rel=0.2)
+
+
+def test_step_beyond_the_lock_range_is_reported(quiet):
+    assert rows.step_response(quiet, step=0.009, cycles=30)["slipped"]

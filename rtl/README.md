@@ -1,10 +1,149 @@
 # Logic
 
-The logic runs on the buffered reference. The sampler's outputs are captured on the falling edge and taken here on the next rising edge.
+The logic runs on the rising edge of the buffered reference. It calibrates the ring at start-up (band search, then fine search with the starving filter bypassed), turns the injection on, aligns the divider and then tracks the ring's free-running frequency with the bang-bang accumulator. A frequency monitor counts the ring over 64-cycle windows, the divider bits are checked every cycle, and a detector on div8 notices when the reference stops. The sampler's outputs are captured on the falling edge and taken here on the next rising edge.
+
+| Module | File | Function |
+|---|---|---|
+| `sumilo_logic` | sumilo_logic.sv | top level, reset release and the code multiplexers |
+| `start_sequencer` | start_sequencer.sv | states, band and fine search, alignment check, lock, recovery |
+| `frequency_monitor` | frequency_monitor.sv | window timing of cnt_en and cnt_clr, window history, frequency flag |
+| `reference_loss_detector` | reference_loss_detector.sv | loss of reference on div8, handshake into the reference domain |
+| `register_block` | register_block.sv | control and status registers |
+| `tracking_accumulator` | tracking_accumulator.sv | fine trim with its fraction and the two gears |
+
+## Ports
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| clk | in | 1 | buffered reference, rising edge |
+| rst_n | in | 1 | asynchronous reset, active low, released after two rising edges of clk (and of div8 in the detector) |
+| div8 | in | 1 | ring divided by 8, clocks only the loss-of-reference detector |
+| bb_sample | in | 1 | sampled sign, 1 = ring fast |
+| div_state | in | 4 | the four divider bits from the sampler |
+| cnt | in | 11 | monitor counter |
+| reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | register write, taken on the rising edge |
+| band | out | 5 | band code, 0 = fastest |
+| trim | out | 9 | fine trim, higher = faster |
+| inj_en | out | 1 | injection enable |
+| inj_strength | out | 2 | injection strength from the control register, 3 = full |
+| div_rst | out | 1 | one-cycle divider alignment pulse |
+| cnt_en, cnt_clr | out | 1, 1 | monitor window enable and counter clear |
+| bias_en | out | 1 | bias on, follows the enable bit |
+| bypass | out | 1 | starving filter bypassed, high in reset, the searches and a calibration failure |
+| sample_delay | out | 4 | delay trim of the sampled bit from its register |
+| lock | out | 1 | injection-locked, tracking gear, aligned, and the two latest windows counted exactly 512 |
+| reg_rdata | out | 8 | read data for reg_addr, combinational |
+
+Every output except reg_rdata is decoded from registers of the reference domain, so the outputs change only just after a rising edge of clk. The reset values are band 16, trim 256, bias on, bypass on, injection off at strength 3, cnt_clr high, lock low and a status of zero.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| ALIGNED_STATE | 4'b1110 | div_state of an aligned divider, the model's `ALIGNED_STATE` |
+| RELOCK_CYCLES | 1024 | reference cycles from a realignment to lock before the band search restarts |
+| TRIM_MARGIN | 98 | trim codes that a search should leave either way (2.3 % at 0.0235 % a code) |
+
+## Start-up
+
+A cold start walks through the states below. The state number is the one read in the status register.
+
+| State | Name | Cycles | What happens |
+|---|---|---|---|
+| 0 | reset | 52 | bias on, injection off, band 16, trim 256, bypass on, counter cleared |
+| 1 | band | 157 | binary search over the five band bits, then the neighbouring band |
+| 2 | fine | 654 | binary search over trim[8:2], then 8 cycles with the final codes still bypassed |
+| 3 | inject | 32 | bypass off, injection on, watch windows start |
+| 4 | align | 16 | div_rst high for the first cycle |
+| 5 | track | | acquisition gear, then tracking gear, lock |
+| 6 | recover | 32 | after a loss of reference: codes held, injection on, then align |
+| 7 | fail | | calibration failure: codes held, injection off, bypass on, lock low |
+
+Reset release takes two cycles, so track is entered 913 reference cycles after rst_n rises. Lock follows as soon as the accumulator has seen its sample reverse sign twice, provided the two latest windows counted 512. With the behavioural stand-in of the testbench (not the model) this gave lock after 1021 cycles at 500 MHz and 1085 cycles at 400 MHz, so the start-up stays near the 1120 cycles of the architecture. A fine search that has to try the neighbouring band (below) takes another 646 cycles.
+
+Each search step is one count of the ring. The counter is cleared for 8 cycles while the new code settles, enabled for the window and read two cycles after the window closes, so a step takes the window plus 10 cycles. The first band step starts one cycle late because the monitor follows the sequencer's state.
+
+| Step | Window | Target | Steps | Cycles |
+|---|---|---|---|---|
+| band bits 4 to 0 | 16 | 128 | 5 | 130 |
+| neighbouring band | 16 | 128 | 1 | 26 |
+| trim bits 8 to 4 | 64 | 512 | 5 | 370 |
+| trim bits 3 and 2 | 128 | 1024 | 2 | 276 |
+
+### Band search
+
+Each trial keeps its band bit when the count is 128 or more (the ring is still fast, so it needs the extra capacitance) and clears it otherwise. After bit 0 the last trial has been counted, and we count its neighbour: one band slower if the trial was fast, one band faster if it was slow. The band whose count is nearer 128 is kept, the trial on a tie. If band 31 is still fast, the neighbour count is skipped. An end band code by itself is never a failure.
+
+### Fine search
+
+The fine search runs over the seven upper trim bits with trim[1:0] at zero, starting from trim 256. A trial bit is kept when the count is at or below the target and cleared when the ring is fast. In the two 128-cycle steps a count within 1 of 1024 is accepted at once and ends the search. The search therefore hands over within one step of the upper bits, 4 trim codes, which is under 0.1 % at the trim LSB of the architecture.
+
+The result should leave TRIM_MARGIN codes either way. When it does not, and a band in the needed direction exists and the band was found by the search, the fine search is run once more in the neighbouring band (one band slower for a low trim). Of the two results the one with more codes to its nearer end is kept, with its band. A kept result of code 0 or 127 in trim[8:2] is a calibration failure. The sequencer then stops in state 7 with the calibration-failure bit set, the injection off and lock low, until enable is cleared or reset is asserted.
+
+The final codes are held for 8 more cycles with the bypass on, because the last decision can change the trim by 4 codes and the band when the first result is kept. Without the bypass that step would settle through the 3 MHz pole during the injection.
+
+## Tracking and lock
+
+In state 5 the accumulator takes one sample a cycle in acquisition gear (2^-5 LSB) until the sample has reversed its sign twice, and in tracking gear (2^-9 LSB) after that. Both shifts come from the gains register. A sample enters the accumulator two cycles after it was taken, and only when the divider bits have read the aligned pattern in its own cycle and in every cycle since, with no loss of reference pending. This delay is what lets the sequencer drop the samples taken before a loss of reference reaches the reference domain.
+
+Lock is registered and is high only in state 5 with tracking gear, an aligned divider, no pending loss of reference and both of the two latest watch windows at exactly 512. A window that counts anything else drops lock at the edge that reads it. With the trim override set, the tracking-gear condition is waived because the accumulator does not run.
+
+## Frequency monitor
+
+From state 3 on, the monitor runs watch windows back to back: one cycle of cnt_clr, 64 cycles of cnt_en and two cycles before the read, a window every 67 cycles. cnt_en is high for exactly 64 rising edges, so the circuits enable the counter for 64 falling edges. The count is read on the rising edge two cycles after cnt_en falls, and lock, the window history and the frequency flag change on that edge.
+
+A misalignment clears the window history, so lock returns only after two windows read after the realignment have counted 512, and never on windows read before it. The window in progress keeps running, because a ring that slips on a frequency error misaligns every few cycles and its windows must still reach the frequency flag. A loss of reference also drops the window in progress, because its count spans the gap, and the next window starts after one cycle of cnt_clr.
+
+The frequency flag (bit 7 of the high count register) is raised when a window's count differs from 512 by more than the threshold register (2 by default) and cleared by the next window within it. It is independent of lock, which needs exactly 512. A window with a 1 % frequency error raises the flag on the edge that reads that window.
+
+## Alignment check
+
+Every cycle in state 5 the sampler's div_state is compared with ALIGNED_STATE. Any other pattern drops lock, sets the misalignment bit, pulses div_rst and restarts acquisition after the 16 cycles of state 4. The check covers every divider offset of 1 to 7 ring cycles, as long as the model's patterns for those offsets differ from the aligned one.
+
+## Loss of reference
+
+A 3-bit Gray count of reference edges is sampled on div8 through two flip-flops. When four div8 cycles pass with no change, the detector raises a flag in the div8 domain and holds it until the reference domain has acknowledged it and reference edges are seen again. We use a Gray count rather than a toggle because during the searches the ring can run well below the target, and a toggle sampled at a sub-multiple of the reference looks constant. The flag cannot reach the reference domain while the reference is stopped. After two synchroniser stages the sequencer takes it on the third rising edge after the reference returns.
+
+The flag sets the loss-of-reference status bit. In states 3 to 6 the sequencer drops lock and enters state 6 with band and trim held and the injection on, waits 32 cycles, re-aligns and resumes in acquisition gear. The samples taken in the cycles before the flag arrived are dropped from the two-cycle delay. The two samples that were in the delay when the reference stopped were taken before the stop, and they can still be applied in the two cycles before the flag arrives (at 2^-9 LSB each in tracking gear), so band and trim are held from the flag's arrival. When the reference returns at a new phase, the alignment check sees the new pattern one cycle before the flag arrives, so a short visit to state 4 and the misalignment bit can come first. In states 1 and 2 a loss of reference restarts the band search, because the count in progress is wrong. In state 7 it is only flagged, and in state 0 it is ignored, because div8 can run before the reference-domain reset is released.
+
+Note that a ring running more than four times faster than its target also looks like a lost reference. The fastest ring in the project's results (the ring bench at ff on commit 31fc964, schematic, 8.72 GHz against the 3.2 GHz target) is 2.7 times its target.
+
+## Recovery
+
+Two cases turn the injection off and restart from the band search (state 1):
+
+- Lock is not reached within RELOCK_CYCLES of the first realignment since the last lock. The count runs through every further realignment, so a ring that keeps slipping is restarted after 1024 cycles. The alignment that follows the searches does not start the count, because a slow acquisition on an injection-locked ring would not be helped by a new search. A ring that slips after the hand-over is misaligned and starts the count.
+- The accumulator's trim reaches either end while lock is low.
+
+A long reference stop after which the ring has drifted 1.5 %, and a reference that changes by 1.5 %, both end this way, because 1.5 % is beyond the lock range and acquisition gear moves the trim by only 1 code in 32 cycles. The restart search keeps no codes from before.
+
+## Registers
+
+| Address | Name | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0 | control | [0] enable, [1] band override, [2] trim override, [3] bypass override, [5:4] injection strength | 0x31 | read and write |
+| 1 | sample delay | [3:0] sample_delay | 0x00 | read and write |
+| 2 | band | [4:0] override value, reads the band in use | 16 | read and write |
+| 3 | trim low | [7:0] override value trim[7:0], reads the trim in use | 0x00 | read and write |
+| 4 | trim high | [0] override value trim[8], reads the trim in use | 0x01 | read and write |
+| 5 | gains | [3:0] acquisition shift, [7:4] tracking shift | 0x95 | read and write |
+| 6 | monitor threshold | [7:0] counts of frequency error allowed in a window | 2 | read and write |
+| 7 | status | see below | 0x00 | read, write one to clear bits 1 and 3 |
+| 8 | count low | [7:0] of the last count read | 0x00 | read |
+| 9 | count high | [2:0] count[10:8], [7] frequency flag | 0x00 | read |
+
+| Status bit | Meaning |
+|---|---|
+| 0 | lock, as on the lock output |
+| 1 | loss of reference seen since last cleared |
+| 2 | calibration failure |
+| 3 | misalignment seen since last cleared |
+| 4 | trim at an end (accumulator clipped, or a calibration failure) |
+| 7:5 | sequencer state |
+
+Clearing enable holds the sequencer in state 0 with the bias and injection off, and setting it again starts a full calibration. The band override skips the band search and drives band from its register. The trim override skips the fine search, drives trim from its two registers and loads the accumulator with that value every cycle, so tracking continues from it when the override is cleared. A gain shift above 9 is taken as 9. Other addresses read zero.
 
 ## Tracking accumulator
 
-`tracking_accumulator` keeps the fine trim as 9 integer and 9 fraction bits. Each enabled cycle it subtracts 2^-g LSB when the ring ran fast (sample high) and adds 2^-g LSB when it ran slow, because a higher trim makes the ring faster. The count saturates at 0 and at 511 + 511/512, so the trim holds at either end.
+`tracking_accumulator` keeps the fine trim as 9 integer and 9 fraction bits. Each enabled cycle it subtracts 2^-shift LSB when the ring ran fast (sample high) and adds 2^-shift LSB when it ran slow, because a higher trim makes the ring faster. The count saturates at 0 and at 511 + 511/512, so the trim holds at either end.
 
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
@@ -12,8 +151,9 @@ The logic runs on the buffered reference. The sampler's outputs are captured on 
 | rst_n | in | 1 | asynchronous reset, active low: trim 256, fraction 0, acquisition gear |
 | sample | in | 1 | bb_sample, 1 = ring fast |
 | enable | in | 1 | accumulate in this cycle |
-| gear | in | 1 | 0 = acquisition (g = 5), 1 = tracking (g = 9); used while auto_gear is low |
+| gear | in | 1 | 0 = acquisition, 1 = tracking; used while auto_gear is low |
 | auto_gear | in | 1 | acquisition until the sample has reversed its sign twice, then tracking; low clears the count of reversals |
+| acquire_shift, track_shift | in | 4, 4 | step of each gear in 2^-shift LSB, above 9 taken as 9 |
 | hold | in | 1 | freezes the trim, the fraction and the count of reversals |
 | load | in | 1 | trim = preset with a zero fraction; clears at_end and the count of reversals |
 | preset | in | 9 | code for load |
@@ -25,7 +165,7 @@ Reset takes priority over load, load over hold, and hold over enable. Only cycle
 
 ## Co-simulation
 
-`cosim/tracking_accumulator_cosim.sv` packs the ports into one input vector and one output vector, because vlnggen reorders separate ports. d_cosim maps its node lists onto the vectors most significant bit first.
+`cosim/tracking_accumulator_cosim.sv` packs the accumulator's ports into one input vector and one output vector, because vlnggen reorders separate ports, and ties the gears to shifts of 5 and 9. d_cosim maps its node lists onto the vectors most significant bit first.
 
 | Vector | Bits, first node first |
 |---|---|
@@ -36,16 +176,23 @@ Reset takes priority over load, load over hold, and hold over enable. Only cycle
 
 ## Tests
 
-`tests/rtl/run.sh [BUILD]` compiles and runs the self-checking testbench and the reset test under Icarus and exits non-zero on any failure. Yosys maps the accumulator (`read_slang`, `synth -top tracking_accumulator`) to 214 generic cells, of which 23 are flip-flops.
+`tests/rtl/run.sh [BUILD]` runs every testbench under Icarus, lints the logic with Verilator and maps it with Yosys. It exits non-zero on any failure.
 
-## Rules for the logic still to be built
+| Testbench | What it checks |
+|---|---|
+| tracking_accumulator_tb | the accumulator against a reference model over 40000 random cycles, both ends, both gears, the gain shifts |
+| tracking_accumulator_reset_tb | no unknown accumulator output once reset is asserted |
+| sumilo_logic_reset_tb | no unknown output of sumilo_logic from reset onwards, with the sampler and counter unknown until they are first clocked or cleared, every read address, and a second reset in mid-run; prints `reset_unknown_outputs N` |
+| sumilo_logic_tb | the whole logic against `loop_standin`, a behavioural ring, divider and counter at reference-cycle level |
 
-The sequencer, searches, monitor, alignment check and loss-of-reference detector are not built yet. Two
-rules from the review of the plan apply to them:
+`sumilo_logic_tb` covers cold starts at 500 and 400 MHz, the registers, every divider offset, a 50 ns reference stop, a 3 ns gap at a new phase, a 500 ns stop with 1.5 % of drift, a 1.5 % reference change, a trim end with lock lost, a loss of reference during the band search, the monitor threshold, the overrides, calibration failures at both ends, an end band code and a band step too wide for the trim. The stand-in is not the model, and its figures only show that the sequence does what is written here. The closed loop around the model is the cocotb bench (benches/logic_loop.py).
 
-- When lock is not regained within a set number of reference cycles after a realignment, or the trim
-  reaches either end while lock is lost, the sequencer turns injection off and restarts from the band
-  search. A long reference stop with 1.5 % of drift and a 1.5 % reference change must both end in lock.
-- The alignment check reads a copy of all four divider bits retimed half a ring cycle away from the
-  measured edge, so a sampler offset near the measured edge cannot hide a divider that is one ring cycle
-  off.
+On commit d47f656 with the changes of this clone, run.sh passed every testbench (sumilo_logic_tb 71 checks, reset test `reset_unknown_outputs 0`). sumilo_logic_tb also gave the same results when built with Verilator 5.046 (`--binary --timing`), which run.sh does not do. `verilator --lint-only -Wall` is clean with no waivers.
+
+## Synthesis
+
+```
+yosys -p "read_slang rtl/*.sv; synth -top sumilo_logic; stat"
+```
+
+Yosys 0.69 maps sumilo_logic with no error (read_slang reports no warning) to 1516 generic cells, of which 195 are flip-flops with asynchronous reset (137 of them with an enable). This is a generic mapping on the same commit and changes, not the ASAP7 flow, which has not been run on this logic.
