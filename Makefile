@@ -3,7 +3,7 @@ CORNER ?= tt
 BUILD := build
 CONFIG := signoff/sumilo.toml
 
-.PHONY: all deps build unit signoff test loop ring clean plots
+.PHONY: all deps build unit signoff test loop ring logic clean plots
 
 all: build
 
@@ -34,6 +34,10 @@ loop: build
 
 ring: deps
 	signoff sim $(CONFIG) ring --corner $(CORNER)
+
+# the logic in the loop around the model, under Icarus and Verilator
+logic: deps
+	signoff sim $(CONFIG) logic
 
 clean:
 	rm -rf $(BUILD)

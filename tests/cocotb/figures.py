@@ -1,0 +1,77 @@
+WINDOW_CYCLES = 64
+
+
+def first_high(values, start=0):
+    """Index of the first true value at or after start, or None."""
+    for index in range(start, len(values)):
+        if values[index]:
+            return index
+    return None
+
+
+def rising_edges(values):
+    """Number of low-to-high changes; a sequence that starts high counts one."""
+    count = 0
+    previous = 0
+    for value in values:
+        if value and not previous:
+            count += 1
+        previous = value
+    return count
+
+
+def run_lengths(values):
+    """Lengths of the runs of true values, a run still open at the end included."""
+    lengths = []
+    count = 0
+    for value in list(values) + [0]:
+        if value:
+            count += 1
+        elif count:
+            lengths.append(count)
+            count = 0
+    return lengths
+
+
+def windows(enables, length=WINDOW_CYCLES):
+    """(first, last) cycle of every run of cnt_en that lasts exactly length cycles.
+
+    cnt_en set after rising edge n is taken on falling edge n, so a run from n to n+63 opens the counter for the
+    64 periods from falling edge n to falling edge n+64, and its count can be read from rising edge n+65 on.
+    """
+    found = []
+    start = None
+    # a run still open at the end of the record is not known to be whole
+    for index, value in enumerate(enables):
+        if value and start is None:
+            start = index
+        elif not value and start is not None:
+            if index - start == length:
+                found.append((start, index - 1))
+            start = None
+    return found
+
+
+def monitor_latency(enables, flags, onset):
+    """Whole windows read from the first window that opens at or after onset until the flag is seen.
+
+    Returns (windows, readout cycles): 1 window means the first errored window's own count raised the flag, and
+    the readout is the cycles from that window's close (falling edge n+64) to the rising edge where the flag
+    reads high. Returns None when the flag never rises after onset.
+    """
+    flagged = first_high(flags, onset)
+    if flagged is None:
+        return None
+    whole = [window for window in windows(enables) if window[0] >= onset]
+    closed = [window for window in whole if window[1] + 1 < flagged]
+    if not closed:
+        return 0, None
+    return len(closed), flagged - (closed[-1][1] + 1)
+
+
+def worst(values):
+    """Largest value; None (never reached) is worse than any number."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values")
+    return max(float("inf") if value is None else value for value in values)
