@@ -360,7 +360,10 @@ def settled_figures(corner, name, balance, cycles=MEASURE_CYCLES):
 def loop_slope(trace):
     """Slope of the injection's phase response as the loop sees it, from the settling trace: near the lock
     point each cycle leaves (1 - slope) of the previous cycle's move."""
+    ring_period = 1 / target()
     moves = np.diff([lag for _, lag, _ in trace])
+    # a lag measured past the next ring edge wraps by a ring period
+    moves = (moves + ring_period / 2) % ring_period - ring_period / 2
     ratios = [after / before for before, after in zip(moves[:-1], moves[1:]) if abs(before) > 2e-12]
     if len(ratios) < 2:
         return None

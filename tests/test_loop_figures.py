@@ -44,3 +44,10 @@ def test_loop_slope_from_a_geometric_settling():
     fast = [[n, 40e-12 - 30e-12 * 0.2 ** n, 0.0] for n in range(10)]
     assert loop.loop_slope(fast) == pytest.approx(0.8, abs=1e-6)
     assert loop.loop_slope(trace[:2]) is None
+
+
+def test_loop_slope_ignores_a_wrapped_first_lag():
+    lags = [40e-12 - 30e-12 * 0.6 ** n for n in range(10)]
+    lags[0] += 250e-12
+    trace = [[n, lag, 0.0] for n, lag in enumerate(lags)]
+    assert loop.loop_slope(trace) == pytest.approx(0.4, abs=1e-6)
