@@ -467,6 +467,35 @@ def toggle_codes(preset_error, margin, gain, slope_per_code, preset_frequency, c
     return error, point, int(np.floor(point))
 
 
+def next_code(margins, reads):
+    """Next trim code to run while no two adjacent codes read opposite samples, or None once they do. The
+    sampler's margin grows with the code (a faster ring brings the divider's edge earlier), so a straight
+    line through the margins seen places the turn-over; the next code is the untried one nearest it that
+    lies between the codes already known to read fast and slow."""
+    fast = [one for one, seen in reads.items() if seen == {1}]
+    slow = [one for one, seen in reads.items() if seen == {0}]
+    if fast and slow and min(fast) - max(slow) == 1:
+        return None
+    lowest = max(slow) + 1 if slow else 0
+    highest = min(fast) - 1 if fast else 511
+    codes = sorted(margins)
+    if len(codes) >= 2:
+        slope, intercept = np.polyfit(codes, [margins[one] for one in codes], 1)
+        if slope > 0:
+            point = -intercept / slope
+            tries = [one for one in (int(np.floor(point)), int(np.floor(point)) + 1)
+                     if lowest <= one <= highest and one not in margins]
+            if tries:
+                return min(tries, key=lambda one: abs(one - point))
+    # no usable line: step outwards from the codes that read one sign only
+    if fast and not slow:
+        return min(fast) - 1
+    if slow and not fast:
+        return max(slow) + 1
+    untried = [one for one in range(lowest, highest + 1) if one not in margins]
+    return untried[0] if untried else None
+
+
 def worse_duty(margin_plus, preset_lead):
     """Duty-error sign that puts the tracking point farther from zero error, with the sampler's margin under
     it. A falling edge 2 ps earlier samples 2 ps earlier, which takes 2 ps off the margin. Tracking settles
@@ -519,17 +548,12 @@ def toggling(corner, band, code, preset_frequency, trim_slope, strength, preset,
         print(f"code {trial}: locked {int(result['locked'])}, counts {list(result['counts'])}, samples "
               f"{list(result['reads'])}, dj {measure.worst(result['tie']) * 1e12:.2f} ps, "
               f"{len(echoed(text, 'settle'))} cycles", file=sys.stderr)
-        # the pair must read opposite signs; step outwards while it doesn't
-        reads = {one: set(run["reads"]) for one, run in runs.items()}
-        fast = [one for one, seen in reads.items() if seen == {1}]
-        slow = [one for one, seen in reads.items() if seen == {0}]
-        if fast and slow and min(fast) - max(slow) == 1:
-            break
         if not candidates:
-            if fast and not slow:
-                candidates.append(min(runs) - 1)
-            elif slow and not fast:
-                candidates.append(max(runs) + 1)
+            following = next_code({one: float(np.mean(run["margin"])) for one, run in runs.items()},
+                                  {one: set(run["reads"]) for one, run in runs.items()})
+            if following is None:
+                break
+            candidates.append(following)
     fast = [one for one, run in runs.items() if set(run["reads"]) == {1} and run["locked"]]
     slow = [one for one, run in runs.items() if set(run["reads"]) == {0} and run["locked"]]
     pair = (max(slow), min(fast)) if fast and slow and min(fast) - max(slow) == 1 else None

@@ -51,3 +51,30 @@ def test_loop_slope_ignores_a_wrapped_first_lag():
     lags[0] += 250e-12
     trace = [[n, lag, 0.0] for n, lag in enumerate(lags)]
     assert loop.loop_slope(trace) == pytest.approx(0.4, abs=1e-6)
+
+
+def test_next_code_follows_the_margins_to_the_turn_over():
+    # margin 1 ps a code, zero at 243.4: after 239 and 240 read slow, try 243
+    margins = {239: -4.4e-12, 240: -3.4e-12}
+    reads = {239: {0}, 240: {0}}
+    assert loop.next_code(margins, reads) == 243
+    # the same line seen from the fast side
+    margins = {250: 6.6e-12, 248: 4.6e-12}
+    reads = {250: {1}, 248: {1}}
+    assert loop.next_code(margins, reads) == 243
+
+
+def test_next_code_stops_at_an_adjacent_pair_and_stays_between_known_signs():
+    assert loop.next_code({243: -0.4e-12, 244: 0.6e-12}, {243: {0}, 244: {1}}) is None
+    # a line that points past a code already known to read fast is held inside the bracket
+    assert 241 <= loop.next_code({240: -3e-12, 246: 0.5e-12, 247: 9e-12}, {240: {0}, 246: {1}, 247: {1}}) <= 245
+    # a line whose zero falls among codes that read slow steps on past the highest of them
+    assert loop.next_code({240: -9e-12, 241: -8e-12, 244: 2e-12}, {240: {0}, 241: {0}, 244: {0}}) == 245
+
+
+def test_next_code_steps_outwards_without_a_usable_line():
+    assert loop.next_code({240: -3e-12}, {240: {0}}) == 241
+    assert loop.next_code({240: 3e-12}, {240: {1}}) == 239
+    # margins falling with the code give no line
+    assert loop.next_code({240: 3e-12, 241: 1e-12}, {240: {1}, 241: {1}}) == 239
+
