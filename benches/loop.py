@@ -26,7 +26,7 @@ ALIGN_CYCLE = 1
 LOGIC_DELAY = 30e-12
 STEP = "1.25p"
 FIRST_EDGE_AFTER = 0.6e-9
-TOGGLE_RUNS = 4  # cap on restarts that look for tracking's two codes
+TOGGLE_RUNS = 3  # cap on restarts that look for tracking's two codes
 TOGGLE_CYCLES = 12
 INJECTION_DELAY = 31e-12  # reference pad to the locked ph0 edge: 31 ps at tt, 35 at ss, 26 at ff
 
@@ -524,7 +524,10 @@ def toggling(corner, band, code, preset_frequency, trim_slope, strength, preset,
     snapshot = (corner.folder / "loop.ic").read_text()
     period = 1 / REFERENCE
     runs = {}
-    candidates = [low, low + 1]
+    # the preset run is the first point of the line; its margin is moved to the duty sign in use
+    seen_margins = {code: margin}
+    seen_reads = {code: set(int(read) for read in preset["reads"])} if duty == DUTY_ERROR else {}
+    candidates = [low if point - low < 0.5 else low + 1]
     while candidates and len(runs) < TOGGLE_RUNS:
         trial = candidates.pop(0)
         if not 0 <= trial <= 511 or trial in runs:
@@ -548,9 +551,10 @@ def toggling(corner, band, code, preset_frequency, trim_slope, strength, preset,
         print(f"code {trial}: locked {int(result['locked'])}, counts {list(result['counts'])}, samples "
               f"{list(result['reads'])}, dj {measure.worst(result['tie']) * 1e12:.2f} ps, "
               f"{len(echoed(text, 'settle'))} cycles", file=sys.stderr)
+        seen_margins[trial] = float(np.mean(result["margin"]))
+        seen_reads[trial] = set(int(read) for read in result["reads"])
         if not candidates:
-            following = next_code({one: float(np.mean(run["margin"])) for one, run in runs.items()},
-                                  {one: set(run["reads"]) for one, run in runs.items()})
+            following = next_code(seen_margins, seen_reads)
             if following is None:
                 break
             candidates.append(following)
