@@ -29,6 +29,7 @@ FIRST_EDGE_AFTER = 0.6e-9
 TOGGLE_RUNS = 3  # cap on restarts that look for tracking's two codes
 TOGGLE_CYCLES = 12
 INJECTION_DELAY = 31e-12  # reference pad to the locked ph0 edge: 31 ps at tt, 35 at ss, 26 at ff
+SAMPLE_DELAY = 8  # sampler delay trim code, the middle of its range
 
 
 # nodes held by the bench's own sources
@@ -136,8 +137,9 @@ def sampler_balance(corner, steps=13):
              "Xref refsrc refb vdd 0 logic_out",
              f"Vd0 d0src 0 PWL(0 0 {{{falling:.6e}+skew}} 0 {{{falling + EDGE:.6e}+skew}} {{vdd}})",
              "Xd0 d0src d0 vdd 0 logic_out",
-             "Vd1 d1 0 0", "Vd2 d2 0 0", "Vd3 d3 0 0",
-             "Xsampler refb d0 d1 d2 d3 q0 q1 q2 q3 vdd 0 sampler",
+             "Vd1 d1 0 0", "Vd2 d2 0 0", "Vd3 d3 0 0", "Vd4 d4 0 0",
+             *[f"Vdly{index} dly{index} 0 {corner.vdd if bit else 0}" for index, bit in enumerate(bits(SAMPLE_DELAY, 4))],
+             "Xsampler refb d0 d1 d2 d3 d4 dly0 dly1 dly2 dly3 q0 q1 q2 q3 q4 vdd 0 sampler",
              "Xread q0 vdd 0 logic_in",
              ".control"]
     # the sample clock trails the reference by up to about 100 ps at ss, so the window leans late
@@ -186,6 +188,7 @@ def loop_deck(corner, band, code, strength, first_edge, model, start, control, c
     static = {f"band{index}": bit for index, bit in enumerate(bits(band, 5))}
     static |= {f"str{index}": bit for index, bit in enumerate(bits(strength, 2))}
     static |= {"inj_en": 1, "bias_en": 1}
+    static |= {f"dly{index}": bit for index, bit in enumerate(bits(SAMPLE_DELAY, 4))}
     for name, bit in static.items():
         lines += [f"V{name} {name}_src 0 {vdd if bit else 0}", f"X{name} {name}_src {name} vddl 0 logic_out"]
     # The divider is held in reset and released just after a reference edge, as the logic's align
@@ -224,11 +227,11 @@ def loop_deck(corner, band, code, strength, first_edge, model, start, control, c
     phases = " ".join(f"ph{k}" for k in range(16))
     trims = " ".join(f"trim{index}" for index in range(9))
     lines += ["* IP",
-              f"Xip ref inj_en str0 str1 band0 band1 band2 band3 band4 bias_en {trims} div_rst cnt_en cnt_clr "
-              f"refb bb_sample div_state0 div_state1 div_state2 {cnt} {phases} vdd 0 sumilo",
+              f"Xip ref inj_en str0 str1 band0 band1 band2 band3 band4 bias_en {trims} div_rst cnt_en cnt_clr dly0 dly1 dly2 dly3 "
+              f"refb bb_sample div_state0 div_state1 div_state2 div_state3 {cnt} {phases} vdd 0 sumilo",
               "* LOADS"]
     lines += [f"Xlane{k} ph{k} 0 lane_load" for k in range(16)]
-    lines += [f"Xread_{net} {net} vddl 0 logic_in" for net in ["refb", "bb_sample", "div_state0", "div_state1", "div_state2"]
+    lines += [f"Xread_{net} {net} vddl 0 logic_in" for net in ["refb", "bb_sample", "div_state0", "div_state1", "div_state2", "div_state3"]
               + [f"cnt{index}" for index in range(11)]]
     # A cold start (uic) puts the ring on a travelling edge; a restart takes every other node from
     # the snapshot and lets the operating point solve the device-internal ones.

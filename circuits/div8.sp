@@ -1,4 +1,4 @@
-* div8: TSPC Johnson counter with a retimed synchronous reset
+* div8: TSPC Johnson counter behind a local clock buffer, reset retimed on the reference
 
 * CLOCKED STAGES
 * Stage two precharges y while clk is low and evaluates the held x on the rising edge. Stage three
@@ -25,27 +25,68 @@ Nnd x d vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*
 Cwu u vss {cwire}
 .ends
 
+* HOLDING FLIP-FLOP
+* Clocked by the reference, so its nodes must hold for a whole reference cycle. The keepers on y and m
+* are weak enough that the clocked stacks overpower them.
+.subckt div8_hold_flop d clk q vdd vss
+Npd u d vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ minimum
+Npc x clk u vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ minimum
+Nnd x d vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ minimum
+Nyp y clk vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ minimum
+Nyx y x sy vss nmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+44n)} pdej={2*(3*27n+44n)} $ beats the y keeper
+Nyc sy clk vss vss nmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+44n)} pdej={2*(3*27n+44n)} $ beats the y keeper
+Nykp y m vdd vdd pmos_lvt nfin=1 l=42n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)} $ weak keeper
+Nmp m y vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ beats the m keeper
+Nmc m clk sm vss nmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+44n)} pdej={2*(3*27n+44n)} $ beats the m keeper
+Nmy sm y vss vss nmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+44n)} pdej={2*(3*27n+44n)} $ beats the m keeper
+Nqn q m vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ minimum
+Nqp q m vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ minimum
+Nkn m q vss vss nmos_lvt nfin=1 l=42n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)} $ weak keeper
+Nkp m q vdd vdd pmos_lvt nfin=1 l=42n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)} $ weak keeper
+Cwu u vss {cwire}
+Cwx x vss {cwire}
+Cwy y vss {cwire}
+Cwsy sy vss {cwire}
+Cwm m vss {cwire}
+Cwsm sm vss {cwire}
+.ends
+
+* TAP CLOCK BUFFER
+* Every auxiliary tap drives one of these, used or not, so every tap and ring node carries the same load.
+.subckt div8_clock_buffer in out vdd vss
+Nan mid in vss vss nmos_lvt nfin=6 l=21n asej={6*27n*44n} adej={6*27n*44n} psej={2*(6*27n+44n)} pdej={2*(6*27n+44n)} $ tap load of 12 fins
+Nap mid in vdd vdd pmos_lvt nfin=6 l=21n asej={6*27n*44n} adej={6*27n*44n} psej={2*(6*27n+44n)} pdej={2*(6*27n+44n)} $ tap load of 12 fins
+Nbn out mid vss vss nmos_lvt nfin=16 l=21n asej={16*27n*44n} adej={16*27n*44n} psej={2*(16*27n+44n)} pdej={2*(16*27n+44n)} $ the divider clock, about 60 fins
+Nbp out mid vdd vdd pmos_lvt nfin=16 l=21n asej={16*27n*44n} adej={16*27n*44n} psej={2*(16*27n+44n)} pdej={2*(16*27n+44n)} $ the divider clock, about 60 fins
+Cwmid mid vss {cwire}
+.ends
+
 * DIVIDER
-.subckt div8 clk rclk rst q0 q1 q2 q3 vdd vss
+.subckt div8 tap refb rst q0 c0 c1 c2 c3 vdd vss
 
-* RESET RETIMING ON RCLK
-Nrpd ru rst vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ retiming flop at minimum size
-Nrpc rx rclk ru vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ minimum
-Nrnd rx rst vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ minimum
-Nryp ry rclk vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ minimum
-Nryx ry rx rsy vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ minimum
-Nryc rsy rclk vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ minimum
-Nrmp rstb ry vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ minimum
-Nrmc rstb rclk rsm vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ minimum
-Nrmy rsm ry vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ minimum
+* LOCAL CLOCK
+Xclock tap clk vdd vss div8_clock_buffer
+Nckn clkb clk vss vss nmos_lvt nfin=8 l=21n asej={8*27n*44n} adej={8*27n*44n} psej={2*(8*27n+44n)} pdej={2*(8*27n+44n)} $ five half-cycle flop clocks
+Nckp clkb clk vdd vdd pmos_lvt nfin=8 l=21n asej={8*27n*44n} adej={8*27n*44n} psej={2*(8*27n+44n)} pdej={2*(8*27n+44n)} $ five half-cycle flop clocks
 
-* STAGE 1: NEXT = NOT Q0 AND NOT RESET
-* Only this stage is reset. Zeros shift through the others, so four clk edges reach 0000 from any state.
-N1pm u1 m0 vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ as the plain input stage
-N1pr u1 rstb vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ as the plain input stage
-N1pc x1 clk u1 vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ as the plain input stage
-N1nm x1 m0 v1 vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ two in series
-N1nr v1 rstb vss vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ two in series
+* RESET RETIMING
+* rst is taken on refb's falling edge, then on the falling edge of clk, half a ring cycle from every
+* clk rising edge. In lock that second edge lies a fixed number of ring cycles after the injection,
+* so the logic's delay never moves the aligned edge.
+Nrbn refbn refb vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ minimum, light load on refb
+Nrbp refbn refb vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ minimum, light load on refb
+Xretime_ref rst refbn rref vdd vss div8_hold_flop
+Xretime_ringi rref clkb rx vdd vss div8_input
+Xretime_ring rx clkb rm reset vdd vss div8_core
+
+* STAGE 1: NEXT = NOT Q0 OR RESET
+* Only this stage is reset. Ones shift through the others, so four clk edges reach 1111 from any
+* state, and q0 then first rises on the eighth clk edge after release.
+N1pm u1 m0 vdd vdd pmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ two in series
+N1pr w1 reset u1 vdd pmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ two in series
+N1pc x1 clk w1 vdd pmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ clocked, at the output as in the plain stage
+N1nm x1 m0 vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ as the plain input stage
+N1nr x1 reset vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ as the plain input stage
 X1 x1 clk m1 q1 vdd vss div8_core
 
 * STAGE 2
@@ -67,15 +108,27 @@ X3 x3 clk m3 q3 vdd vss div8_core
 X4i q3 clk x4 vdd vss div8_input
 X4 x4 clk m0 q0 vdd vss div8_core
 
+* STATE COPIES
+* Taken on the falling edge of clk, so the sampler reads them half a ring cycle from any change.
+Xc0i q0 clkb y0 vdd vss div8_input
+Xc0 y0 clkb n0 c0 vdd vss div8_core
+Xc1i q1 clkb y1 vdd vss div8_input
+Xc1 y1 clkb n1 c1 vdd vss div8_core
+Xc2i q2 clkb y2 vdd vss div8_input
+Xc2 y2 clkb n2 c2 vdd vss div8_core
+Xc3i q3 clkb y3 vdd vss div8_input
+Xc3 y3 clkb n3 c3 vdd vss div8_core
+
 * LOCAL WIRES
-Cwru ru vss {cwire}
+Cwclk clk vss {cwire}
+Cwclkb clkb vss {cwire}
+Cwrefbn refbn vss {cwire}
+Cwrref rref vss {cwire}
 Cwrx rx vss {cwire}
-Cwry ry vss {cwire}
-Cwrsy rsy vss {cwire}
-Cwrsm rsm vss {cwire}
-Cwrstb rstb vss {cwire}
+Cwrm rm vss {cwire}
+Cwreset reset vss {cwire}
 Cwu1 u1 vss {cwire}
-Cwv1 v1 vss {cwire}
+Cww1 w1 vss {cwire}
 Cwx1 x1 vss {cwire}
 Cwm1 m1 vss {cwire}
 Cwx2 x2 vss {cwire}
@@ -87,4 +140,12 @@ Cwx3 x3 vss {cwire}
 Cwm3 m3 vss {cwire}
 Cwx4 x4 vss {cwire}
 Cwm0 m0 vss {cwire}
+Cwy0 y0 vss {cwire}
+Cwn0 n0 vss {cwire}
+Cwy1 y1 vss {cwire}
+Cwn1 n1 vss {cwire}
+Cwy2 y2 vss {cwire}
+Cwn2 n2 vss {cwire}
+Cwy3 y3 vss {cwire}
+Cwn3 n3 vss {cwire}
 .ends

@@ -22,6 +22,33 @@ Cz z vss {cwire}
 Cpull3 pull3 vss {cwire}
 .ends
 
+* HOLDING FLIP-FLOP
+* TSPC on the reference, whose nodes must hold for a whole reference cycle: weak keepers on y and m
+.subckt monitor_hold d clock q vdd vss
+Nstage1_d pull1 d vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+Nstage1_clock x clock pull1 vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+Nstage1_n x d vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+Nstage2_p y clock vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+* 3 fins in the clocked stacks overpower the keepers
+Nstage2_x y x pull2 vss nmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+44n)} pdej={2*(3*27n+44n)}
+Nstage2_clock pull2 clock vss vss nmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+44n)} pdej={2*(3*27n+44n)}
+Nstage3_p z y vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+Nstage3_clock z clock pull3 vss nmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+44n)} pdej={2*(3*27n+44n)}
+Nstage3_y pull3 y vss vss nmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+44n)} pdej={2*(3*27n+44n)}
+Noutput_n q z vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+Noutput_p q z vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+* one fin at 42 nm for each keeper
+Nkeeper_y y z vdd vdd pmos_lvt nfin=1 l=42n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
+Nkeeper_n z q vss vss nmos_lvt nfin=1 l=42n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
+Nkeeper_p z q vdd vdd pmos_lvt nfin=1 l=42n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
+Cpull1 pull1 vss {cwire}
+Cx x vss {cwire}
+Cy y vss {cwire}
+Cpull2 pull2 vss {cwire}
+Cz z vss {cwire}
+Cpull3 pull3 vss {cwire}
+.ends
+
 * FIRST BIT
 * TSPC toggle on the gated clock, which rests low while gated. Only z is then dynamic, so a weak keeper
 * from q holds it and the clear pulls it high. The clear must only be asserted while the clock is gated.
@@ -114,22 +141,31 @@ Cslave_hold_n slave_hold_n vss {cwire}
 .ends
 
 * MONITOR COUNTER
-.subckt monitor_counter clk sclk en clr cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 vdd vss
+.subckt monitor_counter clk sclk refb en clr cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 vdd vss
 
-* sync clock buffer: 4 fins on sclk, the same tap load as the divider clock
+* sync clock buffer, 4 fins on the tap clock buffer's output
 Nsclk_b_n sclk_b sclk vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
 Nsclk_b_p sclk_b sclk vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
 * 3 fins drive the clock inputs of both synchroniser flip-flops
 Nsclk_i_n sclk_i sclk_b vss vss nmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+44n)} pdej={2*(3*27n+44n)}
 Nsclk_i_p sclk_i sclk_b vdd vdd pmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+44n)} pdej={2*(3*27n+44n)}
 
-* enable synchroniser
-* The inverted enable is sampled, so the flip-flops hold a high input while gated and their
-* dynamic nodes stop switching.
+* enable retiming
+* cnt_en is taken on refb's falling edge, so the window is exactly 64 reference periods whatever the
+* logic's delay, and then synchronised on sclk, a ring phase far from the counted edge. The inverted
+* enable is taken, so a retiming flop that powers up with its output high, before the first reference
+* edge, holds the window closed.
 * 1 fin keeps the load on the logic output small
 Nen_b_n en_b en vss vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 Nen_b_p en_b en vdd vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
-Xsync1 en_b sclk_i sync1 vdd vss monitor_sync
+Nrefbn_n refbn refb vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+Nrefbn_p refbn refb vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+Xretime en_b refbn en_ref vdd vss monitor_hold
+
+* enable synchroniser
+* The inverted enable is sampled, so the flip-flops hold a high input while gated and their
+* dynamic nodes stop switching.
+Xsync1 en_ref sclk_i sync1 vdd vss monitor_sync
 Xsync2 sync1 sclk_i sync2 vdd vss monitor_sync
 * 2 fins drive both enable inputs of the gate
 Ngate_en_n gate_en sync2 vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
@@ -137,8 +173,7 @@ Ngate_en_p gate_en sync2 vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*
 
 * clock gate
 * The enable changes just after sclk rises, while clk is low, so the gated clock never glitches.
-* 2 fins each on clk give the tap the same 4-fin load as the divider; clk sits at the foot of the
-* stack so a gated clk moves no charge.
+* clk sits at the foot of the stack so a gated clk moves no charge.
 Ngate_p1 gclk_b clk vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
 Ngate_p2 gclk_b gate_en vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
 Ngate_n2 gclk_b gate_en gate_stack vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
@@ -166,6 +201,8 @@ Xbit8 next7 clear clear_b next8 cnt8 vdd vss monitor_stage
 Xbit9 next8 clear clear_b next9 cnt9 vdd vss monitor_stage
 Xbit10 next9 clear clear_b next10 cnt10 vdd vss monitor_stage
 
+Crefbn refbn vss {cwire}
+Cen_ref en_ref vss {cwire}
 Csclk_b sclk_b vss {cwire}
 Csclk_i sclk_i vss {cwire}
 Cen_b en_b vss {cwire}

@@ -1,6 +1,6 @@
 * sumilo: ring, injector, phase buffers, divider, sampler, bias and monitor front end
 
-.subckt sumilo ref inj_en str0 str1 band0 band1 band2 band3 band4 bias_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 div_rst cnt_en cnt_clr refb bb_sample div_state0 div_state1 div_state2 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdd vss
+.subckt sumilo ref inj_en str0 str1 band0 band1 band2 band3 band4 bias_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 div_rst cnt_en cnt_clr dly0 dly1 dly2 dly3 refb bb_sample div_state0 div_state1 div_state2 div_state3 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdd vss
 
 * BIAS AND RING
 Xbias bias_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vtn vtp vdd vss bias
@@ -27,16 +27,19 @@ Xbuffer14 p6 ph14 aux14 vdd vss phase_buffer
 Xbuffer15 n7 ph15 aux15 vdd vss phase_buffer
 
 * DIVIDER, SAMPLER, MONITOR
-* aux0 carries the injected phase; aux4 lies 90 degrees later for the reset retiming
-Xdiv8 aux0 aux4 div_rst div0 div1 div2 div3 vdd vss div8
-Xsampler refb div0 div1 div2 div3 bb_sample div_state0 div_state1 div_state2 vdd vss sampler
-* the enable is retimed half a period away from the counted edge
-Xmonitor aux2 aux10 cnt_en cnt_clr cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 vdd vss monitor_counter
+* aux0 carries the injected phase; div_rst and cnt_en are retimed on refb inside the blocks
+Xdiv8 aux0 refb div_rst div0 copy0 copy1 copy2 copy3 vdd vss div8
+Xsampler refb div0 copy1 copy2 copy3 copy0 dly0 dly1 dly2 dly3 bb_sample div_state0 div_state1 div_state2 div_state3 vdd vss sampler
+* the monitor counts aux2 and synchronises its enable on aux10, half a period away
+Xclock2 aux2 clock2 vdd vss div8_clock_buffer
+Xclock10 aux10 clock10 vdd vss div8_clock_buffer
+Xmonitor clock2 clock10 refb cnt_en cnt_clr cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 vdd vss monitor_counter
 
 * DUMMY TAP LOADS
-* every aux output not used above sees one TSPC clock input's worth of load
+* every other tap drives the same clock buffer as the divider and the monitor
 Xtap1 aux1 vdd vss tap_load
 Xtap3 aux3 vdd vss tap_load
+Xtap4 aux4 vdd vss tap_load
 Xtap5 aux5 vdd vss tap_load
 Xtap6 aux6 vdd vss tap_load
 Xtap7 aux7 vdd vss tap_load
@@ -68,15 +71,16 @@ Cwaux13 aux13 vss {cwire}
 Cwaux14 aux14 vss {cwire}
 Cwaux15 aux15 vss {cwire}
 Cwdiv0 div0 vss {cwire}
-Cwdiv1 div1 vss {cwire}
-Cwdiv2 div2 vss {cwire}
-Cwdiv3 div3 vss {cwire}
+Cwcopy0 copy0 vss {cwire}
+Cwcopy1 copy1 vss {cwire}
+Cwcopy2 copy2 vss {cwire}
+Cwcopy3 copy3 vss {cwire}
+Cwclock2 clock2 vss {cwire}
+Cwclock10 clock10 vss {cwire}
 .ends
 
 * TAP LOAD
 .subckt tap_load in vdd vss
-* 4-fin gate pair, the size of a TSPC clock input
-Nn out in vss vss nmos_lvt nfin=4 l=20n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}
-Np out in vdd vdd pmos_lvt nfin=4 l=20n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}
-Cout out vss {cwire}
+Xclock in out vdd vss div8_clock_buffer
+Cwout out vss {cwire}
 .ends

@@ -26,9 +26,9 @@ Xbuffer node out aux vbuf 0 phase_buffer
 * LOADS
 * lane samplers and wire on out
 Cout out 0 {3f*cap_scale+cwire}
-* divider clock input on aux (4 fins of TSPC clock gates)
-Ntap_load_n tap_sink aux 0 0 nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
-Ntap_load_p tap_sink aux vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+* tap clock buffer input on aux (6 + 6 fins)
+Ntap_load_n tap_sink aux 0 0 nmos_lvt nfin=6 l=21n asej={6*27n*44n} adej={6*27n*44n} psej={2*(6*27n+44n)} pdej={2*(6*27n+44n)}
+Ntap_load_p tap_sink aux vdd vdd pmos_lvt nfin=6 l=21n asej={6*27n*44n} adej={6*27n*44n} psej={2*(6*27n+44n)} pdej={2*(6*27n+44n)}
 Caux aux 0 {cwire}
 Ctap_sink tap_sink 0 {cwire}
 

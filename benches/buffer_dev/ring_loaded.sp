@@ -6,6 +6,7 @@
 .param band=2 trim=0.5
 .include ../../circuits/ring.sp
 .include ../../circuits/phase_buffer.sp
+.include ../../circuits/div8.sp
 
 Vsupply vdd 0 {vdd}
 Vbuffers vbuf 0 {vdd}
@@ -23,8 +24,7 @@ Xring p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 band0 band1 band2 band3 ba
 .subckt loaded_buffer in out vdd vss
 Xbuffer in out aux vdd vss phase_buffer
 Cout out vss {3f*cap_scale+cwire}
-Ntap_load_n sink aux vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
-Ntap_load_p sink aux vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+Xtap aux sink vdd vss div8_clock_buffer
 Caux aux vss {cwire}
 Csink sink vss {cwire}
 .ends

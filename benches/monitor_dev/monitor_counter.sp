@@ -5,11 +5,13 @@
 .param vdd=0.7 cwire=0.15f cap_scale=1 res_scale=1
 .param period=250p window=16 second_window=2 hold=10n enable_delay=60p
 .include ../../circuits/phase_buffer.sp
+.include ../../circuits/div8.sp
 .include ../../circuits/monitor_counter.sp
 
 * TIMING
 * Reference edges fall on multiples of eight ring periods from 2 ns. The enable opens at one and closes
-* window reference cycles later, each time enable_delay after the edge.
+* window reference cycles later, each time enable_delay after the rising edge. The monitor takes it on
+* the next falling edge of refb.
 .param reference=2n cycle={8*period}
 .param open1={reference+enable_delay} close1={open1+window*cycle}
 .param read1={close1+2*cycle} read2={close1+hold}
@@ -23,8 +25,9 @@ Vsupply vdd 0 pwl(0 0 0.5n {vdd})
 Vmonitor vmonitor 0 pwl(0 0 0.5n {vdd})
 
 * RING-LIKE CLOCKS
-* Each phase runs through a ring-like edge and a phase buffer; clk is the tap of ph2 and sclk the tap of ph10.
-.subckt ring_phase source aux vdd vss
+* Each phase runs through a ring-like edge, a phase buffer and its tap clock buffer; clk comes from ph2
+* and sclk from ph10.
+.subckt ring_phase source clock vdd vss
 Redge source drive1 {50*res_scale}
 Nedge1_n drive2 drive1 vss vss nmos_lvt nfin=16 l=30n asej={16*27n*44n} adej={16*27n*44n} psej={2*(16*27n+44n)} pdej={2*(16*27n+44n)}
 Nedge1_p drive2 drive1 vdd vdd pmos_lvt nfin=16 l=30n asej={16*27n*44n} adej={16*27n*44n} psej={2*(16*27n+44n)} pdej={2*(16*27n+44n)}
@@ -35,6 +38,8 @@ Cnode node vss {12f*cap_scale}
 Xbuffer node out aux vdd vss phase_buffer
 Cout out vss {3f*cap_scale+cwire}
 Caux aux vss {cwire}
+Xclock aux clock vdd vss div8_clock_buffer
+Cclock clock vss {cwire}
 .ends
 Vclk_source clk_source 0 pulse(0 {vdd} {2*period/16} 20p 20p {period/2-20p} {period})
 Vsclk_source sclk_source 0 pulse(0 {vdd} {10*period/16} 20p 20p {period/2-20p} {period})
@@ -57,10 +62,13 @@ Ven_source en_source 0 pwl(0 0 {open1} 0 {open1+20p} {vdd} {close1} {vdd} {close
 Vclr_source clr_source 0 pwl(0 {vdd} 1n {vdd} {1n+20p} 0 {clear_start} 0 {clear_start+20p} {vdd}
 + {clear_end} {vdd} {clear_end+20p} 0)
 Xen_driver en_source en vdd 0 logic_output
+* reference, rising at multiples of eight ring periods and falling half a reference period later
+Vrefb_source refb_source 0 pulse(0 {vdd} {reference-10p} 20p 20p {cycle/2-20p} {cycle})
+Xrefb_driver refb_source refb vdd 0 logic_output
 Xclr_driver clr_source clr vdd 0 logic_output
 
 * COUNTER UNDER TEST
-Xmonitor clk sclk en clr cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 vmonitor 0 monitor_counter
+Xmonitor clk sclk refb en clr cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 vmonitor 0 monitor_counter
 
 * LOGIC INPUT LOADS
 .subckt logic_input in vdd vss

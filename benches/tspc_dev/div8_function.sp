@@ -37,68 +37,69 @@ Cout out vss {cwire}
 Vsupply vdd 0 {vdd}
 Vdivider vdivider 0 {vdd}
 
-* RING PHASES 0 AND 4
+* RING PHASE 0
 Vph0 ph0_source 0 pulse(0 {vdd} 100p 20p 20p {period/2-20p} {period})
 Rph0 ph0_source ph0_drive {50*res_scale}
 Xph0_edge ph0_drive n0 vdd 0 ring_edge
-Xbuffer0 n0 ph0 clk vdd 0 phase_buffer
-Vph4 ph4_source 0 pulse(0 {vdd} {100p+period/4} 20p 20p {period/2-20p} {period})
-Rph4 ph4_source ph4_drive {50*res_scale}
-Xph4_edge ph4_drive n4 vdd 0 ring_edge
-Xbuffer4 n4 ph4 rclk vdd 0 phase_buffer
+Xbuffer0 n0 ph0 tap vdd 0 phase_buffer
 Cph0 ph0 0 {3f*cap_scale+cwire}
-Cph4 ph4 0 {3f*cap_scale+cwire}
-Cwclk clk 0 {cwire}
-Cwrclk rclk 0 {cwire}
+Cwtap tap 0 {cwire}
 
 * RESET FROM A LOGIC OUTPUT
+* The reference runs at an eighth of the ring; rst falls at release and is taken on a falling refb edge.
+Vrefb refb_source 0 pulse(0 {vdd} {100p+8*period-10p} 20p 20p {4*period-20p} {8*period})
+Xrefb refb_source refb vdd 0 source_buffer
 Vreset reset_source 0 pwl(0 0 0.3n 0 0.32n {vdd} {release} {vdd} {release+20p} 0)
 Rreset reset_source reset_drive {50*res_scale}
 Xreset reset_drive rst vdd 0 source_buffer
 
 * DIVIDER AND SAMPLER PINS
-Xdivider clk rclk rst q0 q1 q2 q3 vdivider 0 div8
+Xdivider tap refb rst q0 c0 c1 c2 c3 vdivider 0 div8
 Xpin0 q0 vdd 0 data_pin
-Xpin1 q1 vdd 0 data_pin
-Xpin2 q2 vdd 0 data_pin
-Xpin3 q3 vdd 0 data_pin
+Xpin1 c0 vdd 0 data_pin
+Xpin2 c1 vdd 0 data_pin
+Xpin3 c2 vdd 0 data_pin
+Xpin4 c3 vdd 0 data_pin
 Cwq0 q0 0 {cwire}
-Cwq1 q1 0 {cwire}
-Cwq2 q2 0 {cwire}
-Cwq3 q3 0 {cwire}
+Cwc0 c0 0 {cwire}
+Cwc1 c1 0 {cwire}
+Cwc2 c2 0 {cwire}
+Cwc3 c3 0 {cwire}
 
 .tran 1p {release+44*period} uic
 
 .control
 run
 let half = v(vdd)[length(v(vdd))-1] / 2
-meas tran tclock_a when v(clk)=$&half rise=4
-meas tran tclock_b when v(clk)=$&half rise=5
+meas tran tclock_a when v(xdivider.clk)=$&half rise=4
+meas tran tclock_b when v(xdivider.clk)=$&half rise=5
 let tperiod = tclock_b - tclock_a
 
 * RESET RULE
-* The first rclk edge that sees rst low counts as edge 0, and q0 must rise on clk edge 4 after it.
+* q0 must first rise on the eighth clk edge after the first one that follows the refb falling edge
+* that takes rst low.
 meas tran trelease when v(rst)=$&half fall=1 td=1n
-meas tran tsampled when v(rclk)=$&half rise=1 td=$&trelease
+meas tran tsampled when v(refb)=$&half fall=1 td=$&trelease
+meas tran tclock_sampled when v(xdivider.clk)=$&half rise=1 td=$&tsampled
 meas tran tfirst when v(q0)=$&half rise=1 td=$&trelease
-let edges = floor((tfirst - tsampled) / tperiod + 0.25)
+let edges = floor((tfirst - tclock_sampled) / tperiod + 0.25)
 let lead = (tsampled - trelease) * 1e12
-echo "RESULT rst_fall_to_next_rclk_ps $&lead"
+echo "RESULT rst_fall_to_next_refb_fall_ps $&lead"
 echo "RESULT q0_first_rise_clk_edge $&edges"
 
 * DELAY, DIVISION AND DUTY
 let tlate = tfirst + 16 * tperiod
 meas tran tdata when v(q0)=$&half rise=1 td=$&tlate
 let tbefore = tdata - tperiod / 2
-meas tran tclock when v(clk)=$&half rise=1 td=$&tbefore
+meas tran tclock when v(xdivider.clk)=$&half rise=1 td=$&tbefore
 meas tran tdata_next when v(q0)=$&half rise=2 td=$&tlate
 meas tran tdata_fall when v(q0)=$&half fall=1 td=$&tdata
 let tbefore_fall = tdata_fall - tperiod / 2
-meas tran tclock_fall when v(clk)=$&half rise=1 td=$&tbefore_fall
+meas tran tclock_fall when v(xdivider.clk)=$&half rise=1 td=$&tbefore_fall
 let rise_delay = (tdata - tclock) * 1e12
 let fall_delay = (tdata_fall - tclock_fall) * 1e12
-meas tran tclock_first when v(clk)=$&half rise=1 td=$&tlate
-meas tran tclock_ninth when v(clk)=$&half rise=9 td=$&tlate
+meas tran tclock_first when v(xdivider.clk)=$&half rise=1 td=$&tlate
+meas tran tclock_ninth when v(xdivider.clk)=$&half rise=9 td=$&tlate
 let division = (tdata_next - tdata) / ((tclock_ninth - tclock_first) / 8)
 let duty = (tdata_fall - tdata) / (tdata_next - tdata) * 100
 meas tran tphase when v(n0)=$&half rise=1 td=$&tbefore
@@ -109,7 +110,7 @@ meas tran tslope_high when v(n0)=$&high_level rise=1 td=$&tbefore
 let buffer_delay = (tclock - tphase) * 1e12
 let slope = (tslope_high - tslope_low) * 1e12
 echo "RESULT ring_node_rise_ps $&slope"
-echo "RESULT phase_buffer_ps $&buffer_delay"
+echo "RESULT phase_buffer_and_clock_buffer_ps $&buffer_delay"
 echo "RESULT clk_to_q0_rise_ps $&rise_delay"
 echo "RESULT clk_to_q0_fall_ps $&fall_delay"
 echo "RESULT division $&division"

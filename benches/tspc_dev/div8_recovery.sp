@@ -37,44 +37,41 @@ Cout out vss {cwire}
 Vsupply vdd 0 {vdd}
 Vdivider vdivider 0 {vdd}
 
-* RING PHASES 0 AND 4
+* RING PHASE 0
 Vph0 ph0_source 0 pulse(0 {vdd} 100p 20p 20p {period/2-20p} {period})
 Rph0 ph0_source ph0_drive {50*res_scale}
 Xph0_edge ph0_drive n0 vdd 0 ring_edge
 Xbuffer0 n0 ph0 clk vdd 0 phase_buffer
-Vph4 ph4_source 0 pulse(0 {vdd} {100p+period/4} 20p 20p {period/2-20p} {period})
-Rph4 ph4_source ph4_drive {50*res_scale}
-Xph4_edge ph4_drive n4 vdd 0 ring_edge
-Xbuffer4 n4 ph4 rclk vdd 0 phase_buffer
-Cph0 ph0 0 {3f*cap_scale+cwire}
-Cph4 ph4 0 {3f*cap_scale+cwire}
-Cwclk clk 0 {cwire}
-Cwrclk rclk 0 {cwire}
 
 * DIVIDER FROM A GIVEN STATE
 * state holds q1 q2 q3 q0 as a binary number, q1 first, in shift order. The precharged nodes start
 * high, as they are while clk is low, so that the held state survives until the first edge.
+* refb rests high and rst low, with the retiming flops clear.
 Vreset rst 0 0
-Xdivider clk rclk rst q0 q1 q2 q3 vdivider 0 div8
+Vrefb refb 0 {vdd}
+Xdivider clk refb rst q0 c0 c1 c2 c3 vdivider 0 div8
 Xpin0 q0 vdd 0 data_pin
-Xpin1 q1 vdd 0 data_pin
-Xpin2 q2 vdd 0 data_pin
-Xpin3 q3 vdd 0 data_pin
+Xpin1 c0 vdd 0 data_pin
+Xpin2 c1 vdd 0 data_pin
+Xpin3 c2 vdd 0 data_pin
+Xpin4 c3 vdd 0 data_pin
 Cwq0 q0 0 {cwire}
-Cwq1 q1 0 {cwire}
-Cwq2 q2 0 {cwire}
-Cwq3 q3 0 {cwire}
-.ic v(q1)={vdd*(floor(state/8)-2*floor(state/16))} v(xdivider.m1)={vdd*(1-floor(state/8)+2*floor(state/16))}
-+ v(q2)={vdd*(floor(state/4)-2*floor(state/8))} v(xdivider.m2)={vdd*(1-floor(state/4)+2*floor(state/8))}
-+ v(q3)={vdd*(floor(state/2)-2*floor(state/4))} v(xdivider.m3)={vdd*(1-floor(state/2)+2*floor(state/4))}
+Cwc0 c0 0 {cwire}
+Cwc1 c1 0 {cwire}
+Cwc2 c2 0 {cwire}
+Cwc3 c3 0 {cwire}
+.ic v(xdivider.q1)={vdd*(floor(state/8)-2*floor(state/16))} v(xdivider.m1)={vdd*(1-floor(state/8)+2*floor(state/16))}
++ v(xdivider.q2)={vdd*(floor(state/4)-2*floor(state/8))} v(xdivider.m2)={vdd*(1-floor(state/4)+2*floor(state/8))}
++ v(xdivider.q3)={vdd*(floor(state/2)-2*floor(state/4))} v(xdivider.m3)={vdd*(1-floor(state/2)+2*floor(state/4))}
 + v(q0)={vdd*(state-2*floor(state/2))} v(xdivider.m0)={vdd*(1-state+2*floor(state/2))}
 + v(xdivider.x1.y)={vdd} v(xdivider.x2.y)={vdd} v(xdivider.x3.y)={vdd} v(xdivider.x4.y)={vdd}
-+ v(xdivider.ry)={vdd} v(xdivider.rstb)={vdd}
-.tran 1p {16*period} uic
++ v(xdivider.rref)=0 v(xdivider.xretime_ref.m)={vdd} v(xdivider.reset)=0 v(xdivider.rm)={vdd}
+.tran 1p {17*period} uic
 
 * LEGAL STATES
 * A Johnson state is legal when q1 q2 q3 q0 change value at most once along the chain. Every state is
-* read 5 ps before each clk edge. Once legal, it must stay legal.
+* read 5 ps before each tap edge from the second on, which leads the divider's own clock by its clock
+* buffer. The first tap edge comes as the supply settles. Once legal, it must stay legal.
 .control
 let failures = 0
 foreach s 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -84,12 +81,12 @@ foreach s 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let half = v(vdd)[length(v(vdd))-1] / 2
   let first = 0
   let broken = 0
-  foreach e 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  foreach e 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     meas tran tedge when v(clk)=$&half rise=$e
     let tread = tedge - 5e-12
-    meas tran b1 find v(q1) at=$&tread
-    meas tran b2 find v(q2) at=$&tread
-    meas tran b3 find v(q3) at=$&tread
+    meas tran b1 find v(xdivider.q1) at=$&tread
+    meas tran b2 find v(xdivider.q2) at=$&tread
+    meas tran b3 find v(xdivider.q3) at=$&tread
     meas tran b0 find v(q0) at=$&tread
     let changes = abs((b1 gt half) - (b2 gt half)) + abs((b2 gt half) - (b3 gt half)) + abs((b3 gt half) - (b0 gt half))
     if changes < 2

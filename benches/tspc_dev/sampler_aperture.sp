@@ -3,7 +3,7 @@
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7 cwire=0.15f cap_scale=1 res_scale=1
-.param edge_fins=6 period=250p reference=2n start=0.8n
+.param edge_fins=6 period=250p reference=2n start=0.8n ring_start=1.05n code=8
 .include ../../circuits/ring.sp
 .include ../../circuits/injector.sp
 .include ../../circuits/phase_buffer.sp
@@ -63,51 +63,60 @@ Ct5 t5 0 5f
 Ct6 t6 0 5f
 Ct7 t7 0 5f
 Xlogic_clock refb vdd 0 logic_input
+* divider and monitor reset retiming inverters
+Xretime_loads refb vdd 0 logic_input
+Xretime_loadm refb vdd 0 logic_input
 Cwrefb refb 0 {cwire}
 
-* RING PHASES 0 AND 4
-Vph0 ph0_source 0 pulse(0 {vdd} 100p 20p 20p {period/2-20p} {period})
+* RING PHASE 0
+* The ring starts at ring_start, so that q0 first rises near 1.9 ns where the second falling reference
+* edge can sample it.
+Vph0 ph0_source 0 pulse(0 {vdd} {ring_start} 20p 20p {period/2-20p} {period})
 Rph0 ph0_source ph0_drive {50*res_scale}
 Xph0_edge ph0_drive n0 vdd 0 ring_edge
 Xbuffer0 n0 ph0 aux0 vdd 0 phase_buffer
-Vph4 ph4_source 0 pulse(0 {vdd} {100p+period/4} 20p 20p {period/2-20p} {period})
-Rph4 ph4_source ph4_drive {50*res_scale}
-Xph4_edge ph4_drive n4 vdd 0 ring_edge
-Xbuffer4 n4 ph4 aux4 vdd 0 phase_buffer
 Cph0 ph0 0 {3f*cap_scale+cwire}
-Cph4 ph4 0 {3f*cap_scale+cwire}
 Cwaux0 aux0 0 {cwire}
-Cwaux4 aux4 0 {cwire}
 
 * DIVIDER
-* Reset is released so that q0 first rises near 1.9 ns, where the second falling reference edge can sample it.
-Vreset reset_source 0 pwl(0 0 0.1n 0 0.12n {vdd} 0.8n {vdd} 0.82n 0)
+* div_rst stays low. The divider starts from 0000 with its retiming flops clear, so q0 first rises on
+* the fourth clk edge.
+Vreset reset_source 0 0
 Rreset reset_source reset_drive {50*res_scale}
 Xreset reset_drive div_rst vdd 0 source_buffer
-Xdivider aux0 aux4 div_rst div0 div1 div2 div3 vdd 0 div8
+Xdivider aux0 refb div_rst div0 copy0 copy1 copy2 copy3 vdd 0 div8
+.ic v(xdivider.m0)={vdd} v(xdivider.m1)={vdd} v(xdivider.m2)={vdd} v(xdivider.m3)={vdd}
++ v(xdivider.rm)={vdd} v(xdivider.xretime_ref.m)={vdd}
 Cwdiv0 div0 0 {cwire}
-Cwdiv1 div1 0 {cwire}
-Cwdiv2 div2 0 {cwire}
-Cwdiv3 div3 0 {cwire}
+Cwcopy0 copy0 0 {cwire}
+Cwcopy1 copy1 0 {cwire}
+Cwcopy2 copy2 0 {cwire}
+Cwcopy3 copy3 0 {cwire}
 
 * SAMPLER AND LOGIC INPUTS
-Xsampler refb div0 div1 div2 div3 bb_sample state0 state1 state2 vsampler 0 sampler
+Vdly0 dly0 0 {vdd*(code-2*floor(code/2))}
+Vdly1 dly1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vdly2 dly2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vdly3 dly3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Xsampler refb div0 copy1 copy2 copy3 copy0 dly0 dly1 dly2 dly3 bb_sample state0 state1 state2 state3 vsampler 0 sampler
 Xload0 bb_sample vdd 0 logic_input
 Xload1 state0 vdd 0 logic_input
 Xload2 state1 vdd 0 logic_input
 Xload3 state2 vdd 0 logic_input
+Xload4 state3 vdd 0 logic_input
 Cwbb bb_sample 0 {cwire}
 Cwstate0 state0 0 {cwire}
 Cwstate1 state1 0 {cwire}
 Cwstate2 state2 0 {cwire}
+Cwstate3 state3 0 {cwire}
 
 * BINARY SEARCH OF THE DECISION POINT
-* The reference start moves the sampling edge against q0's rising edge. Twelve halvings of 200 ps
+* The reference start moves the sampling edge against q0's rising edge. Thirteen halvings of 400 ps
 * leave 0.05 ps. The sample is read 0.35 ns after the edge, and a trial still resolving is reported.
 .control
-let lower = 0.78e-9
-let upper = 0.98e-9
-repeat 12
+let lower = 0.7e-9
+let upper = 1.1e-9
+repeat 13
   let middle = (lower + upper) / 2
   alterparam start = $&middle
   reset
@@ -136,7 +145,7 @@ meas tran trefb when v(refb)=$&half fall=1 td=1.5n
 meas tran tclock when v(xsampler.sclk)=$&half rise=1 td=1.5n
 meas tran tdata when v(div0)=$&half rise=1 td=1.5n
 meas tran tphase when v(n0)=$&half rise=1 td=1.7n
-meas tran taux when v(aux0)=$&half rise=1 td=1.7n
+meas tran taux when v(xdivider.clk)=$&half rise=1 td=1.7n
 meas tran energy integ i(vsampler) from=0.3n to=2.3n
 let aperture = (tdata - tclock) * 1e12
 let replica = (tclock - trefb) * 1e12
@@ -151,7 +160,7 @@ echo "RESULT aperture_ps $&aperture"
 echo "RESULT replica_delay_ps $&replica"
 echo "RESULT reference_to_refb_ps $&reference_path"
 echo "RESULT reference_to_injection_gate_ps $&injection_path"
-echo "RESULT phase_buffer_ps $&buffer_path"
+echo "RESULT phase_buffer_and_clock_buffer_ps $&buffer_path"
 echo "RESULT divider_clock_to_q0_ps $&divider_path"
 echo "RESULT offset_to_gate_switching_ps $&offset"
 echo "RESULT sampler_power_uw $&power"

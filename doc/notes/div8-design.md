@@ -1,34 +1,52 @@
 # div8 design
 
-The divider is a four-stage Johnson counter of true single-phase clock (TSPC) flip-flops, clocked by the tap of ph0. The shift order is q1, q2, q3, q0, and q0 is the divider output: its rising edge is the one that the sampler compares with the reference's falling edge. Every output has a 50 % duty cycle and a period of eight clk cycles.
+The divider is a four-stage Johnson counter of true single-phase clock (TSPC) flip-flops behind its own clock buffer, which takes the tap of ph0. The shift order is q1, q2, q3, q0, and q0 is the divider output: its rising edge is the one that the sampler compares with the reference's falling edge. Every output has a 50 % duty cycle and a period of eight clk cycles.
 
 Each flip-flop has a first stage that holds x while clk is low, a precharged second stage (y), a clocked third stage (m) and an output inverter. With y already high, the rising clk edge pulls m low through the clocked stack and the inverter raises q, so the output's rising edge is two gates from clk. The clocked device of the second stage sits at the rail, so y shares no charge with the stack when it must stay high.
 
 | Port | Direction | Function |
 |---|---|---|
-| clk | in | tap of ph0 at 3.2 to 4.0 GHz, gate load 44 fins (16 PMOS, 28 NMOS) |
-| rclk | in | tap of ph4, a quarter period after clk, gate load 8 fins |
-| rst | in | div_rst from the logic, asserted high for some reference cycles, gate load 4 fins |
-| q0 | out | divider output, to sampler d0 (bb_sample) |
-| q1, q2, q3 | out | first three stages in shift order, to sampler d1 to d3 (div_state0 to div_state2) |
+| tap | in | auxiliary tap of ph0, 3.2 to 4.0 GHz, loaded by the clock buffer's 6 + 6-fin input like every other tap |
+| refb | in | buffered reference, 2 + 2 fins |
+| rst | in | div_rst from the logic, 2 + 2 fins |
+| q0 | out | divider output, to the sampler's bb_sample path |
+| c0 to c3 | out | copies of q0 to q3 taken on the falling edge of clk, to the sampler's state flops |
+
+## Clock buffer
+
+The tap drives div8_clock_buffer, a 6 + 6-fin inverter and a 16 + 16-fin inverter. The top level puts the same buffer on every other tap (the monitor's two and thirteen dummies), so every tap and every ring node sees the same load. The buffer drives about 60 fins: the four counter flops, the input stages and an 8 + 8-fin inverter that makes clkb for the five flops clocked on the falling edge. The sampler's replica contains a copy of the buffer.
 
 ## Reset and alignment
-A TSPC flip-flop on rclk retimes rst, and its held node gates stage 1 only: the next q1 is NOT q0 AND NOT rst. While rst is asserted, zeros shift through the other stages, so the counter reaches 0000 within four clk edges from any state, legal or not, and never leaves reset in an illegal state. The retimed signal changes a quarter period after a clk edge, far from both clk edges around it.
 
-At tt the retiming flop takes a falling rst at an rclk edge when rst crosses vdd/2 at least 10 ps before that edge. With 7 ps or less, the next rclk edge takes it. The logic's div_rst must therefore fall outside this window before the rclk edge that the alignment counts on.
+div_rst is taken in two steps:
 
-The rule is: q0 first rises on the fourth clk rising edge after the first rclk rising edge that samples rst low (q1, q2 and q3 rise on the first three). The aligned state, sampled at q0's rising edge, is q1 = q2 = q3 = 1 with q0 undecided. One ring cycle early the sampler reads q0 = 0 with q3 switching, and one ring cycle late q0 = 1 with q1 switching.
+1. A TSPC flip-flop with weak keepers takes rst on the falling edge of refb. Its keepers hold the result for a whole reference cycle.
+2. A plain TSPC flip-flop takes that result on the rising edge of clkb, which is the falling edge of clk.
+
+In lock the falling edge of refb lies a fixed time after the injection, and the next clkb edge lies half a ring cycle from the clk edges on either side, so the second step never races. The reset gates stage 1 only: the next q1 is NOT q0 OR reset. While reset is high, ones shift through the chain and the counter reaches 1111 within four clk edges from any state, legal or not. After release, q1 falls on the first clk edge and q0 rises on the eighth. With the release taken at the falling reference edge, that eighth edge is the ring edge that lies at the falling edge a reference cycle later, so the divider's rising edge lands there whatever the logic's delay. A change of div_rst that races the falling edge of refb only moves the release by a whole reference cycle, which is eight ring cycles and leaves the alignment unchanged.
+
+The divider holds 1111 while div_rst is high, so div8 pauses for the length of the pulse. The logic pulses div_rst for one reference cycle.
+
+## State copies
+
+Four further flip-flops on clkb copy q0 to q3 half a ring cycle after each clk edge. The sampler takes these copies at the measured edge, half a ring cycle from any change. When aligned, the copies read q1 = q2 = q3 = 1 and q0 = 0 there, so div_state[3:0] = 0111 (div_state0 to div_state2 from q1 to q3, div_state3 from q0). A divider off by k ring cycles reads another of the eight Johnson states.
 
 ## Illegal states
-Stage 3 computes q2 AND (q1 OR q3) instead of q2. The legal sequence is unchanged, and every one of the eight illegal states reaches the legal cycle within five clk edges.
+
+Stage 3 computes q2 AND (q1 OR q3) instead of q2. The legal sequence is unchanged, and every illegal state reaches the legal cycle within five clk edges.
 
 ## Results
-Testbenches benches/tspc_dev/div8_function.sp and div8_recovery.sp drive clk and rclk through phase buffers from ring-like edges of 17 to 19 ps (20 to 80 %) and load every output with a sampler data pin. They run as `sh benches/lib/run_dev.sh DECK CORNER RUNDIR edge_fins=N`, with N = 6, 11 and 3 at tt, ss and ff, and `period=` sets the clk period.
 
-| Corner | clk to q0 rise (ps) | clk to q0 fall (ps) | q0 duty (%) | Own supply power at 4 GHz (uW) | Glitch on a low q0 (V) | Highest clk run, divides by 8 |
-|---|---|---|---|---|---|---|
-| tt | 12.5 | 23.6 | 50.6 | 14.1 | 0.045 | 20 GHz |
-| ss | 16.3 | 32.3 | 50.8 | 12.6 | 0.067 | 16.7 GHz |
-| ff | 9.9 | 17.6 | 50.4 | 16.3 | 0.029 | 20 GHz |
+The alignment figures are in the note on div8 alignment. The other testbenches drive the tap through a phase buffer from a ring-like edge of about 17 ps at 4 GHz and load every output with a sampler data pin. Schematic, tt, commit d47f656 plus the changes in this clone:
 
-The first rise of q0 fell on the fourth clk edge at every corner. At every corner each of the sixteen start states was legal within five clk edges and stayed legal. The clk pin's 44 fins (about 2.6 fF) take a further 5 uW at 4 GHz from the phase buffer tap, which the table leaves out. At 20 GHz and ss the count failed, and we did not separate the divider from the testbench's ring-like edge there.
+| Testbench | Figure | Value |
+|---|---|---|
+| div8_function.sp | first q0 rise after release, clk edges after the first one that follows the refb fall | 8 |
+| div8_function.sp | tap to divider clock, with the phase buffer (ps) | 20.2 |
+| div8_function.sp | clk to q0 rise / fall (ps) | 12.96 / 24.78 |
+| div8_function.sp | division, q0 duty | 8.000, 50.6 % |
+| div8_function.sp | own supply power at 4 GHz, clock buffer and copies included (uW) | 48.2 |
+| div8_function.sp | glitch on a low q0 (V) | 0.058 |
+| div8_recovery.sp | sixteen power-up states legal within tap edges 2 to 7, and staying legal | 16 of 16 |
+
+We did not run ss or ff on this design.

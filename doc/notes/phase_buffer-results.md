@@ -1,6 +1,6 @@
 # Phase buffer results
 
-The buffer is two inverters. The input inverter has 8 fins per device at 21 nm and is the only load the buffer puts on its ring node. It drives two identical inverters of 8 NMOS and 9 PMOS fins, one for `out` and one for `aux`, so the auxiliary load never reaches `out`. The extra PMOS fin evens out the rise and fall delays over the corners.
+The buffer is two inverters. The input inverter has 20 fins per device at 21 nm and is the only load the buffer puts on its ring node. It drives two identical inverters of 12 NMOS and 13 PMOS fins, one for `out` and one for `aux`, so the auxiliary load never reaches `out`. The extra PMOS fin evens out the rise and fall delays over the corners. Every `aux` drives one tap clock buffer (div8_clock_buffer, a 6 + 6-fin input), whether the divider, the monitor or nothing uses it.
 
 ## Testbenches
 
@@ -10,30 +10,28 @@ The buffer is two inverters. The input inverter has 8 fins per device at 21 nm a
 
 ## Figures at 4 GHz (phase_buffer.sp)
 
+Schematic runs of benches/buffer_dev/phase_buffer.sp on commit d47f656 plus the changes in this clone, with the 20-fin input stage, 12/13-fin drivers and a 6 + 6-fin tap clock buffer input on `aux`.
+
 | Corner | node_load | Input edge rise / fall (ps) | Delay rise / fall (ps) | Aux delay rise / fall (ps) | Duty error (%) | Power per buffer (uW) | Sixteen buffers (mW) | Delay sigma rise / fall (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 12 fF | 16.2 / 12.2 | 15.20 / 15.75 | 11.06 / 11.51 | +0.22 | 16.6 | 0.27 | 0.33 / 0.30 |
-| ss | 12 fF | 29.0 / 19.8 | 23.23 / 23.23 | 15.98 / 16.15 | 0.00 | 16.1 | 0.26 | 0.56 / 0.47 |
-| ss | 7 fF | 18.5 / 12.8 | | | +0.03 | | | 0.42 / 0.39 |
-| ff | 12 fF | 9.0 / 7.4 | 10.03 / 10.61 | 7.76 / 8.17 | +0.23 | 17.9 | 0.29 | 0.19 / 0.19 |
-| ff | 24 fF | 15.9 / 13.1 | 11.32 / 12.23 | 8.97 / 9.70 | +0.36 | 18.1 | 0.29 | 0.28 / 0.26 |
-| ss_cold | 12 fF | 22.3 / 16.8 | 20.49 / 20.99 | 14.56 / 14.93 | +0.20 | 15.0 | 0.24 | 0.50 / 0.44 |
-| ff_hot | 12 fF | 12.5 / 9.4 | 12.95 / 13.44 | 9.95 / 10.35 | +0.20 | 15.2 | 0.24 | 0.27 / 0.26 |
+| tt | 12 fF | 18.2 / 13.4 | 12.03 / 12.38 | 9.62 / 9.99 | +0.14 | 23.6 | 0.38 | 0.21 / 0.18 |
+| ss | 12 fF | 31.7 / 21.5 | 18.39 / 18.05 | 13.92 / 13.86 | -0.13 | 22.7 | 0.36 | 0.35 / 0.28 |
+| ff | 12 fF | 10.4 / 8.4 | 7.94 / 8.40 | 6.74 / 7.16 | +0.19 | 25.9 | 0.41 | 0.12 / 0.11 |
 
-The duty error is the output duty cycle minus the input's. The rows at 7 fF (ss) and 24 fF (ff) match the edge of the ring's own nodes at those corners, so they are the ones to use for the spacing budget. The crossings are ss_cold (SS models at -40 C and 0.665 V) and ff_hot (FF models at 105 C and 0.665 V).
+The input stage now adds its own 40 fins to the 12 fF, so the node edge is slower than in the earlier table at the same node_load. At ss a 12 fF node gives an edge of 32 ps, far slower than the ring's own node at 4 GHz, so that row overstates the sigma at ss. We did not rerun ss with a node_load matched to the ring.
+
+The figures of the 8-fin buffer that these rows replace were:
+
+| Corner | node_load | Delay rise / fall (ps) | Sixteen buffers (mW) | Delay sigma rise / fall (ps) |
+|---|---|---|---|---|
+| tt | 12 fF | 15.20 / 15.75 | 0.27 | 0.33 / 0.30 |
+| ss | 7 fF | | | 0.42 / 0.39 |
+| ff | 24 fF | 11.32 / 12.23 | 0.29 | 0.28 / 0.26 |
 
 ## Figures in the ring (ring_loaded.sp)
 
-| Corner | Band, trim | Ring frequency (GHz) | Node edge rise / fall (ps) | Delay rise / fall (ps) | Duty error (%) | Sixteen buffers (mW) |
-|---|---|---|---|---|---|---|
-| tt | 6, 0.5 | 4.10 | 17.1 / 13.6 | 15.07 / 15.78 | +0.29 | 0.29 |
-| ss | 1, 1 | 4.09 | 17.0 / 13.1 | 20.43 / 20.84 | +0.17 | 0.27 |
-| ff | 20, 0.5 | 3.95 | 17.3 / 14.5 | 11.28 / 12.23 | +0.37 | 0.30 |
-
-Trim is the fraction of vdd on vtn (vtp is its complement). The ring's nodes run at about 49.5 % duty, so the outputs come out between 49.7 and 49.9 %.
+The earlier figures of the 8-fin buffer in the ring no longer hold, because the 20-fin input adds about 1.4 fF to every ring node and moves the band that reaches 4 GHz. benches/buffer_dev/ring_loaded.sp now loads every tap with the tap clock buffer. We ran it once at tt with its default band 2 and trim 0.5, where the ring runs at 5.40 GHz rather than 4 GHz: node edges 13.6 ps rising and 10.6 ps falling, delay 11.14 / 11.41 ps, duty error +0.15 %, and 0.69 mW for the sixteen buffers with their tap clock buffers (schematic, commit d47f656 plus the changes in this clone). The closed loop at tt drew 1.22 mW in all, against 0.97 mW before.
 
 ## Tap load
 
-A heavier load on `aux` couples back through the tap driver and makes `out` slightly earlier. Against a 4-fin tap load, an 8-fin load moves `out` by -0.04 ps and a 44-fin load by -0.21 ps (tt). The divider's clock input is about 44 fins, so ph0 leads the other phases by about 0.2 ps unless the other taps carry the same load.
-
-The delay sigma misses its 0.2 ps target at every corner but ff with its fast edge. The note on the phase buffer delay spread gives the cause.
+A heavier load on `aux` couples back through the tap driver and makes `out` slightly earlier. With the 8-fin buffer, the divider's 44-fin clock pin against 8-fin dummies moved ph0 by about -0.2 ps (tt). The divider now has its own clock buffer, and every other tap drives an identical one, so every `aux` and every ring node carries the same load. The clock buffer's output load differs between taps, but it is two inverters away from `aux`.
