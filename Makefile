@@ -3,7 +3,7 @@ CORNER ?= tt
 BUILD := build
 CONFIG := signoff/sumilo.toml
 
-.PHONY: all deps build unit signoff test loop ring logic clean plots
+.PHONY: all deps build unit signoff test loop dj ring logic clean plots
 
 all: build
 
@@ -31,6 +31,12 @@ test: unit signoff
 # the main job: the closed loop on transistors at one corner, with its figures
 loop: build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+	@awk -F, '$$1 == "lock" && $$2 == "$(CORNER)" && $$3 + 0 >= 1 { locked = 1 } END { exit !locked }' \
+	  build/signoff/sumilo.sim.loop/spec/values.csv || { echo "loop not locked at $(CORNER)"; exit 1; }
+
+# the loop at one corner, then restarts at tracking's two trim codes for the deterministic jitter
+dj: build
+	LOOP_TOGGLE_RUNS=3 signoff sim $(CONFIG) loop --corner $(CORNER)
 
 ring: deps
 	signoff sim $(CONFIG) ring --corner $(CORNER)

@@ -30,7 +30,7 @@ REF_RESISTANCE = 50.0
 STEP_TIMING = 1.25e-12
 STEP_FREQUENCY = 3e-12
 EDGE_SPREAD_LIMIT_UI = 0.02
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+OSDI = "asap7/models/osdi/bsimcmg.osdi"  # under $PDK_ROOT
 
 # nodes held by the bench's sources, and the enable latch, which differs between runs;
 # the operating point sets them. A restart without the operating point (uic) was tried and
@@ -494,7 +494,10 @@ def write_spiceinit(folder):
     path = folder / ".spiceinit"
     if path.exists():
         return
-    path.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi %s\n" % OSDI)
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise MeasureError("PDK_ROOT is not set, so the device models can't be found")
+    path.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi %s\n" % os.path.join(kit, OSDI))
 
 
 def main():

@@ -1,4 +1,5 @@
 """Loop bench: the whole transistor loop with the tracking accumulator in co-simulation, from preset codes."""
+import os
 import re
 import resource
 import subprocess
@@ -26,7 +27,9 @@ ALIGN_CYCLE = 1
 LOGIC_DELAY = 30e-12
 STEP = "1.25p"
 FIRST_EDGE_AFTER = 0.6e-9
-TOGGLE_RUNS = 3  # cap on restarts that look for tracking's two codes
+# Restarts that look for tracking's two codes. Each costs about 10 CPU-minutes, which the CPU table can't
+# hold in every signoff run, so signoff runs none and `make dj` runs three.
+TOGGLE_RUNS = int(os.environ.get("LOOP_TOGGLE_RUNS", "0"))
 TOGGLE_CYCLES = 12
 INJECTION_DELAY = 31e-12  # reference pad to the locked ph0 edge: 31 ps at tt, 35 at ss, 26 at ff
 SAMPLE_DELAY = 8  # sampler delay trim code, the middle of its range
@@ -523,6 +526,9 @@ def toggling(corner, band, code, preset_frequency, trim_slope, strength, preset,
         print("the tracking point lies outside the lock range, so tracking cannot hold lock there; "
               "dj is not printed", file=sys.stderr)
         figure("toggle_found", 0)
+        return
+    if TOGGLE_RUNS < 1:
+        print("tracking's codes are not searched in this run; make dj searches them", file=sys.stderr)
         return
     snapshot = (corner.folder / "loop.ic").read_text()
     period = 1 / REFERENCE

@@ -31,7 +31,7 @@ def deck(corner, band, codes, times, enable, body):
     lines = [
         "bias with ring",
         f".include @HERE@/corner_{corner}.sp",
-        ".include /work/main/benches/lib/fixtures.sp",
+        f".include {spice.ROOT}/benches/lib/fixtures.sp",
         f".include {RING}",
         ".include @HERE@/ring_load.sp",
         f".include {BIAS}",

@@ -5,7 +5,7 @@ import dc_codes
 import spice
 
 corner = sys.argv[1]
-bias = sys.argv[2] if len(sys.argv) > 2 else "/work/main/circuits/bias.sp"
+bias = sys.argv[2] if len(sys.argv) > 2 else f"{spice.ROOT}/circuits/bias.sp"
 codes = [0, 1, 2, 63, 64, 127, 128, 255, 256, 383, 384, 509, 510, 511]
 vn, vp, idd = dc_codes.sweep(corner, {}, codes, name="checks", trim_fins=54, bias_file=bias)
 at = dict(zip(codes, zip(vn, vp)))

@@ -13,7 +13,7 @@ def deck(corner, params, codes, trim_fins=18, bias_file=None):
     lines = [
         "bias trim codes",
         f".include @HERE@/corner_{corner}.sp",
-        ".include /work/main/benches/lib/fixtures.sp",
+        f".include {spice.ROOT}/benches/lib/fixtures.sp",
         body,
         "Vdd vdd 0 {vdd}",
         ".options rshunt=1e12 itl1=500",

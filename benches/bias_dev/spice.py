@@ -3,7 +3,8 @@ import os
 import re
 import subprocess
 
-RUN = os.environ.get("BIAS_RUN", "/work/runs/bias")
+RUN = os.environ.get("BIAS_RUN", "build/bias")
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 NUMBER = re.compile(r"^\s*([A-Za-z_][\w\[\]\.]*)\s*=\s*([-+0-9.eE]+)\s*$")

@@ -33,7 +33,7 @@ def curves(variant, corners):
     for corner in corners:
         for band in (0, 31):
             try:
-                raw = np.loadtxt(f"/work/runs/bias/var_{corner}_{band}_{variant}.txt")
+                raw = np.loadtxt(f"{dc_codes.spice.RUN}/var_{corner}_{band}_{variant}.txt")
             except (OSError, ValueError):
                 continue
             if raw.ndim != 2 or len(raw) < 10:
@@ -100,5 +100,5 @@ if __name__ == "__main__":
                     break
         if not improved:
             break
-    json.dump(base, open("/work/runs/bias/tuned.json", "w"), indent=1)
+    json.dump(base, open(f"{dc_codes.spice.RUN}/tuned.json", "w"), indent=1)
     print("final", round(best, 4), evaluate(base, table, corners, trim_fins)[1])

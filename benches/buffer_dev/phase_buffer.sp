@@ -1,6 +1,6 @@
 * phase_buffer delay, duty, power and delay spread at 4 GHz
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include 7nm_TT.pm
 .temp 25
 .param vdd=0.7 cwire=0.15f cap_scale=1 res_scale=1
 .param period=250p node_load=12f

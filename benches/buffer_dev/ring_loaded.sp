@@ -1,6 +1,6 @@
 * ring with sixteen phase buffers, outputs and taps loaded
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include 7nm_TT.pm
 .temp 25
 .param vdd=0.7 cwire=0.15f cap_scale=1 res_scale=1
 .param band=2 trim=0.5

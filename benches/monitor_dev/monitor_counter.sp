@@ -1,6 +1,6 @@
 * monitor_counter count, hold and clear with ring-like clocks at 4 GHz
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include 7nm_TT.pm
 .temp 25
 .param vdd=0.7 cwire=0.15f cap_scale=1 res_scale=1
 .param period=250p window=16 second_window=2 hold=10n enable_delay=60p

@@ -1,6 +1,6 @@
 * plain TSPC toggle flip-flops resting with the clock high
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include 7nm_TT.pm
 .temp 25
 .param vdd=0.7 cwire=0.15f cap_scale=1 res_scale=1
 .param rest=500n

@@ -1,6 +1,6 @@
 * div8 alignment and sampler state bits against the logic's div_rst delay, ring locked to the reference
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include 7nm_TT.pm
 .temp 25
 .param vdd=0.7 cwire=0.15f cap_scale=1 res_scale=1
 .param edge_fins=6 reference=2.5n lock=16p fraction=0 code=8

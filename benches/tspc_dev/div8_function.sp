@@ -1,6 +1,6 @@
 * div8 division, reset rule, clock-to-output and power with ring-like clocks
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include 7nm_TT.pm
 .temp 25
 .param vdd=0.7 cwire=0.15f cap_scale=1 res_scale=1
 .param edge_fins=6 period=250p release=2.3n

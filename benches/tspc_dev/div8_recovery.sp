@@ -1,6 +1,6 @@
 * div8 recovery from every power-up state, with rst held low
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include 7nm_TT.pm
 .temp 25
 .param vdd=0.7 cwire=0.15f cap_scale=1 res_scale=1
 .param edge_fins=6 period=250p state=0

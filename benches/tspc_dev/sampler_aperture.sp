@@ -1,6 +1,6 @@
 * sampler decision point, replica delay and clock-to-q against the divider and injector
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include 7nm_TT.pm
 .temp 25
 .param vdd=0.7 cwire=0.15f cap_scale=1 res_scale=1
 .param edge_fins=6 period=250p reference=2n start=0.8n ring_start=1.05n code=8

@@ -1,6 +1,6 @@
 * sampler delay trim: refb to sample clock over the sixteen codes
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include 7nm_TT.pm
 .temp 25
 .param vdd=0.7 cwire=0.15f cap_scale=1 res_scale=1
 .param code=0

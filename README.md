@@ -73,7 +73,7 @@ not met yet.
 | `circuits/` | one hand-written SPICE subcircuit per block, and `sumilo.sp`, the analog top level |
 | `rtl/` | the logic in SystemVerilog and its co-simulation shell |
 | `benches/` | the command benches that signoff runs (`ring.py`, `loop.py`, `injection.py`), their measurement code, bench fixtures, and each block's development decks |
-| `benches/dev/` | the behavioural development loop, never used by a signed-off bench |
+| `benches/dev/` | the co-simulation check of the tracking accumulator in ngspice (`run_cosim.sh`) |
 | `tests/` | unit tests of the measurements and the logic; `tests/cases/` holds inputs written here |
 | `doc/` | the datasheet, the review table and one note for every design failure |
 | `signoff/` | the configuration, the locked limits and the pending list |
