@@ -45,3 +45,15 @@ def test_missing_points_fail(cut):
         low[2] = np.nan
     with pytest.raises(benchlib.BenchError):
         tuning_figures(low, high)
+
+
+def test_trim_range_and_band_step_take_the_worst_band_in_either_place():
+    # unequal steps and trim ranges, the worst first and then last
+    steps = [1.04, 1.07, 1.05]
+    ranges = [1.10, 1.13, 1.12, 1.15]
+    for order in (1, -1):
+        low = 6.0e9 / np.cumprod([1.0] + steps[::order])
+        high = low * np.array(ranges[::order])
+        result = tuning_figures(low, high)
+        assert result["band_step_max_pct"] == pytest.approx(7.0)
+        assert result["trim_range_min_pct"] == pytest.approx(10.0)
