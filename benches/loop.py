@@ -376,6 +376,15 @@ def loop_slope(trace):
     return float(1 - np.median(ratios))
 
 
+def loop_gain(slope, beta):
+    """G = 4 (2 / beta - 1) from the in-loop slope where it reads as a slope, else from the phase-response
+    bench. A settling trace that overshoots gives a large-signal ratio of 1 or more, which is no slope."""
+    chosen = slope if slope is not None and 0.05 < slope < 1 else beta
+    if not 0 < chosen < 2:
+        raise BenchError(f"no usable slope for the loop gain ({slope}, {beta})")
+    return 4 * (2 / chosen - 1)
+
+
 def bench(corner):
     # preset codes and the free-running error
     band, code, preset_frequency, trim_slope = choose_codes(corner)
@@ -425,7 +434,7 @@ def bench(corner):
     initial = ((anchor - first_edge) - settled) / period
     initial -= np.round(initial)
     slope = loop_slope(trace)
-    gain = 4 * (2 / (slope or response["beta"]) - 1)
+    gain = loop_gain(slope, response["beta"])
     preset_lead = gain * (preset_frequency / target() - 1) / target()
     delta = preset_lead - preset["margin"]
 

@@ -62,14 +62,15 @@ with the entry in ``signoff/pending`` that keeps it open.
      - serious
      - The sampler also takes the divider's other three bits; any other pattern drops lock and
        re-aligns.
-     - sampler outputs ``div_state``; the alignment check and its cocotb cases are pending (``logic``)
+     - logic bench cases ``misalignment_k1`` to ``_k7`` (Icarus and Verilator, model at the typical
+       parameters); the circuit's aligned pattern still differs from the model's (``alignment_pattern``)
    * - 9
      - Lock asserted on a slowly slipping ring.
      - serious
      - Lock needs exactly 512 counts per window, with the monitor enable retimed far from the
        counted edge.
-     - loop bench ``locked`` counts exactly 8 ring cycles in each of 4 reference cycles; row
-       ``monitor_false`` (pending)
+     - loop bench ``locked`` counts exactly 8 ring cycles in each of 4 reference cycles; logic bench
+       case ``monitor_locked`` (no flag in 100 locked windows); row ``monitor_false`` (pending)
    * - 10
      - A 0.1 UI correction cap leaves 39.5 % pulses with buffer duty mismatch.
      - moderate
@@ -79,7 +80,7 @@ with the entry in ``signoff/pending`` that keeps it open.
      - Monitor latency counted in time can never be one window.
      - moderate
      - The figure counts whole windows read.
-     - row ``monitor_latency`` (model, pending)
+     - logic bench case ``monitor_latency`` (1 window); row ``monitor_latency`` (model bench, pending)
    * - 12
      - A trim held at its end after drift had no way out.
      - moderate
@@ -91,34 +92,38 @@ with the entry in ``signoff/pending`` that keeps it open.
      - serious
      - The sequencer must return to the band search when lock is not regained within a set number
        of cycles, or when the trim reaches an end with lock lost.
-     - not built yet: logic bench cases listed in ``signoff/pending`` (``review_r1``)
+     - logic bench cases ``long_stop_ring_drift`` and ``long_stop_reference_change``: both return to
+       the band search and lock again (Icarus and Verilator)
    * - R2
      - The alignment check can pass a divider one ring cycle off when a sampler offset hides the
        revealing edge.
      - serious
      - Sample a copy of all four divider bits retimed half a ring cycle away from the measured edge.
-     - not built yet: listed in ``signoff/pending`` (``review_r2``)
+     - the sampler takes ``div_state[3:0]``; the model's pattern must follow the circuit's
+       (``review_r2``, ``alignment_pattern``)
    * - R3
      - The deterministic jitter row measured at the preset trim cannot see the duty error, the
        sampler offset or the trim dither.
      - serious
      - Measure at the trim where tracking settles, at both codes it toggles between, against one
        grid.
-     - listed in ``signoff/pending`` (``review_r3``) until the loop bench measures at the settled codes
+     - ``make dj`` (loop bench restarts at tracking's two codes); not in signoff's runs for CPU
+       (``review_r3``, row ``dj``)
    * - R4
      - The reference-stop bench returns the reference almost in phase, so the worst injection is
        never tested.
      - serious
      - Return the reference at eight or more phases over one ring period and report the shortest
        pulse of all runs.
-     - not built yet: listed in ``signoff/pending`` (``review_r4``)
+     - reference-stop bench on branch ``spacing-refstop`` (``review_r4``)
 
 Review of the first loop
 ------------------------
 
 The first closed loop was read at tt with short block runs (second section of the design review).
-Finding 13 is mended, and the loop bench's run is its test. Findings 14 to 24 are open, and each
-stands in ``signoff/pending`` under the key given.
+Findings 13, 19, 21 and 24 are mended in the signed-off tree. The repairs of findings 14 to 18 were
+built and run at tt on branches of this repository (``injector-repair``, ``ring-bias-repair``) and
+stand in ``signoff/pending`` until they have run at every corner together.
 
 .. list-table::
    :header-rows: 1
@@ -137,61 +142,70 @@ stands in ``signoff/pending`` under the key given.
      - The loop bench restarts from a snapshot that a short warm-up writes, with the bias at its own
        operating point, and settles by count: it stops once the injection-instant phase has moved
        less than 1 ps in each of 4 cycles, with a cap of 20 cycles.
-     - row ``lock_tt`` (loop bench at tt); ``doc/notes/loop-phase-drift.md``
+     - rows ``lock_tt`` and ``lock`` (loop bench); ``doc/notes/loop-phase-drift.md``
    * - 14
      - The stand-alone phase response used the first pulse after a DC rest (0.50 T); in the loop
        every later pulse is 0.41 T, which leaves a dead zone and a slope of 0.2 to 0.4.
      - serious
-     - Open: a steady pulse of 0.47 to 0.5 T and the response measured on a train of edges.
+     - On branch ``injector-repair``: a replica of ``ring_stage`` instances, taps on stages 7 and 0,
+       the response measured on a train of edges; Pmax 0.063 UI at tt, steady pulse 0.475 T at tt and
+       0.463 T at ff. The loop bench now prints its own in-loop slope (``beta_loop``).
      - ``injector_pulse_width``, ``injector_pmax``
    * - 15
      - The ring has a stable static state (pk = nk alternating) that 4-fin keepers cannot break.
      - serious
-     - Open: keepers near half the main inverter and a latched start case in the ring bench.
+     - On branch ``ring-bias-repair``: 10-fin keepers and a latched start case, which oscillates at tt.
      - ``ring_latched_start``
    * - 16
      - The trim spans 3.3 to 3.8 % against 12 %, so adjacent bands do not overlap.
      - serious
-     - Open: a current-steered trim leg of about 13 % of the starving current; bias written by hand.
+     - On branch ``ring-bias-repair``: a current-steered trim written by hand; 12.7 to 14.4 % of
+       trim and 7.59 % of overlap at tt.
      - row ``band_overlap``, ``bias_lsb``
    * - 17
      - The starving bias is unfiltered (pole near 206 MHz), worth 0.7 to 3.2 ps rms of jitter.
      - serious
-     - Open: a pole near 3 MHz, bypassed during the searches.
+     - On branch ``ring-bias-repair``: a filter with a bypass pin for the searches, near 0.2 pF.
      - ``bias_filter``, row ``rj``
    * - 18
      - Off band-capacitor plates float and pump, so the frequency creeps 0.10 % after a band change.
      - serious
-     - Open: a high-impedance DC tie on every off plate.
+     - On branch ``ring-bias-repair``: a gated DC tie on every off plate; +0.0023 % of creep over
+       3 ns at tt.
      - ``band_plate_tie``
    * - 19
      - div_rst is retimed on aux4, so some logic delays misalign the divider by a ring cycle.
      - serious
-     - Open: retime div_rst and cnt_en on refb's falling edge inside the circuits.
-     - ``reset_retiming``
+     - div_rst and cnt_en are retimed on refb's falling edge inside the divider and the monitor.
+     - ``benches/tspc_dev/div8_alignment.sp`` at tt: 400 and 500 MHz, div_rst at 0 to 0.95 of a
+       reference period, q0 rises 47.95 ps after refb's falling edge at every point
    * - 20
      - The sampler's offset was sized for a tt lock point and measured while the phase moved.
      - serious
-     - Open: delta measured cycle by cycle in lock; a 4-bit delay trim where it misses 2 ps.
+     - delta is taken cycle by cycle in lock (``delta_spread_ps``), and the sampled bit has a 4-bit
+       delay trim of 0.59 ps a step. It still misses 2 ps.
      - ``sampler_delta``
    * - 21
      - Buffer delay sigma 0.33 ps and unequal tap loads fail the spacing row 7.5 % of the time at tt.
      - serious
-     - Open: 20-fin buffer inputs and a local clock buffer in div8.
-     - ``phase_buffer_sigma``, ``tap_loads``, row ``phase_spacing``
+     - 20-fin buffer inputs (0.21 ps at tt) and one equal clock buffer on every tap, copied into the
+       sampler's replica.
+     - ``phase_buffer_sigma`` (ss), row ``phase_spacing``
    * - 22
      - dj was printed out of lock and at the preset trim.
      - serious
-     - Partly mended: dj is now taken over the settled window. The two toggling trim codes and the
-       worse duty sign are open.
+     - The loop bench places tracking's point from the sampler's margin, restarts the settled loop
+       at the codes on either side with the worse duty sign, and takes dj there. It runs under
+       ``make dj``, not in signoff's runs.
      - row ``dj``, ``review_r3``
    * - 23
      - The ring bench's 64 runs cost 21 to 40 CPU-minutes a corner.
      - serious
-     - Open: chained transients at 125 steps a period.
+     - Every bench prints ``cpu_min``. The chained ring bench on branch ``ring-bias-repair`` still
+       takes 40.9 CPU-minutes at tt.
      - ``ring_bench_cpu``, ``loop_bench_cpu``
    * - 24
      - The measurement tests let seven slips pass.
      - moderate
-     - Open: a known-answer case for each slip.
-     - ``measurement_tests``
+     - A known-answer case for each slip, with unequal values in both orders.
+     - ``tests/test_slips.py``, ``tests/test_ring_figures.py``

@@ -78,3 +78,13 @@ def test_next_code_steps_outwards_without_a_usable_line():
     # margins falling with the code give no line
     assert loop.next_code({240: 3e-12, 241: 1e-12}, {240: {1}, 241: {1}}) == 239
 
+
+def test_loop_gain_takes_the_in_loop_slope_only_where_it_is_one():
+    assert loop.loop_gain(0.4, 0.5) == pytest.approx(16.0)
+    assert loop.loop_gain(None, 0.5) == pytest.approx(12.0)
+    # an overshooting trace reads 1.6: the bench's beta stands in
+    assert loop.loop_gain(1.6, 0.5) == pytest.approx(12.0)
+    assert loop.loop_gain(-0.2, 0.4) == pytest.approx(16.0)
+    with pytest.raises(BenchError):
+        loop.loop_gain(None, 0.0)
+
