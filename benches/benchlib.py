@@ -44,6 +44,13 @@ class Corner:
                           f'.include "{ROOT}/circuits/sumilo.sp"', f'.include "{ROOT}/benches/lib/fixtures.sp"', ""])
 
 
+def settled_warnings(text):
+    """The log without the singular-matrix warnings that gmin or source stepping printed and then got past.
+    Such a warning is followed by the stepping's completion note before anything else is reported."""
+    return re.sub(r"(?mi)^Warning: singular matrix:.*\n(?:\s*\n)*(?=Note: (?:Dynamic gmin|Source) stepping completed)",
+                  "", text)
+
+
 def run_ngspice(deck_text, folder, name):
     """Run one deck in batch mode. Any fatal line in the log fails the bench."""
     folder = Path(folder)
@@ -54,7 +61,7 @@ def run_ngspice(deck_text, folder, name):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
-    bad = FATAL.search(text)
+    bad = FATAL.search(settled_warnings(text))
     if done.returncode != 0 or bad:
         reason = bad.group(0).strip() if bad else f"exit code {done.returncode}"
         raise BenchError(f"ngspice run {name} failed ({reason}); see {log}")

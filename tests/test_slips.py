@@ -94,3 +94,14 @@ def test_clean_log_passes(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     assert "point done" in benchlib.run_ngspice("* test\n.end\n", tmp_path, "scan")
 
+
+def test_singular_matrix_passed_by_gmin_stepping_is_no_failure():
+    text = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check nodes aux15 and vdd#branch\n\n"
+            "Note: Dynamic gmin stepping completed\nDoing analysis at TEMP = -40.000000\n")
+    assert benchlib.FATAL.search(benchlib.settled_warnings(text)) is None
+    # left unresolved, the same warning still fails the run
+    stuck = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check nodes aux15 and vdd#branch\n"
+    assert benchlib.FATAL.search(benchlib.settled_warnings(stuck)) is not None
+    later = stuck + "Note: Dynamic gmin stepping failed\nNote: Source stepping completed\n"
+    assert benchlib.FATAL.search(benchlib.settled_warnings(later)) is not None
+

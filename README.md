@@ -15,10 +15,10 @@ models of the ASAP7 PDK.
        │   bias ──► starving bias ──► ring (8 pseudo-differential stages) ──► 16 phase buffers ──► ph[15:0], 3 fF each
        │    ▲ trim[8:0]                 ▲ band[4:0]      │ auxiliary taps
        │    │                           │                ├──► div8 (TSPC) ──────────► sampler D (4 bits)
-       └─► sample clock (falling edge) ─┼────────────────┼──► sampler (TSPC) ────────► bb_sample, div_state[2:0]
+       └─► sample clock (falling edge) ─┼────────────────┼──► sampler (TSPC) ────────► bb_sample, div_state[3:0]
             │                           │                └──► monitor front end ─────► cnt[10:0]
             ▼                           │
-          logic (reference domain): tracking accumulator (built), sequencer and monitor (not built yet)
+          logic (reference domain): sequencer, searches, tracking accumulator, monitor, alignment, loss of reference, registers
 ```
 
 ## Results
@@ -50,15 +50,19 @@ phase spacing, the reference stop, cold start and the monitor rows have no bench
 ## Running it
 
 Two commands do all set-up on a fresh machine with the ASAP7 PDK under `$PDK_ROOT`, ngspice,
-Icarus Verilog and the `signoff` command:
+Icarus Verilog, Verilator, Yosys and the `signoff` command (the Python packages, cocotb among them,
+are installed from `requirements.txt` by the first make step):
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: builds the logic and runs the closed loop on transistors at the typical corner, printing its figures (`CORNER=ss` or `ff` for the others) |
+| `make loop` | the main job: builds the logic and runs the closed loop on transistors at the typical corner, printing its figures (`CORNER=ss` or `ff` for the others); it exits non-zero when the loop is not locked |
 | `make test` | the tests: unit tests of the measurements and the logic, then `signoff run signoff/sumilo.toml` whole, then prints `signoff/pending` |
 
-`make ring CORNER=tt` runs the ring bench alone. CI runs `.ci/run`, which installs the packages it
-uses and then runs `make test`.
+`make ring CORNER=tt` runs the ring bench alone, and `make logic` the logic bench. `make dj
+CORNER=tt` runs the loop bench and then restarts the settled loop at the two trim codes that tracking
+toggles between, for the deterministic jitter; it takes about 30 CPU-minutes more than `make loop`,
+so signoff's own runs leave it out. CI runs `.ci/run`, which installs the packages it uses and then
+runs `make test`.
 
 `signoff` is a tool the project needs. It judges the benches against the specification's rows,
 which live in `signoff/sumilo.limits.toml`, an exact copy of the locked limits. Only a run whose
@@ -71,9 +75,10 @@ not met yet.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit per block, and `sumilo.sp`, the analog top level |
-| `rtl/` | the logic in SystemVerilog and its co-simulation shell |
-| `benches/` | the command benches that signoff runs (`ring.py`, `loop.py`, `injection.py`), their measurement code, bench fixtures, and each block's development decks |
+| `rtl/` | the logic in SystemVerilog, its co-simulation shell and its register map (`rtl/README.md`) |
+| `model/` | the edge-by-edge model of the loop in Python (`doc/model.md`) |
+| `benches/` | the command benches that signoff runs (`ring.py`, `loop.py` with `injection.py`, `logic.py` with `logic_loop.py`), their measurement code, bench fixtures, and each block's development decks |
 | `benches/dev/` | the co-simulation check of the tracking accumulator in ngspice (`run_cosim.sh`) |
-| `tests/` | unit tests of the measurements and the logic; `tests/cases/` holds inputs written here |
+| `tests/` | unit tests of the measurements, the model and the logic; `tests/rtl/` the Icarus benches, `tests/cocotb/` the logic's cases around the model, `tests/faults/` the planted faults, `tests/cases/` inputs written here |
 | `doc/` | the datasheet, the review table and one note for every design failure |
 | `signoff/` | the configuration, the locked limits and the pending list |

@@ -5,9 +5,14 @@ samplers of four 32 Gb/s receive lanes. The ring is injected on every rising ref
 TSPC flip-flop samples the ring divided by 8 at the falling edge, and the tracking accumulator turns
 the sampled sign into the ring's fine trim. Every figure below is from the schematic (transistor
 netlists with junction areas and 0.15 fF of wire on every local net) unless it says otherwise. No
-layout exists yet, and the model is not built yet.
+layout exists yet. The edge-by-edge model (`doc/model.md`) closes the logic's loops in its testbench,
+but its parameters are not yet measured at each corner in the signed-off runs, so no row of this
+datasheet comes from it.
 
-## Pins
+## Pins of the analog top level
+
+The logic (`rtl/sumilo_logic.sv`, ports and registers in `rtl/README.md`) drives every control pin
+from the buffered reference.
 
 | Pin | Direction | Meaning |
 |---|---|---|
@@ -17,10 +22,12 @@ layout exists yet, and the model is not built yet.
 | trim[8:0] | in | fine trim from the tracking accumulator, higher is faster |
 | inj_en, str[1:0] | in | injection enable and strength |
 | bias_en | in | bias enable |
-| div_rst | in | divider reset, retimed on ph4 inside the divider |
-| cnt_en, cnt_clr | in | monitor window and clear |
+| div_rst | in | divider alignment, retimed on refb's falling edge inside the divider |
+| cnt_en, cnt_clr | in | monitor window, retimed on refb's falling edge inside the monitor, and clear |
+| dly[3:0] | in | delay trim of the sampled bit's clock, 0.59 ps a step on average (tt) |
 | refb | out | buffered reference for the logic |
-| bb_sample, div_state[2:0] | out | sampled divider output and the other three divider bits |
+| bb_sample | out | sampled divider output at the reference's falling edge, 1 when the ring runs fast |
+| div_state[3:0] | out | the four divider bits taken half a ring cycle from the sampled edge; 0111 when aligned |
 | cnt[10:0] | out | monitor count |
 | vdd, vss | supply | 0.7 V |
 
@@ -31,15 +38,18 @@ row of the specification that is not met yet is in `signoff/pending` with its re
 
 ## Blocks
 
+Device counts are transistors, with every subcircuit expanded.
+
 | Block | File | Devices | Main sizes |
 |---|---|---|---|
-| ring | circuits/ring.sp | 192 | 20-fin stage inverters at 21 nm, 4-fin keepers, 36-fin fixed and 22-fin trim footers and headers at 30 nm, band unit 0.8 fF with one switch fin a unit |
-| injector | circuits/injector.sp | 240 | 12-fin reference input, 4 + 1 + 2 fin pull-up and pull-down segments on stage 0, equal dummies on stages 1 to 7, three replica stages for the pulse width |
-| phase buffer | circuits/phase_buffer.sp | 6 | 8-fin input stage, 8/9-fin output and tap drivers |
-| div8 | circuits/div8.sp | 59 | TSPC Johnson counter, reset retimed on ph4 |
-| sampler | circuits/sampler.sp | 104 | four TSPC flip-flops with keepers, sample clock through a replica of the injector and divider clock paths |
+| ring | circuits/ring.sp | 176 | 20-fin stage inverters at 21 nm, 4-fin keepers, 36-fin fixed and 22-fin trim footers and headers at 30 nm, band unit 0.8 fF with one switch fin a unit |
+| injector | circuits/injector.sp | 220 | 12-fin reference input, 4 + 1 + 2 fin pull-up and pull-down segments on stage 0, equal dummies on stages 1 to 7, three replica stages for the pulse width |
+| phase buffer | circuits/phase_buffer.sp | 6 | 20-fin input stage, 12/13-fin output and tap drivers |
+| tap clock buffer | circuits/div8.sp (`div8_clock_buffer`) | 4 | 6-fin input and 16-fin output; one on every auxiliary tap, the divider's own included |
+| div8 | circuits/div8.sp | 127 | TSPC Johnson counter behind its tap clock buffer, reset retimed on refb's falling edge, copies of the four bits for the alignment check |
+| sampler | circuits/sampler.sp | 149 | TSPC flip-flops with keepers, sample clock through a replica of the injector and divider clock paths, 4-bit delay trim of binary-weighted loads |
 | bias | circuits/bias.sp | 107 | beta multiplier, footer replica, binary 9-bit current DACs for vtn and vtp, 20 fF filters |
-| monitor front end | circuits/monitor_counter.sp | 338 | two-stage TSPC enable synchroniser, TSPC first bit, static master-slave upper bits |
+| monitor front end | circuits/monitor_counter.sp | 354 | enable retimed on refb's falling edge and synchronised on a ring phase, TSPC first bit, static master-slave upper bits |
 
 ## Plots
 
