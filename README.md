@@ -23,29 +23,47 @@ models of the ASAP7 PDK.
 
 ## Results
 
-All figures are from the schematic; the model is not built yet, so no figure comes from it. Each was
-printed by `signoff sim signoff/sumilo.toml BENCH --corner CORNER` on commit 31fc964, one bench at one
-corner, six such runs sharing the 8-core machine on 2026-12-20. "Target" marks a block figure of the
-architecture rather than a row of the specification.
+Every figure below is from the schematic. Each was printed by the whole `.ci/run` of commit f7cb42f in
+a fresh clone on 2026-12-20 (`signoff run signoff/sumilo.toml`, every bench at every corner sharing
+the 8-core machine). "Target" marks a block figure of the architecture rather than a row of the
+specification.
 
 | Figure | Specification | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lowest frequency, band 31 at trim 0 | at most 3.2 GHz | 1.79 GHz | 1.08 GHz | 3.01 GHz | ring |
-| highest frequency, band 0 at trim 511 | at least 4.0 GHz | 6.43 GHz | 4.70 GHz | 8.72 GHz | ring |
-| band overlap | at least 5 % | -4.1 % (not met) | -4.6 % (not met) | -2.5 % (not met) | ring |
-| trim range over 512 codes | at least 12 % (target) | 3.3 % | 3.8 % | 3.7 % | ring |
+| lowest frequency, band 31 at trim 0 | at most 3.2 GHz | 1.71 GHz | 1.04 GHz | bench stopped (see below) | ring |
+| highest frequency, band 0 at trim 511 | at least 4.0 GHz | 5.56 GHz | 4.09 GHz | bench stopped (see below) | ring |
+| band overlap | at least 5 % | -3.3 % (not met) | -3.9 % (not met) | bench stopped | ring |
+| trim range over 512 codes | at least 12 % (target) | 3.4 % | 3.9 % | bench stopped | ring |
 | locked: 4 settled cycles of exactly 8, phase moving under 1 ps, right sample sign | 1 | 1 | 1 | 1 | loop |
-| reference cycles run until settled, from a -0.2 UI start error | | 11 | 12 | 11 | loop |
-| deterministic jitter over the settled cycles, preset trim 0.2 % fast | at most 4 ps | 5.4 ps (not met) | 5.2 ps (not met) | 5.1 ps (not met) | loop |
-| power, sixteen buffers loaded | at most 7 mW | 0.97 mW | 0.69 mW | 1.39 mW | loop |
-| Pmax of the phase response | 0.055 to 0.08 UI (target) | 0.051 | 0.043 | 0.050 | loop (injection.py) |
-| lock range, Pmax/8 | 0.69 to 1.0 % (target) | 0.64 % | 0.54 % | 0.62 % | loop (injection.py) |
-| sampler timing offset delta in lock | within 2 ps (target) | -17.2 ps | -30.6 ps | -7.8 ps | loop |
+| reference cycles run until settled, from the preset phase error |  | 10 | 10 | 10 | loop |
+| start phase error |  | -0.13 UI | -0.13 UI | -0.12 UI | loop |
+| power, sixteen buffers loaded | at most 7 mW | 1.22 mW | 0.90 mW | 1.70 mW | loop |
+| monitor count over 4 settled reference cycles | 32 | 32 | 32 | 32 | loop |
+| Pmax of the phase response | 0.055 to 0.08 UI (target) | 0.050 | 0.041 | 0.049 | loop (injection.py) |
+| lock range, Pmax/8 | 0.69 to 1.0 % (target) | 0.63 % | 0.52 % | 0.61 % | loop (injection.py) |
+| sampler margin in lock, mean of 4 cycles |  | 17.3 ps | 29.9 ps | 9.0 ps | loop |
+| timing offset delta in lock, mean of 4 cycles | within 2 ps (target) | -11.3 ps | -23.3 ps | 3.7 ps | loop |
+| tracking point estimated from the margin | within the lock range | -0.39 % | -0.71 % | 0.09 % | loop |
 
-The deterministic jitter is that of a noiseless run taken at the preset trim, where the 8 dT sawtooth
-alone is 4 ps; the tracking loop does not reach its toggling codes within the run. Random jitter,
-phase spacing, the reference stop, cold start and the monitor rows have no bench yet.
-`signoff/pending` lists each unmet or unbuilt item with its reason.
+The loop locks at every corner from preset codes 0.2 % fast and a phase error, at a power far under
+its limit. In that run the ring bench stopped at ff on a singular-matrix warning that gmin stepping
+had got past. The bench now passes such a warning (commit 4dae22c), but that commit has not been
+through a whole CI run. The ring bench's start figure read 0 at ss (`start_ok`), although the
+waveforms of that run show the ring oscillating in order from both starts: the check's window holds
+too few edges of the slower ring, as `signoff/pending` explains.
+
+The deterministic jitter is not printed by signoff's runs. It must be taken at the two trim codes
+that tracking toggles between, and the timing offset puts that point 0.4 % and 0.7 % slow at tt and
+ss, close to or beyond the lock range. `make dj` runs that search. The logic bench ran its 20 cases
+under Icarus and Verilator against the model with the typical parameters (failures = 10, every one a
+listed miss that comes from those parameters' sampler offset and trim span), and the reset test found
+no unknown output after reset (`reset_unknown_outputs = 0`).
+
+Work that ran at tt but is not in this tree yet is kept on branches of this repository:
+`ring-bias-repair` (keepers, plate ties, the hand-written bias with a current-steered trim, 7.6 % of
+band overlap at tt), `injector-repair` (Pmax 0.063 UI at tt), `model-bench` (the model's rows from
+block runs) and `spacing-refstop` (the phase-spacing and reference-stop benches). `signoff/pending`
+lists each unmet or unbuilt item with its reason and the figures of those runs.
 
 ## Running it
 

@@ -53,23 +53,26 @@ Device counts are transistors, with every subcircuit expanded.
 
 ## Plots
 
-The plots are written by `benches/plots.py` from the folders of a signoff run.
+The plots are written by `benches/plots.py` from the folders of a signoff run (`make plots`).
 
-- `doc/tuning.png`: free-running frequency of every band over the trim codes at tt, ss and ff, from
-  the ring bench (schematic, `signoff sim signoff/sumilo.toml ring` at each corner on commit 31fc964).
+- `doc/tuning.png`: free-running frequency of every band over the trim codes at tt and ss, from the
+  ring bench (schematic) in the `.ci/run` of commit f7cb42f. The ff corner is left out because its
+  ring bench stopped in that run.
 - `doc/lock_transient.png`: the ph0 edge after each reference edge in the loop bench at tt, from the
-  start error of -0.20 UI until the phase has moved less than 1 ps in each of 4 cycles (schematic,
-  `signoff sim signoff/sumilo.toml loop --corner tt` on commit 31fc964).
+  preset phase error until the phase has moved less than 1 ps in each of 4 cycles (schematic, the
+  `.ci/run` of commit f7cb42f).
 
 ## CPU time
 
 CPU time of each command bench at one corner, as printed by the bench (`cpu_min`) in the whole
-`.ci/run` of commit b52de57 in a fresh clone on 2026-12-20, with the six bench runs sharing the 8-core
-machine. The whole run took 53 minutes and 206 CPU-minutes.
+`.ci/run` of commit f7cb42f in a fresh clone on 2026-12-20, with the seven bench runs sharing the
+8-core machine. The whole run took 59 minutes and 229 CPU-minutes, the ring bench at ff stopping
+part-way.
 
 | Bench | tt | ss | ff | Architecture's table |
 |---|---|---|---|---|
-| ring (66 runs of about 1 ns at 1.25 ps) | 42.3 | 52.6 | 34.9 | 15 |
-| loop (code search, phase response, sampler balance, warm-up, free run, closed loop of 11 or 12 reference cycles) | 25.3 | 24.8 | 25.9 | 20 |
+| ring (66 runs of about 1 ns at 1.25 ps) | 47.9 | 58.3 | stopped on a gmin-stepping warning | 15 |
+| loop (code search, phase response, sampler balance, warm-up, free run, closed loop of 10 reference cycles) | 27.8 | 26.0 | 29.1 | 20 |
+| logic (20 cases under Icarus and Verilator, reset test), once | 2.4 | | | 10 with the flow |
 
-Both benches are over the table and stand in `signoff/pending`.
+The ring and loop benches are over the table and stand in `signoff/pending`.
