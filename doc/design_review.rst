@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
-cases through the plan by arithmetic; nothing was simulated at that stage. A second reading of the
-plan added four cases (R1 to R4). Every finding is listed with the test or run that covers it now, or
+The architecture was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through it by arithmetic; nothing was simulated at that stage. A second reading of the
+architecture added four cases (R1 to R4). Every finding is listed with the test or run that covers it now, or
 with the entry in ``signoff/pending`` that keeps it open.
 
 .. list-table::

@@ -15,6 +15,6 @@ The sample clock replica copies the injector's path up to the injection pull-up 
 
 **Fix.** The sampler's d0 delay now also takes the 6.7 ps of the current injector at tt: the dummy on the first d0 inverter went from 4 to 14 fins, at about 0.66 ps per fin. The lock point was not run at ss or ff. If it stays near 6.7 ps there (the pulse width follows the ring period), the gate-scaled trim also narrows the ss to ff spread of the offset. When the injector's pulse changes, this run must be repeated and the trim moved.
 
-The error ratio of 0.85 per cycle near lock also means a phase response slope of only about 0.15 there, against 0.35 to 0.5 in the plan.
+The error ratio of 0.85 per cycle near lock also means a phase response slope of only about 0.15 there, against the 0.35 to 0.5 that the architecture's loop behaviour assumes.
 
 The d0 delay has since been rebuilt and retuned for the 20-fin phase buffer, the tap clock buffer and the sample delay trim (note on sampler delta).
