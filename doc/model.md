@@ -1,6 +1,6 @@
 # Loop model
 
-The model in `model/` steps the loop one reference period at a time, from rising edge n to rising edge n+1, and inside each period it places every ring edge, divider edge and sample. It is the plant around which the logic's cocotb bench closes its loops, and it gives the rows that the specification assigns to the model. Its parameters come from block simulations at one corner, written by the model bench, or from `tests/cases/model_params_tt.json`, which we wrote by hand from the schematic figures of the notes and the README.
+The model in `model/` steps the loop one reference period at a time, from rising edge n to rising edge n+1, and inside each period it places every ring edge, divider edge and sample. It is the plant around which the logic's cocotb bench closes its loops, and it gives the rows that the specification assigns to the model. Its parameters come from block simulations at one corner, written by the model bench (on branch `model-bench`, not yet in the signed-off runs), or from `tests/cases/model_params_tt.json`, which holds figures taken from the schematic runs named in the notes and the README, with estimates where no run gives one (its `source` field names each).
 
 ## Equations
 
