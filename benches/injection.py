@@ -295,7 +295,8 @@ def deck(header, netlist, band, strength, inject, ref_edge, stop, step, measures
     lines += source_lines(band, strength, inject, ref_edge)
     lines += ["",
               "* BLOCKS",
-              "Xbias bias_en %s vtn vtp vdd 0 bias" % trim_ports,
+              "Vbypass bypass 0 0",
+              "Xbias bias_en bypass %s vtn vtp vdd 0 bias" % trim_ports,
               "Xring %s %s vtn vtp vdd 0 ring" % (ring_ports, band_ports),
               "Xinj ref inj_en str0 str1 %s vtn vtp %s refb vdd 0 injector" % (band_ports, ring_ports),
               "Xrefload refb vdd 0 bench_clock_load"]

@@ -102,13 +102,14 @@ def bias_point(corner, code):
     """
     trims = " ".join(f"trim{index}" for index in range(9))
     lines = [corner.preamble("bias operating point"), "Vdd vdd 0 {vdd}", "Vbias_en bias_en_src 0 {vdd}",
-             "Xbias_en bias_en_src bias_en vdd 0 logic_out"]
+             "Xbias_en bias_en_src bias_en vdd 0 logic_out", "Vbypass bypass_src 0 0",
+             "Xbypass bypass_src bypass vdd 0 logic_out"]
     for index, bit in enumerate(bits(code, 9)):
         lines += [f"Vtrim{index} trim_src{index} 0 {corner.vdd if bit else 0}",
                   f"Xtrim{index} trim_src{index} trim{index} vdd 0 logic_out"]
-    lines += [f".subckt bias_shell bias_en {trims} vdd vss",
-              f"Xbias bias_en {trims} vtn vtp vdd vss bias", ".ends",
-              f"Xip bias_en {trims} vdd 0 bias_shell",
+    lines += [f".subckt bias_shell bias_en bypass {trims} vdd vss",
+              f"Xbias bias_en bypass {trims} vtn vtp vdd vss bias", ".ends",
+              f"Xip bias_en bypass {trims} vdd 0 bias_shell",
               ".control", "op", "print all", "echo point op done", ".endc", ".end"]
     text = run_ngspice("\n".join(lines), corner.folder, "bias_op")
     if not echoed(text, "point"):
@@ -180,7 +181,7 @@ def loop_deck(corner, band, code, strength, first_edge, model, start, control, c
              "* STATIC CONTROLS"]
     static = {f"band{index}": bit for index, bit in enumerate(bits(band, 5))}
     static |= {f"str{index}": bit for index, bit in enumerate(bits(strength, 2))}
-    static |= {"inj_en": 1, "bias_en": 1}
+    static |= {"inj_en": 1, "bias_en": 1, "bypass": 0}
     for name, bit in static.items():
         lines += [f"V{name} {name}_src 0 {vdd if bit else 0}", f"X{name} {name}_src {name} vddl 0 logic_out"]
     # The divider is held in reset and released just after a reference edge, as the logic's align
@@ -215,7 +216,7 @@ def loop_deck(corner, band, code, strength, first_edge, model, start, control, c
     phases = " ".join(f"ph{k}" for k in range(16))
     trims = " ".join(f"trim{index}" for index in range(9))
     lines += ["* IP",
-              f"Xip ref inj_en str0 str1 band0 band1 band2 band3 band4 bias_en {trims} div_rst cnt_en cnt_clr "
+              f"Xip ref inj_en str0 str1 band0 band1 band2 band3 band4 bias_en bypass {trims} div_rst cnt_en cnt_clr "
               f"refb bb_sample div_state0 div_state1 div_state2 {cnt} {phases} vdd 0 sumilo",
               "* LOADS"]
     lines += [f"Xlane{k} ph{k} 0 lane_load" for k in range(16)]

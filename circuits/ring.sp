@@ -7,24 +7,44 @@ Np y a vsp vdd pmos_lvt nfin={nfin} l={l} asej={nfin*27n*44n} adej={nfin*27n*44n
 .ends
 
 * SWITCHED-CAPACITOR BAND BANK
-* Unit 0.8 fF keeps the first band step near 6.5 % at ss and still reaches 3.2 GHz at ff. Switch fins
-* scale with the capacitor, so every bit sees the same RC; one fin a unit keeps the off-state load low.
-.subckt ring_band node band0 band1 band2 band3 band4 vss
-C0 node s0 {0.8f*cap_scale}
+* The 0.7 fF unit keeps the first band step under 6.5 % and still reaches 3.2 GHz at ff. Switch fins
+* scale with the capacitor, so every bit sees the same RC. An off plate is tied to vdd through 500 kOhm
+* over its weight, which keeps its switch junction reverse-biased. That is about nine times the unit's
+* reactance at 4 GHz, so the plate still floats at the ring frequency and settles in about 0.5 ns.
+* An off plate keeps a share of its capacitance through its switch junction and wire, and that share
+* is largest on the small bits, so bits 0 to 2 are enlarged by 28, 12 and 5 % and bit 4 trimmed by 2.5 %
+* to keep the band steps even across the carries.
+.subckt ring_band node band0 band1 band2 band3 band4 vdd vss unit_cap=0.7f unit_tie=500k
+C0 node s0 {1*1.28*unit_cap*cap_scale}
 N0 s0 band0 vss vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
-C1 node s1 {1.6f*cap_scale}
+Rtie0 s0 t0 {unit_tie/1*res_scale}
+Ntie0 t0 band0 vdd vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)} $ conducts only while the plate is off, so an on plate draws no current
+C1 node s1 {2*1.12*unit_cap*cap_scale}
 N1 s1 band1 vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
-C2 node s2 {3.2f*cap_scale}
+Rtie1 s1 t1 {unit_tie/2*res_scale}
+Ntie1 t1 band1 vdd vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)} $ conducts only while the plate is off, so an on plate draws no current
+C2 node s2 {4*1.05*unit_cap*cap_scale}
 N2 s2 band2 vss vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}
-C3 node s3 {6.4f*cap_scale}
+Rtie2 s2 t2 {unit_tie/4*res_scale}
+Ntie2 t2 band2 vdd vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)} $ conducts only while the plate is off, so an on plate draws no current
+C3 node s3 {8*unit_cap*cap_scale}
 N3 s3 band3 vss vss nmos_lvt nfin=8 l=21n asej={8*27n*44n} adej={8*27n*44n} psej={2*(8*27n+44n)} pdej={2*(8*27n+44n)}
-C4 node s4 {12.8f*cap_scale}
+Rtie3 s3 t3 {unit_tie/8*res_scale}
+Ntie3 t3 band3 vdd vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)} $ conducts only while the plate is off, so an on plate draws no current
+C4 node s4 {16*0.975*unit_cap*cap_scale}
 N4 s4 band4 vss vss nmos_lvt nfin=16 l=21n asej={16*27n*44n} adej={16*27n*44n} psej={2*(16*27n+44n)} pdej={2*(16*27n+44n)}
-Cw0 s0 vss {cwire}
-Cw1 s1 vss {cwire}
-Cw2 s2 vss {cwire}
-Cw3 s3 vss {cwire}
-Cw4 s4 vss {cwire}
+Rtie4 s4 t4 {unit_tie/16*res_scale}
+Ntie4 t4 band4 vdd vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)} $ conducts only while the plate is off, so an on plate draws no current
+Cws0 s0 vss {cwire}
+Cws1 s1 vss {cwire}
+Cws2 s2 vss {cwire}
+Cws3 s3 vss {cwire}
+Cws4 s4 vss {cwire}
+Cwt0 t0 vss {cwire}
+Cwt1 t1 vss {cwire}
+Cwt2 t2 vss {cwire}
+Cwt3 t3 vss {cwire}
+Cwt4 t4 vss {cwire}
 .ends
 
 * ONE STAGE
@@ -33,19 +53,20 @@ Cw4 s4 vss {cwire}
 * weigh less; near-minimum channel because 4.0 GHz at ss needs the speed
 Xmainp inp outp vsp vsn vdd vss ring_inverter nfin=20 l=21n
 Xmainn inn outn vsp vsn vdd vss ring_inverter nfin=20 l=21n
-* keepers at a fifth of the main pair hold the rails complementary without stalling the edge
-Xkeepp outn outp vsp vsn vdd vss ring_inverter nfin=4 l=21n
-Xkeepn outp outn vsp vsn vdd vss ring_inverter nfin=4 l=21n
+* Keepers at half of the main pair make the common-mode state of the 16-inverter loop unstable.
+* At a fifth the ring stayed latched with pk = nk alternating from stage to stage.
+Xkeepp outn outp vsp vsn vdd vss ring_inverter nfin=10 l=21n
+Xkeepn outp outn vsp vsn vdd vss ring_inverter nfin=10 l=21n
 
-* fixed footer and header set the slowest trim; the trimmed pair adds about 13 % of frequency
-* at full gate drive, and 30 nm keeps their flicker noise down
+* Fixed footer and header set the slowest trim. The 30-fin trimmed pair gives about 13 % of frequency
+* over the bias's gate window, and 30 nm keeps their flicker noise down.
 Nfixn vsn vdd vss vss nmos_lvt nfin=36 l=30n asej={36*27n*44n} adej={36*27n*44n} psej={2*(36*27n+44n)} pdej={2*(36*27n+44n)}
-Ntrimn vsn vtn vss vss nmos_lvt nfin=22 l=30n asej={22*27n*44n} adej={22*27n*44n} psej={2*(22*27n+44n)} pdej={2*(22*27n+44n)}
+Ntrimn vsn vtn vss vss nmos_lvt nfin=30 l=30n asej={30*27n*44n} adej={30*27n*44n} psej={2*(30*27n+44n)} pdej={2*(30*27n+44n)}
 Nfixp vsp vss vdd vdd pmos_lvt nfin=36 l=30n asej={36*27n*44n} adej={36*27n*44n} psej={2*(36*27n+44n)} pdej={2*(36*27n+44n)}
-Ntrimp vsp vtp vdd vdd pmos_lvt nfin=22 l=30n asej={22*27n*44n} adej={22*27n*44n} psej={2*(22*27n+44n)} pdej={2*(22*27n+44n)}
+Ntrimp vsp vtp vdd vdd pmos_lvt nfin=30 l=30n asej={30*27n*44n} adej={30*27n*44n} psej={2*(30*27n+44n)} pdej={2*(30*27n+44n)}
 
-Xbandp outp band0 band1 band2 band3 band4 vss ring_band
-Xbandn outn band0 band1 band2 band3 band4 vss ring_band
+Xbandp outp band0 band1 band2 band3 band4 vdd vss ring_band
+Xbandn outn band0 band1 band2 band3 band4 vdd vss ring_band
 Cwvsp vsp vss {cwire}
 Cwvsn vsn vss {cwire}
 .ends

@@ -1,9 +1,9 @@
 * sumilo: ring, injector, phase buffers, divider, sampler, bias and monitor front end
 
-.subckt sumilo ref inj_en str0 str1 band0 band1 band2 band3 band4 bias_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 div_rst cnt_en cnt_clr refb bb_sample div_state0 div_state1 div_state2 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdd vss
+.subckt sumilo ref inj_en str0 str1 band0 band1 band2 band3 band4 bias_en bypass trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 div_rst cnt_en cnt_clr refb bb_sample div_state0 div_state1 div_state2 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdd vss
 
 * BIAS AND RING
-Xbias bias_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vtn vtp vdd vss bias
+Xbias bias_en bypass trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vtn vtp vdd vss bias
 Xring p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 band0 band1 band2 band3 band4 vtn vtp vdd vss ring
 Xinjector ref inj_en str0 str1 band0 band1 band2 band3 band4 vtn vtp p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 refb vdd vss injector
 

@@ -8,3 +8,5 @@ The ring's linear window on the 54-fin trim devices is 0.27 to 0.36 V at tt, 0.2
 
 ## Fix
 The offsets come from the footer replica. The unit diode takes 7 fins of replica share (from a 20-fin split diode) and 2 fins of beta multiplier current, and the offset diodes carry about twice the full DAC current, which keeps their logarithmic part of the swing small. The LSB still spans 0.0208 to 0.0301 % over tt, ss and ff in 64-code steps, a ratio of 1.45 against the 1.5 that the window allows.
+
+The resistors, trim devices and gate window have changed since. The same mix of replica and beta-multiplier current is kept, but the tracking over ss and ff has not been rerun with the present sizes.

@@ -1,40 +1,48 @@
-# bias: trim DAC and starving bias
+# bias: trim DAC, starving filter and bypass
 
 ## Design
-The bias sets vtn and vtp, the gates of the ring's trim footers and headers, from the 9-bit trim code. Each output is the gate-source voltage of a copy of the trim device plus a DAC current across a resistor (Rtrim_n, Rtrim_p), so the gate voltage rises almost linearly with the code from just below the trim threshold. The ring's frequency then rises by a near-constant fraction per code while the trim devices stay close to threshold.
+The bias sets vtn and vtp, the gates of the ring's trim footers and headers (30 fins, 30 nm, beside 36-fin fixed devices at full drive). Each gate comes from a DAC load: a copy of the trim device carries an offset current plus the DAC current, and the DAC current also flows through a resistor above it (Rtrim_n 13.4 kOhm, Rtrim_p 11.2 kOhm). The gate then rises almost linearly with the code, from just below the trim threshold to about 0.32 V above it at tt.
 
 Two references set the currents:
 
 - a one-fin copy of the ring's fixed footer at full gate drive, which sets both offset currents and 7 of the 9 fins that feed the unit diode, so the window moves with the ring's drive over the corners;
-- a beta multiplier with a start-up kick, which feeds the other 2 and keeps the DAC swing from shrinking at ss.
+- a beta multiplier with a start-up kick, which feeds the other 2 fins.
 
-The DACs are binary, 1 to 256 fins of about 12 nA each at tt, and steer each unit either to the output or to a dump rail. A PMOS DAC drives vtn and an NMOS copy drives vtp. Every source keeps running, so a code change only moves charge on the outputs, and the steps stay smooth across the major carries. Each output has 20 fF of filtering besides the trim gates.
+The DACs are 9-bit binary current-steering DACs. Each unit is steered either into the load or to a dump rail, so every source keeps running and a code change only moves charge on the output. A PMOS DAC drives vtn and an NMOS copy drives vtp.
 
-With bias_en low, every mirror gate is pulled to its off rail, vtn goes to ground and vtp to vdd, and only leakage flows (0.1 uA at tt).
+Each output is filtered by 400 kOhm into 100 fF, to which the trim gates add roughly as much again, for a pole near 3 MHz. While bypass is high a switch shorts the resistor, and the output settles behind the DAC load alone. The capacitor is ideal and stands for a MOS capacitor of the same value.
+
+The DAC load is kept low (about 14 kOhm) so that a bypassed search step settles within 8 reference cycles against the gate load. The first version had 52 kOhm loads with a 0.5 pF capacitor that followed through the filter resistor while bypassed. That capacitor loaded the DAC output, and a 128-code step at tt was still moving 0.5 mV/ns after 35 ns. Moving the capacitor onto the gates with a 52 kOhm load still gave a time constant of 11.6 ns. Scaling every DAC and offset current by 4 and the resistors by 1/4 brought it to 3.8 ns, for about 30 uW more.
+
+With bias_en low every mirror gate is pulled to its off rail, vtn goes to ground and vtp to vdd.
 
 | Port | Direction | Meaning |
 |---|---|---|
 | bias_en | in | high enables the bias |
+| bypass | in | high bypasses the starving filter (band and fine searches) |
 | trim0 to trim8 | in | trim code, trim0 is the LSB, full-swing CMOS |
 | vtn | out | gate of the ring's NMOS trim footers, rises with the code |
 | vtp | out | gate of the ring's PMOS trim headers, falls with the code |
 
-The sizes assume fixed footers and headers of 1.25 times the ring's main inverter fins and trim devices of 3.4 times (20 and 54 fins beside 16-fin inverters, 25 and 68 beside 20-fin ones). The note on the trim window gives the reason.
+Note that the ring's trim devices work in triode on the starved rails. The DAC steers a current, but what it adds to the ring is a conductance set by the gate voltage, not a copy of that current. A leg that adds a true current needs a ring that is starved by current sources, which costs the headroom that 4.0 GHz at ss needs.
 
 ## Results
-Measured with the 16-fin ring on 20-fin fixed and 54-fin trim devices, every node loaded by an 8-fin inverter, trim bits through logic output cells. LSB is the frequency change per code averaged over 64 codes at band 0 and over 128 codes at band 31.
+Transient and operating-point decks of the bias alone at tt, schematic, commit d47f656 plus the changes in this clone (scratch decks, not kept). The load is 306 fins of trim device on each output (the ring's 8 stages of 30 fins and the injector's 3 replica stages of 22) with its rail 50 mV from the supply. The trim bits and bias_en come through logic output cells.
 
-| Corner | Band | LSB min | LSB max | Range | Bias power |
-|---|---|---|---|---|---|
-| tt | 0 | 0.0208 % | 0.0263 % | 13.2 % | 61 uW |
-| tt | 31 | 0.0230 % | 0.0276 % | 13.9 % | 61 uW |
-| ss | 0 | 0.0217 % | 0.0298 % | 14.7 % | 44 uW |
-| ss | 31 | 0.0239 % | 0.0308 % | 15.4 % | 44 uW |
-| ff | 0 | 0.0215 % | 0.0301 % | 14.8 % | 92 uW |
-| ff | 31 | 0.0244 % | 0.0319 % | 15.8 % | 92 uW |
+| Figure | tt | Goal |
+|---|---|---|
+| vtn, codes 0 / 256 / 511 | 0.263 / 0.443 / 0.584 V | rising with the code |
+| vtp, codes 0 / 256 / 511 | 0.438 / 0.254 / 0.107 V | falling with the code |
+| 64-code step (192 to 256), bypassed, to within half an LSB (0.65 mV) | 13.5 ns (vtn), 12.8 ns (vtp) | 16 ns |
+| cold start, bias_en rising at code 256, bypassed, to within half an LSB | 19.1 ns (vtn), 18.4 ns (vtp) | 50 ns |
+| filter time constant, bypass low, 64-code step | 34 ns with 250 kOhm (4.6 MHz) | pole near 3 MHz |
 
-At tt the step 255 to 256 settles to within 0.1 mV (about half an LSB) in 5.7 ns, the full-scale step 0 to 511 in 12.3 ns and 511 to 0 in 4.0 ns. From bias_en rising, vtn and vtp settle at code 256 within 10.8 ns. The voltage steps fall smoothly from 1.10 to 0.92 of their mean from code 0 to 511, with no jump at any carry.
+The filter resistor was raised from 250 to 400 kOhm after that run, which scales the time constant to about 53 ns (3.0 MHz). That figure is scaled, not simulated.
+
+The ring bench at tt ran before the DAC currents were scaled by 4. In the same operating-point deck the earlier bias gave 0.263 to 0.587 V on vtn and 0.438 to 0.098 V on vtp, so the present window is 3 mV shorter on vtn and 9 mV shorter on vtp at code 511. From the ring's slope there, the trim range at band 0 should fall by about 0.2 %, from 12.7 to about 12.5 %. That is an estimate, and the ring bench was not rerun.
 
 ## Open points
-- The LSB goes above 0.03 % at band 31 at ss and ff (by up to 6 %), because the ring's trim gain rises by 5 to 7 % from band 0 to band 31 and the LSB bows by 1.26 to 1.4 over the codes at each corner.
-- Mismatch is not modelled in this kit, so the binary MSB has no measured DNL. A unary top segment would be the first change if a seeded mismatch run shows a non-monotonic carry.
+- The code-by-code LSB and monotonicity over all 512 codes were not measured. The operating points at codes 0, 1, 2, 128, 255, 256 and 511 move in order, and the binary DAC steers every unit from sources that keep running, but the carries were not swept.
+- Only tt was run. The corner tracking of the window is described in the note on corner tracking, for the earlier sizes.
+- With the capacitor at about 200 fF in all, kT/C on the trim gates is about 0.14 mV rms, a fifth of an LSB, where the design review asked for a pF-class capacitor. A larger capacitor needs a buffer that drives it from the DAC output while bypassed.
+- The filter pole and the bias noise have not been fed to the jitter estimate.

@@ -25,3 +25,8 @@ The bias is designed for fixed footers and headers of 1.25 times the main invert
 | 20 | 36 | 22 | 3.3 % | 0.0055 to 0.0067 % (128-code steps) |
 
 The last row is the ring with its present footers, which the bias cannot serve. Band 0 with the 20 and 54 fin footers runs about 6 % slower at code 0 than the 28 and 18 fin ring at zero trim.
+
+## Present sizes
+The ring kept its 36-fin fixed footers and headers, and its trim devices went from 22 to 30 fins. The bias now spans a gate window of about 0.33 V at tt (Rtrim_n 52 kOhm, Rtrim_p 41.6 kOhm), from just below threshold into the flat upper end of the trim curve. The ring bench at tt (schematic, commit d47f656 plus the changes in this clone) gives a range of 12.7 % at band 0 and up to 14.4 % at band 11 between codes 0 and 511, a mean LSB of 0.0249 to 0.0282 %.
+
+The table above measured the LSB code by code. We have not done that for the present sizes. From the sweep above, the local LSB at the ends of such a wide window can differ from the mean by a factor of about 1.8 to 3, so the mean figure does not show that every code meets 0.02 to 0.03 %.

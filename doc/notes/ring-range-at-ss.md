@@ -19,3 +19,5 @@ at ss (0.665 V, 105 C) the starved stage drives it slowly.
 
 Single points after the change (stand-in bias, real injector and phase buffers): 5.10 GHz at ss in band 0
 at full trim, a first band step of 6.2 % there, and 2.99 GHz at ff in band 31 at zero trim.
+
+Later the keepers went to 10 fins for the latched start, the trim devices to 30 fins, and the band unit to 0.7 fF with corrected bit weights. The note on the ring's results has the present figures.
