@@ -29,7 +29,7 @@ with the entry in ``signoff/pending`` that keeps it open.
      - serious
      - Count the neighbouring band and keep the nearer. A calibration failure needs a trim end, not
        an end band. Trim range at least 12 %.
-     - ring bench ``trim_range_min_pct``; model cold start and the cocotb case are pending (``model``,
+     - ring bench ``trim_range_pct``; model cold start and the cocotb case are pending (``model``,
        ``logic``)
    * - 3
      - Tracking bandwidth of 1.5 MHz with a 0.05 % LSB and G = 96.
