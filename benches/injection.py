@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -17,20 +18,24 @@ PHASE_NODES = ["n0", "p1", "n2", "p3", "n4", "p5", "n6", "p7",
 TARGET_PERIOD = 250e-12
 PROBE_BANDS = (0, 12)
 TRIM_CODE = 256                   # mid-code
-STRENGTH_CODE = {"tt": 3, "ss": 2, "ff": 3}
+STRENGTH_CODE = {"tt": 1, "ss": 0, "ff": 1}
 SWEEP_POINTS = 8
 BETA_OFFSET_UI = 0.04
-WARMUP_PERIODS = 4.5              # slow settling of the ring, once, before the snapshot
+TRAIN_EDGES = 2                   # reference edges before the measured one
+TRAIN_START_PERIODS = 1.0         # from the rough start to the first edge of the train
 RESTART_PERIODS = 0.15            # from the snapshot to the first injection
+SWEEP_CENTRE_PERIODS = 0.65       # from the snapshot to the middle of the swept edges
 PULSE_ESTIMATE_UI = 0.7           # buffer delay plus pulse, for placing windows only
 SETTLE_PERIODS = 0.4              # from the end of the pulse to the measured window
+NATURAL_MARGIN_PERIODS = 2.0      # four edges of every node cover the last window
 WINDOW_CROSSINGS = 8              # ring crossings compared in each injected run
 REF_RISE = 20e-12
 REF_RESISTANCE = 50.0
 STEP_TIMING = 1.25e-12
 STEP_FREQUENCY = 3e-12
 EDGE_SPREAD_LIMIT_UI = 0.02
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+PULSE_SETTLE_UI = 0.01            # the last two pulses of the train must agree this closely
+OSDI = "asap7/models/osdi/bsimcmg.osdi"  # under $PDK_ROOT
 
 # nodes held by the bench's sources, and the enable latch, which differs between runs;
 # the operating point sets them. A restart without the operating point (uic) was tried and
@@ -47,9 +52,13 @@ class MeasureError(Exception):
 # MEASUREMENT ARITHMETIC
 
 def check_log(log):
-    # a singular matrix inside gmin stepping is only a warning, and the stepping goes on
+    # A singular matrix inside gmin stepping is only a warning, and the stepping goes on. A failed
+    # gmin stepping is fatal only when source stepping does not complete the operating point after it.
+    gmin = list(re.finditer(r"gmin stepping failed", log, re.I))
+    if gmin and not re.search(r"source stepping completed", log[gmin[-1].end():], re.I):
+        raise MeasureError("simulation log: gmin stepping failed with no source stepping after it")
     for pattern in (r"^[ \t]*error", r"failed!", r"aborted", r"timestep too small",
-                    r"no such vector", r"gmin stepping failed", r"source stepping failed"):
+                    r"no such vector", r"source stepping failed"):
         match = re.search(pattern, log, re.I | re.M)
         if match:
             start = log.rfind("\n", 0, match.start()) + 1
@@ -219,6 +228,21 @@ def figures(sweep_phases, sweep_shifts, beta_points):
             "pulse_cap_ui": largest}
 
 
+def steady_width(widths, period):
+    """Width of the last pulse of a train, once it agrees with the one before."""
+    widths = np.asarray(widths, dtype=float).ravel()
+    if widths.size < 2:
+        raise MeasureError("at least two pulses are needed")
+    if not (np.all(np.isfinite(widths)) and math.isfinite(period) and period > 0):
+        raise MeasureError("pulse width or period not finite")
+    if np.any(widths <= 0) or np.any(widths >= period):
+        raise MeasureError("pulse width outside one period")
+    if abs(widths[-1] - widths[-2]) > PULSE_SETTLE_UI * period:
+        raise MeasureError("pulse width still moving over the train (%.1f then %.1f ps)"
+                           % (widths[-2] * 1e12, widths[-1] * 1e12))
+    return float(widths[-1])
+
+
 def restart_lines(snapshot):
     """.ic lines of a node-voltage snapshot, less the driven nodes and the enable latch."""
     try:
@@ -246,14 +270,17 @@ def control_levels(band, strength, inject):
     return levels
 
 
-def source_lines(band, strength, inject, ref_edge):
+def source_lines(band, strength, inject, ref_edge, ref_period=None):
     lines = ["Vdd vdd 0 {vdd}"]
     for node, bit in control_levels(band, strength, inject).items():
         lines.append("V%s %s 0 %s" % (node, node, "{vdd}" if bit else "0"))
     if ref_edge is None:
         lines.append("Vref refsrc 0 0")
-    else:
+    elif ref_period is None:
         lines.append("Vref refsrc 0 PWL(0 0 %.6e 0 %.6e {vdd})" % (ref_edge, ref_edge + REF_RISE))
+    else:
+        lines.append("Vref refsrc 0 PULSE(0 {vdd} %.6e %.6e %.6e %.6e %.6e)"
+                     % (ref_edge, REF_RISE, REF_RISE, ref_period / 2 - REF_RISE, ref_period))
     lines.append("Rref refsrc ref %g" % REF_RESISTANCE)
     return lines
 
@@ -273,7 +300,7 @@ def initial_lines():
 
 
 def deck(header, netlist, band, strength, inject, ref_edge, stop, step, measures,
-         initial=None, snapshot=None):
+         initial=None, snapshot=None, ref_period=None):
     ring_ports = " ".join("p%d" % k for k in range(8)) + " " + " ".join("n%d" % k for k in range(8))
     band_ports = " ".join("band%d" % k for k in range(5))
     trim_ports = " ".join("trim%d" % k for k in range(9))
@@ -292,7 +319,7 @@ def deck(header, netlist, band, strength, inject, ref_edge, stop, step, measures
              ".ends",
              "",
              "* SOURCES"]
-    lines += source_lines(band, strength, inject, ref_edge)
+    lines += source_lines(band, strength, inject, ref_edge, ref_period)
     lines += ["",
               "* BLOCKS",
               "Xbias bias_en %s vtn vtp vdd 0 bias" % trim_ports,
@@ -334,9 +361,10 @@ class Bench:
         self.runs = 0
         self.steps = 0
 
-    def simulate(self, name, band, inject, ref_edge, stop, step, measures, names, snapshot=None):
+    def simulate(self, name, band, inject, ref_edge, stop, step, measures, names, snapshot=None,
+                 ref_period=None):
         text = deck(self.header, self.netlist, band, self.strength, inject, ref_edge, stop, step,
-                    measures, self.restart, snapshot)
+                    measures, self.restart, snapshot, ref_period)
         (self.folder / (name + ".sp")).write_text(text)
         result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.folder,
                                 capture_output=True, text=True)
@@ -378,12 +406,25 @@ class Bench:
         band = min(max(int(round((TARGET_PERIOD - period_low) / per_code)), 0), 31)
         return band, period_low + per_code * band, per_code
 
-    def warm_up(self, band, period_guess):
-        name = "warmup%d" % band
-        period = self.free_period(name, band, WARMUP_PERIODS * period_guess, 1.15 * period_guess,
-                                  name + ".ic")
+    def train(self, band, period):
+        """Reference edges every 8 periods with injection on, as in the loop, and a snapshot
+        SWEEP_CENTRE_PERIODS before the next edge would come. Returns the width of each pulse."""
+        first = TRAIN_START_PERIODS * period
+        spacing = 8 * period
+        stop = first + TRAIN_EDGES * spacing - SWEEP_CENTRE_PERIODS * period
+        names, measures = [], []
+        for index in range(1, TRAIN_EDGES + 1):
+            names += ["w_start%d" % index, "w_end%d" % index]
+            measures.append(edge_measure(names[-2], "xinj.gpa", self.half, "fall", index, 0.0))
+            measures.append(edge_measure(names[-1], "xinj.gpa", self.half, "rise", index, 0.0))
+        name = "train%d" % band
+        self.restart = None
+        values = self.simulate(name, band, True, first - REF_RISE / 2, stop, STEP_FREQUENCY,
+                               measures, names, name + ".ic", spacing)
+        widths = [values["w_end%d" % index] - values["w_start%d" % index]
+                  for index in range(1, TRAIN_EDGES + 1)]
         self.restart = restart_lines((self.folder / (name + ".ic")).read_text())
-        return period
+        return widths
 
     def natural(self, band, period, stop):
         start = 0.0
@@ -433,22 +474,26 @@ def measure_window(instant, period):
 def run(header, netlist, folder, corner, vdd, report):
     bench = Bench(header, netlist, folder, corner, vdd, report)
 
-    # BAND NEAR 4 GHZ AND A SETTLED START
+    # BAND NEAR 4 GHZ
     band, period_guess, per_code = bench.choose_band()
-    period_warm = bench.warm_up(band, period_guess)
     # the period bends upwards over the band code, so the straight line can miss by one code
     if per_code is not None:
-        step = int(round((period_warm - TARGET_PERIOD) / per_code))
-        step = max(-1, min(1, step))
+        longest = 1.15 * period_guess
+        period_check = bench.free_period("check%d" % band, band, 2.1 * longest + 0.8 * period_guess,
+                                         longest)
+        step = max(-1, min(1, int(round((period_check - TARGET_PERIOD) / per_code))))
         if step and 0 <= band - step <= 31:
             band -= step
-            period_warm = bench.warm_up(band, period_warm - step * per_code)
+            period_check -= step * per_code
+        period_guess = period_check
 
-    # FREE-RUNNING EDGES
-    first = RESTART_PERIODS * period_warm
-    latest = first + 1.05 * period_warm
-    natural = bench.natural(band, period_warm, measure_window(latest, period_warm)
-                            + 2.0 * period_warm)
+    # TRAIN OF REFERENCE EDGES AND FREE-RUNNING EDGES
+    train_widths = bench.train(band, period_guess)
+    report("pulse widths over the train %s ps" % " ".join("%.1f" % (w * 1e12) for w in train_widths))
+    first = RESTART_PERIODS * period_guess
+    latest = first + 1.05 * period_guess
+    natural = bench.natural(band, period_guess, measure_window(latest, period_guess)
+                            + NATURAL_MARGIN_PERIODS * period_guess)
     rising = natural[("n0", "rise")]
     period = period_from_edges(rising)
     anchor = rising[np.searchsorted(rising, first)]
@@ -473,6 +518,7 @@ def run(header, netlist, folder, corner, vdd, report):
         phases.append(phase)
         shifts.append(shift)
         width = probe if probe is not None else width
+    width = steady_width(train_widths + [width], period)
 
     # BOTH SIDES OF THE STABLE POINT
     zero = lock_point(phases, shifts)
@@ -483,18 +529,27 @@ def run(header, netlist, folder, corner, vdd, report):
         beta_points.append((phase, shift))
 
     result = figures(phases, shifts, beta_points)
+    result.update({"lock_point_ui": zero, "pulse_width_ps": width * 1e12,
+                   "pulse_width_t": width / period, "band": band, "strength": bench.strength,
+                   "period_ps": period * 1e12})
     report("corner %s band %d strength %d period %.2f ps (%.3f GHz) stable point %+.4f UI"
            % (corner, band, bench.strength, period * 1e12, 1e-9 / period, zero))
-    report("pulse width %.2f ps, %.1f %% of the period" % (width * 1e12, 100 * width / period))
+    report("steady pulse width %.2f ps, %.3f of the period" % (width * 1e12, width / period))
     report("ngspice runs %d, time points %d" % (bench.runs, bench.steps))
     return result
 
 
-def write_spiceinit(folder):
-    path = folder / ".spiceinit"
-    if path.exists():
+def write_spiceinit(folder, environ=os.environ):
+    """Start-up file for a hand run. Under signoff, SPICE_USERINIT_DIR already names one."""
+    if environ.get("SPICE_USERINIT_DIR"):
         return
-    path.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi %s\n" % OSDI)
+    if not environ.get("PDK_ROOT"):
+        raise MeasureError("PDK_ROOT is not set")
+    models = Path(environ["PDK_ROOT"]) / OSDI
+    if not models.is_file():
+        raise MeasureError("%s does not exist" % models)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                       "osdi %s\n" % models)
 
 
 def main():
@@ -514,7 +569,6 @@ def main():
         print("supply voltage not found", file=sys.stderr)
         return 2
     folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
     details = open(folder / "injection.txt", "w")
 
     def report(text):
@@ -522,12 +576,16 @@ def main():
         details.write(text + "\n")
 
     try:
+        write_spiceinit(folder)
         result = run(header, netlist, folder, corner, float(vdd_text), report)
     except MeasureError as error:
         report("injection bench failed: %s" % error)
         return 1
-    for name in ("pmax_ui", "beta", "lock_range_pct", "pulse_cap_ui"):
+    for name in ("pmax_ui", "beta", "lock_range_pct", "pulse_cap_ui", "lock_point_ui",
+                 "pulse_width_ps", "pulse_width_t", "band", "strength"):
         print("%s = %.6g" % (name, result[name]))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("cpu_min = %.3g" % ((used.ru_utime + used.ru_stime) / 60))
     return 0
 
 

@@ -1,4 +1,4 @@
-* injector: reference buffer and pulse injection into ring stage 0
+* injector: reference buffer and pulse injection into ring stages 7 and 0
 
 * INVERTER
 .subckt injector_inv a y vdd vss nfin=2
@@ -47,139 +47,84 @@ Cwxn2 xn2 vss {cwire}
 .ends
 
 * PULL-UP AND PULL-DOWN SEGMENTS
-* base 4 fins, str0 adds 1 and str1 adds 2, so the codes give 4 to 7 fins; beyond 7 the retard
-* breaks the 0.08 UI cap while the advance hardly grows
-.subckt injector_pull_up node gbase gstr0 gstr1 vdd
-Nbase node gbase vdd vdd pmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}
-Nstr0 node gstr0 vdd vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
-Nstr1 node gstr1 vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+* A switch from the rail holds the node there, which retards an edge, while a follower from the same
+* rail pre-charges the node from the far rail and fades near mid-swing, which advances one. The switch
+* alone gave 1.5 times more retard than advance, and the mix brings the two close. The base segment
+* has a 2-fin switch and a 4-fin follower, str0 adds a 1-fin follower and str1 one fin of each.
+.subckt injector_pull_up node gpbase gpstr1 gnbase gnstr0 gnstr1 vdd vss
+Npbase node gpbase vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+Npstr1 node gpstr1 vdd vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
+Nnbase vdd gnbase node vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}
+Nnstr0 vdd gnstr0 node vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
+Nnstr1 vdd gnstr1 node vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 .ends
 
-.subckt injector_pull_down node gbase gstr0 gstr1 vss
-Nbase node gbase vss vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}
-Nstr0 node gstr0 vss vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
-Nstr1 node gstr1 vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+.subckt injector_pull_down node gnbase gnstr1 gpbase gpstr0 gpstr1 vdd vss
+Nnbase node gnbase vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
+Nnstr1 node gnstr1 vss vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
+Npbase vss gpbase node vdd pmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}
+Npstr0 vss gpstr0 node vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
+Npstr1 vss gpstr1 node vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 .ends
 
 * DUMMY SEGMENTS
-* One device, held off, stands for the three segments: the same 7 fins and the junction perimeter of
-* three devices, so the node load matches while the simulation carries a third of the devices.
-.subckt injector_up_dummy node vdd
-Nup node vdd vdd vdd pmos_lvt nfin=7 l=21n asej={7*27n*44n} adej={7*27n*44n} psej={2*(7*27n+3*44n)} pdej={2*(7*27n+3*44n)}
+* One switch and one follower, held off, stand for the segments of each kind: the same fins and
+* the junction perimeter of the devices they replace, so the node load matches with fewer devices.
+.subckt injector_up_dummy node vdd vss
+Nswitch node vdd vdd vdd pmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+2*44n)} pdej={2*(3*27n+2*44n)}
+Nfollow vdd vss node vss nmos_lvt nfin=6 l=21n asej={6*27n*44n} adej={6*27n*44n} psej={2*(6*27n+3*44n)} pdej={2*(6*27n+3*44n)}
 .ends
 
-.subckt injector_down_dummy node vss
-Ndown node vss vss vss nmos_lvt nfin=7 l=21n asej={7*27n*44n} adej={7*27n*44n} psej={2*(7*27n+3*44n)} pdej={2*(7*27n+3*44n)}
+.subckt injector_down_dummy node vdd vss
+Nswitch node vss vss vss nmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+2*44n)} pdej={2*(3*27n+2*44n)}
+Nfollow vss vdd node vdd pmos_lvt nfin=6 l=21n asej={6*27n*44n} adej={6*27n*44n} psej={2*(6*27n+3*44n)} pdej={2*(6*27n+3*44n)}
 .ends
 
-* REPLICA OF THE RING STAGE
-* Device for device the ring's own stage, so the pulse width tracks the period; keep it equal to circuits/ring.sp.
-.subckt injector_replica_inverter a y vsp vsn vdd vss nfin=16 l=30n
-Nn y a vsn vss nmos_lvt nfin={nfin} l={l} asej={nfin*27n*44n} adej={nfin*27n*44n} psej={2*(nfin*27n+44n)} pdej={2*(nfin*27n+44n)}
-Np y a vsp vdd pmos_lvt nfin={nfin} l={l} asej={nfin*27n*44n} adej={nfin*27n*44n} psej={2*(nfin*27n+44n)} pdej={2*(nfin*27n+44n)}
+* RING-NODE LOAD
+* What a ring node carries besides its own stage: the phase buffer input and the dummy segments.
+.subckt injector_node_load node vdd vss
+Xbuffer node sink vdd vss injector_inv nfin=8
+Xup node vdd vss injector_up_dummy
+Xdown node vdd vss injector_down_dummy
+Cwsink sink vss {cwire}
+Cwnode node vss {cwire}
 .ends
 
-.subckt injector_replica_band node band0 band1 band2 band3 band4 vss
-C0 node s0 {0.8f*cap_scale}
-N0 s0 band0 vss vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
-C1 node s1 {1.6f*cap_scale}
-N1 s1 band1 vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
-C2 node s2 {3.2f*cap_scale}
-N2 s2 band2 vss vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}
-C3 node s3 {6.4f*cap_scale}
-N3 s3 band3 vss vss nmos_lvt nfin=8 l=21n asej={8*27n*44n} adej={8*27n*44n} psej={2*(8*27n+44n)} pdej={2*(8*27n+44n)}
-C4 node s4 {12.8f*cap_scale}
-N4 s4 band4 vss vss nmos_lvt nfin=16 l=21n asej={16*27n*44n} adej={16*27n*44n} psej={2*(16*27n+44n)} pdej={2*(16*27n+44n)}
-Cw0 s0 vss {cwire}
-Cw1 s1 vss {cwire}
-Cw2 s2 vss {cwire}
-Cw3 s3 vss {cwire}
-Cw4 s4 vss {cwire}
-.ends
-
-.subckt injector_replica_stage inp inn outp outn band0 band1 band2 band3 band4 vtn vtp vdd vss
-* 20 fins, above the 16 that 0.35 ps of stage-delay sigma needs, so the buffer and injector loads
-* weigh less; near-minimum channel because 4.0 GHz at ss needs the speed
-Xmainp inp outp vsp vsn vdd vss injector_replica_inverter nfin=20 l=21n
-Xmainn inn outn vsp vsn vdd vss injector_replica_inverter nfin=20 l=21n
-* keepers at a fifth of the main pair hold the rails complementary without stalling the edge
-Xkeepp outn outp vsp vsn vdd vss injector_replica_inverter nfin=4 l=21n
-Xkeepn outp outn vsp vsn vdd vss injector_replica_inverter nfin=4 l=21n
-
-* fixed footer and header set the slowest trim; the trimmed pair adds about 13 % of frequency
-* at full gate drive, and 30 nm keeps their flicker noise down
-Nfixn vsn vdd vss vss nmos_lvt nfin=36 l=30n asej={36*27n*44n} adej={36*27n*44n} psej={2*(36*27n+44n)} pdej={2*(36*27n+44n)}
-Ntrimn vsn vtn vss vss nmos_lvt nfin=22 l=30n asej={22*27n*44n} adej={22*27n*44n} psej={2*(22*27n+44n)} pdej={2*(22*27n+44n)}
-Nfixp vsp vss vdd vdd pmos_lvt nfin=36 l=30n asej={36*27n*44n} adej={36*27n*44n} psej={2*(36*27n+44n)} pdej={2*(36*27n+44n)}
-Ntrimp vsp vtp vdd vdd pmos_lvt nfin=22 l=30n asej={22*27n*44n} adej={22*27n*44n} psej={2*(22*27n+44n)} pdej={2*(22*27n+44n)}
-
-Xbandp outp band0 band1 band2 band3 band4 vss injector_replica_band
-Xbandn outn band0 band1 band2 band3 band4 vss injector_replica_band
-Cwvsp vsp vss {cwire}
-Cwvsn vsn vss {cwire}
-.ends
-
-* REPLICA RING STAGES
-* Three ring stages, each output carrying two more ring-node loads (next stage input, phase buffer
-* input, band bank, dummy segments and wire), give about half the ring period: 0.49 to 0.51 over
-* bands 0 to 16 at tt, 0.52 at ss and 0.47 at ff near 4 GHz. Two stages with heavier loads drifted
-* by 30 % over the bands. The next-stage load copies the ring's 20-fin main inverter.
+* PULSE WIDTH REPLICA
+* Seven of the ring's own stages in a chain, each node loaded like a ring node, delay the reference edge
+* by 7/16 of the period. The squaring inverters and the pulse gate add the rest of half a period.
 .subckt injector_replica inp inn outp outn band0 band1 band2 band3 band4 vtn vtp vdd vss
-Xs1 inp inn ap an band0 band1 band2 band3 band4 vtn vtp vdd vss injector_replica_stage
-Xs2 ap an bp bn band0 band1 band2 band3 band4 vtn vtp vdd vss injector_replica_stage
-Xs3 bp bn outp outn band0 band1 band2 band3 band4 vtn vtp vdd vss injector_replica_stage
-Xnap ap nxap vdd vss vdd vss injector_replica_inverter nfin=20 l=21n m=2
-Xbap ap bxap vdd vss vdd vss injector_replica_inverter nfin=8 l=21n m=2
-Xcap ap band0 band1 band2 band3 band4 vss injector_replica_band m=2
-Xuap ap vdd injector_up_dummy m=2
-Xdap ap vss injector_down_dummy m=2
-Xnan an nxan vdd vss vdd vss injector_replica_inverter nfin=20 l=21n m=2
-Xban an bxan vdd vss vdd vss injector_replica_inverter nfin=8 l=21n m=2
-Xcan an band0 band1 band2 band3 band4 vss injector_replica_band m=2
-Xuan an vdd injector_up_dummy m=2
-Xdan an vss injector_down_dummy m=2
-Xnbp bp nxbp vdd vss vdd vss injector_replica_inverter nfin=20 l=21n m=2
-Xbbp bp bxbp vdd vss vdd vss injector_replica_inverter nfin=8 l=21n m=2
-Xcbp bp band0 band1 band2 band3 band4 vss injector_replica_band m=2
-Xubp bp vdd injector_up_dummy m=2
-Xdbp bp vss injector_down_dummy m=2
-Xnbn bn nxbn vdd vss vdd vss injector_replica_inverter nfin=20 l=21n m=2
-Xbbn bn bxbn vdd vss vdd vss injector_replica_inverter nfin=8 l=21n m=2
-Xcbn bn band0 band1 band2 band3 band4 vss injector_replica_band m=2
-Xubn bn vdd injector_up_dummy m=2
-Xdbn bn vss injector_down_dummy m=2
-Xnoutp outp nxoutp vdd vss vdd vss injector_replica_inverter nfin=20 l=21n m=2
-Xboutp outp bxoutp vdd vss vdd vss injector_replica_inverter nfin=8 l=21n m=2
-Xcoutp outp band0 band1 band2 band3 band4 vss injector_replica_band m=2
-Xuoutp outp vdd injector_up_dummy m=2
-Xdoutp outp vss injector_down_dummy m=2
-Xnoutn outn nxoutn vdd vss vdd vss injector_replica_inverter nfin=20 l=21n m=2
-Xboutn outn bxoutn vdd vss vdd vss injector_replica_inverter nfin=8 l=21n m=2
-Xcoutn outn band0 band1 band2 band3 band4 vss injector_replica_band m=2
-Xuoutn outn vdd injector_up_dummy m=2
-Xdoutn outn vss injector_down_dummy m=2
-Cxap ap vss {2*cwire}
-Cxan an vss {2*cwire}
-Cxbp bp vss {2*cwire}
-Cxbn bn vss {2*cwire}
-Cxoutp outp vss {2*cwire}
-Cxoutn outn vss {2*cwire}
-Cwap ap vss {cwire}
-Cwan an vss {cwire}
-Cwbp bp vss {cwire}
-Cwbn bn vss {cwire}
-Cwnxap nxap vss {cwire}
-Cwbxap bxap vss {cwire}
-Cwnxan nxan vss {cwire}
-Cwbxan bxan vss {cwire}
-Cwnxbp nxbp vss {cwire}
-Cwbxbp bxbp vss {cwire}
-Cwnxbn nxbn vss {cwire}
-Cwbxbn bxbn vss {cwire}
-Cwnxoutp nxoutp vss {cwire}
-Cwbxoutp bxoutp vss {cwire}
-Cwnxoutn nxoutn vss {cwire}
-Cwbxoutn bxoutn vss {cwire}
+Xs1 inp inn ap an band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
+Xs2 ap an bp bn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
+Xs3 bp bn cp cn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
+Xs4 cp cn dp dn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
+Xs5 dp dn ep en band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
+Xs6 ep en fp fn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
+Xs7 fp fn outp outn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
+Xlap ap vdd vss injector_node_load
+Xlan an vdd vss injector_node_load
+Xlbp bp vdd vss injector_node_load
+Xlbn bn vdd vss injector_node_load
+Xlcp cp vdd vss injector_node_load
+Xlcn cn vdd vss injector_node_load
+Xldp dp vdd vss injector_node_load
+Xldn dn vdd vss injector_node_load
+Xlep ep vdd vss injector_node_load
+Xlen en vdd vss injector_node_load
+Xlfp fp vdd vss injector_node_load
+Xlfn fn vdd vss injector_node_load
+Xloutp outp vdd vss injector_node_load
+Xloutn outn vdd vss injector_node_load
+* the last stage sees a ring stage input, as every other stage does, and one more phase buffer
+* input that stretches the pulse by about 1 % of the period
+Xnext outp nextp vdd vss injector_inv nfin=20
+Xnextn outn nextn vdd vss injector_inv nfin=20
+Xextrap outp extrap vdd vss injector_inv nfin=8
+Xextran outn extran vdd vss injector_inv nfin=8
+Cwextrap extrap vss {cwire}
+Cwextran extran vss {cwire}
+Cwnextp nextp vss {cwire}
+Cwnextn nextn vss {cwire}
 .ends
 
 * INJECTOR
@@ -210,53 +155,56 @@ Xrep rrep rrepn dp dn band0 band1 band2 band3 band4 vtn vtp vdd vss injector_rep
 * The replica output is slow, so it is squared up before it ends the pulse.
 Xsq1 dp dpn vdd vss injector_inv nfin=2 $ light load on the replica node
 Xsq2 dpn dps vdd vss injector_inv nfin=4 $ one pulse gate input
-Xpg rclk dps enq plsb vdd vss injector_nand3 nfin=4 $ drives one 4-fin inverter
-Xpi plsb pls vdd vss injector_inv nfin=4 $ fanout of three segment gates
+Xpg rclk dps enq plsb vdd vss injector_nand3 nfin=4 $ drives one 8-fin inverter
+Xpi plsb pls vdd vss injector_inv nfin=8 $ fanout of three segment gates
 
 * SEGMENT DRIVERS
-* Each driver is sized to its segment, so the three segments switch together.
-* The pull-down gates follow the pull-up gates by one inverter, about 5 ps, which only widens the pull-down's reach.
-Xga pls vdd gpa vdd vss injector_nand2 nfin=4
+* Each driver is sized to the gates it drives, so the three segments switch together. The NMOS gates
+* follow the PMOS gates by one inverter, about 5 ps.
+Xga pls vdd gpa vdd vss injector_nand2 nfin=8
 Xg0 pls s0q gp0 vdd vss injector_nand2 nfin=2
-Xg1 pls s1q gp1 vdd vss injector_nand2 nfin=2
-Xha gpa gna vdd vss injector_inv nfin=4
+Xg1 pls s1q gp1 vdd vss injector_nand2 nfin=4
+Xha gpa gna vdd vss injector_inv nfin=8
 Xh0 gp0 gn0 vdd vss injector_inv nfin=2
-Xh1 gp1 gn1 vdd vss injector_inv nfin=2
+Xh1 gp1 gn1 vdd vss injector_inv nfin=4
 
 * TAPS
-* n0 is pulled up and p0 down, the natural direction of ph0's rising edge.
-Xupn0 n0 gpa gp0 gp1 vdd injector_pull_up
-Xdnn0 n0 vss injector_down_dummy
-Xupp0 p0 vdd injector_up_dummy
-Xdnp0 p0 gna gn0 gn1 vss injector_pull_down
-Xupn1 n1 vdd injector_up_dummy
-Xdnn1 n1 vss injector_down_dummy
-Xupp1 p1 vdd injector_up_dummy
-Xdnp1 p1 vss injector_down_dummy
-Xupn2 n2 vdd injector_up_dummy
-Xdnn2 n2 vss injector_down_dummy
-Xupp2 p2 vdd injector_up_dummy
-Xdnp2 p2 vss injector_down_dummy
-Xupn3 n3 vdd injector_up_dummy
-Xdnn3 n3 vss injector_down_dummy
-Xupp3 p3 vdd injector_up_dummy
-Xdnp3 p3 vss injector_down_dummy
-Xupn4 n4 vdd injector_up_dummy
-Xdnn4 n4 vss injector_down_dummy
-Xupp4 p4 vdd injector_up_dummy
-Xdnp4 p4 vss injector_down_dummy
-Xupn5 n5 vdd injector_up_dummy
-Xdnn5 n5 vss injector_down_dummy
-Xupp5 p5 vdd injector_up_dummy
-Xdnp5 p5 vss injector_down_dummy
-Xupn6 n6 vdd injector_up_dummy
-Xdnn6 n6 vss injector_down_dummy
-Xupp6 p6 vdd injector_up_dummy
-Xdnp6 p6 vss injector_down_dummy
-Xupn7 n7 vdd injector_up_dummy
-Xdnn7 n7 vss injector_down_dummy
-Xupp7 p7 vdd injector_up_dummy
-Xdnp7 p7 vss injector_down_dummy
+* n7 and n0 are pulled up, p7 and p0 down, the natural direction of ph0's rising edge and of the edge
+* one stage before it. The advance saturates near 0.05 UI in one stage, so two stages share the injection.
+* Stage 7 is used rather than stage 1 because taps on p1 and n1 made the cold operating point of the
+* ring bench report a singular matrix during gmin stepping, which the benches read as a failure.
+Xupn0 n0 gpa gp1 gna gn0 gn1 vdd vss injector_pull_up
+Xdnn0 n0 vdd vss injector_down_dummy
+Xupp0 p0 vdd vss injector_up_dummy
+Xdnp0 p0 gna gn1 gpa gp0 gp1 vdd vss injector_pull_down
+Xupn1 n1 vdd vss injector_up_dummy
+Xdnn1 n1 vdd vss injector_down_dummy
+Xupp1 p1 vdd vss injector_up_dummy
+Xdnp1 p1 vdd vss injector_down_dummy
+Xupn2 n2 vdd vss injector_up_dummy
+Xdnn2 n2 vdd vss injector_down_dummy
+Xupp2 p2 vdd vss injector_up_dummy
+Xdnp2 p2 vdd vss injector_down_dummy
+Xupn3 n3 vdd vss injector_up_dummy
+Xdnn3 n3 vdd vss injector_down_dummy
+Xupp3 p3 vdd vss injector_up_dummy
+Xdnp3 p3 vdd vss injector_down_dummy
+Xupn4 n4 vdd vss injector_up_dummy
+Xdnn4 n4 vdd vss injector_down_dummy
+Xupp4 p4 vdd vss injector_up_dummy
+Xdnp4 p4 vdd vss injector_down_dummy
+Xupn5 n5 vdd vss injector_up_dummy
+Xdnn5 n5 vdd vss injector_down_dummy
+Xupp5 p5 vdd vss injector_up_dummy
+Xdnp5 p5 vdd vss injector_down_dummy
+Xupn6 n6 vdd vss injector_up_dummy
+Xdnn6 n6 vdd vss injector_down_dummy
+Xupp6 p6 vdd vss injector_up_dummy
+Xdnp6 p6 vdd vss injector_down_dummy
+Xupn7 n7 gpa gp1 gna gn0 gn1 vdd vss injector_pull_up
+Xdnn7 n7 vdd vss injector_down_dummy
+Xupp7 p7 vdd vss injector_up_dummy
+Xdnp7 p7 gna gn1 gpa gp0 gp1 vdd vss injector_pull_down
 
 Cwrefn refn vss {cwire}
 Cwrclk rclk vss {cwire}

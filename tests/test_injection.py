@@ -193,6 +193,65 @@ def test_figures_need_both_signs():
         injection.figures(phases, np.full(8, 0.01), [(-0.04, 0.0), (0.04, 0.02)])
 
 
+# PULSE TRAIN
+
+def test_steady_width_is_the_last_pulse():
+    widths = [126e-12, 119.5e-12, 119.0e-12]
+    assert injection.steady_width(widths, PERIOD) == pytest.approx(119.0e-12)
+    assert injection.steady_width([119.0e-12, 119.5e-12], PERIOD) == pytest.approx(119.5e-12)
+    assert injection.steady_width([119.5e-12, 119.0e-12], PERIOD) == pytest.approx(119.0e-12)
+
+
+def test_steady_width_rejects_a_moving_train_in_both_orders():
+    with pytest.raises(MeasureError):
+        injection.steady_width([126e-12, 103e-12], PERIOD)
+    with pytest.raises(MeasureError):
+        injection.steady_width([103e-12, 126e-12], PERIOD)
+
+
+@pytest.mark.parametrize("widths", [[120e-12], [], [120e-12, float("nan")], [120e-12, -1e-12],
+                                    [260e-12, 260e-12]])
+def test_steady_width_rejects_bad_widths(widths):
+    with pytest.raises(MeasureError):
+        injection.steady_width(widths, PERIOD)
+
+
+def test_reference_train_source():
+    line = injection.source_lines(8, 3, True, 65e-12, 2e-9)[-2]
+    fields = line.split("PULSE(")[1].rstrip(")").split()
+    assert fields[0] == "0" and fields[1] == "{vdd}"
+    delay, rise, fall, width, period = (float(value) for value in fields[2:])
+    assert (delay, rise, fall) == pytest.approx((65e-12, 20e-12, 20e-12))
+    assert width + rise == pytest.approx(1e-9)
+    assert period == pytest.approx(2e-9)
+    single = injection.source_lines(8, 3, True, 65e-12)[-2]
+    assert "PWL(0 0 6.500000e-11 0 8.500000e-11 {vdd})" in single
+
+
+# START-UP FILE
+
+def test_spiceinit_takes_the_kit_from_pdk_root(tmp_path):
+    models = tmp_path / "kit" / injection.OSDI
+    models.parent.mkdir(parents=True)
+    models.write_text("")
+    injection.write_spiceinit(tmp_path, {"PDK_ROOT": str(tmp_path / "kit")})
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert "set num_threads=1" in lines
+    assert "osdi %s" % models in lines
+
+
+def test_spiceinit_left_to_signoff(tmp_path):
+    injection.write_spiceinit(tmp_path, {"SPICE_USERINIT_DIR": str(tmp_path / "spice")})
+    assert not (tmp_path / ".spiceinit").exists()
+
+
+@pytest.mark.parametrize("environ", [{}, {"PDK_ROOT": ""}, {"PDK_ROOT": "/nokit"}])
+def test_spiceinit_without_a_kit_fails(tmp_path, environ):
+    with pytest.raises(MeasureError):
+        injection.write_spiceinit(tmp_path, environ)
+    assert not (tmp_path / ".spiceinit").exists()
+
+
 # LOGS
 
 LOG = """
@@ -227,6 +286,21 @@ def test_measures_missing_or_garbled(log):
 def test_log_errors(line):
     with pytest.raises(MeasureError):
         injection.check_log(LOG + line + "\n")
+
+
+def test_operating_point_rescued_by_source_stepping():
+    rescued = LOG + ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                     "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+                     "Note: Starting source stepping\nNote: Source stepping completed\n")
+    injection.check_log(rescued)
+
+
+@pytest.mark.parametrize("tail", ["Warning: Dynamic gmin stepping failed\n",
+                                  "Note: Source stepping completed\nWarning: True gmin stepping failed\n",
+                                  "Warning: True gmin stepping failed\nWarning: source stepping failed\n"])
+def test_operating_point_failures(tail):
+    with pytest.raises(MeasureError):
+        injection.check_log(LOG + tail)
 
 
 def test_restart_lines_leave_sources_and_enable_latch_free():

@@ -2,6 +2,7 @@
 """Phase response P(e) of the behavioural ring and injector: one injection into a free-running ring."""
 import argparse
 import math
+import os
 import pathlib
 import subprocess
 
@@ -12,7 +13,7 @@ from loop_report import crossings, read_raw
 HERE = pathlib.Path(__file__).resolve().parent
 
 DECK = """* one injection into the free-running behavioural ring
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include {kit}/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 cwire=0.15e-15 cap_scale=1 res_scale=1
 .param inj_level=0 ref_start=0.2n div_release=1n count_start=30n count_stop=31n
 .temp 25
@@ -51,14 +52,17 @@ parser.add_argument("--points", type=int, default=16)
 args = parser.parse_args()
 run = pathlib.Path(args.run_dir).resolve()
 run.mkdir(parents=True, exist_ok=True)
+kit = os.environ.get("PDK_ROOT")
+if not kit:
+    raise SystemExit("PDK_ROOT is not set")
 (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-                                "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+                                f"osdi {kit}/asap7/models/osdi/bsimcmg.osdi\n")
 
 results = []
 for point in range(args.points):
     start = point / args.points
     raw = run / f"response_{point}.raw"
-    deck = DECK.format(here=HERE, x=math.cos(2 * math.pi * start), y=math.sin(2 * math.pi * start), raw=raw.name)
+    deck = DECK.format(here=HERE, kit=kit, x=math.cos(2 * math.pi * start), y=math.sin(2 * math.pi * start), raw=raw.name)
     # the loop core drives inj_en from inj_level, so the window replaces that source
     deck = deck.replace(".include {}/loop_core.sp".format(HERE),
                         ".include loop_core_window.sp")

@@ -13,3 +13,5 @@ One heavily loaded stage also tracked the ring poorly across the bands, because 
 The replica is now three ring stages in a chain, each output carrying two more ring-node loads, and its output is squared by two inverters before it ends the pulse.
 The pulse-start clock has its own 8-fin driver.
 At tt the pulse is 0.49 to 0.51 of the period from band 0 to band 16.
+
+The three loaded stages were later replaced by seven of the ring's own stages with ring-node loads, and the squaring inverters were kept (see the note on the steady pulse).

@@ -9,7 +9,8 @@ The ring's waveform settles over several periods, and the floating bottom plates
 A phase response taken after one period of warm-up was about 5 % low.
 
 ## Fix
-The bench runs the ring free for six periods once, at 3 ps steps, and saves every node voltage with `wrnodev`.
+The bench settles the ring once, at 3 ps steps, and saves every node voltage with `wrnodev`.
+The settling run is now a train of reference edges with injection on, which also brings the pulse to its steady width (see the note on the steady pulse). It used to be six free-running periods.
 The free-running run and every injected run restart from that snapshot, with the nodes of the bench's sources and of the enable latch left to the operating point.
 After the snapshot the shift measured on successive edges agrees within 0.0001 UI from the second edge after the pulse.
 A restart without the operating point (`uic`) was tried to save the gmin stepping at ff, and dropped: the device-internal nodes then start at zero, and the bias outputs took several periods to recover (vtn moved from 0.24 V to 0.27 V over four periods).
