@@ -29,7 +29,7 @@ Xbuffer15 n7 ph15 aux15 vdd vss phase_buffer
 * DIVIDER, SAMPLER, MONITOR
 * aux0 carries the injected phase; div_rst and cnt_en are retimed on refb inside the blocks
 Xdiv8 aux0 refb div_rst div0 copy0 copy1 copy2 copy3 vdd vss div8
-Xsampler refb div0 copy1 copy2 copy3 copy0 dly0 dly1 dly2 dly3 bb_sample div_state0 div_state1 div_state2 div_state3 vdd vss sampler
+Xsampler refb div0 copy0 copy1 copy2 copy3 dly0 dly1 dly2 dly3 bb_sample div_state0 div_state1 div_state2 div_state3 vdd vss sampler
 * the monitor counts aux2 and synchronises its enable on aux10, half a period away
 Xclock2 aux2 clock2 vdd vss div8_clock_buffer
 Xclock10 aux10 clock10 vdd vss div8_clock_buffer

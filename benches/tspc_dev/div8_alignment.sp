@@ -57,7 +57,7 @@ Vdly1 dly1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vdly2 dly2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vdly3 dly3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 Xdivider aux0 refb div_rst div0 copy0 copy1 copy2 copy3 vdd 0 div8
-Xsampler refb div0 copy1 copy2 copy3 copy0 dly0 dly1 dly2 dly3 bb state0 state1 state2 state3 vdd 0 sampler
+Xsampler refb div0 copy0 copy1 copy2 copy3 dly0 dly1 dly2 dly3 bb state0 state1 state2 state3 vdd 0 sampler
 Xread_bb bb vdd 0 logic_in
 Xread0 state0 vdd 0 logic_in
 Xread1 state1 vdd 0 logic_in
