@@ -63,7 +63,8 @@ with the entry in ``signoff/pending`` that keeps it open.
      - The sampler also takes the divider's other three bits; any other pattern drops lock and
        re-aligns.
      - logic bench cases ``misalignment_k1`` to ``_k7`` (Icarus and Verilator, model at the typical
-       parameters); the circuit's aligned pattern still differs from the model's (``alignment_pattern``)
+       parameters); the circuit reads the model's aligned pattern 1110 at 400 and 500 MHz (divider
+       alignment testbench, tt, 3edd509); the seven other patterns were not run on the circuit
    * - 9
      - Lock asserted on a slowly slipping ring.
      - serious
@@ -99,8 +100,9 @@ with the entry in ``signoff/pending`` that keeps it open.
        revealing edge.
      - serious
      - Sample a copy of all four divider bits retimed half a ring cycle away from the measured edge.
-     - the sampler takes ``div_state[3:0]``; the model's pattern must follow the circuit's
-       (``review_r2``, ``alignment_pattern``)
+     - the sampler takes ``div_state[3:0]`` from copies retimed half a ring cycle away; the circuit
+       reads 1110 when aligned, the model's and the logic's pattern (divider alignment testbench, tt,
+       3edd509); logic bench cases ``misalignment_k1`` to ``_k7`` on the model
    * - R3
      - The deterministic jitter row measured at the preset trim cannot see the duty error, the
        sampler offset or the trim dither.

@@ -27,7 +27,7 @@ from the buffered reference.
 | dly[3:0] | in | delay trim of the sampled bit's clock, 0.59 ps a step on average (tt) |
 | refb | out | buffered reference for the logic |
 | bb_sample | out | sampled divider output at the reference's falling edge, 1 when the ring runs fast |
-| div_state[3:0] | out | the four divider bits taken half a ring cycle from the sampled edge; 0111 when aligned |
+| div_state[3:0] | out | divider bits q3 to q0 taken half a ring cycle from the sampled edge, 1110 when aligned |
 | cnt[10:0] | out | monitor count |
 | vdd, vss | supply | 0.7 V |
 

@@ -8,14 +8,14 @@ benches/tspc_dev/div8_alignment.sp drives the injector's two reference buffer st
 
 ## Results
 
-Schematic, tt, commit d47f656 plus the changes in this clone.
+Schematic, tt, commit 3edd509, where the top and this testbench wire copy k of the divider to div_state k. Before that commit the copies of q1 to q3 went to div_state0 to div_state2 and q0 to div_state3, and the same runs read 0111 for the same state.
 
 | Reference | div_rst delay after the rising edge (share of the period) | refb fall to q0 rise, two later edges (ps) | div_state[3:0] |
 |---|---|---|---|
-| 500 MHz | 0, 0.3, 0.5, 0.7, 0.95 | 47.95, 47.95 at every delay | 0111 at every delay |
-| 400 MHz | 0, 0.3, 0.5, 0.7, 0.95 | 47.95, 47.95 at every delay | 0111 at every delay |
+| 500 MHz | 0, 0.3, 0.5, 0.7, 0.95 | 47.96, 47.96 at every delay | 1110 at every delay |
+| 400 MHz | 0, 0.3, 0.5, 0.7, 0.95 | 47.95, 47.95 at every delay | 1110 at every delay |
 
-At a delay of half a period div_rst changes together with the falling edge, and the release then falls a reference cycle earlier or later, which leaves the same ring edge. The aligned pattern is therefore div_state[3:0] = 0111. The closed loop at tt (loop bench, the same commit and changes) also locked with the sample of the right sign after its release at reference cycle 1.
+At a delay of half a period div_rst changes together with the falling edge, and the release then falls a reference cycle earlier or later, which leaves the same ring edge. The aligned pattern is therefore div_state[3:0] = 1110 (q1 to q3 high, q0 low), which is the model's ALIGNED_STATE and the logic's parameter. The closed loop at tt (loop bench, commit d47f656 plus the divider changes) also locked with the sample of the right sign after its release at reference cycle 1.
 
 ## Limits of these runs
 

@@ -29,7 +29,7 @@ The divider holds 1111 while div_rst is high, so div8 pauses for the length of t
 
 ## State copies
 
-Four further flip-flops on clkb copy q0 to q3 half a ring cycle after each clk edge. The sampler takes these copies at the measured edge, half a ring cycle from any change. When aligned, the copies read q1 = q2 = q3 = 1 and q0 = 0 there, so div_state[3:0] = 0111 (div_state0 to div_state2 from q1 to q3, div_state3 from q0). A divider off by k ring cycles reads another of the eight Johnson states.
+Four further flip-flops on clkb copy q0 to q3 half a ring cycle after each clk edge. The sampler takes these copies at the measured edge, half a ring cycle from any change. When aligned, the copies read q1 = q2 = q3 = 1 and q0 = 0 there. The top wires copy k to div_state k, so an aligned divider reads div_state[3:0] = 1110, the model's ALIGNED_STATE. A divider off by k ring cycles reads another of the eight Johnson states.
 
 ## Illegal states
 
