@@ -18,6 +18,7 @@ EDGE = 20e-12
 SOURCE_OHMS = 50
 PRESET_ERROR = 0.002
 PHASE_ERROR_UI = 0.2
+PRESET_LIMIT = 0.01  # beyond the largest lock range that the architecture allows
 CYCLES = 20  # cap on the closed-loop run; lock is judged on its last MEASURE_CYCLES
 MEASURE_CYCLES = 4
 SETTLE_PS = 1
@@ -25,14 +26,17 @@ WARM_UP = 0.4e-9
 FREE_RUN = 1.0e-9
 ALIGN_CYCLE = 1
 LOGIC_DELAY = 30e-12
-STEP = "1.25p"
+# 125 steps a 250 ps ring period. The free-running search takes the same step, because the step moves
+# the free-running frequency.
+STEP = "2p"
 FIRST_EDGE_AFTER = 0.6e-9
 # Restarts that look for tracking's two codes. Each costs about 10 CPU-minutes, which the CPU table can't
 # hold in every signoff run, so signoff runs none and `make dj` runs three.
 TOGGLE_RUNS = int(os.environ.get("LOOP_TOGGLE_RUNS", "0"))
 TOGGLE_CYCLES = 12
-INJECTION_DELAY = 31e-12  # reference pad to the locked ph0 edge: 31 ps at tt, 35 at ss, 26 at ff
-SAMPLE_DELAY = 8  # sampler delay trim code, the middle of its range
+# Sampler delay trim code by corner, a register setting. Each step delays the sample clock by about
+# 0.6 ps and so lowers delta by as much; 8 is the middle of the range.
+SAMPLE_DELAY = {"tt": 4, "ss": 8, "ff": 4}
 
 
 # nodes held by the bench's own sources
@@ -49,7 +53,16 @@ def free_frequency(corner, band, code, lowest=None):
     three edges at the lowest frequency expected."""
     name = f"search_{band}_{code}"
     lowest = lowest or 0.9 * target()
-    return ring.sweep(corner, [(band, code)], lambda band: 0.1e-9 + 3.4 / lowest, name)[band, code]
+    control = [".control", "save v(ph0)", f"tran {STEP} {0.1e-9 + 3.4 / lowest:.4g} 0 {STEP}",
+               f"wrdata {name}.txt v(ph0)", "echo point search done", ".endc"]
+    text = run_ngspice(ring.deck(corner, "\n".join([ring.START, *control]), band=band, code=code), corner.folder, name)
+    if not echoed(text, "point"):
+        raise BenchError(f"search run at band {band} code {code} did not finish")
+    time, (value,) = read_wrdata(corner.folder / f"{name}.txt")
+    edges = measure.crossings(time, value, corner.vdd / 2)
+    if edges.size < 3:
+        raise BenchError(f"band {band} code {code}: {edges.size} rising edges, too few to measure")
+    return measure.mean_frequency(edges[1:], 1)
 
 
 def choose_codes(corner):
@@ -84,7 +97,16 @@ def choose_codes(corner):
             raise BenchError(f"frequency does not rise with the trim code in band {band}")
         code = following
     code = min(codes, key=lambda one: abs(codes[one] - goal))
+    check_preset(codes[code], band, code)
     return band, code, codes[code], slope
+
+
+def check_preset(frequency, band, code):
+    """A preset farther from 8 fref than any lock range can't lock, and the bench stops there."""
+    error = frequency / target() - 1
+    if abs(error) > PRESET_LIMIT:
+        raise BenchError(f"the nearest preset, band {band} trim {code}, runs at {frequency / 1e9:.4f} GHz, "
+                         f"{error * 100:+.2f} % from {target() / 1e9:.1f} GHz, beyond any lock range")
 
 
 # CLOSED-LOOP DECK
@@ -142,7 +164,7 @@ def sampler_balance(corner, steps=13):
              f"Vd0 d0src 0 PWL(0 0 {{{falling:.6e}+skew}} 0 {{{falling + EDGE:.6e}+skew}} {{vdd}})",
              "Xd0 d0src d0 vdd 0 logic_out",
              "Vd1 d1 0 0", "Vd2 d2 0 0", "Vd3 d3 0 0", "Vd4 d4 0 0",
-             *[f"Vdly{index} dly{index} 0 {corner.vdd if bit else 0}" for index, bit in enumerate(bits(SAMPLE_DELAY, 4))],
+             *[f"Vdly{index} dly{index} 0 {corner.vdd if bit else 0}" for index, bit in enumerate(bits(sample_delay(corner), 4))],
              "Xsampler refb d0 d1 d2 d3 d4 dly0 dly1 dly2 dly3 q0 q1 q2 q3 q4 vdd 0 sampler",
              "Xread q0 vdd 0 logic_in",
              ".control"]
@@ -152,7 +174,7 @@ def sampler_balance(corner, steps=13):
     # one run per step; the interval halves each time on the sign of the sampled bit
     for step in range(steps):
         skew = (low + high) / 2
-        deck = "\n".join(lines + [f"alterparam skew={skew:.6e}", "reset", f"tran {STEP} {falling + 0.6e-9:.6e} uic",
+        deck = "\n".join(lines + [f"alterparam skew={skew:.6e}", "reset", f"tran {STEP} {falling + 0.6e-9:.6e} 0 {STEP} uic",
                                    "wrdata balance.txt v(q0) v(xsampler.db) v(xsampler.sclk)", "echo point done", ".endc", ".end"])
         text = run_ngspice(deck, corner.folder, "balance")
         if not echoed(text, "point"):
@@ -169,6 +191,18 @@ def sampler_balance(corner, steps=13):
     if high - low > 0.1e-12 or low <= floor + 1e-12 or high >= ceiling - 1e-12:
         raise BenchError("sampler balance did not converge inside the search window")
     return float(data_edge[-1] - clock_edge[-1])
+
+
+def sample_delay(corner):
+    if corner.name not in SAMPLE_DELAY:
+        raise BenchError(f"no sampler delay code for corner {corner.name}")
+    return SAMPLE_DELAY[corner.name]
+
+
+def first_reference_edge(anchor, lock_point_ui, period):
+    """First reference edge for a ring that runs PHASE_ERROR_UI early against the lock point, given a
+    free-running ring edge (anchor) and the lock point as the ring edge's lag on the reference."""
+    return anchor + (PHASE_ERROR_UI - lock_point_ui) * period
 
 
 def bits(value, count):
@@ -192,7 +226,7 @@ def loop_deck(corner, band, code, strength, first_edge, model, start, control, c
     static = {f"band{index}": bit for index, bit in enumerate(bits(band, 5))}
     static |= {f"str{index}": bit for index, bit in enumerate(bits(strength, 2))}
     static |= {"inj_en": 1, "bias_en": 1, "bypass": 0}
-    static |= {f"dly{index}": bit for index, bit in enumerate(bits(SAMPLE_DELAY, 4))}
+    static |= {f"dly{index}": bit for index, bit in enumerate(bits(sample_delay(corner), 4))}
     for name, bit in static.items():
         lines += [f"V{name} {name}_src 0 {vdd if bit else 0}", f"X{name} {name}_src {name} vddl 0 logic_out"]
     # The divider is held in reset and released just after a reference edge, as the logic's align
@@ -268,7 +302,8 @@ def settle_control(corner, first_edge, probes, cap=CYCLES, monitor=True, name="l
         f"let mark = {first_edge - 0.25 * period:.6e}",
         "let cycle = 0", "let calm = 0", "let lag = 0", "let window = 0", "let opened = 0", "let closed = 0",
         f"stop when time > {first_edge + 0.3 * period:.6e}",
-        f"tran {STEP} {first_edge + (cap + 1) * period:.6e}",
+        "save " + " ".join(probes),
+        f"tran {STEP} {first_edge + (cap + 1) * period:.6e} 0 {STEP}",
         f"while cycle lt {cap}",
         f"  meas tran refedge when v(ref)={half:.4f} rise=1 td=$&mark",
         f"  meas tran ringedge when v(ph0)={half:.4f} rise=1 td=$&refedge",
@@ -332,7 +367,8 @@ def restart_levels(snapshot, held):
 
 
 PROBES = ([f"v(ph{k})" for k in range(16)] + ["v(ref)", "v(bb_sample)", "i(vdd)", "v(xip.xsampler.sclk)",
-                                               "v(xip.xsampler.db)"] + [f"v(cnt{index})" for index in range(11)])
+                                               "v(xip.xsampler.db)"] + [f"v(cnt{index})" for index in range(11)]
+          + ["v(xip.n0)", "v(xip.xinjector.gpa)"])
 
 
 def settled_figures(corner, name, balance, cycles=MEASURE_CYCLES):
@@ -340,7 +376,8 @@ def settled_figures(corner, name, balance, cycles=MEASURE_CYCLES):
     a closed-loop run. The margin is how early the divider's edge reaches the sampler against the sampler's
     balance point."""
     time, columns = read_wrdata(corner.folder / f"{name}.txt")
-    outputs, (reference, sample, supply, clock, data), counts = columns[:16], columns[16:21], columns[21:]
+    outputs, (reference, sample, supply, clock, data), counts = columns[:16], columns[16:21], columns[21:32]
+    node, gate = columns[32:34]
     half = corner.vdd / 2
     ref_edges = measure.crossings(time, reference, half)
     ring_edges = [measure.crossings(time, output, half) for output in outputs]
@@ -359,9 +396,23 @@ def settled_figures(corner, name, balance, cycles=MEASURE_CYCLES):
     clock_edges = measure.first_after(measure.crossings(time, clock, half), falls) + falls
     data_edges = measure.first_after(measure.crossings(time, data, half), falls) + falls
     margin = clock_edges + balance - data_edges
+    # lock point: the injected node's rising edge against the start of the pull-up pulse
+    gate_edges = measure.crossings(time, gate, half, "fall")
+    gate_edges = gate_edges[(gate_edges >= window[0]) & (gate_edges < window[-1])]
+    if gate_edges.size != cycles:
+        raise BenchError(f"{gate_edges.size} injection pulses in {cycles} cycles")
+    node_lag = signed_lag(measure.crossings(time, node, half), gate_edges, 0.5 / target())
     return {"locked": is_locked, "counts": per_cycle, "movement": movement, "reads": reads, "tie": tie,
-            "power": power, "margin": margin, "counts_bits": counts,
+            "power": power, "margin": margin, "node_after_gate": node_lag, "counts_bits": counts,
             "window": window, "ring_edges": ring_edges}
+
+
+def signed_lag(edges, marks, reach):
+    """Delay from each mark to the edge within reach either side of it, negative where the edge leads."""
+    lags = measure.first_after(edges, np.asarray(marks, dtype=float) - reach) - reach
+    if np.any(lags >= reach):
+        raise BenchError("a mark has no edge within reach")
+    return lags
 
 
 def loop_slope(trace):
@@ -386,12 +437,19 @@ def loop_gain(slope, beta):
     return 4 * (2 / chosen - 1)
 
 
+def cpu_minutes():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
+
+
 def bench(corner):
     # preset codes and the free-running error
     band, code, preset_frequency, trim_slope = choose_codes(corner)
+    searched = cpu_minutes()
     (corner.folder / "injection").mkdir(exist_ok=True)
     response = injection.run(corner.header, corner.netlist, corner.folder / "injection", corner.name, corner.vdd,
                              lambda text: print(text, file=sys.stderr))
+    responded = cpu_minutes()
     strength = injection.STRENGTH_CODE.get(corner.name, 3)
     model = logic_model(corner, code)
     held = bias_point(corner, code)
@@ -401,14 +459,16 @@ def bench(corner):
     # 8 ns. A short warm-up writes every node, and the runs below restart from it with the bias at its
     # operating point.
     far = 50e-9
-    control = [f"tran {STEP} {WARM_UP:.6e} uic", "wrnodev warm.ic"]
+    control = ["save v(xip.n0)", f"tran {STEP} {WARM_UP:.6e} 0 {STEP} uic", "wrnodev warm.ic"]
     warm = loop_deck(corner, band, code, strength, far, model, held, control, cold=True)
     if not echoed(run_ngspice(warm, corner.folder, "warm"), "point"):
         raise BenchError("warm-up run did not finish")
     start = restart_levels((corner.folder / "warm.ic").read_text(), held)
 
     # free-running run from the same start, to place the first reference edge
-    control = [f"tran {STEP} {FREE_RUN:.6e}", "wrdata loop.txt v(xip.n0)"]
+    # long enough for three edges after FIRST_EDGE_AFTER at the preset's frequency
+    free_run = max(FREE_RUN, FIRST_EDGE_AFTER + 3 / preset_frequency)
+    control = ["save v(xip.n0)", f"tran {STEP} {free_run:.6e} 0 {STEP}", "wrdata loop.txt v(xip.n0)"]
     text = run_ngspice(loop_deck(corner, band, code, strength, far, model, start, control), corner.folder, "free")
     if not echoed(text, "point"):
         raise BenchError("free-running run did not finish")
@@ -419,15 +479,23 @@ def bench(corner):
         raise BenchError("ring did not run in the free-running run")
     period = float(np.mean(np.diff(edges)))
     anchor = edges[np.searchsorted(edges, FIRST_EDGE_AFTER)]
-    # the ring starts early by PHASE_ERROR_UI, so the injection must retard it
-    first_edge = anchor - INJECTION_DELAY + PHASE_ERROR_UI * period
+    # the ring starts early against the phase-response bench's lock point, so the injection must retard it
+    first_edge = first_reference_edge(anchor, response["lock_point_ui"], period)
 
     # CLOSED LOOP FROM PRESET CODES, SETTLED BY COUNT
     control = settle_control(corner, first_edge, PROBES)
+    prepared = cpu_minutes()
     text = run_ngspice(loop_deck(corner, band, code, strength, first_edge, model, start, control), corner.folder, "loop")
     if ["loop", "done"] not in echoed(text, "point"):
         raise BenchError("closed-loop run did not finish")
     trace = [[float(value) for value in row[:3]] for row in echoed(text, "settle")]
+    looped = cpu_minutes()
+    parked = echoed(text, "park")
+    if not parked:
+        raise BenchError("closed-loop run did not reach its park point")
+    figure("cpu_cycle_min", (looped - prepared) / (float(parked[-1][0]) * REFERENCE))
+    print(f"CPU-minutes: search {searched:.1f}, phase response {responded - searched:.1f}, balance and "
+          f"warm-up {prepared - responded:.1f}, closed loop {looped - prepared:.1f}", file=sys.stderr)
     window_state = echoed(text, "point window")
     preset = settled_figures(corner, "loop", balance)
     sign_right = bool(np.all(preset["reads"] == int(preset_frequency > target())))
@@ -444,6 +512,7 @@ def bench(corner):
     figure("delta_ps", float(np.mean(delta)) * 1e12)
     figure("delta_spread_ps", float(np.ptp(delta)) * 1e12)
     figure("sampler_margin_ps", float(np.mean(preset["margin"])) * 1e12)
+    figure("node_after_gate_ps", float(np.mean(preset["node_after_gate"])) * 1e12)
     figure("loop_gain", gain)
     figure("pmax_ui", response["pmax_ui"])
     figure("lock_range_pct", response["lock_range_pct"])
@@ -461,6 +530,7 @@ def bench(corner):
         print("monitor window did not close before the cap; no monitor count", file=sys.stderr)
     figure("band", band)
     figure("trim", code)
+    figure("sample_delay", sample_delay(corner))
     print(f"preset: ring cycles per reference cycle {list(preset['counts'])}, samples {list(preset['reads'])}, "
           f"delta by cycle ps {[round(float(value) * 1e12, 2) for value in delta]}", file=sys.stderr)
     print("injection-instant phase by cycle, ps: " + " ".join(f"{lag * 1e12:.2f}" for _, lag, _ in trace), file=sys.stderr)
@@ -468,8 +538,7 @@ def bench(corner):
     # TRACKING'S TWO CODES
     toggling(corner, band, code, preset_frequency, trim_slope, strength, preset, slope or response["beta"], gain,
              preset_lead, response["lock_range_pct"], balance)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_min", (used.ru_utime + used.ru_stime) / 60)
+    figure("cpu_min", cpu_minutes())
 
 
 def toggle_codes(preset_error, margin, gain, slope_per_code, preset_frequency, code):

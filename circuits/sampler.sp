@@ -33,7 +33,7 @@ Cwsm sm vss {cwire}
 Nn ctl node ctl vss nmos_lvt nfin={nfin} l=21n asej={nfin*27n*44n} adej={nfin*27n*44n} psej={2*(nfin*27n+44n)} pdej={2*(nfin*27n+44n)}
 .ends
 
-.subckt sampler refb d0 d1 d2 d3 d4 dly0 dly1 dly2 dly3 q0 q1 q2 q3 q4 vdd vss offset_fins=33
+.subckt sampler refb d0 d1 d2 d3 d4 dly0 dly1 dly2 dly3 q0 q1 q2 q3 q4 vdd vss offset_fins=2
 
 * INJECTOR PATH REPLICA
 * The falling edge of refb is inverted first, so every later stage switches in the injector's own direction.
@@ -118,7 +118,7 @@ Xtrim3 tm dlyb3 vss sampler_trim_load nfin=31 $ the largest load gives less per 
 * Two loaded inverters delay d0 by what the sample clock carries and the injection clock does not:
 * the reference buffer stage, the injection edge stage and the flop's own late decision, and also by
 * the lead of the locked ring edge on the injection gate. offset_fins is the retune knob for a new
-* injector lock point, about 0.66 ps per fin at tt. A copy of the trim stage at code 8 follows.
+* injector lock point, 0.6 to 0.7 ps per fin at tt. A copy of the trim stage at code 8 follows.
 Ndan da d0 vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ same input load as a flop data pin
 Ndap da d0 vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ same input load as a flop data pin
 Ndadn vss da vss vss nmos_lvt nfin={offset_fins} l=21n asej={offset_fins*27n*44n} adej={offset_fins*27n*44n} psej={2*(offset_fins*27n+44n)} pdej={2*(offset_fins*27n+44n)} $ offset trim, includes the injection lock point

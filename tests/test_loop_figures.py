@@ -3,6 +3,7 @@ import pytest
 
 from benchlib import BenchError
 import loop
+import measure
 
 
 def test_worse_duty_takes_the_margin_farther_from_the_preset_error():
@@ -88,3 +89,45 @@ def test_loop_gain_takes_the_in_loop_slope_only_where_it_is_one():
     with pytest.raises(BenchError):
         loop.loop_gain(None, 0.0)
 
+
+
+def test_first_reference_edge_leaves_the_ring_early_by_the_start_error():
+    period = 250e-12
+    # lock point 0.17 UI: the locked ring edge lags the reference by 42.5 ps, and a ring 0.2 UI early
+    # has its edge 7.5 ps before the reference
+    edge = loop.first_reference_edge(1e-9, 0.17, period)
+    assert 1e-9 - edge == pytest.approx(-7.5e-12, abs=1e-16)
+    assert (1e-9 - edge) / period == pytest.approx(0.17 - loop.PHASE_ERROR_UI)
+    # a later lock point puts the reference earlier by the same amount
+    assert loop.first_reference_edge(1e-9, 0.27, period) == pytest.approx(edge - 25e-12, abs=1e-16)
+
+
+def test_sample_delay_by_corner():
+    class Corner:
+        name = "tt"
+    assert loop.sample_delay(Corner) == loop.SAMPLE_DELAY["tt"]
+    Corner.name = "nokit"
+    with pytest.raises(BenchError):
+        loop.sample_delay(Corner)
+
+
+def test_signed_lag_reads_a_leading_edge_as_negative():
+    ring = np.array([100e-12, 350e-12, 600e-12, 850e-12])
+    # the gate falls 10 ps after one ring edge and 10 ps before the next
+    lags = loop.signed_lag(ring, [110e-12, 590e-12], 125e-12)
+    assert lags == pytest.approx([-10e-12, 10e-12], abs=1e-16)
+    # a mark with no edge after it, or none within reach, fails
+    with pytest.raises(measure.MeasureError):
+        loop.signed_lag(ring, [1e-9], 125e-12)
+    with pytest.raises(BenchError):
+        loop.signed_lag(ring[[0, 3]], [350e-12], 125e-12)
+
+
+def test_preset_beyond_any_lock_range_stops_the_bench():
+    loop.check_preset(loop.target() * 1.002, 5, 338)
+    loop.check_preset(loop.target() * 0.995, 5, 300)
+    # band 0 at the top trim code, 7 % slow, as the ring ran at ss
+    with pytest.raises(BenchError):
+        loop.check_preset(loop.target() * 0.93, 0, 511)
+    with pytest.raises(BenchError):
+        loop.check_preset(loop.target() * 1.02, 31, 0)

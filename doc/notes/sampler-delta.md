@@ -4,7 +4,7 @@ delta is the loop bench's timing offset of the sampler in lock: the ring's lead 
 
 - the sampler's replica against the real path (injector gate path, phase buffer, tap clock buffer, divider clock to q0), which a block run can measure;
 - the lock point, the time by which the locked ring edge at n0 leads the injection pull-up gate, which only the closed loop gives;
-- the sample delay trim code, about 0.6 ps a step, 8 in the loop bench.
+- the sample delay trim code, about 0.6 ps a step, set by corner in the loop bench.
 
 ## Replica against the real path
 
@@ -17,11 +17,16 @@ benches/tspc_dev/sampler_aperture.sp bisects the reference timing against a ring
 | new blocks, offset_fins 33 | tt | 84.4 | -14.08 |
 | final: offset_fins 33, 18-fin second dummy, trim stage at code 8 | tt | 95.6 | -28.04 |
 
-The replica tracked the real path within 0.3 ps over the three corners in the earlier design, while the loop bench measured delta at -17.2, -30.6 and -7.8 ps at tt, ss and ff on commit 31fc964. The 23 ps spread therefore comes from the lock point and not from the replica. With the current injector the pulse is about 0.41 T wide in the loop (the review of the first loop, finding 14), which leaves a dead zone of about T/2 less the pulse width where the injection does not act. The ring settles at one edge of that dead zone, and its width follows the pulse's share of the period, which differs by corner. No copy of the gate path can follow it, and the trim's 9 ps of range cannot take up 23 ps. Once the pulse is 0.47 to 0.5 T, the dead zone closes and the lock point should sit within a few ps of the gate at every corner, where the gate-path replica does track.
+The replica tracked the real path within 0.3 ps over the three corners in the earlier design, while the loop bench measured delta at -17.2, -30.6 and -7.8 ps at tt, ss and ff on commit 31fc964. The 23 ps spread therefore comes from the lock point and not from the replica. With the injector of that commit the pulse was about 0.41 T wide in the loop (the review of the first loop, finding 14), which leaves a dead zone of about T/2 less the pulse width where the injection does not act. The ring settles at one edge of that dead zone, and its width follows the pulse's share of the period, which differs by corner. No copy of the gate path can follow it, and the trim's 9 ps of range cannot take up 23 ps. Once the pulse is 0.47 to 0.5 T, the dead zone closes and the lock point should sit within a few ps of the gate at every corner, where the gate-path replica does track.
 
 ## Retuning
 
-The fixed offset is offset_fins on the first d0 inverter (about 0.62 ps per fin at tt, from the two aperture runs above) and the 18-fin dummy on the second. When the injector's pulse changes, the lock point must be read again from a loop run at tt and offset_fins moved by the change in delta divided by 0.62 ps. A smaller correction at any corner is the trim code.
+The fixed offset is offset_fins on the first d0 inverter and the 18-fin dummy on the second. The
+aperture runs gave 0.62 ps a fin at tt, and the loop runs of the note on the offset after the injector
+repair gave 0.70. When the injector's pulse or taps change, the lock point must be read again from a
+loop run at tt and offset_fins moved by the change in delta over that figure. A smaller correction at
+any corner is the trim code, which the loop bench sets by corner (`SAMPLE_DELAY` in benches/loop.py).
+offset_fins is now 2, so there is no fixed offset left to remove.
 
 ## Attempts
 
@@ -30,9 +35,25 @@ The fixed offset is offset_fins on the first d0 inverter (about 0.62 ps per fin 
 | 1 | 20-fin phase buffer, tap clock buffer and trim stage copied into the replica, offset_fins 14 | sampler_aperture.sp, tt | offset -2.31 ps, so about -21.8 ps of delta expected with the lock point of commit 31fc964 |
 | 2 | offset_fins 33 | sampler_aperture.sp, tt | offset -14.08 ps, about -10.1 ps of delta expected |
 | 3 | dummy on the second d0 inverter from 4 to 18 fins, trim stage at 2 fins | loop bench, tt, trim code 8 | delta -8.2 ps (margin 17.3 ps), locked |
+| 4 | none: the injector, ring and bias repairs merged (d486de3) | loop bench, tt, code 8, 1.25 ps step | delta +19.3 ps, margin -8.2 ps, bb_sample read slow with the ring 0.198 % fast, not locked |
+| 5 | offset_fins 33 to 2 | loop bench, tt, code 8, 2 ps step | delta -2.27 ps (-3.04 to -1.70 over the 4 cycles), margin 12.8 ps, locked |
+| 6 | trim code 4 at tt, from attempt 5 and the trim table of the note on the sampler design (2.25 ps from code 4 to 8) | not run | about 0 ps expected |
 
-With the lock point of commit 31fc964 the final offset of -28.04 ps would have given about +3.9 ps of delta, so the lock point of the new ring and buffers moved by about 12 ps against the gate. The closed loop was run at tt only, so delta at ss and ff is not known for this design. With the earlier spread of the lock point it would lie near -21 ps at ss and near +1 ps at ff.
+Attempts 4 and 5 are schematic runs of d486de3 plus this clone's changes.
 
-## Next step
+## Over the corners
 
-At tt, trim code 0 would give about -3.7 ps, and offset_fins near 46 would bring code 8 to about zero (0.62 ps per fin). Neither was run. The ss and ff figures need the injector's wider pulse first, because the present dead zone sets the corner spread.
+With offset_fins 2, loop bench at each corner, schematic, d486de3 plus this clone's changes:
+
+| Corner | Trim code run | Margin (ps) | G | n0 against the pull-up gate (ps) | delta (ps) | Code now set |
+|---|---|---|---|---|---|---|
+| tt | 8 | +12.8 | 22.9 | -11.2 | -2.27 | 4 (not run) |
+| ss | | | | | no value: the ring reaches only 3.72 GHz | 8 |
+| ff | 8 | +12.8 | 20.9 | -11.9 | -2.16 | 4 (not run) |
+
+delta rests on G, taken from the settling trace's slope, so a 10 % error in G moves it by about 10 % of
+the preset's lead (1.1 ps at tt). The two restarts at tracking's codes (`make dj`) would read the
+turn-over directly, and they were not run. The trim code is a register setting, so a code chosen by
+corner assumes that the corner is known when the register is written. A replica that follows the lock
+point itself would need a ring_stage copy in the sample clock path, which the sampler's pins (no band
+or bias inputs) do not allow today.

@@ -12,7 +12,7 @@ The sampler is five TSPC flip-flops clocked on the falling edge of refb. Flop 0 
 | q1 to q4 | out | div_state0 to div_state3 |
 | vdd, vss | supply | |
 
-The subcircuit parameter offset_fins (default 33) sets the fixed offset of the bb_sample path.
+The subcircuit parameter offset_fins (default 2) sets the fixed offset of the bb_sample path.
 
 ## Flip-flops
 
