@@ -46,8 +46,10 @@ class Corner:
 
 def settled_warnings(text):
     """The log without the singular-matrix warnings that gmin or source stepping printed and then got past.
-    Such a warning is followed by the stepping's completion note before anything else is reported."""
-    return re.sub(r"(?mi)^Warning: singular matrix:.*\n(?:\s*\n)*(?=Note: (?:Dynamic gmin|Source) stepping completed)",
+    Such warnings, with the notes that start the stepping between them, run up to the stepping's completion note
+    before anything else is reported."""
+    passed = r"(?:[ \t]*|Warning: singular matrix:.*|Note: Starting .*stepping)\n"
+    return re.sub(r"(?mi)^Warning: singular matrix:.*\n(?:" + passed + r")*?(?=Note: (?:Dynamic gmin|Source) stepping completed)",
                   "", text)
 
 

@@ -12,15 +12,33 @@ TRIM_ENDS = (0, 511)
 STEP = "1.25p"
 PERIODS = 2
 STEPS_PER_PERIOD = 125
-GROUPS = ((0, 8), (8, 16), (16, 24), (24, 32))
-SETTLE_PERIODS = 1.5
-LEAD = 0.8e-9
-WARM_STEP = 1.6e-12
-CREEP_DELAY = 3e-9
+PHASES = 16
+
+# Each chain walks one block of eight bands in Gray order, so every band change flips one bit. Band 0
+# at code 0 is read in the creep segment instead, after a three-bit change from band 7. Every later
+# chain starts from the snapshot of its code's first chain, whose last band (0, or 4 at the upper
+# end) holds no bit that the chain's first band clears: a plate that turns off needs about 0.5 ns.
+CHAINS = {
+    TRIM_ENDS[0]: ((1, 3, 2, 6, 4, 5, 7), (8, 9, 11, 10, 14, 15, 13, 12),
+                   (16, 17, 19, 18, 22, 23, 21, 20), (24, 25, 27, 26, 30, 31, 29, 28)),
+    TRIM_ENDS[1]: ((0, 1, 3, 2, 6, 7, 5, 4), (12, 13, 15, 14, 10, 11, 9, 8),
+                   (20, 21, 23, 22, 18, 19, 17, 16), (28, 29, 31, 30, 26, 27, 25, 24)),
+}
+SETTLE_SHARE = 0.6                # of the code's fastest period, after every band change
+WINDOW_PERIODS = 1.25
+FIRST_SETTLE_PERIODS = 0.75
+SPREAD_LIMIT = 0.1
+PILOT_STEP = 4e-12
+PILOT_SPAN = 2e-9
+CREEP_DELAY = 2e-9
 CREEP_PERIODS = 4
-START_SPAN = 3e-9
+START_CHECK = 1.5e-9
+START_STEPS_PER_PERIOD = 64
+START_BAND, START_CODE = 15, 256
 SNAPSHOT_LINE = re.compile(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*\S+", re.I)
-BENCH_NODES = re.compile(r"vdd|ref|refsrc|xinjector\.\S*\.s\d|\w+src\d*|band\d|trim\d|x(band|trim|biasen|bypass|injen|str)\d*\.\w+")
+BENCH_NODES = re.compile(r"vdd|ref|refsrc|xinjector\.\S+|\w+src\d*|band\d|trim\d|x(band|trim|biasen|bypass|injen|str)\d*\.\w+")
+BIAS_NODES = re.compile(r"vtn|vtp|xbias\.\S+")
+PHASE_VECTORS = " ".join(f"v(ph{k})" for k in range(PHASES))
 
 
 def bits(value, count):
@@ -101,93 +119,168 @@ def sweep(corner, points, stop_of, name):
     return result
 
 
-# WARM START
-def warm_up(corner, code, step):
-    """Band 0 then band 31 from the travelling edge; writes the node voltages for the chains."""
-    span = 0.8e-9
-    control = [".control", f"stop when time={span:.4g}", f"tran {step:.4g} {span + 1.2e-9:.4g} 0 {step:.4g}",
-               *band_alters(corner, BANDS - 1), "resume",
-               f"wrdata warm_{code}.txt v(ph0)", f"wrnodev warm_{code}.ic", "echo point warm done", ".endc"]
-    text = run_ngspice(deck(corner, "\n".join([START, *control]), code=code), corner.folder, f"warm_{code}")
-    if not echoed(text, "point"):
-        raise BenchError(f"warm-up at code {code} did not finish")
-    time, (value,) = read_wrdata(corner.folder / f"warm_{code}.txt")
-    edges = measure.crossings(time, value, corner.vdd / 2)
-    fast = measure.mean_frequency(edges[edges < span], 2)
-    slow = measure.mean_frequency(edges[edges > span], 1)
-    return fast, slow, (corner.folder / f"warm_{code}.ic").read_text()
+# SNAPSHOTS
+def snapshot_ic(text, bias=True):
+    """The written node voltages as .ic lines. Bench sources, the band and trim pins and the injector's
+    inner nodes, which are static while the reference is parked, are left to the operating point (held
+    there, the replica's nodes made it singular). With bias False the bias nodes are left to it as well,
+    for a start at another code. The ring's band plates are kept: a plate solved at its DC level would lose
+    the ring's swing across its capacitor, and the charge error takes about 2 ns to leak away through
+    the plate tie."""
+    keep = []
+    for line in text.splitlines():
+        found = SNAPSHOT_LINE.fullmatch(line.strip())
+        if found is None:
+            continue
+        node = found.group(1).lower()
+        if "#" in node or BENCH_NODES.fullmatch(node):
+            continue
+        if not bias and BIAS_NODES.fullmatch(node):
+            continue
+        keep.append(line.strip())
+    if not any(line.lower().startswith(".ic v(xring.") for line in keep):
+        raise BenchError("snapshot holds no node of the ring")
+    return "\n".join(keep)
 
 
 def band_alters(corner, band):
     return [f"alter vband{index} dc={corner.vdd if bit else 0}" for index, bit in enumerate(bits(band, 5))]
 
 
-def snapshot_ic(text):
-    """The written node voltages as .ic lines. Bench sources and the band and trim pins are left to the
-    operating point, because a chain may start at another band than the one written."""
-    keep = []
-    for line in text.splitlines():
-        found = SNAPSHOT_LINE.fullmatch(line.strip())
-        if found is None:
-            continue
-        if "#" not in found.group(1) and not BENCH_NODES.fullmatch(found.group(1).lower()):
-            keep.append(line.strip())
-    if not any(line.lower().startswith(".ic v(xring.") for line in keep):
-        raise BenchError("snapshot holds no node of the ring")
-    return "\n".join(keep)
+# MEASUREMENT
+def phase_edges(time, phases, vdd):
+    """Rising and then falling edges of every phase output."""
+    if len(phases) != PHASES:
+        raise BenchError(f"{len(phases)} phase outputs, {PHASES} expected")
+    try:
+        return [measure.crossings(time, value, vdd / 2, edge) for edge in ("rise", "fall") for value in phases]
+    except measure.MeasureError as error:
+        raise BenchError(f"phase outputs could not be read: {error}") from None
 
 
-# CHAINED SEGMENTS
-def chain(corner, code, bands, period_of, snapshot, name, creep=False):
-    """One transient over several bands: stop, set the band sources, resume. Returns the edge list and segment spans."""
-    step = min(period_of(band) for band in bands) / STEPS_PER_PERIOD
-    spans = []
-    time = LEAD
-    for band in bands:
-        length = (SETTLE_PERIODS + PERIODS + 1.05) * period_of(band)
-        spans.append((band, time, time + length))
-        time += length
-    if creep:
-        length = 2 * CREEP_DELAY
-        spans.append((bands[0], time, time + length))
-        time += length
-    control = [".control"]
-    control += [f"stop when time={start:.6g}" for _, start, _ in spans]
-    control.append(f"tran {step:.4g} {time:.6g} 0 {step:.4g}")
-    for band, _, _ in spans:
-        control += [*band_alters(corner, band), "resume"]
-    control += [f"wrdata {name}.txt v(ph0)", f"echo point {name} done", ".endc"]
-    text = run_ngspice(deck(corner, "\n".join([snapshot, *control]), band=bands[0], code=code), corner.folder, name)
-    if not echoed(text, "point"):
-        raise BenchError(f"chain {name} did not finish")
-    stops = text.lower().count("condition met")
-    if stops != len(spans):
-        raise BenchError(f"chain {name}: {stops} of {len(spans)} band changes were made")
-    time_points, (value,) = read_wrdata(corner.folder / f"{name}.txt")
-    return measure.crossings(time_points, value, corner.vdd / 2), spans
-
-
-def segment_frequencies(edges, spans, period_of):
-    """Frequency over the last whole periods of every segment."""
-    result = {}
-    for band, start, stop in spans:
-        inside = edges[(edges > start + SETTLE_PERIODS * period_of(band)) & (edges < stop)]
-        if inside.size < PERIODS + 1:
-            raise BenchError(f"band {band}: {inside.size} rising edges in its segment, too few to measure")
-        result.setdefault(band, measure.mean_frequency(inside, PERIODS))
-    return result
+def window_period(edges, start, stop):
+    """Mean period over a window from the edges of all phases: every pair of successive edges of one
+    sense on one phase inside the window is one period. A spread of over 10 % means a lost or extra edge."""
+    if len(edges) != 2 * PHASES:
+        raise BenchError(f"{len(edges)} edge lists, {2 * PHASES} expected")
+    periods = []
+    for phase in edges:
+        inside = phase[(phase >= start) & (phase <= stop)]
+        periods.extend(np.diff(inside))
+    periods = np.asarray(periods)
+    if periods.size < PHASES // 4:
+        raise BenchError(f"{periods.size} whole periods between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, too few")
+    mean = periods.mean()
+    if not mean > 0 or periods.max() - periods.min() > SPREAD_LIMIT * mean:
+        raise BenchError(f"periods between {start * 1e9:.3f} and {stop * 1e9:.3f} ns spread from "
+                         f"{periods.min() * 1e12:.1f} to {periods.max() * 1e12:.1f} ps")
+    return mean
 
 
 def creep_figure(edges, start, period):
     """Change of frequency between the last CREEP_PERIODS before start + CREEP_DELAY and before
-    start + 2 CREEP_DELAY, in %. The plates settle in about 0.5 ns, so both windows lie beyond that."""
-    first = edges[(edges > start + SETTLE_PERIODS * period) & (edges < start + CREEP_DELAY)]
-    second = edges[(edges > start + CREEP_DELAY) & (edges < start + 2 * CREEP_DELAY)]
-    if first.size < CREEP_PERIODS + 1 or second.size < CREEP_PERIODS + 1:
-        raise BenchError("creep windows hold too few edges")
-    early = measure.mean_frequency(first, CREEP_PERIODS)
-    late = measure.mean_frequency(second, CREEP_PERIODS)
-    return (late / early - 1) * 100
+    start + 2 CREEP_DELAY, in %, and the later frequency. The plates settle in about 0.5 ns, so
+    both windows lie beyond that."""
+    first = start + CREEP_DELAY
+    second = start + 2 * CREEP_DELAY
+    early = window_period(edges, first - CREEP_PERIODS * period, first)
+    late = window_period(edges, second - CREEP_PERIODS * period, second)
+    return (early / late - 1) * 100, 1 / late
+
+
+# RUNS
+class Runs:
+    """ngspice runs of one bench invocation, with the CPU that each took."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.rows = []
+
+    def run(self, text, name, step, stop):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log = run_ngspice(text, self.corner.folder, name)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        self.rows.append((name, step, stop, cpu))
+        self.write()
+        if not echoed(log, "point"):
+            raise BenchError(f"run {name} did not finish")
+        return log
+
+    def write(self):
+        (self.corner.folder / "runs.csv").write_text("run,step_ps,stop_ns,steps,cpu_s\n" + "".join(
+            f"{name},{step * 1e12:.4f},{stop * 1e9:.4f},{stop / step:.0f},{cpu:.1f}\n"
+            for name, step, stop, cpu in self.rows))
+
+
+def pilot(runs):
+    """Band 0 at code 0 from the travelling edge: the first period estimate and the first snapshot. Its
+    operating point leaves the band plates at their DC level, so it runs until their charge has settled,
+    at a coarse step that only the estimate uses."""
+    corner = runs.corner
+    control = [".control", f"save {PHASE_VECTORS}", f"tran {PILOT_STEP:.4g} {PILOT_SPAN:.4g} 0 {PILOT_STEP:.4g}",
+               f"wrdata pilot.txt {PHASE_VECTORS}", "wrnodev pilot.ic", "echo point pilot done", ".endc"]
+    runs.run(deck(corner, "\n".join([START, *control])), "pilot", PILOT_STEP, PILOT_SPAN)
+    time, phases = read_wrdata(corner.folder / "pilot.txt")
+    period = window_period(phase_edges(time, phases, corner.vdd), PILOT_SPAN * 0.6, PILOT_SPAN)
+    return period, (corner.folder / "pilot.ic").read_text()
+
+
+def chain(runs, code, bands, predicted, snapshot, name, creep=False):
+    """One transient over several bands: stop, set the band sources, resume. Each band is read over the
+    last WINDOW_PERIODS of its segment. Returns the frequencies, the creep figure and the last snapshot."""
+    corner = runs.corner
+    # the middle of the chain's periods gets STEPS_PER_PERIOD, so its ends get about 110 and 140
+    timed = [predicted[band] for band in (*bands, 0)] if creep else [predicted[band] for band in bands]
+    step = np.sqrt(min(timed) * max(timed)) / STEPS_PER_PERIOD
+    # A band change takes about 100 ps at tt, set by the band-bit drivers and not by the band's period,
+    # so every segment waits the same share of the fastest period.
+    settle = SETTLE_SHARE * min(predicted.values())
+    spans = []
+    time = 0.0
+    for index, band in enumerate(bands):
+        length = (FIRST_SETTLE_PERIODS * predicted[band] if index == 0 else settle) + WINDOW_PERIODS * predicted[band]
+        spans.append((band, time, time + length))
+        time += length
+    if creep:
+        spans.append((0, time, time + 2 * CREEP_DELAY))
+        time += 2 * CREEP_DELAY
+    control = [".control", f"save {PHASE_VECTORS}", *[f"stop when time={start:.6g}" for _, start, _ in spans[1:]],
+               f"tran {step:.4g} {time:.6g} 0 {step:.4g}"]
+    for band, _, _ in spans[1:]:
+        control += [*band_alters(corner, band), "resume"]
+    control += [f"wrdata {name}.txt {PHASE_VECTORS}", f"wrnodev {name}.ic", f"echo point {name} done", ".endc"]
+    log = runs.run(deck(corner, "\n".join([snapshot, *control]), band=bands[0], code=code), name, step, time)
+    stops = log.lower().count("condition met")
+    if stops != len(spans) - 1:
+        raise BenchError(f"chain {name}: {stops} of {len(spans) - 1} band changes were made")
+    time_points, phases = read_wrdata(corner.folder / f"{name}.txt")
+    edges = phase_edges(time_points, phases, corner.vdd)
+    result = {}
+    for band, start, stop in spans[:len(bands)]:
+        result[band] = 1 / window_period(edges, stop - WINDOW_PERIODS * predicted[band], stop)
+    creep_pct = None
+    if creep:
+        creep_pct, result[0] = creep_figure(edges, spans[-1][1], predicted[0])
+    return result, creep_pct, (corner.folder / f"{name}.ic").read_text()
+
+
+def predict(measured, fallback):
+    """Periods of all bands from those measured at this code, else from the fallback table; bands past
+    the last measured one grow by the mean step so far."""
+    predicted = {}
+    for band in range(BANDS):
+        if band in measured:
+            predicted[band] = 1 / measured[band]
+        elif band in fallback:
+            predicted[band] = fallback[band]
+    known = sorted(predicted)
+    growth = (predicted[known[-1]] / predicted[known[0]]) ** (1 / (known[-1] - known[0])) if len(known) > 1 else 1.04
+    for band in range(BANDS):
+        if band not in predicted:
+            below = max(known_band for known_band in known if known_band < band)
+            predicted[band] = predicted[below] * growth ** (band - below)
+    return predicted
 
 
 # START-UP
@@ -208,17 +301,26 @@ def started(time, ph0, ph1, ph8, vdd, after):
     return bool(abs(lag1 - 1 / 16) < 0.03 and abs(lag8 - 0.5) < 0.03)
 
 
-def startup(corner, case, step):
-    """Latched: the static pk = nk state from an operating point. Cold: supply ramped from zero, all nodes low."""
+def start_span(slowest):
+    """Run length that leaves at least three whole periods of the slowest expected ring after START_CHECK."""
+    return START_CHECK + max(START_CHECK, 4 * slowest)
+
+
+def startup(runs, case, step, span):
+    """Latched: the static pk = nk state from an operating point. Symmetric: supply ramped from zero,
+    every node low (uic)."""
+    corner = runs.corner
     ramp = "Vdd vdd 0 {vdd}"
-    supply, ic, option = {"latched": ("{vdd}", LATCHED, ""), "cold": ("PWL(0 0 200p {vdd})", "", " uic")}[case]
-    body = "\n".join([ic, ".control", f"tran {step:.4g} {START_SPAN:.4g} 0 {step:.4g}{option}",
+    supply, ic, option = {"latched": ("{vdd}", LATCHED, ""), "symmetric": ("PWL(0 0 200p {vdd})", "", " uic")}[case]
+    # 1 TOhm from every node: with the 28-fin ring the latched state left two idle injector taps without
+    # a DC path, and the singular-matrix warnings of that operating point read as a failed run
+    body = "\n".join([ic, ".options rshunt=1e12", ".control", "save v(ph0) v(ph1) v(ph8)",
+                      f"tran {step:.4g} {span:.4g} 0 {step:.4g}{option}",
                       f"wrdata start_{case}.txt v(ph0) v(ph1) v(ph8)", "echo point start done", ".endc"])
-    text = run_ngspice(deck(corner, body, band=15, code=256, bypass=1).replace(ramp, f"Vdd vdd 0 {supply}"), corner.folder, f"start_{case}")
-    if not echoed(text, "point"):
-        raise BenchError(f"start-up run {case} did not finish")
+    text = deck(corner, body, band=START_BAND, code=START_CODE, bypass=1).replace(ramp, f"Vdd vdd 0 {supply}")
+    runs.run(text, f"start_{case}", step, span)
     time, (ph0, ph1, ph8) = read_wrdata(corner.folder / f"start_{case}.txt")
-    return started(time, ph0, ph1, ph8, corner.vdd, START_SPAN / 2)
+    return started(time, ph0, ph1, ph8, corner.vdd, START_CHECK)
 
 
 # FIGURES
@@ -250,34 +352,50 @@ def tuning_figures(low, high):
 
 
 def bench(corner):
-    table = {}
+    runs = Runs(corner)
+    period, written = pilot(runs)
+    low, high = {}, {}
     creep = None
-    warm = {code: warm_up(corner, code, WARM_STEP) for code in TRIM_ENDS}
-    for code in TRIM_ENDS:
-        fast, slow, written = warm[code]
 
-        def period_of(band, fast=fast, slow=slow):
-            return (1 / fast + (1 / slow - 1 / fast) * band / (BANDS - 1)) * 1.02
+    snapshot = snapshot_ic(written)
+    for index, bands in enumerate(CHAINS[TRIM_ENDS[0]]):
+        predicted = predict(low, {0: period})
+        result, creep_pct, written = chain(runs, TRIM_ENDS[0], bands, predicted, snapshot,
+                                           f"chain_{TRIM_ENDS[0]}_{index}", creep=index == 0)
+        low.update(result)
+        if index == 0:
+            creep = creep_pct
+            snapshot = snapshot_ic(written)
+            other = snapshot_ic(written, bias=False)
 
-        snapshot = snapshot_ic(written)
-        for first, last in GROUPS:
-            bands = list(range(first, last))
-            with_creep = code == TRIM_ENDS[0] and first == 0
-            edges, spans = chain(corner, code, bands, period_of, snapshot, f"chain_{code}_{first}", creep=with_creep)
-            for band, value in segment_frequencies(edges, spans[:len(bands)], period_of).items():
-                table[band, code] = value
-            if with_creep:
-                creep = creep_figure(edges, spans[-1][1], period_of(bands[0]))
-    low = np.array([table[band, TRIM_ENDS[0]] for band in range(BANDS)])
-    high = np.array([table[band, TRIM_ENDS[1]] for band in range(BANDS)])
+    # the upper trim end starts from band 0 at code 0 and takes the bias from its operating point
+    snapshot = other
+    for index, bands in enumerate(CHAINS[TRIM_ENDS[1]]):
+        ratio = np.mean([low[band] / high[band] for band in high]) if high else 1 / 1.16
+        predicted = predict(high, {band: ratio / low[band] for band in low})
+        result, _, written = chain(runs, TRIM_ENDS[1], bands, predicted, snapshot, f"chain_{TRIM_ENDS[1]}_{index}")
+        high.update(result)
+        if index == 0:
+            snapshot = snapshot_ic(written)
+
+    if sorted(low) != list(range(BANDS)) or sorted(high) != list(range(BANDS)):
+        raise BenchError("a band was not measured at both trim ends")
+    low = np.array([low[band] for band in range(BANDS)])
+    high = np.array([high[band] for band in range(BANDS)])
     (corner.folder / "tuning.csv").write_text("band,slowest_ghz,fastest_ghz\n" + "".join(
         f"{band},{low[band] / 1e9:.5f},{high[band] / 1e9:.5f}\n" for band in range(BANDS)))
     for name, value in tuning_figures(low, high).items():
         figure(name, value)
     figure("creep_pct", creep)
-    step = 1 / warm[TRIM_ENDS[1]][0] / STEPS_PER_PERIOD
-    figure("start_latched", 1.0 if startup(corner, "latched", step) else 0.0)
-    figure("start_cold", 1.0 if startup(corner, "cold", step) else 0.0)
+
+    # START-UP CASES
+    # the start runs judge only the phase order, so they take half the step density of the chains
+    middle = 1 / np.sqrt(low[START_BAND] * high[START_BAND])
+    step = middle / START_STEPS_PER_PERIOD
+    span = start_span(1 / low[START_BAND])
+    figure("start_latched", 1.0 if startup(runs, "latched", step, span) else 0.0)
+    figure("start_symmetric", 1.0 if startup(runs, "symmetric", step, span) else 0.0)
+    runs.write()
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_min", (used.ru_utime + used.ru_stime) / 60)
 

@@ -7,14 +7,15 @@ Np y a vsp vdd pmos_lvt nfin={nfin} l={l} asej={nfin*27n*44n} adej={nfin*27n*44n
 .ends
 
 * SWITCHED-CAPACITOR BAND BANK
-* The 0.7 fF unit keeps the first band step under 6.5 % and still reaches 3.2 GHz at ff. Switch fins
-* scale with the capacitor, so every bit sees the same RC. An off plate is tied to vdd through 500 kOhm
-* over its weight, which keeps its switch junction reverse-biased. That is about nine times the unit's
-* reactance at 4 GHz, so the plate still floats at the ring frequency and settles in about 0.5 ns.
+* The 0.95 fF unit brings band 31 at code 0 under 3.2 GHz at ff beside the 28-fin stage, which 0.7 fF
+* left at 3.54 GHz. Switch fins scale with the capacitor, so every bit sees the same RC. An off plate is
+* tied to vdd through 370 kOhm over its weight, which keeps its switch junction reverse-biased. That is
+* about nine times the unit's reactance at 4 GHz, so the plate still floats at the ring frequency and
+* settles in about 0.5 ns.
 * An off plate keeps a share of its capacitance through its switch junction and wire, and that share
 * is largest on the small bits, so bits 0 to 2 are enlarged by 28, 12 and 5 % and bit 4 trimmed by 2.5 %
 * to keep the band steps even across the carries.
-.subckt ring_band node band0 band1 band2 band3 band4 vdd vss unit_cap=0.7f unit_tie=500k
+.subckt ring_band node band0 band1 band2 band3 band4 vdd vss unit_cap=0.95f unit_tie=370k
 C0 node s0 {1*1.28*unit_cap*cap_scale}
 N0 s0 band0 vss vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 Rtie0 s0 t0 {unit_tie/1*res_scale}
@@ -49,21 +50,22 @@ Cwt4 t4 vss {cwire}
 
 * ONE STAGE
 .subckt ring_stage inp inn outp outn band0 band1 band2 band3 band4 vtn vtp vdd vss
-* 20 fins, above the 16 that 0.35 ps of stage-delay sigma needs, so the buffer and injector loads
-* weigh less; near-minimum channel because 4.0 GHz at ss needs the speed
-Xmainp inp outp vsp vsn vdd vss ring_inverter nfin=20 l=21n
-Xmainn inn outn vsp vsn vdd vss ring_inverter nfin=20 l=21n
+* 28 fins, because the 20-fin phase-buffer inputs and the tap buffers on every node left a 20-fin
+* stage at 3.73 GHz at ss (band 0, code 511); near-minimum channel for the same reason
+Xmainp inp outp vsp vsn vdd vss ring_inverter nfin=28 l=21n
+Xmainn inn outn vsp vsn vdd vss ring_inverter nfin=28 l=21n
 * Keepers at half of the main pair make the common-mode state of the 16-inverter loop unstable.
 * At a fifth the ring stayed latched with pk = nk alternating from stage to stage.
-Xkeepp outn outp vsp vsn vdd vss ring_inverter nfin=10 l=21n
-Xkeepn outp outn vsp vsn vdd vss ring_inverter nfin=10 l=21n
+Xkeepp outn outp vsp vsn vdd vss ring_inverter nfin=14 l=21n
+Xkeepn outp outn vsp vsn vdd vss ring_inverter nfin=14 l=21n
 
-* Fixed footer and header set the slowest trim. The 30-fin trimmed pair gives about 13 % of frequency
-* over the bias's gate window, and 30 nm keeps their flicker noise down.
-Nfixn vsn vdd vss vss nmos_lvt nfin=36 l=30n asej={36*27n*44n} adej={36*27n*44n} psej={2*(36*27n+44n)} pdej={2*(36*27n+44n)}
-Ntrimn vsn vtn vss vss nmos_lvt nfin=30 l=30n asej={30*27n*44n} adej={30*27n*44n} psej={2*(30*27n+44n)} pdej={2*(30*27n+44n)}
-Nfixp vsp vss vdd vdd pmos_lvt nfin=36 l=30n asej={36*27n*44n} adej={36*27n*44n} psej={2*(36*27n+44n)} pdej={2*(36*27n+44n)}
-Ntrimp vsp vtp vdd vdd pmos_lvt nfin=30 l=30n asej={30*27n*44n} adej={30*27n*44n} psej={2*(30*27n+44n)} pdej={2*(30*27n+44n)}
+* Fixed footer and header set the slowest trim. They and the trimmed pair scale with the main pair, so
+* the ring is starved as before and the 42-fin trimmed pair gives 12.9 to 15.1 % of frequency at tt over the
+* bias's gate window. 30 nm keeps their flicker noise down.
+Nfixn vsn vdd vss vss nmos_lvt nfin=50 l=30n asej={50*27n*44n} adej={50*27n*44n} psej={2*(50*27n+44n)} pdej={2*(50*27n+44n)}
+Ntrimn vsn vtn vss vss nmos_lvt nfin=42 l=30n asej={42*27n*44n} adej={42*27n*44n} psej={2*(42*27n+44n)} pdej={2*(42*27n+44n)}
+Nfixp vsp vss vdd vdd pmos_lvt nfin=50 l=30n asej={50*27n*44n} adej={50*27n*44n} psej={2*(50*27n+44n)} pdej={2*(50*27n+44n)}
+Ntrimp vsp vtp vdd vdd pmos_lvt nfin=42 l=30n asej={42*27n*44n} adej={42*27n*44n} psej={2*(42*27n+44n)} pdej={2*(42*27n+44n)}
 
 Xbandp outp band0 band1 band2 band3 band4 vdd vss ring_band
 Xbandn outn band0 band1 band2 band3 band4 vdd vss ring_band

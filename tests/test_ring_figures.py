@@ -3,7 +3,7 @@ import pytest
 
 import benchlib
 import ring
-from ring import creep_figure, segment_frequencies, tuning_figures
+from ring import creep_figure, tuning_figures, window_period
 
 LOW = np.array([6.0e9, 5.7e9, 5.5e9, 5.1e9])
 TRIM = np.array([1.12, 1.15, 1.13, 1.14])
@@ -79,39 +79,87 @@ def test_trim_range_and_band_step_take_the_worst_band_in_either_place():
         assert result["trim_range_pct"] == pytest.approx(10.0)
 
 
-def test_segment_frequencies_read_each_band_after_its_settling():
-    spans, edges = [], []
-    start = 0.0
-    for band, period in ((0, 200e-12), (1, 210e-12)):
-        length = 6 * period
-        spans.append((band, start, start + length))
-        # a slow first period, as after a band change, then the steady period
-        times = start + 40e-12 + np.concatenate([[0.0], 1.3 * period + period * np.arange(5)])
-        edges.extend(times[times < start + length])
-        start += length
-    result = segment_frequencies(np.array(edges), spans, lambda band: (200e-12, 210e-12)[band])
-    assert result[0] == pytest.approx(1 / 200e-12)
-    assert result[1] == pytest.approx(1 / 210e-12)
+def phase_edges(period, stop, offset=0.0):
+    """Rising and falling edges of sixteen outputs a sixteenth of a period apart."""
+    return [np.arange(offset + (k / 16 + half) * period, stop, period) for half in (0, 0.5) for k in range(16)]
 
 
-def test_segment_without_enough_edges_fails():
-    spans = [(0, 0.0, 1e-9)]
+def test_window_period_known_answer():
+    edges = phase_edges(200e-12, 2e-9, offset=3e-12)
+    assert window_period(edges, 0.5e-9, 0.8e-9) == pytest.approx(200e-12, rel=1e-9)
+
+
+def test_window_period_reads_the_window_not_the_whole_run():
+    early = phase_edges(200e-12, 1e-9)
+    late = phase_edges(210e-12, 2e-9, offset=1e-9)
+    edges = [np.concatenate([a[a < 1e-9], b]) for a, b in zip(early, late)]
+    assert window_period(edges, 0.6e-9, 0.99e-9) == pytest.approx(200e-12, rel=1e-9)
+    assert window_period(edges, 1.5e-9, 1.9e-9) == pytest.approx(210e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("fault", ["lost edge", "extra edge", "short window", "one sense only"])
+def test_window_period_fails_on_bad_edges(fault):
+    edges = phase_edges(200e-12, 2e-9)
+    start, stop = 0.5e-9, 1.1e-9
+    if fault == "lost edge":
+        edges[5] = np.delete(edges[5], 4)
+    elif fault == "extra edge":
+        edges[9] = np.sort(np.append(edges[9], edges[9][3] + 90e-12))
+    elif fault == "short window":
+        stop = start + 0.205e-9
+    else:
+        edges = edges[:16]
     with pytest.raises(benchlib.BenchError):
-        segment_frequencies(np.array([0.1e-9, 0.9e-9]), spans, lambda band: 200e-12)
+        window_period(edges, start, stop)
+
+
+def test_phase_edges_need_sixteen_outputs():
+    time = np.linspace(0, 1e-9, 1001)
+    wave = 0.35 + 0.35 * np.sin(2 * np.pi * time / 200e-12)
+    assert len(ring.phase_edges(time, [wave] * 16, 0.7)) == 32
+    with pytest.raises(benchlib.BenchError):
+        ring.phase_edges(time, [wave] * 15, 0.7)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_creep_known_answer_both_signs(sign):
     period = 200e-12
-    early = np.arange(0, ring.CREEP_DELAY, period)
     late_period = period / (1 + sign * 0.02 / 100)
-    late = ring.CREEP_DELAY + np.arange(0, ring.CREEP_DELAY, late_period)
-    assert creep_figure(np.concatenate([early, late]), 0.0, period) == pytest.approx(sign * 0.02, rel=1e-3)
+    early = phase_edges(period, ring.CREEP_DELAY)
+    late = phase_edges(late_period, 2.2 * ring.CREEP_DELAY, offset=ring.CREEP_DELAY)
+    edges = [np.concatenate([a, b]) for a, b in zip(early, late)]
+    creep, frequency = creep_figure(edges, 0.0, period)
+    assert creep == pytest.approx(sign * 0.02, rel=1e-3)
+    assert frequency == pytest.approx(1 / late_period)
 
 
 def test_creep_without_second_window_fails():
     with pytest.raises(benchlib.BenchError):
-        creep_figure(np.arange(0, ring.CREEP_DELAY, 200e-12), 0.0, 200e-12)
+        creep_figure(phase_edges(200e-12, ring.CREEP_DELAY), 0.0, 200e-12)
+
+
+def test_predict_extends_by_the_mean_step():
+    measured = {band: 1 / (200e-12 * 1.05 ** band) for band in range(8)}
+    predicted = ring.predict(measured, {})
+    assert predicted[7] == pytest.approx(200e-12 * 1.05 ** 7)
+    assert predicted[20] == pytest.approx(200e-12 * 1.05 ** 20)
+
+
+def test_predict_prefers_measured_bands_over_the_fallback():
+    predicted = ring.predict({3: 1 / 300e-12}, {band: 250e-12 + band * 10e-12 for band in range(32)})
+    assert predicted[3] == pytest.approx(300e-12)
+    assert predicted[4] == pytest.approx(290e-12)
+
+
+def test_start_span_holds_three_periods_at_any_phase():
+    time = np.linspace(0, 6e-9, 60001)
+    for period in (250e-12, 600e-12, 900e-12):
+        span = ring.start_span(period)
+        late = time[time <= span]
+        for delay in np.linspace(0, period, 7, endpoint=False):
+            def clock(lag):
+                return 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * (late - delay - lag) / period))
+            assert ring.started(late, clock(0), clock(period / 16), clock(period / 2), 0.7, ring.START_CHECK)
 
 
 def test_started_needs_the_right_phase_order():
@@ -127,12 +175,22 @@ def test_started_needs_the_right_phase_order():
     assert not ring.started(time, flat, flat, flat, 0.7, 1.5e-9)
 
 
-def test_snapshot_keeps_ring_nodes_and_drops_bench_sources():
-    text = "\n".join(["* Intermediate Transient Solution", ".ic v(xring.xstage0.vsn) = 0.0121",
-                      ".ic v(p3) = 0.61", ".ic v(bandsrc2) = 0.7", ".ic v(band2) = 0.7", ".ic v(xband2.mid) = 0",
-                      ".ic v(vdd) = 0.7", ".ic v(xinjector.xrep.xs1.xbandp.s4) = 0.3", ".ic v(xring.nn#int) = 0.1"])
-    kept = ring.snapshot_ic(text).splitlines()
-    assert kept == [".ic v(xring.xstage0.vsn) = 0.0121", ".ic v(p3) = 0.61"]
+SNAPSHOT = "\n".join(["* Intermediate Transient Solution", ".ic v(xring.xstage0.vsn) = 0.0121", ".ic v(p3) = 0.61",
+                      ".ic v(bandsrc2) = 0.7", ".ic v(band2) = 0.7", ".ic v(xband2.mid) = 0", ".ic v(vdd) = 0.7",
+                      ".ic v(xinjector.xrep.xs1.xbandp.s4) = 0.3", ".ic v(xinjector.xrep.xs2.vsn) = 0.02",
+                      ".ic v(xring.xstage3.xbandn.t2) = 0.69",
+                      ".ic v(xring.nn#int) = 0.1", ".ic v(vtn) = 0.41", ".ic v(xbias.dn) = 0.26"])
+
+
+RING_LINES = [".ic v(xring.xstage0.vsn) = 0.0121", ".ic v(p3) = 0.61", ".ic v(xring.xstage3.xbandn.t2) = 0.69"]
+
+
+def test_snapshot_keeps_ring_plate_and_bias_nodes_and_drops_bench_sources():
+    assert ring.snapshot_ic(SNAPSHOT).splitlines() == [*RING_LINES, ".ic v(vtn) = 0.41", ".ic v(xbias.dn) = 0.26"]
+
+
+def test_snapshot_for_another_code_leaves_the_bias_out():
+    assert ring.snapshot_ic(SNAPSHOT, bias=False).splitlines() == RING_LINES
 
 
 @pytest.mark.parametrize("text", ["", "* nothing written\n", ".ic v(p3) = 0.61\n.ic v(band2) = 0.7"])

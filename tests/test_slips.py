@@ -105,3 +105,15 @@ def test_singular_matrix_passed_by_gmin_stepping_is_no_failure():
     later = stuck + "Note: Dynamic gmin stepping failed\nNote: Source stepping completed\n"
     assert benchlib.FATAL.search(benchlib.settled_warnings(later)) is not None
 
+
+def test_warnings_before_and_during_gmin_stepping_pass_once_it_completes():
+    first = "Warning: singular matrix:  check nodes n.xa#t and xb.vsn\n\n"
+    second = "Warning: singular matrix:  check node n.xc#t\n\n"
+    start, done = "Note: Starting dynamic gmin stepping\n", "Note: Dynamic gmin stepping completed\nDoing analysis\n"
+    for text in (first + start + second + done, first + start + done, first + second + start + done):
+        assert benchlib.FATAL.search(benchlib.settled_warnings(text)) is None
+    # a warning after the operating point, or one whose stepping failed, still fails the run
+    assert benchlib.FATAL.search(benchlib.settled_warnings(first + start + done + second)) is not None
+    failed = first + start + "Note: Dynamic gmin stepping failed\n" + done
+    assert benchlib.FATAL.search(benchlib.settled_warnings(failed)) is not None
+

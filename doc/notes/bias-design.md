@@ -46,3 +46,6 @@ The ring bench at tt ran before the DAC currents were scaled by 4. In the same o
 - Only tt was run. The corner tracking of the window is described in the note on corner tracking, for the earlier sizes.
 - With the capacitor at about 200 fF in all, kT/C on the trim gates is about 0.14 mV rms, a fifth of an LSB, where the design review asked for a pF-class capacitor. A larger capacitor needs a buffer that drives it from the DAC output while bypassed.
 - The filter pole and the bias noise have not been fed to the jitter estimate.
+
+## Later change in the load
+The ring's trim devices are now 42 fins (see the note on the ring's range at ss), and the injector's replica instantiates seven ring stages. Each output therefore drives 630 fins of trim gate, about twice the 306 fins of the runs above. The bypassed step, the cold start and the filter pole were not rerun with that load, so the 13.5 ns of the 64-code step and the 53 ns filter time constant are figures of the lighter load only. The ring bench's trim range and mean LSB with the heavier load are in the note on the ring's results.

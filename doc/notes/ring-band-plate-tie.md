@@ -15,3 +15,6 @@ The resistor is about ten times the unit's reactance at 4 GHz, so an off plate s
 In the ring bench at tt (schematic, commit d47f656 plus the changes in this clone), after the change from band 7 to band 0 at code 0, the frequency settles within about 1.5 ns. The mean of the last 4 periods before 3 ns and the last 4 before 6 ns after the change differ by +0.0023 %, against the target of 0.01 %. This figure was computed with the bench's creep_figure from the waveform of that run (chain_0_0). The run itself printed the earlier definition, which compared the second and third periods with the periods before 6 ns (see the note on the ring's results).
 
 Note that the bench reads every band segment from 1.5 periods after its change, while the plates are still settling. The frequency there reads up to 0.07 % low against the settled value, which is small beside the 5 % band step and the 12 % trim range.
+
+## Later change
+When the band unit grew from 0.7 to 0.95 fF (see the note on the range at ff), the tie went from 500 to 370 kOhm over the weight, which keeps the same time constant. The creep figure at every corner with these values is in the note on the ring's results.

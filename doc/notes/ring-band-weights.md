@@ -10,3 +10,6 @@ An off plate still loads its node through the capacitor in series with its switc
 
 ## Fix
 Bits 0, 1 and 2 are enlarged by 28, 12 and 5 %, and bit 4 is trimmed by 2.5 % (from the trend, as bands 16 to 31 had not run). Switch fins stay binary, so the switch RC of the small bits rises slightly. The results are in the note on the ring's results.
+
+## Later change
+The unit is now 0.95 fF (see the note on the range at ff). The enlargements of bits 0 to 2 and the trim of bit 4 were kept and not refitted. Because the off-state share of a larger plate is smaller, they now overcorrect slightly; the largest band step at each corner is in the note on the ring's results.

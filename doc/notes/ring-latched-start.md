@@ -16,3 +16,6 @@ The keepers are 10 fins, half of the 20-fin main inverter. The cross-coupled pai
 | ring bench | 10 fins | 1 | 0.80 ns |
 
 The ring bench prints start_latched at every corner. It was run at tt only. The 10-fin keepers add load to every ring node and slowed band 0 by about 11 % in the design review's run, which the band re-centring takes up.
+
+## Later change
+The stage grew to 28 fins and the keepers with it to 14, still half the main inverter (see the note on the range at ss). The latched start has not run with these sizes yet (see the note on the ring's results).
