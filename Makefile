@@ -3,7 +3,7 @@ CORNER ?= tt
 BUILD := build
 CONFIG := signoff/sumilo.toml
 
-.PHONY: all deps build unit signoff test loop dj ring logic clean plots
+.PHONY: all deps build unit signoff test loop dj ring logic model spacing refstop clean plots
 
 all: build
 
@@ -44,6 +44,11 @@ ring: deps
 # the logic in the loop around the model, under Icarus and Verilator
 logic: deps
 	signoff sim $(CONFIG) logic
+
+# benches outside signoff's own runs, for their CPU time (signoff/sweeps.toml)
+SWEEPS := signoff/sweeps.toml
+model spacing refstop: deps
+	signoff sim $(SWEEPS) $@ --corner $(CORNER)
 
 clean:
 	rm -rf $(BUILD)

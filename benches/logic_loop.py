@@ -104,11 +104,9 @@ def read_misses(path=MISSES):
 
 # BUILD AND RUN
 def search_path():
-    """This process's sys.path with the case folder and the project root ahead of benches/.
-
-    benches/model.py would otherwise shadow the model package, both here and inside the simulator, which takes
-    its PYTHONPATH from this list.
-    """
+    """This process's sys.path with the case folder and the project root ahead of benches/, so that the
+    model package is found first, both here and inside the simulator, which takes its PYTHONPATH from this
+    list."""
     benches = str(ROOT / "benches")
     return [str(CASE_DIR), str(ROOT)] + [path for path in sys.path
                                           if path not in (benches, str(CASE_DIR), str(ROOT), "")]
