@@ -117,15 +117,16 @@ with the entry in ``signoff/pending`` that keeps it open.
      - serious
      - Return the reference at eight or more phases over one ring period and report the shortest
        pulse of all runs.
-     - reference-stop bench on branch ``spacing-refstop`` (``review_r4``)
+     - reference-stop bench (``make refstop``), 44.38 % at tt on d486de3; not in signoff's runs
+       (``review_r4``)
 
 Review of the first loop
 ------------------------
 
 The first closed loop was read at tt with short block runs (second section of the design review).
-Findings 13, 19, 21 and 24 are mended in the signed-off tree. The repairs of findings 14 to 18 were
-built and run at tt on branches of this repository (``injector-repair``, ``ring-bias-repair``) and
-stand in ``signoff/pending`` until they have run at every corner together.
+The repairs of findings 13 to 24 are in the tree. The ring figures below are from the ring bench in
+the ``.ci/run`` of commit 9be08d0 (schematic). Where a repair still misses its figure, the item
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -149,32 +150,37 @@ stand in ``signoff/pending`` until they have run at every corner together.
      - The stand-alone phase response used the first pulse after a DC rest (0.50 T); in the loop
        every later pulse is 0.41 T, which leaves a dead zone and a slope of 0.2 to 0.4.
      - serious
-     - On branch ``injector-repair``: a replica of ``ring_stage`` instances, taps on stages 7 and 0,
-       the response measured on a train of edges; Pmax 0.063 UI at tt, steady pulse 0.475 T at tt and
-       0.463 T at ff. The loop bench now prints its own in-loop slope (``beta_loop``).
+     - A replica of ``ring_stage`` instances, taps on stages 7 and 0, the response measured on a
+       train of edges, and the in-loop slope printed by the loop bench (``beta_loop``). With the
+       28-fin ring the steady pulse is 0.456 / 0.476 / 0.442 T and Pmax 0.038 / 0.031 / 0.035 UI at
+       tt / ss / ff (loop bench, ``.ci/run`` of 9be08d0), so the pulse and Pmax still miss; branch
+       ``injector-pulse`` meets both on the 20-fin ring but moves the lock point out of the
+       sampler's reach.
      - ``injector_pulse_width``, ``injector_pmax``
    * - 15
      - The ring has a stable static state (pk = nk alternating) that 4-fin keepers cannot break.
      - serious
-     - On branch ``ring-bias-repair``: 10-fin keepers and a latched start case, which oscillates at tt.
-     - ``ring_latched_start``
+     - Keepers at half the stage inverter (14 of 28 fins); the ring bench starts from the latched
+       and from the symmetric state, and both oscillate in order at tt, ss and ff.
+     - ring bench ``start_latched``, ``start_symmetric``
    * - 16
      - The trim spans 3.3 to 3.8 % against 12 %, so adjacent bands do not overlap.
      - serious
-     - On branch ``ring-bias-repair``: a current-steered trim written by hand; 12.7 to 14.4 % of
-       trim and 7.59 % of overlap at tt.
+     - A current-steered trim written by hand (``circuits/bias.sp``). Trim range 12.88 / 13.37 /
+       12.95 % and band overlap 8.28 / 7.81 / 9.38 % at tt / ss / ff; the LSB reaches 0.0314 % at ss.
      - row ``band_overlap``, ``bias_lsb``
    * - 17
      - The starving bias is unfiltered (pole near 206 MHz), worth 0.7 to 3.2 ps rms of jitter.
      - serious
-     - On branch ``ring-bias-repair``: a filter with a bypass pin for the searches, near 0.2 pF.
+     - A 400 kOhm and 100 fF filter on each starving gate with a bypass pin for the searches; the
+       model bench measured its pole at 2.80 MHz at tt (d486de3). About 0.2 pF in all.
      - ``bias_filter``, row ``rj``
    * - 18
      - Off band-capacitor plates float and pump, so the frequency creeps 0.10 % after a band change.
      - serious
-     - On branch ``ring-bias-repair``: a gated DC tie on every off plate; +0.0023 % of creep over
-       3 ns at tt.
-     - ``band_plate_tie``
+     - A gated DC tie on every off plate, in the ring and in the injector's replica of its stage;
+       creep between 2 and 4 ns after a band change 0.0021 / -0.0028 / -0.0002 % at tt / ss / ff.
+     - ring bench ``creep_pct``
    * - 19
      - div_rst is retimed on aux4, so some logic delays misalign the divider by a ring cycle.
      - serious
@@ -184,8 +190,10 @@ stand in ``signoff/pending`` until they have run at every corner together.
    * - 20
      - The sampler's offset was sized for a tt lock point and measured while the phase moved.
      - serious
-     - delta is taken cycle by cycle in lock (``delta_spread_ps``), and the sampled bit has a 4-bit
-       delay trim of 0.59 ps a step. It still misses 2 ps.
+     - delta is taken cycle by cycle in lock (``delta_spread_ps``), the sampled bit has a 4-bit
+       delay trim of 0.59 ps a step, and the fixed offset was cut to 2 fins for the repaired
+       injector's lock point. It reads +14.5 / -8.4 / +1.4 ps at tt / ss / ff (``.ci/run`` of
+       9be08d0) and still misses 2 ps at tt and ss.
      - ``sampler_delta``
    * - 21
      - Buffer delay sigma 0.33 ps and unequal tap loads fail the spacing row 7.5 % of the time at tt.
@@ -203,8 +211,9 @@ stand in ``signoff/pending`` until they have run at every corner together.
    * - 23
      - The ring bench's 64 runs cost 21 to 40 CPU-minutes a corner.
      - serious
-     - Every bench prints ``cpu_min``. The chained ring bench on branch ``ring-bias-repair`` still
-       takes 40.9 CPU-minutes at tt.
+     - Every bench prints ``cpu_min``. The ring bench runs eight chained transients from a pilot
+       snapshot at about 125 steps a period, 19.4 / 18.0 / 23.9 CPU-minutes at tt / ss / ff, still
+       over the table's 15.
      - ``ring_bench_cpu``, ``loop_bench_cpu``
    * - 24
      - The measurement tests let seven slips pass.

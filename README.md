@@ -23,47 +23,46 @@ models of the ASAP7 PDK.
 
 ## Results
 
-Every figure below is from the schematic. Each was printed by the whole `.ci/run` of commit f7cb42f in
-a fresh clone on 2026-12-20 (`signoff run signoff/sumilo.toml`, every bench at every corner sharing
-the 8-core machine). "Target" marks a block figure of the architecture rather than a row of the
-specification.
+Every figure below is from the schematic. Each was printed by the whole `.ci/run` of commit 9be08d0
+in a fresh clone on 2026-12-21 (`signoff run signoff/sumilo.toml`, every bench at every corner
+sharing the 8-core machine; later commits change only documents and plots). "Target" marks a block
+figure of the architecture rather than a row of the specification.
 
 | Figure | Specification | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lowest frequency, band 31 at trim 0 | at most 3.2 GHz | 1.71 GHz | 1.04 GHz | bench stopped (see below) | ring |
-| highest frequency, band 0 at trim 511 | at least 4.0 GHz | 5.56 GHz | 4.09 GHz | bench stopped (see below) | ring |
-| band overlap | at least 5 % | -3.3 % (not met) | -3.9 % (not met) | bench stopped | ring |
-| trim range over 512 codes | at least 12 % (target) | 3.4 % | 3.9 % | bench stopped | ring |
+| lowest frequency, band 31 at trim 0 | at most 3.2 GHz | 1.82 GHz | 1.12 GHz | 2.98 GHz | ring |
+| highest frequency, band 0 at trim 511 | at least 4.0 GHz | 5.87 GHz | 4.30 GHz | 7.84 GHz | ring |
+| band overlap | at least 5 % | 8.28 % | 7.81 % | 9.38 % | ring |
+| largest band step | at most 6.5 % (target) | 4.81 % | 5.91 % | 3.73 % | ring |
+| trim range over 512 codes | at least 12 % (target) | 12.88 % | 13.37 % | 12.95 % | ring |
+| trim LSB, largest of the bands | 0.02 to 0.03 % (target) | 0.0295 % | 0.0314 % | 0.0290 % | ring |
+| frequency creep 2 to 4 ns after a band change | under 0.01 % (target) | 0.0021 % | -0.0028 % | -0.0002 % | ring |
+| start from the latched and the symmetric state | 1 (target) | 1, 1 | 1, 1 | 1, 1 | ring |
 | locked: 4 settled cycles of exactly 8, phase moving under 1 ps, right sample sign | 1 | 1 | 1 | 1 | loop |
-| reference cycles run until settled, from the preset phase error |  | 10 | 10 | 10 | loop |
-| start phase error |  | -0.13 UI | -0.13 UI | -0.12 UI | loop |
-| power, sixteen buffers loaded | at most 7 mW | 1.22 mW | 0.90 mW | 1.70 mW | loop |
+| reference cycles run until settled, from the preset phase error |  | 14 | 16 | 15 | loop |
+| power, sixteen buffers loaded | at most 7 mW | 1.76 mW | 1.29 mW | 2.43 mW | loop |
 | monitor count over 4 settled reference cycles | 32 | 32 | 32 | 32 | loop |
-| Pmax of the phase response | 0.055 to 0.08 UI (target) | 0.050 | 0.041 | 0.049 | loop (injection.py) |
-| lock range, Pmax/8 | 0.69 to 1.0 % (target) | 0.63 % | 0.52 % | 0.61 % | loop (injection.py) |
-| sampler margin in lock, mean of 4 cycles |  | 17.3 ps | 29.9 ps | 9.0 ps | loop |
-| timing offset delta in lock, mean of 4 cycles | within 2 ps (target) | -11.3 ps | -23.3 ps | 3.7 ps | loop |
-| tracking point estimated from the margin | within the lock range | -0.39 % | -0.71 % | 0.09 % | loop |
+| injection strength code used, band |  | 1, band 8 | 0, band 0 | 1, band 22 | loop |
+| Pmax of the phase response at that strength | 0.055 to 0.08 UI (target) | 0.038 | 0.031 | 0.035 | loop (injection.py) |
+| steady injection pulse on a train of edges | 0.47 to 0.5 T (target) | 0.456 T | 0.476 T | 0.442 T | loop (injection.py) |
+| timing offset delta in lock, mean of 4 cycles | within 2 ps (target) | 14.5 ps | -8.4 ps | 1.4 ps | loop |
+| sampler margin in lock |  | 13.9 ps | 20.5 ps | 11.7 ps | loop |
+| tracking point estimated from the margin | within the lock range | 0.12 % | -0.13 % | 0.04 % | loop |
+| CPU-minutes of the loop bench, per reference cycle | | 1.49 | 1.45 | 1.58 | loop |
 
-The loop locks at every corner from preset codes 0.2 % fast and a phase error, at a power far under
-its limit. In that run the ring bench stopped at ff on a singular-matrix warning that gmin stepping
-had got past. The bench now passes such a warning (commit 4dae22c), but that commit has not been
-through a whole CI run. The ring bench's start figure read 0 at ss (`start_ok`), although the
-waveforms of that run show the ring oscillating in order from both starts: the check's window holds
-too few edges of the slower ring, as `signoff/pending` explains.
+The ring now covers 3.2 to 4.0 GHz at every corner with at least 7.8 % of band overlap, and both
+start states oscillate. The loop locks at every corner from a preset 0.2 % fast and a phase error, at
+a third of its power limit. The stronger 28-fin ring has cut the injection's Pmax to 0.031 to 0.038
+UI, under the architecture's 0.055, and delta misses 2 ps at tt and ss. Both stand in
+`signoff/pending`.
 
-The deterministic jitter is not printed by signoff's runs. It must be taken at the two trim codes
-that tracking toggles between, and the timing offset puts that point 0.4 % and 0.7 % slow at tt and
-ss, close to or beyond the lock range. `make dj` runs that search. The logic bench ran its 20 cases
-under Icarus and Verilator against the model with the typical parameters (failures = 10, every one a
-listed miss that comes from those parameters' sampler offset and trim span), and the reset test found
-no unknown output after reset (`reset_unknown_outputs = 0`).
-
-Work that ran at tt but is not in this tree yet is kept on branches of this repository:
-`ring-bias-repair` (keepers, plate ties, the hand-written bias with a current-steered trim, 7.6 % of
-band overlap at tt), `injector-repair` (Pmax 0.063 UI at tt), `model-bench` (the model's rows from
-block runs) and `spacing-refstop` (the phase-spacing and reference-stop benches). `signoff/pending`
-lists each unmet or unbuilt item with its reason and the figures of those runs.
+The deterministic jitter is not printed by signoff's runs (`make dj` searches tracking's two codes),
+and the loop bench does not take the reference step. The model, phase-spacing and reference-stop
+benches run from make, outside signoff's runs, for their CPU time, and have not run on this commit.
+The logic bench ran its 20 cases under Icarus and Verilator against the model with the typical
+parameters (failures = 10, every one a listed miss that comes from those parameters' sampler offset
+and trim span), and the reset test found no unknown output after reset (`reset_unknown_outputs = 0`).
+`signoff/pending` lists each unmet or unbuilt item with its reason and its best figure.
 
 ## Running it
 
@@ -78,9 +77,12 @@ are installed from `requirements.txt` by the first make step):
 
 `make ring CORNER=tt` runs the ring bench alone, and `make logic` the logic bench. `make dj
 CORNER=tt` runs the loop bench and then restarts the settled loop at the two trim codes that tracking
-toggles between, for the deterministic jitter; it takes about 30 CPU-minutes more than `make loop`,
-so signoff's own runs leave it out. CI runs `.ci/run`, which installs the packages it uses and then
-runs `make test`.
+toggles between, for the deterministic jitter; it takes about 20 CPU-minutes more than `make loop`,
+so signoff's own runs leave it out. `make model`, `make spacing` and `make refstop` (with `CORNER`)
+run the model bench, the phase-spacing bench and the reference-stop bench from `signoff/sweeps.toml`,
+a configuration that adds them to `signoff/sumilo.toml`; each takes 30 to 60 CPU-minutes a corner,
+more than the CPU table of signoff's own runs holds. CI runs `.ci/run`, which installs the packages
+it uses and then runs `make test`.
 
 `signoff` is a tool the project needs. It judges the benches against the specification's rows,
 which live in `signoff/sumilo.limits.toml`, an exact copy of the locked limits. Only a run whose
@@ -95,8 +97,8 @@ not met yet.
 | `circuits/` | one hand-written SPICE subcircuit per block, and `sumilo.sp`, the analog top level |
 | `rtl/` | the logic in SystemVerilog, its co-simulation shell and its register map (`rtl/README.md`) |
 | `model/` | the edge-by-edge model of the loop in Python (`doc/model.md`) |
-| `benches/` | the command benches that signoff runs (`ring.py`, `loop.py` with `injection.py`, `logic.py` with `logic_loop.py`), their measurement code, bench fixtures, and each block's development decks |
+| `benches/` | the command benches that signoff runs (`ring.py`, `loop.py` with `injection.py`, `logic.py` with `logic_loop.py`), those run from make (`characterise.py` with `noise.py` for the model, `spacing.py` and `refstop.py` with `lockstate.py`), their measurement code, bench fixtures, and each block's development decks |
 | `benches/dev/` | the co-simulation check of the tracking accumulator in ngspice (`run_cosim.sh`) |
 | `tests/` | unit tests of the measurements, the model and the logic; `tests/rtl/` the Icarus benches, `tests/cocotb/` the logic's cases around the model, `tests/faults/` the planted faults, `tests/cases/` inputs written here |
 | `doc/` | the datasheet, the review table and one note for every design failure |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configuration, the locked limits, the pending list, and `sweeps.toml` for the benches run from make |

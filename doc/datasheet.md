@@ -22,6 +22,7 @@ from the buffered reference.
 | trim[8:0] | in | fine trim from the tracking accumulator, higher is faster |
 | inj_en, str[1:0] | in | injection enable and strength |
 | bias_en | in | bias enable |
+| bypass | in | 1 shorts the starving bias's filter resistor, for reset and the searches |
 | div_rst | in | divider alignment, retimed on refb's falling edge inside the divider |
 | cnt_en, cnt_clr | in | monitor window, retimed on refb's falling edge inside the monitor, and clear |
 | dly[3:0] | in | delay trim of the sampled bit's clock, 0.59 ps a step on average (tt) |
@@ -42,37 +43,39 @@ Device counts are transistors, with every subcircuit expanded.
 
 | Block | File | Devices | Main sizes |
 |---|---|---|---|
-| ring | circuits/ring.sp | 176 | 20-fin stage inverters at 21 nm, 4-fin keepers, 36-fin fixed and 22-fin trim footers and headers at 30 nm, band unit 0.8 fF with one switch fin a unit |
-| injector | circuits/injector.sp | 220 | 12-fin reference input, 4 + 1 + 2 fin pull-up and pull-down segments on stage 0, equal dummies on stages 1 to 7, three replica stages for the pulse width |
+| ring | circuits/ring.sp | 256 | 28-fin stage inverters at 21 nm, 14-fin keepers, 50-fin fixed and 42-fin trim footers and headers at 30 nm, binary band plates of 0.95 fF units with gated ties that hold an off plate's switch reverse-biased |
+| injector | circuits/injector.sp | 464 | 12-fin reference input, pull-up and pull-down segments (2 + 4 fin base, one fin a strength bit) into stages 7 and 0 with equal dummies on stages 1 to 6, a seven-stage replica of the ring's own stage for the pulse width |
 | phase buffer | circuits/phase_buffer.sp | 6 | 20-fin input stage, 12/13-fin output and tap drivers |
 | tap clock buffer | circuits/div8.sp (`div8_clock_buffer`) | 4 | 6-fin input and 16-fin output; one on every auxiliary tap, the divider's own included |
 | div8 | circuits/div8.sp | 127 | TSPC Johnson counter behind its tap clock buffer, reset retimed on refb's falling edge, copies of the four bits for the alignment check |
-| sampler | circuits/sampler.sp | 149 | TSPC flip-flops with keepers, sample clock through a replica of the injector and divider clock paths, 4-bit delay trim of binary-weighted loads |
-| bias | circuits/bias.sp | 107 | beta multiplier, footer replica, binary 9-bit current DACs for vtn and vtp, 20 fF filters |
+| sampler | circuits/sampler.sp | 150 | TSPC flip-flops with keepers, sample clock through a replica of the injector and divider clock paths with a 2-fin offset load, 4-bit delay trim of binary-weighted loads |
+| bias | circuits/bias.sp | 113 | beta multiplier, footer replica, 9-bit current-steered DACs for vtn and vtp, 400 kOhm and 100 fF filters with a bypass switch across each resistor |
 | monitor front end | circuits/monitor_counter.sp | 354 | enable retimed on refb's falling edge and synchronised on a ring phase, TSPC first bit, static master-slave upper bits |
 
 ## Plots
 
 The plots are written by `benches/plots.py` from the folders of a signoff run (`make plots`).
 
-- `doc/tuning.png`: free-running frequency of every band over the trim codes at tt and ss, from the
-  ring bench (schematic) in the `.ci/run` of commit f7cb42f. The ff corner is left out because its
-  ring bench stopped in that run.
+- `doc/tuning.png`: free-running frequency of every band at trim codes 0 and 511 at tt, ss and ff,
+  from the ring bench (schematic) in the `.ci/run` of commit 9be08d0.
 - `doc/lock_transient.png`: the ph0 edge after each reference edge in the loop bench at tt, from the
   preset phase error until the phase has moved less than 1 ps in each of 4 cycles (schematic, the
-  `.ci/run` of commit f7cb42f).
+  `.ci/run` of commit 9be08d0).
+- `doc/phase_noise.png`: phase noise by source from the model with the parameters of the model
+  bench at tt on commit d486de3, before the ring was widened to 28 fins; it has not been rerun since.
 
 ## CPU time
 
 CPU time of each command bench at one corner, as printed by the bench (`cpu_min`) in the whole
-`.ci/run` of commit f7cb42f in a fresh clone on 2026-12-20, with the seven bench runs sharing the
-8-core machine. The whole run took 59 minutes and 229 CPU-minutes, the ring bench at ff stopping
-part-way.
+`.ci/run` of commit 9be08d0 in a fresh clone on 2026-12-21, with the seven bench runs sharing the
+8-core machine. The signoff step took 38 minutes and about 172 CPU-minutes.
 
 | Bench | tt | ss | ff | Architecture's table |
 |---|---|---|---|---|
-| ring (66 runs of about 1 ns at 1.25 ps) | 47.9 | 58.3 | stopped on a gmin-stepping warning | 15 |
-| loop (code search, phase response, sampler balance, warm-up, free run, closed loop of 10 reference cycles) | 27.8 | 26.0 | 29.1 | 20 |
-| logic (20 cases under Icarus and Verilator, reset test), once | 2.4 | | | 10 with the flow |
+| ring (pilot, eight chained transients at about 125 steps a period, creep, two starts) | 19.4 | 18.0 | 23.9 | 15 |
+| loop (code search, phase response, sampler balance, warm-up, free run, closed loop of up to 20 reference cycles) | 34.4 | 36.0 | 38.1 | 20 |
+| logic (20 cases under Icarus and Verilator, reset test), once | 2.5 | | | 10 with the flow |
 
-The ring and loop benches are over the table and stand in `signoff/pending`.
+The ring and loop benches are over the table and stand in `signoff/pending`. The model bench (about
+29 CPU-minutes), the spacing bench (about 60) and the reference-stop bench (39.6), each at tt on
+commit d486de3, would take more than the table holds and run from make.
