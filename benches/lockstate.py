@@ -9,7 +9,6 @@ import numpy as np
 
 from benchlib import FATAL, ROOT, BenchError, echoed, read_snapshot, read_wrdata
 import injection
-import loop
 import measure
 
 # TOP-LEVEL ASSUMPTIONS
@@ -29,6 +28,9 @@ LANE_LOAD = "lane_load"
 CONTROL_LEVELS = {"inj_en": 1, "bias_en": 1, "bypass": 0, "div_rst": 1, "cnt_en": 0, "cnt_clr": 1}
 SUPPLIES = ("vdd", "vss")
 SIGMA_TWO_FINS = 0.015
+# reference edge to the locked ph0 edge, from the lock point of the loop bench's phase response
+# (.ci/run of 9be08d0: 0.174 / 0.241 / 0.134 UI at tt / ss / ff)
+LOCK_DELAY = {"tt": 43.6e-12, "ss": 58.3e-12, "ff": 33.5e-12}
 
 
 def target_period():
@@ -499,8 +501,8 @@ def reference_source(first_edge, stop_after=None):
 
 def first_reference_edge(design, band, code, start, seed=None):
     """Time of a reference edge that lands on the ring's lock phase, from a short free-running run
-    from the same start. The loop bench's delay from the reference to the locked ph0 edge places it;
-    that delay is taken at tt, and the lock run pulls in the few ps that it misses at ss and ff."""
+    from the same start, placed by the lock point of the loop bench's phase response; the lock run
+    pulls in the few ps that it misses."""
     name = "place" if seed is None else f"place_{seed}"
     stop = 0.9e-9
     control = transient(stop, ["v(ph0)"]) + [f"wrdata {name}.txt v(ph0)"]
@@ -510,7 +512,13 @@ def first_reference_edge(design, band, code, start, seed=None):
     edges = edges[edges > 0.3e-9]
     if edges.size < 2:
         raise BenchError("ring did not run in the placing run")
-    return float(edges[0] - loop.INJECTION_DELAY), float(np.mean(np.diff(edges)))
+    return float(edges[0] - lock_delay(design.corner.name)), float(np.mean(np.diff(edges)))
+
+
+def lock_delay(corner):
+    if corner not in LOCK_DELAY:
+        raise BenchError(f"no lock delay for corner {corner}")
+    return LOCK_DELAY[corner]
 
 
 def phase_probes(design):

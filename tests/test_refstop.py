@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
+import lockstate
 import measure
+from benchlib import BenchError
 from refstop import high_low_times, joined, shortest_pulse
 
 PERIOD = 250e-12
@@ -96,3 +98,10 @@ def test_returns_start_on_the_lock_phase():
     assert edges[0] == pytest.approx(350e-12 - 31e-12, abs=1e-12)
     assert len(edges) == RETURNS
     assert np.diff(edges) == pytest.approx(np.full(RETURNS - 1, period / RETURNS), abs=1e-13)
+
+
+def test_lock_delay_known_corners_and_unknown_one():
+    assert lockstate.lock_delay("ss") > lockstate.lock_delay("tt") > lockstate.lock_delay("ff") > 0
+    assert lockstate.lock_delay("tt") == pytest.approx(43.6e-12)
+    with pytest.raises(BenchError):
+        lockstate.lock_delay("nokit")
