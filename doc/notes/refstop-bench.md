@@ -49,7 +49,7 @@ The reference-to-ph0 delay of the loop bench (31 ps at tt) places the first edge
 ## Open points
 
 - Only tt has run. The ss and ff runs are still to be made.
-- The bench takes 39.6 CPU-minutes at tt against 10 in the architecture's CPU table. The stop run (6 reference cycles and 10 ns, 21.6 ns) took 9.5 minutes and each return run 2.5 to 3.3 minutes. The deck holds 1001 devices of the IP and about 90 of drivers and loads, and a time step costs about 55 ms here on an 8-core machine shared with other runs (about 4 Newton iterations a step, so about 50 us per device and step), against the 653 devices at 23 to 28 us per device and step that the plan assumed. The plan's own sequence (lock, 10 ns stopped, 8 returns of 6 ns) would take about 35 minutes at that rate.
-- The returns hold three injections, 4.4 ns, against 6 ns in the plan. The return at 0.625 was still pulling in at its end, so a longer run could find a shorter pulse there.
+- The bench takes 39.6 CPU-minutes at tt against 10 in the architecture's CPU table. The stop run (6 reference cycles and 10 ns, 21.6 ns) took 9.5 minutes and each return run 2.5 to 3.3 minutes. The deck holds 1001 devices of the IP and about 90 of drivers and loads, and a time step costs about 55 ms here on an 8-core machine shared with other runs (about 4 Newton iterations a step, so about 50 us per device and step), against the 653 devices at 23 to 28 us per device and step that the architecture's CPU table assumed. Its sequence (lock, 10 ns stopped, 8 returns of 6 ns) would take about 35 minutes at that rate.
+- The returns hold three injections, 4.4 ns, against 6 ns in the architecture's CPU table. The return at 0.625 was still pulling in at its end, so a longer run could find a shorter pulse there.
 - The window is shorter than the architecture's on both sides, as described above.
 - Every run takes the spacing bench's 2 ps step (125 steps a period). No run has compared the figure at two steps.

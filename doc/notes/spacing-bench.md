@@ -64,12 +64,12 @@ The mismatch-free lock that every seed starts from was still pulling in when its
 
 The signoff run printed no `cpu_min`, because it stopped at seed 6. From the times of its runs, on an 8-core machine shared with other runs, the nominal search took 9 minutes (4 band runs, 3 trim runs, the placing run and the 6 ns lock), and each seed about 6.3 minutes, of which 4.6 are its 8.55 ns lock run and 1.7 its two free-running runs. Eight seeds then come to about 60 CPU-minutes a corner, against 12 in the architecture's CPU table.
 
-The table assumed 653 devices at 23 to 28 us per device and time step. The deck holds 1001 devices of the IP (the injector's replica stages alone are 316) and about 90 of drivers and loads, and a 2 ps step costs about 55 ms, about 4 Newton iterations of 13 ms. The plan's own sequence (a 12 ns lock, then 8 seeds of 8 ns) comes to about 45 minutes at that rate, so the table's 12 minutes cannot be met by the sequence alone. This version already takes the plan's shape: one written lock state for every seed, two short free-running runs per seed, no settling cycle, and only the probed vectors saved. The signoff time-out of the bench is 120 minutes, so that a loaded machine does not stop it.
+The table assumed 653 devices at 23 to 28 us per device and time step. The deck holds 1001 devices of the IP (the injector's replica stages alone are 316) and about 90 of drivers and loads, and a 2 ps step costs about 55 ms, about 4 Newton iterations of 13 ms. The table's own sequence (a 12 ns lock, then 8 seeds of 8 ns) comes to about 45 minutes at that rate, so the table's 12 minutes cannot be met by the sequence alone. This version already takes the table's shape: one written lock state for every seed, two short free-running runs per seed, no settling cycle, and only the probed vectors saved. The signoff time-out of the bench is 120 minutes, so that a loaded machine does not stop it.
 
 ## Open points
 
 - Only tt has run. The ss and ff runs are still to be made.
 - No whole signoff run of the bench as it now stands has been made; seeds 6 to 8 ran by hand as described above.
-- The mismatch-free lock runs 3 reference cycles, short of the plan's 12 ns, and was about 10 ps from its lock phase when its state was written. Six cycles (as the reference-stop bench now runs) would bring it within about 5 ps for 2.2 more CPU-minutes, but that has not been run.
+- The mismatch-free lock runs 3 reference cycles, short of the 12 ns in the architecture's CPU table, and was about 10 ps from its lock phase when its state was written. Six cycles (as the reference-stop bench now runs) would bring it within about 5 ps for 2.2 more CPU-minutes, but that has not been run.
 - The nominal trim slope that the first secant step takes is measured between the last two codes of the trim search, which at tt were one code apart (0.0192 % a code). The seeds' lines do not depend on it.
 - The trim target is 8 fref exactly. The offset term of the tracking loop (delta/G) would move it, and the sampler's delta is not yet within its 2 ps budget.
