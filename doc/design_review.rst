@@ -117,7 +117,8 @@ with the entry in ``signoff/pending`` that keeps it open.
      - serious
      - Return the reference at eight or more phases over one ring period and report the shortest
        pulse of all runs.
-     - reference-stop bench (``make refstop``), 44.38 % at tt on d486de3; not in signoff's runs
+     - reference-stop bench (``make refstop``), 45.48 % at tt on a1d74bd (``doc/sweeps.md``); not in
+       signoff's runs
        (``review_r4``)
 
 Review of the first loop

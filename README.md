@@ -58,7 +58,11 @@ UI, under the architecture's 0.055, and delta misses 2 ps at tt and ss. Both sta
 
 The deterministic jitter is not printed by signoff's runs (`make dj` searches tracking's two codes),
 and the loop bench does not take the reference step. The model, phase-spacing and reference-stop
-benches run from make, outside signoff's runs, for their CPU time, and have not run on this commit.
+benches run from make, outside signoff's runs, for their CPU time. At tt on the same circuits
+(`doc/sweeps.md`) the model bench met rj (1.42 ps, an estimate from the impulse sensitivity and
+.noise), cold_start, tracking_bw and both monitor rows but missed freq_hold (0.203 %), the
+reference-stop bench read 45.48 %, and four spacing seeds read 0.48 to 0.90 ps before the fifth
+stopped.
 The logic bench ran its 20 cases under Icarus and Verilator against the model with the typical
 parameters (failures = 10, every one a listed miss that comes from those parameters' sampler offset
 and trim span), and the reset test found no unknown output after reset (`reset_unknown_outputs = 0`).
@@ -100,5 +104,5 @@ not met yet.
 | `benches/` | the command benches that signoff runs (`ring.py`, `loop.py` with `injection.py`, `logic.py` with `logic_loop.py`), those run from make (`characterise.py` with `noise.py` for the model, `spacing.py` and `refstop.py` with `lockstate.py`), their measurement code, bench fixtures, and each block's development decks |
 | `benches/dev/` | the co-simulation check of the tracking accumulator in ngspice (`run_cosim.sh`) |
 | `tests/` | unit tests of the measurements, the model and the logic; `tests/rtl/` the Icarus benches, `tests/cocotb/` the logic's cases around the model, `tests/faults/` the planted faults, `tests/cases/` inputs written here |
-| `doc/` | the datasheet, the review table and one note for every design failure |
+| `doc/` | the datasheet, the review table, one note for every design failure, and the results of the benches run from make (`sweeps.md`, with the parameters one of them wrote in `results/`) |
 | `signoff/` | the configuration, the locked limits, the pending list, and `sweeps.toml` for the benches run from make |
