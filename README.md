@@ -56,8 +56,9 @@ a third of its power limit. The stronger 28-fin ring has cut the injection's Pma
 UI, under the architecture's 0.055, and delta misses 2 ps at tt and ss. Both stand in
 `signoff/pending`.
 
-The deterministic jitter is not printed by signoff's runs (`make dj` searches tracking's two codes),
-and the loop bench does not take the reference step. The model, phase-spacing and reference-stop
+The deterministic jitter is not printed by signoff's runs. `make dj` at tt found tracking's two codes
+(267 and 268) and read 4.46 ps at the worse one, against 4.0 ps (`doc/sweeps.md`). The loop bench
+does not take the reference step yet. The model, phase-spacing and reference-stop
 benches run from make, outside signoff's runs, for their CPU time. At tt on the same circuits
 (`doc/sweeps.md`) the model bench met rj (1.42 ps, an estimate from the impulse sensitivity and
 .noise), cold_start, tracking_bw and both monitor rows but missed freq_hold (0.203 %), the

@@ -53,3 +53,19 @@ error of 0.48, 0.61, 0.90 and 0.62 ps (row phase_spacing, at most 2 ps). Seed 5 
 "frequency does not rise with the trim code": with its own mismatch the trim curve in band 8 is not
 monotonic between the two codes the bench reads. A seed that fails leaves the row without a figure,
 so the bench printed none. The run was stopped during seed 6, so seeds 6 to 8 have no figure.
+
+## Deterministic jitter at tracking's two codes
+
+`make dj CORNER=tt` on commit 8d199c1 (circuits of 9be08d0), 57.3 CPU-minutes: the loop bench settled as in CI, then
+restarted the settled loop at the codes either side of the tracking point that the sampler's margin
+gives (+0.118 %, code 267.8), with the reference duty error of 1 ps in the worse sign (-1 ps). Both
+restarts locked with 8 ring cycles a reference cycle. bb_sample read 1 in every cycle at code 268
+and 0 in every cycle at code 267, so tracking toggles between these two codes.
+
+| Code | bb_sample | dj, peak-to-peak TIE at 4.0 GHz (noiseless) |
+|---|---|---|
+| 267 | 0 | 4.13 ps |
+| 268 | 1 | 4.46 ps |
+
+dj_pp_ps = 4.46 ps against the specification's 4.0 ps, so the row is missed at tt by 0.46 ps. ss and
+ff have not run.
