@@ -109,7 +109,8 @@ with the entry in ``signoff/pending`` that keeps it open.
      - serious
      - Measure at the trim where tracking settles, at both codes it toggles between, against one
        grid.
-     - ``make dj`` (loop bench restarts at tracking's two codes); not in signoff's runs for CPU
+     - ``make dj`` (loop bench restarts at tracking's two codes): at tt on 8d199c1 bb_sample flips
+       between codes 267 and 268 and dj reads 4.46 ps, a miss; not in signoff's runs for CPU
        (``review_r3``, row ``dj``)
    * - R4
      - The reference-stop bench returns the reference almost in phase, so the worst injection is
