@@ -49,7 +49,7 @@ def settled_warnings(text):
     Such warnings, with the notes that start the stepping between them, run up to the stepping's completion note
     before anything else is reported."""
     passed = r"(?:[ \t]*|Warning: singular matrix:.*|Note: Starting .*stepping)\n"
-    return re.sub(r"(?mi)^Warning: singular matrix:.*\n(?:" + passed + r")*?(?=Note: (?:Dynamic gmin|Source) stepping completed)",
+    return re.sub(r"(?mi)^Warning: singular matrix:.*\n(?:" + passed + r")*?(?=Note: (?:Dynamic gmin|True gmin|Source) stepping completed)",
                   "", text)
 
 

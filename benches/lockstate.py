@@ -1,13 +1,12 @@
 """Locked-ring deck, mismatch, trim search and lock runs for the spacing and reference-stop benches."""
 import math
 import re
-import subprocess
 import zlib
 from pathlib import Path
 
 import numpy as np
 
-from benchlib import FATAL, ROOT, BenchError, echoed, read_snapshot, read_wrdata
+from benchlib import ROOT, BenchError, echoed, read_snapshot, read_wrdata, run_ngspice
 import injection
 import measure
 
@@ -361,39 +360,10 @@ class Design:
         return "\n".join(lines)
 
     def run(self, name, *args, **kwargs):
-        text = run_deck(self.deck(name, *args, **kwargs), self.corner.folder, name)
+        text = run_ngspice(self.deck(name, *args, **kwargs), self.corner.folder, name)
         if ["run", "done"] not in echoed(text, "point"):
             raise BenchError(f"run {name} did not finish")
         return text
-
-
-# A restart from a snapshot with new mismatch or trim can meet a singular matrix in the operating
-# point, which gmin stepping then solves. Such warnings are forgiven only before the line that says
-# the stepping completed; any other fatal line, or one after it, still fails the run.
-GMIN_DONE = re.compile(r"(?m)^\s*Note: (Dynamic|True) gmin stepping completed")
-SINGULAR = re.compile(r"(?m)^\s*Warning: singular matrix:.*$")
-
-
-def forgiven(text):
-    done = GMIN_DONE.search(text)
-    if done is None:
-        return text
-    return SINGULAR.sub("", text[:done.start()]) + text[done.start():]
-
-
-def run_deck(deck_text, folder, name):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(deck_text)
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
-    bad = FATAL.search(forgiven(text))
-    if done.returncode != 0 or bad:
-        reason = bad.group(0).strip() if bad else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice run {name} failed ({reason}); see {log}")
-    return text
 
 
 def travelling_start(vdd):

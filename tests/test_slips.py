@@ -117,3 +117,10 @@ def test_warnings_before_and_during_gmin_stepping_pass_once_it_completes():
     failed = first + start + "Note: Dynamic gmin stepping failed\n" + done
     assert benchlib.FATAL.search(benchlib.settled_warnings(failed)) is not None
 
+
+
+def test_true_gmin_stepping_completion_passes_its_warning():
+    text = ("Warning: singular matrix:  check node n.xa#t\n\nNote: Starting true gmin stepping\n"
+            "Note: True gmin stepping completed\nDoing analysis\n")
+    assert benchlib.FATAL.search(benchlib.settled_warnings(text)) is None
+    assert benchlib.FATAL.search(benchlib.settled_warnings(text.replace("completed", "failed"))) is not None
