@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from benchlib import BenchError, read_snapshot
+import settings
 
 # ring node of each output phase, ph0 to ph15
 PHASE_NODES = ["n0", "p1", "n2", "p3", "n4", "p5", "n6", "p7",
@@ -18,7 +19,6 @@ PHASE_NODES = ["n0", "p1", "n2", "p3", "n4", "p5", "n6", "p7",
 TARGET_PERIOD = 250e-12
 PROBE_BANDS = (0, 12)
 TRIM_CODE = 256                   # mid-code
-STRENGTH_CODE = {"tt": 1, "ss": 0, "ff": 1}
 SWEEP_POINTS = 8
 BETA_OFFSET_UI = 0.04
 TRAIN_EDGES = 2                   # reference edges before the measured one
@@ -355,8 +355,10 @@ class Bench:
         self.netlist = netlist
         self.folder = folder
         self.half = vdd / 2
-        process = os.environ.get("SIGNOFF_PROCESS", corner)
-        self.strength = STRENGTH_CODE.get(corner, STRENGTH_CODE.get(process, 3))
+        try:
+            self.strength = settings.reset_settings()["strength"]
+        except BenchError as error:
+            raise MeasureError(str(error)) from None
         self.report = report
         self.restart = None
         self.runs = 0

@@ -8,6 +8,7 @@ import numpy as np
 
 from benchlib import ROOT, BenchError, echoed, read_snapshot, read_wrdata, run_ngspice
 import injection
+import settings
 import measure
 
 # TOP-LEVEL ASSUMPTIONS
@@ -304,7 +305,7 @@ class Design:
         self.nominal_text = core + "\n\n" + "\n\n".join(
             f".subckt {sub.name} {' '.join(sub.ports)} {sub.params}\n" + "\n".join(sub.lines) + "\n.ends"
             for sub in others.values())
-        self.strength = injection.STRENGTH_CODE.get(corner.name, 3)
+        self.strength = settings.reset_settings()["strength"]
         biases = [instance_parts(line)[0] for line in self.subckts[f"{TOP}_core"].lines
                   if line[0] in "Xx" and instance_parts(line)[1] == "bias"]
         if len(biases) != 1:

@@ -11,6 +11,7 @@ from benchlib import ROOT, BenchError, echoed, figure, main, read_snapshot, read
 import injection
 import measure
 import ring
+import settings
 
 REFERENCE = 500e6
 DUTY_ERROR = 1e-12
@@ -34,9 +35,6 @@ FIRST_EDGE_AFTER = 0.6e-9
 # hold in every signoff run, so signoff runs none and `make dj` runs three.
 TOGGLE_RUNS = int(os.environ.get("LOOP_TOGGLE_RUNS", "0"))
 TOGGLE_CYCLES = 12
-# Sampler delay trim code by corner, a register setting. Each step delays the sample clock by about
-# 0.6 ps and so lowers delta by as much; 8 is the middle of the range.
-SAMPLE_DELAY = {"tt": 4, "ss": 8, "ff": 4}
 
 
 # nodes held by the bench's own sources
@@ -194,9 +192,8 @@ def sampler_balance(corner, steps=13):
 
 
 def sample_delay(corner):
-    if corner.name not in SAMPLE_DELAY:
-        raise BenchError(f"no sampler delay code for corner {corner.name}")
-    return SAMPLE_DELAY[corner.name]
+    """The sampler's delay code after reset, the same at every corner."""
+    return settings.reset_settings()["sample_delay"]
 
 
 def first_reference_edge(anchor, lock_point_ui, period):
@@ -450,7 +447,7 @@ def bench(corner):
     response = injection.run(corner.header, corner.netlist, corner.folder / "injection", corner.name, corner.vdd,
                              lambda text: print(text, file=sys.stderr))
     responded = cpu_minutes()
-    strength = injection.STRENGTH_CODE.get(corner.name, 3)
+    strength = settings.reset_settings()["strength"]
     model = logic_model(corner, code)
     held = bias_point(corner, code)
     balance = sampler_balance(corner)

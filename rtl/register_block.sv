@@ -2,7 +2,7 @@
 `timescale 1ps / 1fs
 
 module register_block #(
-  parameter logic [3:0] RESET_SAMPLE_DELAY = 4'd0
+  parameter logic [3:0] RESET_SAMPLE_DELAY = 4'd8
 ) (
   input  logic        clk,
   input  logic        rst_n,

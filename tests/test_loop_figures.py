@@ -3,6 +3,7 @@ import pytest
 
 from benchlib import BenchError
 import loop
+import settings
 import measure
 
 
@@ -102,13 +103,14 @@ def test_first_reference_edge_leaves_the_ring_early_by_the_start_error():
     assert loop.first_reference_edge(1e-9, 0.27, period) == pytest.approx(edge - 25e-12, abs=1e-16)
 
 
-def test_sample_delay_by_corner():
+def test_sample_delay_is_the_reset_value_at_every_corner():
     class Corner:
         name = "tt"
-    assert loop.sample_delay(Corner) == loop.SAMPLE_DELAY["tt"]
-    Corner.name = "nokit"
-    with pytest.raises(BenchError):
-        loop.sample_delay(Corner)
+    code = loop.sample_delay(Corner)
+    assert code == settings.reset_settings()["sample_delay"]
+    for name in ("ss", "ff", "nokit"):
+        Corner.name = name
+        assert loop.sample_delay(Corner) == code
 
 
 def test_signed_lag_reads_a_leading_edge_as_negative():

@@ -218,7 +218,7 @@ module sumilo_logic_tb;
     read_register(THRESHOLD, value);
     check("threshold default", value == 8'd2);
     read_register(SAMPLE_DELAY, value);
-    check("sample delay default", value == 8'd0 && sample_delay == 4'd0);
+    check("sample delay default", value == 8'd8 && sample_delay == 4'd8);
     write_register(SAMPLE_DELAY, 8'hfa);
     read_register(SAMPLE_DELAY, value);
     check("sample delay write", value == 8'h0a && sample_delay == 4'd10);

@@ -120,7 +120,7 @@ A long reference stop after which the ring has drifted 1.5 %, and a reference th
 | Address | Name | Bits | Reset | Access |
 |---|---|---|---|---|
 | 0 | control | [0] enable, [1] band override, [2] trim override, [3] bypass override, [5:4] injection strength | 0x31 | read and write |
-| 1 | sample delay | [3:0] sample_delay | 0x00 | read and write |
+| 1 | sample delay | [3:0] sample_delay | 0x08 | read and write |
 | 2 | band | [4:0] override value, reads the band in use | 16 | read and write |
 | 3 | trim low | [7:0] override value trim[7:0], reads the trim in use | 0x00 | read and write |
 | 4 | trim high | [0] override value trim[8], reads the trim in use | 0x01 | read and write |
