@@ -70,6 +70,34 @@ def tally(results, misses):
     return failures, stale, lines
 
 
+# FIGURES PRINTED
+COLD_STARTS = ("cold_start_400", "cold_start_450", "cold_start_500")
+STEPS = ("reference_step_up_1pct", "reference_step_down_1pct", "reference_step_up_1p5pct")
+
+
+def shown(value, unit, digits=3):
+    return "never" if value is None else f"{value:.{digits}f} {unit}"
+
+
+def figure_lines(results):
+    """Cold-start and reference-step figures of every simulator; a figure that a case did not write reads never."""
+    lines = []
+    for simulator, outcome in results.items():
+        for case in COLD_STARTS:
+            figures = outcome["cases"].get(case, {}).get("figures", {})
+            lines.append(f"{simulator} {case}: lock {shown(figures.get('lock_us'), 'us')}, "
+                         f"frequency hold {shown(figures.get('frequency_hold_pct'), '%')}")
+        for case in STEPS:
+            figures = outcome["cases"].get(case, {}).get("figures", {})
+            search = figures.get("band_search")
+            lines.append(f"{simulator} {case}: lock low {shown(figures.get('lock_drop_cycles'), 'cycles', 0)}, "
+                         f"flag {shown(figures.get('flag_cycles'), 'cycles', 0)} after the step, "
+                         f"relock {shown(figures.get('relock_us'), 'us')}, "
+                         f"band search {'unknown' if search is None else 'yes' if search else 'no'}, "
+                         f"windows {figures.get('window_counts', [])[:6]}")
+    return lines
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     problems = []
@@ -91,10 +119,7 @@ def main():
 
     failures, stale, lines = tally(results, misses)
     print("\n".join(lines))
-    for simulator in SIMULATORS:
-        for case in ("cold_start_400", "cold_start_500"):
-            lock_us = results[simulator]["cases"][case]["figures"].get("lock_us")
-            print(f"{simulator} {case}: lock {'never' if lock_us is None else f'{lock_us:.3f} us'}")
+    print("\n".join(figure_lines(results)))
 
     try:
         unknown = reset_test(folder / "reset")

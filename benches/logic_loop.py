@@ -15,6 +15,7 @@ CASE_MODULE = "logic_cases"
 # every case of the bench, in the order they run
 CASES = (
     "cold_start_400",
+    "cold_start_450",
     "cold_start_500",
     "calibration_failure",
     "band_edge",
@@ -34,6 +35,9 @@ CASES = (
     "registers",
     "monitor_latency",
     "monitor_locked",
+    "reference_step_up_1pct",
+    "reference_step_down_1pct",
+    "reference_step_up_1p5pct",
 )
 
 

@@ -84,3 +84,20 @@ def test_bench_without_a_reset_count_prints_none_and_exits_non_zero(tmp_path, mo
     printed = capsys.readouterr()
     assert "failures = 0" in printed.out
     assert "reset_unknown_outputs" not in printed.out
+
+
+def test_figure_lines_print_each_figure_and_never_for_a_missing_one():
+    cases = {"cold_start_400": {"figures": {"lock_us": 3.25, "frequency_hold_pct": 0.214}},
+             "reference_step_up_1pct": {"figures": {"lock_drop_cycles": 9, "flag_cycles": 68, "relock_us": 1.772,
+                                                    "band_search": False, "window_counts": [512, 507, 507]}},
+             "reference_step_down_1pct": {"figures": {"lock_drop_cycles": 69, "flag_cycles": None,
+                                                      "band_search": True}}}
+    lines = logic.figure_lines({"icarus": {"cases": cases}})
+    assert "icarus cold_start_400: lock 3.250 us, frequency hold 0.214 %" in lines
+    assert "icarus cold_start_450: lock never, frequency hold never" in lines
+    assert ("icarus reference_step_up_1pct: lock low 9 cycles, flag 68 cycles after the step, relock 1.772 us, "
+            "band search no, windows [512, 507, 507]") in lines
+    down = next(line for line in lines if "reference_step_down_1pct" in line)
+    assert "flag never" in down and "relock never" in down and "band search yes" in down
+    large = next(line for line in lines if "reference_step_up_1p5pct" in line)
+    assert "band search unknown" in large

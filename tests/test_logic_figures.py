@@ -5,7 +5,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cocotb"))
 
-from figures import first_high, monitor_latency, rising_edges, run_lengths, windows  # noqa: E402
+from figures import (false_locks, first_high, flag_mismatches, frequency_hold, monitor_latency,  # noqa: E402
+                     rising_edges, run_lengths, window_reads, windows)
 
 
 def enables(*runs, length=400):
@@ -84,3 +85,74 @@ def test_latency_count_needs_the_window_closed(flag_cycle, expected):
     values = enables((10, 73))
     flags = [0] * flag_cycle + [1] * (400 - flag_cycle)
     assert monitor_latency(values, flags, onset=5)[0] == expected
+
+
+# WINDOWS TAKEN, FLAG AND LOCK AGAINST THE COUNTS
+def counts_after(values, *counts):
+    """Counter value per cycle with each whole window's count held from its close."""
+    held = [0] * len(values)
+    for (first, last), count in zip(windows(values), counts):
+        held[last + 1:] = [count] * (len(values) - last - 1)
+    return held
+
+
+def test_window_reads_place_each_count_three_cycles_after_the_window():
+    values = enables((10, 73), (77, 140))
+    assert window_reads(values, counts_after(values, 507, 512)) == [(76, 507), (143, 512)]
+
+
+def test_window_reads_leave_out_windows_while_not_watching():
+    values = enables((10, 73), (77, 140))
+    watching = [1] * 100 + [0] * 300
+    assert window_reads(values, counts_after(values, 507, 512), watching) == [(76, 507)]
+
+
+def test_window_read_past_the_record_is_left_out():
+    values = enables((10, 73), length=75)
+    assert window_reads(values, [0] * 75) == []
+
+
+def test_flag_follows_the_count_both_ways():
+    reads = [(76, 507), (143, 511), (210, 515)]
+    flags = [0] * 400
+    flags[76] = flags[210] = 1
+    assert flag_mismatches(reads, flags, 2) == []
+    assert flag_mismatches(reads, [0] * 400, 2) == [(76, 507, 0), (210, 515, 0)]
+    flags[143] = 1
+    assert flag_mismatches(reads, flags, 2) == [(143, 511, 1)]
+
+
+def test_flag_threshold_is_exclusive():
+    assert flag_mismatches([(5, 514)], [0] * 10, 2) == []
+    assert flag_mismatches([(5, 510)], [1] * 10, 2) == [(5, 510, 1)]
+
+
+def test_false_lock_needs_two_windows_of_512_taken_before():
+    reads = [(76, 512), (143, 512), (210, 511), (277, 512), (344, 512)]
+    lock = [0] * 400
+    lock[144:211] = [1] * 67          # after two good windows, until the bad one is taken
+    lock[345:] = [1] * 55             # after two good windows again
+    assert false_locks(reads, lock) == []
+    lock[211] = 1                     # one cycle too long after the bad window
+    assert false_locks(reads, lock) == [211]
+    lock[300] = 1                     # only one good window since the bad one
+    assert false_locks(reads, lock) == [211, 300]
+
+
+def test_false_lock_with_one_window_taken():
+    lock = [0] * 100
+    lock[90] = 1
+    assert false_locks([(76, 512)], lock) == [90]
+    assert false_locks([(76, 512)], lock, start=91) == []
+
+
+def test_frequency_hold_takes_the_largest_magnitude_in_either_order():
+    assert frequency_hold([0.0004, -0.0011, 0.0009]) == pytest.approx(0.0011)
+    assert frequency_hold([-0.0011, 0.0004, 0.0009]) == pytest.approx(0.0011)
+    assert frequency_hold([0.0009, 0.0002, -0.0004]) == pytest.approx(0.0009)
+
+
+@pytest.mark.parametrize("errors", [[], [0.001, float("nan")]])
+def test_frequency_hold_without_a_running_ring_fails(errors):
+    with pytest.raises(ValueError):
+        frequency_hold(errors)

@@ -40,6 +40,7 @@ class ClosedLoop:
         self.release_fs = None
         self.trace = {name: [] for name in TRACED}
         self.counts = []              # counter value the logic sees at the next rising edge
+        self.errors = []              # model's free-running error against 8 fref, each cycle
 
         # inputs idle and known before the first edge
         for name, value in (("clk", 0), ("rst_n", 0), ("div8", 0), ("bb_sample", 0), ("div_state", 0), ("cnt", 0),
@@ -109,6 +110,7 @@ class ClosedLoop:
         observation = self.loop.cycle(self.controls())
         self.observation = observation
         self.counts.append(int(observation.cnt))
+        self.errors.append(float(observation.frequency_error))
         for edge in observation.div8_edges:
             self.div8_rise(start + max(1, round(edge / FS)))
 

@@ -1,4 +1,8 @@
+import math
+
 WINDOW_CYCLES = 64
+LOCKED_COUNT = 512
+TAKEN = 3                   # from a window's last enabled cycle to the cycle whose outputs show its count
 
 
 def first_high(values, start=0):
@@ -67,6 +71,59 @@ def monitor_latency(enables, flags, onset):
     if not closed:
         return 0, None
     return len(closed), flagged - (closed[-1][1] + 1)
+
+
+def window_reads(enables, counts, watching=None):
+    """(cycle, count) for every whole window, where cycle is the first whose outputs show the window taken.
+
+    counts[n] is the counter value that the logic sees at rising edge n+1. With watching given, only the windows
+    during which it stayed high up to that cycle are kept, so that search windows are left out.
+    """
+    reads = []
+    for first, last in windows(enables):
+        taken = last + TAKEN
+        if taken >= len(enables) or last + 1 >= len(counts):
+            continue
+        if watching is not None and not all(watching[first:taken + 1]):
+            continue
+        reads.append((taken, counts[last + 1]))
+    return reads
+
+
+def flag_mismatches(reads, flags, threshold):
+    """Windows whose frequency flag disagrees with their count: (cycle, count, flag) for each.
+
+    The flag must be high exactly when the count differs from 512 by more than the threshold.
+    """
+    wrong = []
+    for cycle, count in reads:
+        expected = abs(count - LOCKED_COUNT) > threshold
+        if bool(flags[cycle]) != expected:
+            wrong.append((cycle, count, int(bool(flags[cycle]))))
+    return wrong
+
+
+def false_locks(reads, lock, start=0):
+    """Cycles from start on where lock is high although one of the two latest windows taken before that cycle
+    counted other than 512, or fewer than two windows had been taken."""
+    wrong = []
+    for cycle in range(start, len(lock)):
+        if not lock[cycle]:
+            continue
+        before = [count for taken, count in reads if taken < cycle][-2:]
+        if len(before) < 2 or any(count != LOCKED_COUNT for count in before):
+            wrong.append(cycle)
+    return wrong
+
+
+def frequency_hold(errors):
+    """Largest free-running error against 8 fref over the cycles given, as a fraction."""
+    errors = list(errors)
+    if not errors:
+        raise ValueError("no cycles")
+    if any(not math.isfinite(error) for error in errors):
+        raise ValueError("the ring was not running in every cycle")
+    return max(abs(error) for error in errors)
 
 
 def worst(values):

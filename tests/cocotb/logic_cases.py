@@ -18,13 +18,16 @@ LOCKED_WINDOWS = int(os.environ.get("LOGIC_WINDOWS", "100"))
 
 # LIMITS
 COLD_START_US = 4.0                   # the specification's cold-start row
+FREQUENCY_HOLD_PCT = 0.1              # the specification's hold of 8 fref in lock
 RELOCK_US = 4.0                       # after a gap or a misalignment, held to the cold-start figure
 RECOVERY_US = 12.0                    # a long stop that needs a new band search
 REACH = 0.023                         # trim reach kept either way after a search
 HANDOVER_ERROR = 0.002                # largest free-running error that the fine search hands over
 MONITOR_ERROR = 0.01
+STEP_RELOCK_US = 12.0                 # after a reference step in lock
 WINDOW_PERIOD = 67                    # cycles from one watch window to the next
 HOLD_WINDOWS = 4
+THRESHOLD_DEFAULT = 2                 # monitor threshold register after reset
 
 # REGISTERS
 CONTROL, SAMPLE_DELAY, BAND, TRIM_LOW, TRIM_HIGH, GAINS, THRESHOLD, STATUS, COUNT_LOW, COUNT_HIGH = range(10)
@@ -158,14 +161,26 @@ async def start_and_hold(dut, record, reference_hz):
         return
     await lock_figures(loop, record)
     record.check(lock_us <= COLD_START_US, f"lock after {lock_us:.3f} us, more than {COLD_START_US} us")
+    locked_from = len(loop.errors)
     await hold(loop, record)
     record.figures["band"] = loop.outputs["band"]
     record.figures["trim"] = loop.outputs["trim"]
+
+    # free-running error over the held windows, tracking gear included
+    hold_pct = 100 * figures.frequency_hold(loop.errors[locked_from:])
+    record.figures["frequency_hold_pct"] = hold_pct
+    record.check(hold_pct <= FREQUENCY_HOLD_PCT,
+                 f"free-running error {hold_pct:.3f} % in lock, more than {FREQUENCY_HOLD_PCT} %")
 
 
 @case
 async def cold_start_400(dut, record):
     await start_and_hold(dut, record, 400e6)
+
+
+@case
+async def cold_start_450(dut, record):
+    await start_and_hold(dut, record, 450e6)
 
 
 @case
@@ -484,7 +499,7 @@ async def registers(dut, record):
 
     # reset values and live codes
     await expect(CONTROL, 0x31, "control (enabled, full strength)")
-    await expect(SAMPLE_DELAY, 0x00, "sample delay")
+    await expect(SAMPLE_DELAY, 0x08, "sample delay (mid-code)")
     await expect(GAINS, 0x95, "gains (acquisition 5, tracking 9)")
     await expect(THRESHOLD, 0x02, "monitor threshold")
     await expect(BAND, loop.outputs["band"], "band")
@@ -533,7 +548,7 @@ async def registers(dut, record):
     # reset restores every register
     await loop.reset()
     await expect(CONTROL, 0x31, "control after reset")
-    await expect(SAMPLE_DELAY, 0x00, "sample delay after reset")
+    await expect(SAMPLE_DELAY, 0x08, "sample delay after reset")
     await expect(GAINS, 0x95, "gains after reset")
     await expect(THRESHOLD, 0x02, "threshold after reset")
     cycles = await until_lock(loop, 2 * COLD_START_US)
@@ -590,3 +605,74 @@ async def monitor_locked(dut, record):
     record.figures["lock_drops"] = figures.rising_edges([not value for value in lock])
     record.check(record.figures["flags"] == 0, f"{record.figures['flags']} frequency flags in {whole} locked windows")
     record.check(record.figures["lock_drops"] == 0, f"lock dropped {record.figures['lock_drops']} times")
+
+
+# REFERENCE STEP IN LOCK
+async def reference_step(dut, record, step, limit_us):
+    # Injection stays on, so the ring is pulled part of the way and the windows count what the output does.
+    loop, lock_us = await cold_start(dut, record, 500e6)
+    if lock_us is None:
+        return
+    await hold(loop, record, windows=2)
+    band_before = loop.outputs["band"]
+    await loop.watch_register(COUNT_HIGH)
+
+    # the step lands right after a window closes
+    await loop.run(2 * WINDOW_PERIOD, until=lambda loop: loop.trace["cnt_en"][-2:] == [1, 0])
+    onset = len(loop.trace["lock"])
+    stepped = loop.now
+    loop.loop.reference_hz *= 1 + step
+
+    def relocked(loop):
+        return 0 in loop.trace["lock"][onset:] and locked(loop)
+    cycles = await loop.run(cycles_for(loop, limit_us), until=relocked)
+    relock_us = since_us(loop, stepped) if relocked(loop) else None
+    relock_error = loop.errors[-1] if relock_us is not None else None
+    if relock_us is not None:
+        await loop.run(HOLD_WINDOWS * WINDOW_PERIOD)
+
+    lock = loop.trace["lock"]
+    flags = [value & FREQUENCY_FLAG for value in loop.trace["reg_rdata"]]
+    reads = figures.window_reads(loop.trace["cnt_en"], loop.counts, watching=loop.trace["inj_en"])
+    after = [(cycle, count) for cycle, count in reads if cycle >= onset]
+    searched = 0 in loop.trace["inj_en"][onset:]
+    drop = figures.first_high([not value for value in lock], onset)
+    flag = figures.first_high(flags, onset)
+    record.figures.update(
+        step_pct=100 * step,
+        lock_range_pct=100 * PARAMS.pmax_ui / 8,
+        lock_drop_cycles=None if drop is None else drop - onset,
+        flag_cycles=None if flag is None else flag - onset,
+        window_counts=[count for _, count in after[:12]],
+        window_cycles=[cycle - onset for cycle, _ in after[:12]],
+        relock_cycles=cycles if relock_us is not None else None,
+        relock_us=relock_us,
+        free_running_error_at_relock_pct=None if relock_error is None else 100 * relock_error,
+        band_search=searched,
+        band_before_after=[band_before, loop.outputs["band"]],
+        trim_after=loop.outputs["trim"])
+
+    # what the architecture requires of a step beyond the lock range
+    if abs(step) > PARAMS.pmax_ui / 8:
+        record.check(drop is not None, f"lock never dropped after a {100 * step:+.1f} % step")
+    wrong = figures.flag_mismatches(after, flags, THRESHOLD_DEFAULT)
+    record.check(not wrong, f"frequency flag against the count (cycle, count, flag): {wrong[:4]}")
+    false = figures.false_locks(reads, lock, onset)
+    record.check(not false, f"lock high in {len(false)} cycles without two windows of 512, first {false[:1]}")
+    record.check(not searched, "a new band search while the trim could still reach the target")
+    record.check(relock_us is not None, f"no lock within {limit_us} us of the step")
+
+
+@case
+async def reference_step_up_1pct(dut, record):
+    await reference_step(dut, record, 0.01, STEP_RELOCK_US)
+
+
+@case
+async def reference_step_down_1pct(dut, record):
+    await reference_step(dut, record, -0.01, STEP_RELOCK_US)
+
+
+@case
+async def reference_step_up_1p5pct(dut, record):
+    await reference_step(dut, record, 0.015, STEP_RELOCK_US)
