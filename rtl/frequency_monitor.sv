@@ -18,6 +18,9 @@ module frequency_monitor #(
   output logic        done,           // cnt holds a closed window in this cycle
   output logic [10:0] count,          // latest window read
   output logic        windows_good,   // the two latest watch windows counted exactly 512
+  output logic        last_window_good,  // the latest watch window counted exactly 512
+  output logic        windows_slow,   // the two latest watch windows counted under 512
+  output logic        windows_fast,   // the two latest watch windows counted over 512
   output logic        frequency_flag
 );
 
@@ -34,6 +37,8 @@ module frequency_monitor #(
   logic [6:0] timer;
   logic [1:0] mode_seen;
   logic [1:0] good_windows;
+  logic [1:0] slow_windows;
+  logic [1:0] fast_windows;
 
   // WINDOW LENGTHS
   logic [6:0] settle_timer;
@@ -100,6 +105,8 @@ module frequency_monitor #(
       cnt_clr <= 1'b1;
       count <= 11'd0;
       good_windows <= 2'd0;
+      slow_windows <= 2'd0;
+      fast_windows <= 2'd0;
       frequency_flag <= 1'b0;
     end else begin
       phase <= next_phase;
@@ -117,6 +124,16 @@ module frequency_monitor #(
         else if (good_windows != 2'd2) good_windows <= good_windows + 2'd1;
       end
 
+      // DIRECTION OF ERROR
+      // a misalignment leaves these, because a slipping ring misaligns every few cycles
+      if (mode != WATCH || restart) begin
+        slow_windows <= 2'd0;
+        fast_windows <= 2'd0;
+      end else if (done) begin
+        slow_windows <= (cnt < LOCKED_COUNT) ? ((slow_windows == 2'd2) ? 2'd2 : slow_windows + 2'd1) : 2'd0;
+        fast_windows <= (cnt > LOCKED_COUNT) ? ((fast_windows == 2'd2) ? 2'd2 : fast_windows + 2'd1) : 2'd0;
+      end
+
       // FREQUENCY FLAG
       if (mode != WATCH) frequency_flag <= 1'b0;
       else if (done) frequency_flag <= {3'd0, threshold} < error;
@@ -124,5 +141,8 @@ module frequency_monitor #(
   end
 
   assign windows_good = good_windows == 2'd2;
+  assign last_window_good = good_windows != 2'd0;
+  assign windows_slow = slow_windows == 2'd2;
+  assign windows_fast = fast_windows == 2'd2;
 
 endmodule

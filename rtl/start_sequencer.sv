@@ -32,6 +32,9 @@ module start_sequencer #(
   input  logic        count_done,
   input  logic [10:0] cnt,
   input  logic        windows_good,
+  input  logic        last_window_good,
+  input  logic        windows_slow,
+  input  logic        windows_fast,
   output logic [1:0]  monitor_mode,
   output logic [1:0]  monitor_length,
 
@@ -47,6 +50,7 @@ module start_sequencer #(
   output logic        acc_enable,
   output logic        acc_auto_gear,
   output logic        acc_load,
+  output logic        acc_walk,
 
   // status
   output logic [2:0]  state,
@@ -89,6 +93,9 @@ module start_sequencer #(
   logic [6:0]  first_fine;
   logic        relocking;
   logic [11:0] relock_timer;
+  logic        walking;         // no reversal of the sample since the count last led the walk
+  logic        walk_seen;
+  logic        walk_sign;
   logic [1:0]  sample_pipe;
   logic [1:0]  valid_pipe;
 
@@ -120,13 +127,29 @@ module start_sequencer #(
   // this domain, or before a misaligned pattern is seen, are dropped.
   logic sample_good;
   logic valid_first;
+  logic sample_enable;
+  logic delayed_sample;
 
   assign sample_good = aligned && !lost;
   assign valid_first = valid_pipe[0];
-  assign acc_sample = sample_pipe[1];
-  assign acc_enable = state == TRACK && valid_pipe[1] && sample_good;
-  assign acc_auto_gear = state == TRACK;
+  assign sample_enable = state == TRACK && valid_pipe[1] && sample_good;
+  assign delayed_sample = sample_pipe[1];
+
+  // RELOCK WALK
+  // A ring that slips is misaligned too often to give aligned samples, so after a realignment the trim first
+  // follows the window counts while two in a row are off the same way. The sample then steers it at the same
+  // larger step until the sample reverses once. The relock timer stays at zero through both.
+  logic count_walk;
+  logic restart_relock;
+
+  assign count_walk = relocking && (state == ALIGN || state == TRACK) && (windows_slow || windows_fast);
+  assign restart_relock = count_walk || (walking && last_window_good);
+
+  assign acc_sample = count_walk ? windows_fast : delayed_sample;
+  assign acc_enable = sample_enable || count_walk;
+  assign acc_auto_gear = state == TRACK && !count_walk;
   assign acc_load = use_search_trim || trim_override;
+  assign acc_walk = relocking && (count_walk || walking);
 
   // EVENTS
   logic relock_expired;
@@ -206,6 +229,9 @@ module start_sequencer #(
   logic [6:0]  next_first_fine;
   logic        next_relocking;
   logic [11:0] next_relock_timer;
+  logic        next_walking;
+  logic        next_walk_seen;
+  logic        next_walk_sign;
   logic [1:0]  next_valid_pipe;
   logic        next_div_rst;
   logic        next_lock;
@@ -226,6 +252,20 @@ module start_sequencer #(
     next_first_fine = first_fine;
     next_relocking = relocking;
     next_relock_timer = relocking ? relock_timer + 12'd1 : relock_timer;
+    next_walking = walking;
+    next_walk_seen = walk_seen;
+    next_walk_sign = walk_sign;
+
+    // relock timer and walk
+    if (relocking && restart_relock) next_relock_timer = 12'd0;
+    if (count_walk) begin
+      next_walking = 1'b1;
+      next_walk_seen = 1'b0;
+    end else if (sample_enable) begin
+      next_walk_seen = 1'b1;
+      next_walk_sign = delayed_sample;
+      if (walk_seen && delayed_sample != walk_sign) next_walking = 1'b0;
+    end
     next_valid_pipe = 2'b00;
     next_div_rst = 1'b0;
     next_lock = 1'b0;
@@ -367,6 +407,8 @@ module start_sequencer #(
     if (!relocking && (state == TRACK || state == RECOVER)) begin
       next_relocking = 1'b1;
       next_relock_timer = 12'd0;
+      next_walking = 1'b1;
+      next_walk_seen = 1'b0;
     end
   endfunction
 
@@ -393,6 +435,9 @@ module start_sequencer #(
       first_fine <= MID_FINE;
       relocking <= 1'b0;
       relock_timer <= 12'd0;
+      walking <= 1'b0;
+      walk_seen <= 1'b0;
+      walk_sign <= 1'b0;
       sample_pipe <= 2'b00;
       valid_pipe <= 2'b00;
       div_rst <= 1'b0;
@@ -415,6 +460,9 @@ module start_sequencer #(
       first_fine <= next_first_fine;
       relocking <= next_relocking;
       relock_timer <= next_relock_timer;
+      walking <= next_walking;
+      walk_seen <= next_walk_seen;
+      walk_sign <= next_walk_sign;
       sample_pipe <= {sample_pipe[0], bb_sample};
       valid_pipe <= next_valid_pipe;
       div_rst <= next_div_rst;

@@ -4,6 +4,7 @@
 module sumilo_logic #(
   parameter logic [3:0] ALIGNED_STATE = 4'b1110,  // div_state of an aligned divider
   parameter int RELOCK_CYCLES = 1024,
+  parameter logic [3:0] WALK_SHIFT = 4'd2,  // step of the relock walk, 2^-shift LSB
   parameter int TRIM_MARGIN = 98
 ) (
   input  logic        clk,
@@ -106,22 +107,28 @@ module sumilo_logic #(
   logic [1:0] monitor_length;
   logic       count_done;
   logic       windows_good;
+  logic       last_window_good;
+  logic       windows_slow;
+  logic       windows_fast;
 
   frequency_monitor monitor (
-    .clk            (clk),
-    .rst_n          (rst_sync_n),
-    .mode           (monitor_mode),
-    .length         (monitor_length),
-    .cnt            (cnt),
-    .threshold      (threshold),
-    .restart        (lost_event),
-    .clear_history  (misalign_event),
-    .cnt_en         (cnt_en),
-    .cnt_clr        (cnt_clr),
-    .done           (count_done),
-    .count          (count),
-    .windows_good   (windows_good),
-    .frequency_flag (frequency_flag)
+    .clk              (clk),
+    .rst_n            (rst_sync_n),
+    .mode             (monitor_mode),
+    .length           (monitor_length),
+    .cnt              (cnt),
+    .threshold        (threshold),
+    .restart          (lost_event),
+    .clear_history    (misalign_event),
+    .cnt_en           (cnt_en),
+    .cnt_clr          (cnt_clr),
+    .done             (count_done),
+    .count            (count),
+    .windows_good     (windows_good),
+    .last_window_good (last_window_good),
+    .windows_slow     (windows_slow),
+    .windows_fast     (windows_fast),
+    .frequency_flag   (frequency_flag)
   );
 
   // SEQUENCER
@@ -134,6 +141,7 @@ module sumilo_logic #(
   logic       acc_enable;
   logic       acc_auto_gear;
   logic       acc_load;
+  logic       acc_walk;
 
   start_sequencer #(
     .ALIGNED_STATE (ALIGNED_STATE),
@@ -157,6 +165,9 @@ module sumilo_logic #(
     .count_done       (count_done),
     .cnt              (cnt),
     .windows_good     (windows_good),
+    .last_window_good (last_window_good),
+    .windows_slow     (windows_slow),
+    .windows_fast     (windows_fast),
     .monitor_mode     (monitor_mode),
     .monitor_length   (monitor_length),
     .lost             (lost),
@@ -168,6 +179,7 @@ module sumilo_logic #(
     .acc_enable       (acc_enable),
     .acc_auto_gear    (acc_auto_gear),
     .acc_load         (acc_load),
+    .acc_walk         (acc_walk),
     .state            (state),
     .lock             (lock),
     .calibration_fail (calibration_fail),
@@ -176,6 +188,9 @@ module sumilo_logic #(
 
   // TRACKING ACCUMULATOR
   logic [8:0] acc_trim;
+  logic [3:0] acquire_shift_used;
+
+  assign acquire_shift_used = (acc_walk && acquire_shift > WALK_SHIFT) ? WALK_SHIFT : acquire_shift;
 
   tracking_accumulator accumulator (
     .clk           (clk),
@@ -184,7 +199,7 @@ module sumilo_logic #(
     .enable        (acc_enable),
     .gear          (1'b0),
     .auto_gear     (acc_auto_gear),
-    .acquire_shift (acquire_shift),
+    .acquire_shift (acquire_shift_used),
     .track_shift   (track_shift),
     .hold          (1'b0),
     .load          (acc_load),

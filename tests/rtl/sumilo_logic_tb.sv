@@ -311,6 +311,8 @@ module sumilo_logic_tb;
     wait_lock(6000, taken);
     $display("long stop with 1.5 %% drift: lock again after %0d cycles, band %0d trim %0d", taken, band, trim);
     check("lock after a long stop with drift", taken > 0);
+    check("the trim walks to a drift within its reach", !visited[S_BAND] && band == stopped_band
+          && trim < stopped_trim);
     cycles(500);
     check("lock holds after drift", lock);
 
@@ -318,6 +320,8 @@ module sumilo_logic_tb;
     restart();
     wait_lock(1300, taken);
     cycles(100);
+    held_band = band;
+    held_trim = trim;
     clear_trace();
     set_reference(507.5);
     cycles(50);
@@ -325,8 +329,27 @@ module sumilo_logic_tb;
     wait_lock(6000, taken);
     $display("reference change of 1.5 %%: lock after %0d cycles, band %0d trim %0d", taken, band, trim);
     check("lock after a reference change", taken > 0);
+    check("the trim walks up to a faster reference", !visited[S_BAND] && band == held_band && trim > held_trim);
     cycles(500);
     check("lock holds after the change", lock);
+
+    // RELOCK TIMER
+    // the divider slips every 60 cycles on a ring with no frequency error, so lock never returns
+    restart();
+    wait_lock(1300, taken);
+    clear_trace();
+    taken = 0;
+    while (taken < 3000 && !visited[S_BAND]) begin
+      @(posedge clk);
+      circuits.offset = 3;
+      cycles(59);
+      taken += 60;
+    end
+    $display("repeated misalignment: band search after %0d cycles", taken);
+    check("repeated misalignment ends in a band search after the relock timer", visited[S_BAND]
+          && taken >= 1020 && !lock);
+    wait_lock(1300, taken);
+    check("lock after the band search", taken > 0);
 
     // TRIM AT AN END WHILE UNLOCKED
     // the stand-in's lock range is widened so that only the trim end can end this
