@@ -76,6 +76,7 @@ module start_sequencer #(
   localparam logic [10:0] BAND_TARGET = 11'd128;
   localparam logic [10:0] COARSE_TARGET = 11'd512;
   localparam logic [10:0] FINAL_TARGET = 11'd1024;
+  localparam logic [10:0] LOCKED_COUNT = 11'd512;
   localparam logic [4:0] MID_BAND = 5'd16;
   localparam logic [6:0] MID_FINE = 7'd64;
   localparam logic [8:0] LOW_REACH = 9'(TRIM_MARGIN);
@@ -96,6 +97,7 @@ module start_sequencer #(
   logic        walking;         // no reversal of the sample since the count last led the walk
   logic        walk_seen;
   logic        walk_sign;
+  logic        gear_restart;    // one cycle of acquisition gear forced after a window missed in lock
   logic [1:0]  sample_pipe;
   logic [1:0]  valid_pipe;
 
@@ -147,7 +149,7 @@ module start_sequencer #(
 
   assign acc_sample = count_walk ? windows_fast : delayed_sample;
   assign acc_enable = sample_enable || count_walk;
-  assign acc_auto_gear = state == TRACK && !count_walk;
+  assign acc_auto_gear = state == TRACK && !count_walk && !gear_restart;
   assign acc_load = use_search_trim || trim_override;
   assign acc_walk = relocking && (count_walk || walking);
 
@@ -232,6 +234,7 @@ module start_sequencer #(
   logic        next_walking;
   logic        next_walk_seen;
   logic        next_walk_sign;
+  logic        next_gear_restart;
   logic [1:0]  next_valid_pipe;
   logic        next_div_rst;
   logic        next_lock;
@@ -255,6 +258,7 @@ module start_sequencer #(
     next_walking = walking;
     next_walk_seen = walk_seen;
     next_walk_sign = walk_sign;
+    next_gear_restart = 1'b0;
 
     // relock timer and walk
     if (relocking && restart_relock) next_relock_timer = 12'd0;
@@ -366,7 +370,14 @@ module start_sequencer #(
           else begin
             next_valid_pipe = {valid_first && sample_good, sample_good};
             next_lock = (acc_tracking || trim_override) && windows_good && !lost;
-            if (lock) next_relocking = 1'b0;
+            if (next_lock) next_relocking = 1'b0;
+
+            // A window that misses 512 in lock restarts acquisition with a relock walk, because a ring that
+            // the injection still holds can be far from its tracking point with every later window at 512.
+            if (lock && count_done && cnt != LOCKED_COUNT) begin
+              start_relock();
+              next_gear_restart = 1'b1;
+            end
           end
         end
 
@@ -404,12 +415,14 @@ module start_sequencer #(
     next_state = ALIGN;
     next_timer = 6'(ALIGN_CYCLES - 1);
     next_div_rst = 1'b1;
-    if (!relocking && (state == TRACK || state == RECOVER)) begin
-      next_relocking = 1'b1;
-      next_relock_timer = 12'd0;
-      next_walking = 1'b1;
-      next_walk_seen = 1'b0;
-    end
+    if (!relocking && (state == TRACK || state == RECOVER)) start_relock();
+  endfunction
+
+  function automatic void start_relock();
+    next_relocking = 1'b1;
+    next_relock_timer = 12'd0;
+    next_walking = 1'b1;
+    next_walk_seen = 1'b0;
   endfunction
 
   // injection and bypass are registered from the next state, so that no state change can glitch them
@@ -438,6 +451,7 @@ module start_sequencer #(
       walking <= 1'b0;
       walk_seen <= 1'b0;
       walk_sign <= 1'b0;
+      gear_restart <= 1'b0;
       sample_pipe <= 2'b00;
       valid_pipe <= 2'b00;
       div_rst <= 1'b0;
@@ -463,6 +477,7 @@ module start_sequencer #(
       walking <= next_walking;
       walk_seen <= next_walk_seen;
       walk_sign <= next_walk_sign;
+      gear_restart <= next_gear_restart;
       sample_pipe <= {sample_pipe[0], bb_sample};
       valid_pipe <= next_valid_pipe;
       div_rst <= next_div_rst;

@@ -333,6 +333,21 @@ module sumilo_logic_tb;
     cycles(500);
     check("lock holds after the change", lock);
 
+    // WINDOW MISSED IN LOCK
+    // the ring drifts 0.6 % fast inside the stand-in's lock range, where every window still counts 512
+    restart();
+    wait_lock(1300, taken);
+    circuits.drift = 0.006;
+    cycles(300);
+    check("a held ring keeps lock", lock && circuits.ratio() > 1.005);
+    circuits.count_offset = 1;
+    cycles(70);
+    circuits.count_offset = 0;
+    wait_lock(1000, taken);
+    $display("window missed in lock: lock again after %0d cycles, ratio %f", taken, circuits.ratio());
+    check("a window missed in lock walks the trim back", taken > 0 && circuits.ratio() < 1.001
+          && circuits.ratio() > 0.999);
+
     // RELOCK TIMER
     // the divider slips every 60 cycles on a ring with no frequency error, so lock never returns
     restart();
@@ -358,7 +373,7 @@ module sumilo_logic_tb;
     circuits.lock_range = 1.0;
     write_register(GAINS, 8'h00);
     clear_trace();
-    circuits.count_offset = 1;
+    circuits.count_offset = -1;
     circuits.force_slow_sample = 1'b1;
     for (int i = 0; i < 400 && !visited[S_BAND]; i++) cycles(1);
     check("trim end with lock lost restarts the band search", visited[S_BAND] && trim == 9'd256);
