@@ -608,6 +608,12 @@ async def monitor_locked(dut, record):
 
 
 # REFERENCE STEP IN LOCK
+def widest_lock_range(params):
+    """Pmax/8 on the stronger side of the full-strength response, beyond which no step can be held."""
+    _, correction = params.response[max(params.response)]
+    return float(abs(correction).max()) / 8
+
+
 async def reference_step(dut, record, step, limit_us):
     # Injection stays on, so the ring is pulled part of the way and the windows count what the output does.
     loop, lock_us = await cold_start(dut, record, 500e6)
@@ -640,7 +646,7 @@ async def reference_step(dut, record, step, limit_us):
     flag = figures.first_high(flags, onset)
     record.figures.update(
         step_pct=100 * step,
-        lock_range_pct=100 * PARAMS.pmax_ui / 8,
+        lock_range_pct=100 * widest_lock_range(PARAMS),
         lock_drop_cycles=None if drop is None else drop - onset,
         flag_cycles=None if flag is None else flag - onset,
         window_counts=[count for _, count in after[:12]],
@@ -653,7 +659,7 @@ async def reference_step(dut, record, step, limit_us):
         trim_after=loop.outputs["trim"])
 
     # what the architecture requires of a step beyond the lock range
-    if abs(step) > PARAMS.pmax_ui / 8:
+    if abs(step) > widest_lock_range(PARAMS):
         record.check(drop is not None, f"lock never dropped after a {100 * step:+.1f} % step")
     wrong = figures.flag_mismatches(after, flags, THRESHOLD_DEFAULT)
     record.check(not wrong, f"frequency flag against the count (cycle, count, flag): {wrong[:4]}")

@@ -39,7 +39,8 @@ Every output except reg_rdata is decoded from registers of the reference domain,
 | Parameter | Default | Meaning |
 |---|---|---|
 | ALIGNED_STATE | 4'b1110 | div_state of an aligned divider, the model's `ALIGNED_STATE` |
-| RELOCK_CYCLES | 1024 | reference cycles from a realignment to lock before the band search restarts |
+| RELOCK_CYCLES | 1024 | reference cycles from the end of the relock walk to lock before the band search restarts |
+| WALK_SHIFT | 2 | step of the relock walk in 2^-shift LSB, a quarter code a cycle |
 | TRIM_MARGIN | 98 | trim codes that a search should leave either way (2.3 % at 0.0235 % a code) |
 
 ## Start-up
@@ -82,15 +83,15 @@ The final codes are held for 8 more cycles with the bypass on, because the last 
 
 ## Tracking and lock
 
-In state 5 the accumulator takes one sample a cycle in acquisition gear (2^-5 LSB) until the sample has reversed its sign twice, and in tracking gear (2^-9 LSB) after that. Both shifts come from the gains register. A sample enters the accumulator two cycles after it was taken, and only when the divider bits have read the aligned pattern in its own cycle and in every cycle since, with no loss of reference pending. This delay is what lets the sequencer drop the samples taken before a loss of reference reaches the reference domain.
+In state 5 the accumulator takes one sample a cycle in acquisition gear (2^-5 LSB) until the sample has reversed its sign twice, and in tracking gear (2^-9 LSB) after that. After a realignment the trim first walks at a larger step (see Recovery). Both shifts come from the gains register. A sample enters the accumulator two cycles after it was taken, and only when the divider bits have read the aligned pattern in its own cycle and in every cycle since, with no loss of reference pending. This delay is what lets the sequencer drop the samples taken before a loss of reference reaches the reference domain.
 
-Lock is registered and is high only in state 5 with tracking gear, an aligned divider, no pending loss of reference and both of the two latest watch windows at exactly 512. A window that counts anything else drops lock at the edge that reads it. With the trim override set, the tracking-gear condition is waived because the accumulator does not run.
+Lock is registered and is high only in state 5 with tracking gear, an aligned divider, no pending loss of reference and both of the two latest watch windows at exactly 512. A window that counts anything else drops lock at the edge that reads it, returns the accumulator to acquisition gear and starts a relock walk (see Recovery). Without that, a ring that the injection still holds far from its tracking point would count 512 again at once and regain lock in tracking gear, which needs about 512 cycles for every code it has to move. With the trim override set, the tracking-gear condition is waived because the accumulator does not run.
 
 ## Frequency monitor
 
 From state 3 on, the monitor runs watch windows back to back: one cycle of cnt_clr, 64 cycles of cnt_en and two cycles before the read, a window every 67 cycles. cnt_en is high for exactly 64 rising edges, so the circuits enable the counter for 64 falling edges. The count is read on the rising edge two cycles after cnt_en falls, and lock, the window history and the frequency flag change on that edge.
 
-A misalignment clears the window history, so lock returns only after two windows read after the realignment have counted 512, and never on windows read before it. The window in progress keeps running, because a ring that slips on a frequency error misaligns every few cycles and its windows must still reach the frequency flag. A loss of reference also drops the window in progress, because its count spans the gap, and the next window starts after one cycle of cnt_clr.
+A misalignment clears the window history, so lock returns only after two windows read after the realignment have counted 512, and never on windows read before it. The monitor also keeps the direction of the two latest windows (both under 512, or both over) for the relock walk. A misalignment leaves it, and only a loss of reference or leaving the watch mode clears it. The window in progress keeps running, because a ring that slips on a frequency error misaligns every few cycles and its windows must still reach the frequency flag. A loss of reference also drops the window in progress, because its count spans the gap, and the next window starts after one cycle of cnt_clr.
 
 The frequency flag (bit 7 of the high count register) is raised when a window's count differs from 512 by more than the threshold register (2 by default) and cleared by the next window within it. It is independent of lock, which needs exactly 512. A window with a 1 % frequency error raises the flag on the edge that reads that window.
 
@@ -108,12 +109,29 @@ Note that a ring running more than four times faster than its target also looks 
 
 ## Recovery
 
+A realignment after lock (a misalignment, or the end of state 6), or a window that misses 512 in lock, starts a relock. The trim then walks at WALK_SHIFT, a quarter code a cycle:
+
+- While the two latest watch windows both counted under 512, or both over, the trim follows the counts (up for a slow ring, down for a fast one), in state 4 as well as state 5. We steer by the counts here because a ring beyond the lock range slips every few cycles and is misaligned again before a sample can be accepted.
+- Once the counts stop it, the sample steers the trim at the same step until its sign reverses once. Acquisition gear and then tracking gear follow as at start-up.
+
+The relock timer is held at zero while the counts lead the walk, and while the sample keeps one sign with the latest window at 512. From then on lock must come within RELOCK_CYCLES, and the count runs through every further realignment. A single window that spans a gap cannot start a walk, because two windows in a row must agree.
+
 Two cases turn the injection off and restart from the band search (state 1):
 
-- Lock is not reached within RELOCK_CYCLES of the first realignment since the last lock. The count runs through every further realignment, so a ring that keeps slipping is restarted after 1024 cycles. The alignment that follows the searches does not start the count, because a slow acquisition on an injection-locked ring would not be helped by a new search. A ring that slips after the hand-over is misaligned and starts the count.
-- The accumulator's trim reaches either end while lock is low.
+- Lock is not reached within RELOCK_CYCLES once the walk has ended, for example when the divider keeps slipping on a ring with no frequency error.
+- The accumulator's trim reaches either end while lock is low. This ends a walk towards a target that the band cannot reach.
 
-A long reference stop after which the ring has drifted 1.5 %, and a reference that changes by 1.5 %, both end this way, because 1.5 % is beyond the lock range and acquisition gear moves the trim by only 1 code in 32 cycles. The restart search keeps no codes from before.
+The alignment that follows the searches does not start a relock, so the first acquisition keeps its own gears. The restart search keeps no codes from before.
+
+With the typical parameters of tests/cases (logic bench on commit 4d657cd, model, Icarus and Verilator alike), reference steps at 500 MHz relock in the same band as below. The 1 us stops at 400 MHz with a 1.5 % drift of the ring or of the reference relock in 2.75 and 2.80 us, also without a band search.
+
+| Step | Relock | Band search | Free-running error at relock |
+|---|---|---|---|
+| +1 % | 1.77 us | no | -0.20 % |
+| -1 % | 1.44 us | no | -0.21 % |
+| +1.5 % | 2.14 us | no | -0.20 % |
+
+Before the walk (commit aac77a6), the +1 % and +1.5 % steps fell back to the band search after 1024 cycles and took 5.8 and 7.3 us, because the 16 cycles of state 4 outlast the 12 cycles between slips and no sample reached the accumulator. The -1 % step regained lock after 0.41 us with the ring still 0.80 % off.
 
 ## Registers
 
@@ -185,9 +203,9 @@ Reset takes priority over load, load over hold, and hold over enable. Only cycle
 | sumilo_logic_reset_tb | no unknown output of sumilo_logic from reset onwards, with the sampler and counter unknown until they are first clocked or cleared, every read address, and a second reset in mid-run; prints `reset_unknown_outputs N` |
 | sumilo_logic_tb | the whole logic against `loop_standin`, a behavioural ring, divider and counter at reference-cycle level |
 
-`sumilo_logic_tb` covers cold starts at 500 and 400 MHz, the registers, every divider offset, a 50 ns reference stop, a 3 ns gap at a new phase, a 500 ns stop with 1.5 % of drift, a 1.5 % reference change, a trim end with lock lost, a loss of reference during the band search, the monitor threshold, the overrides, calibration failures at both ends, an end band code and a band step too wide for the trim. The stand-in is not the model, and its figures only show that the sequence does what is written here. The closed loop around the model is the cocotb bench (benches/logic_loop.py).
+`sumilo_logic_tb` covers cold starts at 500 and 400 MHz, the registers, every divider offset, a 50 ns reference stop, a 3 ns gap at a new phase, a 500 ns stop with 1.5 % of drift and a 1.5 % reference change (both relocked by the walk in the same band), a ring held 0.6 % fast whose one window of 513 starts the walk back, a divider that slips every 60 cycles until the relock timer starts a band search, a trim end with lock lost, a loss of reference during the band search, the monitor threshold, the overrides, calibration failures at both ends, an end band code and a band step too wide for the trim. The stand-in is not the model, and its figures only show that the sequence does what is written here. The closed loop around the model is the cocotb bench (benches/logic_loop.py).
 
-On commit d47f656 with the changes of this clone, run.sh passed every testbench (sumilo_logic_tb 71 checks, reset test `reset_unknown_outputs 0`). sumilo_logic_tb also gave the same results when built with Verilator 5.046 (`--binary --timing`), which run.sh does not do. `verilator --lint-only -Wall` is clean with no waivers.
+On commit 4d657cd, run.sh passed every testbench (sumilo_logic_tb 77 checks, reset test `reset_unknown_outputs 0`), and `verilator --lint-only -Wall` is clean with no waivers. run.sh does not build sumilo_logic_tb under Verilator.
 
 ## Synthesis
 
@@ -195,4 +213,4 @@ On commit d47f656 with the changes of this clone, run.sh passed every testbench 
 yosys -p "read_slang rtl/*.sv; synth -top sumilo_logic; stat"
 ```
 
-Yosys 0.69 maps sumilo_logic with no error (read_slang reports no warning) to 1516 generic cells, of which 195 are flip-flops with asynchronous reset (137 of them with an enable). This is a generic mapping on the same commit and changes, not the ASAP7 flow, which has not been run on this logic.
+Yosys 0.69 maps sumilo_logic on commit 4d657cd with no error to 1579 generic cells, of which 203 are flip-flops with asynchronous reset (142 of them with an enable). This is a generic mapping, not the ASAP7 flow, which has not been run on this logic.
