@@ -85,4 +85,4 @@ Every listed miss comes from the parameters rather than from the logic. The mode
 
 ## Planted fault
 
-tests/faults/logic_band_retry.patch drops the retry limit from the fine search's move to a neighbouring band. With the target between two bands the search then moves between bands 9 and 8 without end and never flags a calibration failure, so calibration_failure fails under both simulators. On copies of the tree the bench read `failures = 12` with the fault against 10 without it, and 2 against 0 on the copy with the planned block figures.
+tests/faults/logic_band_retry.patch drops the retry limit from the fine search's move to a neighbouring band. With the target between two bands the search then moves between bands 9 and 8 without end and never flags a calibration failure, so calibration_failure fails under both simulators. On a copy of commit 26d4718 with the fault applied, the bench read `failures = 14` against 12 without it, the two more being calibration_failure under both simulators.
