@@ -20,7 +20,10 @@ TARGET_PERIOD = 250e-12
 PROBE_BANDS = (0, 12)
 TRIM_CODE = 256                   # mid-code
 SWEEP_POINTS = 8
-BETA_OFFSET_UI = 0.04
+DENSE_STEP_UI = 0.01              # dense points around the stable point
+DENSE_HALF_SPAN_UI = 0.05
+BETA_HALF_SPAN_UI = 0.02          # the dense points that set the slope at lock
+GATE_LAG_LIMIT_UI = 0.3           # the locked ring edge must lie this close to the gate edge
 TRAIN_EDGES = 2                   # reference edges before the measured one
 TRAIN_START_PERIODS = 1.0         # from the rough start to the first edge of the train
 RESTART_PERIODS = 0.15            # from the snapshot to the first injection
@@ -35,12 +38,13 @@ STEP_TIMING = 1.25e-12
 STEP_FREQUENCY = 3e-12
 EDGE_SPREAD_LIMIT_UI = 0.02
 PULSE_SETTLE_UI = 0.01            # the last two pulses of the train must agree this closely
+SUPPLY_WINDOW_LEAD_PERIODS = 0.05 # the supply window ends this far before the train stops
 OSDI = "asap7/models/osdi/bsimcmg.osdi"  # under $PDK_ROOT
 
 # nodes held by the bench's sources, and the enable latch, which differs between runs;
 # the operating point sets them. A restart without the operating point (uic) was tried and
 # dropped: device-internal nodes then start at zero and the bias takes nanoseconds to recover.
-DRIVEN_NODES = ({"vdd", "bias_en", "inj_en", "str0", "str1", "refsrc", "ref", "xinj.enq",
+DRIVEN_NODES = ({"vdd", "vddinj", "bias_en", "inj_en", "str0", "str1", "refsrc", "ref", "xinj.enq",
                  "xinj.enqb"} | {"trim%d" % k for k in range(9)} | {"band%d" % k for k in range(5)})
 FREE_PREFIXES = ("xinj.xlen.",)
 
@@ -209,23 +213,69 @@ def peaks(phases, shifts, refine=False):
     return largest(shifts), -largest(-shifts)
 
 
-def figures(sweep_phases, sweep_shifts, beta_points):
+def dense_offsets():
+    count = int(round(DENSE_HALF_SPAN_UI / DENSE_STEP_UI))
+    return [step * DENSE_STEP_UI for step in range(-count, count + 1)]
+
+
+def local_slope(points, centre, half_span=BETA_HALF_SPAN_UI):
+    """Least-squares slope and zero crossing of the (phase, shift) points within half_span of centre."""
+    if not math.isfinite(centre):
+        raise MeasureError("stable point not finite")
+    near = [(float(wrap_ui(phase - centre)), shift) for phase, shift in points
+            if abs(float(wrap_ui(phase - centre))) <= half_span + 1e-9]
+    if len(near) < 3:
+        raise MeasureError("only %d dense points near the stable point" % len(near))
+    offsets = np.array([offset for offset, _ in near])
+    shifts = np.array([shift for _, shift in near])
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(shifts))):
+        raise MeasureError("dense point not finite")
+    if np.ptp(offsets) < 0.5 * half_span:
+        raise MeasureError("dense points near the stable point coincide")
+    gradient, intercept = np.polyfit(offsets, shifts, 1)
+    if gradient <= 0:
+        raise MeasureError("response falls through the stable point (slope %.3f)" % gradient)
+    return float(gradient), float(wrap_ui(centre - intercept / gradient))
+
+
+def figures(sweep_phases, sweep_shifts, dense_points, centre):
     """Pmax, beta, lock range and correction cap from the measured phase response.
 
-    beta_points holds (phase, shift) on either side of the stable point. Pmax is
-    the smaller of the two sampled peaks, so that the lock range holds both ways
-    and errs low; the cap takes the refined peaks, so it errs high.
+    dense_points holds (phase, shift) around the stable point centre, and beta is
+    their fitted slope near it. Pmax is the smaller of the two sampled peaks, so
+    that the lock range holds both ways and errs low; the cap takes the refined
+    peaks, so it errs high.
     """
     positive, negative = peaks(sweep_phases, sweep_shifts)
     if not (positive > 0 > negative):
         raise MeasureError("response does not change sign")
-    (phase_low, shift_low), (phase_high, shift_high) = sorted(beta_points)
-    beta = slope(phase_low, shift_low, phase_high, shift_high)
+    beta, stable = local_slope(dense_points, centre)
     refined_positive, refined_negative = peaks(sweep_phases, sweep_shifts, refine=True)
-    largest = max(refined_positive, -refined_negative, abs(shift_low), abs(shift_high))
+    largest = max([refined_positive, -refined_negative] + [abs(shift) for _, shift in dense_points])
     pmax = min(positive, -negative)
     return {"pmax_ui": pmax, "beta": beta, "lock_range_pct": 100.0 * pmax / 8.0,
-            "pulse_cap_ui": largest}
+            "pulse_cap_ui": largest, "lock_point_ui": stable}
+
+
+def gate_lag(gate_fall, node_rises, period):
+    """Injected ring node's rising edge minus the gate's falling edge, taking the nearest rise."""
+    rises = clean_edges(node_rises)
+    if not (math.isfinite(gate_fall) and math.isfinite(period) and period > 0):
+        raise MeasureError("gate edge or period not finite")
+    nearest = rises[np.argmin(np.abs(rises - gate_fall))]
+    lag = float(nearest - gate_fall)
+    if abs(lag) > GATE_LAG_LIMIT_UI * period:
+        raise MeasureError("no ring edge near the gate edge (%.1f ps away)" % (lag * 1e12))
+    return lag
+
+
+def average_power(current, vdd):
+    """Power drawn from a supply whose source reads current (negative while it delivers)."""
+    if not (math.isfinite(current) and math.isfinite(vdd) and vdd > 0):
+        raise MeasureError("supply current or voltage not finite")
+    if current > 0:
+        raise MeasureError("supply sinks current (%.3g A)" % current)
+    return -current * vdd
 
 
 def steady_width(widths, period):
@@ -271,7 +321,7 @@ def control_levels(band, strength, inject):
 
 
 def source_lines(band, strength, inject, ref_edge, ref_period=None):
-    lines = ["Vdd vdd 0 {vdd}"]
+    lines = ["Vdd vdd 0 {vdd}", "Vddinj vddinj 0 {vdd}"]
     for node, bit in control_levels(band, strength, inject).items():
         lines.append("V%s %s 0 %s" % (node, node, "{vdd}" if bit else "0"))
     if ref_edge is None:
@@ -325,7 +375,7 @@ def deck(header, netlist, band, strength, inject, ref_edge, stop, step, measures
               "Vbypass bypass 0 0",
               "Xbias bias_en bypass %s vtn vtp vdd 0 bias" % trim_ports,
               "Xring %s %s vtn vtp vdd 0 ring" % (ring_ports, band_ports),
-              "Xinj ref inj_en str0 str1 %s vtn vtp %s refb vdd 0 injector" % (band_ports, ring_ports),
+              "Xinj ref inj_en str0 str1 %s vtn vtp %s refb vddinj 0 injector" % (band_ports, ring_ports),
               "Xrefload refb vdd 0 bench_clock_load"]
     for index, node in enumerate(PHASE_NODES):
         lines.append("Xbuf%d %s ph%d aux%d vdd 0 phase_buffer" % (index, node, index, index))
@@ -420,6 +470,10 @@ class Bench:
             names += ["w_start%d" % index, "w_end%d" % index]
             measures.append(edge_measure(names[-2], "xinj.gpa", self.half, "fall", index, 0.0))
             measures.append(edge_measure(names[-1], "xinj.gpa", self.half, "rise", index, 0.0))
+        # the injector's supply over the last whole reference period of the train
+        window_end = stop - SUPPLY_WINDOW_LEAD_PERIODS * period
+        names.append("i_injector")
+        measures.append("i_injector avg i(vddinj) from=%.6e to=%.6e" % (window_end - spacing, window_end))
         name = "train%d" % band
         self.restart = None
         values = self.simulate(name, band, True, first - REF_RISE / 2, stop, STEP_FREQUENCY,
@@ -427,7 +481,7 @@ class Bench:
         widths = [values["w_end%d" % index] - values["w_start%d" % index]
                   for index in range(1, TRAIN_EDGES + 1)]
         self.restart = restart_lines((self.folder / (name + ".ic")).read_text())
-        return widths
+        return widths, average_power(values["i_injector"], 2 * self.half)
 
     def natural(self, band, period, stop):
         start = 0.0
@@ -444,7 +498,7 @@ class Bench:
                                              for index in range(1, count + 1)])
                 for node in PHASE_NODES for direction in ("rise", "fall")}
 
-    def injected(self, name, band, instant, natural, period, width_probe):
+    def injected(self, name, band, instant, natural, period, width_probe, lag_probe=False):
         ref_edge = instant - REF_RISE / 2
         window = measure_window(instant, period)
         # the first crossings after the window, a quarter period of them
@@ -463,11 +517,19 @@ class Bench:
             names += ["w_start", "w_end"]
             measures.append(edge_measure("w_start", "xinj.gpa", self.half, "fall", 1, ref_edge))
             measures.append(edge_measure("w_end", "xinj.gpa", self.half, "rise", 1, ref_edge))
+        if lag_probe:
+            names += ["g_fall", "g_rise1", "g_rise2"]
+            measures.append(edge_measure("g_fall", "xinj.gpa", self.half, "fall", 1, ref_edge))
+            for index in (1, 2):
+                measures.append(edge_measure("g_rise%d" % index, "n0", self.half, "rise", index,
+                                             ref_edge))
         values = self.simulate(name, band, True, ref_edge, window + 0.4 * period, STEP_TIMING,
                                measures, names)
         edges = {key: values["i_%s_%s" % key] for key in chosen}
         width = values["w_end"] - values["w_start"] if width_probe else None
-        return edges, width
+        lag = (gate_lag(values["g_fall"], [values["g_rise1"], values["g_rise2"]], period)
+               if lag_probe else None)
+        return edges, width, lag
 
 
 def measure_window(instant, period):
@@ -491,8 +553,9 @@ def run(header, netlist, folder, corner, vdd, report):
         period_guess = period_check
 
     # TRAIN OF REFERENCE EDGES AND FREE-RUNNING EDGES
-    train_widths = bench.train(band, period_guess)
+    train_widths, power = bench.train(band, period_guess)
     report("pulse widths over the train %s ps" % " ".join("%.1f" % (w * 1e12) for w in train_widths))
+    report("injector supply %.1f uW over one reference period" % (power * 1e6))
     first = RESTART_PERIODS * period_guess
     latest = first + 1.05 * period_guess
     natural = bench.natural(band, period_guess, measure_window(latest, period_guess)
@@ -501,42 +564,47 @@ def run(header, netlist, folder, corner, vdd, report):
     period = period_from_edges(rising)
     anchor = rising[np.searchsorted(rising, first)]
 
-    def measure(name, fraction, width_probe=False):
+    def measure(name, fraction, width_probe=False, lag_probe=False):
         # the earliest instant at this phase after the restart
         instant = anchor + fraction * period
         instant -= period * math.floor((instant - first) / period)
-        edges, width = bench.injected(name, band, instant, natural, period, width_probe)
+        edges, width, lag = bench.injected(name, band, instant, natural, period, width_probe,
+                                           lag_probe)
         shift, spread = phase_shift_ui(natural, edges, period)
         if spread > EDGE_SPREAD_LIMIT_UI:
             raise MeasureError("ring not settled after the pulse in %s (spread %.4f UI)"
                                % (name, spread))
         phase = phase_error_ui(rising, instant, period)
         report("%s: phase %+.4f shift %+.5f spread %.5f" % (name, phase, shift, spread))
-        return phase, shift, width
+        return phase, shift, width, lag
 
     # SWEEP OVER ONE PERIOD
     phases, shifts, width = [], [], None
     for index in range(SWEEP_POINTS):
-        phase, shift, probe = measure("sweep%d" % index, index / SWEEP_POINTS, index == 0)
+        phase, shift, probe, _ = measure("sweep%d" % index, index / SWEEP_POINTS, index == 0)
         phases.append(phase)
         shifts.append(shift)
         width = probe if probe is not None else width
     width = steady_width(train_widths + [width], period)
 
-    # BOTH SIDES OF THE STABLE POINT
+    # DENSE POINTS AROUND THE STABLE POINT
     zero = lock_point(phases, shifts)
-    beta_points = []
-    for sign, label in ((-1, "low"), (1, "high")):
-        phase, shift, _ = measure("beta_" + label,
-                                  float((-(zero + sign * BETA_OFFSET_UI)) % 1.0))
-        beta_points.append((phase, shift))
+    dense, lag = [], None
+    for index, offset in enumerate(dense_offsets()):
+        phase, shift, _, probe = measure("dense%d" % index, float((-(zero + offset)) % 1.0),
+                                         lag_probe=(offset == 0))
+        dense.append((phase, shift))
+        lag = probe if probe is not None else lag
+    if lag is None:
+        raise MeasureError("no dense point at the stable point")
+    report("ring edge at the stable point %+.2f ps after the gate's falling edge" % (lag * 1e12))
 
-    result = figures(phases, shifts, beta_points)
-    result.update({"lock_point_ui": zero, "pulse_width_ps": width * 1e12,
-                   "pulse_width_t": width / period, "band": band, "strength": bench.strength,
-                   "period_ps": period * 1e12})
+    result = figures(phases, shifts, dense, zero)
+    result.update({"pulse_width_ps": width * 1e12, "pulse_width_t": width / period, "band": band,
+                   "strength": bench.strength, "period_ps": period * 1e12, "gate_lag_ps": lag * 1e12,
+                   "injector_power_uw": power * 1e6})
     report("corner %s band %d strength %d period %.2f ps (%.3f GHz) stable point %+.4f UI"
-           % (corner, band, bench.strength, period * 1e12, 1e-9 / period, zero))
+           % (corner, band, bench.strength, period * 1e12, 1e-9 / period, result["lock_point_ui"]))
     report("steady pulse width %.2f ps, %.3f of the period" % (width * 1e12, width / period))
     report("ngspice runs %d, time points %d" % (bench.runs, bench.steps))
     return result
@@ -577,6 +645,7 @@ def main():
     def report(text):
         print(text, file=sys.stderr)
         details.write(text + "\n")
+        details.flush()
 
     try:
         write_spiceinit(folder)
@@ -585,7 +654,8 @@ def main():
         report("injection bench failed: %s" % error)
         return 1
     for name in ("pmax_ui", "beta", "lock_range_pct", "pulse_cap_ui", "lock_point_ui",
-                 "pulse_width_ps", "pulse_width_t", "band", "strength"):
+                 "pulse_width_ps", "pulse_width_t", "gate_lag_ps", "injector_power_uw", "band",
+                 "strength"):
         print("%s = %.6g" % (name, result[name]))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("cpu_min = %.3g" % ((used.ru_utime + used.ru_stime) / 60))

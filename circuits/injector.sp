@@ -50,11 +50,13 @@ Cwxn2 xn2 vss {cwire}
 * A switch from the rail holds the node there, which retards an edge, while a follower from the same
 * rail pre-charges the node from the far rail and fades near mid-swing, which advances one. The switch
 * alone gave 1.5 times more retard than advance, and the mix brings the two close. The base segment
-* has a 2-fin switch and a 4-fin follower, str0 adds a 1-fin follower and str1 one fin of each.
+* has a 2-fin switch and a 6-fin follower, str0 adds a 1-fin follower and str1 one fin of each. The
+* followers grew with the 28-fin ring stage and the switch did not, because a 4-fin switch at strength 3
+* retarded by 0.09 UI against 0.068 UI of advance.
 .subckt injector_pull_up node gpbase gpstr1 gnbase gnstr0 gnstr1 vdd vss
 Npbase node gpbase vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
 Npstr1 node gpstr1 vdd vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
-Nnbase vdd gnbase node vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}
+Nnbase vdd gnbase node vss nmos_lvt nfin=6 l=21n asej={6*27n*44n} adej={6*27n*44n} psej={2*(6*27n+44n)} pdej={2*(6*27n+44n)}
 Nnstr0 vdd gnstr0 node vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 Nnstr1 vdd gnstr1 node vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 .ends
@@ -62,7 +64,7 @@ Nnstr1 vdd gnstr1 node vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44
 .subckt injector_pull_down node gnbase gnstr1 gpbase gpstr0 gpstr1 vdd vss
 Nnbase node gnbase vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)}
 Nnstr1 node gnstr1 vss vss nmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
-Npbase vss gpbase node vdd pmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}
+Npbase vss gpbase node vdd pmos_lvt nfin=6 l=21n asej={6*27n*44n} adej={6*27n*44n} psej={2*(6*27n+44n)} pdej={2*(6*27n+44n)}
 Npstr0 vss gpstr0 node vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 Npstr1 vss gpstr1 node vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44n} psej={2*(1*27n+44n)} pdej={2*(1*27n+44n)}
 .ends
@@ -72,37 +74,48 @@ Npstr1 vss gpstr1 node vdd pmos_lvt nfin=1 l=21n asej={1*27n*44n} adej={1*27n*44
 * the junction perimeter of the devices they replace, so the node load matches with fewer devices.
 .subckt injector_up_dummy node vdd vss
 Nswitch node vdd vdd vdd pmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+2*44n)} pdej={2*(3*27n+2*44n)}
-Nfollow vdd vss node vss nmos_lvt nfin=6 l=21n asej={6*27n*44n} adej={6*27n*44n} psej={2*(6*27n+3*44n)} pdej={2*(6*27n+3*44n)}
+Nfollow vdd vss node vss nmos_lvt nfin=8 l=21n asej={8*27n*44n} adej={8*27n*44n} psej={2*(8*27n+3*44n)} pdej={2*(8*27n+3*44n)}
 .ends
 
 .subckt injector_down_dummy node vdd vss
 Nswitch node vss vss vss nmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+2*44n)} pdej={2*(3*27n+2*44n)}
-Nfollow vss vdd node vdd pmos_lvt nfin=6 l=21n asej={6*27n*44n} adej={6*27n*44n} psej={2*(6*27n+3*44n)} pdej={2*(6*27n+3*44n)}
+Nfollow vss vdd node vdd pmos_lvt nfin=8 l=21n asej={8*27n*44n} adej={8*27n*44n} psej={2*(8*27n+3*44n)} pdej={2*(8*27n+3*44n)}
 .ends
 
 * RING-NODE LOAD
 * What a ring node carries besides its own stage: the phase buffer input and the dummy segments.
 .subckt injector_node_load node vdd vss
-Xbuffer node sink vdd vss injector_inv nfin=8
+Xbuffer node sink vdd vss injector_inv nfin=20 $ phase buffer input stage
 Xup node vdd vss injector_up_dummy
 Xdown node vdd vss injector_down_dummy
 Cwsink sink vss {cwire}
 Cwnode node vss {cwire}
 .ends
 
-* PULSE WIDTH REPLICA
-* Seven of the ring's own stages in a chain, each node loaded like a ring node, delay the reference edge
-* by 7/16 of the period. The squaring inverters and the pulse gate add the rest of half a period.
-.subckt injector_replica inp inn outp outn band0 band1 band2 band3 band4 vtn vtp vdd vss
-Xs1 inp inn ap an band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
-Xs2 ap an bp bn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
+* TAP LOAD
+* A tapped replica node, where the 20-fin squaring inverter stands in for the phase buffer input.
+.subckt injector_tap_load node vdd vss
+Xup node vdd vss injector_up_dummy
+Xdown node vdd vss injector_down_dummy
+Cwnode node vss {cwire}
+.ends
+
+* PULSE REPLICA
+* Nine of the ring's own stages in a chain, each node loaded like a ring node. The pulse starts at the
+* first stage's output and ends at the ninth's, so its width is eight stage delays, half a period at the
+* ring's own band and bias. The first stage only reshapes the buffered reference edge.
+.subckt injector_replica inp inn startn endp band0 band1 band2 band3 band4 vtn vtp vdd vss
+Xs1 inp inn ap startn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
+Xs2 ap startn bp bn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
 Xs3 bp bn cp cn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
 Xs4 cp cn dp dn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
 Xs5 dp dn ep en band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
 Xs6 ep en fp fn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
-Xs7 fp fn outp outn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
+Xs7 fp fn gp gn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
+Xs8 gp gn hp hn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
+Xs9 hp hn endp endn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
 Xlap ap vdd vss injector_node_load
-Xlan an vdd vss injector_node_load
+Xlstartn startn vdd vss injector_tap_load
 Xlbp bp vdd vss injector_node_load
 Xlbn bn vdd vss injector_node_load
 Xlcp cp vdd vss injector_node_load
@@ -113,16 +126,16 @@ Xlep ep vdd vss injector_node_load
 Xlen en vdd vss injector_node_load
 Xlfp fp vdd vss injector_node_load
 Xlfn fn vdd vss injector_node_load
-Xloutp outp vdd vss injector_node_load
-Xloutn outn vdd vss injector_node_load
-* the last stage sees a ring stage input, as every other stage does, and one more phase buffer
-* input that stretches the pulse by about 1 % of the period
-Xnext outp nextp vdd vss injector_inv nfin=20
-Xnextn outn nextn vdd vss injector_inv nfin=20
-Xextrap outp extrap vdd vss injector_inv nfin=8
-Xextran outn extran vdd vss injector_inv nfin=8
-Cwextrap extrap vss {cwire}
-Cwextran extran vss {cwire}
+Xlgp gp vdd vss injector_node_load
+Xlgn gn vdd vss injector_node_load
+Xlhp hp vdd vss injector_node_load
+Xlhn hn vdd vss injector_node_load
+Xlendp endp vdd vss injector_tap_load
+Xlendn endn vdd vss injector_node_load
+
+* NEXT-STAGE INPUTS
+Xnextp endp nextp vdd vss injector_inv nfin=28
+Xnextn endn nextn vdd vss injector_inv nfin=28
 Cwnextp nextp vss {cwire}
 Cwnextn nextn vss {cwire}
 .ends
@@ -131,40 +144,50 @@ Cwnextn nextn vss {cwire}
 .subckt injector ref inj_en str0 str1 band0 band1 band2 band3 band4 vtn vtp p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 refb vdd vss
 
 * REFERENCE BUFFER
-* input 12 fins for a sharp edge into a fanout of about 3
-Xbin ref refn vdd vss injector_inv nfin=12
-* refb drives the sampler clock and one logic clock input
-Xbout refn refb vdd vss injector_inv nfin=8
-Xbclk refn rclk vdd vss injector_inv nfin=8 $ pulse gate and latch clocks
-Xbrp refn rrep vdd vss injector_inv nfin=8 $ replica input, 40 gate fins
+Xbin ref refn vdd vss injector_inv nfin=12 $ sharp edge into a fanout of about 3
+Xbrp refn rrep vdd vss injector_inv nfin=8
 Xbrx refn rrepx vdd vss injector_inv nfin=4 $ complement one gate later
-Xbrn rrepx rrepn vdd vss injector_inv nfin=8 $ replica input, 40 gate fins
+Xbrn rrepx rrepn vdd vss injector_inv nfin=8
+
+* PULSE REPLICA
+* Same band code and trim bias as the ring, so the pulse stays at half a period.
+Xrep rrep rrepn startn endp band0 band1 band2 band3 band4 vtn vtp vdd vss injector_replica
+
+* START AND END PATHS
+* Both pulse edges pass the same two inverters into the pulse gate, so the width is set by the replica.
+* The start path also clocks the sampler through refb: the reference's falling edge passes the same
+* replica stage, so the sample clock follows the pulse start at every corner and reference frequency.
+Xsqa startn clkb vdd vss injector_inv nfin=20 $ as a phase buffer input on the tap
+Xsqb endp endb vdd vss injector_inv nfin=20 $ as a phase buffer input on the tap
+Xbclk clkb rclk vdd vss injector_inv nfin=8 $ pulse gate and latch clocks
+* The pulse gate starts the pulse through its NMOS stack and ends it through one PMOS, and with equal
+* paths the pulse was 0.481 to 0.488 of the period. Two small inverters delay the end by about 7 ps.
+Xdla endb endd vdd vss injector_inv nfin=2
+Xdlb endd ende vdd vss injector_inv nfin=4
+Xbend ende ends vdd vss injector_inv nfin=8 $ same as the clock driver
+Xbout clkb refb vdd vss injector_inv nfin=8 $ sampler clock and one logic clock input
+Xdrefb endb drefb vdd vss injector_inv nfin=8 $ matches the refb driver on clkb
+Xdclkb endb dclkb vdd vss injector_inv nfin=12 $ matches the latch clkb inputs, and the clock driver less Xdla
+Xdrclk ends drclk vdd vss injector_inv nfin=6 $ matches the latch clk inputs
 
 * ENABLE AND STRENGTH LATCHES
-* The control bits change just after the reference's rising edge, in the middle of the pulse.
-* They are latched while ref is low so that every pulse is whole.
-Xlen inj_en enq enqb rclk refn vdd vss injector_latch
-Xls0 str0 s0q s0qb rclk refn vdd vss injector_latch
-Xls1 str1 s1q s1qb rclk refn vdd vss injector_latch
-
-* PULSE WIDTH REPLICA
-* same band code and trim bias as the ring, so the pulse stays near half a period
-Xrep rrep rrepn dp dn band0 band1 band2 band3 band4 vtn vtp vdd vss injector_replica
+* The control bits change just after refb rises, in the middle of the pulse.
+* They are latched while rclk is low so that every pulse is whole.
+Xlen inj_en enq enqb rclk clkb vdd vss injector_latch
+Xls0 str0 s0q s0qb rclk clkb vdd vss injector_latch
+Xls1 str1 s1q s1qb rclk clkb vdd vss injector_latch
 
 * PULSE
-* The replica output is slow, so it is squared up before it ends the pulse.
-Xsq1 dp dpn vdd vss injector_inv nfin=2 $ light load on the replica node
-Xsq2 dpn dps vdd vss injector_inv nfin=4 $ one pulse gate input
-Xpg rclk dps enq plsb vdd vss injector_nand3 nfin=4 $ drives one 8-fin inverter
-Xpi plsb pls vdd vss injector_inv nfin=8 $ fanout of three segment gates
+Xpg rclk ends enq plsb vdd vss injector_nand3 nfin=5 $ drives one 10-fin inverter
+Xpi plsb pls vdd vss injector_inv nfin=10 $ fanout of three segment gates
 
 * SEGMENT DRIVERS
 * Each driver is sized to the gates it drives, so the three segments switch together. The NMOS gates
 * follow the PMOS gates by one inverter, about 5 ps.
-Xga pls vdd gpa vdd vss injector_nand2 nfin=8
+Xga pls vdd gpa vdd vss injector_nand2 nfin=12
 Xg0 pls s0q gp0 vdd vss injector_nand2 nfin=2
 Xg1 pls s1q gp1 vdd vss injector_nand2 nfin=4
-Xha gpa gna vdd vss injector_inv nfin=8
+Xha gpa gna vdd vss injector_inv nfin=12
 Xh0 gp0 gn0 vdd vss injector_inv nfin=2
 Xh1 gp1 gn1 vdd vss injector_inv nfin=4
 
@@ -207,20 +230,26 @@ Xupp7 p7 vdd vss injector_up_dummy
 Xdnp7 p7 gna gn1 gpa gp0 gp1 vdd vss injector_pull_down
 
 Cwrefn refn vss {cwire}
-Cwrclk rclk vss {cwire}
 Cwrrep rrep vss {cwire}
 Cwrrepn rrepn vss {cwire}
 Cwrrepx rrepx vss {cwire}
-Cwdpn dpn vss {cwire}
-Cwdps dps vss {cwire}
+Cwstartn startn vss {cwire}
+Cwendp endp vss {cwire}
+Cwclkb clkb vss {cwire}
+Cwendb endb vss {cwire}
+Cwrclk rclk vss {cwire}
+Cwendd endd vss {cwire}
+Cwende ende vss {cwire}
+Cwends ends vss {cwire}
+Cwdrefb drefb vss {cwire}
+Cwdclkb dclkb vss {cwire}
+Cwdrclk drclk vss {cwire}
 Cwenq enq vss {cwire}
 Cwenqb enqb vss {cwire}
 Cws0q s0q vss {cwire}
 Cws0qb s0qb vss {cwire}
 Cws1q s1q vss {cwire}
 Cws1qb s1qb vss {cwire}
-Cwdp dp vss {cwire}
-Cwdn dn vss {cwire}
 Cwplsb plsb vss {cwire}
 Cwpls pls vss {cwire}
 Cwgpa gpa vss {cwire}

@@ -36,27 +36,29 @@ Nn ctl node ctl vss nmos_lvt nfin={nfin} l=21n asej={nfin*27n*44n} adej={nfin*27
 .subckt sampler refb d0 d1 d2 d3 d4 dly0 dly1 dly2 dly3 q0 q1 q2 q3 q4 vdd vss offset_fins=2
 
 * INJECTOR PATH REPLICA
-* The falling edge of refb is inverted first, so every later stage switches in the injector's own direction.
-* Sizes and loads are copied from the injector, stage by stage.
+* refb leaves the injector through the first stage of its pulse replica, as the pulse clock does, so the
+* ring-stage delay of the start path is already in it. The falling edge of refb is inverted first, so
+* every later stage switches in the injector's own direction. Sizes and loads follow the injector, the
+* pulse inverter and segment drivers at half size with half their loads.
 Nr0n r0 refb vss vss nmos_lvt nfin=8 l=21n asej={8*27n*44n} adej={8*27n*44n} psej={2*(8*27n+44n)} pdej={2*(8*27n+44n)} $ as the pulse clock driver
 Nr0p r0 refb vdd vdd pmos_lvt nfin=8 l=21n asej={8*27n*44n} adej={8*27n*44n} psej={2*(8*27n+44n)} pdej={2*(8*27n+44n)} $ as the pulse clock driver
 Nr0dn vss r0 vss vss nmos_lvt nfin=6 l=21n asej={6*27n*44n} adej={6*27n*44n} psej={2*(6*27n+44n)} pdej={2*(6*27n+44n)} $ clock inputs of the three control latches
 Nr0dp vdd r0 vdd vdd pmos_lvt nfin=6 l=21n asej={6*27n*44n} adej={6*27n*44n} psej={2*(6*27n+44n)} pdej={2*(6*27n+44n)} $ clock inputs of the three control latches
-Nr1a r1 r0 r1x vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ pulse gate copy, clock input on top
-Nr1b r1x vdd r1y vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ pulse gate copy
-Nr1c r1y vdd vss vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ pulse gate copy
-Nr1p r1 r0 vdd vdd pmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ pulse gate copy
-Nr1q r1 vdd vdd vdd pmos_lvt nfin=8 l=21n asej={8*27n*44n} adej={8*27n*44n} psej={2*(8*27n+44n)} pdej={2*(8*27n+44n)} $ pulse gate copy, the two idle pull-ups
-Nr2n r2 r1 vss vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ pulse inverter copy
-Nr2p r2 r1 vdd vdd pmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ pulse inverter copy
-Nr3a r3 r2 r3x vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ segment driver copy
-Nr3b r3x vdd vss vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ segment driver copy
-Nr3p r3 r2 vdd vdd pmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ segment driver copy
-Nr3q r3 vdd vdd vdd pmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ segment driver copy, idle pull-up
-Nr2dn vss r2 vss vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ the two strength segment drivers
-Nr2dp vdd r2 vdd vdd pmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ the two strength segment drivers
-Nr3dn vss r3 vss vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ the pull-down gate inverter
-Nr3dp vdd r3 vdd vdd pmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ the pull-down gate inverter
+Nr1a r1 r0 r1x vss nmos_lvt nfin=5 l=21n asej={5*27n*44n} adej={5*27n*44n} psej={2*(5*27n+44n)} pdej={2*(5*27n+44n)} $ pulse gate copy, clock input on top
+Nr1b r1x vdd r1y vss nmos_lvt nfin=5 l=21n asej={5*27n*44n} adej={5*27n*44n} psej={2*(5*27n+44n)} pdej={2*(5*27n+44n)} $ pulse gate copy
+Nr1c r1y vdd vss vss nmos_lvt nfin=5 l=21n asej={5*27n*44n} adej={5*27n*44n} psej={2*(5*27n+44n)} pdej={2*(5*27n+44n)} $ pulse gate copy
+Nr1p r1 r0 vdd vdd pmos_lvt nfin=5 l=21n asej={5*27n*44n} adej={5*27n*44n} psej={2*(5*27n+44n)} pdej={2*(5*27n+44n)} $ pulse gate copy
+Nr1q r1 vdd vdd vdd pmos_lvt nfin=10 l=21n asej={10*27n*44n} adej={10*27n*44n} psej={2*(10*27n+44n)} pdej={2*(10*27n+44n)} $ pulse gate copy, the two idle pull-ups
+Nr2n r2 r1 vss vss nmos_lvt nfin=5 l=21n asej={5*27n*44n} adej={5*27n*44n} psej={2*(5*27n+44n)} pdej={2*(5*27n+44n)} $ pulse inverter copy at half size
+Nr2p r2 r1 vdd vdd pmos_lvt nfin=5 l=21n asej={5*27n*44n} adej={5*27n*44n} psej={2*(5*27n+44n)} pdej={2*(5*27n+44n)} $ pulse inverter copy at half size
+Nr3a r3 r2 r3x vss nmos_lvt nfin=6 l=21n asej={6*27n*44n} adej={6*27n*44n} psej={2*(6*27n+44n)} pdej={2*(6*27n+44n)} $ segment driver copy at half size
+Nr3b r3x vdd vss vss nmos_lvt nfin=6 l=21n asej={6*27n*44n} adej={6*27n*44n} psej={2*(6*27n+44n)} pdej={2*(6*27n+44n)} $ segment driver copy at half size
+Nr3p r3 r2 vdd vdd pmos_lvt nfin=6 l=21n asej={6*27n*44n} adej={6*27n*44n} psej={2*(6*27n+44n)} pdej={2*(6*27n+44n)} $ segment driver copy at half size
+Nr3q r3 vdd vdd vdd pmos_lvt nfin=6 l=21n asej={6*27n*44n} adej={6*27n*44n} psej={2*(6*27n+44n)} pdej={2*(6*27n+44n)} $ segment driver copy, idle pull-up
+Nr2dn vss r2 vss vss nmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+44n)} pdej={2*(3*27n+44n)} $ the two strength segment drivers, half size
+Nr2dp vdd r2 vdd vdd pmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+44n)} pdej={2*(3*27n+44n)} $ the two strength segment drivers, half size
+Nr3dn vss r3 vss vss nmos_lvt nfin=7 l=21n asej={7*27n*44n} adej={7*27n*44n} psej={2*(7*27n+44n)} pdej={2*(7*27n+44n)} $ half the pull-down gate inverter and base segment gates
+Nr3dp vdd r3 vdd vdd pmos_lvt nfin=8 l=21n asej={8*27n*44n} adej={8*27n*44n} psej={2*(8*27n+44n)} pdej={2*(8*27n+44n)} $ half the pull-down gate inverter and base segment gates
 
 * INJECTION EDGE
 * The pull-up copies the injection device and drives a phase buffer input, in place of the ring node.

@@ -168,29 +168,106 @@ def test_slope():
         injection.slope(0.1, 0.0, 0.1, 0.01)
 
 
+def line_points(gradient, centre, offsets):
+    return [(centre + offset, gradient * offset) for offset in offsets]
+
+
 @pytest.mark.parametrize("positive,negative", [(0.07, 0.05), (0.05, 0.07)])
 def test_figures_take_the_smaller_peak_for_the_lock_range(positive, negative):
     phases = np.arange(8) / 8
     shifts = np.array([0.0, 0.6, 1.0, 0.6, 0.0, -0.6, -1.0, -0.6])
     shifts = np.where(shifts > 0, shifts * positive, shifts * negative)
-    result = injection.figures(phases, shifts, [(0.04, 0.018), (-0.04, -0.014)])
+    dense = line_points(0.4, 0.0, injection.dense_offsets())
+    result = injection.figures(phases, shifts, dense, 0.0)
     assert result["pmax_ui"] == pytest.approx(0.05)
     assert result["pulse_cap_ui"] == pytest.approx(0.07)
     assert result["lock_range_pct"] == pytest.approx(0.625)
     assert result["beta"] == pytest.approx(0.4)
+    assert result["lock_point_ui"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_cap_errs_high_and_pmax_low_between_samples():
     phases, shifts = sampled(lambda p: 0.06 * math.cos(2 * math.pi * (p - 1 / 16)), 8)
-    result = injection.figures(phases, shifts, [(0.2, 0.01), (0.3, -0.01)])
+    dense = line_points(0.4, 0.31, injection.dense_offsets())
+    result = injection.figures(phases, shifts, dense, 0.31)
     assert result["pmax_ui"] == pytest.approx(max(shifts))
     assert result["pulse_cap_ui"] > max(shifts)
 
 
 def test_figures_need_both_signs():
     phases = np.arange(8) / 8
+    dense = line_points(0.4, 0.0, injection.dense_offsets())
     with pytest.raises(MeasureError):
-        injection.figures(phases, np.full(8, 0.01), [(-0.04, 0.0), (0.04, 0.02)])
+        injection.figures(phases, np.full(8, 0.01), dense, 0.0)
+
+
+# DENSE POINTS
+
+def test_dense_offsets_cover_the_stable_point_finely():
+    offsets = injection.dense_offsets()
+    assert offsets[0] == pytest.approx(-0.05) and offsets[-1] == pytest.approx(0.05)
+    assert np.max(np.diff(offsets)) <= 0.01 + 1e-12
+    assert any(offset == 0 for offset in offsets)
+
+
+def test_local_slope_uses_only_the_points_near_lock():
+    # steep inside 0.02 UI, flat further out: the far points must not dilute the slope
+    dense = [(0.12 + offset, 0.45 * offset if abs(offset) <= 0.02 + 1e-9 else 0.45 * 0.02 * np.sign(offset))
+             for offset in injection.dense_offsets()]
+    gradient, crossing = injection.local_slope(dense, 0.12)
+    assert gradient == pytest.approx(0.45, rel=1e-6)
+    assert crossing == pytest.approx(0.12, abs=1e-9)
+
+
+def test_local_slope_finds_an_offset_crossing_in_both_orders():
+    dense = [(0.2 + offset, 0.3 * (offset - 0.004)) for offset in injection.dense_offsets()]
+    gradient, crossing = injection.local_slope(dense, 0.2)
+    assert gradient == pytest.approx(0.3, rel=1e-6)
+    assert crossing == pytest.approx(0.204, abs=1e-9)
+    gradient, crossing = injection.local_slope(dense[::-1], 0.2)
+    assert gradient == pytest.approx(0.3, rel=1e-6)
+
+
+def test_local_slope_across_the_wrap():
+    dense = line_points(0.38, 0.49, injection.dense_offsets())
+    gradient, crossing = injection.local_slope(dense, -0.51)
+    assert gradient == pytest.approx(0.38, rel=1e-6)
+    assert abs(injection.wrap_ui(crossing - 0.49)) < 1e-9
+
+
+@pytest.mark.parametrize("dense", [[], [(0.1, 0.0)], [(0.1, -0.01), (0.11, 0.0)],
+                                   [(0.1, -0.01), (0.1, 0.0), (0.1, 0.01)],
+                                   [(0.09, -0.004), (0.1, float("nan")), (0.11, 0.004)],
+                                   [(0.09, 0.004), (0.1, 0.0), (0.11, -0.004)]])
+def test_local_slope_rejects_bad_points(dense):
+    with pytest.raises(MeasureError):
+        injection.local_slope(dense, 0.1)
+
+
+# GATE LAG
+
+def test_gate_lag_takes_the_nearest_edge_with_its_sign():
+    rises = [100e-12, 100e-12 + PERIOD]
+    assert injection.gate_lag(93e-12, rises, PERIOD) == pytest.approx(7e-12)
+    assert injection.gate_lag(107e-12, rises, PERIOD) == pytest.approx(-7e-12)
+    assert injection.gate_lag(100e-12 + PERIOD - 12e-12, rises, PERIOD) == pytest.approx(12e-12)
+
+
+@pytest.mark.parametrize("fall,rises", [(230e-12, [100e-12, 350e-12 + PERIOD]),
+                                        (float("nan"), [100e-12]), (100e-12, []),
+                                        (100e-12, [120e-12, 110e-12])])
+def test_gate_lag_rejects_bad_edges(fall, rises):
+    with pytest.raises(MeasureError):
+        injection.gate_lag(fall, rises, PERIOD)
+
+
+# SUPPLY
+
+def test_average_power():
+    assert injection.average_power(-2e-4, 0.7) == pytest.approx(1.4e-4)
+    for current in (2e-4, float("nan")):
+        with pytest.raises(MeasureError):
+            injection.average_power(current, 0.7)
 
 
 # PULSE TRAIN
