@@ -104,7 +104,7 @@ Cwnode node vss {cwire}
 * Nine of the ring's own stages in a chain, each node loaded like a ring node. The pulse starts at the
 * first stage's output and ends at the ninth's, so its width is eight stage delays, half a period at the
 * ring's own band and bias. The first stage only reshapes the buffered reference edge.
-.subckt injector_replica inp inn startn endp band0 band1 band2 band3 band4 vtn vtp vdd vss
+.subckt injector_replica inp inn startn endn band0 band1 band2 band3 band4 vtn vtp vdd vss
 Xs1 inp inn ap startn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
 Xs2 ap startn bp bn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
 Xs3 bp bn cp cn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
@@ -130,8 +130,8 @@ Xlgp gp vdd vss injector_node_load
 Xlgn gn vdd vss injector_node_load
 Xlhp hp vdd vss injector_node_load
 Xlhn hn vdd vss injector_node_load
-Xlendp endp vdd vss injector_tap_load
-Xlendn endn vdd vss injector_node_load
+Xlendp endp vdd vss injector_node_load
+Xlendn endn vdd vss injector_tap_load
 
 * NEXT-STAGE INPUTS
 Xnextp endp nextp vdd vss injector_inv nfin=28
@@ -151,23 +151,23 @@ Xbrn rrepx rrepn vdd vss injector_inv nfin=8
 
 * PULSE REPLICA
 * Same band code and trim bias as the ring, so the pulse stays at half a period.
-Xrep rrep rrepn startn endp band0 band1 band2 band3 band4 vtn vtp vdd vss injector_replica
+Xrep rrep rrepn startn endn band0 band1 band2 band3 band4 vtn vtp vdd vss injector_replica
 
 * START AND END PATHS
-* Both pulse edges pass the same two inverters into the pulse gate, so the width is set by the replica.
-* The start path also clocks the sampler through refb: the reference's falling edge passes the same
-* replica stage, so the sample clock follows the pulse start at every corner and reference frequency.
+* Both pulse edges leave the replica on a rising n node through a 20-fin inverter and pass 8-fin
+* inverters into the pulse gate, so the width is set by the replica. The start path also clocks the
+* sampler through refb: the reference's falling edge passes the same replica stage, so the sample
+* clock follows the pulse start at every corner and reference frequency.
 Xsqa startn clkb vdd vss injector_inv nfin=20 $ as a phase buffer input on the tap
-Xsqb endp endb vdd vss injector_inv nfin=20 $ as a phase buffer input on the tap
+Xsqb endn endb vdd vss injector_inv nfin=20 $ as a phase buffer input on the tap
 Xbclk clkb rclk vdd vss injector_inv nfin=8 $ pulse gate and latch clocks
-* The pulse gate starts the pulse through its NMOS stack and ends it through one PMOS, and with equal
-* paths the pulse was 0.481 to 0.488 of the period. Two small inverters delay the end by about 7 ps.
-Xdla endb endd vdd vss injector_inv nfin=2
-Xdlb endd ende vdd vss injector_inv nfin=4
+* The pulse gate starts the pulse through its NMOS stack and ends it through one PMOS, which cut the
+* pulse by about 4 ps at tt. The end path takes one more inverter, which also sets its polarity.
+Xdla endb ende vdd vss injector_inv nfin=8
 Xbend ende ends vdd vss injector_inv nfin=8 $ same as the clock driver
 Xbout clkb refb vdd vss injector_inv nfin=8 $ sampler clock and one logic clock input
 Xdrefb endb drefb vdd vss injector_inv nfin=8 $ matches the refb driver on clkb
-Xdclkb endb dclkb vdd vss injector_inv nfin=12 $ matches the latch clkb inputs, and the clock driver less Xdla
+Xdclkb endb dclkb vdd vss injector_inv nfin=6 $ matches the latch clkb inputs
 Xdrclk ends drclk vdd vss injector_inv nfin=6 $ matches the latch clk inputs
 
 * ENABLE AND STRENGTH LATCHES
@@ -234,11 +234,10 @@ Cwrrep rrep vss {cwire}
 Cwrrepn rrepn vss {cwire}
 Cwrrepx rrepx vss {cwire}
 Cwstartn startn vss {cwire}
-Cwendp endp vss {cwire}
+Cwendn endn vss {cwire}
 Cwclkb clkb vss {cwire}
 Cwendb endb vss {cwire}
 Cwrclk rclk vss {cwire}
-Cwendd endd vss {cwire}
 Cwende ende vss {cwire}
 Cwends ends vss {cwire}
 Cwdrefb drefb vss {cwire}
