@@ -162,14 +162,12 @@ Xsqa startn clkb vdd vss injector_inv nfin=20 $ as a phase buffer input on the t
 Xsqb endn endb vdd vss injector_inv nfin=20 $ as a phase buffer input on the tap
 Xbclk clkb rclk vdd vss injector_inv nfin=8 $ pulse gate and latch clocks
 * The pulse gate starts the pulse through its NMOS stack and ends it through one PMOS, which cut the
-* pulse by about 4 ps at tt. The end path takes one more inverter, which also sets its polarity. It is
-* a weak 3-fin inverter because at 0.507 of the period the slope at lock was 0.54, and a pulse a few
-* ps longer than half a period lets the advance and the retard overlap near the stable point.
-Xdla endb ende vdd vss injector_inv nfin=3
+* pulse by about 4 ps at tt. The end path takes one more inverter, which also sets its polarity.
+Xdla endb ende vdd vss injector_inv nfin=8
 Xbend ende ends vdd vss injector_inv nfin=8 $ same as the clock driver
 Xbout clkb refb vdd vss injector_inv nfin=8 $ sampler clock and one logic clock input
 Xdrefb endb drefb vdd vss injector_inv nfin=8 $ matches the refb driver on clkb
-Xdclkb endb dclkb vdd vss injector_inv nfin=11 $ matches the latch clkb inputs and 5 fins of Xbclk
+Xdclkb endb dclkb vdd vss injector_inv nfin=6 $ matches the latch clkb inputs
 Xdrclk ends drclk vdd vss injector_inv nfin=6 $ matches the latch clk inputs
 
 * ENABLE AND STRENGTH LATCHES
