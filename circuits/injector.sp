@@ -134,8 +134,8 @@ Xlendp endp vdd vss injector_node_load
 Xlendn endn vdd vss injector_tap_load
 
 * NEXT-STAGE INPUTS
-Xnextp endp nextp vdd vss injector_inv nfin=28
-Xnextn endn nextn vdd vss injector_inv nfin=28
+Xnextp endp nextp vdd vss injector_inv nfin=28 $ main inverter of a ring stage
+Xnextn endn nextn vdd vss injector_inv nfin=28 $ main inverter of a ring stage
 Cwnextp nextp vss {cwire}
 Cwnextn nextn vss {cwire}
 .ends
@@ -144,10 +144,10 @@ Cwnextn nextn vss {cwire}
 .subckt injector ref inj_en str0 str1 band0 band1 band2 band3 band4 vtn vtp p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 refb vdd vss
 
 * REFERENCE BUFFER
-Xbin ref refn vdd vss injector_inv nfin=12 $ sharp edge into a fanout of about 3
-Xbrp refn rrep vdd vss injector_inv nfin=8
+Xbin ref refn vdd vss injector_inv nfin=12 $ sharp edge into the replica drivers
+Xbrp refn rrep vdd vss injector_inv nfin=8 $ first replica stage, 56 gate fins
 Xbrx refn rrepx vdd vss injector_inv nfin=4 $ complement one gate later
-Xbrn rrepx rrepn vdd vss injector_inv nfin=8
+Xbrn rrepx rrepn vdd vss injector_inv nfin=8 $ first replica stage, 56 gate fins
 
 * PULSE REPLICA
 * Same band code and trim bias as the ring, so the pulse stays at half a period.
@@ -163,7 +163,7 @@ Xsqb endn endb vdd vss injector_inv nfin=20 $ as a phase buffer input on the tap
 Xbclk clkb rclk vdd vss injector_inv nfin=8 $ pulse gate and latch clocks
 * The pulse gate starts the pulse through its NMOS stack and ends it through one PMOS, which cut the
 * pulse by about 4 ps at tt. The end path takes one more inverter, which also sets its polarity.
-Xdla endb ende vdd vss injector_inv nfin=8
+Xdla endb ende vdd vss injector_inv nfin=8 $ loads endb as the clock driver loads clkb
 Xbend ende ends vdd vss injector_inv nfin=8 $ same as the clock driver
 Xbout clkb refb vdd vss injector_inv nfin=8 $ sampler clock and one logic clock input
 Xdrefb endb drefb vdd vss injector_inv nfin=8 $ matches the refb driver on clkb
