@@ -182,14 +182,6 @@ def sorted_samples(phases, shifts):
     return phases[order], shifts[order]
 
 
-def slope(phase_low, shift_low, phase_high, shift_high):
-    span = float(wrap_ui(phase_high - phase_low))
-    values = (phase_low, shift_low, phase_high, shift_high)
-    if not all(math.isfinite(v) for v in values) or abs(span) < 1e-4:
-        raise MeasureError("points for the slope coincide or are not finite")
-    return (shift_high - shift_low) / span
-
-
 def peaks(phases, shifts, refine=False):
     """Positive and negative peak of evenly spaced samples over one period.
 
@@ -461,7 +453,8 @@ class Bench:
 
     def train(self, band, period):
         """Reference edges every 8 periods with injection on, as in the loop, and a snapshot
-        SWEEP_CENTRE_PERIODS before the next edge would come. Returns the width of each pulse."""
+        SWEEP_CENTRE_PERIODS before the next edge would come. Returns the width of each pulse and
+        the injector's supply power over the last reference period."""
         first = TRAIN_START_PERIODS * period
         spacing = 8 * period
         stop = first + TRAIN_EDGES * spacing - SWEEP_CENTRE_PERIODS * period

@@ -161,13 +161,6 @@ def test_peaks_reject_uneven_or_broken_samples():
         injection.peaks([], [])
 
 
-def test_slope():
-    assert injection.slope(0.08, -0.02, 0.16, 0.02) == pytest.approx(0.5)
-    assert injection.slope(0.46, -0.01, -0.46, 0.01) == pytest.approx(0.25)
-    with pytest.raises(MeasureError):
-        injection.slope(0.1, 0.0, 0.1, 0.01)
-
-
 def line_points(gradient, centre, offsets):
     return [(centre + offset, gradient * offset) for offset in offsets]
 
