@@ -3,13 +3,13 @@
 ## Design
 The reference is buffered and drives a chain of nine of the ring's own stages (`ring_stage`), with the ring's band code and trim bias, and every chain node loaded like a ring node.
 The pulse starts when the first stage's n node rises and ends when the ninth stage's n node rises, so its width is eight stage delays, half a period at every band and corner.
-Both edges pass a 20-fin inverter and 8-fin drivers with equal loads into the pulse gate, and the end path has one more inverter (3 fins) that makes up for the NMOS stacks on the start side and leaves the pulse a few ps over half a period.
+Both edges pass a 20-fin inverter and 8-fin drivers with equal loads into the pulse gate, and the end path has one more 8-fin inverter that makes up for the NMOS stacks on the start side (see the note on logic delay in the pulse width).
 During the pulse two stages are injected: n7 and n0 are pulled up, p7 and p0 pulled down.
 Each tap is a switch from the rail in parallel with a follower from the same rail, and every other ring node carries the same devices held off.
 Enable and strength are latched while the pulse clock is low, so every pulse is whole.
 
 refb, which clocks the sampler, the divider's reset retiming, the monitor and the logic, is driven from the same node as the pulse clock, after the chain's first stage.
-The reference's falling edge passes that stage as the rising edge does, so the sampler's replica of the pulse gate, pulse inverter, segment driver and injection device starts from the same point as the pulse, at every corner and at 400 and 500 MHz.
+The reference's falling edge passes that stage as the rising edge does, so by construction the sampler's replica of the pulse gate, pulse inverter, segment driver and injection device starts from the same point as the pulse, whatever the band and corner.
 
 | Strength code (str1 str0) | Switch fins per tap | Follower fins per tap |
 |---|---|---|
@@ -26,7 +26,18 @@ Eleven dense points 0.01 UI apart are then run around the stable point, and the 
 The gate lag is the ring's n0 rising edge minus the falling edge of the pull-up gate (gpa), in the dense run at the stable point.
 The supply is the injector's own, averaged over one reference period of the train.
 
-RESULTS_TABLE
+| Corner | Commit | Band | Period (ps) | Advance (UI) | Retard (UI) | Pmax (UI) | Cap (UI) | Slope at lock | Pulse (ps) | Pulse (T) | Gate lag (ps) | Supply (uW) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | bb8c195 | 8 | 252.10 | 0.0605 | 0.0688 | 0.0605 | 0.069 | 0.544 | 127.8 | 0.507 | +11.2 | 221 | 13.2 |
+| ss | 0b627ed | 0 | 244.33 | 0.0574 | 0.0642 | 0.0574 | 0.065 | 0.507 | 124.3 | 0.509 | +13.2 | 186 | 7.9 |
+| ff | c42fcd3 | 22 | 251.59 | 0.0596 | 0.0623 | 0.0596 | 0.066 | 0.518 | 125.3 | 0.498 | +9.7 | 255 | 12.0 |
+
+The three commits carry the same circuits, and the bench differs between them only in code that no figure passes through.
+Pmax is inside 0.055 to 0.08 UI at every corner, and no injection moves an edge by more than 0.069 UI.
+The slope at lock is over 0.5 at every corner, 0.507 to 0.544 (see the note on the slope at lock).
+The pulse is 0.498 to 0.509 of the period, so it holds within 0.011 T over the corners and is just under half a period at ff.
+In lock the ring's n0 edge follows the falling edge of gpa by 9.7 to 13.2 ps, a spread of 3.5 ps over the corners. With the old injector the sampler's delta spread over 22.9 ps (loop bench, CI run of c96318d).
+The supply is taken at about 500 MHz of reference. It is well inside the 0.7 mW that the divider, sampler, monitor and injector share, where the divider takes about 48 uW and the monitor about 30 uW at 4 GHz (their own results notes).
 
 ## Not run
 - The loop bench was not run with this injector, so the in-loop slope, the settling and the sampler's delta are not known yet.
