@@ -39,6 +39,18 @@ The pulse is 0.498 to 0.509 of the period, so it holds within 0.011 T over the c
 In lock the ring's n0 edge follows the falling edge of gpa by 9.7 to 13.2 ps, a spread of 3.5 ps over the corners. With the old injector the sampler's delta spread over 22.9 ps (loop bench, CI run of c96318d).
 The supply is taken at about 500 MHz of reference. It is well inside the 0.7 mW that the divider, sampler, monitor and injector share, where the divider takes about 48 uW and the monitor about 30 uW at 4 GHz (their own results notes).
 
+## Ring-node load
+Every ring node now carries dummy followers of 8 fins where it carried 6, the same as the active taps at strength 3.
+The ring bench (`signoff sim signoff/sumilo.toml ring --corner ss`, schematic, commit 70d0491, 25.2 CPU-minutes) still meets its rows at ss, where range_high is thinnest:
+
+| Figure | Limit | ss, before (CI run of c96318d) | ss, this injector |
+|---|---|---|---|
+| lowest frequency, band 31 at trim 0 | at most 3.2 GHz | 1.12 GHz | 1.115 GHz |
+| highest frequency, band 0 at trim 511 | at least 4.0 GHz | 4.30 GHz | 4.252 GHz |
+| band overlap | at least 5 % | 7.81 % | 7.829 % |
+
+Both start states oscillated. The ring bench was not run at tt or ff with this injector.
+
 ## Not run
 - The loop bench was not run with this injector, so the in-loop slope, the settling and the sampler's delta are not known yet.
   The sampler's replica was resized with the injector's drivers, and its d0 delay still holds the lock point of the old injector.
