@@ -41,7 +41,7 @@ The supply is taken at about 500 MHz of reference. It is well inside the 0.7 mW 
 
 ## Ring-node load
 Every ring node now carries dummy followers of 8 fins where it carried 6, the same as the active taps at strength 3.
-The ring bench (`signoff sim signoff/sumilo.toml ring --corner ss`, schematic, commit 70d0491, 25.2 CPU-minutes) still meets its rows at ss, where range_high is thinnest:
+The ring bench (`signoff sim signoff/sumilo.toml ring --corner ss`, schematic, commit c42fcd3, 25.2 CPU-minutes) still meets its rows at ss, where range_high is thinnest:
 
 | Figure | Limit | ss, before (CI run of c96318d) | ss, this injector |
 |---|---|---|---|
