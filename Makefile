@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CORNER ?= tt
+REFERENCE ?= 500e6
 BUILD := build
 CONFIG := signoff/sumilo.toml
 
@@ -28,15 +29,16 @@ signoff: build
 
 test: unit signoff
 
-# the main job: the closed loop on transistors at one corner, with its figures
+# the main job: the closed loop on transistors at one corner, with its figures (REFERENCE=400e6 for the
+# lowest reference)
 loop: build
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	LOOP_REFERENCE=$(REFERENCE) signoff sim $(CONFIG) loop --corner $(CORNER)
 	@awk -F, '$$1 == "lock" && $$2 == "$(CORNER)" && $$3 + 0 >= 1 { locked = 1 } END { exit !locked }' \
 	  build/signoff/sumilo.sim.loop/spec/values.csv || { echo "loop not locked at $(CORNER)"; exit 1; }
 
 # the loop at one corner, then restarts at tracking's two trim codes for the deterministic jitter
 dj: build
-	LOOP_TOGGLE_RUNS=3 signoff sim $(CONFIG) loop --corner $(CORNER)
+	LOOP_REFERENCE=$(REFERENCE) LOOP_TOGGLE_RUNS=3 signoff sim $(CONFIG) loop --corner $(CORNER)
 
 ring: deps
 	signoff sim $(CONFIG) ring --corner $(CORNER)

@@ -1,4 +1,5 @@
 """Loop bench: the whole transistor loop with the tracking accumulator in co-simulation, from preset codes."""
+import math
 import os
 import re
 import resource
@@ -13,16 +14,17 @@ import measure
 import ring
 import settings
 
-REFERENCE = 500e6
+REFERENCE = float(os.environ.get("LOOP_REFERENCE", "500e6"))
 DUTY_ERROR = 1e-12
 EDGE = 20e-12
 SOURCE_OHMS = 50
 PRESET_ERROR = 0.002
 PHASE_ERROR_UI = 0.2
 PRESET_LIMIT = 0.01  # beyond the largest lock range that the architecture allows
-CYCLES = 20  # cap on the closed-loop run; lock is judged on its last MEASURE_CYCLES
+CYCLES = 44  # cap on the reference cycles run before the settle rule holds
 MEASURE_CYCLES = 4
-SETTLE_PS = 1
+SETTLE_LEFT = 0.1e-12  # movement still to come at which the phase counts as settled
+RATIO_MOVES = 4  # moves whose median size ratio gives r
 WARM_UP = 0.4e-9
 FREE_RUN = 1.0e-9
 ALIGN_CYCLE = 1
@@ -34,7 +36,7 @@ FIRST_EDGE_AFTER = 0.6e-9
 # Restarts that look for tracking's two codes. Each costs about 10 CPU-minutes, which the CPU table can't
 # hold in every signoff run, so signoff runs none and `make dj` runs three.
 TOGGLE_RUNS = int(os.environ.get("LOOP_TOGGLE_RUNS", "0"))
-TOGGLE_CYCLES = 12
+TOGGLE_CYCLES = 30
 
 
 # nodes held by the bench's own sources
@@ -285,55 +287,85 @@ def loop_deck(corner, band, code, strength, first_edge, model, start, control, c
 
 
 def settle_control(corner, first_edge, probes, cap=CYCLES, monitor=True, name="loop"):
-    """Control lines of a closed-loop run: it pauses after every reference edge and stops once the
-    injection-instant phase has moved less than SETTLE_PS in each of MEASURE_CYCLES cycles, or at cap.
-
-    Only the length of the run is decided here; measure.locked judges the written waveforms. The monitor
-    window opens as the phase comes within twice SETTLE_PS and closes MEASURE_CYCLES cycles later, at
-    least one cycle before the stop, so that the counter is gated and static when it is read. The run
-    then goes on to the low half of the reference and writes every node for the runs that restart from it.
+    """Control lines of a closed-loop run. It pauses after every reference edge, measures the
+    injection-instant phase and applies the settle rule of measure.remaining_movement to the last
+    RATIO_MOVES moves. Once the rule holds it runs MEASURE_CYCLES + 1 further cycles, with the monitor
+    window open over the first MEASURE_CYCLES of them, so that the counter is gated and static when it is
+    read. Without settling it stops at cap. The run then goes on to the low half of the reference and
+    writes every node for the runs that restart from it.
     """
     period = 1 / REFERENCE
+    ring_period = 1 / target()
     half = corner.vdd / 2
+    sizes = [f"size{index}" for index in range(RATIO_MOVES)]
+    ratios = [f"ratio{index}" for index in range(1, RATIO_MOVES)]
     lines = [
         f"let mark = {first_edge - 0.25 * period:.6e}",
-        "let cycle = 0", "let calm = 0", "let lag = 0", "let window = 0", "let opened = 0", "let closed = 0",
+        "let cycle = 0", "let lag = 0", "let move = 0", "let moves = 0", "let left = 1", "let settled = -1",
+        "let window = 0", *[f"let {size} = 0" for size in sizes],
         f"stop when time > {first_edge + 0.3 * period:.6e}",
         "save " + " ".join(probes),
-        f"tran {STEP} {first_edge + (cap + 1) * period:.6e} 0 {STEP}",
-        f"while cycle lt {cap}",
+        f"tran {STEP} {first_edge + (cap + MEASURE_CYCLES + 3) * period:.6e} 0 {STEP}",
+        f"while cycle le {cap + MEASURE_CYCLES + 1}",
         f"  meas tran refedge when v(ref)={half:.4f} rise=1 td=$&mark",
         f"  meas tran ringedge when v(ph0)={half:.4f} rise=1 td=$&refedge",
-        "  let move = abs(ringedge - refedge - lag)",
-        "  let lag = ringedge - refedge",
-        f"  if move lt {SETTLE_PS}e-12",
-        "    let calm = calm + 1",
-        "  else",
-        "    let calm = 0",
-        "  end"]
-    if monitor:
-        lines += [
-            f"  if window eq 1 and cycle ge opened + {MEASURE_CYCLES}",
-            "    alter vcnt_en dc=0",
-            "    let window = 2",
-            "    let closed = cycle",
-            "  end",
-            f"  if window eq 0 and move lt {2 * SETTLE_PS}e-12 and cycle ge {ALIGN_CYCLE + 2}",
-            f"    alter vcnt_en dc={corner.vdd}",
-            "    let window = 1",
-            "    let opened = cycle",
-            "  end",
-            "  echo settle $&cycle $&lag $&move $&window",
-            f"  if calm ge {MEASURE_CYCLES} and window eq 2 and cycle gt closed",
-            "    break",
-            "  end"]
-    else:
-        lines += [
-            "  echo settle $&cycle $&lag $&move $&window",
-            f"  if calm ge {MEASURE_CYCLES}",
-            "    break",
-            "  end"]
+        "  let now = ringedge - refedge",
+        "  if cycle gt 0",
+        "    let move = now - lag",
+        f"    if move gt {ring_period / 2:.6e}",
+        f"      let move = move - {ring_period:.6e}",
+        "    end",
+        f"    if move lt {-ring_period / 2:.6e}",
+        f"      let move = move + {ring_period:.6e}",
+        "    end",
+        *[f"    let {older} = {newer}" for older, newer in zip(sizes[:-1], sizes[1:])],
+        f"    let {sizes[-1]} = abs(move)",
+        "    let moves = moves + 1",
+        "  end",
+        "  let lag = now",
+        f"  if moves ge {RATIO_MOVES}"]
+    # a move after a zero move counts as an infinite ratio
+    for ratio, before, after in zip(ratios, sizes[:-1], sizes[1:]):
+        lines += [f"    if {before} gt 0",
+                  f"      let {ratio} = {after} / {before}",
+                  "    else",
+                  f"      let {ratio} = 0",
+                  f"      if {after} gt 0",
+                  f"        let {ratio} = 1e9",
+                  "      end",
+                  "    end"]
+    # median of the ratios as their sum less the lowest and the highest
+    lines += ["    let low = " + ratios[0], "    let high = " + ratios[0]]
+    for ratio in ratios[1:]:
+        lines += [f"    if {ratio} lt low", f"      let low = {ratio}", "    end",
+                  f"    if {ratio} gt high", f"      let high = {ratio}", "    end"]
     lines += [
+        "    let ratio = " + " + ".join(ratios) + " - low - high",
+        "    if ratio lt 1",
+        f"      let left = {sizes[-1]} * ratio / (1 - ratio)",
+        "    else",
+        "      let left = 1",
+        "    end",
+        "  end",
+        "  echo settle $&cycle $&refedge $&lag $&move $&left $&window",
+        f"  if settled lt 0 and left lt {SETTLE_LEFT:.6e}",
+        "    let settled = cycle",
+        "    echo settled $&cycle $&left"]
+    if monitor:
+        lines += [f"    alter vcnt_en dc={corner.vdd}", "    let window = 1"]
+    lines += ["  end"]
+    if monitor:
+        lines += [f"  if window eq 1 and cycle ge settled + {MEASURE_CYCLES}",
+                  "    alter vcnt_en dc=0",
+                  "    let window = 2",
+                  "  end"]
+    lines += [
+        f"  if settled ge 0 and cycle ge settled + {MEASURE_CYCLES + 1}",
+        "    break",
+        "  end",
+        f"  if settled lt 0 and cycle ge {cap}",
+        "    break",
+        "  end",
         "  let cycle = cycle + 1",
         f"  let mark = mark + {period:.6e}",
         f"  let next = mark + {0.55 * period:.6e}",
@@ -352,6 +384,64 @@ def settle_control(corner, first_edge, probes, cap=CYCLES, monitor=True, name="l
     return lines
 
 
+def read_trace(text):
+    """Cycle, reference edge, lag, move and movement still to come of every settle line that the run echoed."""
+    rows = echoed(text, "settle")
+    try:
+        values = np.array([[float(value) for value in row[:5]] for row in rows], dtype=float)
+    except ValueError:
+        raise BenchError("a settle line of the closed-loop run does not parse") from None
+    if values.ndim != 2 or values.shape[0] == 0 or values.shape[1] != 5:
+        raise BenchError("the closed-loop run echoed no complete settle line")
+    return {"cycle": values[:, 0], "reference": values[:, 1], "lag": values[:, 2], "move": values[:, 3],
+            "left": values[:, 4]}
+
+
+def phase_moves(lags, ring_period):
+    """Cycle-to-cycle moves of the injection-instant phase. A lag measured past the next ring edge wraps by a
+    ring period."""
+    moves = np.diff(np.asarray(lags, dtype=float))
+    return (moves + ring_period / 2) % ring_period - ring_period / 2
+
+
+def settle_point(trace, reference_period, ring_period, limit=SETTLE_LEFT, count=RATIO_MOVES):
+    """First cycle at which the movement still to come is under limit, with that movement; None for the cycle
+    when the rule never holds. The trace must run cycle by cycle on the reference, with every lag inside a
+    ring period, or a measure failed and the trace is rejected."""
+    cycles = np.asarray(trace["cycle"], dtype=float)
+    references = np.asarray(trace["reference"], dtype=float)
+    lags = np.asarray(trace["lag"], dtype=float)
+    if cycles.size == 0 or not (cycles.size == references.size == lags.size):
+        raise BenchError("settling trace is empty or ragged")
+    if not (np.all(np.isfinite(references)) and np.all(np.isfinite(lags))):
+        raise BenchError("settling trace holds a non-finite value")
+    if not np.array_equal(cycles, np.arange(cycles.size)):
+        raise BenchError("settling trace skips or repeats a cycle")
+    if np.any(np.abs(np.diff(references) - reference_period) > 0.05 * reference_period):
+        raise BenchError("settling trace has a reference edge out of step, so a measure failed")
+    if np.any(lags < 0) or np.any(lags > 1.05 * ring_period):
+        raise BenchError("settling trace has a lag outside one ring period, so a measure failed")
+    moves = phase_moves(lags, ring_period)
+    left = np.inf
+    for cycle in range(1, cycles.size):
+        left = measure.remaining_movement(moves[:cycle], count)
+        if left < limit:
+            return cycle, left
+    return None, left
+
+
+def lock_verdict(settled_at, counts, reads=None, fast=None, cycles=MEASURE_CYCLES, ratio=8):
+    """Locked only when the settle rule held, each measured cycle counts exactly ratio ring cycles and, where
+    a preset sign is given, every sample reads it."""
+    counts = np.asarray(counts)
+    if settled_at is None or counts.size != cycles or not np.all(counts == ratio):
+        return False
+    if fast is None:
+        return True
+    reads = np.asarray(reads if reads is not None else [])
+    return bool(reads.size == cycles and np.all(reads == int(fast)))
+
+
 def restart_levels(snapshot, held):
     """Start levels from a written snapshot. The bias takes its own operating point, so that the
     transient's operating point also solves its device-internal nodes; the bench's sources set the nodes
@@ -368,18 +458,36 @@ PROBES = ([f"v(ph{k})" for k in range(16)] + ["v(ref)", "v(bb_sample)", "i(vdd)"
           + ["v(xip.n0)", "v(xip.xinjector.gpa)"])
 
 
-def settled_figures(corner, name, balance, cycles=MEASURE_CYCLES):
+def settle_of_run(text):
+    """Settling trace of a closed-loop run, judged again here: the cycle at which the settle rule held and the
+    movement still to come there. A cycle that differs from the one that the run's own control claimed
+    counts as not settled."""
+    trace = read_trace(text)
+    settled_at, left = settle_point(trace, 1 / REFERENCE, 1 / target())
+    claimed = echoed(text, "settled")
+    script_cycle = int(float(claimed[-1][0])) if claimed else None
+    if script_cycle != settled_at:
+        print(f"the run's control settled at cycle {script_cycle} and the trace at {settled_at}; not settled",
+              file=sys.stderr)
+        return trace, None, left
+    return trace, settled_at, left
+
+
+def settled_figures(corner, name, balance, settled_at, cycles=MEASURE_CYCLES):
     """Lock verdict, samples, jitter, power and the sampler's margin, cycle by cycle, over the last cycles of
-    a closed-loop run. The margin is how early the divider's edge reaches the sampler against the sampler's
-    balance point."""
+    a closed-loop run, which must follow the settle cycle. The margin is how early the divider's edge reaches
+    the sampler against the sampler's balance point."""
     time, columns = read_wrdata(corner.folder / f"{name}.txt")
     outputs, (reference, sample, supply, clock, data), counts = columns[:16], columns[16:21], columns[21:32]
     node, gate = columns[32:34]
     half = corner.vdd / 2
     ref_edges = measure.crossings(time, reference, half)
     ring_edges = [measure.crossings(time, output, half) for output in outputs]
-    is_locked, per_cycle, movement = measure.locked(ring_edges[0], ref_edges, cycles, settle_s=SETTLE_PS * 1e-12)
+    _, per_cycle, movement = measure.locked(ring_edges[0], ref_edges, cycles, settle_s=math.inf)
     window = ref_edges[-(cycles + 1):]
+    if settled_at is not None and ref_edges.size - (cycles + 1) != settled_at + 1:
+        raise BenchError(f"the measured cycles start at reference edge {ref_edges.size - (cycles + 1)}, "
+                         f"not just after the settle cycle {settled_at}")
     # the sample taken at each falling edge is read just before the following rising edge
     reads = (np.interp(window[1:] - 30e-12, time, sample) > half).astype(int)
     tie = [measure.tie_peak_to_peak(edges[(edges >= window[0]) & (edges < window[-1])], 1 / target())
@@ -399,7 +507,7 @@ def settled_figures(corner, name, balance, cycles=MEASURE_CYCLES):
     if gate_edges.size != cycles:
         raise BenchError(f"{gate_edges.size} injection pulses in {cycles} cycles")
     node_lag = signed_lag(measure.crossings(time, node, half), gate_edges, 0.5 / target())
-    return {"locked": is_locked, "counts": per_cycle, "movement": movement, "reads": reads, "tie": tie,
+    return {"locked": lock_verdict(settled_at, per_cycle), "counts": per_cycle, "movement": movement, "reads": reads, "tie": tie,
             "power": power, "margin": margin, "node_after_gate": node_lag, "counts_bits": counts,
             "window": window, "ring_edges": ring_edges}
 
@@ -412,13 +520,10 @@ def signed_lag(edges, marks, reach):
     return lags
 
 
-def loop_slope(trace):
+def loop_slope(lags):
     """Slope of the injection's phase response as the loop sees it, from the settling trace: near the lock
     point each cycle leaves (1 - slope) of the previous cycle's move."""
-    ring_period = 1 / target()
-    moves = np.diff([lag for _, lag, _ in trace])
-    # a lag measured past the next ring edge wraps by a ring period
-    moves = (moves + ring_period / 2) % ring_period - ring_period / 2
+    moves = phase_moves(lags, 1 / target())
     ratios = [after / before for before, after in zip(moves[:-1], moves[1:]) if abs(before) > 2e-12]
     if len(ratios) < 2:
         return None
@@ -485,7 +590,7 @@ def bench(corner):
     text = run_ngspice(loop_deck(corner, band, code, strength, first_edge, model, start, control), corner.folder, "loop")
     if ["loop", "done"] not in echoed(text, "point"):
         raise BenchError("closed-loop run did not finish")
-    trace = [[float(value) for value in row[:3]] for row in echoed(text, "settle")]
+    trace, settled_at, left = settle_of_run(text)
     looped = cpu_minutes()
     parked = echoed(text, "park")
     if not parked:
@@ -494,32 +599,43 @@ def bench(corner):
     print(f"CPU-minutes: search {searched:.1f}, phase response {responded - searched:.1f}, balance and "
           f"warm-up {prepared - responded:.1f}, closed loop {looped - prepared:.1f}", file=sys.stderr)
     window_state = echoed(text, "point window")
-    preset = settled_figures(corner, "loop", balance)
-    sign_right = bool(np.all(preset["reads"] == int(preset_frequency > target())))
+    preset = settled_figures(corner, "loop", balance, settled_at)
+    locked = lock_verdict(settled_at, preset["counts"], preset["reads"], preset_frequency > target())
     settled = measure.first_after(preset["ring_edges"][0], preset["window"]).mean()
     initial = ((anchor - first_edge) - settled) / period
     initial -= np.round(initial)
-    slope = loop_slope(trace)
+    slope = loop_slope(trace["lag"])
     gain = loop_gain(slope, response["beta"])
     preset_lead = gain * (preset_frequency / target() - 1) / target()
     delta = preset_lead - preset["margin"]
 
-    figure("locked", 1.0 if preset["locked"] and sign_right else 0.0)
+    figure("locked", 1.0 if locked else 0.0)
     figure("power_mw", preset["power"] * 1e3)
     figure("delta_ps", float(np.mean(delta)) * 1e12)
     figure("delta_spread_ps", float(np.ptp(delta)) * 1e12)
+    for index, value in enumerate(delta, 1):
+        figure(f"delta_cycle{index}_ps", float(value) * 1e12)
     figure("sampler_margin_ps", float(np.mean(preset["margin"])) * 1e12)
     figure("node_after_gate_ps", float(np.mean(preset["node_after_gate"])) * 1e12)
     figure("loop_gain", gain)
     figure("pmax_ui", response["pmax_ui"])
     figure("lock_range_pct", response["lock_range_pct"])
     figure("beta", response["beta"])
+    figure("pulse_width_t", response["pulse_width_t"])
     if slope is not None:
         figure("beta_loop", slope)
     figure("preset_error_pct", (preset_frequency / target() - 1) * 100)
     figure("initial_error_ui", initial)
     figure("phase_movement_ps", preset["movement"] * 1e12)
-    figure("settle_cycles", len(trace))
+    if settled_at is None:
+        print(f"the settle rule did not hold within {CYCLES} cycles", file=sys.stderr)
+        figure("settle_cycles", CYCLES)
+    else:
+        figure("settle_cycles", settled_at)
+    if math.isfinite(left):
+        figure("settle_left_ps", left * 1e12)
+    else:
+        print("the last moves of the trace do not shrink, so no movement still to come is printed", file=sys.stderr)
     if window_state and window_state[-1] == ["2"]:
         figure("monitor_count", sum(1 << index for index, bit in enumerate(preset["counts_bits"])
                                     if bit[-1] > corner.vdd / 2))
@@ -527,10 +643,12 @@ def bench(corner):
         print("monitor window did not close before the cap; no monitor count", file=sys.stderr)
     figure("band", band)
     figure("trim", code)
+    figure("strength", strength)
     figure("sample_delay", sample_delay(corner))
+    figure("reference_mhz", REFERENCE / 1e6)
     print(f"preset: ring cycles per reference cycle {list(preset['counts'])}, samples {list(preset['reads'])}, "
           f"delta by cycle ps {[round(float(value) * 1e12, 2) for value in delta]}", file=sys.stderr)
-    print("injection-instant phase by cycle, ps: " + " ".join(f"{lag * 1e12:.2f}" for _, lag, _ in trace), file=sys.stderr)
+    print("injection-instant phase by cycle, ps: " + " ".join(f"{lag * 1e12:.3f}" for lag in trace["lag"]), file=sys.stderr)
 
     # TRACKING'S TWO CODES
     toggling(corner, band, code, preset_frequency, trim_slope, strength, preset, slope or response["beta"], gain,
@@ -631,11 +749,12 @@ def toggling(corner, band, code, preset_frequency, trim_slope, strength, preset,
         text = run_ngspice(deck, corner.folder, name)
         if ["loop", "done"] not in echoed(text, "point"):
             raise BenchError(f"closed-loop run at code {trial} did not finish")
-        runs[trial] = settled_figures(corner, name, balance)
+        _, settled_at, left = settle_of_run(text)
+        runs[trial] = settled_figures(corner, name, balance, settled_at)
         result = runs[trial]
         print(f"code {trial}: locked {int(result['locked'])}, counts {list(result['counts'])}, samples "
-              f"{list(result['reads'])}, dj {measure.worst(result['tie']) * 1e12:.2f} ps, "
-              f"{len(echoed(text, 'settle'))} cycles", file=sys.stderr)
+              f"{list(result['reads'])}, dj {measure.worst(result['tie']) * 1e12:.2f} ps, settled at cycle "
+              f"{settled_at} with {left * 1e12:.3f} ps to come", file=sys.stderr)
         seen_margins[trial] = float(np.mean(result["margin"]))
         seen_reads[trial] = set(int(read) for read in result["reads"])
         if not candidates:

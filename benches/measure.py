@@ -1,4 +1,6 @@
-"""Edge-time measurements on simulated waveforms: crossings, frequency, lock and time-interval error."""
+"""Edge-time measurements on simulated waveforms: crossings, frequency, lock, settling and time-interval error."""
+import math
+
 import numpy as np
 
 
@@ -97,3 +99,34 @@ def locked(ring_edges, ref_edges, cycles=4, ratio=8, settle_s=1e-12):
     movement = float(np.max(np.abs(np.diff(phase))))
     return bool(np.all(counts == ratio) and movement < settle_s), counts, movement
 
+
+
+def remaining_movement(moves, count=4):
+    """Movement still to come of a geometric pull-in: the last move times r / (1 - r).
+
+    r is the median ratio of successive move sizes over the last count moves, so one noisy move does not
+    decide it. A missing or non-finite move, too few moves, or r of 1 or more gives infinity. Sizes are
+    compared rather than signed moves, so an alternating trace is judged by how fast it shrinks.
+    """
+    try:
+        moves = np.asarray(moves, dtype=float)
+    except (TypeError, ValueError):
+        return math.inf
+    if moves.ndim != 1 or count < 2 or moves.size < count or not np.all(np.isfinite(moves)):
+        return math.inf
+    sizes = np.abs(moves[-count:])
+    ratios = []
+    for before, after in zip(sizes[:-1], sizes[1:]):
+        if before > 0:
+            ratios.append(after / before)
+        else:
+            ratios.append(0.0 if after == 0 else math.inf)
+    ratio = float(np.median(ratios))
+    if not ratio < 1:
+        return math.inf
+    return float(sizes[-1] * ratio / (1 - ratio))
+
+
+def settled(moves, limit=0.1e-12, count=4):
+    """True once the movement still to come is under limit."""
+    return remaining_movement(moves, count) < limit

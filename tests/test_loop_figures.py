@@ -41,18 +41,84 @@ def test_toggle_codes_need_a_gain_and_a_slope():
 
 def test_loop_slope_from_a_geometric_settling():
     lags = [40e-12 - 30e-12 * 0.6 ** n for n in range(10)]
-    trace = [[n, lag, 0.0] for n, lag in enumerate(lags)]
-    assert loop.loop_slope(trace) == pytest.approx(0.4, abs=1e-6)
-    fast = [[n, 40e-12 - 30e-12 * 0.2 ** n, 0.0] for n in range(10)]
+    assert loop.loop_slope(lags) == pytest.approx(0.4, abs=1e-6)
+    fast = [40e-12 - 30e-12 * 0.2 ** n for n in range(10)]
     assert loop.loop_slope(fast) == pytest.approx(0.8, abs=1e-6)
-    assert loop.loop_slope(trace[:2]) is None
+    assert loop.loop_slope(lags[:2]) is None
 
 
 def test_loop_slope_ignores_a_wrapped_first_lag():
     lags = [40e-12 - 30e-12 * 0.6 ** n for n in range(10)]
     lags[0] += 250e-12
-    trace = [[n, lag, 0.0] for n, lag in enumerate(lags)]
-    assert loop.loop_slope(trace) == pytest.approx(0.4, abs=1e-6)
+    assert loop.loop_slope(lags) == pytest.approx(0.4, abs=1e-6)
+
+
+# SETTLING TRACE AND LOCK VERDICT
+def trace_of(lags, period=2e-9, first=1e-9):
+    count = len(lags)
+    return {"cycle": np.arange(count, dtype=float), "reference": first + period * np.arange(count),
+            "lag": np.asarray(lags, dtype=float)}
+
+
+def pull_in(ratio, count, start=30e-12):
+    return [40e-12 - start * ratio ** n for n in range(count)]
+
+
+def test_settle_point_is_the_first_cycle_with_under_0p1_ps_to_come():
+    period, ring_period = 2e-9, 250e-12
+    # moves 30 ps (1 - r) r^(n - 1): at r = 0.5 the movement still to come equals the last move
+    cycle, left = loop.settle_point(trace_of(pull_in(0.5, 20)), period, ring_period)
+    assert cycle == 9
+    assert left == pytest.approx(15e-12 * 0.5 ** 8, rel=1e-6)
+    assert left < 0.1e-12 < 15e-12 * 0.5 ** 7
+    # a slower pull-in takes longer and is caught before the cap only if the trace is long enough
+    assert loop.settle_point(trace_of(pull_in(0.87, 20)), period, ring_period)[0] is None
+    assert loop.settle_point(trace_of(pull_in(0.87, 60)), period, ring_period)[0] == 41
+
+
+def test_settle_point_reads_through_a_wrapped_lag():
+    lags = pull_in(0.5, 20)
+    lags[0] += 250e-12
+    assert loop.settle_point(trace_of(lags), 2e-9, 250e-12)[0] == 9
+
+
+def test_settle_point_rejects_a_garbled_trace():
+    good = trace_of(pull_in(0.5, 20))
+    skipped = {key: np.delete(value, 5) for key, value in good.items()}
+    stale = dict(good, reference=good["reference"].copy())
+    stale["reference"][7] = stale["reference"][6]
+    negative = dict(good, lag=good["lag"].copy())
+    negative["lag"][4] = -3e-12
+    broken = dict(good, lag=good["lag"].copy())
+    broken["lag"][4] = np.nan
+    for bad in (skipped, stale, negative, broken, trace_of([])):
+        with pytest.raises(BenchError):
+            loop.settle_point(bad, 2e-9, 250e-12)
+
+
+def test_lock_verdict_needs_the_rule_the_count_and_the_sign():
+    assert loop.lock_verdict(12, [8, 8, 8, 8], [1, 1, 1, 1], True)
+    assert loop.lock_verdict(12, [8, 8, 8, 8], [0, 0, 0, 0], False)
+    assert loop.lock_verdict(12, [8, 8, 8, 8])
+    assert not loop.lock_verdict(None, [8, 8, 8, 8], [1, 1, 1, 1], True)
+    assert not loop.lock_verdict(12, [8, 8, 9, 8], [1, 1, 1, 1], True)
+    assert not loop.lock_verdict(12, [8, 8, 8, 7], [1, 1, 1, 1], True)
+    assert not loop.lock_verdict(12, [8, 8, 8], [1, 1, 1], True)
+    assert not loop.lock_verdict(12, [8, 8, 8, 8], [1, 0, 1, 1], True)
+    assert not loop.lock_verdict(12, [8, 8, 8, 8], [1, 1, 1, 1], False)
+    assert not loop.lock_verdict(12, [8, 8, 8, 8], [], True)
+
+
+def test_settle_control_stops_after_the_measured_cycles():
+    class Corner:
+        vdd = 0.7
+    lines = loop.settle_control(Corner, 1e-9, ["v(ref)", "v(ph0)"])
+    assert "    alter vcnt_en dc=0.7" in lines
+    assert f"  if settled ge 0 and cycle ge settled + {loop.MEASURE_CYCLES + 1}" in lines
+    assert f"  if settled lt 0 and cycle ge {loop.CYCLES}" in lines
+    assert any(line.startswith("  if settled lt 0 and left lt 1.0") for line in lines)
+    quiet = loop.settle_control(Corner, 1e-9, ["v(ref)", "v(ph0)"], monitor=False)
+    assert not any("vcnt_en" in line for line in quiet)
 
 
 def test_next_code_follows_the_margins_to_the_turn_over():

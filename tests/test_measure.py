@@ -81,3 +81,54 @@ def test_garbled_waveforms_fail():
         measure.mean_frequency([1e-9], 1)
     with pytest.raises(measure.MeasureError):
         measure.tie_peak_to_peak([0, 250e-12, 750e-12], 250e-12)
+
+
+# SETTLE RULE
+def test_pull_in_with_1_ps_to_come_is_not_settled():
+    moves = np.array([0.87, 0.63, 0.45, 0.33]) * 1e-12
+    assert measure.remaining_movement(moves) == pytest.approx(0.87e-12, rel=0.02)
+    assert not measure.settled(moves)
+    # the slow corner's last moves, ratio about 0.9 and about 5 ps to come
+    assert measure.remaining_movement([0.75e-12, 0.68e-12, 0.61e-12, 0.54e-12]) > 4e-12
+    assert not measure.settled([0.75e-12, 0.68e-12, 0.61e-12, 0.54e-12])
+
+
+def test_converged_pull_in_is_settled():
+    moves = 6e-12 * 0.5 ** np.arange(10)
+    assert measure.remaining_movement(moves) == pytest.approx(moves[-1], rel=1e-9)
+    assert measure.settled(moves)
+    assert not measure.settled(moves[:5])
+    # the sign of the moves does not matter
+    assert measure.settled(-moves)
+
+
+def test_growing_or_alternating_moves_are_never_settled():
+    growing = 0.01e-12 * 1.2 ** np.arange(6)
+    assert measure.remaining_movement(growing) == float("inf")
+    assert not measure.settled(growing)
+    steady = np.full(6, 0.02e-12)
+    assert not measure.settled(steady)
+    alternating = 0.05e-12 * (-1.0) ** np.arange(6)
+    assert not measure.settled(alternating)
+    # a slowly shrinking alternation still has far to go
+    assert not measure.settled(0.3e-12 * (-0.9) ** np.arange(6))
+
+
+def test_median_ratio_takes_no_single_noisy_move():
+    # ratios 0.5, 1.5 and 0.17: the median keeps r at 0.5, where the mean would give 0.72
+    moves = np.array([0.4, 0.2, 0.3, 0.05]) * 1e-12
+    assert measure.remaining_movement(moves) == pytest.approx(0.05e-12, rel=1e-9)
+    assert measure.settled(moves)
+
+
+@pytest.mark.parametrize("moves", [[], [0.01e-12, 0.005e-12], [0.04e-12, np.nan, 0.01e-12, 0.005e-12],
+                                   [0.04e-12, 0.02e-12, 0.01e-12, np.inf], [0.04e-12, None, 0.01e-12, 0.005e-12],
+                                   "garbled", [[0.04e-12, 0.02e-12], [0.01e-12, 0.005e-12]]])
+def test_missing_or_non_finite_moves_are_not_settled(moves):
+    assert measure.remaining_movement(moves) == float("inf")
+    assert not measure.settled(moves)
+
+
+def test_a_move_after_a_standstill_is_not_settled():
+    assert not measure.settled([0.04e-12, 0.0, 0.01e-12, 0.02e-12])
+    assert measure.settled([0.0, 0.0, 0.0, 0.0])
