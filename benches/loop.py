@@ -297,6 +297,8 @@ def settle_control(corner, first_edge, probes, cap=CYCLES, monitor=True, name="l
     period = 1 / REFERENCE
     ring_period = 1 / target()
     half = corner.vdd / 2
+    # A measure keeps seven digits, 10 fs at 30 ns, which is as coarse as the last moves. The lag is
+    # therefore measured as one interval, and echoed in whole femtoseconds and a fraction.
     sizes = [f"size{index}" for index in range(RATIO_MOVES)]
     ratios = [f"ratio{index}" for index in range(1, RATIO_MOVES)]
     lines = [
@@ -308,8 +310,7 @@ def settle_control(corner, first_edge, probes, cap=CYCLES, monitor=True, name="l
         f"tran {STEP} {first_edge + (cap + MEASURE_CYCLES + 3) * period:.6e} 0 {STEP}",
         f"while cycle le {cap + MEASURE_CYCLES + 1}",
         f"  meas tran refedge when v(ref)={half:.4f} rise=1 td=$&mark",
-        f"  meas tran ringedge when v(ph0)={half:.4f} rise=1 td=$&refedge",
-        "  let now = ringedge - refedge",
+        f"  meas tran now trig v(ref) val={half:.4f} rise=1 td=$&mark targ v(ph0) val={half:.4f} rise=1 td=$&refedge",
         "  if cycle gt 0",
         "    let move = now - lag",
         f"    if move gt {ring_period / 2:.6e}",
@@ -347,7 +348,9 @@ def settle_control(corner, first_edge, probes, cap=CYCLES, monitor=True, name="l
         "      let left = 1",
         "    end",
         "  end",
-        "  echo settle $&cycle $&refedge $&lag $&move $&left $&window",
+        "  let whole = floor(lag * 1e15)",
+        "  let part = lag * 1e15 - whole",
+        "  echo settle $&cycle $&refedge $&whole $&part $&move $&left $&window",
         f"  if settled lt 0 and left lt {SETTLE_LEFT:.6e}",
         "    let settled = cycle",
         "    echo settled $&cycle $&left"]
@@ -387,14 +390,16 @@ def settle_control(corner, first_edge, probes, cap=CYCLES, monitor=True, name="l
 def read_trace(text):
     """Cycle, reference edge, lag, move and movement still to come of every settle line that the run echoed."""
     rows = echoed(text, "settle")
+    if any(len(row) != 7 for row in rows):
+        raise BenchError("a settle line of the closed-loop run is cut short or too long")
     try:
-        values = np.array([[float(value) for value in row[:5]] for row in rows], dtype=float)
+        values = np.array([[float(value) for value in row[:6]] for row in rows], dtype=float)
     except ValueError:
         raise BenchError("a settle line of the closed-loop run does not parse") from None
-    if values.ndim != 2 or values.shape[0] == 0 or values.shape[1] != 5:
+    if values.ndim != 2 or values.shape[0] == 0 or values.shape[1] != 6:
         raise BenchError("the closed-loop run echoed no complete settle line")
-    return {"cycle": values[:, 0], "reference": values[:, 1], "lag": values[:, 2], "move": values[:, 3],
-            "left": values[:, 4]}
+    return {"cycle": values[:, 0], "reference": values[:, 1], "lag": (values[:, 2] + values[:, 3]) * 1e-15,
+            "move": values[:, 4], "left": values[:, 5]}
 
 
 def phase_moves(lags, ring_period):

@@ -96,6 +96,17 @@ def test_settle_point_rejects_a_garbled_trace():
             loop.settle_point(bad, 2e-9, 250e-12)
 
 
+def test_read_trace_joins_the_lag_from_whole_femtoseconds_and_a_fraction():
+    text = ("Circuit: closed loop\nsettle 0 6.61829E-10 5994 0.912345 0 1 0\n"
+            "settle 1 2.66183E-09 15386 0.0421 9.3911E-12 1 0\nsettled 1 9E-14\n")
+    trace = loop.read_trace(text)
+    assert list(trace["cycle"]) == [0, 1]
+    assert trace["lag"] == pytest.approx([5994.912345e-15, 15386.0421e-15], abs=1e-22)
+    for bad in ("Circuit: closed loop\n", "settle 0 6.6E-10 5994 0.9 0 1\n", "settle 0 6.6E-10 5994 high 0 1 0\n"):
+        with pytest.raises(BenchError):
+            loop.read_trace(bad)
+
+
 def test_lock_verdict_needs_the_rule_the_count_and_the_sign():
     assert loop.lock_verdict(12, [8, 8, 8, 8], [1, 1, 1, 1], True)
     assert loop.lock_verdict(12, [8, 8, 8, 8], [0, 0, 0, 0], False)
