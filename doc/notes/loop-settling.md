@@ -27,10 +27,12 @@ The old rule would have stopped at cycle 11 and measured cycles 8 to 11, over wh
   last move times r / (1 - r), with r the median ratio of successive move sizes over the last 4
   moves. An r of 1 or more, a missing move or a non-finite move never counts as settled
   (`measure.remaining_movement`, tests/test_measure.py).
-- The cap is 36 reference cycles, so that a run that never settles (41 cycles at about 1.7 CPU-minutes
-  each, after 14 minutes of search and phase response) still ends inside the bench's 90-minute limit. Once the rule holds, the run goes on for 5 more cycles and delta,
-  the sampler margin, the counts, the samples and power are taken over the 4 cycles that follow the
-  settle cycle. The monitor window is open over the first 4 of them.
+- The cap is 36 reference cycles, so that a run that never settles (41 cycles at about 1.7
+  CPU-minutes each, after 14 minutes of search and phase response) still ends inside the bench's
+  90-minute limit.
+- Once the rule holds, the run goes on for 5 more cycles. Delta, the sampler margin, the counts, the
+  samples and power are taken over the 4 cycles that follow the settle cycle, and the monitor window
+  is open over the first 4 of them.
 - ngspice's control applies the same rule while it runs. The bench then reads the echoed trace and
   judges it again with `loop.settle_point`, and `locked` is 1 only when both find the same settle
   cycle, each of the 4 cycles counts exactly 8 ring cycles and every sample has the preset error's
