@@ -2,10 +2,9 @@
 
 ## Symptom
 In the loop bench at tt, 500 MHz, schematic, commit 3f59930, every injection-instant lag came out as
-a whole number of 10 fs (42.24, 42.35, 42.41 ps). The last moves read 0.10, 0.11, 0.06, 0.05, 0.04 and
-0.04 ps, so the ratio of successive moves jumped between 0.55 and 1.1 and the movement still to come
-could not fall steadily under 0.1 ps. The run was stopped at cycle 19 of its 44-cycle cap, after
-about 50 minutes.
+a whole number of 10 fs (42.24, 42.35, 42.41 ps). From cycle 16 the moves read 0.06, 0.05, 0.04 and
+0.04 ps, only four to six steps of 10 fs, so the ratio of successive moves could not be read to better
+than about 25 %. The run was stopped at cycle 19 of its 44-cycle cap, after about 50 minutes.
 
 ## Cause
 A `meas` in the control block stores its result with seven significant digits
@@ -18,5 +17,6 @@ The lag is now measured as one interval (`meas ... trig v(ref) ... targ v(ph0)`)
 digits of a 40 ps value. The control echoes it as whole femtoseconds and a fraction, because `echo`
 prints only six digits, and the bench rebuilds the lag from both parts. The change was checked on a
 small deck with PWL edges, where ngspice's control and `loop.settle_point` found the same settle
-cycle. The loop run at tt on commit 268a64c is the first on the whole IP with it (see the results
-note).
+cycle. The loop run at tt on commit 268a64c is the first on the whole IP with it. It read the same moves within
+the 10 fs steps (0.1044, 0.1129 and 0.0557 ps at cycles 14 to 16), so the uneven moves there
+come from the loop and not from the measure.
