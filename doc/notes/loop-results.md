@@ -1,58 +1,51 @@
-# Loop bench: results after the ring, bias and injector repairs
+# Loop bench: runs with the settle rule on the movement still to come
 
-The loop bench closes the whole IP on transistors at 4.0 GHz (500 MHz reference) with the tracking
-accumulator in co-simulation. It starts from preset codes about 0.2 % fast and a phase error, runs
-until the injection-instant phase has moved less than 1 ps in each of 4 cycles, and judges lock on
-those 4 cycles. Every figure below is from the schematic, printed by `signoff sim` of the loop bench on
-commit d486de3 plus this clone's changes, through the copy of the configuration that the note on loop
-cost describes. The jitter of these noiseless runs is not given, and dj was not searched.
+The loop bench closes the whole IP on transistors with the tracking accumulator in co-simulation. It
+starts from preset codes about 0.2 % fast and a phase error of about 0.2 UI, at the injection strength
+(3) and the sample delay code (8) that the logic applies after reset. The closed loop runs until the
+movement still to come of the injection-instant phase is under 0.1 ps, and the figures are taken over
+the 4 reference cycles that follow (note on settling). The reference runs at 500 MHz unless
+`REFERENCE` is given to make (`make loop REFERENCE=400e6 CORNER=tt`), and the ring's target is 8
+times the reference.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| locked | 1 | no value | 1 |
-| settle cycles | 12 | | 13 |
-| start phase error | -0.186 UI | | -0.178 UI |
-| preset: band, trim, error | 5, 338, +0.185 % | band 0, trim 511, about -7 % | 18, 302, +0.204 % |
-| phase movement over the last 4 cycles | 0.88 ps | | 0.68 ps |
-| ring cycles in each of the last 4 reference cycles | 8, 8, 8, 8 | | 8, 8, 8, 8 |
-| bb_sample over the last 4 cycles | 1, 1, 1, 1 | | 1, 1, 1, 1 |
-| monitor count over 4 cycles | 32 | | 32 |
-| power | 1.48 mW | | 1.99 mW |
-| Pmax (phase-response bench inside the loop bench) | 0.0535 UI | 0.0477 UI at 3.59 GHz | 0.0516 UI |
-| slope, phase-response bench and in the loop | 0.305, 0.298 | 0.316 at 3.59 GHz | 0.266, 0.321 |
-| loop gain G | 22.9 | | 20.9 |
-| steady pulse | 0.445 T | 0.456 T at 3.59 GHz | 0.433 T |
-| n0 edge against the falling pull-up gate | -11.2 ps | | -11.9 ps |
-| sampler margin, trim code 8 | +12.8 ps | | +12.8 ps |
-| delta, trim code 8, mean of 4 cycles | -2.27 ps | | -2.16 ps |
-| tracking point from the margin | -0.040 % | | -0.041 % |
-| CPU | 29.1 min (1.52 a cycle) | 12.4 min, stopped in the free run | 37.7 min (1.67 a cycle) |
+Every figure below is from the schematic, on the circuits of this branch.
 
-## Typical corner
-The loop locks from a start 0.19 UI early in 12 reference cycles. The settling trace (injection-instant
-phase 3.1, 12.3, 20.3, 26.4, 30.6, 33.5, 35.5, 36.8, 37.7, 38.3, 38.8, 39.1 ps) leaves about 0.70 of
-each move, an in-loop slope of 0.30, against the 0.35 to 0.5 that the architecture asks of the
-injector. The phase-response bench agrees (0.305), so the loop gain is 22.9, above the 12 to 19 of the
-architecture. delta is measured at trim code 8 and misses 2 ps by 0.27 ps. Its cycle values move from
--3.04 to -1.70 ps as the phase creeps the last 0.9 ps. Code 4 is now set for tt, 2.25 ps later in the
-sample clock by the trim table of the note on the sampler design, which should bring delta to about
-zero. That code was not run.
+## Runs
 
-## Fast corner
-The loop locks at ff in 13 cycles from a start 0.18 UI early. delta at code 8 is -2.16 ps (-2.79 to
--1.64 over the 4 cycles), within 0.1 ps of tt, and the n0 edge leads the pull-up gate by 11.9 ps
-against 11.2 at tt, so between tt and ff the replica now follows the lock point. Code 4 is set for ff
-as for tt and was not run. The injector misses its block figures at ff too (Pmax 0.0516 UI, slope
-0.27 on the bench, pulse 0.433 T), and the slope read in the loop (0.32) differs from the bench's.
+| Bench | Corner | Reference | Commit | Cap | Outcome |
+|---|---|---|---|---|---|
+| loop | tt | 500 MHz | 3f59930 | 44 | stopped at cycle 19, after about 50 minutes, because the lags were quantised to 10 fs (note on measure digits) |
+| loop | tt | 500 MHz | 268a64c | 44 | stopped at cycle 22 before it settled, after 54 minutes, for lack of time |
 
-## Slow corner
-The bench did not reach the closed loop at ss. The ring's fastest setting, band 0 at trim 511, ran at
-a 268 to 270 ps period (3.72 GHz) in the bench's own search (search_0_511, ss, 2 ps step), 7 % slow of
-4.0 GHz and far outside any lock range. The bench went on with that preset and stopped in the
-free-running run, whose 1 ns held only two edges of the slow ring after its 0.3 ns cut. The bench now
-stops after the search when the preset lies more than 1 % from 8 fref, and the free run is long enough
-for three edges after 0.6 ns at the preset's frequency. Run again at ss with these changes, the bench
-stopped after 2.4 CPU-minutes with "the nearest preset, band 0 trim 511, runs at 3.7261 GHz, -6.85 %
-from 4.0 GHz". The longer free run was not exercised there.
-The range shortfall belongs to the ring and bias (ring bench rows range_high and band_overlap) and was
-not repaired here. The phase-response figures in the table come from the bench's own band 0 at 3.59 GHz.
+Neither run reached its figures, so locked, delta, the sampler margin, power and the monitor count
+were not measured on these circuits with the new rule. The bench was not run at ss or ff, and not
+at 400 MHz. The cap is now 36 cycles (commit 39b1f28).
+
+## Typical corner, 500 MHz
+
+The preset search chose band 8. The phase-response bench inside the loop bench (run 268a64c) logged a
+stable point at +0.178 UI, a steady pulse of 114.3 ps (0.457 T), a largest shift of 0.058 UI over its
+8-point sweep and shifts of -0.0142 and +0.0140 UI at +0.138 and +0.218 UI, a slope of 0.35 between
+those two points. The bench's own printed Pmax and beta come at the end of the run and were not
+reached.
+
+The settling trace of run 268a64c, injection-instant lag against the reference edge:
+
+| Cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lag (ps) | 15.386 | 23.553 | 29.624 | 33.888 | 36.733 | 38.638 | 39.922 | 40.710 | 41.241 | 41.582 |
+| move (ps) | 9.391 | 8.168 | 6.070 | 4.265 | 2.844 | 1.906 | 1.284 | 0.788 | 0.531 | 0.341 |
+| still to come (ps) | | | | 12.34 | 6.72 | 3.87 | 2.61 | 1.60 | 1.10 | 0.61 |
+
+| Cycle | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 | 21 | 22 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| lag (ps) | 41.817 | 41.998 | 42.138 | 42.242 | 42.355 | 42.411 | 42.459 | 42.503 | 42.542 | 42.580 | 42.615 | 42.648 |
+| move (ps) | 0.235 | 0.181 | 0.140 | 0.104 | 0.113 | 0.056 | 0.048 | 0.043 | 0.040 | 0.037 | 0.035 | 0.034 |
+| still to come (ps) | 0.49 | 0.40 | 0.39 | 0.35 | 0.38 | 0.16 | 0.32 | 0.29 | 0.34 | 0.42 | 0.49 | 0.58 |
+
+The moves shrink by about 0.7 a cycle down to 0.3 ps, then by about 0.9, and from cycle 19 by only
+0.93 to 0.95. The in-loop slope falls from about 0.3 far from the lock point to about 0.05 near it,
+which is the flat stretch of the phase response near the stable point. At that rate the rule will not
+hold within the 36-cycle cap, so on these circuits the bench will print `locked = 0` at tt until the
+injector's slope near the lock point is raised. Under the old rule (4 moves under 1 ps) the same run
+would have stopped at cycle 11, and the phase moved another 0.83 ps by cycle 22.
