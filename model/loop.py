@@ -43,7 +43,7 @@ class Controls:
     cnt_clr: int = 0
     bias_en: int = 1
     bypass: int = 1
-    sample_delay: int = 0
+    sample_delay: int = 8             # the logic's reset code
 
     def check(self):
         for name, top in LIMITS:
@@ -151,8 +151,7 @@ class Loop:
         # ring edges, divider and sampler
         period = self.run(controls, length, self.align_target(controls, length))
         measured = length / 2 + params.lock_point_s
-        offset = params.delta_s + controls.sample_delay * params.sample_delay_step_s - params.duty_error_s
-        decision = measured + params.divider_delay_s - offset + self.noise.sampler()
+        decision = measured + params.divider_delay_s - params.offset(controls.sample_delay) + self.noise.sampler()
         self.bb_sample = self.state_at(period, decision)[3]
         if period.times:
             decision -= period.ring_period / 2

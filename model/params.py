@@ -10,11 +10,12 @@ import numpy as np
 BANDS = 32
 TRIM_CODES = 512
 STRENGTHS = 4
+SAMPLE_DELAY_CODES = 16
 
 SECTIONS = {
     "tuning": ("bands", "trims", "frequency_hz"),
     "injection": ("beta", "pmax_ui", "pulse_width_s", "response"),
-    "timing": ("lock_point_s", "divider_delay_s", "delta_s", "sample_delay_step_s", "duty_error_s"),
+    "timing": ("lock_point_s", "divider_delay_s", "delta_s", "delta_code", "sample_delay_step_s", "duty_error_s"),
     "bias": ("pole_hz", "bypass_settle_cycles", "start_s"),
     "noise": ("f0_hz", "ring_white_dbc", "ring_flicker_corner_hz", "bias_dbc", "buffer_rms_s",
               "injector_rms_s", "sampler_rms_s"),
@@ -31,6 +32,12 @@ def number(value, name, low=-math.inf, high=math.inf):
     if not math.isfinite(value) or not low <= value <= high:
         raise ParamsError(f"{name} = {value} is outside {low} to {high}")
     return float(value)
+
+
+def code(value, name):
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < SAMPLE_DELAY_CODES:
+        raise ParamsError(f"{name} is not a sample delay code: {value!r}")
+    return value
 
 
 def numbers(values, name, low=-math.inf, high=math.inf):
@@ -72,16 +79,17 @@ class Params:
     frequency_hz: np.ndarray          # free-running frequency, one row a band
 
     # INJECTION
-    beta: float                       # slope of P(e) at the lock point, full strength
-    pmax_ui: float                    # smaller of the two peaks of P(e), full strength
+    beta: float                       # slope of P(e) at the lock point, at the logic's strength
+    pmax_ui: float                    # smaller of the two peaks of P(e), at the logic's strength
     pulse_width_s: float
-    response: dict                    # strength: (error_ui, correction_ui)
+    response: dict                    # strength: (error_ui, correction_ui), measured strengths only
 
     # TIMING
     lock_point_s: float               # ring edge after the reference's rising edge, in lock
     divider_delay_s: float            # ring edge to div8 output
     delta_s: float                    # divider edge of a ring at its lock point minus the sampler's decision
-    sample_delay_step_s: float
+    delta_code: int                   # sample delay code at which delta_s was measured
+    sample_delay_step_s: float        # change of delta for one code up, negative when a code delays the decision
     duty_error_s: float               # reference high time minus half a period
 
     # BIAS
@@ -141,8 +149,8 @@ class Params:
 
         injection = section(data, "injection")
         table = injection["response"]
-        if not isinstance(table, dict) or sorted(table) != [str(strength) for strength in range(STRENGTHS)]:
-            raise ParamsError("injection.response needs strengths 0 to 3")
+        if not isinstance(table, dict) or not table or not set(table) <= {str(strength) for strength in range(STRENGTHS)}:
+            raise ParamsError("injection.response needs one or more strengths from 0 to 3")
         response = {}
         for key, curve in table.items():
             if not isinstance(curve, dict) or sorted(curve) != ["correction_ui", "error_ui"]:
@@ -169,7 +177,8 @@ class Params:
             lock_point_s=number(timing["lock_point_s"], "timing.lock_point_s", -1e-9, 1e-9),
             divider_delay_s=number(timing["divider_delay_s"], "timing.divider_delay_s", 0.0, 1e-9),
             delta_s=number(timing["delta_s"], "timing.delta_s", -1e-9, 1e-9),
-            sample_delay_step_s=number(timing["sample_delay_step_s"], "timing.sample_delay_step_s", 0.0, 1e-10),
+            delta_code=code(timing["delta_code"], "timing.delta_code"),
+            sample_delay_step_s=number(timing["sample_delay_step_s"], "timing.sample_delay_step_s", -1e-10, 1e-10),
             duty_error_s=number(timing["duty_error_s"], "timing.duty_error_s", -1e-10, 1e-10),
             pole_hz=number(bias["pole_hz"], "bias.pole_hz", 1e3, 1e11),
             bypass_settle_cycles=number(bias["bypass_settle_cycles"], "bias.bypass_settle_cycles", 0.5, 1e3),
@@ -232,7 +241,13 @@ class Params:
     def gain(self):
         return 4 * (2 / self.beta - 1)
 
+    def offset(self, sample_delay):
+        """Sampler timing offset at a delay code, duty error included."""
+        return self.delta_s + (sample_delay - self.delta_code) * self.sample_delay_step_s - self.duty_error_s
+
     def correction(self, strength, error_ui):
+        if strength not in self.periodic:
+            raise ParamsError(f"no phase response was measured at injection strength {strength}")
         error, correction = self.periodic[strength]
         return float(np.interp(error_ui - np.round(error_ui), error, correction))
 

@@ -11,6 +11,7 @@ FRACTION_BITS = 9
 ACQUIRE_SHIFT = 5
 TRACK_SHIFT = 9
 RJ_BAND_HZ = (1e4, 250e6)
+SAMPLER_CYCLES = 1 << 17          # 262 us at 500 MHz, so the band's 10 kHz edge holds two periods
 
 
 class Accumulator:
@@ -49,14 +50,13 @@ def code_for(params, band, error, reference_hz):
     return min(range(TRIM_CODES), key=lambda code: abs(params.frequency(band, code) - goal))
 
 
-def settled_error(params, reference_hz, sample_delay=0):
-    """Free-running error at which tracking holds the sampled error at delta: delta / (G T)."""
-    offset = params.delta_s + sample_delay * params.sample_delay_step_s - params.duty_error_s
-    return offset * 8 * reference_hz / params.gain()
+def settled_error(params, reference_hz, sample_delay=Controls.sample_delay):
+    """Free-running error at which tracking holds the sampled error at the sampler's offset: offset / (G T)."""
+    return params.offset(sample_delay) * 8 * reference_hz / params.gain()
 
 
-def tracked_loop(params, reference_hz, seed, sample_delay=0, warm_cycles=3000, shift=TRACK_SHIFT,
-                 acquire_cycles=400):
+def tracked_loop(params, reference_hz, seed, sample_delay=Controls.sample_delay, warm_cycles=3000,
+                 shift=TRACK_SHIFT, acquire_cycles=400):
     """A loop in lock: acquisition gear from the code that it should settle at, then warm_cycles in
     the gear of shift."""
     band = lock_band(params, reference_hz)
@@ -98,26 +98,58 @@ def jitter_spectra(params, offsets_hz, reference_hz=500e6):
     }
 
 
-def sampler_part_s(params, reference_hz=500e6):
-    """The sampler reaches the output only through the trim: its jitter turns the tracking dither
-    between two codes into a random telegraph, taken here as half the lock-point step of one code."""
+def band_rms(series, rate_hz, band_hz):
+    """Rms of the part of a series sampled at rate_hz that lies inside band_hz, from its periodogram."""
+    values = np.asarray(series, dtype=float)
+    if values.ndim != 1 or values.size < 16 or not np.all(np.isfinite(values)):
+        raise ValueError("the series needs 16 or more finite values")
+    low, high = band_hz
+    if not 0 <= low < high or not rate_hz > 0:
+        raise ValueError(f"band {band_hz} or rate {rate_hz} is not usable")
+    power = np.abs(np.fft.rfft(values - values.mean())) ** 2 / values.size ** 2
+    # one-sided: every bin but the mean and Nyquist holds two halves
+    power[1:] *= 2
+    if values.size % 2 == 0:
+        power[-1] /= 2
+    frequency = np.fft.rfftfreq(values.size, 1 / rate_hz)
+    return math.sqrt(power[(frequency >= low) & (frequency <= high)].sum())
+
+
+def lock_point_wander(params, reference_hz, cycles, seed=1, sample_delay=Controls.sample_delay):
+    """Ring edge against the lock point at every reference edge of a tracked loop, s."""
+    loop, accumulator, controls = tracked_loop(params, reference_hz, seed, sample_delay)
+    errors = [track(loop, accumulator, controls).phase_error_ui for _ in range(cycles)]
+    return np.array(errors) / (8 * reference_hz)
+
+
+def sampler_part_s(params, reference_hz=500e6, band_hz=RJ_BAND_HZ, cycles=SAMPLER_CYCLES, seed=1):
+    """The sampler reaches the output only through the trim. The tracked loop runs with the sampler as its
+    only noise and again without noise, and the in-band wander of the first less that of the second, in
+    power, is the sampler's part. The noiseless loop's wander is the trim's dither between two codes,
+    which is deterministic and belongs to dj."""
     if params.sampler_rms_s == 0:
         return 0.0
-    band = lock_band(params, reference_hz)
-    return 4 * params.trim_lsb(band) / params.beta / (8 * reference_hz)
+    quiet = params.noiseless()
+    noisy = band_rms(lock_point_wander(quiet.replace(sampler_rms_s=params.sampler_rms_s), reference_hz, cycles, seed),
+                     reference_hz, band_hz)
+    dither = band_rms(lock_point_wander(quiet, reference_hz, cycles, seed), reference_hz, band_hz)
+    return math.sqrt(max(noisy ** 2 - dither ** 2, 0.0))
 
 
-def rj_parts_ps(params, reference_hz=500e6, band_hz=RJ_BAND_HZ):
+def rj_parts_ps(params, reference_hz=500e6, band_hz=RJ_BAND_HZ, sampler_s=None):
     offsets = np.logspace(math.log10(band_hz[0]), math.log10(band_hz[1]), 4001)
     parts = {name: math.sqrt(np.trapezoid(spectrum, offsets)) * 1e12
              for name, spectrum in jitter_spectra(params, offsets, reference_hz).items()}
-    parts["sampler"] = sampler_part_s(params, reference_hz) * 1e12
+    if sampler_s is None:
+        sampler_s = sampler_part_s(params, reference_hz, band_hz)
+    parts["sampler"] = sampler_s * 1e12
     return parts
 
 
-def rj_rms_ps(params, reference_hz=500e6, band_hz=RJ_BAND_HZ):
+def rj_rms_ps(params, reference_hz=500e6, band_hz=RJ_BAND_HZ, sampler_s=None):
     """Random jitter from 10 kHz to 250 MHz at 8 fref, an estimate from the sources' noise."""
-    return math.sqrt(sum(part ** 2 for part in rj_parts_ps(params, reference_hz, band_hz).values()))
+    parts = rj_parts_ps(params, reference_hz, band_hz, sampler_s)
+    return math.sqrt(sum(part ** 2 for part in parts.values()))
 
 
 def plot_phase_noise(params, path, reference_hz=500e6):
@@ -128,6 +160,7 @@ def plot_phase_noise(params, path, reference_hz=500e6):
     offsets = np.logspace(4, math.log10(reference_hz / 2), 400)
     output_hz = 8 * reference_hz
     parts = rj_parts_ps(params, reference_hz)
+    total_rms = math.sqrt(sum(part ** 2 for part in parts.values()))
     figure, axes = plt.subplots(figsize=(7, 4))
     total = np.zeros_like(offsets)
     for name, spectrum in jitter_spectra(params, offsets, reference_hz).items():
@@ -135,7 +168,7 @@ def plot_phase_noise(params, path, reference_hz=500e6):
         level = 10 * np.log10(np.maximum((2 * math.pi * output_hz) ** 2 * spectrum / 2, 1e-30))
         axes.semilogx(offsets, level, label=f"{name}, {parts[name]:.2f} ps")
     axes.semilogx(offsets, 10 * np.log10((2 * math.pi * output_hz) ** 2 * total / 2), "k",
-                  label=f"total, {rj_rms_ps(params, reference_hz):.2f} ps with the sampler's {parts['sampler']:.2f} ps")
+                  label=f"total, {total_rms:.2f} ps with the sampler's {parts['sampler']:.2f} ps")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.set_ylim(-180, -60)
@@ -183,7 +216,8 @@ def tracking_bw_mhz(params, reference_hz=500e6, shift=TRACK_SHIFT, seeds=16, ste
     return reference_hz / (2 * math.pi * (crossed[0] + 1)) / 1e6
 
 
-def freq_hold_pct(params, reference_hz=500e6, sample_delay=0, seeds=4, cycles=4000, duty_error_s=1e-12):
+def freq_hold_pct(params, reference_hz=500e6, sample_delay=Controls.sample_delay, seeds=4, cycles=4000,
+                  duty_error_s=1e-12):
     """Largest free-running error against 8 fref in lock with tracking gear, at the worse sign of duty error."""
     worst = 0.0
     for duty in (duty_error_s, -duty_error_s):

@@ -6,14 +6,14 @@ import pytest
 from model import ALIGNED_STATE, Controls, Loop, Params
 from model.loop import state_bits
 from model.noise import Noise
+from tests.test_model_cases import synthetic
 
-CASE = "tests/cases/model_params_tt.json"
 BAND, TRIM = 8, 263
 
 
 @pytest.fixture(scope="module")
 def quiet():
-    return Params.load(CASE).noiseless().replace(delta_s=0.0)
+    return synthetic().noiseless().replace(delta_s=0.0)
 
 
 def controls(**changes):
@@ -90,9 +90,22 @@ def test_sampler_offset_and_its_delay_trim(quiet):
     # ring fast by 1 ps at the sample: 1 with no offset, 0 once delta exceeds 1 ps
     error = 1e-12 / (quiet.gain() / quiet.frequency(BAND, TRIM))
     assert run(locked(quiet, error), 80)[-1].bb_sample == 1
-    assert run(locked(quiet, error, sample_delay=1), 80, sample_delay=1)[-1].bb_sample == 1
-    assert run(locked(quiet, error, sample_delay=2), 80, sample_delay=2)[-1].bb_sample == 0
     assert run(locked(quiet.replace(delta_s=1.5e-12), error), 80)[-1].bb_sample == 0
+
+
+@pytest.mark.parametrize("code, sample", [(6, 0), (7, 1), (10, 1), (15, 1)])
+def test_a_larger_delay_code_lowers_the_offset(quiet, code, sample):
+    # -0.6 ps a code from code 8: code 6 puts the offset at +1.2 ps, above the 1 ps error, and code 7 at +0.6 ps
+    error = 1e-12 / (quiet.gain() / quiet.frequency(BAND, TRIM))
+    assert run(locked(quiet, error, sample_delay=code), 80, sample_delay=code)[-1].bb_sample == sample
+
+
+def test_delay_code_step_takes_its_own_sign(quiet):
+    error = 1e-12 / (quiet.gain() / quiet.frequency(BAND, TRIM))
+    rising = quiet.replace(sample_delay_step_s=0.6e-12)
+    assert run(locked(rising, error, sample_delay=10), 80, sample_delay=10)[-1].bb_sample == 0
+    assert quiet.offset(10) == pytest.approx(-1.2e-12)
+    assert rising.offset(6) == pytest.approx(-1.2e-12)
 
 
 def test_late_falling_edge_lowers_the_offset(quiet):
@@ -239,7 +252,7 @@ def test_controls_out_of_range_fail(quiet):
 
 # NOISE
 def test_white_ring_noise_against_the_injection_filter():
-    params = Params.load(CASE).noiseless().replace(ring_white_dbc=-80.0)
+    params = synthetic().noiseless().replace(ring_white_dbc=-80.0)
     loop = locked(params, seed=5)
     errors = np.array([observation.phase_error_ui for observation in run(loop, 6000)])
     # period jitter of white FM: L (1 MHz)^2 / f0^3
@@ -250,7 +263,7 @@ def test_white_ring_noise_against_the_injection_filter():
 
 
 def test_sampler_jitter_spreads_the_sample():
-    params = Params.load(CASE).noiseless().replace(delta_s=0.0, sampler_rms_s=1e-12)
+    params = synthetic().noiseless().replace(delta_s=0.0, sampler_rms_s=1e-12)
     error = 1e-12 / (params.gain() / params.frequency(BAND, TRIM))
     reads = [observation.bb_sample for observation in run(locked(params, error, seed=3), 4000)[80:]]
     # one sigma of lead reads high 84 % of the time
@@ -258,7 +271,7 @@ def test_sampler_jitter_spreads_the_sample():
 
 
 def test_seed_sets_the_noise():
-    params = Params.load(CASE)
+    params = synthetic()
     first = [observation.phase_error_ui for observation in run(locked(params, seed=1), 20)]
     again = [observation.phase_error_ui for observation in run(locked(params, seed=1), 20)]
     other = [observation.phase_error_ui for observation in run(locked(params, seed=2), 20)]
@@ -267,7 +280,7 @@ def test_seed_sets_the_noise():
 
 
 def test_flicker_has_a_flat_allan_deviation():
-    params = Params.load(CASE).noiseless().replace(ring_white_dbc=-90.0, ring_flicker_corner_hz=2e6)
+    params = synthetic().noiseless().replace(ring_white_dbc=-90.0, ring_flicker_corner_hz=2e6)
     noise = Noise(params, np.random.default_rng(7))
     step = 2e-9
     drift = np.array([noise.drift(step, 1e6) for _ in range(1 << 16)])

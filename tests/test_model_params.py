@@ -1,19 +1,18 @@
+import copy
 import json
 
 import pytest
 
 from model import Params, ParamsError
-
-CASE = "tests/cases/model_params_tt.json"
+from tests.test_model_cases import SYNTHETIC, synthetic
 
 
 def case():
-    with open(CASE) as handle:
-        return json.load(handle)
+    return copy.deepcopy(SYNTHETIC)
 
 
-def test_tt_figures():
-    params = Params.load(CASE)
+def test_figures_of_the_synthetic_set():
+    params = synthetic()
     assert params.corner == "tt"
     assert params.frequency(8, 263) == pytest.approx(4.008e9, rel=1e-4)
     assert params.trim_lsb(8) == pytest.approx(6.5e-5, rel=0.01)
@@ -21,19 +20,17 @@ def test_tt_figures():
     assert params.gain() == pytest.approx(4 * (2 / 0.3 - 1))
     assert params.correction(3, -0.3) == pytest.approx(-0.051, abs=0.002)
     assert max(params.response[3][1]) == pytest.approx(0.076, abs=0.001)
-    assert "d47f656" in params.source[0]
-    assert any(line.startswith("noise, estimate") for line in params.source)
 
 
 def test_frequency_rises_with_trim_and_falls_with_band():
-    params = Params.load(CASE)
+    params = synthetic()
     assert params.frequency(8, 300) > params.frequency(8, 200)
     assert params.frequency(9, 256) < params.frequency(8, 256)
     assert params.frequency(8, 0) < params.frequency(8, 511)
 
 
 def test_phase_response_slope_and_sign():
-    params = Params.load(CASE)
+    params = synthetic()
     assert params.correction(3, 0.0) == 0.0
     assert params.correction(3, 0.01) == pytest.approx(0.01 * params.beta, rel=0.01)
     assert params.correction(3, -0.01) == pytest.approx(-0.01 * params.beta, rel=0.01)
@@ -42,7 +39,7 @@ def test_phase_response_slope_and_sign():
 
 
 def test_save_and_load_round_trip(tmp_path):
-    params = Params.load(CASE)
+    params = synthetic()
     params.save(tmp_path / "copy.json")
     again = Params.load(tmp_path / "copy.json")
     assert again.to_dict() == params.to_dict()
@@ -114,7 +111,7 @@ def test_not_a_parameter_file_fails(tmp_path, text):
 
 
 def test_band_outside_the_table_fails():
-    params = Params.load(CASE)
+    params = synthetic()
     data = case()
     data["tuning"]["bands"] = data["tuning"]["bands"][:4]
     data["tuning"]["frequency_hz"] = data["tuning"]["frequency_hz"][:4]

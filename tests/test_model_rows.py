@@ -1,16 +1,18 @@
 import math
 
+import numpy as np
+
 import pytest
 
 from model import Params, rows
+from tests.test_model_cases import synthetic
 
-CASE = "tests/cases/model_params_tt.json"
 LOW, HIGH = rows.RJ_BAND_HZ
 
 
 @pytest.fixture(scope="module")
 def quiet():
-    return Params.load(CASE).noiseless().replace(delta_s=0.0)
+    return synthetic().noiseless().replace(delta_s=0.0)
 
 
 def slope(params):
@@ -51,14 +53,53 @@ def test_bias_pole_filters_its_noise(quiet):
     assert narrow < 0.45 * wide
 
 
-def test_sampler_part_is_half_the_lock_point_step_of_a_code(quiet):
+def test_band_rms_of_a_sine_in_and_out_of_the_band():
+    time = np.arange(1 << 14) / 500e6
+    inside = 2e-12 * np.sin(2 * math.pi * 500e6 / (1 << 14) * 100 * time)
+    assert rows.band_rms(inside, 500e6, (1e4, 250e6)) == pytest.approx(2e-12 / math.sqrt(2), rel=1e-6)
+    assert rows.band_rms(2 * inside, 500e6, (1e4, 250e6)) == pytest.approx(2 * 2e-12 / math.sqrt(2), rel=1e-6)
+    # 100 cycles in 32.8 us is 3.05 MHz, under a band that starts at 5 MHz
+    assert rows.band_rms(inside, 500e6, (5e6, 250e6)) < 1e-15
+    # the Nyquist bin holds one half only
+    alternating = 1e-12 * np.cos(math.pi * np.arange(1 << 10))
+    assert rows.band_rms(alternating, 500e6, (1e4, 250e6)) == pytest.approx(1e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("series", [[], [1e-12] * 8, [1e-12] * 20 + [math.nan], [[1e-12] * 20] * 2])
+def test_band_rms_refuses_a_short_or_garbled_series(series):
+    with pytest.raises(ValueError):
+        rows.band_rms(series, 500e6, (1e4, 250e6))
+
+
+def test_sampler_part_is_the_noisy_wander_less_the_dither_in_power(quiet, monkeypatch):
+    waves = {}
+    time = np.arange(1 << 12)
+
+    def wander(params, reference_hz, cycles, seed=1, sample_delay=8):
+        amplitude = waves["noisy"] if params.sampler_rms_s else waves["dither"]
+        return amplitude * math.sqrt(2) * np.sin(2 * math.pi * 64 * time / time.size)
+
+    monkeypatch.setattr(rows, "lock_point_wander", wander)
     params = quiet.replace(sampler_rms_s=0.3e-12)
-    expected = 4 * params.trim_lsb(8) / params.beta * 250e-12 * 1e12
-    assert rows.rj_parts_ps(params)["sampler"] == pytest.approx(expected, rel=0.02)
+    waves.update(noisy=0.5e-12, dither=0.3e-12)
+    assert rows.sampler_part_s(params) == pytest.approx(0.4e-12, rel=1e-6)
+    # a dither larger than the noisy wander leaves no random part
+    waves.update(noisy=0.3e-12, dither=0.5e-12)
+    assert rows.sampler_part_s(params) == 0.0
+    assert rows.sampler_part_s(quiet) == 0.0
+
+
+def test_sampler_part_grows_with_the_sampler_noise(quiet):
+    # a trim LSB of 0.025 %, near the ring's, so the dither alone is about 0.25 ps
+    coarse = quiet.replace(frequency_hz=np.array([[low, low + (high - low) * 4] for low, high in quiet.frequency_hz]))
+    small = rows.sampler_part_s(coarse.replace(sampler_rms_s=0.3e-12), cycles=1 << 14)
+    large = rows.sampler_part_s(coarse.replace(sampler_rms_s=1e-12), cycles=1 << 14)
+    assert 0.05e-12 < small < large < 0.5e-12
+    assert rows.rj_parts_ps(coarse, sampler_s=small)["sampler"] == pytest.approx(small * 1e12)
 
 
 def test_phase_noise_plot(tmp_path):
-    rows.plot_phase_noise(Params.load(CASE), tmp_path / "noise.png")
+    rows.plot_phase_noise(synthetic(), tmp_path / "noise.png")
     assert (tmp_path / "noise.png").stat().st_size > 10000
 
 
