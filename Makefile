@@ -3,7 +3,7 @@ CORNER ?= tt
 BUILD := build
 CONFIG := signoff/sumilo.toml
 
-.PHONY: all deps build unit signoff test loop dj ring logic model spacing refstop clean plots
+.PHONY: all deps build unit signoff test loop dj ring logic model spacing refstop params clean plots
 
 all: build
 
@@ -49,6 +49,13 @@ logic: deps
 SWEEPS := signoff/sweeps.toml
 model spacing refstop: deps
 	signoff sim $(SWEEPS) $@ --corner $(CORNER)
+
+# the typical parameter file from a model bench run at tt; a missed row still leaves its parameters
+PARAMS_RUN := $(BUILD)/signoff/sweeps.sim.model/spec/model/tt/model_params.json
+params: deps
+	rm -f $(PARAMS_RUN)
+	-signoff sim $(SWEEPS) model --corner tt
+	$(PYTHON) benches/characterise.py publish $(PARAMS_RUN) tests/cases/model_params_tt.json "make params"
 
 clean:
 	rm -rf $(BUILD)

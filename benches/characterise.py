@@ -1,3 +1,5 @@
+import concurrent.futures
+import copy
 import math
 import re
 import resource
@@ -12,8 +14,12 @@ import loop
 import measure
 import noise
 import ring
+import settings as registers
 
 TARGET = 4.0e9
+OUTPUT_RANGE = (3.2e9, 4.0e9)     # 8 times a 400 to 500 MHz reference
+GRID_TRIMS = (0, 128, 256, 384, 511)
+TRIM_REACH = 0.07                 # half the trim range, with margin, for placing the grid's bands
 RING_NODES = [f"p{k}" for k in range(8)] + [f"n{k}" for k in range(8)]
 MID_CODE = 256
 SENSITIVITY_VOLTS = 5e-3
@@ -40,7 +46,7 @@ FM_FREQUENCIES = (1e3, 1e9)
 REFERENCE = TARGET / 8
 DELAY_STEP = "1.25p"
 EDGE = 20e-12
-TRIM_CODES_RUN = (0, 8, 15)       # sampler delay trim; the logic resets it to 0
+TRIM_CODES_RUN = (0, 8, 15)       # sampler delay trim
 
 
 # NETLIST
@@ -175,29 +181,90 @@ def probed_bands(text):
     return int(chosen[0]), table
 
 
-def tuning(corner, band, table):
-    """Trim ends of the injection bench's band, or of its neighbour where that band does not reach the target."""
-    for attempt in range(3):
-        lines = [".control"]
-        for code in (0, 511):
-            lines += [*settings(band, code), f"tran {STEP} {0.1e-9 + segment(0.85 * TARGET, 3.6):.6e}",
-                      f"wrdata ends_{attempt}_{code}.txt v(p0)", f"echo point {code} done", "destroy all"]
-        lines.append(".endc")
-        text = run_ngspice(ring.deck(corner, ring.START + "\n" + "\n".join(lines)), corner.folder, f"ends_{attempt}")
-        if len(echoed(text, "point")) != 2:
-            raise BenchError("trim end runs did not finish")
-        for code in (0, 511):
-            time, (value,) = read_wrdata(corner.folder / f"ends_{attempt}_{code}.txt")
-            table[band, code] = measure.mean_frequency(measure.crossings(time, value, corner.vdd / 2)[1:], 2)
-        low, high = table[band, 0], table[band, 511]
-        if low <= TARGET <= high:
-            break
-        following = band + (1 if low > TARGET else -1)
-        if not 0 <= following <= 31 or (following, 0) in table:
-            break
-        band = following
-    code = int(min(max(round(511 * (TARGET - low) / (high - low)), 0), 511))
+def period_line(table):
+    """Period against band code, a straight line through the mid-trim frequencies in table."""
+    points = sorted((band, 1 / value) for (band, trim), value in table.items() if trim == MID_CODE)
+    if len({band for band, _ in points}) < 2:
+        raise BenchError("two bands at mid-trim are needed for the period's line")
+    slope, intercept = np.polyfit([band for band, _ in points], [period for _, period in points], 1)
+    if not slope > 0:
+        raise BenchError("period does not grow with the band code")
+    return slope, intercept
+
+
+def bands_to_run(table, low=OUTPUT_RANGE[0], high=OUTPUT_RANGE[1], reach=TRIM_REACH):
+    """Bands whose trim range may meet low to high on the period's line, and one more on each side."""
+    slope, intercept = period_line(table)
+    first = math.floor((1 / (high * (1 + reach)) - intercept) / slope) - 1
+    last = math.ceil((1 / (low * (1 - reach)) - intercept) / slope) + 1
+    return list(range(max(first, 0), min(last, 31) + 1))
+
+
+def bands_in_use(table, trims=GRID_TRIMS, low=OUTPUT_RANGE[0], high=OUTPUT_RANGE[1]):
+    """Bands of the grid whose measured trim range meets low to high, with one neighbour on each side."""
+    bands = sorted({band for band, trim in table if trim in trims})
+    used = []
+    for band in bands:
+        row = [table.get((band, trim)) for trim in trims]
+        if None in row:
+            raise BenchError(f"band {band} lacks a trim of the grid")
+        if min(row) <= high and max(row) >= low:
+            used.append(band)
+    if not used:
+        raise BenchError(f"no measured band reaches {low / 1e9:.2f} to {high / 1e9:.2f} GHz")
+    return list(range(max(min(used) - 1, 0), min(max(used) + 1, 31) + 1))
+
+
+def grid(corner, bands, slope, intercept, name="grid"):
+    """Free-running frequency of every band at every trim of the grid: a chained transient a trim, from its
+    own operating point, that steps through the bands. A trim change moves the bias too slowly to chain."""
+    found = {}
+    for trim in GRID_TRIMS:
+        # the slowest trim sets the segments, so each holds 3.5 periods or more
+        slowest = [1 / ((slope * band + intercept) * (1 + TRIM_REACH)) for band in bands]
+        segments = [(0.1e-9 + segment(slowest[0], 3.5), [])]
+        segments += [(segment(frequency, 3.5), band_levels(band, corner.vdd))
+                     for band, frequency in zip(bands[1:], slowest[1:])]
+        frequency, _, _ = chained(corner, f"{name}_{trim}", bands[0], trim, segments)
+        found.update({(band, trim): value for band, value in zip(bands, frequency)})
+    return found
+
+
+def tuning(corner, table):
+    """The grid over every band that 8 times a 400 to 500 MHz reference uses, and the band and trim code
+    nearest the target for the runs that follow."""
+    slope, intercept = period_line(table)
+    bands = bands_to_run(table)
+    table.update(grid(corner, bands, slope, intercept))
+    missing = [band for band in bands_in_use(table) if (band, GRID_TRIMS[0]) not in table]
+    if missing:
+        table.update(grid(corner, missing, slope, intercept, "grid_more"))
+        if [band for band in bands_in_use(table) if (band, GRID_TRIMS[0]) not in table]:
+            raise BenchError("the bands in use run past the grid twice")
+    band, code = centre_code(table)
     return band, code, table
+
+
+def centre_code(table, target=TARGET):
+    """Band of the grid whose trim range holds the target nearest its middle, and the code there by the
+    piecewise line through the grid's trims. Where no band reaches it, the nearest trim end."""
+    bands = sorted({band for band, trim in table if trim == GRID_TRIMS[0] and (band, GRID_TRIMS[-1]) in table})
+    if not bands:
+        raise BenchError("the grid holds no band")
+
+    def row(band):
+        return np.array([table[band, trim] for trim in GRID_TRIMS])
+
+    for band in bands:
+        if np.any(np.diff(row(band)) <= 0):
+            raise BenchError(f"frequency does not rise with the trim in band {band}")
+    holding = [band for band in bands if row(band)[0] <= target <= row(band)[-1]]
+    if holding:
+        band = min(holding, key=lambda one: abs(math.log(target / np.sqrt(row(one)[0] * row(one)[-1]))))
+    else:
+        band = min(bands, key=lambda one: min(abs(math.log(target / value)) for value in (row(one)[0], row(one)[-1])))
+    code = float(np.interp(target, row(band), GRID_TRIMS))
+    return band, int(round(code))
 
 
 def tuning_figures(band, code, table):
@@ -624,15 +691,18 @@ def delay_trim(corner, codes=TRIM_CODES_RUN):
     return delays
 
 
-def trim_step(delays):
-    """Mean clock delay added by one code, from the lowest to the highest code run; it must be positive,
-    because every set bit switches a gate load onto the clock path."""
-    low, high = min(delays), max(delays)
-    if high == low:
+def delta_step(delays):
+    """Change of delta for one code up: the sampler's clock delay from its lowest to its highest code run,
+    with the sign turned, because a later clock takes the decision later and so lowers delta."""
+    if len(delays) < 2:
         raise BenchError("the delay trim needs two codes")
-    step = (delays[high] - delays[low]) / (high - low)
-    if not step > 0:
-        raise BenchError(f"the sampler's clock delay does not grow with the trim code ({step * 1e12:.3f} ps a step)")
+    for code, delay in delays.items():
+        if not isinstance(code, int) or not 0 <= code <= 15 or not math.isfinite(delay) or not 0 < delay < 1e-9:
+            raise BenchError(f"delay trim point {code}: {delay} is not usable")
+    low, high = min(delays), max(delays)
+    step = -(delays[high] - delays[low]) / (high - low)
+    if step == 0:
+        raise BenchError("the sampler's clock delay does not move with the delay code")
     return step
 
 
@@ -713,83 +783,177 @@ def characterise(corner, report):
     order = buffer_order(corner)
     nets = [net for net in driven_nets(cells, "phase_buffer") if net != "aux"]
 
-    response = phase_response(corner, report)
-    report(f"phase response done, {cpu_minutes():.1f} CPU-minutes so far")
-    band, table = probed_bands(response["text"])
-    band, code, table = tuning(corner, band, table)
-    report(f"tuning done, {cpu_minutes():.1f} CPU-minutes so far")
+    # the settled loop runs beside the block runs, in its own folder, once the lock point is known
+    pending = concurrent.futures.Future()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        settled = pool.submit(settled_loop, corner, pending)
+        try:
+            response = phase_response(corner, report)
+        except BaseException as error:
+            pending.set_exception(error)
+            raise
+        pending.set_result(response["figures"])
+        report(f"phase response done, {cpu_minutes():.1f} CPU-minutes so far")
+        band, table = probed_bands(response["text"])
+        band, code, table = tuning(corner, table)
+        report(f"tuning done over bands {' '.join(str(one) for one in grid_bands(table))}, "
+               f"{cpu_minutes():.1f} CPU-minutes so far")
 
-    timing = delays(corner, cells, float(np.interp(code, [0, 511], [table[band, 0], table[band, 511]])), band, code)
-    sampler_rms, parts = sampler_noise(corner, cells, timing)
-    report("sampler nets: " + ", ".join(f"{net.split('.', 1)[1]} {value * 1e15:.0f} fs" for net, value in parts.items()))
-    timing["balance_s"] = loop.sampler_balance(corner)
-    timing["trim_delays_s"] = delay_trim(corner)
-    report(f"delays and sampler done, {cpu_minutes():.1f} CPU-minutes so far")
+        timing = delays(corner, cells, frequency_at(table, band, code), band, code)
+        sampler_rms, parts = sampler_noise(corner, cells, timing)
+        report("sampler nets: " + ", ".join(f"{net.split('.', 1)[1]} {value * 1e15:.0f} fs"
+                                            for net, value in parts.items()))
+        timing["trim_delays_s"] = delay_trim(corner)
+        report(f"delays and sampler done, {cpu_minutes():.1f} CPU-minutes so far")
 
-    run = main_run(corner, band, code, table, order, nets)
-    report(f"main run done, {cpu_minutes():.1f} CPU-minutes so far")
-    tune = tuning_figures(band, code, table)
-    frequency = table[band, code]
-    report(f"band {band} trim {code}: {frequency / 1e9:.4f} GHz, LSB {tune['trim_lsb_pct']:.4f} %, "
-           f"range {tune['trim_range_pct']:.2f} %, band step {tune['band_step_pct']:.2f} %")
-    report(f"kick fit residual {run['residual'] * 1e15:.1f} fs, period {run['period'] * 1e12:.2f} ps")
-    sources = noise_points(corner, band, code, run, order, nets, run["gains"])
-    jitter = ring_noise(run, sources, nets, run["gains"], frequency)
-    report(f"noise runs done, {cpu_minutes():.1f} CPU-minutes so far")
+        run = main_run(corner, band, code, table, order, nets)
+        report(f"main run done, {cpu_minutes():.1f} CPU-minutes so far")
+        tune = tuning_figures(band, code, table)
+        frequency = table[band, code]
+        report(f"band {band} trim {code}: {frequency / 1e9:.4f} GHz, LSB {tune['trim_lsb_pct']:.4f} %, "
+               f"range {tune['trim_range_pct']:.2f} %, band step {tune['band_step_pct']:.2f} %")
+        report(f"kick fit residual {run['residual'] * 1e15:.1f} fs, period {run['period'] * 1e12:.2f} ps")
+        sources = noise_points(corner, band, code, run, order, nets, run["gains"])
+        jitter = ring_noise(run, sources, nets, run["gains"], frequency)
+        report(f"noise runs done, {cpu_minutes():.1f} CPU-minutes so far")
+        loop_result = settled.result()
+    report(f"settled loop: band {loop_result['band']} trim {loop_result['code']}, {loop_result['cycles']} cycles, "
+           f"locked {int(loop_result['locked'])}, delta by cycle ps "
+           f"{' '.join(f'{value * 1e12:.2f}' for value in loop_result['delta_by_cycle_s'])}, "
+           f"phase movement {loop_result['movement_s'] * 1e12:.2f} ps, loop gain {loop_result['gain']:.2f}")
+    timing["loop"] = loop_result
     return {"band": band, "code": code, "table": table, "tuning": tune, "run": run, "sources": sources,
             "noise": jitter, "timing": timing, "sampler_rms_s": sampler_rms, "response": response}
 
 
+def frequency_at(table, band, code):
+    return float(np.interp(code, GRID_TRIMS, [table[band, trim] for trim in GRID_TRIMS]))
+
+
+def grid_bands(table):
+    return sorted(band for band in {one for one, _ in table} if all((band, trim) in table for trim in GRID_TRIMS))
+
+
+# DELTA FROM THE SETTLED TRANSISTOR LOOP
+
+def settled_loop(corner, pending):
+    """The loop bench's closed loop at the logic's settings, settled as that bench settles it, and delta
+    taken as that bench takes it. pending gives the phase response's figures once they are measured."""
+    folder = corner.folder / "loop"
+    folder.mkdir(exist_ok=True)
+    own = copy.copy(corner)
+    own.folder = folder
+
+    band, code, preset_frequency, _ = loop.choose_codes(own)
+    strength = registers.reset_settings()["strength"]
+    model = loop.logic_model(own, code)
+    held = loop.bias_point(own, code)
+    balance = loop.sampler_balance(own)
+    response = pending.result()
+
+    # warm-up from uic, then a free run from its snapshot to place the first reference edge
+    far = 50e-9
+    control = ["save v(xip.n0)", f"tran {loop.STEP} {loop.WARM_UP:.6e} 0 {loop.STEP} uic", "wrnodev warm.ic"]
+    if not echoed(run_ngspice(loop.loop_deck(own, band, code, strength, far, model, held, control, cold=True),
+                              folder, "warm"), "point"):
+        raise BenchError("warm-up run of the settled loop did not finish")
+    start = loop.restart_levels((folder / "warm.ic").read_text(), held)
+    free_run = max(loop.FREE_RUN, loop.FIRST_EDGE_AFTER + 3 / preset_frequency)
+    control = ["save v(xip.n0)", f"tran {loop.STEP} {free_run:.6e} 0 {loop.STEP}", "wrdata loop.txt v(xip.n0)"]
+    if not echoed(run_ngspice(loop.loop_deck(own, band, code, strength, far, model, start, control), folder, "free"),
+                  "point"):
+        raise BenchError("free run of the settled loop did not finish")
+    time, (node,) = read_wrdata(folder / "loop.txt")
+    edges = measure.crossings(time, node, corner.vdd / 2)
+    edges = edges[edges > 0.3e-9]
+    if edges.size < 3:
+        raise BenchError("ring did not run in the free run of the settled loop")
+    period = float(np.mean(np.diff(edges)))
+    anchor = edges[np.searchsorted(edges, loop.FIRST_EDGE_AFTER)]
+    first_edge = loop.first_reference_edge(anchor, response["lock_point_ui"], period)
+
+    control = loop.settle_control(own, first_edge, loop.PROBES)
+    text = run_ngspice(loop.loop_deck(own, band, code, strength, first_edge, model, start, control), folder, "loop")
+    if ["loop", "done"] not in echoed(text, "point"):
+        raise BenchError("closed-loop run did not finish")
+    trace = [[float(value) for value in row[:3]] for row in echoed(text, "settle")]
+    figures = loop.settled_figures(own, "loop", balance)
+    sign_right = bool(np.all(figures["reads"] == int(preset_frequency > loop.target())))
+    slope = loop.loop_slope(trace)
+    gain = loop.loop_gain(slope, response["beta"])
+    delta = loop_delta(gain, preset_frequency / loop.target() - 1, figures["margin"])
+    return {"locked": bool(figures["locked"]) and sign_right, "band": band, "code": code, "cycles": len(trace),
+            "delta_by_cycle_s": [float(value) for value in delta], "gain": gain, "slope": slope,
+            "movement_s": float(figures["movement"]), "sample_delay": loop.sample_delay(own)}
+
+
+def loop_delta(gain, preset_error, margins):
+    """delta in every measured cycle, as the loop bench takes it: the sampled error that the preset's
+    frequency error leads by, G dT T, less the sampler's margin."""
+    margins = np.asarray(margins, dtype=float)
+    if margins.ndim != 1 or margins.size == 0 or not np.all(np.isfinite(margins)):
+        raise BenchError("no sampler margin from the settled loop")
+    if not gain > 0 or not math.isfinite(preset_error):
+        raise BenchError(f"loop gain {gain} or preset error {preset_error} is not usable")
+    return gain * preset_error / loop.target() - margins
+
+
+def settled_delta(result):
+    """Mean delta of a settled loop, which must hold lock."""
+    if not result["locked"]:
+        raise BenchError("the settled loop did not lock, so it gives no delta")
+    values = result["delta_by_cycle_s"]
+    if not values:
+        raise BenchError("the settled loop measured no cycle")
+    return float(np.mean(values))
+
+
 # MODEL PARAMETERS
 
-def full_table(result):
-    """Rows for all 32 bands: the measured ones as run, the others from the period's piecewise straight
-    line over the band code through the measured bands, with the measured band's trim shape."""
-    band, code, table = result["band"], result["code"], result["table"]
-    low, centre, high = table[band, 0], table[band, code], table[band, 511]
-    at_mid = np.interp(MID_CODE, [0, code, 511], [low, centre, high]) / centre
-    points = {one: value for (one, trim), value in table.items() if trim == code}
-    for (one, trim), value in table.items():
-        if trim == MID_CODE and one not in points:
-            points[one] = value / at_mid
+def full_table(table):
+    """Rows for all 32 bands at the grid's trims: the grid's bands as run, the others from the period's
+    piecewise straight line over the band code through the grid's bands and the injection bench's
+    mid-trim probes, with the trim shape of the nearest grid band."""
+    measured = grid_bands(table)
+    if len(measured) < 2:
+        raise BenchError("the grid holds fewer than two bands")
+    mid = GRID_TRIMS.index(MID_CODE)
+    points = {band: table[band, MID_CODE] for band in measured}
+    points |= {band: value for (band, trim), value in table.items() if trim == MID_CODE and band not in points}
     bands = np.array(sorted(points), dtype=float)
-    periods = np.array([1 / points[one] for one in sorted(points)])
-    if bands.size < 2 or np.any(np.diff(periods) <= 0):
+    periods = np.array([1 / points[band] for band in sorted(points)])
+    if np.any(np.diff(periods) <= 0):
         raise BenchError("period does not grow with the band code")
     rows = []
-    for one in range(32):
-        if one < bands[0]:
-            period = periods[0] + (one - bands[0]) * (periods[1] - periods[0]) / (bands[1] - bands[0])
-        elif one > bands[-1]:
-            period = periods[-1] + (one - bands[-1]) * (periods[-1] - periods[-2]) / (bands[-1] - bands[-2])
+    for band in range(32):
+        if band in measured:
+            rows.append([table[band, trim] for trim in GRID_TRIMS])
+            continue
+        if band < bands[0]:
+            period = periods[0] + (band - bands[0]) * (periods[1] - periods[0]) / (bands[1] - bands[0])
+        elif band > bands[-1]:
+            period = periods[-1] + (band - bands[-1]) * (periods[-1] - periods[-2]) / (bands[-1] - bands[-2])
         else:
-            period = np.interp(one, bands, periods)
-        rows.append([ratio / period for ratio in (low / centre, 1.0, high / centre)])
-    rows[band] = [low, centre, high]
-    measured = sorted(one for (one, trim) in table if trim == code)
-    # a ring that can't reach the target sits at a trim end, which the table then holds once
-    keep = [index for index, trim in enumerate((0, code, 511)) if index == 1 or trim != code]
-    return [(0, code, 511)[index] for index in keep], [[row[index] for index in keep] for row in rows], measured
+            period = np.interp(band, bands, periods)
+        nearest = min(measured, key=lambda one: abs(one - band))
+        shape = [table[nearest, trim] / table[nearest, MID_CODE] for trim in GRID_TRIMS]
+        rows.append([ratio / period for ratio in shape])
+    if any(rows[band][mid] <= rows[band + 1][mid] for band in range(31)):
+        raise BenchError("the tuning table does not fall with the band code")
+    return list(GRID_TRIMS), rows, measured
 
 
-def strength_fins(strength):
-    """Switch and follower fins of one injection tap: 2 + 4 at code 0, 2 + 5, 3 + 5 and 3 + 6 at code 3."""
-    return 6 + strength
-
-
-def response_tables(response):
-    """P(e) at the measured strength, and the other strengths scaled by their injection fins."""
+def response_table(response, strength):
+    """P(e) at the strength that the logic applies, which the injection bench must have run at."""
+    if response["strength"] != strength:
+        raise BenchError(f"the phase response was measured at strength {response['strength']}, "
+                         f"the logic applies {strength}")
     points = response["points"]
     error = [point[0] for point in points]
     if len(set(round(value, 6) for value in error)) != len(error):
         raise BenchError("two phase-response points share a phase")
-    measured = response["strength"]
-    tables = {}
-    for strength in range(4):
-        scale = strength_fins(strength) / strength_fins(measured)
-        tables[str(strength)] = {"error_ui": [round(value, 6) for value in error],
-                                 "correction_ui": [round(point[1] * scale, 6) for point in points]}
-    return tables
+    return {str(strength): {"error_ui": [round(value, 6) for value in error],
+                            "correction_ui": [round(point[1], 6) for point in points]}}
 
 
 def parameters(corner, result, revision):
@@ -798,7 +962,10 @@ def parameters(corner, result, revision):
     response = result["response"]
     band, code, table = result["band"], result["code"], result["table"]
     f0 = table[band, code]
-    trims, rows, measured = full_table(result)
+    trims, rows, measured = full_table(table)
+    logic = registers.reset_settings()
+    if timing["loop"]["sample_delay"] != logic["sample_delay"]:
+        raise BenchError("the settled loop ran at another sample delay code than the logic's")
 
     white = noise_result["white_s2_per_s"]
     white_dbc = 10 * math.log10(white * f0 ** 2 / 1e12)
@@ -812,51 +979,51 @@ def parameters(corner, result, revision):
     # in-band flicker is scaled up to give the same in-band power there
     buffer_rms = math.sqrt(noise_result["buffer_white_rms_s"] ** 2
                            + noise_result["buffer_flicker_rms_s"] ** 2 * (4 * REFERENCE) / (high - low))
-    delta = (response["lock_point_s"] + timing["divider_delay_s"] + timing["data_delay_s"]
-             - timing["clock_delay_s"] - timing["balance_s"])
     settle = max(math.log(511) / (2 * math.pi * result["sources"]["bypassed_pole_hz"]) * REFERENCE, 0.5)
-    full = strength_fins(3) / strength_fins(response["strength"])
-    probed = " and ".join(str(one) for (one, trim) in sorted(table) if trim == MID_CODE)
+    probed = " and ".join(str(one) for (one, trim) in sorted(table) if trim == MID_CODE and one not in measured)
     run = f"model bench at {corner.name}, {revision}, schematic"
+    settled = timing["loop"]
     source = [
         f"Parameters written by the model bench (benches/characterise.py) at {corner.name} from its own ngspice runs "
         f"on the schematic, {revision}.",
-        f"tuning: bands {measured[0]} to {measured[-1]} at trim {code} and band {band} at trims 0 and 511 are "
-        f"free-running runs at 2 ps a step ({run}); bands {probed} at trim {MID_CODE} are the injection bench's "
-        "free-running runs at 3 ps a step, which read up to about 0.5 % low; the other bands are estimates from the "
-        f"period's piecewise straight line over the band code through the measured bands, with band {band}'s trim "
-        "shape.",
-        f"injection: the pulse width and P(e) at strength {response['strength']} from the injection bench "
-        f"(benches/injection.py, {corner.name}, on a train of reference edges); the other strengths, and beta and "
-        "Pmax at full strength, are estimates that scale the measured ones by the injection fins of a tap "
-        "(6 + strength).",
-        f"timing: lock point from the injection bench's stable point; divider delay (ring node n0 to q0), the "
-        f"sampler's clock and data paths from the divider and sampler on the ring's taps with a 500 MHz reference "
-        f"through 50 ohm with the delay trim at code 0 ({run}); the sampler's balance from benches/loop.py "
-        "sampler_balance; the sample_delay step is the sampler's clock delay from code 0 to 15 over 15 codes, "
-        "sampler alone, and each code delays the decision, so delta falls as the code rises, which the model's "
-        "positive step does not express; duty error zero.",
+        f"tuning: bands {measured[0]} to {measured[-1]}, which hold every band that a 400 to 500 MHz reference uses "
+        f"and a neighbour on each side, at trims {', '.join(str(trim) for trim in GRID_TRIMS)} are free-running runs "
+        f"at 2 ps a step, chained over the bands at each trim ({run}); the other bands are estimates from the "
+        f"period's piecewise straight line over the band code through those bands and the injection bench's "
+        f"free-running runs of bands {probed or 'none'} at trim {MID_CODE} (3 ps a step), with the trim shape of "
+        "the nearest measured band.",
+        f"injection: the pulse width, beta, Pmax and P(e) at strength {response['strength']}, the strength that the "
+        f"logic applies after reset, from the injection bench (benches/injection.py, {corner.name}, on a train of "
+        "reference edges, eight points over the period and two at 0.04 UI either side of the stable point); no "
+        "other strength was measured, so the model has no response at another strength.",
+        f"timing: lock point from the injection bench's stable point; divider delay (ring node n0 to q0) from the "
+        f"divider and sampler on the ring's taps with a 500 MHz reference through 50 ohm ({run}); delta is the mean "
+        f"over {len(settled['delta_by_cycle_s'])} cycles of the loop bench's delta in the transistor loop settled "
+        f"by that bench's own functions at sample delay code {settled['sample_delay']}, band {settled['band']}, "
+        f"trim {settled['code']}, after {settled['cycles']} cycles ({run}); the sample delay step is the change of "
+        "delta for one code up, the sampler's clock delay from its lowest to its highest code run with its sign "
+        "turned, because a later clock takes the decision later; duty error zero.",
         f"bias: pole from the impedance of vtn in the noise deck with bypass low ({run}); the bypass settling is "
         "the time for a full-scale trim step through the pole of the same impedance with bypass high to settle "
         "within one code, which leaves out the trim DAC's own settling (estimate); the start time of 50 ns is the "
         "architecture's figure (estimate).",
         "noise, an estimate from the impulse sensitivity and .noise: ring white FM and flicker corner from "
-        f"{KICKS} kicks on p0 and .noise at {BIAS_POINTS} bias points of the cycle; starving-bias FM from .noise of vtn and vtp weighted "
-        "by the ring's measured Hz per volt, taken at 1 MHz and referred to before the pole; buffer jitter from kicks "
-        "on the buffer's nets, its in-band flicker folded into the white figure; sampler from .noise at the "
-        "crossing of each of its switching nets over its charging current (the divider and the reference buffer "
-        "left out); injector 0.2 ps is an estimate carried from tests/cases/model_params_tt.json (not run).",
+        f"{KICKS} kicks on p0 and .noise at {BIAS_POINTS} bias points of the cycle; starving-bias FM from .noise of "
+        "vtn and vtp weighted by the ring's measured Hz per volt, taken at 1 MHz and referred to before the pole; "
+        "buffer jitter from kicks on the buffer's nets, its in-band flicker folded into the white figure; sampler "
+        "from .noise at the crossing of each of its switching nets over its charging current (the divider and the "
+        "reference buffer left out); injector 0.2 ps is an estimate carried from the first parameter set (not run).",
     ]
     return {
         "source": source,
         "corner": corner.name,
         "tuning": {"bands": list(range(32)), "trims": trims, "frequency_hz": [[float(value) for value in row] for row in rows]},
-        "injection": {"beta": float(response["figures"]["beta"]) * full,
-                      "pmax_ui": float(response["figures"]["pmax_ui"]) * full,
-                      "pulse_width_s": response["pulse_width_s"], "response": response_tables(response)},
+        "injection": {"beta": float(response["figures"]["beta"]), "pmax_ui": float(response["figures"]["pmax_ui"]),
+                      "pulse_width_s": response["pulse_width_s"],
+                      "response": response_table(response, logic["strength"])},
         "timing": {"lock_point_s": response["lock_point_s"], "divider_delay_s": timing["divider_delay_s"],
-                   "delta_s": delta, "sample_delay_step_s": trim_step(timing["trim_delays_s"]),
-                   "duty_error_s": 0.0},
+                   "delta_s": settled_delta(settled), "delta_code": settled["sample_delay"],
+                   "sample_delay_step_s": delta_step(timing["trim_delays_s"]), "duty_error_s": 0.0},
         "bias": {"pole_hz": pole, "bypass_settle_cycles": settle, "start_s": 50e-9},
         "noise": {"f0_hz": f0, "ring_white_dbc": white_dbc, "ring_flicker_corner_hz": corner_hz,
                   "bias_dbc": bias_dbc, "buffer_rms_s": buffer_rms, "injector_rms_s": 0.2e-12,
@@ -912,13 +1079,14 @@ def bench(corner):
     figure("pmax_ui", measured["figures"]["pmax_ui"])
     figure("beta", measured["figures"]["beta"])
     figure("lock_range_pct", measured["figures"]["pmax_ui"] / 8 * 100)
-    figure("pmax_full_ui", params.pmax_ui)
     figure("pulse_width_ps", params.pulse_width_s * 1e12)
     figure("lock_point_ps", params.lock_point_s * 1e12)
     figure("divider_delay_ps", params.divider_delay_s * 1e12)
     figure("delta_ps", params.delta_s * 1e12)
+    figure("delta_code", params.delta_code)
+    figure("loop_settle_cycles", result["timing"]["loop"]["cycles"])
     figure("sample_delay_step_ps", params.sample_delay_step_s * 1e12)
-    figure("sample_delay_centre", min(max(round(params.delta_s / params.sample_delay_step_s), 0), 15))
+    figure("sample_delay_centre", centred_code(params))
     figure("bias_pole_mhz", params.pole_hz / 1e6)
     figure("bypass_settle_cycles", params.bypass_settle_cycles)
     figure("ring_white_dbc", params.ring_white_dbc)
@@ -939,17 +1107,21 @@ def bench(corner):
            f"{params.ring_flicker_corner_hz / 1e3:.0f} kHz, vtn {result['noise']['vtn_hz_per_v'] / 1e6:.0f} MHz/V, "
            f"vtp {result['noise']['vtp_hz_per_v'] / 1e6:.0f} MHz/V")
 
-    # MODEL ROWS
+    # MODEL ROWS AT THE LOGIC'S DELAY CODE
+    code = registers.reset_settings()["sample_delay"]
+    if package.Controls().sample_delay != code or params.delta_code != code:
+        raise BenchError(f"the model's reset delay code or delta's code is not the logic's {code}")
     print("rj_rms_ps is an estimate from the impulse sensitivity and .noise, through the model", file=sys.stderr)
-    for name, value in rows.rj_parts_ps(params).items():
+    sampler = rows.sampler_part_s(params)
+    for name, value in rows.rj_parts_ps(params, sampler_s=sampler).items():
         report(f"random jitter part, {name}: {value:.3f} ps (estimate)")
-    figure("rj_rms_ps", rows.rj_rms_ps(params))
+    figure("rj_rms_ps", rows.rj_rms_ps(params, sampler_s=sampler))
     # a step response that never settles leaves the row unmeasured, which fails it, and the other rows still run
     try:
         figure("tracking_bw_mhz", rows.tracking_bw_mhz(params))
     except RuntimeError as error:
         report(f"tracking_bw_mhz not measured: {error}")
-    figure("freq_hold_pct", rows.freq_hold_pct(params))
+    figure("freq_hold_pct", rows.freq_hold_pct(params, sample_delay=code))
     # the transistors' side of this comparison is the loop bench's
     step = rows.step_response(params)
     if step["slipped"]:
@@ -972,6 +1144,28 @@ def bench(corner):
     figure("cpu_min", cpu_minutes())
 
 
+def centred_code(params):
+    """Delay code that brings the sampler's offset nearest zero, within 0 to 15."""
+    code = params.delta_code - params.delta_s / params.sample_delay_step_s
+    return int(min(max(round(code), 0), 15))
+
+
+def publish(run_file, out_file, command):
+    """Copy a tt run's parameters to the typical parameter file, saying which command and commit wrote it."""
+    package, _ = import_model()
+    params = package.Params.load(run_file)
+    if params.corner != "tt":
+        raise BenchError(f"{run_file} is from corner {params.corner}, not tt")
+    written = params.source[0]
+    if "plus the changes" in written:
+        raise BenchError(f"{run_file} comes from a work tree with uncommitted changes")
+    commit = re.search(r"\bcommit ([0-9a-f]{7,40})\b", written)
+    if commit is None:
+        raise BenchError(f"{run_file} does not name the commit of its run")
+    line = f"Written to this file by `{command}` from the model bench's tt run at commit {commit.group(1)}."
+    params.replace(source=(line,) + params.source).save(out_file)
+
+
 def cpu_minutes():
     """CPU of this process and of every simulator it ran."""
     total = 0.0
@@ -984,5 +1178,11 @@ def cpu_minutes():
 if __name__ == "__main__":
     if len(sys.argv) == 4 and sys.argv[1] == "plot":
         write_plot(sys.argv[2], sys.argv[3])
+    elif len(sys.argv) == 5 and sys.argv[1] == "publish":
+        try:
+            publish(*sys.argv[2:])
+        except (BenchError, ValueError) as error:
+            print(f"publish failed: {error}", file=sys.stderr)
+            sys.exit(1)
     else:
         main(bench)

@@ -1,3 +1,4 @@
+import json
 import math
 
 import numpy as np
@@ -297,20 +298,62 @@ def test_switching_variance_against_closed_form():
 
 # SAMPLER DELAY TRIM
 
-def test_trim_step_from_the_end_codes():
+def test_delay_step_lowers_delta_as_the_clock_grows_later():
     import characterise
     delays = {0: 50.0e-12, 8: 54.6e-12, 15: 59.0e-12}
-    assert characterise.trim_step(delays) == pytest.approx(0.6e-12, rel=1e-9)
-    assert characterise.trim_step(dict(reversed(list(delays.items())))) == pytest.approx(0.6e-12, rel=1e-9)
+    assert characterise.delta_step(delays) == pytest.approx(-0.6e-12, rel=1e-9)
+    assert characterise.delta_step(dict(reversed(list(delays.items())))) == pytest.approx(-0.6e-12, rel=1e-9)
+    # the sign is the measurement's own
+    assert characterise.delta_step({0: 59.0e-12, 15: 50.0e-12}) == pytest.approx(0.6e-12, rel=1e-9)
 
 
-def test_trim_step_that_shortens_the_clock_fails():
+@pytest.mark.parametrize("delays", [{8: 54.0e-12}, {0: 50e-12, 15: 50e-12}, {0: 50e-12, 15: math.nan},
+                                    {0: 50e-12, 16: 59e-12}, {0: -1e-12, 15: 59e-12}])
+def test_delay_step_from_a_garbled_trim_run_fails(delays):
     import characterise
     from benchlib import BenchError
     with pytest.raises(BenchError):
-        characterise.trim_step({0: 59.0e-12, 15: 50.0e-12})
+        characterise.delta_step(delays)
+
+
+def test_centred_code_moves_against_delta():
+    import characterise
+    from tests.test_model_cases import synthetic
+    params = synthetic()
+    assert characterise.centred_code(params.replace(delta_s=3e-12)) == 13
+    assert characterise.centred_code(params.replace(delta_s=-3e-12)) == 3
+    assert characterise.centred_code(params.replace(delta_s=-6e-12)) == 0
+    assert characterise.centred_code(params.replace(delta_s=3e-12, sample_delay_step_s=0.6e-12)) == 3
+
+
+# DELTA FROM THE SETTLED LOOP
+
+def test_loop_delta_is_the_sampled_lead_less_the_margin():
+    import characterise
+    # G 12 and 0.2 % fast lead by 12 x 0.002 x 250 ps = 6 ps
+    delta = characterise.loop_delta(12.0, 0.002, [4e-12, 5e-12])
+    assert delta == pytest.approx([2e-12, 1e-12], abs=1e-18)
+    assert characterise.loop_delta(12.0, -0.002, [-4e-12]) == pytest.approx([-2e-12], abs=1e-18)
+
+
+@pytest.mark.parametrize("gain, error, margins", [(12.0, 0.002, []), (12.0, 0.002, [math.nan]),
+                                                  (0.0, 0.002, [1e-12]), (12.0, math.nan, [1e-12])])
+def test_loop_delta_from_garbled_figures_fails(gain, error, margins):
+    import characterise
+    from benchlib import BenchError
     with pytest.raises(BenchError):
-        characterise.trim_step({8: 54.0e-12})
+        characterise.loop_delta(gain, error, margins)
+
+
+def test_settled_delta_needs_lock():
+    import characterise
+    from benchlib import BenchError
+    result = {"locked": True, "delta_by_cycle_s": [1e-12, 2e-12, 3e-12, 6e-12]}
+    assert characterise.settled_delta(result) == pytest.approx(3e-12)
+    with pytest.raises(BenchError):
+        characterise.settled_delta(result | {"locked": False})
+    with pytest.raises(BenchError):
+        characterise.settled_delta(result | {"delta_by_cycle_s": []})
 
 
 # PHASE RESPONSE FROM THE INJECTION BENCH'S REPORT
@@ -349,14 +392,16 @@ def test_report_without_a_stable_point_or_with_a_bad_number_fails():
         characterise.read_response("\n".join(REPORT.splitlines()[:4]))
 
 
-def test_other_strengths_scale_by_the_tap_fins():
+def test_response_is_kept_at_the_logic_strength_only():
     import characterise
-    response = {"strength": 1, "points": [(-0.1, 0.05), (0.0, 0.0), (0.1, -0.07)]}
-    tables = characterise.response_tables(response)
-    assert tables["1"]["correction_ui"] == [0.05, 0.0, -0.07]
-    assert tables["3"]["correction_ui"] == pytest.approx([0.05 * 9 / 7, 0.0, -0.07 * 9 / 7], abs=1e-6)
-    assert tables["0"]["correction_ui"] == pytest.approx([0.05 * 6 / 7, 0.0, -0.07 * 6 / 7], abs=1e-6)
-    assert tables["3"]["error_ui"] == tables["0"]["error_ui"] == [-0.1, 0.0, 0.1]
+    from benchlib import BenchError
+    response = {"strength": 3, "points": [(-0.1, 0.05), (0.0, 0.0), (0.1, -0.07)]}
+    tables = characterise.response_table(response, 3)
+    assert tables == {"3": {"error_ui": [-0.1, 0.0, 0.1], "correction_ui": [0.05, 0.0, -0.07]}}
+    with pytest.raises(BenchError):
+        characterise.response_table(response, 1)
+    with pytest.raises(BenchError):
+        characterise.response_table({"strength": 3, "points": [(0.1, 0.0), (0.1, 0.01), (0.2, 0.0)]}, 3)
 
 
 def test_band_and_free_frequencies_from_the_report():
@@ -394,28 +439,142 @@ def test_bypass_held_low_and_its_source_named():
 
 # TUNING TABLE
 
-def tuning_result(code):
-    table = {(5, 0): 3.6e9, (5, code): 4.0e9, (5, 511): 4.1e9, (4, code): 4.2e9, (6, code): 3.85e9,
-             (0, 256): 4.9e9, (12, 256): 3.0e9}
-    if code == 511:
-        table[5, 511] = 4.0e9
-    return {"band": 5, "code": code, "table": table}
+def line_frequency(band, trim=256):
+    # 200 ps plus 10 ps a band at mid-trim, and 12 % of trim range spread evenly
+    return 1 / (200e-12 + 10e-12 * band) * (1 + 0.12 * (trim - 256) / 511)
 
 
-def test_tuning_table_keeps_the_measured_points():
+def grid_table(bands, reverse=False):
+    table = {(band, trim): line_frequency(band, trim) for band in bands for trim in (0, 128, 256, 384, 511)}
+    return dict(reversed(list(table.items()))) if reverse else table
+
+
+def test_bands_to_run_from_the_probes():
     import characterise
-    trims, rows, measured = characterise.full_table(tuning_result(401))
-    assert trims == [0, 401, 511]
-    assert rows[5] == [3.6e9, 4.0e9, 4.1e9]
-    assert rows[4][1] == pytest.approx(4.2e9) and rows[6][1] == pytest.approx(3.85e9)
-    assert rows[4][0] / rows[4][1] == pytest.approx(3.6 / 4.0)
-    assert measured == [4, 5, 6]
-    assert rows[0][1] > rows[4][1] > rows[6][1] > rows[12][1] > rows[31][1]
+    probes = {(0, 256): line_frequency(0), (12, 256): line_frequency(12)}
+    # 4.28 GHz is band 3.4 and 2.98 GHz band 13.6 on the line, so bands 2 to 15 run
+    assert characterise.bands_to_run(probes) == list(range(2, 16))
+    assert characterise.bands_to_run(dict(reversed(list(probes.items())))) == list(range(2, 16))
 
 
-def test_tuning_table_at_a_trim_end_holds_the_end_once():
+def test_bands_to_run_needs_a_rising_period():
     import characterise
-    trims, rows, _ = characterise.full_table(tuning_result(511))
-    assert trims == [0, 511]
-    assert rows[5] == [3.6e9, 4.0e9]
-    assert all(len(row) == 2 for row in rows)
+    from benchlib import BenchError
+    with pytest.raises(BenchError):
+        characterise.bands_to_run({(0, 256): line_frequency(0)})
+    with pytest.raises(BenchError):
+        characterise.bands_to_run({(0, 256): line_frequency(12), (12, 256): line_frequency(0)})
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_bands_in_use_hold_a_neighbour_each_side(reverse):
+    import characterise
+    # 4.0 GHz is band 5 at mid-trim and 3.2 GHz band 11.25; the trim's 12 % reaches a band either way
+    table = grid_table(range(0, 20), reverse)
+    used = characterise.bands_in_use(table)
+    assert used[0] == 3 and used[-1] == 14
+    assert used == list(range(3, 15))
+
+
+def test_bands_in_use_from_a_garbled_grid_fails():
+    import characterise
+    from benchlib import BenchError
+    table = grid_table(range(0, 20))
+    del table[7, 384]
+    with pytest.raises(BenchError):
+        characterise.bands_in_use(table)
+    with pytest.raises(BenchError):
+        characterise.bands_in_use(grid_table(range(25, 32)))
+
+
+def test_centre_code_interpolates_the_grid():
+    import characterise
+    table = grid_table(range(0, 20))
+    band, code = characterise.centre_code(table)
+    assert band == 5
+    assert code == 256
+    # 3 % above band 5's middle lies nearer band 4's
+    target = line_frequency(5) * 1.03
+    band, code = characterise.centre_code(table, target=target)
+    assert band == 4 and code == round(256 + (target / line_frequency(4) - 1) / 0.12 * 511)
+    # a ring that can't reach the target sits at a trim end
+    assert characterise.centre_code(grid_table(range(8, 12)), target=4.0e9) == (8, 511)
+
+
+def test_centre_code_fails_on_a_trim_that_falls():
+    import characterise
+    from benchlib import BenchError
+    table = grid_table(range(0, 20))
+    table[5, 384] = table[5, 128]
+    with pytest.raises(BenchError):
+        characterise.centre_code(table)
+
+
+def test_tuning_table_keeps_the_grid_and_estimates_the_rest():
+    import characterise
+    table = grid_table(range(4, 15))
+    table[0, 256] = line_frequency(0)
+    table[20, 256] = line_frequency(20)
+    table[7, 511] *= 1.001
+    trims, rows, measured = characterise.full_table(table)
+    assert trims == [0, 128, 256, 384, 511]
+    assert measured == list(range(4, 15))
+    assert rows[7][4] == table[7, 511]
+    assert rows[0][2] == pytest.approx(line_frequency(0), rel=1e-9)
+    assert rows[2][2] == pytest.approx(line_frequency(2), rel=1e-9)
+    # bands past the last probe follow the line through the last two
+    assert rows[25][2] == pytest.approx(line_frequency(25), rel=1e-9)
+    assert rows[18][0] / rows[18][2] == pytest.approx(table[14, 0] / table[14, 256])
+    assert all(len(row) == 5 for row in rows)
+
+
+def test_tuning_table_whose_period_falls_fails():
+    import characterise
+    from benchlib import BenchError
+    table = grid_table(range(4, 15))
+    table[20, 256] = line_frequency(2)
+    with pytest.raises(BenchError):
+        characterise.full_table(table)
+
+
+# TYPICAL PARAMETER FILE
+
+def run_file(tmp_path, first_line, corner="tt"):
+    from tests.test_model_cases import SYNTHETIC
+    data = dict(SYNTHETIC, corner=corner, source=[first_line, "tuning: from the grid"])
+    path = tmp_path / "model_params.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_publish_names_the_command_and_the_commit(tmp_path):
+    import characterise
+    from model import Params
+    source = run_file(tmp_path, "Parameters written by the model bench at tt, commit abc1234.")
+    characterise.publish(source, tmp_path / "typical.json", "make params")
+    written = Params.load(tmp_path / "typical.json")
+    assert "`make params`" in written.source[0] and "commit abc1234" in written.source[0]
+    assert written.source[1:] == Params.load(source).source
+    assert written.delta_s == Params.load(source).delta_s
+
+
+@pytest.mark.parametrize("first_line, corner", [
+    ("Parameters written by the model bench at ss, commit abc1234.", "ss"),
+    ("Parameters written by the model bench at tt, commit abc1234 plus the changes in the work tree.", "tt"),
+    ("Parameters written by the model bench at tt, commit unknown.", "tt"),
+])
+def test_publish_refuses_another_corner_or_an_unnamed_commit(tmp_path, first_line, corner):
+    import characterise
+    from benchlib import BenchError
+    with pytest.raises(BenchError):
+        characterise.publish(run_file(tmp_path, first_line, corner), tmp_path / "typical.json", "make params")
+
+
+def test_publish_of_a_garbled_file_fails(tmp_path):
+    import characterise
+    from model import ParamsError
+    path = tmp_path / "model_params.json"
+    path.write_text("{")
+    with pytest.raises(ParamsError):
+        characterise.publish(path, tmp_path / "typical.json", "make params")
+    assert not (tmp_path / "typical.json").exists()
