@@ -51,7 +51,7 @@ model spacing refstop: deps
 	signoff sim $(SWEEPS) $@ --corner $(CORNER)
 
 # the typical parameter file from a model bench run at tt; a missed row still leaves its parameters
-PARAMS_RUN := $(BUILD)/signoff/sweeps.sim.model/spec/model/tt/model_params.json
+PARAMS_RUN := $(BUILD)/signoff/sumilo.sim.model/spec/model/tt/model_params.json
 params: deps
 	rm -f $(PARAMS_RUN)
 	-signoff sim $(SWEEPS) model --corner tt
