@@ -218,31 +218,37 @@ def bands_in_use(table, trims=GRID_TRIMS, low=OUTPUT_RANGE[0], high=OUTPUT_RANGE
 def grid(corner, bands, slope, intercept, name="grid"):
     """Free-running frequency of every band at every trim of the grid: a chained transient a trim, from its
     own operating point, that steps through the bands. A trim change moves the bias too slowly to chain."""
-    found = {}
-    for trim in GRID_TRIMS:
-        # the slowest trim sets the segments, so each holds 3.5 periods or more
-        slowest = [1 / ((slope * band + intercept) * (1 + TRIM_REACH)) for band in bands]
-        segments = [(0.1e-9 + segment(slowest[0], 3.5), [])]
-        segments += [(segment(frequency, 3.5), band_levels(band, corner.vdd))
-                     for band, frequency in zip(bands[1:], slowest[1:])]
+    # the slowest trim sets the segments, so each holds 3.5 periods or more
+    slowest = [1 / ((slope * band + intercept) * (1 + TRIM_REACH)) for band in bands]
+    segments = [(0.1e-9 + segment(slowest[0], 3.5), [])]
+    segments += [(segment(frequency, 3.5), band_levels(band, corner.vdd))
+                 for band, frequency in zip(bands[1:], slowest[1:])]
+
+    # the trims are independent runs, so they run side by side, one ngspice process each
+    def one(trim):
         frequency, _, _ = chained(corner, f"{name}_{trim}", bands[0], trim, segments)
-        found.update({(band, trim): value for band, value in zip(bands, frequency)})
+        return {(band, trim): value for band, value in zip(bands, frequency)}
+
+    found = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(GRID_TRIMS)) as pool:
+        for part in pool.map(one, GRID_TRIMS):
+            found.update(part)
     return found
 
 
-def tuning(corner, table):
+def tuning(corner, probes):
     """The grid over every band that 8 times a 400 to 500 MHz reference uses, and the band and trim code
-    nearest the target for the runs that follow."""
-    slope, intercept = period_line(table)
-    bands = bands_to_run(table)
-    table.update(grid(corner, bands, slope, intercept))
+    nearest the target for the runs that follow. The injection bench's probes place the grid's bands and
+    stay in the table only for the bands that the grid leaves out."""
+    slope, intercept = period_line(probes)
+    table = grid(corner, bands_to_run(probes), slope, intercept)
     missing = [band for band in bands_in_use(table) if (band, GRID_TRIMS[0]) not in table]
     if missing:
         table.update(grid(corner, missing, slope, intercept, "grid_more"))
         if [band for band in bands_in_use(table) if (band, GRID_TRIMS[0]) not in table]:
             raise BenchError("the bands in use run past the grid twice")
     band, code = centre_code(table)
-    return band, code, table
+    return band, code, {key: value for key, value in probes.items() if key[0] not in grid_bands(table)} | table
 
 
 def centre_code(table, target=TARGET):
@@ -794,8 +800,8 @@ def characterise(corner, report):
             raise
         pending.set_result(response["figures"])
         report(f"phase response done, {cpu_minutes():.1f} CPU-minutes so far")
-        band, table = probed_bands(response["text"])
-        band, code, table = tuning(corner, table)
+        _, probes = probed_bands(response["text"])
+        band, code, table = tuning(corner, probes)
         report(f"tuning done over bands {' '.join(str(one) for one in grid_bands(table))}, "
                f"{cpu_minutes():.1f} CPU-minutes so far")
 

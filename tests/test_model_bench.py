@@ -476,6 +476,24 @@ def test_bands_in_use_hold_a_neighbour_each_side(reverse):
     assert used == list(range(3, 15))
 
 
+def test_probes_stay_only_for_bands_outside_the_grid(monkeypatch):
+    import characterise
+    probes = {(0, 256): line_frequency(0) * 0.995, (12, 256): line_frequency(12) * 0.995}
+    runs = []
+
+    def grid(corner, bands, slope, intercept, name="grid"):
+        runs.append(list(bands))
+        return grid_table(bands)
+
+    monkeypatch.setattr(characterise, "grid", grid)
+    band, code, table = characterise.tuning(None, probes)
+    assert runs == [list(range(2, 16))]
+    assert (band, code) == (5, 256)
+    assert table[0, 256] == probes[0, 256]
+    assert table[12, 256] == line_frequency(12)
+    assert characterise.grid_bands(table) == list(range(2, 16))
+
+
 def test_bands_in_use_from_a_garbled_grid_fails():
     import characterise
     from benchlib import BenchError
