@@ -1,17 +1,18 @@
 # Loop model
 
-The model in `model/` steps the loop one reference period at a time, from rising edge n to rising edge n+1, and inside each period it places every ring edge, divider edge and sample. It is the plant around which the logic's cocotb bench closes its loops, and it gives the rows that the specification assigns to the model. Its parameters come from block simulations at one corner, written by the model bench (on branch `model-bench`, not yet in the signed-off runs), or from `tests/cases/model_params_tt.json`, which holds figures taken from the schematic runs named in the notes and the README, with estimates where no run gives one (its `source` field names each).
+The model in `model/` steps the loop one reference period at a time, from rising edge n to rising edge n+1, and inside each period it places every ring edge, divider edge and sample. It is the plant around which the logic's cocotb bench closes its loops, and it gives the rows that the specification assigns to the model. Its parameters come from block simulations at one corner, written by the model bench (`benches/characterise.py`, `make model CORNER=...`). `make params` runs that bench at tt and writes its parameters to `tests/cases/model_params_tt.json`, whose first `source` line names the command and the commit of the run.
 
 ## Equations
 
 The ring runs at T(band, trim) from the tuning table, with the trim taken through the starving-bias filter. Its phase error e is counted in UI against the lock point of each rising edge (positive means the ring is early, so fast). With the ideal period T0 = Tref/8 and a free-running error eps = T0/T - 1:
 
-- Injection at a rising edge whose inj_en was set in the cycle before: e becomes e - P_s(e), with P_s the phase response of strength s, read periodically in e.
+- Injection at a rising edge whose inj_en was set in the cycle before: e becomes e - P_s(e), with P_s the phase response measured at strength s, read periodically in e. A strength with no measured response stops the model with an error.
 - Free run to the next rising edge: e grows by Tref/T - 8, which is 8 eps.
 - Lock: P(e) = 8 eps, so the lock range is the smaller peak of P over 8, and near the lock point e = 8 eps / beta.
 - Sampled error at the falling edge, four ring cycles after the injection: e_s = e - P(e) + 4 eps, which near the lock point is G eps with G = 4 (2/beta - 1).
-- bb_sample is 1 when e_s T0 > delta + sample_delay x step - duty error, so tracking holds eps at delta / (G T0).
-- Bias: a first-order lag from the trim code to the trim that the ring sees, with a time constant of 1/(2 pi 3 MHz), or with bypass high one that settles a full-scale step to one code within 8 reference cycles.
+- Sampler offset at delay code c: delta + (c - c_delta) step - duty error, where delta was measured at code c_delta and step is the measured change of delta for one code up. A larger code delays the decision, so step is negative.
+- bb_sample is 1 when e_s T0 is above the offset, so tracking holds eps at offset / (G T0).
+- Bias: a first-order lag from the trim code to the trim that the ring sees, through the measured pole, or with bypass high one that settles a full-scale step to one code within the measured number of reference cycles.
 - Noise: every ring cycle carries white period jitter sigma_c, with sigma_c^2 = L(1 MHz) (1 MHz)^2 / f0^3 from the white-FM level. Flicker FM and the starving bias's FM noise change the period once a reference cycle, the flicker from 13 first-order sources between 100 Hz and 100 MHz and the bias through its own pole. The injector's jitter moves the injection instant and the sampler's the decision instant.
 
 The divider is a Johnson count stepped by every ring edge. div_rst high at a falling edge sets the count so that q0 rises on the ring edge nearest the measured instant (the fourth ring edge after the injection). The monitor counter counts ring edges while the window is open, and the window opens and closes at the falling edge. cnt_clr holds the count at zero.
@@ -27,58 +28,69 @@ The divider is a Johnson count stepped by every ring edge. div_rst high at a fal
 | ALIGNED_STATE | 0b1110: q1 to q3 high and q0 about to rise. A divider k = 1 to 7 ring cycles ahead reads 1111, 1101, 1001, 0001, 0000, 0010 and 0110 |
 | delta | the divider edge of a ring at its lock point minus the sampler's decision, so a negative delta holds the ring slow |
 | duty error | reference high time minus half a period, so a late falling edge lowers the sampler offset |
-| sample_delay | delays the sampled bit, so each code raises the offset by one step (0.6 ps at tt) |
+| sample_delay | delays the decision, so each code up lowers the offset by the magnitude of the step; `Controls` starts at the logic's reset code 8 |
 | div8_edges | times of q0's rising edges caused by the ring edges of the period, from rising edge n, divider delay included |
 
 The ring starts cold. After bias_en rises it starts at the first rising edge that comes 50 ns or more later, at a random phase, with the trim settled at its code. bias_en low stops it at once, and the divider then holds its count. `Loop.preset(controls, phase_error_ui, divider_offset)` starts a warm ring instead, with the divider aligned or offset by whole ring cycles. `Loop.gap(duration_s, controls)` lets the ring run free between the last rising edge and the returning one. The next injection then pulls the ring to the nearest lock point, so a gap that is not a whole number of reference periods leaves the divider misaligned.
 
 ## Parameters
 
-Every field is required, and `Params.load` fails on a missing, extra or garbled one. The ring's white level follows from the timing diffusion D of the impulse-sensitivity analysis (s^2 of jitter a second) as L(1 MHz) = f0^2 D / (1 MHz)^2, and the flicker corner is the offset where the flicker FM equals it. The tt values come from `tests/cases/model_params_tt.json`, whose `source` field names the run behind each. "Estimate" marks a value that no run gives yet.
+Every field is required, and `Params.load` fails on a missing, extra or garbled one. The ring's white level follows from the timing diffusion D of the impulse-sensitivity analysis (s^2 of jitter a second) as L(1 MHz) = f0^2 D / (1 MHz)^2, and the flicker corner is the offset where the flicker FM equals it. The model bench measures them as follows.
+
+- Tuning: every band that 8 times a 400 to 500 MHz reference uses, with a neighbour on each side, at trims 0, 128, 256, 384 and 511. Each trim is one transient from its own operating point at 2 ps a step (125 steps a period at 4 GHz), stopped after each band's segment, its band sources changed and resumed. The frequency is read over the last two periods of each segment. Bands outside the grid are estimates on the period's straight line over the band code.
+- Injection: P(e), beta, Pmax and the pulse width from the injection bench at the strength that the logic applies after reset (3), with no scaling to other strengths. The response holds eight points over the period and two at 0.04 UI either side of the stable point.
+- delta: the loop bench's own delta (the sampled lead G eps T0 less the sampler's margin), in the whole transistor loop settled by `benches/loop.py`'s functions at the logic's strength and delay code, averaged over its measured cycles. It runs beside the block runs in its own folder.
+- Delay step: the sampler alone, its clock delay from refb at codes 0, 8 and 15, from the lowest to the highest code, with its sign turned.
+- Noise: as the note on the model bench's method describes.
+
+The tt values, from `make params` (model bench at tt, commit 95edbe9, schematic):
 
 | Field | Meaning | tt |
 |---|---|---|
-| tuning.frequency_hz | frequency over band (rows) and trim (columns) | 4.008 GHz at band 8 and trim 263 (schematic), the rest a straight-line estimate |
-| trim LSB | derived from the table | 0.0065 % (schematic, ring bench trim range of 3.3 %) |
-| band step near 4 GHz | derived from the table | 4.8 to 5.2 % (estimate) |
-| injection.response | P(e) for strengths 0 to 3 | tanh shapes through the peaks (estimate) |
-| injection.pmax_ui | smaller peak at full strength | 0.051 UI (schematic) |
-| injection.beta | slope of P at the lock point, full strength | 0.3 (estimate from the in-loop range of 0.2 to 0.4) |
-| injection.pulse_width_s | pulse width in the loop | 103 ps (schematic) |
-| timing.lock_point_s | ring edge after the reference's rising edge, in lock | 29.3 ps (schematic) |
-| timing.divider_delay_s | ring edge to q0 | 25.76 ps (schematic) |
-| timing.delta_s | sampler offset at sample_delay 0 | -17.2 ps (schematic loop bench) |
-| timing.sample_delay_step_s | sample_delay step | 0.6 ps (estimate) |
-| timing.duty_error_s | reference duty error | 0 |
-| bias.pole_hz, bypass_settle_cycles, start_s | starving-bias filter and start | 3 MHz, 8 cycles, 50 ns (estimates) |
-| noise.ring_white_dbc, ring_flicker_corner_hz | ring white FM at 1 MHz from f0, flicker corner | -88 dBc/Hz at 4 GHz, 1 MHz (estimates) |
-| noise.bias_dbc | starving-bias FM at 1 MHz before the pole | -84.1 dBc/Hz (estimate) |
-| noise.buffer_rms_s, injector_rms_s, sampler_rms_s | white jitter per edge, injection and sample | 0.2, 0.2 and 0.3 ps (estimates) |
+| tuning.frequency_hz | frequency over band (rows) and trim (columns 0, 128, 256, 384, 511) | bands 4 to 18 measured, 4.010 GHz at band 7 and trim 148 (schematic); the other bands estimates |
+| trim LSB | derived from the table | 0.0265 % mean in band 7, about 0.041 % at the bottom of the trim and 0.013 % at the top (schematic) |
+| injection.response | P(e) at the measured strength | strength 3 only, ten points (schematic) |
+| injection.pmax_ui, beta | smaller peak and slope at the lock point, strength 3 | 0.0536 UI, 0.352 (schematic) |
+| injection.pulse_width_s | steady pulse on a train of edges | 114.3 ps (schematic) |
+| timing.lock_point_s | ring edge after the reference's rising edge, in lock | 44.5 ps (schematic) |
+| timing.divider_delay_s | ring edge to q0 | 31.9 ps (schematic) |
+| timing.delta_s, delta_code | delta in the settled loop and the code it was taken at | +1.92 ps at code 8 (schematic) |
+| timing.sample_delay_step_s | change of delta for one code up | -0.59 ps (schematic) |
+| timing.duty_error_s | reference duty error | 0, and the rows apply 1 ps of either sign |
+| bias.pole_hz, bypass_settle_cycles, start_s | starving-bias filter and start | 2.67 MHz, 7.9 cycles (estimate from the pole), 50 ns (estimate) |
+| noise.ring_white_dbc, ring_flicker_corner_hz | ring white FM at 1 MHz from f0, flicker corner | -85.1 dBc/Hz at 4.01 GHz, 94 kHz (estimates from ISF and .noise) |
+| noise.bias_dbc | starving-bias FM at 1 MHz before the pole | -71.7 dBc/Hz (estimate from .noise) |
+| noise.buffer_rms_s, injector_rms_s, sampler_rms_s | jitter per edge, injection and sample | 36 fs and 349 fs (estimates from ISF and .noise), injector 0.2 ps (estimate, not run) |
 
 ## Rows
 
-`model/rows.py` computes each row from a Params set.
+`model/rows.py` computes each row from a Params set, at the logic's delay code.
 
-- `rj_rms_ps` integrates the time-error spectrum of every source from 10 kHz to 250 MHz at 8 fref. The ring's white and flicker FM and the starving bias pass the injection's high-pass, whose corner is beta fref / (2 pi). The injector's jitter passes its low-pass, and the buffers add a white floor. The sampler reaches the output only through the trim, and we take its part as half the lock-point step of one code, 4 LSB / beta UI. It is an estimate, and `rj_parts_ps` gives the parts by source for `plot_phase_noise`.
+- `rj_rms_ps` integrates the time-error spectrum of every source from 10 kHz to 250 MHz at 8 fref. The ring's white and flicker FM and the starving bias pass the injection's high-pass, whose corner is beta fref / (2 pi). The injector's jitter passes its low-pass, and the buffers add a white floor. It is an estimate, and `rj_parts_ps` gives the parts by source for `plot_phase_noise`.
+- The sampler reaches the output only through the trim. `sampler_part_s` runs the tracked loop for 2^17 reference cycles with the sampler as its only noise and again with no noise, and takes the in-band power of the ring edge's wander against its lock point in the first, less that in the second. The noiseless loop's wander is the trim's dither between two codes, which is deterministic and belongs to dj, so a sampler whose noise is small against that dither adds nothing. The wander is taken at the reference edge, before the injection, which overstates the output's by up to beta/2.
 - `tracking_bw_mhz` steps the reference by a quarter of the sampled jitter's worth of frequency, in lock with the behavioural accumulator (9 integer and 9 fraction bits, as the logic's tracking accumulator). It runs a stepped and an unstepped copy of each seed with the same noise, and the bandwidth is 1/(2 pi tau), with tau the time that their mean difference takes to reach 63 % of the needed trim change.
 - `freq_hold_pct` is the largest free-running error over 4 seeds of 4000 tracked cycles at either sign of a 1 ps duty error.
 - `step_response` takes a +0.5 % reference step from the tracked lock without noise and gives the change of the sampled error 10 cycles later, the figure that the loop bench compares with the transistors.
 
-Figures of the model at tt with the estimated parameters above, from the functions' defaults on `tests/cases/model_params_tt.json` at a 500 MHz reference (commit d47f656 plus the changes in this clone):
+The rows at tt, printed by the same run (model bench at tt, commit 95edbe9, model on the parameters above):
 
 | Row | Specification | Model, tt |
 |---|---|---|
-| random jitter, an estimate | at most 4 ps (3 ps stretch) | 0.73 ps |
-| tracking bandwidth | at most 1 MHz | 0.061 MHz (0.05 to 0.06 MHz over runs of 16 and 32 seeds) |
-| frequency hold | at most 0.1 % | 0.30 %, not met (0.16 % at sample_delay 15) |
-| step response, change 10 cycles after the step | within 20 % of the transistors | -46.5 ps, and the ring slips later |
+| random jitter, an estimate | at most 4 ps (3 ps stretch) | 1.25 ps |
+| cold start, worst of 400 and 500 MHz, with the logic | at most 4 us | 2.16 us |
+| tracking bandwidth | at most 1 MHz | 0.150 MHz |
+| frequency hold | at most 0.1 % | 0.083 % |
+| monitor latency | at most 1 window | 1 |
+| monitor false flags | 0 | 0 |
+| step response, change 10 cycles after the step | within 20 % of the transistors | -26.1 ps |
 
-The random jitter splits into 0.56 ps from the ring's white noise, 0.26 ps flicker, 0.30 ps starving bias, 0.07 ps buffers, 0.08 ps injector and 0.22 ps sampler. It is 0.85 ps at 400 MHz, where the injection bandwidth is narrower. The acquisition gear (g = 5) measures 1.7 MHz by the same method. The frequency hold and the step follow from delta, which holds the ring 0.30 % slow, as the note on the step after the sampler offset describes.
+The random jitter splits into 1.02 ps of starving bias, 0.72 ps of ring white FM, 0.10 ps of ring flicker, 0.11 ps through the sampler, 0.08 ps of injector and 0.01 ps of buffers. The frequency hold now meets its row because delta is +1.92 ps at the logic's code, but its margin (0.017 %) is less than the pull-in that the settled loop still had to go, and ss and ff have not run.
 
 ## Limits
 
-- The phase response is one table a strength, so the dead zone and the pulse-width effects of the review's finding 14 are only as good as the table.
+- The phase response is one table, at the logic's strength, so the dead zone and the pulse-width effects are only as good as its ten points. A register write of another strength stops the model.
 - The trim reaches the ring through one pole. Band changes act at once.
+- delta is taken from one settled loop at 500 MHz and at one preset, and the model holds it at every reference frequency.
 - The cold start is a fixed delay and a random phase, not the bias's own start-up.
 - The monitor is the counter alone, with no synchroniser timing.
 - Reference noise is not modelled, so the reference is ideal in every row.
