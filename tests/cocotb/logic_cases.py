@@ -520,12 +520,12 @@ async def registers(dut, record):
     await expect(THRESHOLD, 0x5C, "threshold after a write")
     await loop.write(GAINS, 0x84)
     await expect(GAINS, 0x84, "gains after a write")
-    await loop.write(CONTROL, 0x21)
-    await expect(CONTROL, 0x21, "control after a write")
-    record.check(loop.outputs["inj_strength"] == 2, f"inj_strength {loop.outputs['inj_strength']} after a write")
+    await loop.write(CONTROL, 0x39)
+    await expect(CONTROL, 0x39, "control after a write")
+    record.check(loop.outputs["bypass"] == 1, "bypass low under the bypass override")
     await loop.write(0x0C, 0xFF)
     await expect(0x0C, 0x00, "an unused address")
-    await expect(CONTROL, 0x21, "control after a write to an unused address")
+    await expect(CONTROL, 0x39, "control after a write to an unused address")
 
     # band and trim overrides
     await loop.write(BAND, 20)
@@ -544,6 +544,12 @@ async def registers(dut, record):
     record.check(loop.outputs["bias_en"] == 0, "bias on while disabled")
     record.check(loop.outputs["lock"] == 0 and loop.outputs["inj_en"] == 0, "lock or injection while disabled")
     record.check(state(loop) == STATES.index("reset"), f"state {STATES[state(loop)]} while disabled")
+
+    # The model has a phase response only at the strength that the logic applies, so the strength field
+    # is written while the injection is off.
+    await loop.write(CONTROL, 0x20)
+    await expect(CONTROL, 0x20, "control with another strength")
+    record.check(loop.outputs["inj_strength"] == 2, f"inj_strength {loop.outputs['inj_strength']} after a write")
 
     # reset restores every register
     await loop.reset()
