@@ -351,7 +351,7 @@ def deck(header, netlist, band, strength, inject, ref_edge, stop, step, measures
              ".include %s" % netlist,
              "",
              "* LOADS",
-             "* refb drives the sampler clock and one logic clock input",
+             "* refb drives the logic clock inputs and srefb the sampler clock",
              ".subckt bench_clock_load a vdd vss",
              "Nn y a vss vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} "
              "psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}",
@@ -367,8 +367,9 @@ def deck(header, netlist, band, strength, inject, ref_edge, stop, step, measures
               "Vbypass bypass 0 0",
               "Xbias bias_en bypass %s vtn vtp vdd 0 bias" % trim_ports,
               "Xring %s %s vtn vtp vdd 0 ring" % (ring_ports, band_ports),
-              "Xinj ref inj_en str0 str1 %s vtn vtp %s refb vddinj 0 injector" % (band_ports, ring_ports),
-              "Xrefload refb vdd 0 bench_clock_load"]
+              "Xinj ref inj_en str0 str1 %s vtn vtp %s refb srefb vddinj 0 injector" % (band_ports, ring_ports),
+              "Xrefload refb vdd 0 bench_clock_load",
+              "Xsrefload srefb vdd 0 bench_clock_load"]
     for index, node in enumerate(PHASE_NODES):
         lines.append("Xbuf%d %s ph%d aux%d vdd 0 phase_buffer" % (index, node, index, index))
         lines.append("Cph%d ph%d 0 3f" % (index, index))

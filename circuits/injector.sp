@@ -104,10 +104,11 @@ Cwnode node vss {cwire}
 * Nine of the ring's own stages in a chain, each node loaded like a ring node. The pulse starts at the
 * first stage's output and ends at the ninth's, so its width is eight stage delays, half a period at the
 * ring's own band and bias. The first stage only reshapes the buffered reference edge.
-.subckt injector_replica inp inn startn endn band0 band1 band2 band3 band4 vtn vtp vdd vss
+* The second stage's p node carries the reference one stage later again for the sample clock.
+.subckt injector_replica inp inn startn samplep endn band0 band1 band2 band3 band4 vtn vtp vdd vss
 Xs1 inp inn ap startn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
-Xs2 ap startn bp bn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
-Xs3 bp bn cp cn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
+Xs2 ap startn samplep bn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
+Xs3 samplep bn cp cn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
 Xs4 cp cn dp dn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
 Xs5 dp dn ep en band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
 Xs6 ep en fp fn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
@@ -116,7 +117,7 @@ Xs8 gp gn hp hn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
 Xs9 hp hn endp endn band0 band1 band2 band3 band4 vtn vtp vdd vss ring_stage
 Xlap ap vdd vss injector_node_load
 Xlstartn startn vdd vss injector_tap_load
-Xlbp bp vdd vss injector_node_load
+Xlsamplep samplep vdd vss injector_tap_load
 Xlbn bn vdd vss injector_node_load
 Xlcp cp vdd vss injector_node_load
 Xlcn cn vdd vss injector_node_load
@@ -141,7 +142,7 @@ Cwnextn nextn vss {cwire}
 .ends
 
 * INJECTOR
-.subckt injector ref inj_en str0 str1 band0 band1 band2 band3 band4 vtn vtp p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 refb vdd vss
+.subckt injector ref inj_en str0 str1 band0 band1 band2 band3 band4 vtn vtp p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 refb srefb vdd vss
 
 * REFERENCE BUFFER
 Xbin ref refn vdd vss injector_inv nfin=12 $ sharp edge into the replica drivers
@@ -151,7 +152,7 @@ Xbrn rrepx rrepn vdd vss injector_inv nfin=8 $ first replica stage, 56 gate fins
 
 * PULSE REPLICA
 * Same band code and trim bias as the ring, so the pulse stays at half a period.
-Xrep rrep rrepn startn endn band0 band1 band2 band3 band4 vtn vtp vdd vss injector_replica
+Xrep rrep rrepn startn samplep endn band0 band1 band2 band3 band4 vtn vtp vdd vss injector_replica
 
 * START AND END PATHS
 * Both pulse edges leave the replica on a rising n node through a 20-fin inverter and pass 8-fin
@@ -165,7 +166,14 @@ Xbclk clkb rclk vdd vss injector_inv nfin=8 $ pulse gate and latch clocks
 * pulse by about 4 ps at tt. The end path takes one more inverter, which also sets its polarity.
 Xdla endb ende vdd vss injector_inv nfin=8 $ loads endb as the clock driver loads clkb
 Xbend ende ends vdd vss injector_inv nfin=8 $ same as the clock driver
-Xbout clkb refb vdd vss injector_inv nfin=8 $ sampler clock and one logic clock input
+Xbout clkb refb vdd vss injector_inv nfin=8 $ logic clock, divider and monitor retiming
+* SAMPLE CLOCK
+* The sample clock leaves the chain one stage after the pulse start. In lock the ring's injected node
+* rises 10 to 13 ps after the pull-up gate falls (injection bench, every corner), and one more stage
+* of the ring's own delay makes that up in the sampler's clock at every band and reference frequency.
+Xsqs samplep sclkb vdd vss injector_inv nfin=20 $ as a phase buffer input on the tap
+Xsout sclkb srefb vdd vss injector_inv nfin=8 $ as the refb driver
+Xsdum sclkb sdum vdd vss injector_inv nfin=6 $ matches the latch clkb inputs on clkb
 Xdrefb endb drefb vdd vss injector_inv nfin=8 $ matches the refb driver on clkb
 Xdclkb endb dclkb vdd vss injector_inv nfin=6 $ matches the latch clkb inputs
 Xdrclk ends drclk vdd vss injector_inv nfin=6 $ matches the latch clk inputs
@@ -238,6 +246,8 @@ Cwendn endn vss {cwire}
 Cwclkb clkb vss {cwire}
 Cwendb endb vss {cwire}
 Cwrclk rclk vss {cwire}
+Cwsclkb sclkb vss {cwire}
+Cwsdum sdum vss {cwire}
 Cwende ende vss {cwire}
 Cwends ends vss {cwire}
 Cwdrefb drefb vss {cwire}

@@ -5,7 +5,7 @@
 * BIAS AND RING
 Xbias bias_en bypass trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vtn vtp vdd vss bias
 Xring p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 band0 band1 band2 band3 band4 vtn vtp vdd vss ring
-Xinjector ref inj_en str0 str1 band0 band1 band2 band3 band4 vtn vtp p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 refb vdd vss injector
+Xinjector ref inj_en str0 str1 band0 band1 band2 band3 band4 vtn vtp p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 refb srefb vdd vss injector
 
 * PHASE BUFFERS
 * ph[k] rises at k/16 of the period; the ring's nodes alternate between the two rails
@@ -29,7 +29,7 @@ Xbuffer15 n7 ph15 aux15 vdd vss phase_buffer
 * DIVIDER, SAMPLER, MONITOR
 * aux0 carries the injected phase; div_rst and cnt_en are retimed on refb inside the blocks
 Xdiv8 aux0 refb div_rst div0 copy0 copy1 copy2 copy3 vdd vss div8
-Xsampler refb div0 copy0 copy1 copy2 copy3 dly0 dly1 dly2 dly3 bb_sample div_state0 div_state1 div_state2 div_state3 vdd vss sampler
+Xsampler srefb div0 copy0 copy1 copy2 copy3 dly0 dly1 dly2 dly3 bb_sample div_state0 div_state1 div_state2 div_state3 vdd vss sampler
 * the monitor counts aux2 and synchronises its enable on aux10, half a period away
 Xclock2 aux2 clock2 vdd vss div8_clock_buffer
 Xclock10 aux10 clock10 vdd vss div8_clock_buffer
@@ -54,6 +54,7 @@ Xtap15 aux15 vdd vss tap_load
 * LOCAL WIRES
 Cwvtn vtn vss {cwire}
 Cwvtp vtp vss {cwire}
+Cwsrefb srefb vss {cwire}
 Cwaux0 aux0 vss {cwire}
 Cwaux1 aux1 vss {cwire}
 Cwaux2 aux2 vss {cwire}
