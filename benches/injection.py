@@ -376,7 +376,9 @@ def deck(header, netlist, band, strength, inject, ref_edge, stop, step, measures
         lines.append("Cwph%d ph%d 0 {cwire}" % (index, index))
         lines.append("Caux%d aux%d 0 0.5f" % (index, index))  # one TSPC clock input
     lines += [""] + (initial_lines() if initial is None else initial)
-    lines += [".options method=trap",
+    # 1 GOhm from every node: at ff the operating point with the sample-clock tap found no solution by
+    # gmin or source stepping, and 0.7 nA a node moves no edge that the bench measures
+    lines += [".options method=trap rshunt=1e9",
               "",
               ".control",
               "set num_threads=1",

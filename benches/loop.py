@@ -215,7 +215,8 @@ def loop_deck(corner, band, code, strength, first_edge, model, start, control, c
     vdd = corner.vdd
     period = 1 / REFERENCE
     width = period / 2 + duty - EDGE
-    lines = [corner.preamble("closed loop"), ".options method=trap",
+    # 1 GOhm from every node, as in the injection bench, for the operating point at ff
+    lines = [corner.preamble("closed loop"), ".options method=trap rshunt=1e9",
              "* IP SUPPLY AND BENCH LOGIC SUPPLY",
              "Vdd vdd 0 {vdd}", "Vlogic vddl 0 {vdd}",
              "* REFERENCE",
