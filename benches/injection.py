@@ -351,7 +351,7 @@ def deck(header, netlist, band, strength, inject, ref_edge, stop, step, measures
              ".include %s" % netlist,
              "",
              "* LOADS",
-             "* refb drives the sampler clock and one logic clock input",
+             "* refb drives the logic clock inputs and srefb the sampler clock",
              ".subckt bench_clock_load a vdd vss",
              "Nn y a vss vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} "
              "psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)}",
@@ -367,15 +367,18 @@ def deck(header, netlist, band, strength, inject, ref_edge, stop, step, measures
               "Vbypass bypass 0 0",
               "Xbias bias_en bypass %s vtn vtp vdd 0 bias" % trim_ports,
               "Xring %s %s vtn vtp vdd 0 ring" % (ring_ports, band_ports),
-              "Xinj ref inj_en str0 str1 %s vtn vtp %s refb vddinj 0 injector" % (band_ports, ring_ports),
-              "Xrefload refb vdd 0 bench_clock_load"]
+              "Xinj ref inj_en str0 str1 %s vtn vtp %s refb srefb vddinj 0 injector" % (band_ports, ring_ports),
+              "Xrefload refb vdd 0 bench_clock_load",
+              "Xsrefload srefb vdd 0 bench_clock_load"]
     for index, node in enumerate(PHASE_NODES):
         lines.append("Xbuf%d %s ph%d aux%d vdd 0 phase_buffer" % (index, node, index, index))
         lines.append("Cph%d ph%d 0 3f" % (index, index))
         lines.append("Cwph%d ph%d 0 {cwire}" % (index, index))
         lines.append("Caux%d aux%d 0 0.5f" % (index, index))  # one TSPC clock input
     lines += [""] + (initial_lines() if initial is None else initial)
-    lines += [".options method=trap",
+    # 1 GOhm from every node: at ff the operating point with the sample-clock tap found no solution by
+    # gmin or source stepping, and 0.7 nA a node moves no edge that the bench measures
+    lines += [".options method=trap rshunt=1e9",
               "",
               ".control",
               "set num_threads=1",
