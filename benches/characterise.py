@@ -882,13 +882,13 @@ def settled_loop(corner, pending):
     text = run_ngspice(loop.loop_deck(own, band, code, strength, first_edge, model, start, control), folder, "loop")
     if ["loop", "done"] not in echoed(text, "point"):
         raise BenchError("closed-loop run did not finish")
-    trace = [[float(value) for value in row[:3]] for row in echoed(text, "settle")]
-    figures = loop.settled_figures(own, "loop", balance)
-    sign_right = bool(np.all(figures["reads"] == int(preset_frequency > loop.target())))
-    slope = loop.loop_slope(trace)
+    trace, settled_at, _ = loop.settle_of_run(text)
+    figures = loop.settled_figures(own, "loop", balance, settled_at)
+    locked = loop.lock_verdict(settled_at, figures["counts"], figures["reads"], preset_frequency > loop.target())
+    slope = loop.loop_slope(trace["lag"])
     gain = loop.loop_gain(slope, response["beta"])
     delta = loop_delta(gain, preset_frequency / loop.target() - 1, figures["margin"])
-    return {"locked": bool(figures["locked"]) and sign_right, "band": band, "code": code, "cycles": len(trace),
+    return {"locked": bool(locked), "band": band, "code": code, "cycles": len(trace["lag"]),
             "delta_by_cycle_s": [float(value) for value in delta], "gain": gain, "slope": slope,
             "movement_s": float(figures["movement"]), "sample_delay": loop.sample_delay(own)}
 

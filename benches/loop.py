@@ -25,6 +25,7 @@ CYCLES = 36  # cap on the reference cycles run before the settle rule holds; 41 
 MEASURE_CYCLES = 4
 SETTLE_LEFT = 0.1e-12  # movement still to come at which the phase counts as settled
 RATIO_MOVES = 4  # moves whose median size ratio gives r
+STEADY_SPREAD = 5e-15  # moves that agree this closely are a steady drift, not a pull-in
 WARM_UP = 0.4e-9
 FREE_RUN = 1.0e-9
 ALIGN_CYCLE = 1
@@ -301,11 +302,12 @@ def settle_control(corner, first_edge, probes, cap=CYCLES, monitor=True, name="l
     # A measure keeps seven digits, 10 fs at 30 ns, which is as coarse as the last moves. The lag is
     # therefore measured as one interval, and echoed in whole femtoseconds and a fraction.
     sizes = [f"size{index}" for index in range(RATIO_MOVES)]
+    signed = [f"signed{index}" for index in range(RATIO_MOVES)]
     ratios = [f"ratio{index}" for index in range(1, RATIO_MOVES)]
     lines = [
         f"let mark = {first_edge - 0.25 * period:.6e}",
         "let cycle = 0", "let lag = 0", "let move = 0", "let moves = 0", "let left = 1", "let settled = -1",
-        "let window = 0", *[f"let {size} = 0" for size in sizes],
+        "let window = 0", *[f"let {size} = 0" for size in sizes + signed],
         f"stop when time > {first_edge + 0.3 * period:.6e}",
         "save " + " ".join(probes),
         f"tran {STEP} {first_edge + (cap + MEASURE_CYCLES + 3) * period:.6e} 0 {STEP}",
@@ -322,6 +324,8 @@ def settle_control(corner, first_edge, probes, cap=CYCLES, monitor=True, name="l
         "    end",
         *[f"    let {older} = {newer}" for older, newer in zip(sizes[:-1], sizes[1:])],
         f"    let {sizes[-1]} = abs(move)",
+        *[f"    let {older} = {newer}" for older, newer in zip(signed[:-1], signed[1:])],
+        f"    let {signed[-1]} = move",
         "    let moves = moves + 1",
         "  end",
         "  let lag = now",
@@ -347,6 +351,15 @@ def settle_control(corner, first_edge, probes, cap=CYCLES, monitor=True, name="l
         f"      let left = {sizes[-1]} * ratio / (1 - ratio)",
         "    else",
         "      let left = 1",
+        "    end",
+        "    let lowest = " + signed[0], "    let highest = " + signed[0]]
+    for move in signed[1:]:
+        lines += [f"    if {move} lt lowest", f"      let lowest = {move}", "    end",
+                  f"    if {move} gt highest", f"      let highest = {move}", "    end"]
+    # a steady drift, as measure.steady_drift
+    lines += [
+        f"    if highest - lowest lt {STEADY_SPREAD:.6e} and lowest gt {-SETTLE_LEFT:.6e} and highest lt {SETTLE_LEFT:.6e}",
+        "      let left = 0",
         "    end",
         "  end",
         "  let whole = floor(lag * 1e15)",
@@ -431,6 +444,8 @@ def settle_point(trace, reference_period, ring_period, limit=SETTLE_LEFT, count=
     left = np.inf
     for cycle in range(1, cycles.size):
         left = measure.remaining_movement(moves[:cycle], count)
+        if measure.steady_drift(moves[:cycle], count, STEADY_SPREAD, limit):
+            return cycle, 0.0
         if left < limit:
             return cycle, left
     return None, left

@@ -222,3 +222,165 @@ stands in ``signoff/pending``.
      - moderate
      - A known-answer case for each slip, with unequal values in both orders.
      - ``tests/test_slips.py``, ``tests/test_ring_figures.py``
+
+Review of the repairs
+---------------------
+
+The repairs, the logic and the model were read again after they landed, with a whole ``.ci/run`` in a
+fresh clone (commit c96318d) and cases run against what had landed (third section of the design
+review). The figures in the last column are from the runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 30 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 25
+     - Nine rows and dj have figures only from make targets at tt, so ss and ff are never judged.
+     - serious
+     - Every bench that prints a row runs in ``signoff/sumilo.toml`` at every corner.
+     - rows ``rj``, ``cold_start``, ``tracking_bw``, ``freq_hold``, ``monitor_latency``, ``monitor_false``,
+       ``phase_spacing``, ``refstop_pulse``, ``step_agreement`` and ``dj`` stay in ``signoff/pending``; the
+       model, spacing and reference-stop benches still run from make (``signoff/sweeps.toml``)
+   * - 26
+     - The loop bench judged the loop at a delay code and strength chosen per corner, which the logic
+       never applies.
+     - serious
+     - Benches read the strength (3) and the sample delay code from the RTL's reset values through
+       ``benches/settings.py``; the delay code resets to mid-code 8. No bench keeps a per-corner
+       register table.
+     - ``tests/test_settings.py`` (known answer, garbled RTL fails); the loop bench prints ``strength`` and
+       ``sample_delay`` at every corner
+   * - 27
+     - The sampler's offset follows the injector's lock point, not its replica, so delta reads +14.5,
+       -8.4 and +1.4 ps over the corners and holds the ring 0.14 to 0.20 % off 8 fref; the model adds
+       the delay code with the wrong sign.
+     - serious
+     - Both edges of the pulse come from one chain of the ring's own stage, eight stages apart, so the
+       pulse is half a period at every corner (0.507 / 0.509 / 0.498 T at tt / ss / ff) and the lock
+       point sits at the pull-up gate's edge (ring edge 11.2 / 13.2 / 9.7 ps after it). refb and the
+       pulse start leave the chain after its first stage, and the sample clock one stage later, which
+       makes up the injected node's lag in the ring's own stage delay. The model takes the delay code's
+       effect with its measured sign (-0.59 ps a code at tt).
+     - loop bench ``delta_ps`` at every corner; 400 MHz at tt not run (``sampler_delta``); model tests of
+       the delay step's sign
+   * - 28
+     - The injector did not grow with the 28-fin ring: Pmax 0.031 to 0.038 UI and an in-loop slope of
+       0.04 to 0.22 at a lock point on the edge of a flat stretch.
+     - serious
+     - Followers grown with the ring stage (6 fins, 8 at strength 3), switch 2 fins (3 at strength 3),
+       because a 4-fin switch took the retard to 0.090 UI. Pmax 0.0605 / 0.0574 / 0.0596 UI at
+       strength 3; the slope at lock, fitted over dense points 0.01 UI apart, is 0.544 / 0.507 / 0.518,
+       over the 0.5 of the architecture.
+     - injection bench figures in the loop bench at every corner; ``injector_slope``
+   * - 29
+     - delta and dj were taken while the loop was still pulling in (moves of 0.87 to 0.33 ps pass a
+       rule of four moves under 1 ps).
+     - serious
+     - The loop settles until the movement still to come (last move times r/(1 - r), r the median ratio
+       of the last moves) is under 0.1 ps, with a cap of 36 cycles, and measures the 4 cycles after.
+     - ``measure.remaining_movement`` and ``settled`` (the 0.87 to 0.33 ps pull-in fails;
+       ``tests/test_measure.py``); loop bench ``settle_left_ps``
+   * - 30
+     - The model's rows describe a loop that was never simulated (strength 3 scaled from 1, delay code
+       0, a stand-alone delta, straight-line bands, a fixed sampler share of rj).
+     - serious
+     - The model bench measures the phase response at strength 3 with no scaling, the delay step from
+       the sampler's runs at codes 0, 8 and 15 with its sign, delta from the settled transistor loop, the
+       tuning table over bands 4 to 18 at five trims, and the sampler's share of rj from a model run with
+       only the sampler's noise.
+     - ``make model`` / ``make params`` at tt (``doc/sweeps.md``); ss and ff not run (pending rows)
+   * - 31
+     - With injection on a +1 % reference step is not flagged (510 or 511 counts), and nothing showed it.
+     - moderate
+     - Logic-bench cases for +1 %, -1 % and +1.5 % reference steps in lock with injection on print when
+       lock drops and whether the flag rises; the latency row stays on an output 1 % off.
+     - logic bench cases ``reference_step_up_1pct``, ``reference_step_down_1pct``,
+       ``reference_step_up_1p5pct``
+   * - 32
+     - After a 1 % step in lock the relock timer falls back to a whole band search while the trim is
+       still walking (4.3 us).
+     - moderate
+     - A ring beyond the lock range slips every few cycles, so no sample reached the accumulator. After a
+       realignment the trim now walks at a quarter code a cycle, led by the window counts and then by the
+       sample, with the relock timer held, and a window that misses 512 in lock restarts acquisition.
+     - the three step cases above relock without a band search (``doc/notes/logic-relock-slip.md``)
+   * - 33
+     - The trim DAC is not monotonic under mismatch (single-fin binary units, about 4 LSB of sigma at
+       the MSB carry).
+     - serious
+     - Not met. One attempt (degenerated 32-fin binary units summed into one mirror) left a -0.42 LSB
+       step at tt under its seed 2 and a bias bench that did not converge at every code; it was not taken
+       into the design.
+     - ``trim_dac_monotonic`` in ``signoff/pending``
+   * - 34
+     - The spacing bench trims each seed to zero error rather than its tracking point and measures
+       during its own pull-in.
+     - moderate
+     - Trim each seed to its tracking point and measure once settled; this is part of putting the
+       spacing bench in signoff's runs, which is not done yet.
+     - ``spacing_bench``, row ``phase_spacing`` (pending)
+   * - 35
+     - The reference-stop bench stops for 10 ns, not 50 ns, and its returns still pull in.
+     - serious
+     - A 50 ns stop and returns followed past the peak of their corrections; not done yet, with the
+       reference-stop bench's move into signoff's runs.
+     - ``refstop_bench``, row ``refstop_pulse`` (pending)
+   * - 36
+     - The measurement tests let 14 of 16 planted slips pass; figure choices sit inline in bench code.
+     - serious
+     - Each figure choice written or changed since moves into a small tested function (the settle rule,
+       the reset settings, the DAC figures); the remaining inline choices of the spacing,
+       reference-stop and model benches are not moved yet.
+     - ``tests/test_measure.py``, ``tests/test_settings.py``, ``tests/test_injection.py``
+
+Review of the changed plan
+--------------------------
+
+The plan as changed by the review above was read once more by arithmetic (fourth section of the
+design review).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 30 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 37
+     - A copy of the ring's stage in the sample clock path follows only T, and a gated count at
+       start-up is too slow to calibrate the offset.
+     - serious
+     - As finding 27: the pulse held at half a period by the replica chain, so the lock point sits at the
+       gate's edge, and the sample clock taken from the same chain.
+     - loop bench ``delta_ps`` and ``node_after_gate_ps`` at every corner
+   * - 38
+     - At Pmax 0.08 UI injection holds a +1 % reference step and every window counts 512.
+     - moderate
+     - None needed: the output then has no frequency error, and the flag is defined on the output's
+       error.
+     - logic bench case ``reference_step_up_1pct``
+   * - 39
+     - freq_hold had no budget: at beta 0.5 and delta 2 ps the hold is 0.097 to 0.103 %.
+     - serious
+     - The hold is budgeted as abs(delta)/(G T) + LSB (1 + DNL) with delta within 1.5 ps and a DNL of at
+       most +0.5 LSB.
+     - row ``freq_hold`` (model bench, make only); ``trim_dac_monotonic``
+   * - 40
+     - The CPU table was below its own costs (about 655 CPU-minutes from its cycle counts).
+     - serious
+     - A table of cycles times measured cost, coarser steps where a doubled-step run shows the figure
+       unmoved, starts near the end state; measured against 90 minutes of CI before anything is added.
+     - every bench prints ``cpu_min``; the model, spacing and reference-stop benches stay out of signoff's
+       runs until they fit the table
+   * - 41
+     - A band chosen on 16-cycle counts can leave the trim only 1.97 % of reach against 2.3 %.
+     - moderate
+     - A trim range of at least 12.7 %.
+     - ring bench ``trim_range_pct`` at every corner

@@ -210,3 +210,14 @@ def test_preset_beyond_any_lock_range_stops_the_bench():
         loop.check_preset(loop.target() * 0.93, 0, 511)
     with pytest.raises(BenchError):
         loop.check_preset(loop.target() * 1.02, 31, 0)
+
+
+def test_settle_point_takes_a_steady_drift_as_settled():
+    # a ring 1.5e-5 slow against 8 fref: the lag grows by 30 fs every 2 ns cycle, with no pull-in
+    cycles = np.arange(10)
+    trace = {"cycle": cycles, "reference": 1e-9 + 2e-9 * cycles, "lag": 50e-12 + 30e-15 * cycles}
+    settled_at, left = loop.settle_point(trace, 2e-9, 250e-12)
+    assert settled_at == 4 and left == 0.0
+    # 0.2 ps a cycle is a ring walking away
+    trace["lag"] = 50e-12 + 0.2e-12 * cycles
+    assert loop.settle_point(trace, 2e-9, 250e-12)[0] is None

@@ -106,8 +106,8 @@ def test_growing_or_alternating_moves_are_never_settled():
     growing = 0.01e-12 * 1.2 ** np.arange(6)
     assert measure.remaining_movement(growing) == float("inf")
     assert not measure.settled(growing)
-    steady = np.full(6, 0.02e-12)
-    assert not measure.settled(steady)
+    # a steady drift above the limit is a ring walking away, not a settled loop
+    assert not measure.settled(np.full(6, 0.2e-12))
     alternating = 0.05e-12 * (-1.0) ** np.arange(6)
     assert not measure.settled(alternating)
     # a slowly shrinking alternation still has far to go
@@ -132,3 +132,24 @@ def test_missing_or_non_finite_moves_are_not_settled(moves):
 def test_a_move_after_a_standstill_is_not_settled():
     assert not measure.settled([0.04e-12, 0.0, 0.01e-12, 0.02e-12])
     assert measure.settled([0.0, 0.0, 0.0, 0.0])
+
+
+def test_pull_in_that_gives_way_to_a_steady_drift_is_settled():
+    # the ss trace of the loop bench on acecaf6: the pull-in ends in a drift of about 30 fs a cycle
+    moves = np.array([69.07, 55.4, 64.85, 29.53, 30.52, 30.7, 30.57]) * 1e-15
+    assert measure.remaining_movement(moves) == float("inf")
+    assert not measure.steady_drift(moves[:6])
+    assert not measure.settled(moves[:6])
+    assert measure.steady_drift(moves)
+    assert measure.settled(moves)
+    assert measure.settled(-moves)
+
+
+def test_steady_drift_needs_agreement_and_small_moves():
+    assert not measure.steady_drift([30e-15, -30e-15, 30e-15, -30e-15])
+    assert not measure.steady_drift([30e-15, 30e-15, 36e-15, 30e-15])
+    assert measure.steady_drift([30e-15, 30e-15, 34e-15, 30e-15])
+    assert not measure.steady_drift(np.full(4, 0.12e-12))
+    assert not measure.steady_drift([30e-15, 30e-15, 30e-15])
+    assert not measure.steady_drift([30e-15, np.nan, 30e-15, 30e-15])
+    assert not measure.steady_drift("garbled")

@@ -20,12 +20,12 @@ from the buffered reference.
 | ph0 to ph15 | out | ph[k] rises at k/16 of the period; ph[k+8] is the complement of ph[k] |
 | band[4:0] | in | coarse band, band 0 fastest |
 | trim[8:0] | in | fine trim from the tracking accumulator, higher is faster |
-| inj_en, str[1:0] | in | injection enable and strength |
+| inj_en, str[1:0] | in | injection enable and strength; the logic applies strength 3 |
 | bias_en | in | bias enable |
 | bypass | in | 1 shorts the starving bias's filter resistor, for reset and the searches |
 | div_rst | in | divider alignment, retimed on refb's falling edge inside the divider |
 | cnt_en, cnt_clr | in | monitor window, retimed on refb's falling edge inside the monitor, and clear |
-| dly[3:0] | in | delay trim of the sampled bit's clock, 0.59 ps a step on average (tt) |
+| dly[3:0] | in | delay trim of the sampled bit's clock, 0.59 ps a step on average (tt); the logic resets it to 8 |
 | refb | out | buffered reference for the logic |
 | bb_sample | out | sampled divider output at the reference's falling edge, 1 when the ring runs fast |
 | div_state[3:0] | out | divider bits q3 to q0 taken half a ring cycle from the sampled edge, 1110 when aligned |
@@ -44,11 +44,11 @@ Device counts are transistors, with every subcircuit expanded.
 | Block | File | Devices | Main sizes |
 |---|---|---|---|
 | ring | circuits/ring.sp | 256 | 28-fin stage inverters at 21 nm, 14-fin keepers, 50-fin fixed and 42-fin trim footers and headers at 30 nm, binary band plates of 0.95 fF units with gated ties that hold an off plate's switch reverse-biased |
-| injector | circuits/injector.sp | 464 | 12-fin reference input, pull-up and pull-down segments (2 + 4 fin base, one fin a strength bit) into stages 7 and 0 with equal dummies on stages 1 to 6, a seven-stage replica of the ring's own stage for the pulse width |
+| injector | circuits/injector.sp | 558 | 12-fin reference input into a chain of nine of the ring's own stages loaded like ring nodes; the pulse runs from the first stage's output to the ninth's, eight stage delays; refb and the pulse clock leave after the first stage and the sample clock after the second; pull-up and pull-down segments (2-fin switch and 6-fin follower at base, 3 and 8 fins at strength 3) into stages 7 and 0 with equal dummies on stages 1 to 6 |
 | phase buffer | circuits/phase_buffer.sp | 6 | 20-fin input stage, 12/13-fin output and tap drivers |
 | tap clock buffer | circuits/div8.sp (`div8_clock_buffer`) | 4 | 6-fin input and 16-fin output; one on every auxiliary tap, the divider's own included |
 | div8 | circuits/div8.sp | 127 | TSPC Johnson counter behind its tap clock buffer, reset retimed on refb's falling edge, copies of the four bits for the alignment check |
-| sampler | circuits/sampler.sp | 150 | TSPC flip-flops with keepers, sample clock through a replica of the injector and divider clock paths with a 2-fin offset load, 4-bit delay trim of binary-weighted loads |
+| sampler | circuits/sampler.sp | 150 | TSPC flip-flops with keepers, clocked from the injector's sample clock through a replica of the pulse gate, segment driver, injection device and divider clock path with a 2-fin offset load, 4-bit delay trim of binary-weighted loads |
 | bias | circuits/bias.sp | 113 | beta multiplier, footer replica, 9-bit current-steered DACs for vtn and vtp, 400 kOhm and 100 fF filters with a bypass switch across each resistor |
 | monitor front end | circuits/monitor_counter.sp | 354 | enable retimed on refb's falling edge and synchronised on a ring phase, TSPC first bit, static master-slave upper bits |
 
