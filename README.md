@@ -80,13 +80,16 @@ are installed from `requirements.txt` by the first make step):
 | `make loop` | the main job: builds the logic and runs the closed loop on transistors at the typical corner, printing its figures (`CORNER=ss` or `ff` for the others); it exits non-zero when the loop is not locked |
 | `make test` | the tests: unit tests of the measurements and the logic, then `signoff run signoff/sumilo.toml` whole, then prints `signoff/pending` |
 
-`make ring CORNER=tt` runs the ring bench alone, and `make logic` the logic bench. `make dj
+`make ring CORNER=tt` runs the ring bench alone, and `make logic` the logic bench. `make loop
+REFERENCE=400e6` runs the loop at another reference frequency. The benches take the injection strength
+and the sample delay code that the logic applies after reset (3 and 8), read from the RTL. `make dj
 CORNER=tt` runs the loop bench and then restarts the settled loop at the two trim codes that tracking
 toggles between, for the deterministic jitter; it takes about 20 CPU-minutes more than `make loop`,
 so signoff's own runs leave it out. `make model`, `make spacing` and `make refstop` (with `CORNER`)
 run the model bench, the phase-spacing bench and the reference-stop bench from `signoff/sweeps.toml`,
-a configuration that adds them to `signoff/sumilo.toml`; each takes 30 to 60 CPU-minutes a corner,
-more than the CPU table of signoff's own runs holds. CI runs `.ci/run`, which installs the packages
+a configuration that adds them to `signoff/sumilo.toml`; each takes 30 to 90 CPU-minutes a corner,
+more than the CPU table of signoff's own runs holds. `make params` runs the model bench at tt and
+writes the typical parameter file of the logic bench, `tests/cases/model_params_tt.json`. CI runs `.ci/run`, which installs the packages
 it uses and then runs `make test`.
 
 `signoff` is a tool the project needs. It judges the benches against the specification's rows,
@@ -105,5 +108,5 @@ not met yet.
 | `benches/` | the command benches that signoff runs (`ring.py`, `loop.py` with `injection.py`, `logic.py` with `logic_loop.py`), those run from make (`characterise.py` with `noise.py` for the model, `spacing.py` and `refstop.py` with `lockstate.py`), their measurement code, bench fixtures, and each block's development decks |
 | `benches/dev/` | the co-simulation check of the tracking accumulator in ngspice (`run_cosim.sh`) |
 | `tests/` | unit tests of the measurements, the model and the logic; `tests/rtl/` the Icarus benches, `tests/cocotb/` the logic's cases around the model, `tests/faults/` the planted faults, `tests/cases/` inputs written here |
-| `doc/` | the datasheet, the review table, one note for every design failure, and the results of the benches run from make (`sweeps.md`, with the parameters one of them wrote in `results/`) |
+| `doc/` | the datasheet, the review table, one note for every design failure, and the record of the benches run from make (`sweeps.md`) |
 | `signoff/` | the configuration, the locked limits, the pending list, and `sweeps.toml` for the benches run from make |
