@@ -266,8 +266,9 @@ review). The figures in the last column are from the runs named there.
        pulse start leave the chain after its first stage, and the sample clock one stage later, which
        makes up the injected node's lag in the ring's own stage delay. The model takes the delay code's
        effect with its measured sign (-0.59 ps a code at tt).
-     - loop bench ``delta_ps`` at every corner; 400 MHz at tt not run (``sampler_delta``); model tests of
-       the delay step's sign
+     - loop bench ``delta_ps`` +0.16 / -0.77 / +2.38 ps at tt / ss / ff (``.ci/run`` of 94c7002) and -0.94 ps at
+       tt at 400 MHz (7767e48); ff misses the 1.5 ps of the hold budget (``sampler_delta``); model tests
+       of the delay step's sign
    * - 28
      - The injector did not grow with the 28-fin ring: Pmax 0.031 to 0.038 UI and an in-loop slope of
        0.04 to 0.22 at a lock point on the edge of a flat stretch.
@@ -276,7 +277,8 @@ review). The figures in the last column are from the runs named there.
        because a 4-fin switch took the retard to 0.090 UI. Pmax 0.0605 / 0.0574 / 0.0596 UI at
        strength 3; the slope at lock, fitted over dense points 0.01 UI apart, is 0.544 / 0.507 / 0.518,
        over the 0.5 of the architecture.
-     - injection bench figures in the loop bench at every corner; ``injector_slope``
+     - loop bench at every corner (``.ci/run`` of 94c7002); the slope in the loop is 0.368 / 0.364 / 0.303,
+       under 0.35 at ff (``injector_slope``)
    * - 29
      - delta and dj were taken while the loop was still pulling in (moves of 0.87 to 0.33 ps pass a
        rule of four moves under 1 ps).

@@ -23,51 +23,50 @@ models of the ASAP7 PDK.
 
 ## Results
 
-Every figure below is from the schematic. Each was printed by the whole `.ci/run` of commit 9be08d0
+Every figure below is from the schematic. Each was printed by the whole `.ci/run` of commit 94c7002
 in a fresh clone on 2026-12-21 (`signoff run signoff/sumilo.toml`, every bench at every corner
-sharing the 8-core machine; later commits change only documents and plots). "Target" marks a block
-figure of the architecture rather than a row of the specification.
+sharing the 8-core machine; later commits change only documents). The benches ran at the settings
+that the logic applies after reset (injection strength 3, sample delay code 8). "Target" marks a
+block figure of the architecture rather than a row of the specification.
 
 | Figure | Specification | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lowest frequency, band 31 at trim 0 | at most 3.2 GHz | 1.82 GHz | 1.12 GHz | 2.98 GHz | ring |
-| highest frequency, band 0 at trim 511 | at least 4.0 GHz | 5.87 GHz | 4.30 GHz | 7.84 GHz | ring |
-| band overlap | at least 5 % | 8.28 % | 7.81 % | 9.38 % | ring |
-| largest band step | at most 6.5 % (target) | 4.81 % | 5.91 % | 3.73 % | ring |
-| trim range over 512 codes | at least 12 % (target) | 12.88 % | 13.37 % | 12.95 % | ring |
-| trim LSB, largest of the bands | 0.02 to 0.03 % (target) | 0.0295 % | 0.0314 % | 0.0290 % | ring |
-| frequency creep 2 to 4 ns after a band change | under 0.01 % (target) | 0.0021 % | -0.0028 % | -0.0002 % | ring |
+| lowest frequency, band 31 at trim 0 | at most 3.2 GHz | 1.82 GHz | 1.12 GHz | 2.97 GHz | ring |
+| highest frequency, band 0 at trim 511 | at least 4.0 GHz | 5.81 GHz | 4.25 GHz | 7.77 GHz | ring |
+| band overlap | at least 5 % | 8.30 % | 7.83 % | 9.40 % | ring |
+| largest band step | at most 6.5 % (target) | 4.77 % | 5.88 % | 3.70 % | ring |
+| trim range over 512 codes | at least 12.7 % (target) | 12.88 % | 13.37 % | 12.95 % | ring |
+| trim LSB, largest of the bands | 0.02 to 0.03 % (target) | 0.0294 % | 0.0313 % | 0.0290 % | ring |
+| frequency creep 2 to 4 ns after a band change | under 0.01 % (target) | 0.0021 % | -0.0034 % | -0.0002 % | ring |
 | start from the latched and the symmetric state | 1 (target) | 1, 1 | 1, 1 | 1, 1 | ring |
-| locked: 4 settled cycles of exactly 8, phase moving under 1 ps, right sample sign | 1 | 1 | 1 | 1 | loop |
-| reference cycles run until settled, from the preset phase error |  | 14 | 16 | 15 | loop |
-| power, sixteen buffers loaded | at most 7 mW | 1.76 mW | 1.29 mW | 2.43 mW | loop |
+| locked: settled, then 4 cycles of exactly 8 with the right sample sign | 1 | 1 | 1 | 1 | loop |
+| reference cycles until the movement still to come is under 0.1 ps |  | 11 | 11 | 12 | loop |
+| power, sixteen buffers loaded | at most 7 mW | 1.82 mW | 1.33 mW | 2.48 mW | loop |
 | monitor count over 4 settled reference cycles | 32 | 32 | 32 | 32 | loop |
-| injection strength code used, band |  | 1, band 8 | 0, band 0 | 1, band 22 | loop |
-| Pmax of the phase response at that strength | 0.055 to 0.08 UI (target) | 0.038 | 0.031 | 0.035 | loop (injection.py) |
-| steady injection pulse on a train of edges | 0.47 to 0.5 T (target) | 0.456 T | 0.476 T | 0.442 T | loop (injection.py) |
-| timing offset delta in lock, mean of 4 cycles | within 2 ps (target) | 14.5 ps | -8.4 ps | 1.4 ps | loop |
-| sampler margin in lock |  | 13.9 ps | 20.5 ps | 11.7 ps | loop |
-| tracking point estimated from the margin | within the lock range | 0.12 % | -0.13 % | 0.04 % | loop |
-| CPU-minutes of the loop bench, per reference cycle | | 1.49 | 1.45 | 1.58 | loop |
+| band used at 4.0 GHz |  | 8 | 0 | 22 | loop |
+| Pmax of the phase response at strength 3 | 0.055 to 0.08 UI (target) | 0.0605 | 0.0574 | 0.0596 | loop (injection.py) |
+| slope at the lock point, bench and in the loop | 0.35 to 0.5 (target) | 0.543, 0.368 | 0.506, 0.364 | 0.518, 0.303 | loop |
+| steady injection pulse on a train of edges | 0.47 to 0.5 T (target) | 0.507 T | 0.509 T | 0.498 T | loop (injection.py) |
+| timing offset delta in lock, mean of 4 cycles | within 1.5 ps (target) | +0.16 ps | -0.77 ps | +2.38 ps | loop |
+| CPU-minutes of the loop bench | | 58.5 | 51.6 | 63.3 | loop |
 
-The ring now covers 3.2 to 4.0 GHz at every corner with at least 7.8 % of band overlap, and both
-start states oscillate. The loop locks at every corner from a preset 0.2 % fast and a phase error, at
-a third of its power limit. The stronger 28-fin ring has cut the injection's Pmax to 0.031 to 0.038
-UI, under the architecture's 0.055, and delta misses 2 ps at tt and ss. Both stand in
+The ring covers 3.2 to 4.0 GHz at every corner with at least 7.8 % of band overlap, and both start
+states oscillate. The injection pulse now runs between two taps of one chain of the ring's own stage,
+eight stages apart, so it is half a period at every corner, and the sample clock leaves the same chain
+one stage after the pulse starts. The loop locks at every corner from a preset 0.2 % fast and a 0.2 UI
+phase error, at the logic's own strength and delay code, and delta is within 2.4 ps at every corner
+without a per-corner setting. A separate run of the loop bench at tt at 400 MHz (`make loop
+REFERENCE=400e6` on 7767e48) read delta -0.94 ps, locked in band 14. delta misses the 1.5 ps of the
+hold budget at ff, and the bench slope is just over 0.5 at every corner; both stand in
 `signoff/pending`.
 
-The deterministic jitter is not printed by signoff's runs. `make dj` at tt found tracking's two codes
-(267 and 268) and read 4.46 ps at the worse one, against 4.0 ps (`doc/sweeps.md`). The loop bench
-does not take the reference step yet. The model, phase-spacing and reference-stop
-benches run from make, outside signoff's runs, for their CPU time. At tt on the same circuits
-(`doc/sweeps.md`) the model bench met rj (1.42 ps, an estimate from the impulse sensitivity and
-.noise), cold_start, tracking_bw and both monitor rows but missed freq_hold (0.203 %), the
-reference-stop bench read 45.48 %, and four spacing seeds read 0.48 to 0.90 ps before the fifth
-stopped.
-The logic bench ran its 20 cases under Icarus and Verilator against the model with the typical
-parameters (failures = 10, every one a listed miss that comes from those parameters' sampler offset
-and trim span), and the reset test found no unknown output after reset (`reset_unknown_outputs = 0`).
-`signoff/pending` lists each unmet or unbuilt item with its reason and its best figure.
+The deterministic jitter, the reference step, the model's rows, phase spacing and the reference stop
+are not printed by signoff's runs yet, and the benches that print them run from make; none of them
+has run on the present injector and sample clock (`doc/sweeps.md`). The logic bench ran its 24 cases
+under Icarus and Verilator against the model with the typical parameters of `tests/cases` (written on
+95edbe9, before the injector repair): failures = 0, and the reset test found no unknown output after
+reset (`reset_unknown_outputs = 0`). `signoff/pending` lists each unmet or unbuilt item with its reason
+and its best figure.
 
 ## Running it
 
