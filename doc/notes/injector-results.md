@@ -51,7 +51,9 @@ The ring bench (`signoff sim signoff/sumilo.toml ring --corner ss`, schematic, c
 
 Both start states oscillated. The ring bench was not run at tt or ff with this injector.
 
+## In the loop
+The sample clock was later taken from the chain's second stage (see the note on the sampler's clock tap).
+With that, the loop bench in the `.ci/run` of 94c7002 locked at every corner in 11 / 11 / 12 reference cycles at tt / ss / ff, with an in-loop slope of 0.368 / 0.364 / 0.303 and delta of +0.16 / -0.77 / +2.38 ps.
+
 ## Not run
-- The loop bench was not run with this injector, so the in-loop slope, the settling and the sampler's delta are not known yet.
-  The sampler's replica was resized with the injector's drivers, and its d0 delay still holds the lock point of the old injector.
 - The injection bench ran at 4 GHz only (about 500 MHz of reference), and the supply figure scales with the reference frequency.

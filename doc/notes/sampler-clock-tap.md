@@ -13,4 +13,4 @@ The same bench on commit acecaf6, which changes only the sample clock's source, 
 ## Fix
 The sample clock leaves the pulse replica one stage after the pulse start (acecaf6), through the same 20-fin and 8-fin inverters as refb.
 One stage of the ring's own delay takes the place of the lag, at the ring's own band and bias, with no register setting.
-Whether it follows the lag at 400 MHz has not been run yet.
+In the `.ci/run` of 94c7002 delta read +0.16 / -0.77 / +2.38 ps at tt / ss / ff at 500 MHz, and the loop bench at tt at 400 MHz on 7767e48 read -0.94 ps (band 14). ff is 0.9 ps over the 1.5 ps of the hold budget.
