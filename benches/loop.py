@@ -648,9 +648,9 @@ def bench(corner):
     figure("preset_error_pct", (preset_frequency / target() - 1) * 100)
     figure("initial_error_ui", initial)
     figure("phase_movement_ps", preset["movement"] * 1e12)
+    # no settle count is printed for a run that the cap stopped, so the cap never reads as a settling time
     if settled_at is None:
-        print(f"the settle rule did not hold within {CYCLES} cycles", file=sys.stderr)
-        figure("settle_cycles", CYCLES)
+        print(f"the settle rule did not hold within {CYCLES} cycles, so no settle_cycles", file=sys.stderr)
     else:
         figure("settle_cycles", settled_at)
     if math.isfinite(left):
