@@ -236,10 +236,30 @@ def grid(corner, bands, slope, intercept, name="grid"):
     return found
 
 
+def line_band(band):
+    """Band for a second free-running probe, four codes from the only one probed, inside 0 to 31."""
+    return band + 4 if band + 4 <= 31 else band - 4
+
+
+def second_probe(corner, probes):
+    """A free-running run at mid-trim in a second band, where the injection bench found its band at its first
+    probe and so leaves too few bands for the period's line."""
+    bands = {band for band, trim in probes if trim == MID_CODE}
+    if len(bands) != 1:
+        return {}
+    (band,) = bands
+    other = line_band(band)
+    # the segment is sized for a ring a third slower than the probe, so it holds its periods either way
+    frequency, _, _ = chained(corner, "probe_line", other, MID_CODE,
+                              [(0.1e-9 + segment(probes[band, MID_CODE] / 1.5, 3.5), [])])
+    return {(other, MID_CODE): frequency[0]}
+
+
 def tuning(corner, probes):
     """The grid over every band that 8 times a 400 to 500 MHz reference uses, and the band and trim code
     nearest the target for the runs that follow. The injection bench's probes place the grid's bands and
     stay in the table only for the bands that the grid leaves out."""
+    probes = probes | second_probe(corner, probes)
     slope, intercept = period_line(probes)
     table = grid(corner, bands_to_run(probes), slope, intercept)
     missing = [band for band in bands_in_use(table) if (band, GRID_TRIMS[0]) not in table]

@@ -181,6 +181,14 @@ def plot_phase_noise(params, path, reference_hz=500e6):
 
 
 # TRACKING LOOP
+def bandwidth_step_codes(jitter_s, output_hz, gain, lsb):
+    """Reference step, in trim codes, for the tracking bandwidth: a quarter of the sampled jitter, which keeps
+    the bang-bang in its linear range, but never under one code. Below a code the loop tracks only by the
+    duty of its dither between two codes, and a 0.17-code step at tt then reached about half its trim change
+    in 14248 cycles."""
+    return max(0.25 * jitter_s * output_hz / gain / lsb, 1.0)
+
+
 def tracking_bw_mhz(params, reference_hz=500e6, shift=TRACK_SHIFT, seeds=16, step_codes=None, cycles=None):
     """Bandwidth of the frequency tracking loop from a small reference step, 1 / (2 pi tau) with tau
     the time to 63 % of the trim change that the step needs. Each seed runs the stepped loop beside
@@ -190,8 +198,7 @@ def tracking_bw_mhz(params, reference_hz=500e6, shift=TRACK_SHIFT, seeds=16, ste
     output_hz = 8 * reference_hz
     jitter = math.hypot(params.sampler_rms_s, 2 * cycle_jitter(params, params.ring_white_dbc))
     if step_codes is None:
-        # a quarter of the sampled jitter keeps the bang-bang in its linear range
-        step_codes = 0.25 * jitter * output_hz / params.gain() / lsb
+        step_codes = bandwidth_step_codes(jitter, output_hz, params.gain(), lsb)
     if cycles is None:
         rate = 2.0 ** -shift * lsb * params.gain() / output_hz * math.sqrt(2 / math.pi) / max(jitter, 1e-15)
         cycles = int(min(max(8 / rate, 200), 100000))

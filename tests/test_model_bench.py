@@ -466,6 +466,33 @@ def test_bands_to_run_needs_a_rising_period():
         characterise.bands_to_run({(0, 256): line_frequency(12), (12, 256): line_frequency(0)})
 
 
+def test_line_band_stays_inside_the_band_code():
+    import characterise
+    assert [characterise.line_band(band) for band in (0, 5, 27, 28, 31)] == [4, 9, 31, 24, 27]
+
+
+def test_second_probe_only_where_one_band_was_probed(monkeypatch):
+    import characterise
+    seen = []
+
+    def chained(corner, name, band, code, segments):
+        seen.append((band, code, segments))
+        return [line_frequency(band)], None, None
+
+    monkeypatch.setattr(characterise, "chained", chained)
+    two = {(0, 256): line_frequency(0), (12, 256): line_frequency(12)}
+    assert characterise.second_probe(None, two) == {}
+    assert seen == []
+
+    added = characterise.second_probe(None, {(0, 256): line_frequency(0)})
+    assert added == {(4, 256): line_frequency(4)}
+    (band, code, segments), = seen
+    assert (band, code) == (4, 256)
+    # 3.5 periods of a ring a third slower than the 5 GHz probe, after the 0.1 ns start
+    assert segments[0][0] == pytest.approx(0.1e-9 + 3.5 * 1.5 * 200e-12)
+    assert characterise.bands_to_run({(0, 256): line_frequency(0)} | added)
+
+
 @pytest.mark.parametrize("reverse", [False, True])
 def test_bands_in_use_hold_a_neighbour_each_side(reverse):
     import characterise

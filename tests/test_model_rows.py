@@ -143,6 +143,14 @@ def test_freq_hold_takes_the_worse_duty_sign(quiet):
     assert both == pytest.approx(4e-12 * 4e9 / params.gain() * 100, abs=0.01)
 
 
+def test_bandwidth_step_is_a_quarter_of_the_jitter_or_one_code():
+    # 2 ps at 4 GHz, G 10 and an LSB of 0.0001 give 2 codes; 0.5 ps would give half a code
+    assert rows.bandwidth_step_codes(2e-12, 4e9, 10.0, 1e-4) == pytest.approx(2.0)
+    assert rows.bandwidth_step_codes(0.5e-12, 4e9, 10.0, 1e-4) == 1.0
+    assert rows.bandwidth_step_codes(2e-12, 4e9, 20.0, 1e-4) == pytest.approx(1.0)
+    assert rows.bandwidth_step_codes(4e-12, 4e9, 10.0, 1e-4) == pytest.approx(4.0)
+
+
 def test_tracking_bandwidth_in_the_linear_range(quiet):
     params = quiet.replace(sampler_rms_s=2e-12)
     lsb = params.trim_lsb(8)

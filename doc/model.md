@@ -68,7 +68,7 @@ The tt values, from `make params` (model bench at tt, commit 95edbe9, schematic)
 
 - `rj_rms_ps` integrates the time-error spectrum of every source from 10 kHz to 250 MHz at 8 fref. The ring's white and flicker FM and the starving bias pass the injection's high-pass, whose corner is beta fref / (2 pi). The injector's jitter passes its low-pass, and the buffers add a white floor. It is an estimate, and `rj_parts_ps` gives the parts by source for `plot_phase_noise`.
 - The sampler reaches the output only through the trim. `sampler_part_s` runs the tracked loop for 2^17 reference cycles with the sampler as its only noise and again with no noise, and takes the in-band power of the ring edge's wander against its lock point in the first, less that in the second. The noiseless loop's wander is the trim's dither between two codes, which is deterministic and belongs to dj, so a sampler whose noise is small against that dither adds nothing. The wander is taken at the reference edge, before the injection, which overstates the output's by up to beta/2.
-- `tracking_bw_mhz` steps the reference by a quarter of the sampled jitter's worth of frequency, in lock with the behavioural accumulator (9 integer and 9 fraction bits, as the logic's tracking accumulator). It runs a stepped and an unstepped copy of each seed with the same noise, and the bandwidth is 1/(2 pi tau), with tau the time that their mean difference takes to reach 63 % of the needed trim change.
+- `tracking_bw_mhz` steps the reference by a quarter of the sampled jitter's worth of frequency, but never by less than one trim code (below a code the loop follows only by the duty of its dither, and a 0.17-code step at tt reached about half its trim change in 14248 cycles), in lock with the behavioural accumulator (9 integer and 9 fraction bits, as the logic's tracking accumulator). It runs a stepped and an unstepped copy of each seed with the same noise, and the bandwidth is 1/(2 pi tau), with tau the time that their mean difference takes to reach 63 % of the needed trim change.
 - `freq_hold_pct` is the largest free-running error over 4 seeds of 4000 tracked cycles at either sign of a 1 ps duty error.
 - `step_response` takes a +0.5 % reference step from the tracked lock without noise and gives the change of the sampled error 10 cycles later, the figure that the loop bench compares with the transistors.
 
