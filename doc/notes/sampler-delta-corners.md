@@ -47,8 +47,10 @@ so the same split has not been made there.
 
 ## What was tried
 - A ring stage added to the clock path in place of inverter delay would move ff and ss towards tt
-  (about -0.21 ps at ff and +0.30 ps at ss for every ps exchanged), but it also follows T, which costs 0.25 ps for every ps at 400 MHz, where delta is already -0.94 ps. It was not built.
-- One fin less of offset moves every corner by about -0.65 ps and takes ss and 400 MHz past 1.5 ps.
-  It was not committed.
+  (about -0.21 ps at ff and +0.30 ps at ss for every ps exchanged, from the scale factors above), but
+  it also follows T, which costs 0.25 ps for every ps at 400 MHz, where delta is already -0.94 ps. It
+  was not built.
+- One fin less of offset moves every case by about -0.65 ps, which leaves ff at about +1.7 ps and
+  takes 400 MHz to about -1.6 ps. It was not committed.
 
 The sampler is unchanged.
