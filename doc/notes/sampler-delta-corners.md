@@ -26,7 +26,7 @@ tap stage stays within 1 ps at every corner, as a ring stage in lock must. The s
 the replica's band plates therefore follow the gate. The deck has no divider, so the divider replica
 was not set against the real divider here.
 
-delta is not measured directly. The bench takes the sampler margin at the preset error (8.88 ps at
+delta is not measured directly. The bench subtracts the sampler margin at the preset error (8.88 ps at
 ff) from the lead that the gain predicts, G e T, with G = 4 (2 / beta - 1) and beta from the
 settling trace. At ff that slope is 0.3025, G = 22.4 and the lead 11.26 ps (e = 0.2007 %), which
 gives the +2.38 ps. The slope is the median of the cycle-to-cycle ratios of moves larger than 2 ps,
