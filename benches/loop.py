@@ -26,6 +26,7 @@ MEASURE_CYCLES = 4
 SETTLE_LEFT = 0.1e-12  # movement still to come at which the phase counts as settled
 RATIO_MOVES = 4  # moves whose median size ratio gives r
 STEADY_SPREAD = 5e-15  # moves that agree this closely are a steady drift, not a pull-in
+SLOPE_MOVES = (0.1e-12, 2e-12)  # moves that read the small-signal slope, above the measure's few fs
 WARM_UP = 0.4e-9
 FREE_RUN = 1.0e-9
 ALIGN_CYCLE = 1
@@ -541,11 +542,14 @@ def signed_lag(edges, marks, reach):
     return lags
 
 
-def loop_slope(lags):
+def loop_slope(lags, window=SLOPE_MOVES):
     """Slope of the injection's phase response as the loop sees it, from the settling trace: near the lock
-    point each cycle leaves (1 - slope) of the previous cycle's move."""
+    point each cycle leaves (1 - slope) of the previous cycle's move. Only moves inside window count,
+    because the pull-in's large moves read the response far from the lock point (0.30 at ff on 94c7002,
+    against 0.42 from the same trace's small moves)."""
+    low, high = window
     moves = phase_moves(lags, 1 / target())
-    ratios = [after / before for before, after in zip(moves[:-1], moves[1:]) if abs(before) > 2e-12]
+    ratios = [after / before for before, after in zip(moves[:-1], moves[1:]) if low < abs(before) < high]
     if len(ratios) < 2:
         return None
     return float(1 - np.median(ratios))

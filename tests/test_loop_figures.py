@@ -47,6 +47,19 @@ def test_loop_slope_from_a_geometric_settling():
     assert loop.loop_slope(lags[:2]) is None
 
 
+def test_loop_slope_reads_the_small_moves_only():
+    # a pull-in that leaves 0.7 of each move above 2 ps and 0.5 below it
+    lags, lag, move = [0.0], 0.0, 12e-12
+    for _ in range(14):
+        lag += move
+        lags.append(lag)
+        move *= 0.7 if move > 2e-12 else 0.5
+    assert loop.loop_slope(lags) == pytest.approx(0.5, abs=1e-6)
+    assert loop.loop_slope(lags, window=(2e-12, 1.0)) == pytest.approx(0.3, abs=1e-6)
+    # moves at the measure's few fs carry no slope
+    assert loop.loop_slope([0.0, 0.05e-12, 0.08e-12, 0.09e-12, 0.095e-12]) is None
+
+
 def test_loop_slope_ignores_a_wrapped_first_lag():
     lags = [40e-12 - 30e-12 * 0.6 ** n for n in range(10)]
     lags[0] += 250e-12

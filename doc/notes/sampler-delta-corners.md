@@ -54,3 +54,12 @@ so the same split has not been made there.
   takes 400 MHz to about -1.6 ps. It was not committed.
 
 The sampler is unchanged.
+
+## Fix
+The loop bench's in-loop slope now takes only the moves of 0.1 to 2 ps (`loop_slope`, `SLOPE_MOVES`).
+From the settling traces of the `.ci/run` of 94c7002 that slope is 0.506 / 0.450 / 0.424 at tt / ss / ff,
+and the bench's own arithmetic then gives delta -2.70 / -3.03 / -1.38 ps: the corners sit 1.7 ps apart,
+all on the slow side. offset_fins goes from 2 to 6, which at 0.6 to 0.7 ps a fin at tt (scaled by 1.3 at
+ss and 0.79 at ff, as the clock path above) should move every corner by about +2 to +3 ps. These are
+estimates from the traces; the loop bench and the model bench's settled loop on the new circuit give
+the measured figures, in the datasheet.
