@@ -4,7 +4,7 @@ REFERENCE ?= 500e6
 BUILD := build
 CONFIG := signoff/sumilo.toml
 
-.PHONY: all deps build unit signoff test loop dj ring logic model spacing refstop params clean plots
+.PHONY: all deps build unit signoff test loop dj ring bias logic model spacing refstop params clean plots
 
 all: build
 
@@ -42,6 +42,9 @@ dj: build
 
 ring: deps
 	signoff sim $(CONFIG) ring --corner $(CORNER)
+
+bias: deps
+	signoff sim $(CONFIG) bias --corner $(CORNER)
 
 # the logic in the loop around the model, under Icarus and Verilator
 logic: deps
