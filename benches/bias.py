@@ -168,15 +168,23 @@ def bench(corner):
     load_text = trim_load(ring_cells)
     runs = [None, *SEEDS]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        done = list(pool.map(lambda seed: one_run(corner, cells, load_text, seed), runs))
-    nominal = done[0]
-    seeds = dict(zip(SEEDS, done[1:]))
-    results = dac_figures(nominal, seeds)
+        pending = [pool.submit(one_run, corner, cells, load_text, seed) for seed in runs]
+    done, failures = {}, []
+    for seed, job in zip(runs, pending):
+        try:
+            done[seed] = job.result()
+        except BenchError as error:
+            failures.append(str(error))
 
-    for label, values in [("nominal", nominal)] + [(f"seed {seed}", seeds[seed]) for seed in SEEDS]:
+    # every finished run is shown before a failed one fails the bench
+    for seed, values in done.items():
         steps = steps_lsb(values)
+        label = "nominal" if seed is None else f"seed {seed}"
         print(f"{label}: vtn - vtp {values[0]:.4f} to {values[-1]:.4f} V, largest step {steps.max():.3f} LSB "
               f"at code {steps.argmax() + 1}, smallest {steps.min():.3f} LSB at code {steps.argmin() + 1}")
+    if failures:
+        raise BenchError("; ".join(failures))
+    results = dac_figures(done[None], {seed: done[seed] for seed in SEEDS})
     for name, value in results.items():
         figure(name, value)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
