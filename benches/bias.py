@@ -115,7 +115,6 @@ def deck(corner, subckt, cells_text, load_text, table):
     B-sources stand for the register's static outputs and decode the code into the nine bit levels."""
     trims = " ".join(f"trim{index}" for index in range(BITS))
     lines = [corner.preamble("bias bench"), cells_text, load_text, "",
-             ".options rshunt=1e10 itl1=500 itl2=200",
              "Vdd vdd 0 {vdd}",
              "Ven ensrc 0 {vdd}",
              "Xen ensrc bias_en vdd 0 logic_out",
