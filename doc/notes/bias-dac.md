@@ -26,12 +26,12 @@ Bias bench, schematic. Only the seeds that found an operating point at every cod
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| nominal DNL (dnl_lsb) | 0.224 LSB (code 1) | no value, the nominal sweep stopped | not measured | at most 0.5 LSB | bias bench, commit 0e3a086 |
-| largest step over the finished seeds | 7.07 LSB (seed 3, code 64) | 16.83 LSB (seed 5, code 32) | not measured | | bias bench, commit 0e3a086 |
-| smallest step over the finished runs | -15.76 LSB (seed 7, code 256) | -19.24 LSB (seed 5, code 128) | not measured | above 0 | bias bench, commit 0e3a086 |
-| runs that reached every code | nominal, seeds 3, 4 and 7 | seeds 3, 5, 6 and 8 | | all 9 | bias bench, commit 0e3a086 |
+| nominal DNL (dnl_lsb) | 0.224 LSB (code 1) | no value, the nominal sweep stopped | no value, the nominal sweep stopped | at most 0.5 LSB | bias bench, commit 0e3a086 |
+| largest step over the finished seeds | 7.07 LSB (seed 3, code 64) | 16.83 LSB (seed 5, code 32) | 32.74 LSB (seed 5, code 32) | | bias bench, commit 0e3a086 |
+| smallest step over the finished runs | -15.76 LSB (seed 7, code 256) | -19.24 LSB (seed 5, code 128) | -38.40 LSB (seed 5, code 128) | above 0 | bias bench, commit 0e3a086 |
+| runs that reached every code | nominal, seeds 3, 4 and 7 | seeds 3, 5, 6 and 8 | seeds 2, 3, 5 and 8 | all 9 | bias bench, commit 0e3a086 |
 
-At tt the other seeds stopped with no operating point at a code: seed 1 at 344, seed 2 at 89, seed 5 at 47, seed 6 at 34 and seed 8 at 13 (note on the code sweep). At ss the nominal run stopped at code 28, seed 1 at 210, seed 2 at 287, seed 4 at 407 and seed 7 at 187. At tt the gate drive spans 0.65 V nominally and 0.57 to 0.83 V over the finished seeds.
+At tt the other seeds stopped with no operating point at a code: seed 1 at 344, seed 2 at 89, seed 5 at 47, seed 6 at 34 and seed 8 at 13 (note on the code sweep). At ss the nominal run stopped at code 28, seed 1 at 210, seed 2 at 287, seed 4 at 407 and seed 7 at 187. At ff the nominal run stopped at code 307, seed 6 at 61 and seed 7 at 313, and seeds 1 and 4 were stopped unfinished after 12 minutes. At tt the gate drive spans 0.65 V nominally and 0.57 to 0.83 V over the finished seeds.
 
 ## Open points
 - The DAC is not monotonic under mismatch, and no new DAC was drawn.
