@@ -924,14 +924,15 @@ def loop_delta(gain, preset_error, margins):
     return gain * preset_error / loop.target() - margins
 
 
-def settled_delta(result):
-    """Mean delta of a settled loop, which must hold lock."""
+def settled_delta(result, duty):
+    """Mean delta of a settled loop, which must hold lock, referred to a reference without duty error. The loop
+    ran with its high time longer by duty, and that later falling edge samples later, so delta read duty less."""
     if not result["locked"]:
         raise BenchError("the settled loop did not lock, so it gives no delta")
     values = result["delta_by_cycle_s"]
     if not values:
         raise BenchError("the settled loop measured no cycle")
-    return float(np.mean(values))
+    return float(np.mean(values)) + duty
 
 
 # MODEL PARAMETERS
@@ -1028,7 +1029,8 @@ def parameters(corner, result, revision):
         f"by that bench's own functions at sample delay code {settled['sample_delay']}, band {settled['band']}, "
         f"trim {settled['code']}, after {settled['cycles']} cycles ({run}); the sample delay step is the change of "
         "delta for one code up, the sampler's clock delay from its lowest to its highest code run with its sign "
-        "turned, because a later clock takes the decision later; duty error zero.",
+        f"turned, because a later clock takes the decision later; the loop's reference ran {loop.DUTY_ERROR * 1e12:.0f} ps "
+        "over half a period high, and delta is referred to zero duty error by adding that back; duty error zero.",
         f"bias: pole from the impedance of vtn in the noise deck with bypass low ({run}); the bypass settling is "
         "the time for a full-scale trim step through the pole of the same impedance with bypass high to settle "
         "within one code, which leaves out the trim DAC's own settling (estimate); the start time of 50 ns is the "
@@ -1048,7 +1050,7 @@ def parameters(corner, result, revision):
                       "pulse_width_s": response["pulse_width_s"],
                       "response": response_table(response, logic["strength"])},
         "timing": {"lock_point_s": response["lock_point_s"], "divider_delay_s": timing["divider_delay_s"],
-                   "delta_s": settled_delta(settled), "delta_code": settled["sample_delay"],
+                   "delta_s": settled_delta(settled, loop.DUTY_ERROR), "delta_code": settled["sample_delay"],
                    "sample_delay_step_s": delta_step(timing["trim_delays_s"]), "duty_error_s": 0.0},
         "bias": {"pole_hz": pole, "bypass_settle_cycles": settle, "start_s": 50e-9},
         "noise": {"f0_hz": f0, "ring_white_dbc": white_dbc, "ring_flicker_corner_hz": corner_hz,

@@ -33,7 +33,7 @@ Cwsm sm vss {cwire}
 Nn ctl node ctl vss nmos_lvt nfin={nfin} l=21n asej={nfin*27n*44n} adej={nfin*27n*44n} psej={2*(nfin*27n+44n)} pdej={2*(nfin*27n+44n)}
 .ends
 
-.subckt sampler refb d0 d1 d2 d3 d4 dly0 dly1 dly2 dly3 q0 q1 q2 q3 q4 vdd vss offset_fins=6
+.subckt sampler refb d0 d1 d2 d3 d4 dly0 dly1 dly2 dly3 q0 q1 q2 q3 q4 vdd vss offset_fins=4
 
 * INJECTOR PATH REPLICA
 * refb leaves the injector through the first stage of its pulse replica, as the pulse clock does, so the

@@ -48,7 +48,7 @@ Device counts are transistors, with every subcircuit expanded.
 | phase buffer | circuits/phase_buffer.sp | 6 | 20-fin input stage, 12/13-fin output and tap drivers |
 | tap clock buffer | circuits/div8.sp (`div8_clock_buffer`) | 4 | 6-fin input and 16-fin output; one on every auxiliary tap, the divider's own included |
 | div8 | circuits/div8.sp | 127 | TSPC Johnson counter behind its tap clock buffer, reset retimed on refb's falling edge, copies of the four bits for the alignment check |
-| sampler | circuits/sampler.sp | 150 | TSPC flip-flops with keepers, clocked from the injector's sample clock through a replica of the pulse gate, segment driver, injection device and divider clock path with a 6-fin offset load, 4-bit delay trim of binary-weighted loads |
+| sampler | circuits/sampler.sp | 150 | TSPC flip-flops with keepers, clocked from the injector's sample clock through a replica of the pulse gate, segment driver, injection device and divider clock path with a 4-fin offset load, 4-bit delay trim of binary-weighted loads |
 | bias | circuits/bias.sp | 113 | beta multiplier, footer replica, 9-bit current-steered DACs for vtn and vtp, 400 kOhm and 100 fF filters with a bypass switch across each resistor |
 | monitor front end | circuits/monitor_counter.sp | 354 | enable retimed on refb's falling edge and synchronised on a ring phase, TSPC first bit, static master-slave upper bits |
 

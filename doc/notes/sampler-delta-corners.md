@@ -60,6 +60,13 @@ The loop bench's in-loop slope now takes only the moves of 0.1 to 2 ps (`loop_sl
 From the settling traces of the `.ci/run` of 94c7002 that slope is 0.506 / 0.450 / 0.424 at tt / ss / ff,
 and the bench's own arithmetic then gives delta -2.70 / -3.03 / -1.38 ps: the corners sit 1.7 ps apart,
 all on the slow side. offset_fins goes from 2 to 6, which at 0.6 to 0.7 ps a fin at tt (scaled by 1.3 at
-ss and 0.79 at ff, as the clock path above) should move every corner by about +2 to +3 ps. These are
-estimates from the traces; the loop bench and the model bench's settled loop on the new circuit give
-the measured figures, in the datasheet.
+ss and 0.79 at ff, as the clock path above) should move every corner by about +2 to +3 ps.
+
+That centred the bench's delta, which is taken with the bench's reference 1 ps over half a period high,
+and not delta without duty error. The loop bench at tt on 4cdc4f7 (`make dj`, 6 fins) read delta
++0.10 ps, in-loop slope 0.5035, G 11.89, and put the tracking point at +0.0707 % with the worse duty
+sign (-1 ps), where delta is +2.10 ps. A later falling edge samples later, so delta without duty error
+was +1.10 ps, and the duty error moves it by 1 ps either way. The model bench had also taken the bench's
+delta as delta without duty error (its parameter file said duty error zero), so its freq_hold swept
++0 to +2 ps of duty. offset_fins goes to 4, about -1.3 ps at tt, and the model bench adds the loop's
+1 ps back before it writes delta (`settled_delta`).
