@@ -12,6 +12,9 @@ CODES = 512
 BITS = 9
 SEEDS = range(1, 9)
 WORKERS = 9  # every run side by side, one thread each
+# The plain Newton start fails at nearly every code, so the operating point goes straight to gmin stepping.
+# Source stepping alone is four times cheaper at tt but fails at ff.
+SOLVER = "noopiter"
 
 
 # FIGURES
@@ -110,34 +113,44 @@ def trim_load(cells):
     ])
 
 
-def deck(corner, subckt, cells_text, load_text, table):
-    """One DC sweep of a code source, so that every code starts from the previous code's solution.
-    B-sources stand for the register's static outputs and decode the code into the nine bit levels."""
+def gray_order():
+    """Every code once, in an order that changes one bit a step."""
+    return [position ^ (position >> 1) for position in range(CODES)]
+
+
+def deck(corner, subckt, cells_text, load_text, table, options=SOLVER):
+    """One operating point per code from the bit levels alone, so that no code starts from another's solution.
+    The register's outputs stand as static levels at the rails, and a marker source carries the code into the table."""
     trims = " ".join(f"trim{index}" for index in range(BITS))
     lines = [corner.preamble("bias bench"), cells_text, load_text, "",
              "Vdd vdd 0 {vdd}",
-             "Ven ensrc 0 {vdd}",
-             "Xen ensrc bias_en vdd 0 logic_out",
-             "Vbypass bypasssrc 0 0",
-             "Xbypass bypasssrc bypass vdd 0 logic_out",
+             "Xen vdd bias_en vdd 0 logic_out",
+             "Xbypass 0 bypass vdd 0 logic_out",
              "Vcode code 0 0"]
-    # a quarter code of offset keeps floor() clear of the sweep's rounding
     for index in range(BITS):
-        low, high = 2 ** index, 2 ** (index + 1)
-        lines += [f"Btrim{index} trimsrc{index} 0 V={{vdd}}*(floor((v(code)+0.25)/{low})-2*floor((v(code)+0.25)/{high}))",
-                  f"Xtrim{index} trimsrc{index} trim{index} vdd 0 logic_out"]
+        lines += [f"Vselect{index} select{index} 0 0",
+                  f"Btrim{index} trim{index} 0 V={{vdd}}*v(select{index})",
+                  f"Cwtrim{index} trim{index} 0 {{cwire}}"]
     lines += [f"Xbias bias_en bypass {trims} vtn vtp vdd 0 {subckt}", "Xload vtn vtp vdd 0 trim_load",
-              ".control", f"dc Vcode 0 {CODES - 1} 1", f"wrdata {table} v(code) v(vtn) v(vtp)",
-              "echo point run done", ".endc", ".end"]
+              f".options {options}", ".control", "set appendwrite"]
+    previous = 0
+    for code in gray_order():
+        lines += [f"alter Vselect{index} dc={(code >> index) & 1}" for index in range(BITS)
+                  if (code ^ previous) >> index & 1]
+        lines += [f"alter Vcode dc={code}", "op", f"wrdata {table} v(code) v(vtn) v(vtp)", "destroy all"]
+        previous = code
+    lines += ["echo point run done", ".endc", ".end"]
     return "\n".join(lines)
 
 
 def read_transfer(codes, vtn, vtp, name):
-    """Gate drive by code from one sweep's columns; every code exactly once, in order."""
-    codes = np.rint(np.asarray(codes, dtype=float)).astype(int)
-    if codes.shape != (CODES,) or not np.array_equal(codes, np.arange(CODES)):
-        raise BenchError(f"{name}: the sweep did not reach every code once in order")
-    return np.asarray(vtn, dtype=float) - np.asarray(vtp, dtype=float)
+    """Gate drive by code from the table's columns, which hold every code exactly once in any order."""
+    codes = np.asarray(codes, dtype=float)
+    whole = np.rint(codes).astype(int)
+    if codes.shape != (CODES,) or np.abs(codes - whole).max() > 1e-6 or not np.array_equal(np.sort(whole), np.arange(CODES)):
+        raise BenchError(f"{name}: the table does not hold every code exactly once")
+    order = np.argsort(whole)
+    return (np.asarray(vtn, dtype=float) - np.asarray(vtp, dtype=float))[order]
 
 
 def one_run(corner, cells, load_text, seed):

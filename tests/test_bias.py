@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benchlib import BenchError
-from bias import CODES, dac_figures, loaded_stages, read_transfer, steps_lsb, transfer
+from bias import BITS, CODES, dac_figures, gray_order, loaded_stages, read_transfer, steps_lsb, transfer
 import lockstate
 
 LSB = 1e-3
@@ -87,17 +87,32 @@ def test_garbled_transfer_fails(values):
         transfer(values, "run")
 
 
-# SWEEP TABLE
-def test_sweep_columns_give_the_gate_drive():
+# CODE TABLE
+def test_table_columns_give_the_gate_drive():
     codes = np.arange(CODES, dtype=float)
     drive = read_transfer(codes, 0.3 + 0.001 * codes, 0.5 - 0.001 * codes, "run")
     assert drive[0] == pytest.approx(-0.2)
     assert drive[-1] == pytest.approx(-0.2 + 0.002 * (CODES - 1))
 
 
+def test_table_in_gray_order_is_put_back_in_code_order():
+    codes = np.array(gray_order(), dtype=float)
+    drive = read_transfer(codes, 0.001 * codes, np.zeros(CODES), "run")
+    assert np.allclose(drive, 0.001 * np.arange(CODES))
+
+
+def test_gray_order_holds_every_code_and_flips_one_bit_a_step():
+    order = gray_order()
+    assert sorted(order) == list(range(CODES))
+    assert order[0] == 0
+    flips = [bin(first ^ second).count("1") for first, second in zip(order, order[1:])]
+    assert flips == [1] * (CODES - 1)
+    assert max(order).bit_length() == BITS
+
+
 @pytest.mark.parametrize("codes", [np.arange(CODES - 1), np.append(np.arange(CODES - 1), 0),
-                                   np.arange(CODES)[::-1]])
-def test_a_sweep_that_missed_codes_fails(codes):
+                                   np.arange(CODES) + 0.5])
+def test_a_table_that_missed_codes_fails(codes):
     with pytest.raises(BenchError):
         read_transfer(codes, np.zeros(len(codes)), np.zeros(len(codes)), "run")
 
