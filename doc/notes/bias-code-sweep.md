@@ -40,6 +40,7 @@ Bias bench, commit 76a516f, schematic:
 | Corner | Runs that reached every code | cpu_min |
 |---|---|---|
 | tt | all 9 | 28.75 |
+| ss | all 9 | 29.21 |
 
 The target of about 5 CPU-minutes a corner is not met. Source stepping alone would cost about a quarter at tt, but it fails at ff, so the bench keeps one solver route for every corner.
 
@@ -55,4 +56,4 @@ We compared the bench's table with a separate deck per code that solves the same
 | 256 | +0.02 uV | +0.14 uV |
 | 511 | -0.14 uV | +0.03 uV |
 
-The largest difference, 0.38 uV, is 0.0003 LSB. The solver option does not move the answer. The tt figures also repeat those of the old sweep for the runs it finished (seed 3 at code 64, seed 7 at code 256 and the nominal DNL).
+The largest difference, 0.38 uV, is 0.0003 LSB. The solver option does not move the answer. The figures also repeat those of the old sweep for the runs it finished (at tt seed 3 at code 64, seed 7 at code 256 and the nominal DNL, at ss seed 5 at codes 32 and 128).
