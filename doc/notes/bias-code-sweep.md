@@ -41,8 +41,9 @@ Bias bench, commit 76a516f, schematic:
 |---|---|---|
 | tt | all 9 | 28.75 |
 | ss | all 9 | 29.21 |
+| ff | nominal, seeds 1, 2, 5 and 7 | not printed, the bench failed |
 
-The target of about 5 CPU-minutes a corner is not met. Source stepping alone would cost about a quarter at tt, but it fails at ff, so the bench keeps one solver route for every corner.
+At ff gmin stepping, true gmin stepping, source stepping and the transient operating point all fail at seed 3 code 179, seed 4 codes 356 and 414, seed 6 code 285 and seed 8 code 160, so the bench fails there and signoff records no value. The other codes of those seeds were solved. The target of every code at every corner and the target of about 5 CPU-minutes a corner are not met. Source stepping alone would cost about a quarter at tt, but it fails at ff, so the bench keeps one solver route for every corner.
 
 ## Route check
 We compared the bench's table with a separate deck per code that solves the same code by a plain `op` with the default options (plain Newton, then gmin stepping), the bits and the enable tied to the rails. Bias bench at tt, commit 76a516f, against those development decks (schematic, not kept):

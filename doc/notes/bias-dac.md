@@ -22,18 +22,18 @@ Even 63 segments need about 20,000 fins of unit on each side and several hundred
 - A current-driven resistor string for the window, with a coarse string of 16 segments and a fine string of 32 taps switched across the selected segment. The string is monotonic by construction whatever the switches do, and the loading of the fine string gives a carry DNL of 32 times the coarse resistor over the fine string's total (0.25 LSB for a fine string of 128 coarse resistors).
 
 ## Results
-Bias bench, schematic. At tt and ss every run reached every code (commit 76a516f). At ff only the seeds that found an operating point at every code in the old sweep are listed (commit 0e3a086).
+Bias bench, schematic. At tt and ss every run reached every code (commit 76a516f). At ff the nominal run and seeds 1, 2, 5 and 7 reached every code, seeds 3, 4, 6 and 8 found no operating point at one or two codes each, and the bench failed (commit 76a516f). The ff column lists the runs that finished.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| nominal DNL (dnl_lsb) | 0.2237 LSB (code 1), 76a516f | 0.2834 LSB (code 1), 76a516f | no value, the nominal sweep stopped | at most 0.5 LSB | bias bench, commits as given |
-| largest step over the finished seeds | 32.87 LSB (seed 1, code 256), 76a516f | 26.65 LSB (seed 1, code 256), 76a516f | 32.74 LSB (seed 5, code 32) | | bias bench, commits as given |
-| smallest step over the finished runs | -26.21 LSB (seed 5, code 128), 76a516f | -19.24 LSB (seed 5, code 128), 76a516f | -38.40 LSB (seed 5, code 128) | above 0 | bias bench, commits as given |
-| runs that reached every code | all 9, 76a516f | all 9, 76a516f | seeds 2, 3, 5 and 8 | all 9 | bias bench, commits as given |
+| nominal DNL (dnl_lsb) | 0.2237 LSB (code 1), 76a516f | 0.2834 LSB (code 1), 76a516f | 0.263 LSB (code 1), no bench value, 76a516f | at most 0.5 LSB | bias bench, commits as given |
+| largest step over the finished seeds | 32.87 LSB (seed 1, code 256), 76a516f | 26.65 LSB (seed 1, code 256), 76a516f | 40.40 LSB (seed 1, code 256), 76a516f | | bias bench, commits as given |
+| smallest step over the finished runs | -26.21 LSB (seed 5, code 128), 76a516f | -19.24 LSB (seed 5, code 128), 76a516f | -38.40 LSB (seed 5, code 128), 76a516f | above 0 | bias bench, commits as given |
+| runs that reached every code | all 9, 76a516f | all 9, 76a516f | nominal, seeds 1, 2, 5 and 7 | all 9 | bias bench, commits as given |
 
-In the old sweep at ff the nominal run stopped at code 307, seed 6 at 61 and seed 7 at 313, and seeds 1 and 4 were stopped unfinished after 12 minutes. At tt the gate drive spans 0.65 V nominally and 0.53 to 0.87 V over the seeds (bias bench, commit 76a516f).
+At tt the gate drive spans 0.65 V nominally and 0.53 to 0.87 V over the seeds (bias bench, commit 76a516f).
 
 ## Open points
 - The DAC is not monotonic under mismatch, and no new DAC was drawn.
-- The bench reaches every code of every run at tt and ss, but it costs 28.75 and 29.21 CPU-minutes a corner there instead of the planned 2 (note on the code sweep).
+- The bench reaches every code of every run at tt and ss but not at ff (note on the code sweep), but it costs 28.75 and 29.21 CPU-minutes a corner there instead of the planned 2 (note on the code sweep).
 - The ring bench was not rerun, because the circuit is unchanged. The largest trim LSB at ss stays at 0.0313 % against 0.03 %.
