@@ -35,5 +35,5 @@ At tt the gate drive spans 0.65 V nominally and 0.53 to 0.87 V over the seeds (b
 
 ## Open points
 - The DAC is not monotonic under mismatch, and no new DAC was drawn.
-- The bench reaches every code of every run at tt and ss but not at ff (note on the code sweep), but it costs 28.75 and 29.21 CPU-minutes a corner there instead of the planned 2 (note on the code sweep).
+- The bench reaches every code of every run at tt and ss but not at ff, and it costs 28.75 and 29.21 CPU-minutes a corner at tt and ss instead of the planned 2 (note on the code sweep).
 - The ring bench was not rerun, because the circuit is unchanged. The largest trim LSB at ss stays at 0.0313 % against 0.03 %.
