@@ -3,7 +3,7 @@
 ## Design
 The trim DAC is unchanged: two 9-bit binary current-steering DACs (PMOS units into the vtn load, NMOS units out of the vtp load), each unit one fin, steered to the load or to a dump rail. The full-scale current into the vtn load is about 25 uA (0.33 V across 13.4 kOhm at tt), so a unit carries about 48 nA and runs in weak inversion. The window, the trim range and the LSB that the ring bench reads are those of the README's results.
 
-The bias bench judges the DAC. It sweeps all 512 codes in one DC run of the bias alone, nominal and with the threshold offsets of seeds 1 to 8 on every device (15 mV at two fins, over the square root of fins/2). The load is the trim and fixed devices of the 17 stages on vtn and vtp (the ring's 8 and the injector replica's 9). The DNL is taken on the trim gate drive, vtn - vtp, since both trim devices see it and the frequency follows it nearly in proportion inside the window.
+The bias bench judges the DAC. It solves an operating point at every one of the 512 codes, in Gray order, in one deck of the bias alone for each run, nominal and with the threshold offsets of seeds 1 to 8 on every device (15 mV at two fins, over the square root of fins/2). The load is the trim and fixed devices of the 17 stages on vtn and vtp (the ring's 8 and the injector replica's 9). The DNL is taken on the trim gate drive, vtn - vtp, since both trim devices see it and the frequency follows it nearly in proportion inside the window.
 
 ## Carry error
 We took the unit mismatch from the carries of the seeds that finished at tt (bias bench, commit 0e3a086, schematic). Over the carries into codes 16, 32, 64, 128 and 256 of seeds 3, 4 and 7, the error against the nominal step, squared and divided by the number of units that change (2k - 1 at code k), gives an rms error of about 0.49 LSB for a single-fin unit on the gate drive. In weak inversion it falls only with the square root of a unit's fins, whatever its current.
