@@ -266,9 +266,11 @@ review). The figures in the last column are from the runs named there.
        pulse start leave the chain after its first stage, and the sample clock one stage later, which
        makes up the injected node's lag in the ring's own stage delay. The model takes the delay code's
        effect with its measured sign (-0.59 ps a code at tt).
-     - loop bench ``delta_ps`` +0.16 / -0.77 / +2.38 ps at tt / ss / ff (``.ci/run`` of 94c7002) and -0.94 ps at
-       tt at 400 MHz (7767e48); ff misses the 1.5 ps of the hold budget (``sampler_delta``); model tests
-       of the delay step's sign
+     - loop bench ``delta_ps`` -1.37 / -1.08 / -0.15 ps at tt / ss / ff with the reference 1 ps over half
+       high, after the offset was centred on delta without duty error and G taken from the in-loop slope of
+       the small settling moves (``.ci/run`` of 9e027d5); tracking point within 0.05 % at the worse duty sign,
+       an estimate from G; tt at 400 MHz not run on these circuits (``sampler_delta``); model tests of the
+       delay step's sign
    * - 28
      - The injector did not grow with the 28-fin ring: Pmax 0.031 to 0.038 UI and an in-loop slope of
        0.04 to 0.22 at a lock point on the edge of a flat stretch.
@@ -277,8 +279,9 @@ review). The figures in the last column are from the runs named there.
        because a 4-fin switch took the retard to 0.090 UI. Pmax 0.0605 / 0.0574 / 0.0596 UI at
        strength 3; the slope at lock, fitted over dense points 0.01 UI apart, is 0.544 / 0.507 / 0.518,
        over the 0.5 of the architecture.
-     - loop bench at every corner (``.ci/run`` of 94c7002); the slope in the loop is 0.368 / 0.364 / 0.303,
-       under 0.35 at ff (``injector_slope``)
+     - loop bench at every corner (``.ci/run`` of 9e027d5); the slope in the loop, read from its settling
+       moves of 0.1 to 2 ps, is 0.504 / 0.448 / 0.425, over 0.5 at tt (``injector_slope``). The pull-in's
+       large moves had read 0.368 / 0.364 / 0.303 in the run of 94c7002, far from the lock point.
    * - 29
      - delta and dj were taken while the loop was still pulling in (moves of 0.87 to 0.33 ps pass a
        rule of four moves under 1 ps).
@@ -316,9 +319,11 @@ review). The figures in the last column are from the runs named there.
        the MSB carry).
      - serious
      - Not met. One attempt (degenerated 32-fin binary units summed into one mirror) left a -0.42 LSB
-       step at tt under its seed 2 and a bias bench that did not converge at every code; it was not taken
-       into the design.
-     - ``trim_dac_monotonic`` in ``signoff/pending``
+       step at tt under its seed 2 and was not taken into the design. The measured unit mismatch (about
+       0.49 LSB rms a single-fin unit) puts unary segmentation at 40 to 170 fins a unit; a resistor-string
+       window, monotonic by construction, is not drawn yet.
+     - bias bench in signoff's runs (rows ``trim_dnl`` and ``trim_monotonic``): -26.21 / -19.24 LSB at tt /
+       ss, no value at ff (``.ci/run`` of 9e027d5); both rows in ``signoff/pending``
    * - 34
      - The spacing bench trims each seed to zero error rather than its tracking point and measures
        during its own pull-in.
@@ -373,7 +378,9 @@ design review).
      - serious
      - The hold is budgeted as abs(delta)/(G T) + LSB (1 + DNL) with delta within 1.5 ps and a DNL of at
        most +0.5 LSB.
-     - row ``freq_hold`` (model bench, make only); ``trim_dac_monotonic``
+     - row ``freq_hold`` (model bench, make only; 0.1075 % at ff on a073f5a, before the offset was centred);
+       loop bench tracking point and hold budget 0.090 / 0.078 / 0.093 % (``.ci/run`` of 9e027d5);
+       ``trim_monotonic``
    * - 40
      - The CPU table was below its own costs (about 655 CPU-minutes from its cycle counts).
      - serious

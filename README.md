@@ -23,7 +23,7 @@ models of the ASAP7 PDK.
 
 ## Results
 
-Every figure below is from the schematic. Each was printed by the whole `.ci/run` of commit 94c7002
+Every figure below is from the schematic. Each was printed by the whole `.ci/run` of commit 9e027d5
 in a fresh clone on 2026-12-21 (`signoff run signoff/sumilo.toml`, every bench at every corner
 sharing the 8-core machine; later commits change only documents). The benches ran at the settings
 that the logic applies after reset (injection strength 3, sample delay code 8). "Target" marks a
@@ -39,34 +39,45 @@ block figure of the architecture rather than a row of the specification.
 | trim LSB, largest of the bands | 0.02 to 0.03 % (target) | 0.0294 % | 0.0313 % | 0.0290 % | ring |
 | frequency creep 2 to 4 ns after a band change | under 0.01 % (target) | 0.0021 % | -0.0034 % | -0.0002 % | ring |
 | start from the latched and the symmetric state | 1 (target) | 1, 1 | 1, 1 | 1, 1 | ring |
+| trim DAC nominal DNL on vtn - vtp | at most 0.5 LSB | 0.224 LSB | 0.283 LSB | no value | bias |
+| trim DAC smallest step over nominal and 8 mismatch seeds | above 0 LSB | -26.21 LSB | -19.24 LSB | no value | bias |
 | locked: settled, then 4 cycles of exactly 8 with the right sample sign | 1 | 1 | 1 | 1 | loop |
 | reference cycles until the movement still to come is under 0.1 ps |  | 11 | 11 | 12 | loop |
 | power, sixteen buffers loaded | at most 7 mW | 1.82 mW | 1.33 mW | 2.48 mW | loop |
 | monitor count over 4 settled reference cycles | 32 | 32 | 32 | 32 | loop |
 | band used at 4.0 GHz |  | 8 | 0 | 22 | loop |
 | Pmax of the phase response at strength 3 | 0.055 to 0.08 UI (target) | 0.0605 | 0.0574 | 0.0596 | loop (injection.py) |
-| slope at the lock point, bench and in the loop | 0.35 to 0.5 (target) | 0.543, 0.368 | 0.506, 0.364 | 0.518, 0.303 | loop |
+| slope at the lock point, bench and in the loop | 0.35 to 0.5 (target) | 0.543, 0.504 | 0.506, 0.448 | 0.518, 0.425 | loop |
 | steady injection pulse on a train of edges | 0.47 to 0.5 T (target) | 0.507 T | 0.509 T | 0.498 T | loop (injection.py) |
-| timing offset delta in lock, mean of 4 cycles | within 1.5 ps (target) | +0.16 ps | -0.77 ps | +2.38 ps | loop |
-| CPU-minutes of the loop bench | | 58.5 | 51.6 | 63.3 | loop |
+| timing offset delta in lock with the reference 1 ps over half high, mean of 4 cycles |  | -1.37 ps | -1.08 ps | -0.15 ps | loop |
+| tracking point (free-running error) at the worse sign of the 1 ps duty error, from G |  | -0.046 % | -0.031 % | +0.050 % | loop |
+| hold budget, tracking point plus LSB (1 + 0.5) | under 0.1 % (target) | 0.090 % | 0.078 % | 0.093 % | loop and ring |
+| CPU-minutes of the loop bench | | 51.6 | 47.4 | 55.2 | loop |
 
 The ring covers 3.2 to 4.0 GHz at every corner with at least 7.8 % of band overlap, and both start
-states oscillate. The injection pulse now runs between two taps of one chain of the ring's own stage,
-eight stages apart, so it is half a period at every corner, and the sample clock leaves the same chain
-one stage after the pulse starts. The loop locks at every corner from a preset 0.2 % fast and a 0.2 UI
-phase error, at the logic's own strength and delay code, and delta is within 2.4 ps at every corner
-without a per-corner setting. A separate run of the loop bench at tt at 400 MHz (`make loop
-REFERENCE=400e6` on 7767e48) read delta -0.94 ps, locked in band 14. delta misses the 1.5 ps of the
-hold budget at ff, and the bench slope is just over 0.5 at every corner; both stand in
-`signoff/pending`.
+states oscillate. The injection pulse runs between two taps of one chain of the ring's own stage, eight
+stages apart, so it is half a period at every corner, and the sample clock leaves the same chain one
+stage after the pulse starts. The loop locks at every corner from a preset 0.2 % fast and a 0.2 UI
+phase error, at the logic's own strength and delay code.
+
+delta is taken from the sampler's margin and the preset's lead G e T, with G = 4 (2 / beta - 1) and
+beta the slope that the loop's own settling moves of 0.1 to 2 ps read. The sampler's offset (4 fins)
+centres delta without duty error over the corners (-0.37, -0.08 and +0.85 ps), so with the duty error
+of 1 ps either way the tracking point stays within 0.05 % of 8 fref and the hold budget within 0.1 % at
+every corner, with little margin at ff. The tracking point is an estimate from G; the bench's search of
+tracking's two codes (`make dj`) finds it without G and has not run on these circuits. The bench slope
+is over 0.5 at every corner and the in-loop slope at tt, and the trim DAC is not monotonic under
+mismatch: its bias bench finds steps of -26 LSB at tt and at ff four of its mismatch runs find no
+operating point at some code. These stand in `signoff/pending`.
 
 The deterministic jitter, the reference step, the model's rows, phase spacing and the reference stop
-are not printed by signoff's runs yet, and the benches that print them run from make; none of them
-has run on the present injector and sample clock (`doc/sweeps.md`). The logic bench ran its 24 cases
-under Icarus and Verilator against the model with the typical parameters of `tests/cases` (written on
-95edbe9, before the injector repair): failures = 0, and the reset test found no unknown output after
-reset (`reset_unknown_outputs = 0`). `signoff/pending` lists each unmet or unbuilt item with its reason
-and its best figure.
+are not printed by signoff's runs yet, and the benches that print them run from make
+(`doc/sweeps.md`). The model bench's runs on the present circuits had not finished when this table
+was written, so the model's rows stand in `signoff/pending` with their figures on earlier circuits. The
+logic bench ran its 24 cases under Icarus and Verilator against the model with the typical parameters
+of `tests/cases` (written on 95edbe9, before the injector repair and the present sampler offset):
+failures = 0, and the reset test found no unknown output after reset (`reset_unknown_outputs = 0`).
+`signoff/pending` lists each unmet or unbuilt item with its reason and its best figure.
 
 ## Running it
 
@@ -79,7 +90,7 @@ are installed from `requirements.txt` by the first make step):
 | `make loop` | the main job: builds the logic and runs the closed loop on transistors at the typical corner, printing its figures (`CORNER=ss` or `ff` for the others); it exits non-zero when the loop is not locked |
 | `make test` | the tests: unit tests of the measurements and the logic, then `signoff run signoff/sumilo.toml` whole, then prints `signoff/pending` |
 
-`make ring CORNER=tt` runs the ring bench alone, and `make logic` the logic bench. `make loop
+`make ring CORNER=tt` runs the ring bench alone, `make bias CORNER=tt` the trim DAC's bias bench, and `make logic` the logic bench. `make loop
 REFERENCE=400e6` runs the loop at another reference frequency. The benches take the injection strength
 and the sample delay code that the logic applies after reset (3 and 8), read from the RTL. `make dj
 CORNER=tt` runs the loop bench and then restarts the settled loop at the two trim codes that tracking
@@ -104,7 +115,7 @@ not met yet.
 | `circuits/` | one hand-written SPICE subcircuit per block, and `sumilo.sp`, the analog top level |
 | `rtl/` | the logic in SystemVerilog, its co-simulation shell and its register map (`rtl/README.md`) |
 | `model/` | the edge-by-edge model of the loop in Python (`doc/model.md`) |
-| `benches/` | the command benches that signoff runs (`ring.py`, `loop.py` with `injection.py`, `logic.py` with `logic_loop.py`), those run from make (`characterise.py` with `noise.py` for the model, `spacing.py` and `refstop.py` with `lockstate.py`), their measurement code, bench fixtures, and each block's development decks |
+| `benches/` | the command benches that signoff runs (`ring.py`, `loop.py` with `injection.py`, `bias.py`, `logic.py` with `logic_loop.py`), those run from make (`characterise.py` with `noise.py` for the model, `spacing.py` and `refstop.py` with `lockstate.py`), their measurement code, bench fixtures, and each block's development decks |
 | `benches/dev/` | the co-simulation check of the tracking accumulator in ngspice (`run_cosim.sh`) |
 | `tests/` | unit tests of the measurements, the model and the logic; `tests/rtl/` the Icarus benches, `tests/cocotb/` the logic's cases around the model, `tests/faults/` the planted faults, `tests/cases/` inputs written here |
 | `doc/` | the datasheet, the review table, one note for every design failure, and the record of the benches run from make (`sweeps.md`) |

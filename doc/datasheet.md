@@ -57,22 +57,23 @@ Device counts are transistors, with every subcircuit expanded.
 The plots are written by `benches/plots.py` from the folders of a signoff run (`make plots`). The phase-noise plot by source was made with the model's parameters of an older circuit and was removed; it comes back with the model bench's next run.
 
 - `doc/tuning.png`: free-running frequency of every band at trim codes 0 and 511 at tt, ss and ff,
-  from the ring bench (schematic) in the `.ci/run` of commit 94c7002.
+  from the ring bench (schematic) in the `.ci/run` of commit 9e027d5.
 - `doc/lock_transient.png`: the ph0 edge after each reference edge in the loop bench at tt, from the
   preset phase error until the settle rule held and the 4 cycles after (schematic, the `.ci/run` of
-  commit 94c7002).
+  commit 9e027d5).
 
 ## CPU time
 
 CPU time of each command bench at one corner, as printed by the bench (`cpu_min`) in the whole
-`.ci/run` of commit 94c7002 in a fresh clone on 2026-12-21, with the seven bench runs sharing the
-8-core machine. The signoff step took 65 minutes.
+`.ci/run` of commit 9e027d5 in a fresh clone on 2026-12-21, with the ten bench runs sharing the
+8-core machine. The signoff step took 68 minutes and the whole `.ci/run` 69 minutes.
 
 | Bench | tt | ss | ff | Architecture's table |
 |---|---|---|---|---|
-| ring (pilot, eight chained transients at about 125 steps a period, creep, two starts) | 28.7 | 26.7 | 30.9 | 20 |
-| loop (code search, phase response with dense points, sampler balance, warm-up, free run, closed loop until the movement still to come is under 0.1 ps, then 4 cycles) | 58.5 | 51.6 | 63.3 | 55 |
-| logic (24 cases under Icarus and Verilator, reset test), once | 1.8 | | | 15 with the flow |
+| ring (pilot, eight chained transients at about 125 steps a period, creep, two starts) | 28.8 | 26.3 | 30.0 | 20 |
+| loop (code search, phase response with dense points, sampler balance, warm-up, free run, closed loop until the movement still to come is under 0.1 ps, then 4 cycles) | 51.6 | 47.4 | 55.2 | 55 |
+| bias (an operating point at each of 512 codes, nominal and 8 mismatch seeds side by side) | 30.2 | 29.2 | failed, no figure | 2 |
+| logic (24 cases under Icarus and Verilator, reset test), once | 2.0 | | | 15 with the flow |
 
-The model bench (91.7 CPU-minutes at tt on 95edbe9), the spacing bench and the reference-stop bench
+The model bench (93.0 CPU-minutes at tt on a073f5a), the spacing bench and the reference-stop bench
 run from make.
