@@ -54,10 +54,13 @@ Device counts are transistors, with every subcircuit expanded.
 
 ## Plots
 
-The plots are written by `benches/plots.py` from the folders of a signoff run (`make plots`). The phase-noise plot by source was made with the model's parameters of an older circuit and was removed; it comes back with the model bench's next run.
+The tuning and lock plots are written by `benches/plots.py` from the folders of a signoff run (`make plots`). The phase-noise plot is written by `python3 benches/characterise.py plot PARAMS doc/phase_noise.png` from a model bench run's parameter file.
 
 - `doc/tuning.png`: free-running frequency of every band at trim codes 0 and 511 at tt, ss and ff,
   from the ring bench (schematic) in the `.ci/run` of commit 9e027d5.
+- `doc/phase_noise.png`: phase noise at 4.0 GHz by source from the model with the parameters that the
+  model bench measured at tt on commit 849be48 (`make model`, schematic), an estimate from the impulse
+  sensitivity and .noise.
 - `doc/lock_transient.png`: the ph0 edge after each reference edge in the loop bench at tt, from the
   preset phase error until the settle rule held and the 4 cycles after (schematic, the `.ci/run` of
   commit 9e027d5).

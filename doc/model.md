@@ -56,7 +56,7 @@ The tt values, from `make params` (model bench at tt, commit 95edbe9, schematic)
 | timing.divider_delay_s | ring edge to q0 | 31.9 ps (schematic) |
 | timing.delta_s, delta_code | delta in the settled loop and the code it was taken at | +1.92 ps at code 8 (schematic) |
 | timing.sample_delay_step_s | change of delta for one code up | -0.59 ps (schematic) |
-| timing.duty_error_s | reference duty error | 0, and the rows apply 1 ps of either sign |
+| timing.duty_error_s | reference duty error | 0, and the rows apply 1 ps of either sign; the settled loop runs with its reference 1 ps over half high, and the model bench adds that 1 ps back to delta (from 849be48; the file's delta above was written as read) |
 | bias.pole_hz, bypass_settle_cycles, start_s | starving-bias filter and start | 2.67 MHz, 7.9 cycles (estimate from the pole), 50 ns (estimate) |
 | noise.ring_white_dbc, ring_flicker_corner_hz | ring white FM at 1 MHz from f0, flicker corner | -85.1 dBc/Hz at 4.01 GHz, 94 kHz (estimates from ISF and .noise) |
 | noise.bias_dbc | starving-bias FM at 1 MHz before the pole | -71.7 dBc/Hz (estimate from .noise) |

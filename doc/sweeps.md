@@ -7,18 +7,38 @@ with the configuration `signoff/sweeps.toml` where the bench is not in `signoff/
 their results are kept here, misses included. All of them are on the schematic, and every row figure
 of the model bench comes from the model with the parameters that the same run measured.
 
-The injector and the sample clock were changed after the runs below (the pulse from a chain of the
-ring's own stage, the sample clock one stage later, commits 4d21378 to 7767e48). None of these benches
-has run on the present circuits, so their figures are not repeated here. The last figure of each row,
-with its commit, stands in `signoff/pending` as the record of that attempt.
+The injector and the sample clock were changed after the reference-stop, phase-spacing and
+deterministic-jitter runs below (the pulse from a chain of the ring's own stage, the sample clock one
+stage later, commits 4d21378 to 7767e48), so their figures are not repeated here. The last figure of
+each of those rows, with its commit, stands in `signoff/pending` as the record of that attempt.
 
 ## Model bench
 
-`make params` (the model bench at tt, then its parameters written to
-`tests/cases/model_params_tt.json`) ran on commit 95edbe9 with the old injector, 91.7 CPU-minutes.
-It is the source of the parameter file that the logic bench uses today. On the merged tree the same
-command stopped in its settled loop, because the loop bench's settle interface had changed; the call
-was mended in 94c7002 and has not been run again.
+`make model CORNER=C` ran at tt, ss and ff on commit 849be48, the present circuits (sampler offset of
+4 fins), one corner to a work tree, beside other runs. Every row is met at every corner. rj is an
+estimate from the impulse sensitivity and .noise.
+
+| Row | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| rj, 10 kHz to 250 MHz (estimate) | 0.859 ps | 0.861 ps | 0.435 ps | at most 4 ps |
+| cold_start | 2.19 us | 2.16 us | 2.44 us | at most 4 us |
+| tracking_bw | 0.136 MHz | 0.044 MHz | 0.225 MHz | at most 1 MHz |
+| freq_hold | 0.0578 % | 0.0632 % | 0.0718 % | at most 0.1 % |
+| monitor_latency | 1 window | 1 window | 1 window | at most 1 |
+| monitor_false | 0 | 0 | 0 | at most 0 |
+| model's sampled phase change 10 cycles after a +0.5 % step | -18.76 ps | -17.65 ps | -17.91 ps | (the loop bench's side is not built) |
+| delta without duty error, from the settled transistor loop | -0.37 ps | -0.07 ps | +0.85 ps | |
+| CPU-minutes | 116.3 | 92.95 | 119.4 | 18 in the table |
+
+Earlier runs of the same bench on a073f5a (tt, ff) and de915db (ss), with the 2-fin sampler offset
+and the loop's delta taken as if it had no duty error, read freq_hold 0.0577 / 0.0624 / 0.1075 %; ff
+missed there (doc/notes/sampler-delta-corners.md). Those runs also found the bench's single probed band
+at ss and its tracking step under one code (doc/notes/model_bench-single-probe.md,
+doc/notes/model_bench-tracking-step.md).
+
+The logic bench's parameter file, `tests/cases/model_params_tt.json`, is still the one that
+`make params` wrote on 95edbe9 with the old injector. The tt run above finished after the last
+`.ci/run` had started, so its parameters were not published into the file.
 
 ## Reference-stop, phase-spacing and deterministic-jitter runs
 
