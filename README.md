@@ -72,8 +72,9 @@ operating point at some code. These stand in `signoff/pending`.
 
 The deterministic jitter, the reference step, the model's rows, phase spacing and the reference stop
 are not printed by signoff's runs yet, and the benches that print them run from make
-(`doc/sweeps.md`). The model bench (`make model` at tt, ss and ff on 849be48, the present circuits)
-meets every model row at every corner: rj 0.86 / 0.86 / 0.43 ps (an estimate from the impulse
+(`doc/sweeps.md`). The model bench (`make model` at tt, ss and ff on 849be48, the present circuits;
+the model, with parameters measured on the schematic by the same run) meets every model row at every
+corner: rj 0.86 / 0.86 / 0.43 ps (an estimate from the impulse
 sensitivity and .noise), freq_hold 0.058 / 0.063 / 0.072 % and cold_start 2.19 / 2.16 / 2.44 us at tt
 / ss / ff; the rows stay in `signoff/pending` while signoff's runs do not print them. The loop at 400 MHz
 has not run on the present circuits. The logic bench ran its 24 cases under Icarus and Verilator against the model with the typical parameters

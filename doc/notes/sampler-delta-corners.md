@@ -70,3 +70,8 @@ was +1.10 ps, and the duty error moves it by 1 ps either way. The model bench ha
 delta as delta without duty error (its parameter file said duty error zero), so its freq_hold swept
 +0 to +2 ps of duty. offset_fins goes to 4, about -1.3 ps at tt, and the model bench adds the loop's
 1 ps back before it writes delta (`settled_delta`).
+
+With 4 fins the loop bench read delta -1.37 / -1.08 / -0.15 ps at tt / ss / ff with its reference 1 ps over
+half high, so -0.37 / -0.08 / +0.85 ps without duty error, and put the tracking point at -0.046 / -0.031 /
++0.050 % at the worse duty sign (`.ci/run` of 9e027d5, schematic). The model bench on 849be48 read
+freq_hold 0.0578 / 0.0632 / 0.0718 %, where ff had read 0.1075 % on a073f5a.
