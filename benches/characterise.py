@@ -899,9 +899,7 @@ def settled_loop(corner, pending):
     first_edge = loop.first_reference_edge(anchor, response["lock_point_ui"], period)
 
     control = loop.settle_control(own, first_edge, loop.PROBES)
-    duty = loop.DUTY_ERROR
-    text = run_ngspice(loop.loop_deck(own, band, code, strength, first_edge, model, start, control, duty=duty),
-                       folder, "loop")
+    text = run_ngspice(loop.loop_deck(own, band, code, strength, first_edge, model, start, control), folder, "loop")
     if ["loop", "done"] not in echoed(text, "point"):
         raise BenchError("closed-loop run did not finish")
     trace, settled_at, _ = loop.settle_of_run(text)
@@ -912,7 +910,7 @@ def settled_loop(corner, pending):
     delta = loop_delta(gain, preset_frequency / loop.target() - 1, figures["margin"])
     return {"locked": bool(locked), "band": band, "code": code, "cycles": len(trace["lag"]),
             "delta_by_cycle_s": [float(value) for value in delta], "gain": gain, "slope": slope,
-            "movement_s": float(figures["movement"]), "sample_delay": loop.sample_delay(own), "duty_s": duty}
+            "movement_s": float(figures["movement"]), "sample_delay": loop.sample_delay(own)}
 
 
 def loop_delta(gain, preset_error, margins):
@@ -926,15 +924,15 @@ def loop_delta(gain, preset_error, margins):
     return gain * preset_error / loop.target() - margins
 
 
-def settled_delta(result):
+def settled_delta(result, duty):
     """Mean delta of a settled loop, which must hold lock, referred to a reference without duty error. The loop
-    ran with its high time longer by duty_s, and that later falling edge samples later, so delta read duty_s less."""
+    ran with its high time longer by duty, and that later falling edge samples later, so delta read duty less."""
     if not result["locked"]:
         raise BenchError("the settled loop did not lock, so it gives no delta")
     values = result["delta_by_cycle_s"]
     if not values:
         raise BenchError("the settled loop measured no cycle")
-    return float(np.mean(values)) + result["duty_s"]
+    return float(np.mean(values)) + duty
 
 
 # MODEL PARAMETERS
@@ -1031,7 +1029,7 @@ def parameters(corner, result, revision):
         f"by that bench's own functions at sample delay code {settled['sample_delay']}, band {settled['band']}, "
         f"trim {settled['code']}, after {settled['cycles']} cycles ({run}); the sample delay step is the change of "
         "delta for one code up, the sampler's clock delay from its lowest to its highest code run with its sign "
-        f"turned, because a later clock takes the decision later; the loop's reference ran {settled['duty_s'] * 1e12:.0f} ps "
+        f"turned, because a later clock takes the decision later; the loop's reference ran {loop.DUTY_ERROR * 1e12:.0f} ps "
         "over half a period high, and delta is referred to zero duty error by adding that back; duty error zero.",
         f"bias: pole from the impedance of vtn in the noise deck with bypass low ({run}); the bypass settling is "
         "the time for a full-scale trim step through the pole of the same impedance with bypass high to settle "
@@ -1052,7 +1050,7 @@ def parameters(corner, result, revision):
                       "pulse_width_s": response["pulse_width_s"],
                       "response": response_table(response, logic["strength"])},
         "timing": {"lock_point_s": response["lock_point_s"], "divider_delay_s": timing["divider_delay_s"],
-                   "delta_s": settled_delta(settled), "delta_code": settled["sample_delay"],
+                   "delta_s": settled_delta(settled, loop.DUTY_ERROR), "delta_code": settled["sample_delay"],
                    "sample_delay_step_s": delta_step(timing["trim_delays_s"]), "duty_error_s": 0.0},
         "bias": {"pole_hz": pole, "bypass_settle_cycles": settle, "start_s": 50e-9},
         "noise": {"f0_hz": f0, "ring_white_dbc": white_dbc, "ring_flicker_corner_hz": corner_hz,
