@@ -899,7 +899,9 @@ def settled_loop(corner, pending):
     first_edge = loop.first_reference_edge(anchor, response["lock_point_ui"], period)
 
     control = loop.settle_control(own, first_edge, loop.PROBES)
-    text = run_ngspice(loop.loop_deck(own, band, code, strength, first_edge, model, start, control), folder, "loop")
+    duty = loop.DUTY_ERROR
+    text = run_ngspice(loop.loop_deck(own, band, code, strength, first_edge, model, start, control, duty=duty),
+                       folder, "loop")
     if ["loop", "done"] not in echoed(text, "point"):
         raise BenchError("closed-loop run did not finish")
     trace, settled_at, _ = loop.settle_of_run(text)
@@ -910,7 +912,7 @@ def settled_loop(corner, pending):
     delta = loop_delta(gain, preset_frequency / loop.target() - 1, figures["margin"])
     return {"locked": bool(locked), "band": band, "code": code, "cycles": len(trace["lag"]),
             "delta_by_cycle_s": [float(value) for value in delta], "gain": gain, "slope": slope,
-            "movement_s": float(figures["movement"]), "sample_delay": loop.sample_delay(own)}
+            "movement_s": float(figures["movement"]), "sample_delay": loop.sample_delay(own), "duty_s": duty}
 
 
 def loop_delta(gain, preset_error, margins):
@@ -924,14 +926,17 @@ def loop_delta(gain, preset_error, margins):
     return gain * preset_error / loop.target() - margins
 
 
-def settled_delta(result, duty):
+def settled_delta(result):
     """Mean delta of a settled loop, which must hold lock, referred to a reference without duty error. The loop
-    ran with its high time longer by duty, and that later falling edge samples later, so delta read duty less."""
+    ran with its high time longer by duty_s, and that later falling edge samples later, so delta read duty_s less."""
     if not result["locked"]:
         raise BenchError("the settled loop did not lock, so it gives no delta")
     values = result["delta_by_cycle_s"]
     if not values:
         raise BenchError("the settled loop measured no cycle")
+    duty = result.get("duty_s")
+    if duty is None or not math.isfinite(duty):
+        raise BenchError("the settled loop does not say the duty error it ran with")
     return float(np.mean(values)) + duty
 
 
@@ -1050,7 +1055,7 @@ def parameters(corner, result, revision):
                       "pulse_width_s": response["pulse_width_s"],
                       "response": response_table(response, logic["strength"])},
         "timing": {"lock_point_s": response["lock_point_s"], "divider_delay_s": timing["divider_delay_s"],
-                   "delta_s": settled_delta(settled, loop.DUTY_ERROR), "delta_code": settled["sample_delay"],
+                   "delta_s": settled_delta(settled), "delta_code": settled["sample_delay"],
                    "sample_delay_step_s": delta_step(timing["trim_delays_s"]), "duty_error_s": 0.0},
         "bias": {"pole_hz": pole, "bypass_settle_cycles": settle, "start_s": 50e-9},
         "noise": {"f0_hz": f0, "ring_white_dbc": white_dbc, "ring_flicker_corner_hz": corner_hz,
@@ -1110,7 +1115,7 @@ def bench(corner):
     figure("pulse_width_ps", params.pulse_width_s * 1e12)
     figure("lock_point_ps", params.lock_point_s * 1e12)
     figure("divider_delay_ps", params.divider_delay_s * 1e12)
-    figure("delta_ps", params.delta_s * 1e12)
+    figure("delta_zero_duty_ps", params.delta_s * 1e12)
     figure("delta_code", params.delta_code)
     figure("loop_settle_cycles", result["timing"]["loop"]["cycles"])
     figure("sample_delay_step_ps", params.sample_delay_step_s * 1e12)

@@ -637,6 +637,7 @@ def bench(corner):
     figure("locked", 1.0 if locked else 0.0)
     figure("power_mw", preset["power"] * 1e3)
     figure("delta_ps", float(np.mean(delta)) * 1e12)
+    figure("duty_error_ps", DUTY_ERROR * 1e12)
     figure("delta_spread_ps", float(np.ptp(delta)) * 1e12)
     for index, value in enumerate(delta, 1):
         figure(f"delta_cycle{index}_ps", float(value) * 1e12)

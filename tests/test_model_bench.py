@@ -348,15 +348,19 @@ def test_loop_delta_from_garbled_figures_fails(gain, error, margins):
 def test_settled_delta_needs_lock():
     import characterise
     from benchlib import BenchError
-    result = {"locked": True, "delta_by_cycle_s": [1e-12, 2e-12, 3e-12, 6e-12]}
+    result = {"locked": True, "delta_by_cycle_s": [1e-12, 2e-12, 3e-12, 6e-12], "duty_s": 1e-12}
     # a high time 1 ps long samples 1 ps late, so delta without duty error is 1 ps more
-    assert characterise.settled_delta(result, 1e-12) == pytest.approx(4e-12)
-    assert characterise.settled_delta(result, -1e-12) == pytest.approx(2e-12)
-    assert characterise.settled_delta(result, 0.0) == pytest.approx(3e-12)
+    assert characterise.settled_delta(result) == pytest.approx(4e-12)
+    assert characterise.settled_delta(result | {"duty_s": -1e-12}) == pytest.approx(2e-12)
+    assert characterise.settled_delta(result | {"duty_s": 0.0}) == pytest.approx(3e-12)
     with pytest.raises(BenchError):
-        characterise.settled_delta(result | {"locked": False}, 1e-12)
+        characterise.settled_delta(result | {"locked": False})
     with pytest.raises(BenchError):
-        characterise.settled_delta(result | {"delta_by_cycle_s": []}, 1e-12)
+        characterise.settled_delta(result | {"delta_by_cycle_s": []})
+    with pytest.raises(BenchError):
+        characterise.settled_delta({key: value for key, value in result.items() if key != "duty_s"})
+    with pytest.raises(BenchError):
+        characterise.settled_delta(result | {"duty_s": float("nan")})
 
 
 # PHASE RESPONSE FROM THE INJECTION BENCH'S REPORT
