@@ -758,12 +758,14 @@ def phase_response(corner, report):
 
 def read_response(text):
     """Lock point, pulse width, strength and P(e) in the model's convention, from the injection bench's report."""
-    sweep = re.findall(r"(?m)^(?:sweep\d+|beta_\w+): phase ([-+0-9.]+) shift ([-+0-9.]+)", text)
+    sweep = re.findall(r"(?m)^sweep\d+: phase ([-+0-9.]+) shift ([-+0-9.]+)", text)
+    dense = re.findall(r"(?m)^dense\d+: phase ([-+0-9.]+) shift ([-+0-9.]+)", text)
     stable = re.findall(r"period ([0-9.]+) ps .* stable point ([-+0-9.]+) UI", text)
     width = re.findall(r"pulse width ([0-9.]+) ps", text)
     strength = re.findall(r"strength (\d+)", text)
-    if len(sweep) < 8 or len(stable) != 1 or len(width) != 1 or len(strength) != 1:
+    if len(sweep) < 8 or len(dense) < 3 or len(stable) != 1 or len(width) != 1 or len(strength) != 1:
         raise BenchError("the injection bench's report was not understood")
+    sweep += dense
     try:
         period = float(stable[0][0]) * 1e-12
         zero = float(stable[0][1])
@@ -774,7 +776,7 @@ def read_response(text):
     if not 0 < period < 1e-9:
         raise BenchError(f"the injection bench's period of {period * 1e12:.1f} ps is out of range")
     return {"period": period, "lock_point_s": zero * period, "pulse_width_s": pulse, "strength": int(strength[0]),
-            "points": points}
+            "points": points, "sweep_points": len(sweep) - len(dense), "dense_points": len(dense)}
 
 
 # JITTER FIGURES FROM THE SENSITIVITIES AND SOURCES
@@ -1026,7 +1028,8 @@ def parameters(corner, result, revision):
         "the nearest measured band.",
         f"injection: the pulse width, beta, Pmax and P(e) at strength {response['strength']}, the strength that the "
         f"logic applies after reset, from the injection bench (benches/injection.py, {corner.name}, on a train of "
-        "reference edges, eight points over the period and two at 0.04 UI either side of the stable point); no "
+        f"reference edges, {response['sweep_points']} points over the period and {response['dense_points']} every "
+        "0.01 UI within 0.05 UI of the stable point); no "
         "other strength was measured, so the model has no response at another strength.",
         f"timing: lock point from the injection bench's stable point; divider delay (ring node n0 to q0) from the "
         f"divider and sampler on the ring's taps with a 500 MHz reference through 50 ohm ({run}); delta is the mean "

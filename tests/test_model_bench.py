@@ -369,9 +369,9 @@ REPORT = "\n".join(
     ["pulse widths over the train 121.3 121.4 ps"]
     + [f"sweep{index}: phase {index / 8:+.4f} shift {0.02 * math.sin(2 * math.pi * (index / 8 - 0.181)):+.5f} "
        "spread 0.00100" for index in range(8)]
-    + ["beta_low: phase +0.2210 shift +0.01600 spread 0.00100",
-       "beta_high: phase +0.1410 shift -0.01600 spread 0.00100",
-       "corner tt band 8 strength 1 period 255.66 ps (3.911 GHz) stable point +0.1810 UI",
+    + [f"dense{index}: phase {0.181 + 0.01 * (index - 5):+.4f} shift {0.4 * 0.01 * (index - 5):+.5f} spread 0.00100"
+       for index in range(11)]
+    + ["corner tt band 8 strength 1 period 255.66 ps (3.911 GHz) stable point +0.1810 UI",
        "steady pulse width 121.30 ps, 0.474 of the period"])
 
 
@@ -382,10 +382,12 @@ def test_response_from_a_known_report():
     assert found["pulse_width_s"] == pytest.approx(121.30e-12, rel=1e-9)
     assert found["strength"] == 1
     points = dict((round(error, 4), correction) for error, correction in found["points"])
-    # at a stable point the error and its correction share their sign
+    # at a stable point the error and its correction share their sign; a later phase is an early ring
     assert points[-0.04] == pytest.approx(-0.016, abs=1e-9)
     assert points[0.04] == pytest.approx(0.016, abs=1e-9)
-    assert len(found["points"]) == 10
+    assert points[-0.01] == pytest.approx(-0.004, abs=1e-9)
+    assert len(found["points"]) == 19
+    assert (found["sweep_points"], found["dense_points"]) == (8, 11)
 
 
 def test_report_without_a_stable_point_or_with_a_bad_number_fails():
@@ -397,6 +399,13 @@ def test_report_without_a_stable_point_or_with_a_bad_number_fails():
         characterise.read_response(REPORT.replace("period 255.66 ps", "period 2556.6 ps"))
     with pytest.raises(BenchError):
         characterise.read_response("\n".join(REPORT.splitlines()[:4]))
+
+
+def test_report_without_the_dense_points_fails():
+    import characterise
+    from benchlib import BenchError
+    with pytest.raises(BenchError):
+        characterise.read_response("\n".join(line for line in REPORT.splitlines() if not line.startswith("dense")))
 
 
 def test_response_is_kept_at_the_logic_strength_only():

@@ -43,24 +43,24 @@ Every field is required, and `Params.load` fails on a missing, extra or garbled 
 - Delay step: the sampler alone, its clock delay from refb at codes 0, 8 and 15, from the lowest to the highest code, with its sign turned.
 - Noise: as the note on the model bench's method describes.
 
-The tt values, from `make params` (model bench at tt, commit 95edbe9, schematic):
+The tt values in `tests/cases/model_params_tt.json`, from the model bench at tt on commit 849be48 (`make model CORNER=tt`, schematic), copied into the file by `benches/characterise.py publish`:
 
 | Field | Meaning | tt |
 |---|---|---|
-| tuning.frequency_hz | frequency over band (rows) and trim (columns 0, 128, 256, 384, 511) | bands 4 to 18 measured, 4.010 GHz at band 7 and trim 148 (schematic); the other bands estimates |
-| trim LSB | derived from the table | 0.0265 % mean in band 7, about 0.041 % at the bottom of the trim and 0.013 % at the top (schematic) |
-| injection.response | P(e) at the measured strength | strength 3 only, ten points (schematic) |
-| injection.pmax_ui, beta | smaller peak and slope at the lock point, strength 3 | 0.0536 UI, 0.352 (schematic) |
-| injection.pulse_width_s | steady pulse on a train of edges | 114.3 ps (schematic) |
-| timing.lock_point_s | ring edge after the reference's rising edge, in lock | 44.5 ps (schematic) |
+| tuning.frequency_hz | frequency over band (rows) and trim (columns 0, 128, 256, 384, 511) | bands 4 to 18 measured, 4.000 GHz at band 8 and trim 300 (schematic); the other bands estimates |
+| trim LSB | derived from the table | 0.0264 % mean in band 8, about 0.041 % at the bottom of the trim and 0.013 % at the top (schematic) |
+| injection.response | P(e) at the measured strength | strength 3 only, eight points over the period (schematic) |
+| injection.pmax_ui, beta | smaller peak and slope at the lock point, strength 3 | 0.0605 UI, 0.543 (schematic) |
+| injection.pulse_width_s | steady pulse on a train of edges | 127.7 ps (schematic) |
+| timing.lock_point_s | ring edge after the reference's rising edge, in lock | 77.8 ps (schematic) |
 | timing.divider_delay_s | ring edge to q0 | 31.9 ps (schematic) |
-| timing.delta_s, delta_code | delta in the settled loop and the code it was taken at | +1.92 ps at code 8 (schematic) |
+| timing.delta_s, delta_code | delta without duty error in the settled loop and the code it was taken at | -0.37 ps at code 8 (schematic) |
 | timing.sample_delay_step_s | change of delta for one code up | -0.59 ps (schematic) |
-| timing.duty_error_s | reference duty error | 0, and the rows apply 1 ps of either sign; the settled loop runs with its reference 1 ps over half high, and the model bench adds that 1 ps back to delta (from 849be48; the file's delta above was written as read) |
-| bias.pole_hz, bypass_settle_cycles, start_s | starving-bias filter and start | 2.67 MHz, 7.9 cycles (estimate from the pole), 50 ns (estimate) |
-| noise.ring_white_dbc, ring_flicker_corner_hz | ring white FM at 1 MHz from f0, flicker corner | -85.1 dBc/Hz at 4.01 GHz, 94 kHz (estimates from ISF and .noise) |
-| noise.bias_dbc | starving-bias FM at 1 MHz before the pole | -71.7 dBc/Hz (estimate from .noise) |
-| noise.buffer_rms_s, injector_rms_s, sampler_rms_s | jitter per edge, injection and sample | 36 fs and 349 fs (estimates from ISF and .noise), injector 0.2 ps (estimate, not run) |
+| timing.duty_error_s | reference duty error | 0, and the rows apply 1 ps of either sign; the settled loop runs with its reference 1 ps over half high, and the model bench adds that 1 ps back to delta |
+| bias.pole_hz, bypass_settle_cycles, start_s | starving-bias filter and start | 2.54 MHz, 8.5 cycles (estimate from the pole), 50 ns (estimate) |
+| noise.ring_white_dbc, ring_flicker_corner_hz | ring white FM at 1 MHz from f0, flicker corner | -86.5 dBc/Hz at 4.01 GHz, 70 kHz (estimates from ISF and .noise) |
+| noise.bias_dbc | starving-bias FM at 1 MHz before the pole | -71.2 dBc/Hz (estimate from .noise) |
+| noise.buffer_rms_s, injector_rms_s, sampler_rms_s | jitter per edge, injection and sample | 35 fs and 335 fs (estimates from ISF and .noise), injector 0.2 ps (estimate, not run) |
 
 ## Rows
 
@@ -72,19 +72,19 @@ The tt values, from `make params` (model bench at tt, commit 95edbe9, schematic)
 - `freq_hold_pct` is the largest free-running error over 4 seeds of 4000 tracked cycles at either sign of a 1 ps duty error.
 - `step_response` takes a +0.5 % reference step from the tracked lock without noise and gives the change of the sampled error 10 cycles later, the figure that the loop bench compares with the transistors.
 
-The rows at tt, printed by the same run (model bench at tt, commit 95edbe9, model on the parameters above):
+The rows at tt, printed by the same run (model bench at tt, commit 849be48, model on the parameters above). `doc/sweeps.md` gives ss and ff.
 
 | Row | Specification | Model, tt |
 |---|---|---|
-| random jitter, an estimate | at most 4 ps (3 ps stretch) | 1.25 ps |
-| cold start, worst of 400 and 500 MHz, with the logic | at most 4 us | 2.16 us |
-| tracking bandwidth | at most 1 MHz | 0.150 MHz |
-| frequency hold | at most 0.1 % | 0.083 % |
+| random jitter, an estimate | at most 4 ps (3 ps stretch) | 0.859 ps |
+| cold start, worst of 400 and 500 MHz, with the logic | at most 4 us | 2.19 us |
+| tracking bandwidth | at most 1 MHz | 0.136 MHz |
+| frequency hold | at most 0.1 % | 0.0578 % |
 | monitor latency | at most 1 window | 1 |
 | monitor false flags | 0 | 0 |
-| step response, change 10 cycles after the step | within 20 % of the transistors | -26.1 ps |
+| step response, change 10 cycles after the step | within 20 % of the transistors | -18.76 ps |
 
-The random jitter splits into 1.02 ps of starving bias, 0.72 ps of ring white FM, 0.10 ps of ring flicker, 0.11 ps through the sampler, 0.08 ps of injector and 0.01 ps of buffers. The frequency hold now meets its row because delta is +1.92 ps at the logic's code, but its margin (0.017 %) is less than the pull-in that the settled loop still had to go, and ss and ff have not run.
+The random jitter splits into 0.69 ps of starving bias, 0.48 ps of ring white FM, 0.05 ps of ring flicker, 0.13 ps through the sampler, 0.10 ps of injector and 0.01 ps of buffers (`rj_parts_ps` on the same parameters, all estimates). The step response has no transistor side yet, because the loop bench does not take the reference step.
 
 ## Limits
 
