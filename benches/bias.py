@@ -5,16 +5,17 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benchlib import ROOT, BenchError, figure, main, read_wrdata, run_ngspice
+from benchlib import ROOT, BenchError, figure, main, read_snapshot, read_wrdata, run_ngspice
 import lockstate
 
 CODES = 512
 BITS = 9
 SEEDS = range(1, 9)
 WORKERS = 9  # every run side by side, one thread each
-# The plain Newton start fails at nearly every code, so the operating point goes straight to gmin stepping.
-# Source stepping alone is four times cheaper at tt but fails at ff.
-SOLVER = "noopiter"
+# Plain Newton from zero fails on this circuit, so a code that has no first guess goes straight to gmin stepping.
+SCRATCH = "noopiter"
+# At the default tolerance Newton from the guess stopped up to 3 uV away from the gmin-stepping answer.
+GUESSED = "reltol=1e-6"
 
 
 # FIGURES
@@ -118,28 +119,79 @@ def gray_order():
     return [position ^ (position >> 1) for position in range(CODES)]
 
 
-def deck(corner, subckt, cells_text, load_text, table, options=SOLVER):
-    """One operating point per code from the bit levels alone, so that no code starts from another's solution.
-    The register's outputs stand as static levels at the rails, and a marker source carries the code into the table."""
+def changed_bit(previous, code):
+    """The one bit in which two neighbouring codes of the Gray order differ."""
+    change = previous ^ code
+    if change == 0 or change & (change - 1):
+        raise BenchError(f"codes {previous} and {code} do not differ in exactly one bit")
+    return change.bit_length() - 1
+
+
+# SOLVER ROUTE
+def node_change(before, after):
+    """What a bit flip did to every node that both solutions hold."""
+    return {node: after[node] - before[node] for node in before if node in after}
+
+
+def first_guess(previous, last_change):
+    """Starting point for a code: the previous code's solution with the last change of the same bit taken back.
+    In Gray order every bit flips in alternate directions, so that change, reversed, moves the bit's own
+    unit and switch nodes to where they now belong. A bit that has not flipped before gives no guess."""
+    if previous is None or last_change is None:
+        return None
+    return {node: value - last_change.get(node, 0.0) for node, value in previous.items()}
+
+
+ROUTE_NAMES = {"guess": "the guess", "scratch": "scratch"}
+
+
+def routes(guess):
+    """Solver routes for one code, in the order they are tried: Newton from the guess when there is one, then
+    gmin stepping from scratch."""
+    tried = [("scratch", None, SCRATCH)]
+    if guess is not None:
+        tried.insert(0, ("guess", guess, GUESSED))
+    return tried
+
+
+def solver_steps(log):
+    """How ngspice reached the operating point: Newton alone, or gmin or source stepping. The transient operating
+    point is not accepted, because it holds whatever its fixed run length reached."""
+    if re.search(r"(?mi)^Note: Transient op started", log):
+        raise BenchError("only the transient operating point converged")
+    if re.search(r"(?mi)^Note: Source stepping completed", log):
+        return "source stepping"
+    if re.search(r"(?mi)^Note: (Dynamic|True) gmin stepping completed", log):
+        return "gmin stepping"
+    if re.search(r"(?mi)^Note: Starting", log):
+        raise BenchError("a stepping started and did not complete")
+    return "Newton"
+
+
+# DECK
+def driven_nodes():
+    """Nodes that the deck holds with sources, which take no nodeset."""
+    return {"0", "vdd", "code", *(f"trim{index}" for index in range(BITS))}
+
+
+def deck(corner, subckt, cells_text, load_text, code, table, snapshot, guess=None, options=SCRATCH):
+    """One operating point of one code, the register's outputs as static levels at the rails. A marker source
+    carries the code into the table, and the node voltages go to a snapshot for the next code's guess."""
     trims = " ".join(f"trim{index}" for index in range(BITS))
     lines = [corner.preamble("bias bench"), cells_text, load_text, "",
              "Vdd vdd 0 {vdd}",
              "Xen vdd bias_en vdd 0 logic_out",
              "Xbypass 0 bypass vdd 0 logic_out",
-             "Vcode code 0 0"]
+             f"Vcode code 0 {code}"]
     for index in range(BITS):
-        lines += [f"Vselect{index} select{index} 0 0",
-                  f"Btrim{index} trim{index} 0 V={{vdd}}*v(select{index})",
+        lines += [f"Vtrim{index} trim{index} 0 {{{(code >> index) & 1}*vdd}}",
                   f"Cwtrim{index} trim{index} 0 {{cwire}}"]
-    lines += [f"Xbias bias_en bypass {trims} vtn vtp vdd 0 {subckt}", "Xload vtn vtp vdd 0 trim_load",
-              f".options {options}", ".control", "set appendwrite"]
-    previous = 0
-    for code in gray_order():
-        lines += [f"alter Vselect{index} dc={(code >> index) & 1}" for index in range(BITS)
-                  if (code ^ previous) >> index & 1]
-        lines += [f"alter Vcode dc={code}", "op", f"wrdata {table} v(code) v(vtn) v(vtp)", "destroy all"]
-        previous = code
-    lines += ["echo point run done", ".endc", ".end"]
+    lines += [f"Xbias bias_en bypass {trims} vtn vtp vdd 0 {subckt}", "Xload vtn vtp vdd 0 trim_load"]
+    if guess is not None:
+        lines += [f".nodeset v({node})={value:.9e}" for node, value in sorted(guess.items())
+                  if node not in driven_nodes()]
+    lines += [f".options {options}", ".control", "op", f"wrdata {table} v(code) v(vtn) v(vtp)",
+              f"wrnodev {snapshot}", "echo point run done", ".endc", ".end"]
     return "\n".join(lines)
 
 
@@ -153,21 +205,61 @@ def read_transfer(codes, vtn, vtp, name):
     return (np.asarray(vtn, dtype=float) - np.asarray(vtp, dtype=float))[order]
 
 
+def solve_code(corner, name, run_deck, code, guess):
+    """Operating point of one code by the first route that reaches one: the table row, the node voltages and
+    the route."""
+    table = corner.folder / f"{name}_point.txt"
+    snapshot = corner.folder / f"{name}_nodes.txt"
+    failures = []
+    for route, start, options in routes(guess):
+        table.unlink(missing_ok=True)
+        snapshot.unlink(missing_ok=True)
+        try:
+            log = run_ngspice(run_deck(code, table.name, snapshot.name, start, options), corner.folder, name)
+            if not re.search(r"(?m)^point run done\s*$", log):
+                raise BenchError("the run did not finish")
+            steps = solver_steps(log)
+            _, columns = read_wrdata(table)
+            if len(columns) != 3 or columns[0].shape != (1,):
+                raise BenchError(f"{table.name} does not hold one row of code, vtn and vtp")
+            nodes = read_snapshot(snapshot.read_text() if snapshot.is_file() else "")
+        except BenchError as error:
+            log = corner.folder / f"{name}.log"
+            if log.is_file():
+                log.replace(corner.folder / f"{name}_code{code}_{route}.log")
+            failures.append(f"{route}: {error}")
+            continue
+        return [column[0] for column in columns], nodes, f"{steps} from {ROUTE_NAMES[route]}"
+    raise BenchError(f"{name}: no operating point at code {code} ({'; '.join(failures)})")
+
+
 def one_run(corner, cells, load_text, seed):
+    """Every code of one run in Gray order, each from the guess that the codes before it give."""
     name = "nominal" if seed is None else f"seed{seed}"
     if seed is None:
         subckt, text = "bias", ""
     else:
         subckt, text = lockstate.with_mismatch(cells, "bias", seed)
+
+    def run_deck(code, table, snapshot, guess, options):
+        return deck(corner, subckt, text, load_text, code, table, snapshot, guess, options)
+
+    rows, used = [], {}
+    previous_code, previous, changes = None, None, {}
+    for code in gray_order():
+        bit = None if previous_code is None else changed_bit(previous_code, code)
+        guess = first_guess(previous, changes.get(bit))
+        row, nodes, route = solve_code(corner, name, run_deck, code, guess)
+        if bit is not None:
+            changes[bit] = node_change(previous, nodes)
+        previous_code, previous = code, nodes
+        rows.append(row)
+        used[route] = used.get(route, 0) + 1
+
     table = corner.folder / f"{name}_codes.txt"
-    table.unlink(missing_ok=True)
-    log = run_ngspice(deck(corner, subckt, text, load_text, table.name), corner.folder, name)
-    if not re.search(r"(?m)^point run done\s*$", log):
-        raise BenchError(f"run {name} did not finish")
-    _, columns = read_wrdata(table)
-    if len(columns) != 3:
-        raise BenchError(f"{name}: {table.name} does not hold code, vtn and vtp")
-    return read_transfer(*columns, name)
+    np.savetxt(table, rows, header="code vtn vtp")
+    codes, vtn, vtp = np.array(rows).T
+    return read_transfer(codes, vtn, vtp, name), used
 
 
 def bench(corner):
@@ -181,10 +273,10 @@ def bench(corner):
     runs = [None, *SEEDS]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         pending = [pool.submit(one_run, corner, cells, load_text, seed) for seed in runs]
-    done, failures = {}, []
+    done, routes_used, failures = {}, {}, []
     for seed, job in zip(runs, pending):
         try:
-            done[seed] = job.result()
+            done[seed], routes_used[seed] = job.result()
         except BenchError as error:
             failures.append(str(error))
 
@@ -194,6 +286,7 @@ def bench(corner):
         label = "nominal" if seed is None else f"seed {seed}"
         print(f"{label}: vtn - vtp {values[0]:.4f} to {values[-1]:.4f} V, largest step {steps.max():.3f} LSB "
               f"at code {steps.argmax() + 1}, smallest {steps.min():.3f} LSB at code {steps.argmin() + 1}")
+        print(f"{label} codes by route: " + ", ".join(f"{route} {count}" for route, count in sorted(routes_used[seed].items())))
     if failures:
         raise BenchError("; ".join(failures))
     results = dac_figures(done[None], {seed: done[seed] for seed in SEEDS})

@@ -2,7 +2,9 @@ import numpy as np
 import pytest
 
 from benchlib import BenchError
-from bias import BITS, CODES, dac_figures, gray_order, loaded_stages, read_transfer, steps_lsb, transfer
+from bias import (BITS, CODES, changed_bit, dac_figures, deck, first_guess, gray_order, loaded_stages, node_change,
+                  read_transfer, routes, solver_steps, steps_lsb, transfer)
+import bias
 import lockstate
 
 LSB = 1e-3
@@ -110,6 +112,28 @@ def test_gray_order_holds_every_code_and_flips_one_bit_a_step():
     assert max(order).bit_length() == BITS
 
 
+def test_every_bit_flips_in_alternate_directions_in_gray_order():
+    order = gray_order()
+    last = {}
+    for previous, code in zip(order, order[1:]):
+        bit = changed_bit(previous, code)
+        rising = bool(code >> bit & 1)
+        assert last.get(bit, not rising) != rising
+        last[bit] = rising
+    assert sorted(last) == list(range(BITS))
+
+
+@pytest.mark.parametrize("codes", [(0b1010, 0b1000), (0b1000, 0b1010)])
+def test_changed_bit_in_either_direction(codes):
+    assert changed_bit(*codes) == 1
+
+
+@pytest.mark.parametrize("codes", [(5, 5), (0, 3), (4, 2)])
+def test_codes_that_do_not_differ_in_one_bit_fail(codes):
+    with pytest.raises(BenchError):
+        changed_bit(*codes)
+
+
 @pytest.mark.parametrize("codes", [np.arange(CODES - 1), np.append(np.arange(CODES - 1), 0),
                                    np.arange(CODES) + 0.5])
 def test_a_table_that_missed_codes_fails(codes):
@@ -128,3 +152,120 @@ def test_loaded_stages_without_the_replica_fails():
     text = "\n".join([".subckt ring a b", "Xs0 a b ring_stage", ".ends"])
     with pytest.raises(BenchError):
         loaded_stages(lockstate.parse_subckts(text))
+
+
+# SOLVER ROUTE
+def test_node_change_is_after_minus_before():
+    change = node_change({"a": 0.3, "b": 0.5, "gone": 1.0}, {"a": 0.5, "b": 0.2, "new": 2.0})
+    assert change == pytest.approx({"a": 0.2, "b": -0.3})
+
+
+def test_first_guess_takes_the_last_change_back():
+    guess = first_guess({"a": 1.0, "b": 0.5, "c": 0.7}, {"a": 0.2, "b": -0.1})
+    assert guess == pytest.approx({"a": 0.8, "b": 0.6, "c": 0.7})
+
+
+def test_a_bit_that_flips_back_returns_its_nodes():
+    off, on = {"unit": 0.25, "out": 0.30}, {"unit": 0.31, "out": 0.31}
+    change = node_change(off, on)
+    later = {"unit": 0.51, "out": 0.51}
+    assert first_guess(later, change) == pytest.approx({"unit": 0.45, "out": 0.50})
+
+
+@pytest.mark.parametrize("previous, change", [(None, {"a": 0.1}), ({"a": 0.1}, None), (None, None)])
+def test_no_guess_without_a_solution_or_a_change(previous, change):
+    assert first_guess(previous, change) is None
+
+
+def test_routes_try_the_guess_before_scratch():
+    assert [route for route, _, _ in routes({"a": 0.1})] == ["guess", "scratch"]
+    assert routes({"a": 0.1})[0][1] == {"a": 0.1}
+    assert [(route, start) for route, start, _ in routes(None)] == [("scratch", None)]
+
+
+@pytest.mark.parametrize("log, steps", [
+    ("Circuit: bias\nDoing analysis at TEMP = 25\n", "Newton"),
+    ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", "gmin stepping"),
+    ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+     "Note: True gmin stepping completed\n", "gmin stepping"),
+    ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+     "Note: Source stepping completed\n", "source stepping"),
+])
+def test_solver_steps_name_the_last_stage(log, steps):
+    assert solver_steps(log) == steps
+
+
+@pytest.mark.parametrize("log", [
+    "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Transient op started\n"
+    "Note: Transient op finished successfully\n",
+    "Note: Starting dynamic gmin stepping\n",
+])
+def test_transient_or_unfinished_operating_point_fails(log):
+    with pytest.raises(BenchError):
+        solver_steps(log)
+
+
+# DECK
+class Bench:
+    def preamble(self, title):
+        return f"* {title}\n"
+
+
+def test_deck_sets_the_bits_of_its_code():
+    text = deck(Bench(), "bias", "", "", 5, "point.txt", "nodes.txt")
+    levels = {line.split()[0]: line.split()[3] for line in text.splitlines() if line.startswith("Vtrim")}
+    assert levels["Vtrim0"] == "{1*vdd}" and levels["Vtrim2"] == "{1*vdd}"
+    assert all(levels[f"Vtrim{index}"] == "{0*vdd}" for index in (1, 3, 4, 5, 6, 7, 8))
+    assert "Vcode code 0 5" in text.splitlines()
+    assert ".nodeset" not in text
+
+
+def test_deck_sets_no_node_that_a_source_holds():
+    guess = {"vdd": 0.7, "trim3": 0.7, "code": 5.0, "xbias.xn3": 0.41, "vtn": 0.45}
+    text = deck(Bench(), "bias", "", "", 5, "point.txt", "nodes.txt", guess, "reltol=1e-6")
+    nodesets = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert nodesets == [".nodeset v(vtn)=4.500000000e-01", ".nodeset v(xbias.xn3)=4.100000000e-01"]
+    assert ".options reltol=1e-6" in text.splitlines()
+
+
+# FALL-BACK
+class Folder:
+    def __init__(self, path):
+        self.folder = path
+
+
+def fake_ngspice(fails):
+    """ngspice stand-in that fails the routes whose options are in fails and otherwise writes one point."""
+    def run(text, folder, name):
+        (folder / f"{name}.log").write_text("log")
+        if any(f".options {options}" in text for options in fails):
+            raise BenchError("no convergence")
+        (folder / f"{name}_point.txt").write_text(" 0.7 3 0.7 0.40 0.7 0.30\n")
+        (folder / f"{name}_nodes.txt").write_text(".ic v(vtn) = 0.40\n.ic v(vtp) = 0.30\n")
+        return "point run done\n"
+    return run
+
+
+def point_deck(code, table, snapshot, guess, options):
+    return f".options {options}\n"
+
+
+def test_a_failed_guess_falls_back_to_scratch(tmp_path, monkeypatch):
+    monkeypatch.setattr(bias, "run_ngspice", fake_ngspice([bias.GUESSED]))
+    row, nodes, route = bias.solve_code(Folder(tmp_path), "seed1", point_deck, 3, {"vtn": 0.4})
+    assert row == pytest.approx([3, 0.40, 0.30])
+    assert nodes == {"vtn": 0.40, "vtp": 0.30}
+    assert route == "Newton from scratch"
+    assert (tmp_path / "seed1_code3_guess.log").is_file()
+
+
+def test_the_guess_is_taken_when_it_converges(tmp_path, monkeypatch):
+    monkeypatch.setattr(bias, "run_ngspice", fake_ngspice([]))
+    _, _, route = bias.solve_code(Folder(tmp_path), "seed1", point_deck, 3, {"vtn": 0.4})
+    assert route == "Newton from the guess"
+
+
+def test_a_code_that_no_route_solves_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bias, "run_ngspice", fake_ngspice([bias.GUESSED, bias.SCRATCH]))
+    with pytest.raises(BenchError, match="code 3"):
+        bias.solve_code(Folder(tmp_path), "seed1", point_deck, 3, {"vtn": 0.4})
