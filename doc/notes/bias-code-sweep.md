@@ -58,3 +58,63 @@ We compared the bench's table with a separate deck per code that solves the same
 | 511 | -0.14 uV | +0.03 uV |
 
 The largest difference, 0.38 uV, is 0.0003 LSB. The solver option does not move the answer. The figures also repeat those of the old sweep for the runs it finished (at tt seed 3 at code 64, seed 7 at code 256 and the nominal DNL, at ss seed 5 at codes 32 and 128).
+
+# bias: no operating point at five codes at ff, and a first guess for every code
+
+## Symptom
+With the route above, the bias bench at ff found no operating point at seed 3 code 179, seed 4 codes 356 and 414, seed 6 code 285 and seed 8 code 160 (bias bench, ff, commit 76a516f, schematic). Dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed there, so the bench failed and signoff recorded no value at ff. Each run also paid about 0.45 CPU-seconds of gmin stepping at every one of its 512 codes.
+
+## Runs that isolate it
+Development decks at ff, schematic, the bias of commit 10a444e (unchanged since 2bf8d64), one thread, not kept:
+
+| Deck | Result |
+|---|---|
+| one logic output cell alone, input at ground, plain `op` | plain Newton fails, dynamic gmin stepping converges after 240 iterations |
+| the same with a `.nodeset` at the answer | Newton converges in 5 iterations |
+| bias, nominal, code 1 with a `.nodeset` of every node from code 0's solution, the bit complements at their logic levels | Newton converges in 9 iterations |
+| the same for code 384 from code 128 (bit 8 flips) | Newton fails, gmin stepping after 494 iterations |
+| the same with only the unit and switch nodes of bits 7 and 8 (`xn7`, `xn8`, `xp7`, `xp8`) taken from code 384's own solution | Newton converges in 7 iterations |
+| the previous bench's deck (bits as `Vselect` sources behind B-sources), seed 3 code 179 alone in a fresh ngspice | dynamic gmin, true gmin, source stepping and the transient operating point fail, as in the bench |
+| that deck with the B-sources replaced by linear controlled sources, or by static sources at the rails | dynamic gmin stepping converges, vtn 0.3735178 V in both |
+| static sources at the rails and `noopiter`, one code a deck, at each of the five codes | dynamic gmin stepping converges at all five |
+| Newton from the first guess below at the default tolerance, seed 3 code 380 | 2.9 uV from the gmin-stepping answer of the same code; 0.04 uV with `reltol=1e-6` |
+
+## Cause
+Two causes were found. With these models Newton converges only from a starting point near the answer. The solution of a neighbouring code is near enough, except at the unit node of the bit that has just flipped. That node moves by 0.2 to 0.3 V when its unit is steered from the dump rail to the output, and it throws Newton out of its range. From zero, gmin stepping has to carry every code, and at the five codes above it did not converge. That failure followed the B-sources that turned the select levels into bit levels. The same deck with linear or static sources in their place reached those codes, so it is a property of the solver path through the behavioural source, not of the bias. We did not find which step of the B-source evaluation is at fault.
+
+## Fix
+The bench solves each code in its own ngspice run, with the bits as static sources at the rails and a `.nodeset` on every node that no source holds. The codes are taken in Gray order, in which each bit flips in alternating directions. The first guess for a code is the previous code's solution minus the change that the same bit made the last time it flipped. That change puts the flipped unit's node and switch nodes where they belong, and the bit complements exactly at their rails. Newton from that guess runs with `reltol=1e-6`, which keeps its answer within 0.3 uV of the gmin-stepping answer (route check below). Code 0, and each bit's first flip, have no guess and are solved from scratch as before (`noopiter`). A code whose guess fails falls back to that same route. A code that neither route solves, or that only the transient operating point reaches, fails the bench. Each run prints how many codes each route solved.
+
+Bias bench, commit 10a444e with WORKERS lowered to 2 (uncommitted), schematic:
+
+| Corner | Runs that reached every code | Codes by Newton from the guess, each run | Codes from scratch, each run | cpu_min |
+|---|---|---|---|---|
+| ff | all 9 | 502 | 10 (gmin stepping) | 3.884 |
+| tt | all 9 | 502 | 10 (seed 3: 9 by gmin stepping, 1 by source stepping) | 3.063 |
+| ss | all 9 | 502 | 10 (seed 2: 9 by gmin stepping, 1 by source stepping) | 3.181 |
+
+No code needed the fall-back. At tt the bench costs 3.1 CPU-minutes against 28.75 before. A code solved by Newton costs about 0.04 CPU-seconds, about half of it spent reading the models and the deck, and each of the ten codes from scratch costs about 0.45 CPU-seconds. The planned 2 CPU-minutes a corner is not met.
+
+## Route check
+We solved codes again from scratch in development decks with the bench's own deck and `noopiter`, each in a fresh ngspice, and compared them with the bench's table (bias bench, commit 10a444e, schematic, decks not kept). The codes that failed before, at ff:
+
+| Run, code | Bench minus `noopiter` | Bench minus `noopiter gminfactor=3` |
+|---|---|---|
+| seed 3, code 179 | +0.11 uV | +0.10 uV |
+| seed 4, code 356 | +0.02 uV | +0.01 uV |
+| seed 4, code 414 | +0.04 uV | +0.08 uV |
+| seed 6, code 285 | +0.02 uV | +0.06 uV |
+| seed 8, code 160 | -0.27 uV | -0.04 uV |
+
+The carries with the largest and smallest steps, bench minus `noopiter`:
+
+| Run, codes | ff | tt | ss |
+|---|---|---|---|
+| seed 5, 127 and 128 | +0.01, +0.02 uV | -0.10, +0.02 uV | -0.14, -0.22 uV |
+| seed 1, 255 and 256 | -0.05, -0.02 uV | +0.02, -0.01 uV | -0.17, -0.06 uV |
+| seed 7, 255 and 256 | +0.03, +0.16 uV | +0.10, +0.12 uV | not run |
+| seed 3, 31 and 32 | +0.03, 0.00 uV | -0.05, -0.05 uV | not run |
+
+The previous bench's route, every code from scratch, was run again for the nominal run over all 512 codes at tt and ff (development run of the bias.py of commit 76a516f). It differs from the new table by at most 2.2 uV at tt (code 282) and 0.9 uV at ff, 0.002 LSB. At tt code 282 a fresh `noopiter` deck lies 0.07 uV from the new table, so that difference came from the old route's default tolerance. The nominal DNL reads 0.22376 LSB against 0.22373 before.
+
+As a check that needs no solver, the bit-0 step at each former failing code agrees with the bit-0 steps at the codes that differ from it in bit 1, 2 or 3 to within 0.03 LSB (bias bench, ff, commit 10a444e).
