@@ -80,20 +80,30 @@ Development decks at ff, schematic, the bias of commit 10a444e (unchanged since 
 | Newton from the first guess below at the default tolerance, seed 3 code 380 | 2.9 uV from the gmin-stepping answer of the same code; 0.04 uV with `reltol=1e-6` |
 
 ## Cause
-Two causes were found. With these models Newton converges only from a starting point near the answer. The solution of a neighbouring code is near enough, except at the unit node of the bit that has just flipped. That node moves by 0.2 to 0.3 V when its unit is steered from the dump rail to the output, and it throws Newton out of its range. From zero, gmin stepping has to carry every code, and at the five codes above it did not converge. That failure followed the B-sources that turned the select levels into bit levels. The same deck with linear or static sources in their place reached those codes, so it is a property of the solver path through the behavioural source, not of the bias. We did not find which step of the B-source evaluation is at fault.
+Two causes were found. With these models Newton converges only from a starting point near the answer. The solution of a neighbouring code is near enough, except at the unit node of the bit that has just flipped. That node moves by 0.2 to 0.3 V when its unit is steered from the dump rail to the output, and it throws Newton out of its range. From zero, gmin stepping has to carry every code, and at the five codes above it did not converge. That failure followed the B-sources that turned the select levels into bit levels. The same deck with linear or static sources in their place reached those codes, so the failure lies in the solver path through the behavioural source rather than in the bias. We did not find which step of the B-source evaluation is at fault.
 
 ## Fix
 The bench solves each code in its own ngspice run, with the bits as static sources at the rails and a `.nodeset` on every node that no source holds. The codes are taken in Gray order, in which each bit flips in alternating directions. The first guess for a code is the previous code's solution minus the change that the same bit made the last time it flipped. That change puts the flipped unit's node and switch nodes where they belong, and the bit complements exactly at their rails. Newton from that guess runs with `reltol=1e-6`, which keeps its answer within 0.3 uV of the gmin-stepping answer (route check below). Code 0, and each bit's first flip, have no guess and are solved from scratch as before (`noopiter`). A code whose guess fails falls back to that same route. A code that neither route solves, or that only the transient operating point reaches, fails the bench. Each run prints how many codes each route solved.
 
-Bias bench, commit 10a444e with WORKERS lowered to 2 (uncommitted), schematic:
+Bias bench, commit 08604a6 with WORKERS lowered to 2 (uncommitted), schematic:
 
 | Corner | Runs that reached every code | Codes by Newton from the guess, each run | Codes from scratch, each run | cpu_min |
 |---|---|---|---|---|
-| ff | all 9 | 502 | 10 (gmin stepping) | 3.884 |
-| tt | all 9 | 502 | 10 (seed 3: 9 by gmin stepping, 1 by source stepping) | 3.063 |
-| ss | all 9 | 502 | 10 (seed 2: 9 by gmin stepping, 1 by source stepping) | 3.181 |
+| ff | all 9 | 502 | 10 (gmin stepping) | 3.875 |
+| tt | all 9 | 502 | 10 (seed 3: 9 by gmin stepping, 1 by source stepping) | 3.466 |
+| ss | all 9 | 502 | 10 (seed 2: 9 by gmin stepping, 1 by source stepping) | 3.361 |
 
-No code needed the fall-back. At tt the bench costs 3.1 CPU-minutes against 28.75 before. A code solved by Newton costs about 0.04 CPU-seconds, about half of it spent reading the models and the deck, and each of the ten codes from scratch costs about 0.45 CPU-seconds. The planned 2 CPU-minutes a corner is not met.
+The figures of the same runs (bias bench, commit 08604a6, schematic):
+
+| Figure | ff | tt | ss |
+|---|---|---|---|
+| nominal DNL (dnl_lsb) | 0.2631 LSB | 0.2238 LSB | 0.2834 LSB |
+| worst DNL over the seeds (dnl_worst_lsb) | 39.4 LSB (seed 1, code 256) | 31.87 LSB (seed 1, code 256) | 25.65 LSB (seed 1, code 256) |
+| smallest step of any run (step_min_lsb) | -38.4 LSB (seed 5, code 128) | -26.21 LSB (seed 5, code 128) | -19.24 LSB (seed 5, code 128) |
+
+At tt and ss the figures agree with those of the previous route (commit 76a516f) to the last printed digit but one (nominal DNL 0.2238 against 0.2237 at tt, 0.22376 against 0.22373 unrounded), and at ff the seeds that route did not finish now count.
+
+No code needed the fall-back. At tt the bench costs 3.5 CPU-minutes against 28.75 before (commit 76a516f). A code solved by Newton costs about 0.04 CPU-seconds, about half of it spent reading the models and the deck, and each of the ten codes from scratch costs about 0.45 CPU-seconds. The planned 2 CPU-minutes a corner is not met.
 
 ## Route check
 We solved codes again from scratch in development decks with the bench's own deck and `noopiter`, each in a fresh ngspice, and compared them with the bench's table (bias bench, commit 10a444e, schematic, decks not kept). The codes that failed before, at ff:
