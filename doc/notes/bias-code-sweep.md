@@ -101,7 +101,7 @@ The figures of the same runs (bias bench, commit 08604a6, schematic):
 | worst DNL over the seeds (dnl_worst_lsb) | 39.4 LSB (seed 1, code 256) | 31.87 LSB (seed 1, code 256) | 25.65 LSB (seed 1, code 256) |
 | smallest step of any run (step_min_lsb) | -38.4 LSB (seed 5, code 128) | -26.21 LSB (seed 5, code 128) | -19.24 LSB (seed 5, code 128) |
 
-At tt and ss the figures agree with those of the previous route (commit 76a516f) to the last printed digit but one (nominal DNL 0.2238 against 0.2237 at tt, 0.22376 against 0.22373 unrounded), and at ff the seeds that route did not finish now count.
+At tt and ss the figures agree with those of the previous route (commit 76a516f) within one unit of the last printed digit (nominal DNL 0.2238 against 0.2237 at tt, 0.22376 against 0.22373 unrounded), and at ff the seeds that route did not finish now count.
 
 No code needed the fall-back. At tt the bench costs 3.5 CPU-minutes against 28.75 before (commit 76a516f). A code solved by Newton costs about 0.04 CPU-seconds, about half of it spent reading the models and the deck, and each of the ten codes from scratch costs about 0.45 CPU-seconds. The planned 2 CPU-minutes a corner is not met.
 
