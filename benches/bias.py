@@ -59,7 +59,7 @@ def dac_figures(nominal, seeds):
     }
 
 
-# DECK
+# LOAD
 def loaded_stages(cells):
     """Ring stages whose trim gates hang on vtn and vtp: the ring's own and the injector replica's."""
     count = 0
@@ -114,6 +114,7 @@ def trim_load(cells):
     ])
 
 
+# CODE ORDER
 def gray_order():
     """Every code once, in an order that changes one bit a step."""
     return [position ^ (position >> 1) for position in range(CODES)]
