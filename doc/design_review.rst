@@ -269,8 +269,8 @@ review). The figures in the last column are from the runs named there.
      - loop bench ``delta_ps`` -1.37 / -1.08 / -0.15 ps at tt / ss / ff with the reference 1 ps over half
        high, after the offset was centred on delta without duty error and G taken from the in-loop slope of
        the small settling moves (``.ci/run`` of 9e027d5); tracking point within 0.05 % at the worse duty sign,
-       an estimate from G; tt at 400 MHz not run on these circuits (``sampler_delta``); model tests of the
-       delay step's sign
+       an estimate from G; at tt at 400 MHz delta -1.90 ps and the tracking point -0.050 % (loop bench at a
+       400 MHz reference on 62a39a3); model tests of the delay step's sign
    * - 28
      - The injector did not grow with the 28-fin ring: Pmax 0.031 to 0.038 UI and an in-loop slope of
        0.04 to 0.22 at a lock point on the edge of a flat stretch.
@@ -318,12 +318,15 @@ review). The figures in the last column are from the runs named there.
      - The trim DAC is not monotonic under mismatch (single-fin binary units, about 4 LSB of sigma at
        the MSB carry).
      - serious
-     - Not met. One attempt (degenerated 32-fin binary units summed into one mirror) left a -0.42 LSB
-       step at tt under its seed 2 and was not taken into the design. The measured unit mismatch (about
-       0.49 LSB rms a single-fin unit) puts unary segmentation at 40 to 170 fins a unit; a resistor-string
-       window, monotonic by construction, is not drawn yet.
-     - bias bench in signoff's runs (rows ``trim_dnl`` and ``trim_monotonic``): -26.21 / -19.24 LSB at tt /
-       ss, no value at ff (``.ci/run`` of 9e027d5); both rows in ``signoff/pending``
+     - Not met after three attempts. Degenerated 32-fin binary units summed into one mirror left a
+       -0.42 LSB step at tt under its seed 2. The measured unit mismatch (about 0.49 LSB rms a single-fin
+       unit) puts unary segmentation at 40 to 170 fins a unit, which was not drawn. A current-fed
+       two-level resistor string (branch dac3) is monotonic at tt over the nominal run and seeds 1 to 5
+       (smallest step +0.70 LSB), but a step to mid-segment settles in 21.4 ns against 16 ns and the bias
+       grows from 113 to 445 transistors. None is taken into the design.
+     - bias bench in signoff's runs (rows ``trim_dnl`` and ``trim_monotonic``): nominal DNL 0.224 / 0.283 /
+       0.263 LSB, smallest step -26.21 / -19.24 / -38.40 LSB at tt / ss / ff (bias bench on 9e48da2);
+       ``trim_monotonic`` in ``signoff/pending``; ``doc/notes/bias-dac.md``
    * - 34
      - The spacing bench trims each seed to zero error rather than its tracking point and measures
        during its own pull-in.
