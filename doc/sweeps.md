@@ -7,9 +7,9 @@ with the configuration `signoff/sweeps.toml` where the bench is not in `signoff/
 their results are kept here, misses included. All of them are on the schematic, and every row figure
 of the model bench comes from the model with the parameters that the same run measured.
 
-The injector and the sample clock were changed after the reference-stop, phase-spacing and
-deterministic-jitter runs below (the pulse from a chain of the ring's own stage, the sample clock one
-stage later, commits 4d21378 to 7767e48), so their figures are not repeated here. The last figure of
+The injector and the sample clock were changed after the reference-stop and phase-spacing runs
+below (the pulse from a chain of the ring's own stage, the sample clock one stage later, commits
+4d21378 to 7767e48), so their figures are not repeated here. The last figure of
 each of those rows, with its commit, stands in `signoff/pending` as the record of that attempt.
 
 ## Model bench
@@ -40,8 +40,37 @@ The logic bench's parameter file, `tests/cases/model_params_tt.json`, is still t
 `make params` wrote on 95edbe9 with the old injector. The tt run above finished after the last
 `.ci/run` had started, so its parameters were not published into the file.
 
-## Reference-stop, phase-spacing and deterministic-jitter runs
+## Deterministic jitter and the tracking point
 
-`make refstop` and `make spacing` last ran on a1d74bd, and `make dj` on 8d199c1, all with the
-injector and sampler of 9be08d0. The reference-stop bench still stops for 10 ns rather than the 50 ns
-that the row names, and the spacing bench does not yet trim each seed to its tracking point.
+`make dj CORNER=C` ran at tt, ss and ff on commit 62a39a3 (the circuits and loop bench of the
+present tree, which since prints one more figure, the duty error it ran with). Each run went through a
+development configuration that gives the loop bench a longer time limit than signoff's 90 minutes, with
+`LOOP_TOGGLE_RUNS=3`. After the settled loop the bench restarts it at trim codes around the tracking
+point, with the reference 1 ps longer or shorter than half high, whichever sign puts the tracking point
+farther from zero error, and looks for two adjacent codes whose samples read opposite signs.
+
+| Corner | Duty error | Tracking point from G | Codes run (sample) | Pair | dj_pp | cpu_min |
+|---|---|---|---|---|---|---|
+| tt | +1 ps | -0.046 %, code 291.9 | 292 (0), 293 (0), 294 (1) | 293 and 294 | 3.547 ps | 104.1 |
+| ss | +1 ps | -0.031 %, code 181.5 | 182 (0), 183 (1) | 182 and 183 | 3.831 ps | 78.3 |
+| ff | -1 ps | +0.050 %, code 292.2 | 292 (1), 289 (0), 290 (0) | none within 3 runs | not printed (2.92 to 3.21 ps at the codes run) | 97.1 |
+
+dj is within the specification's 4 ps at tt and ss, with 0.45 ps and 0.17 ps of margin. At tt the
+search found the turn-over 1.6 codes above the point that G placed, so the tracking point there lies
+about 0.03 % nearer zero error than the estimate (1.6 codes of about 0.022 % in the model's tuning table). At ff the three runs left code 291 untried, so dj is
+not printed there. Every run locked with exactly 8 ring cycles a reference cycle.
+
+## Loop at 400 MHz
+
+The loop bench ran at tt with a 400 MHz reference on commit 62a39a3 (`LOOP_REFERENCE=400e6`, through
+the same development configuration). It locked in band 14 at trim 314 after 10 cycles. With the
+reference 1 ps over half high delta was -1.895 ps (-0.895 ps without duty error), G 12.09 from an
+in-loop slope of 0.497, so the tracking point at the worse duty sign is -0.050 %, an estimate from G.
+With the ring bench's largest LSB (0.0294 % at tt) and a DNL of 0.5 the hold budget is 0.094 %
+against 0.1 %. Power was 1.67 mW and the bench took 49.6 CPU-minutes.
+
+## Reference-stop and phase-spacing runs
+
+`make refstop` and `make spacing` last ran on a1d74bd, with the injector and sampler of 9be08d0. The
+reference-stop bench still stops for 10 ns rather than the 50 ns that the row names, and the spacing
+bench does not yet trim each seed to its tracking point.
