@@ -298,7 +298,8 @@ review). The figures in the last column are from the runs named there.
        the sampler's runs at codes 0, 8 and 15 with its sign, delta from the settled transistor loop, the
        tuning table over bands 4 to 18 at five trims, and the sampler's share of rj from a model run with
        only the sampler's noise.
-     - ``make model`` / ``make params`` at tt (``doc/sweeps.md``); ss and ff not run (pending rows)
+     - the model bench at tt, ss and ff on a9ac518, every model row met there (``doc/sweeps.md``); the rows
+       stay pending while signoff's runs do not print them
    * - 31
      - With injection on a +1 % reference step is not flagged (510 or 511 counts), and nothing showed it.
      - moderate
@@ -381,7 +382,7 @@ design review).
      - serious
      - The hold is budgeted as abs(delta)/(G T) + LSB (1 + DNL) with delta within 1.5 ps and a DNL of at
        most +0.5 LSB.
-     - row ``freq_hold`` (model bench, make only; 0.1075 % at ff on a073f5a, before the offset was centred);
+     - row ``freq_hold`` (model bench, make only): 0.058 / 0.063 / 0.072 % at tt / ss / ff on a9ac518;
        loop bench tracking point and hold budget 0.090 / 0.078 / 0.093 % (``.ci/run`` of 9e027d5);
        ``trim_monotonic``
    * - 40

@@ -64,22 +64,26 @@ delta is taken from the sampler's margin and the preset's lead G e T, with G = 4
 beta the slope that the loop's own settling moves of 0.1 to 2 ps read. The sampler's offset (4 fins)
 centres delta without duty error over the corners (-0.37, -0.08 and +0.85 ps), so with the duty error
 of 1 ps either way the tracking point stays within 0.05 % of 8 fref and the hold budget within 0.1 % at
-every corner, with little margin at ff. The tracking point is an estimate from G; the bench's search of
-tracking's two codes (`make dj`) finds it without G and has not run on these circuits. The bench slope
-is over 0.5 at every corner and the in-loop slope at tt, and the trim DAC is not monotonic under
-mismatch: its bias bench finds steps of -26 LSB at tt and at ff four of its mismatch runs find no
-operating point at some code. These stand in `signoff/pending`.
+every corner, with little margin at ff. At tt with a 400 MHz reference the loop bench on 62a39a3 read
+delta -1.90 ps with the same duty error, a tracking point of -0.050 % and a hold budget of 0.094 %
+(`doc/sweeps.md`). The tracking point above is an estimate from G. `make dj` on 62a39a3 searched
+tracking's two codes and found them at tt (293 and 294, 1.6 codes above G's estimate) and at ss (182
+and 183), with dj 3.55 and 3.83 ps against 4 ps, and at ff its three runs left the pair open. The
+bench slope is over 0.5 at every corner and the in-loop slope at tt, and the trim DAC is not
+monotonic under mismatch (smallest step -38 LSB at ff). A resistor-string DAC on branch dac3 is
+monotonic at tt but settles too slowly and grows the bias fourfold (`doc/notes/bias-dac.md`). These
+stand in `signoff/pending`.
 
 The deterministic jitter, the reference step, the model's rows, phase spacing and the reference stop
 are not printed by signoff's runs yet, and the benches that print them run from make
-(`doc/sweeps.md`). The model bench (`make model` at tt, ss and ff on 849be48, the present circuits;
-the model, with parameters measured on the schematic by the same run) meets every model row at every
-corner: rj 0.86 / 0.86 / 0.43 ps (an estimate from the impulse
-sensitivity and .noise), freq_hold 0.058 / 0.063 / 0.072 % and cold_start 2.19 / 2.16 / 2.44 us at tt
-/ ss / ff; the rows stay in `signoff/pending` while signoff's runs do not print them. The loop at 400 MHz
-has not run on the present circuits. The logic bench ran its 24 cases under Icarus and Verilator against the model with the typical parameters
-of `tests/cases` (written on 95edbe9, before the injector repair and the present sampler offset):
-failures = 0, and the reset test found no unknown output after reset (`reset_unknown_outputs = 0`).
+(`doc/sweeps.md`). The model bench at tt, ss and ff on a9ac518 (the model, with parameters measured
+on the schematic by the same run) meets every model row at every corner: rj 0.85 / 0.85 / 0.43 ps (an
+estimate from the impulse sensitivity and .noise), freq_hold 0.058 / 0.063 / 0.072 %, tracking_bw
+0.090 / 0.128 / 0.215 MHz and cold_start 2.16 / 2.24 / 2.44 us at tt / ss / ff; the rows stay in
+`signoff/pending` while signoff's runs do not print them. The logic bench ran its 24 cases under
+Icarus and Verilator against the model with the typical parameters of `tests/cases`, which the model
+bench's tt run on a9ac518 measured: failures = 0, and the reset test found no unknown output after
+reset (`reset_unknown_outputs = 0`).
 `signoff/pending` lists each unmet or unbuilt item with its reason and its best figure.
 
 ## Running it

@@ -59,7 +59,7 @@ The tuning and lock plots are written by `benches/plots.py` from the folders of 
 - `doc/tuning.png`: free-running frequency of every band at trim codes 0 and 511 at tt, ss and ff,
   from the ring bench (schematic) in the `.ci/run` of commit 9e027d5.
 - `doc/phase_noise.png`: phase noise at 4.0 GHz by source from the model with the parameters that the
-  model bench measured at tt on commit 849be48 (`make model`, schematic), an estimate from the impulse
+  model bench measured at tt on commit a9ac518 (the bench of `make model`, schematic), an estimate from the impulse
   sensitivity and .noise.
 - `doc/lock_transient.png`: the ph0 edge after each reference edge in the loop bench at tt, from the
   preset phase error until the settle rule held and the 4 cycles after (schematic, the `.ci/run` of
@@ -78,5 +78,7 @@ CPU time of each command bench at one corner, as printed by the bench (`cpu_min`
 | bias (an operating point at each of 512 codes, nominal and 8 mismatch seeds side by side) | 30.2 | 29.2 | failed, no figure | 2 |
 | logic (24 cases under Icarus and Verilator, reset test), once | 2.0 | | | 15 with the flow |
 
-The model bench (93.0 CPU-minutes at tt on a073f5a), the spacing bench and the reference-stop bench
-run from make.
+The model bench (108.5 / 86.0 / 113.0 CPU-minutes at tt / ss / ff on a9ac518, the three corners
+sharing the machine with two loop runs), the loop bench's restarts for dj (`make dj`, 104.1 / 78.3 /
+97.1 CPU-minutes for the whole bench on 62a39a3), the spacing bench and the reference-stop bench run
+from make.

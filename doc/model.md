@@ -43,13 +43,13 @@ Every field is required, and `Params.load` fails on a missing, extra or garbled 
 - Delay step: the sampler alone, its clock delay from refb at codes 0, 8 and 15, from the lowest to the highest code, with its sign turned.
 - Noise: as the note on the model bench's method describes.
 
-The tt values in `tests/cases/model_params_tt.json`, from the model bench at tt on commit 849be48 (`make model CORNER=tt`, schematic), copied into the file by `benches/characterise.py publish`:
+The tt values in `tests/cases/model_params_tt.json`, from the model bench at tt on commit a9ac518 (the bench of `make model CORNER=tt`, schematic), copied into the file by `benches/characterise.py publish`:
 
 | Field | Meaning | tt |
 |---|---|---|
 | tuning.frequency_hz | frequency over band (rows) and trim (columns 0, 128, 256, 384, 511) | bands 4 to 18 measured, 4.000 GHz at band 8 and trim 300 (schematic); the other bands estimates |
 | trim LSB | derived from the table | 0.0264 % mean in band 8, about 0.041 % at the bottom of the trim and 0.013 % at the top (schematic) |
-| injection.response | P(e) at the measured strength | strength 3 only, eight points over the period (schematic) |
+| injection.response | P(e) at the measured strength | strength 3 only, eight points over the period and eleven 0.01 UI apart within 0.05 UI of the lock point (schematic) |
 | injection.pmax_ui, beta | smaller peak and slope at the lock point, strength 3 | 0.0605 UI, 0.543 (schematic) |
 | injection.pulse_width_s | steady pulse on a train of edges | 127.7 ps (schematic) |
 | timing.lock_point_s | ring edge after the reference's rising edge, in lock | 77.8 ps (schematic) |
@@ -72,23 +72,23 @@ The tt values in `tests/cases/model_params_tt.json`, from the model bench at tt 
 - `freq_hold_pct` is the largest free-running error over 4 seeds of 4000 tracked cycles at either sign of a 1 ps duty error.
 - `step_response` takes a +0.5 % reference step from the tracked lock without noise and gives the change of the sampled error 10 cycles later, the figure that the loop bench compares with the transistors.
 
-The rows at tt, printed by the same run (model bench at tt, commit 849be48, model on the parameters above). `doc/sweeps.md` gives ss and ff.
+The rows at tt, printed by the same run (model bench at tt, commit a9ac518, model on the parameters above). `doc/sweeps.md` gives ss and ff.
 
 | Row | Specification | Model, tt |
 |---|---|---|
-| random jitter, an estimate | at most 4 ps (3 ps stretch) | 0.859 ps |
-| cold start, worst of 400 and 500 MHz, with the logic | at most 4 us | 2.19 us |
-| tracking bandwidth | at most 1 MHz | 0.136 MHz |
+| random jitter, an estimate | at most 4 ps (3 ps stretch) | 0.852 ps |
+| cold start, worst of 400 and 500 MHz, with the logic | at most 4 us | 2.16 us |
+| tracking bandwidth | at most 1 MHz | 0.090 MHz |
 | frequency hold | at most 0.1 % | 0.0578 % |
 | monitor latency | at most 1 window | 1 |
 | monitor false flags | 0 | 0 |
-| step response, change 10 cycles after the step | within 20 % of the transistors | -18.76 ps |
+| step response, change 10 cycles after the step | within 20 % of the transistors | -18.03 ps |
 
-The random jitter splits into 0.69 ps of starving bias, 0.48 ps of ring white FM, 0.05 ps of ring flicker, 0.13 ps through the sampler, 0.10 ps of injector and 0.01 ps of buffers (`rj_parts_ps` on the same parameters, all estimates). The step response has no transistor side yet, because the loop bench does not take the reference step.
+The random jitter splits into 0.70 ps of starving bias, 0.48 ps of ring white FM, 0.05 ps of ring flicker, 0.07 ps through the sampler, 0.10 ps of injector and 0.01 ps of buffers, all estimates. The step response has no transistor side yet, because the loop bench does not take the reference step.
 
 ## Limits
 
-- The phase response is one table, at the logic's strength, so the dead zone and the pulse-width effects are only as good as its ten points. A register write of another strength stops the model.
+- The phase response is one table, at the logic's strength, so the dead zone and the pulse-width effects are only as good as its nineteen points. A register write of another strength stops the model.
 - The trim reaches the ring through one pole. Band changes act at once.
 - delta is taken from one settled loop at 500 MHz and at one preset, and the model holds it at every reference frequency.
 - The cold start is a fixed delay and a random phase, not the bias's own start-up.

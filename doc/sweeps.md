@@ -14,31 +14,33 @@ each of those rows, with its commit, stands in `signoff/pending` as the record o
 
 ## Model bench
 
-`make model CORNER=C` ran at tt, ss and ff on commit 849be48, the present circuits (sampler offset of
-4 fins), one corner to a work tree, beside other runs. Every row is met at every corner. rj is an
-estimate from the impulse sensitivity and .noise.
+The model bench ran at tt, ss and ff on commit a9ac518, the present circuits, one corner to a work
+tree, the three side by side with two loop runs, through a development configuration that gives it a
+longer time limit than `signoff/sweeps.toml`. Its phase response now holds the injection bench's
+eleven dense points near lock as well as the eight over the period (doc/notes/model_bench-dense-points.md).
+Every row is met at every corner. rj is an estimate from the impulse sensitivity and .noise.
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| rj, 10 kHz to 250 MHz (estimate) | 0.859 ps | 0.861 ps | 0.435 ps | at most 4 ps |
-| cold_start | 2.19 us | 2.16 us | 2.44 us | at most 4 us |
-| tracking_bw | 0.136 MHz | 0.044 MHz | 0.225 MHz | at most 1 MHz |
-| freq_hold | 0.0578 % | 0.0632 % | 0.0718 % | at most 0.1 % |
+| rj, 10 kHz to 250 MHz (estimate) | 0.852 ps | 0.846 ps | 0.435 ps | at most 4 ps |
+| cold_start | 2.16 us | 2.24 us | 2.44 us | at most 4 us |
+| tracking_bw | 0.090 MHz | 0.128 MHz | 0.215 MHz | at most 1 MHz |
+| freq_hold | 0.0578 % | 0.0629 % | 0.0718 % | at most 0.1 % |
 | monitor_latency | 1 window | 1 window | 1 window | at most 1 |
 | monitor_false | 0 | 0 | 0 | at most 0 |
-| model's sampled phase change 10 cycles after a +0.5 % step | -18.76 ps | -17.65 ps | -17.91 ps | (the loop bench's side is not built) |
+| model's sampled phase change 10 cycles after a +0.5 % step | -18.03 ps | -17.68 ps | -16.91 ps | (the loop bench's side is not built) |
 | delta without duty error, from the settled transistor loop | -0.37 ps | -0.07 ps | +0.85 ps | |
-| CPU-minutes | 116.3 | 92.95 | 119.4 | 18 in the table |
+| CPU-minutes | 108.5 | 86.0 | 113.0 | 18 in the table |
 
-Earlier runs of the same bench on a073f5a (tt, ff) and de915db (ss), with the 2-fin sampler offset
-and the loop's delta taken as if it had no duty error, read freq_hold 0.0577 / 0.0624 / 0.1075 %; ff
-missed there (doc/notes/sampler-delta-corners.md). Those runs also found the bench's single probed band
-at ss and its tracking step under one code (doc/notes/model_bench-single-probe.md,
-doc/notes/model_bench-tracking-step.md).
+These runs replace those of the same bench on 849be48, whose phase response held only the eight
+points over the period. Earlier runs with the 2-fin sampler offset missed freq_hold at ff
+(doc/notes/sampler-delta-corners.md), and found the bench's single probed band at ss and its tracking
+step under one code (doc/notes/model_bench-single-probe.md, doc/notes/model_bench-tracking-step.md).
 
-The logic bench's parameter file, `tests/cases/model_params_tt.json`, is still the one that
-`make params` wrote on 95edbe9 with the old injector. The tt run above finished after the last
-`.ci/run` had started, so its parameters were not published into the file.
+The logic bench's parameter file, `tests/cases/model_params_tt.json`, holds the parameters of the tt
+run above, copied by `python3 benches/characterise.py publish`. The logic bench on them (`make logic`
+on 7caafa7) read failures = 0 and reset_unknown_outputs = 0, with cold starts locked in 2.16, 2.22 and
+2.12 us at 400, 450 and 500 MHz.
 
 ## Deterministic jitter and the tracking point
 
