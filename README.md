@@ -23,7 +23,7 @@ models of the ASAP7 PDK.
 
 ## Results
 
-Every figure below is from the schematic. Each was printed by the whole `.ci/run` of commit 9e027d5
+Every figure below is from the schematic. Each was printed by the whole `.ci/run` of commit 7caafa7
 in a fresh clone on 2026-12-21 (`signoff run signoff/sumilo.toml`, every bench at every corner
 sharing the 8-core machine; later commits change only documents). The benches ran at the settings
 that the logic applies after reset (injection strength 3, sample delay code 8). "Target" marks a
@@ -39,8 +39,8 @@ block figure of the architecture rather than a row of the specification.
 | trim LSB, largest of the bands | 0.02 to 0.03 % (target) | 0.0294 % | 0.0313 % | 0.0290 % | ring |
 | frequency creep 2 to 4 ns after a band change | under 0.01 % (target) | 0.0021 % | -0.0034 % | -0.0002 % | ring |
 | start from the latched and the symmetric state | 1 (target) | 1, 1 | 1, 1 | 1, 1 | ring |
-| trim DAC nominal DNL on vtn - vtp | at most 0.5 LSB | 0.224 LSB | 0.283 LSB | no value | bias |
-| trim DAC smallest step over nominal and 8 mismatch seeds | above 0 LSB | -26.21 LSB | -19.24 LSB | no value | bias |
+| trim DAC nominal DNL on vtn - vtp | at most 0.5 LSB | 0.224 LSB | 0.283 LSB | 0.263 LSB | bias |
+| trim DAC smallest step over nominal and 8 mismatch seeds | above 0 LSB | -26.21 LSB | -19.24 LSB | -38.40 LSB | bias |
 | locked: settled, then 4 cycles of exactly 8 with the right sample sign | 1 | 1 | 1 | 1 | loop |
 | reference cycles until the movement still to come is under 0.1 ps |  | 11 | 11 | 12 | loop |
 | power, sixteen buffers loaded | at most 7 mW | 1.82 mW | 1.33 mW | 2.48 mW | loop |
@@ -52,7 +52,7 @@ block figure of the architecture rather than a row of the specification.
 | timing offset delta in lock with the reference 1 ps over half high, mean of 4 cycles |  | -1.37 ps | -1.08 ps | -0.15 ps | loop |
 | tracking point (free-running error) at the worse sign of the 1 ps duty error, from G |  | -0.046 % | -0.031 % | +0.050 % | loop |
 | hold budget, tracking point plus LSB (1 + 0.5) | under 0.1 % (target) | 0.090 % | 0.078 % | 0.093 % | loop and ring |
-| CPU-minutes of the loop bench | | 51.6 | 47.4 | 55.2 | loop |
+| CPU-minutes of the loop bench | | 41.3 | 36.6 | 44.6 | loop |
 
 The ring covers 3.2 to 4.0 GHz at every corner with at least 7.8 % of band overlap, and both start
 states oscillate. The injection pulse runs between two taps of one chain of the ring's own stage, eight
