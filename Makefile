@@ -36,9 +36,10 @@ loop: build
 	@awk -F, '$$1 == "lock" && $$2 == "$(CORNER)" && $$3 + 0 >= 1 { locked = 1 } END { exit !locked }' \
 	  build/signoff/sumilo.sim.loop/spec/values.csv || { echo "loop not locked at $(CORNER)"; exit 1; }
 
-# the loop at one corner, then restarts at tracking's two trim codes for the deterministic jitter
+# the loop at one corner, then restarts at tracking's two trim codes for the deterministic jitter; its
+# own entry in signoff/sweeps.toml, because the restarts run one after another past the loop's 90 minutes
 dj: build
-	LOOP_REFERENCE=$(REFERENCE) LOOP_TOGGLE_RUNS=3 signoff sim $(CONFIG) loop --corner $(CORNER)
+	LOOP_REFERENCE=$(REFERENCE) LOOP_TOGGLE_RUNS=3 signoff sim signoff/sweeps.toml dj --corner $(CORNER)
 
 ring: deps
 	signoff sim $(CONFIG) ring --corner $(CORNER)

@@ -101,8 +101,9 @@ are installed from `requirements.txt` by the first make step):
 REFERENCE=400e6` runs the loop at another reference frequency. The benches take the injection strength
 and the sample delay code that the logic applies after reset (3 and 8), read from the RTL. `make dj
 CORNER=tt` runs the loop bench and then restarts the settled loop at the two trim codes that tracking
-toggles between, for the deterministic jitter; it takes about 20 CPU-minutes more than `make loop`,
-so signoff's own runs leave it out. `make model`, `make spacing` and `make refstop` (with `CORNER`)
+toggles between, for the deterministic jitter; it took 78 to 104 CPU-minutes a corner on 62a39a3,
+against 37 to 45 for `make loop`, so signoff's own runs leave it out and it runs from its own entry in
+`signoff/sweeps.toml`, with a longer time limit. `make model`, `make spacing` and `make refstop` (with `CORNER`)
 run the model bench, the phase-spacing bench and the reference-stop bench from `signoff/sweeps.toml`,
 a configuration that adds them to `signoff/sumilo.toml`; each takes 30 to 90 CPU-minutes a corner,
 more than the CPU table of signoff's own runs holds. `make params` runs the model bench at tt and

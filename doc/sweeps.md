@@ -46,8 +46,9 @@ on 7caafa7) read failures = 0 and reset_unknown_outputs = 0, with cold starts lo
 
 `make dj CORNER=C` ran at tt, ss and ff on commit 62a39a3 (the circuits and loop bench of the
 present tree, which since prints one more figure, the duty error it ran with). Each run went through a
-development configuration that gives the loop bench a longer time limit than signoff's 90 minutes, with
-`LOOP_TOGGLE_RUNS=3`. After the settled loop the bench restarts it at trim codes around the tracking
+development configuration that gave the loop bench a longer time limit than its 90 minutes, with
+`LOOP_TOGGLE_RUNS=3`; `make dj` now runs the same command from its own entry in `signoff/sweeps.toml`,
+whose limit is 180 minutes. After the settled loop the bench restarts it at trim codes around the tracking
 point, with the reference 1 ps longer or shorter than half high, whichever sign puts the tracking point
 farther from zero error, and looks for two adjacent codes whose samples read opposite signs.
 
