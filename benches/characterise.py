@@ -1029,7 +1029,7 @@ def parameters(corner, result, revision):
         f"injection: the pulse width, beta, Pmax and P(e) at strength {response['strength']}, the strength that the "
         f"logic applies after reset, from the injection bench (benches/injection.py, {corner.name}, on a train of "
         f"reference edges, {response['sweep_points']} points over the period and {response['dense_points']} every "
-        "0.01 UI within 0.05 UI of the stable point); no "
+        f"{injection.DENSE_STEP_UI} UI within {injection.DENSE_HALF_SPAN_UI} UI of the stable point); no "
         "other strength was measured, so the model has no response at another strength.",
         f"timing: lock point from the injection bench's stable point; divider delay (ring node n0 to q0) from the "
         f"divider and sampler on the ring's taps with a 500 MHz reference through 50 ohm ({run}); delta is the mean "
