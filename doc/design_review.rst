@@ -268,7 +268,7 @@ review). The figures in the last column are from the runs named there.
        effect with its measured sign (-0.59 ps a code at tt).
      - loop bench ``delta_ps`` -1.37 / -1.08 / -0.15 ps at tt / ss / ff with the reference 1 ps over half
        high, after the offset was centred on delta without duty error and G taken from the in-loop slope of
-       the small settling moves (``.ci/run`` of 7caafa7); tracking point within 0.05 % at the worse duty sign,
+       the small settling moves (``.ci/run`` of 1a13a2d); tracking point within 0.05 % at the worse duty sign,
        an estimate from G; at tt at 400 MHz delta -1.90 ps and the tracking point -0.050 % (loop bench at a
        400 MHz reference on 62a39a3); model tests of the delay step's sign
    * - 28
@@ -279,7 +279,7 @@ review). The figures in the last column are from the runs named there.
        because a 4-fin switch took the retard to 0.090 UI. Pmax 0.0605 / 0.0574 / 0.0596 UI at
        strength 3; the slope at lock, fitted over dense points 0.01 UI apart, is 0.544 / 0.507 / 0.518,
        over the 0.5 of the architecture.
-     - loop bench at every corner (``.ci/run`` of 7caafa7); the slope in the loop, read from its settling
+     - loop bench at every corner (``.ci/run`` of 1a13a2d); the slope in the loop, read from its settling
        moves of 0.1 to 2 ps, is 0.504 / 0.448 / 0.425, over 0.5 at tt (``injector_slope``). The pull-in's
        large moves had read 0.368 / 0.364 / 0.303 in the run of 94c7002, far from the lock point.
    * - 29
@@ -383,7 +383,7 @@ design review).
      - The hold is budgeted as abs(delta)/(G T) + LSB (1 + DNL) with delta within 1.5 ps and a DNL of at
        most +0.5 LSB.
      - row ``freq_hold`` (model bench, make only): 0.058 / 0.063 / 0.072 % at tt / ss / ff on a9ac518;
-       loop bench tracking point and hold budget 0.090 / 0.078 / 0.093 % (``.ci/run`` of 7caafa7);
+       loop bench tracking point and hold budget 0.090 / 0.078 / 0.093 % (``.ci/run`` of 1a13a2d);
        ``trim_monotonic``
    * - 40
      - The CPU table was below its own costs (about 655 CPU-minutes from its cycle counts).

@@ -23,7 +23,7 @@ models of the ASAP7 PDK.
 
 ## Results
 
-Every figure below is from the schematic. Each was printed by the whole `.ci/run` of commit 7caafa7
+Every figure below is from the schematic. Each was printed by the whole `.ci/run` of commit 1a13a2d
 in a fresh clone on 2026-12-21 (`signoff run signoff/sumilo.toml`, every bench at every corner
 sharing the 8-core machine; later commits change only documents). The benches ran at the settings
 that the logic applies after reset (injection strength 3, sample delay code 8). "Target" marks a
@@ -52,7 +52,7 @@ block figure of the architecture rather than a row of the specification.
 | timing offset delta in lock with the reference 1 ps over half high, mean of 4 cycles |  | -1.37 ps | -1.08 ps | -0.15 ps | loop |
 | tracking point (free-running error) at the worse sign of the 1 ps duty error, from G |  | -0.046 % | -0.031 % | +0.050 % | loop |
 | hold budget, tracking point plus LSB (1 + 0.5) | under 0.1 % (target) | 0.090 % | 0.078 % | 0.093 % | loop and ring |
-| CPU-minutes of the loop bench | | 41.3 | 36.6 | 44.6 | loop |
+| CPU-minutes of the loop bench | | 42.5 | 37.0 | 45.9 | loop |
 
 The ring covers 3.2 to 4.0 GHz at every corner with at least 7.8 % of band overlap, and both start
 states oscillate. The injection pulse runs between two taps of one chain of the ring's own stage, eight
@@ -102,7 +102,7 @@ REFERENCE=400e6` runs the loop at another reference frequency. The benches take 
 and the sample delay code that the logic applies after reset (3 and 8), read from the RTL. `make dj
 CORNER=tt` runs the loop bench and then restarts the settled loop at the two trim codes that tracking
 toggles between, for the deterministic jitter; it took 78 to 104 CPU-minutes a corner on 62a39a3,
-against 37 to 45 for `make loop`, so signoff's own runs leave it out and it runs from its own entry in
+against 37 to 46 for `make loop`, so signoff's own runs leave it out and it runs from its own entry in
 `signoff/sweeps.toml`, with a longer time limit. `make model`, `make spacing` and `make refstop` (with `CORNER`)
 run the model bench, the phase-spacing bench and the reference-stop bench from `signoff/sweeps.toml`,
 a configuration that adds them to `signoff/sumilo.toml`; each takes 30 to 90 CPU-minutes a corner,

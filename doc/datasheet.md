@@ -57,26 +57,26 @@ Device counts are transistors, with every subcircuit expanded.
 The tuning and lock plots are written by `benches/plots.py` from the folders of a signoff run (`make plots`). The phase-noise plot is written by `python3 benches/characterise.py plot PARAMS doc/phase_noise.png` from a model bench run's parameter file.
 
 - `doc/tuning.png`: free-running frequency of every band at trim codes 0 and 511 at tt, ss and ff,
-  from the ring bench (schematic) in the `.ci/run` of commit 7caafa7.
+  from the ring bench (schematic) in the `.ci/run` of commit 1a13a2d.
 - `doc/phase_noise.png`: phase noise at 4.0 GHz by source from the model with the parameters that the
   model bench measured at tt on commit a9ac518 (the bench of `make model`, schematic), an estimate from the impulse
   sensitivity and .noise.
 - `doc/lock_transient.png`: the ph0 edge after each reference edge in the loop bench at tt, from the
   preset phase error until the settle rule held and the 4 cycles after (schematic, the `.ci/run` of
-  commit 7caafa7).
+  commit 1a13a2d).
 
 ## CPU time
 
 CPU time of each command bench at one corner, as printed by the bench (`cpu_min`) in the whole
-`.ci/run` of commit 7caafa7 in a fresh clone on 2026-12-21, with the ten bench runs sharing the
-8-core machine. The signoff step took 46 minutes and the whole `.ci/run` 47 minutes.
+`.ci/run` of commit 1a13a2d in a fresh clone on 2026-12-21, with the ten bench runs sharing the
+8-core machine. The signoff step took 47 minutes and the whole `.ci/run` 48 minutes.
 
 | Bench | tt | ss | ff | Architecture's table |
 |---|---|---|---|---|
-| ring (pilot, eight chained transients at about 125 steps a period, creep, two starts) | 21.0 | 19.3 | 22.3 | 20 |
-| loop (code search, phase response with dense points, sampler balance, warm-up, free run, closed loop until the movement still to come is under 0.1 ps, then 4 cycles) | 41.3 | 36.6 | 44.6 | 55 |
-| bias (an operating point at each of 512 codes from the previous code's solution, nominal and 8 mismatch seeds side by side) | 4.1 | 4.0 | 4.3 | 2 |
-| logic (24 cases under Icarus and Verilator, reset test), once | 1.9 | | | 15 with the flow |
+| ring (pilot, eight chained transients at about 125 steps a period, creep, two starts) | 21.9 | 20.2 | 22.9 | 20 |
+| loop (code search, phase response with dense points, sampler balance, warm-up, free run, closed loop until the movement still to come is under 0.1 ps, then 4 cycles) | 42.5 | 37.0 | 45.9 | 55 |
+| bias (an operating point at each of 512 codes from the previous code's solution, nominal and 8 mismatch seeds side by side) | 3.4 | 3.5 | 3.3 | 2 |
+| logic (24 cases under Icarus and Verilator, reset test), once | 1.4 | | | 15 with the flow |
 
 The model bench (108.5 / 86.0 / 113.0 CPU-minutes at tt / ss / ff on a9ac518, the three corners
 sharing the machine with two loop runs), the loop bench's restarts for dj (`make dj`, 104.1 / 78.3 /

@@ -39,7 +39,7 @@ step under one code (doc/notes/model_bench-single-probe.md, doc/notes/model_benc
 
 The logic bench's parameter file, `tests/cases/model_params_tt.json`, holds the parameters of the tt
 run above, copied by `python3 benches/characterise.py publish`. The logic bench on them (`make logic`
-on 7caafa7) read failures = 0 and reset_unknown_outputs = 0, with cold starts locked in 2.16, 2.22 and
+on 7caafa7, and the `.ci/run` of 1a13a2d) read failures = 0 and reset_unknown_outputs = 0, with cold starts locked in 2.16, 2.22 and
 2.12 us at 400, 450 and 500 MHz.
 
 ## Deterministic jitter and the tracking point
