@@ -20,7 +20,8 @@ class Accumulator:
     top = (TRIM_CODES << FRACTION_BITS) - 1
 
     def __init__(self, trim, shift=TRACK_SHIFT):
-        self.count = int(trim) << FRACTION_BITS
+        # fraction at one half, as the logic loads it
+        self.count = (int(trim) << FRACTION_BITS) + (1 << (FRACTION_BITS - 1))
         self.shift = shift
 
     @property

@@ -27,6 +27,9 @@ module tracking_accumulator #(
   localparam logic [WIDTH:0] UNIT = 1;
   localparam logic [3:0] FINEST = 4'(FRACTION_BITS);
 
+  // the fraction starts at one half, so the code moves only after half an LSB of net samples, never on the first
+  localparam logic [FRACTION_BITS-1:0] HALF = {1'b1, {FRACTION_BITS-1{1'b0}}};
+
   logic [WIDTH-1:0] count;
   logic             last_sample;
   logic             seen_sample;
@@ -79,13 +82,13 @@ module tracking_accumulator #(
   // STATE
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      count <= {TRIM_BITS'(RESET_TRIM), {FRACTION_BITS{1'b0}}};
+      count <= {TRIM_BITS'(RESET_TRIM), HALF};
       at_end <= 1'b0;
       last_sample <= 1'b0;
       seen_sample <= 1'b0;
       reversals <= 2'd0;
     end else if (load) begin
-      count <= {preset, {FRACTION_BITS{1'b0}}};
+      count <= {preset, HALF};
       at_end <= 1'b0;
       seen_sample <= 1'b0;
       reversals <= 2'd0;

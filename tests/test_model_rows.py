@@ -106,6 +106,10 @@ def test_phase_noise_plot(tmp_path):
 # TRACKING
 def test_accumulator_steps_as_the_logic():
     accumulator = rows.Accumulator(256)
+    assert accumulator.value == pytest.approx(256.5)
+    for _ in range(256):
+        accumulator.step(1)
+    assert accumulator.count == 256 << 9 and accumulator.trim == 256
     accumulator.step(1)
     assert accumulator.count == (256 << 9) - 1 and accumulator.trim == 255
     accumulator.step(0)
@@ -113,7 +117,14 @@ def test_accumulator_steps_as_the_logic():
     assert accumulator.trim == 256 and accumulator.value == pytest.approx(256 + 1 / 512)
     acquiring = rows.Accumulator(256, shift=5)
     acquiring.step(0)
-    assert acquiring.value == pytest.approx(256 + 1 / 32)
+    assert acquiring.value == pytest.approx(256.5 + 1 / 32)
+
+
+def test_accumulator_first_step_keeps_the_code():
+    for sample in (0, 1):
+        accumulator = rows.Accumulator(300, shift=5)
+        accumulator.step(sample)
+        assert accumulator.trim == 300
 
 
 def test_accumulator_holds_at_both_ends():

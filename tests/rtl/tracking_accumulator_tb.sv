@@ -28,8 +28,8 @@ module tracking_accumulator_tb;
   always #1000 clk = ~clk;
 
   // REFERENCE MODEL
-  // count in units of 2^-9 LSB
-  int model_count = 256 * 512;
+  // count in units of 2^-9 LSB, from a fraction of one half
+  int model_count = 256 * 512 + 256;
   bit model_at_end = 0;
   bit model_last = 0;
   bit model_seen = 0;
@@ -43,13 +43,13 @@ module tracking_accumulator_tb;
     int step;
     int next;
     if (!rst_n) begin
-      model_count = 256 * 512;
+      model_count = 256 * 512 + 256;
       model_at_end = 0;
       model_last = 0;
       model_seen = 0;
       model_reversals = 0;
     end else if (load) begin
-      model_count = preset * 512;
+      model_count = preset * 512 + 256;
       model_at_end = 0;
       model_seen = 0;
       model_reversals = 0;
@@ -121,11 +121,15 @@ module tracking_accumulator_tb;
     // SIGN, ACQUISITION GEAR
     set_inputs(1, 1, 0, 0, 0);
     cycle();
-    check("fast lowers the trim", trim === 9'd255);
-    cycle(31);
-    check("32 fast cycles are one LSB", trim === 9'd255 && at_end === 1'b0);
+    check("first fast cycle keeps the code", trim === 9'd256);
+    cycle(15);
+    check("16 fast cycles are half an LSB", trim === 9'd256 && at_end === 1'b0);
     cycle();
-    check("33rd fast cycle", trim === 9'd254);
+    check("17th fast cycle lowers the trim", trim === 9'd255);
+    cycle(31);
+    check("32 more fast cycles are one LSB", trim === 9'd255);
+    cycle();
+    check("49th fast cycle", trim === 9'd254);
     set_inputs(0, 1, 0, 0, 0);
     cycle();
     check("slow raises the trim", trim === 9'd255);
@@ -134,14 +138,20 @@ module tracking_accumulator_tb;
     load_code(300);
     check("load", trim === 9'd300 && at_end === 1'b0);
     set_inputs(0, 1, 1, 0, 0);
-    cycle(511);
-    check("511 slow cycles in tracking", trim === 9'd300);
+    cycle(255);
+    check("255 slow cycles in tracking", trim === 9'd300);
     cycle();
-    check("512 slow cycles in tracking", trim === 9'd301);
+    check("256 slow cycles in tracking", trim === 9'd301);
+    cycle(511);
+    check("511 more slow cycles", trim === 9'd301);
+    cycle();
+    check("512 more slow cycles", trim === 9'd302);
     load_code(300);
     set_inputs(1, 1, 1, 0, 0);
+    cycle(256);
+    check("load sets the fraction to one half", trim === 9'd300);
     cycle();
-    check("load clears the fraction", trim === 9'd299);
+    check("257th fast cycle after the load", trim === 9'd299);
 
     // HOLD AND ENABLE
     load_code(100);
@@ -163,6 +173,8 @@ module tracking_accumulator_tb;
     // LOW END
     load_code(0);
     set_inputs(1, 1, 0, 0, 0);
+    cycle(16);
+    check("bottom fraction empties", trim === 9'd0 && at_end === 1'b0);
     cycle();
     check("low end holds", trim === 9'd0 && at_end === 1'b1);
     cycle(20);
@@ -174,7 +186,7 @@ module tracking_accumulator_tb;
     // HIGH END
     load_code(511);
     set_inputs(0, 1, 0, 0, 0);
-    cycle(31);
+    cycle(15);
     check("top fraction fills", trim === 9'd511 && at_end === 1'b0);
     cycle();
     check("high end holds", trim === 9'd511 && at_end === 1'b1);
@@ -193,7 +205,7 @@ module tracking_accumulator_tb;
     #1;
     check("auto gear starts in acquisition", tracking === 1'b0);
     cycle(3);
-    check("no reversal yet", tracking === 1'b0 && trim === 9'd199);
+    check("no reversal yet", tracking === 1'b0 && trim === 9'd200);
     set_inputs(0, 1, 1, 1, 0);
     cycle(2);
     check("one reversal", tracking === 1'b0);
@@ -218,10 +230,10 @@ module tracking_accumulator_tb;
     track_shift = 4'd12;
     load_code(100);
     set_inputs(0, 1, 1, 0, 0);
-    cycle(511);
+    cycle(255);
     check("tracking shift above 9 is 2^-9 LSB", trim === 9'd100);
     cycle();
-    check("512 cycles at the clamped shift", trim === 9'd101);
+    check("256 cycles at the clamped shift", trim === 9'd101);
     acquire_shift = 4'd5;
     track_shift = 4'd9;
 

@@ -161,19 +161,19 @@ Clearing enable holds the sequencer in state 0 with the bias and injection off, 
 
 ## Tracking accumulator
 
-`tracking_accumulator` keeps the fine trim as 9 integer and 9 fraction bits. Each enabled cycle it subtracts 2^-shift LSB when the ring ran fast (sample high) and adds 2^-shift LSB when it ran slow, because a higher trim makes the ring faster. The count saturates at 0 and at 511 + 511/512, so the trim holds at either end.
+`tracking_accumulator` keeps the fine trim as 9 integer and 9 fraction bits. Each enabled cycle it subtracts 2^-shift LSB when the ring ran fast (sample high) and adds 2^-shift LSB when it ran slow, because a higher trim makes the ring faster. The count saturates at 0 and at 511 + 511/512, so the trim holds at either end. The fraction starts at one half on reset and on every load. The code then moves only after half an LSB of net samples in either direction, so a search or a preset is never followed at once by a step of the code.
 
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
 | clk | in | 1 | reference, rising edge |
-| rst_n | in | 1 | asynchronous reset, active low: trim 256, fraction 0, acquisition gear |
+| rst_n | in | 1 | asynchronous reset, active low: trim 256, fraction one half, acquisition gear |
 | sample | in | 1 | bb_sample, 1 = ring fast |
 | enable | in | 1 | accumulate in this cycle |
 | gear | in | 1 | 0 = acquisition, 1 = tracking; used while auto_gear is low |
 | auto_gear | in | 1 | acquisition until the sample has reversed its sign twice, then tracking; low clears the count of reversals |
 | acquire_shift, track_shift | in | 4, 4 | step of each gear in 2^-shift LSB, above 9 taken as 9 |
 | hold | in | 1 | freezes the trim, the fraction and the count of reversals |
-| load | in | 1 | trim = preset with a zero fraction; clears at_end and the count of reversals |
+| load | in | 1 | trim = preset with a fraction of one half; clears at_end and the count of reversals |
 | preset | in | 9 | code for load |
 | trim | out | 9 | integer part of the count |
 | at_end | out | 1 | the latest accumulating cycle was clipped at either end |
