@@ -55,6 +55,8 @@ class Controls:
 @dataclasses.dataclass
 class Observation:
     bb_sample: int                    # 1 = ring fast
+    bb_early: int                     # 1 = ring fast beyond the window
+    bb_late: int                      # 0 = ring slow beyond the window
     div_state: int                    # q3 q2 q1 q0
     cnt: int
     div8_edges: np.ndarray            # s from rising edge n
@@ -100,6 +102,8 @@ class Loop:
         self.window = False
         self.count = 0
         self.bb_sample = 0
+        self.bb_early = 0
+        self.bb_late = 1
         self.div_state = state_bits(self.divider)
 
     # TIMES AND PHASES
@@ -153,6 +157,8 @@ class Loop:
         measured = length / 2 + params.lock_point_s
         decision = measured + params.divider_delay_s - params.offset(controls.sample_delay) + self.noise.sampler()
         self.bb_sample = self.state_at(period, decision)[3]
+        self.bb_early = self.state_at(period, decision - params.window_early_s)[3]
+        self.bb_late = self.state_at(period, decision + params.window_late_s)[3]
         if period.times:
             decision -= period.ring_period / 2
         q1, q2, q3, q0 = self.state_at(period, decision)
@@ -284,7 +290,8 @@ class Loop:
                           if not JOHNSON[before][3] and JOHNSON[after][3]])
         frequency_error = period.frequency_hz / (8 * self.reference_hz) - 1
         phase_error = wrap(self.error_ui) if self.running else math.nan
-        return Observation(bb_sample=int(self.bb_sample), div_state=int(self.div_state), cnt=int(self.count),
+        return Observation(bb_sample=int(self.bb_sample), bb_early=int(self.bb_early), bb_late=int(self.bb_late),
+                           div_state=int(self.div_state), cnt=int(self.count),
                            div8_edges=rises, phase_error_ui=phase_error, frequency_error=frequency_error,
                            sample_error_ui=sample_error, ring_cycles=len(period.times), injected=injected)
 

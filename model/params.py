@@ -15,7 +15,8 @@ SAMPLE_DELAY_CODES = 16
 SECTIONS = {
     "tuning": ("bands", "trims", "frequency_hz"),
     "injection": ("beta", "pmax_ui", "pulse_width_s", "response"),
-    "timing": ("lock_point_s", "divider_delay_s", "delta_s", "delta_code", "sample_delay_step_s", "duty_error_s"),
+    "timing": ("lock_point_s", "divider_delay_s", "delta_s", "delta_code", "sample_delay_step_s", "duty_error_s",
+               "window_early_s", "window_late_s"),
     "bias": ("pole_hz", "bypass_settle_cycles", "start_s"),
     "noise": ("f0_hz", "ring_white_dbc", "ring_flicker_corner_hz", "bias_dbc", "buffer_rms_s",
               "injector_rms_s", "sampler_rms_s"),
@@ -91,6 +92,8 @@ class Params:
     delta_code: int                   # sample delay code at which delta_s was measured
     sample_delay_step_s: float        # change of delta for one code up, negative when a code delays the decision
     duty_error_s: float               # reference high time minus half a period
+    window_early_s: float             # bb_early's sample ahead of the bb_sample decision
+    window_late_s: float              # bb_late's sample after the bb_sample decision
 
     # BIAS
     pole_hz: float
@@ -180,6 +183,8 @@ class Params:
             delta_code=code(timing["delta_code"], "timing.delta_code"),
             sample_delay_step_s=number(timing["sample_delay_step_s"], "timing.sample_delay_step_s", -1e-10, 1e-10),
             duty_error_s=number(timing["duty_error_s"], "timing.duty_error_s", -1e-10, 1e-10),
+            window_early_s=number(timing["window_early_s"], "timing.window_early_s", 1e-15, 1e-10),
+            window_late_s=number(timing["window_late_s"], "timing.window_late_s", 1e-15, 1e-10),
             pole_hz=number(bias["pole_hz"], "bias.pole_hz", 1e3, 1e11),
             bypass_settle_cycles=number(bias["bypass_settle_cycles"], "bias.bypass_settle_cycles", 0.5, 1e3),
             start_s=number(bias["start_s"], "bias.start_s", 0.0, 1e-5),

@@ -9,7 +9,10 @@ module start_sequencer #(
   parameter int FINAL_SETTLE_CYCLES = 8,
   parameter int RECOVER_CYCLES = 32,
   parameter int RELOCK_CYCLES = 1024,  // from a realignment to lock, else a new band search
-  parameter int TRIM_MARGIN = 98       // trim codes kept either way, 2.3 % at 0.0235 % a code
+  parameter int TRIM_MARGIN = 98,      // trim codes kept either way, 2.3 % at 0.0235 % a code
+  // Tracking's dither and thermal drift make one-sign runs under about 80 samples, and the walk back after
+  // acquisition's overshoot makes up to about 410, so a run of 512 is a frequency error of its own.
+  parameter int RUN_LIMIT = 512
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -19,6 +22,8 @@ module start_sequencer #(
 
   // circuits
   input  logic        bb_sample,
+  input  logic        bb_early,
+  input  logic        bb_late,
   input  logic [3:0]  div_state,
   output logic [4:0]  band_code,
   output logic [8:0]  search_trim,
@@ -81,6 +86,7 @@ module start_sequencer #(
   localparam logic [6:0] MID_FINE = 7'd64;
   localparam logic [8:0] LOW_REACH = 9'(TRIM_MARGIN);
   localparam logic [8:0] HIGH_REACH = 9'(511 - TRIM_MARGIN);
+  localparam logic [9:0] RUN_FULL = 10'(RUN_LIMIT - 1);
 
   logic [5:0]  timer;
   logic [2:0]  bit_index;
@@ -99,7 +105,11 @@ module start_sequencer #(
   logic        walk_sign;
   logic        gear_restart;    // one cycle of acquisition gear forced after a window missed in lock
   logic [1:0]  sample_pipe;
+  logic [1:0]  early_pipe;
+  logic [1:0]  late_pipe;
   logic [1:0]  valid_pipe;
+  logic [9:0]  run_length;      // accepted samples of one sign in tracking gear
+  logic        run_sign;
 
   // DECODES
   logic aligned;
@@ -137,6 +147,19 @@ module start_sequencer #(
   assign sample_enable = state == TRACK && valid_pipe[1] && sample_good;
   assign delayed_sample = sample_pipe[1];
 
+  // FREQUENCY ERROR IN TRACKING
+  // Either a sample outside the window of the two extra flops, or a one-sign run that tracking's own
+  // dither never makes. Both count only accepted samples in tracking gear.
+  logic tracked_sample;
+  logic window_trip;
+  logic run_trip;
+  logic frequency_event;
+
+  assign tracked_sample = sample_enable && acc_tracking && !trim_override;
+  assign window_trip = early_pipe[1] || !late_pipe[1];
+  assign run_trip = run_length == RUN_FULL && delayed_sample == run_sign;
+  assign frequency_event = tracked_sample && (window_trip || run_trip);
+
   // RELOCK WALK
   // A ring that slips is misaligned too often to give aligned samples, so after a realignment the trim first
   // follows the window counts while two in a row are off the same way. The sample then steers it at the same
@@ -149,7 +172,8 @@ module start_sequencer #(
 
   assign acc_sample = count_walk ? windows_fast : delayed_sample;
   assign acc_enable = sample_enable || count_walk;
-  assign acc_auto_gear = state == TRACK && !count_walk && !gear_restart;
+  // the walk keeps the automatic gear off, so the reversal that ends it does not count toward the gear change
+  assign acc_auto_gear = state == TRACK && !acc_walk && !gear_restart;
   assign acc_load = use_search_trim || trim_override;
   assign acc_walk = relocking && (count_walk || walking);
 
@@ -236,6 +260,8 @@ module start_sequencer #(
   logic        next_walk_sign;
   logic        next_gear_restart;
   logic [1:0]  next_valid_pipe;
+  logic [9:0]  next_run_length;
+  logic        next_run_sign;
   logic        next_div_rst;
   logic        next_lock;
   logic        next_calibration_fail;
@@ -269,6 +295,13 @@ module start_sequencer #(
       next_walk_seen = 1'b1;
       next_walk_sign = delayed_sample;
       if (walk_seen && delayed_sample != walk_sign) next_walking = 1'b0;
+    end
+    next_run_length = run_length;
+    next_run_sign = run_sign;
+    if (!acc_tracking) next_run_length = '0;
+    else if (tracked_sample) begin
+      next_run_sign = delayed_sample;
+      next_run_length = (run_length != '0 && delayed_sample == run_sign) ? run_length + 10'd1 : 10'd1;
     end
     next_valid_pipe = 2'b00;
     next_div_rst = 1'b0;
@@ -369,12 +402,13 @@ module start_sequencer #(
           if (!aligned) start_alignment();
           else begin
             next_valid_pipe = {valid_first && sample_good, sample_good};
-            next_lock = (acc_tracking || trim_override) && windows_good && !lost;
+            next_lock = (acc_tracking || trim_override) && windows_good && !lost && !frequency_event;
             if (next_lock) next_relocking = 1'b0;
 
-            // A window that misses 512 in lock restarts acquisition with a relock walk, because a ring that
-            // the injection still holds can be far from its tracking point with every later window at 512.
-            if (lock && count_done && cnt != LOCKED_COUNT) begin
+            // A window that misses 512 in lock, or a frequency error in tracking gear, restarts acquisition
+            // with a relock walk, because a ring that the injection still holds can be far from its tracking
+            // point with every later window at 512.
+            if ((lock && count_done && cnt != LOCKED_COUNT) || frequency_event) begin
               start_relock();
               next_gear_restart = 1'b1;
             end
@@ -427,6 +461,11 @@ module start_sequencer #(
 
   // injection and bypass are registered from the next state, so that no state change can glitch them
   logic next_injecting;
+  logic next_walk_bypass;
+
+  // The walk keeps the starving filter bypassed, because through the filter the ring trails the code by about
+  // 8 codes and lock could return on a ring that then drifts away.
+  assign next_walk_bypass = next_relocking && next_walking && (next_state == ALIGN || next_state == TRACK);
 
   assign next_injecting = next_state == INJECT || next_state == ALIGN || next_state == TRACK
                           || next_state == RECOVER;
@@ -453,7 +492,11 @@ module start_sequencer #(
       walk_sign <= 1'b0;
       gear_restart <= 1'b0;
       sample_pipe <= 2'b00;
+      early_pipe <= 2'b00;
+      late_pipe <= 2'b11;
       valid_pipe <= 2'b00;
+      run_length <= '0;
+      run_sign <= 1'b0;
       div_rst <= 1'b0;
       inj_en <= 1'b0;
       bypass <= 1'b1;
@@ -479,10 +522,14 @@ module start_sequencer #(
       walk_sign <= next_walk_sign;
       gear_restart <= next_gear_restart;
       sample_pipe <= {sample_pipe[0], bb_sample};
+      early_pipe <= {early_pipe[0], bb_early};
+      late_pipe <= {late_pipe[0], bb_late};
       valid_pipe <= next_valid_pipe;
+      run_length <= next_run_length;
+      run_sign <= next_run_sign;
       div_rst <= next_div_rst;
       inj_en <= next_injecting;
-      bypass <= !next_injecting;
+      bypass <= !next_injecting || next_walk_bypass;
       lock <= next_lock;
       calibration_fail <= next_calibration_fail;
     end

@@ -5,12 +5,15 @@ module sumilo_logic #(
   parameter logic [3:0] ALIGNED_STATE = 4'b1110,  // div_state of an aligned divider
   parameter int RELOCK_CYCLES = 1024,
   parameter logic [3:0] WALK_SHIFT = 4'd2,  // step of the relock walk, 2^-shift LSB
-  parameter int TRIM_MARGIN = 98
+  parameter int TRIM_MARGIN = 98,
+  parameter int RUN_LIMIT = 512    // one-sign run in tracking gear taken as a frequency error
 ) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        div8,
   input  logic        bb_sample,     // 1 = ring fast
+  input  logic        bb_early,      // 1 = ring fast beyond the window
+  input  logic        bb_late,       // 0 = ring slow beyond the window
   input  logic [3:0]  div_state,
   input  logic [10:0] cnt,
   input  logic [3:0]  reg_addr,
@@ -146,7 +149,8 @@ module sumilo_logic #(
   start_sequencer #(
     .ALIGNED_STATE (ALIGNED_STATE),
     .RELOCK_CYCLES (RELOCK_CYCLES),
-    .TRIM_MARGIN   (TRIM_MARGIN)
+    .TRIM_MARGIN   (TRIM_MARGIN),
+    .RUN_LIMIT     (RUN_LIMIT)
   ) sequencer (
     .clk              (clk),
     .rst_n            (rst_sync_n),
@@ -154,6 +158,8 @@ module sumilo_logic #(
     .band_override    (band_override),
     .trim_override    (trim_override),
     .bb_sample        (bb_sample),
+    .bb_early         (bb_early),
+    .bb_late          (bb_late),
     .div_state        (div_state),
     .band_code        (band_code),
     .search_trim      (search_trim),

@@ -74,7 +74,9 @@ SYNTHETIC = {
   "delta_s": -1.72e-11,
   "delta_code": 8,
   "sample_delay_step_s": -6e-13,
-  "duty_error_s": 0.0
+  "duty_error_s": 0.0,
+  "window_early_s": 7.5e-12,
+  "window_late_s": 7.5e-12
  },
  "bias": {
   "pole_hz": 3000000.0,

@@ -108,6 +108,16 @@ def test_delay_code_step_takes_its_own_sign(quiet):
     assert rising.offset(6) == pytest.approx(-1.2e-12)
 
 
+@pytest.mark.parametrize("sampled_ps, early, late", [(6, 1, 1), (3, 0, 1), (-3, 0, 1), (-8, 0, 1), (-10, 0, 0)])
+def test_window_reads_each_side_at_its_own_width(quiet, sampled_ps, early, late):
+    # 4 ps early and 9 ps late, so a swapped pair of widths reads wrong at +6 and -8 ps
+    params = quiet.replace(window_early_s=4e-12, window_late_s=9e-12)
+    error = sampled_ps * 1e-12 / (params.gain() / params.frequency(BAND, TRIM))
+    last = run(locked(params, error), 80)[-1]
+    assert (last.bb_early, last.bb_late) == (early, late)
+    assert last.bb_sample == (sampled_ps > 0)
+
+
 def test_late_falling_edge_lowers_the_offset(quiet):
     error = -0.5e-12 / (quiet.gain() / quiet.frequency(BAND, TRIM))
     assert run(locked(quiet, error), 80)[-1].bb_sample == 0

@@ -14,6 +14,8 @@ module loop_standin #(
   input  logic        bias_en,
   output logic        div8,
   output logic        bb_sample,
+  output logic        bb_early,
+  output logic        bb_late,
   output logic [3:0]  div_state,
   output logic [10:0] cnt
 );
@@ -25,6 +27,7 @@ module loop_standin #(
   real drift = 0.0;             // free-running error added on top
   real reference_mhz = 500.0;
   real lock_range = 0.008;
+  real window = 0.003;          // free-running error at either edge of the sampler's window
   int  count_offset = 0;        // added to cnt, to fake a frequency error in lock
   bit  force_slow_sample = 0;
 
@@ -54,6 +57,8 @@ module loop_standin #(
 
   initial begin
     bb_sample = 1'bx;
+    bb_early = 1'bx;
+    bb_late = 1'bx;
     div_state = 4'bxxxx;
   end
 
@@ -88,9 +93,16 @@ module loop_standin #(
 
     // sampler
     // a slipping ring still shows its sign three times in four
-    if (locked) bb_sample = force_slow_sample ? 1'b0 : (error > 0.0);
-    else if (inj_en && $urandom_range(3) != 0) bb_sample = error > 0.0;
-    else bb_sample = 1'($urandom_range(1));
+    if (force_slow_sample) error = -1.0;
+    if (locked || (inj_en && $urandom_range(3) != 0)) begin
+      bb_sample = error > 0.0;
+      bb_early = error > window;
+      bb_late = error > -window;
+    end else begin
+      bb_sample = 1'($urandom_range(1));
+      bb_early = 1'($urandom_range(1));
+      bb_late = 1'($urandom_range(1));
+    end
     div_state = (offset == 0) ? ALIGNED_STATE : ALIGNED_STATE ^ 4'(offset);
 
     // monitor counter, enabled from this falling edge to the next

@@ -10,6 +10,8 @@ module sumilo_logic_reset_tb;
   logic        reg_we = 1'b0;
   logic        div8;
   logic        bb_sample;
+  logic        bb_early;
+  logic        bb_late;
   logic [3:0]  div_state;
   logic [10:0] cnt;
   logic [4:0]  band;
@@ -39,6 +41,8 @@ module sumilo_logic_reset_tb;
     .bias_en   (bias_en),
     .div8      (div8),
     .bb_sample (bb_sample),
+    .bb_early  (bb_early),
+    .bb_late   (bb_late),
     .div_state (div_state),
     .cnt       (cnt)
   );

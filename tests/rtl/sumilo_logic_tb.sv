@@ -12,6 +12,8 @@ module sumilo_logic_tb;
   logic        reg_we = 1'b0;
   logic        div8;
   logic        bb_sample;
+  logic        bb_early;
+  logic        bb_late;
   logic [3:0]  div_state;
   logic [10:0] cnt;
   logic [4:0]  band;
@@ -40,6 +42,8 @@ module sumilo_logic_tb;
     .bias_en   (bias_en),
     .div8      (div8),
     .bb_sample (bb_sample),
+    .bb_early  (bb_early),
+    .bb_late   (bb_late),
     .div_state (div_state),
     .cnt       (cnt)
   );
@@ -107,6 +111,23 @@ module sumilo_logic_tb;
 
   always @(negedge lock) if (rst_n) lock_dropped = 1'b1;
 
+  // RELOCK WALK
+  // every cycle of a walk must have the filter bypassed, and the reversal that ends it must leave the
+  // accumulator's count of reversals at zero
+  int  walk_checks = 0;
+  int  walk_misses = 0;
+  bit  was_walking = 1'b0;
+
+  always @(negedge clk) begin
+    if (rst_n && dut.sequencer.relocking && dut.sequencer.walking && (dut.state == 3'd4 || dut.state == 3'd5)) begin
+      walk_checks++;
+      if (!bypass) walk_misses++;
+    end
+    if (rst_n && dut.sequencer.relocking && was_walking && !dut.sequencer.walking
+        && dut.accumulator.reversals != 2'd0) walk_misses++;
+    was_walking = dut.sequencer.walking;
+  end
+
   logic [31:0] fine_bands = '0;
   always @(posedge clk) if (dut.state == 3'd2) fine_bands[band] = 1'b1;
 
@@ -146,6 +167,17 @@ module sumilo_logic_tb;
     end
   endtask
 
+  task automatic wait_unlock(int limit, output int taken);
+    taken = -1;
+    for (int i = 0; i < limit; i++) begin
+      @(negedge clk);
+      if (!lock) begin
+        taken = i + 1;
+        break;
+      end
+    end
+  endtask
+
   task automatic write_register(logic [3:0] address, logic [7:0] data);
     @(negedge clk);
     reg_addr = address;
@@ -170,6 +202,7 @@ module sumilo_logic_tb;
     circuits.count_offset = 0;
     circuits.force_slow_sample = 1'b0;
     circuits.lock_range = 0.008;
+    circuits.window = 0.003;
     set_reference(mhz);
     cycles(4);
     clear_trace();
@@ -333,20 +366,59 @@ module sumilo_logic_tb;
     cycles(500);
     check("lock holds after the change", lock);
 
-    // WINDOW MISSED IN LOCK
+    // FREQUENCY ERROR BEYOND THE WINDOW
     // the ring drifts 0.6 % fast inside the stand-in's lock range, where every window still counts 512
     restart();
     wait_lock(1300, taken);
+    clear_trace();
+    walk_checks = 0;
     circuits.drift = 0.006;
-    cycles(300);
-    check("a held ring keeps lock", lock && circuits.ratio() > 1.005);
+    wait_unlock(20, taken);
+    $display("drift beyond the window: lock low after %0d cycles", taken);
+    check("a sample beyond the window drops lock", taken > 0 && taken <= 4);
+    wait_lock(1000, taken);
+    $display("drift beyond the window: lock again after %0d cycles, ratio %f", taken, circuits.ratio());
+    check("the walk brings the ring back", taken > 0 && circuits.ratio() < 1.001 && circuits.ratio() > 0.999
+          && !visited[S_BAND]);
+    check("the walk runs bypassed and its last reversal is not counted", walk_checks > 0 && walk_misses == 0);
+    lock_dropped = 1'b0;
+    cycles(1000);
+    check("lock holds after the walk", lock && !lock_dropped);
+
+    // FREQUENCY ERROR INSIDE THE WINDOW
+    // 0.2 % keeps every sample inside the window, so only the one-sign run ends the lock
+    restart();
+    wait_lock(1300, taken);
+    cycles(200);
+    clear_trace();
+    circuits.drift = 0.002;
+    wait_unlock(700, taken);
+    $display("drift inside the window: lock low after %0d cycles", taken);
+    check("a one-sign run of 512 drops lock", taken >= 512 && taken <= 516);
+    wait_lock(1000, taken);
+    check("relock after the run", taken > 0 && circuits.ratio() < 1.001 && circuits.ratio() > 0.999
+          && !visited[S_BAND]);
+    lock_dropped = 1'b0;
+    cycles(1000);
+    check("lock holds after the run", lock && !lock_dropped);
+
+    // WINDOW MISSED IN LOCK
+    // with the window too wide to trip, a window that misses 512 ends the lock before the run does
+    restart();
+    wait_lock(1300, taken);
+    circuits.window = 0.01;
+    circuits.drift = 0.006;
+    cycles(100);
+    check("a held ring inside the window keeps lock", lock && circuits.ratio() > 1.005);
     circuits.count_offset = 1;
     cycles(70);
     circuits.count_offset = 0;
+    check("a window missed in lock drops it", !lock);
     wait_lock(1000, taken);
     $display("window missed in lock: lock again after %0d cycles, ratio %f", taken, circuits.ratio());
     check("a window missed in lock walks the trim back", taken > 0 && circuits.ratio() < 1.001
           && circuits.ratio() > 0.999);
+    circuits.window = 0.003;
 
     // RELOCK TIMER
     // the divider slips every 60 cycles on a ring with no frequency error, so lock never returns
