@@ -72,7 +72,7 @@ def tally(results, misses):
 
 # FIGURES PRINTED
 COLD_STARTS = ("cold_start_400", "cold_start_450", "cold_start_500")
-STEPS = ("reference_step_up_1pct", "reference_step_down_1pct", "reference_step_up_1p5pct")
+STEPS = tuple(case for case in CASES if case.startswith("reference_step_"))
 
 
 def shown(value, unit, digits=3):
@@ -90,12 +90,29 @@ def figure_lines(results):
         for case in STEPS:
             figures = outcome["cases"].get(case, {}).get("figures", {})
             search = figures.get("band_search")
-            lines.append(f"{simulator} {case}: lock low {shown(figures.get('lock_drop_cycles'), 'cycles', 0)}, "
+            lines.append(f"{simulator} {case}: lock low {shown(figures.get('lock_fall_cycles'), 'cycles', 0)} "
+                         f"after the ring left 0.1 %, "
                          f"flag {shown(figures.get('flag_cycles'), 'cycles', 0)} after the step, "
                          f"relock {shown(figures.get('relock_us'), 'us')}, "
+                         f"locked error after it {shown(figures.get('locked_error_after_relock_pct'), '%')}, "
                          f"band search {'unknown' if search is None else 'yes' if search else 'no'}, "
                          f"windows {figures.get('window_counts', [])[:6]}")
     return lines
+
+
+# SIMULATION COST
+def cpu_per_cycle(cpu_min, results):
+    """CPU-minutes per simulated reference cycle, over the cycles that every case of every simulator ran."""
+    total = 0
+    for simulator, outcome in results.items():
+        for case, verdict in outcome["cases"].items():
+            cycles = verdict.get("figures", {}).get("reference_cycles")
+            if not isinstance(cycles, int) or isinstance(cycles, bool) or cycles < 0:
+                raise LoopError(f"{simulator} {case} wrote no count of reference cycles")
+            total += cycles
+    if total == 0:
+        raise LoopError("no reference cycle was simulated")
+    return cpu_min / total
 
 
 def main():
@@ -133,7 +150,14 @@ def main():
     print(f"stale_misses = {len(stale)}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     mine = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_min = {(usage.ru_utime + usage.ru_stime + mine.ru_utime + mine.ru_stime) / 60:.2f}")
+    cpu_min = (usage.ru_utime + usage.ru_stime + mine.ru_utime + mine.ru_stime) / 60
+    print(f"cpu_min = {cpu_min:.2f}")
+    try:
+        print(f"cpu_cycle_min = {cpu_per_cycle(cpu_min, results):.3e}")
+        print("cpu_cycle_min: CPU-minutes of the whole bench over the reference cycles that the cases simulated "
+              "under both simulators", file=sys.stderr)
+    except LoopError as error:
+        problems.append(f"cpu_cycle_min: {error}")
     for problem in problems:
         print(f"error: {problem}", file=sys.stderr)
     return 1 if problems else 0

@@ -35,9 +35,19 @@ CASES = (
     "registers",
     "monitor_latency",
     "monitor_locked",
-    "reference_step_up_1pct",
-    "reference_step_down_1pct",
-    "reference_step_up_1p5pct",
+    "reference_step_up_0p5pct_400mhz",
+    "reference_step_down_0p5pct_400mhz",
+    "reference_step_up_1pct_400mhz",
+    "reference_step_down_1pct_400mhz",
+    "reference_step_up_1p5pct_400mhz",
+    "reference_step_down_1p5pct_400mhz",
+    "reference_step_up_0p5pct_500mhz",
+    "reference_step_down_0p5pct_500mhz",
+    "reference_step_up_1pct_500mhz",
+    "reference_step_down_1pct_500mhz",
+    "reference_step_up_1p5pct_500mhz",
+    "reference_step_down_1p5pct_500mhz",
+    "ring_thermal_ramp",
 )
 
 

@@ -88,16 +88,42 @@ def test_bench_without_a_reset_count_prints_none_and_exits_non_zero(tmp_path, mo
 
 def test_figure_lines_print_each_figure_and_never_for_a_missing_one():
     cases = {"cold_start_400": {"figures": {"lock_us": 3.25, "frequency_hold_pct": 0.214}},
-             "reference_step_up_1pct": {"figures": {"lock_drop_cycles": 9, "flag_cycles": 68, "relock_us": 1.772,
-                                                    "band_search": False, "window_counts": [512, 507, 507]}},
-             "reference_step_down_1pct": {"figures": {"lock_drop_cycles": 69, "flag_cycles": None,
-                                                      "band_search": True}}}
+             "reference_step_up_1pct_500mhz": {"figures": {
+                 "lock_fall_cycles": 4, "flag_cycles": 68, "relock_us": 1.772, "locked_error_after_relock_pct": 0.061,
+                 "band_search": False, "window_counts": [512, 507, 507]}},
+             "reference_step_down_1pct_500mhz": {"figures": {"lock_fall_cycles": 69, "flag_cycles": None,
+                                                             "band_search": True}}}
     lines = logic.figure_lines({"icarus": {"cases": cases}})
     assert "icarus cold_start_400: lock 3.250 us, frequency hold 0.214 %" in lines
     assert "icarus cold_start_450: lock never, frequency hold never" in lines
-    assert ("icarus reference_step_up_1pct: lock low 9 cycles, flag 68 cycles after the step, relock 1.772 us, "
-            "band search no, windows [512, 507, 507]") in lines
-    down = next(line for line in lines if "reference_step_down_1pct" in line)
+    assert ("icarus reference_step_up_1pct_500mhz: lock low 4 cycles after the ring left 0.1 %, flag 68 cycles "
+            "after the step, relock 1.772 us, locked error after it 0.061 %, band search no, "
+            "windows [512, 507, 507]") in lines
+    down = next(line for line in lines if "reference_step_down_1pct_500mhz" in line)
     assert "flag never" in down and "relock never" in down and "band search yes" in down
-    large = next(line for line in lines if "reference_step_up_1p5pct" in line)
-    assert "band search unknown" in large
+    large = next(line for line in lines if "reference_step_up_1p5pct_400mhz" in line)
+    assert "band search unknown" in large and "locked error after it never" in large
+
+
+def test_steps_printed_are_the_twelve_step_cases():
+    assert len(logic.STEPS) == 12 and all(case in logic_loop.CASES for case in logic.STEPS)
+
+
+def test_cpu_per_cycle_over_every_case_of_both_simulators():
+    results = {"icarus": {"cases": {"a": {"figures": {"reference_cycles": 3000}},
+                                    "b": {"figures": {"reference_cycles": 1000}}}},
+               "verilator": {"cases": {"a": {"figures": {"reference_cycles": 4000}}}}}
+    assert logic.cpu_per_cycle(2.0, results) == pytest.approx(2.0 / 8000)
+
+
+@pytest.mark.parametrize("figures", [{}, {"reference_cycles": None}, {"reference_cycles": "3000"},
+                                     {"reference_cycles": -1}])
+def test_cpu_per_cycle_without_a_count_fails(figures):
+    results = {"icarus": {"cases": {"a": {"figures": {"reference_cycles": 3000}}, "b": {"figures": figures}}}}
+    with pytest.raises(LoopError):
+        logic.cpu_per_cycle(2.0, results)
+
+
+def test_cpu_per_cycle_of_no_cycles_fails():
+    with pytest.raises(LoopError):
+        logic.cpu_per_cycle(2.0, {"icarus": {"cases": {"a": {"figures": {"reference_cycles": 0}}}}})

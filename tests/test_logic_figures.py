@@ -5,8 +5,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cocotb"))
 
-from figures import (false_locks, first_high, flag_mismatches, frequency_hold, monitor_latency,  # noqa: E402
-                     rising_edges, run_lengths, window_reads, windows)
+from figures import (false_locks, first_high, flag_mismatches, frequency_hold, lock_fall,  # noqa: E402
+                     lock_fell_late, locked_error, monitor_latency, rising_edges, run_lengths, window_reads,
+                     windows)
 
 
 def enables(*runs, length=400):
@@ -156,3 +157,63 @@ def test_frequency_hold_takes_the_largest_magnitude_in_either_order():
 def test_frequency_hold_without_a_running_ring_fails(errors):
     with pytest.raises(ValueError):
         frequency_hold(errors)
+
+
+# LOCK AFTER A STEP
+def test_lock_fall_counts_from_the_ring_leaving_the_hold():
+    errors = [0.0] * 5 + [0.0005, 0.0008, 0.0012, 0.003, 0.004] + [0.004] * 10
+    lock = [1] * 12 + [0] * 8
+    # the ring passes 0.1 % at cycle 7 and lock falls at 12
+    assert lock_fall(errors, lock, 5, 0.001) == (7, 5)
+    # a slow ring leaves the same way
+    assert lock_fall([-error for error in errors], lock, 5, 0.001) == (7, 5)
+
+
+def test_lock_fall_before_the_ring_leaves_is_negative():
+    errors = [0.0] * 10 + [0.002] * 10
+    lock = [1] * 6 + [0] * 14
+    assert lock_fall(errors, lock, 2, 0.001) == (10, -4)
+
+
+def test_lock_fall_never_left_and_never_fell():
+    assert lock_fall([0.0005, -0.0009, 0.0009], [1, 0, 1], 0, 0.001) == (None, None)
+    assert lock_fall([0.0, 0.002, 0.002], [1, 1, 1], 0, 0.001) == (1, None)
+
+
+@pytest.mark.parametrize("errors, lock, start", [
+    ([], [], 0),
+    ([0.0, 0.002], [1], 0),
+    ([0.0, 0.002], [1, 1], 2),
+    ([0.0, float("nan")], [1, 1], 0),
+])
+def test_lock_fall_garbled_trace_fails(errors, lock, start):
+    with pytest.raises(ValueError):
+        lock_fall(errors, lock, start, 0.001)
+
+
+def test_lock_fell_late_against_the_bound():
+    assert not lock_fell_late(None, None, 515)
+    assert not lock_fell_late(10, 515, 515)
+    assert not lock_fell_late(10, -3, 515)
+    assert lock_fell_late(10, 516, 515)
+    assert lock_fell_late(10, None, 515)
+
+
+def test_locked_error_takes_the_worst_lock_high_cycle_in_either_order():
+    errors = [0.01, 0.0005, -0.0012, 0.0008, 0.02]
+    lock = [1, 1, 1, 1, 0]
+    assert locked_error(errors, lock, 1) == pytest.approx(0.0012)
+    assert locked_error([0.02, 0.0008, -0.0012, 0.0005], [0, 1, 1, 1], 0) == pytest.approx(0.0012)
+    # cycles before start and with lock low do not count
+    assert locked_error(errors, [1, 1, 0, 1, 0], 1) == pytest.approx(0.0008)
+
+
+@pytest.mark.parametrize("errors, lock, start", [
+    ([], [], 0),
+    ([0.001, 0.002], [1, 1, 1], 0),
+    ([0.001, 0.002], [0, 0], 0),
+    ([0.001, float("nan")], [1, 1], 0),
+])
+def test_locked_error_garbled_or_empty_trace_fails(errors, lock, start):
+    with pytest.raises(ValueError):
+        locked_error(errors, lock, start)

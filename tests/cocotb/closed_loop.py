@@ -25,6 +25,8 @@ class UnknownOutput(AssertionError):
 class ClosedLoop:
     """The logic on its reference clock with the model's circuits around it, one reference cycle at a time."""
 
+    simulated = 0                     # reference cycles over every loop of the process
+
     def __init__(self, dut, params, reference_hz, seed=1, watch=0):
         self.dut = dut
         self.watch = watch            # register read every cycle
@@ -43,8 +45,9 @@ class ClosedLoop:
         self.errors = []              # model's free-running error against 8 fref, each cycle
 
         # inputs idle and known before the first edge
-        for name, value in (("clk", 0), ("rst_n", 0), ("div8", 0), ("bb_sample", 0), ("div_state", 0), ("cnt", 0),
-                            ("reg_addr", watch), ("reg_wdata", 0), ("reg_we", 0)):
+        for name, value in (("clk", 0), ("rst_n", 0), ("div8", 0), ("bb_sample", 0), ("bb_early", 0),
+                            ("bb_late", 1), ("div_state", 0), ("cnt", 0), ("reg_addr", watch), ("reg_wdata", 0),
+                            ("reg_we", 0)):
             getattr(dut, name).value = value
 
     # TIME
@@ -118,6 +121,8 @@ class ClosedLoop:
         fall = start + period // 2
         self.schedule(fall, "clk", 0)
         self.schedule(fall + 1, "bb_sample", int(observation.bb_sample))
+        self.schedule(fall + 1, "bb_early", int(observation.bb_early))
+        self.schedule(fall + 1, "bb_late", int(observation.bb_late))
         self.schedule(fall + 1, "div_state", int(observation.div_state))
         self.schedule(fall + 1, "cnt", int(observation.cnt))
 
@@ -126,6 +131,7 @@ class ClosedLoop:
             await midway(self)
         await self.advance(start + period)
         self.cycles += 1
+        ClosedLoop.simulated += 1
 
     async def run(self, cycles, until=None):
         """Run a number of cycles, or fewer if until(self) turns true after a cycle. Returns the cycles run."""

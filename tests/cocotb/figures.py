@@ -132,3 +132,37 @@ def worst(values):
     if not values:
         raise ValueError("no values")
     return max(float("inf") if value is None else value for value in values)
+
+
+def lock_fall(errors, lock, start, limit):
+    """(left, fall) after a step at cycle start: left is the first cycle whose free-running error passes limit
+    (None if it never does), and fall counts the cycles from there to the first cycle with lock low at or after
+    start (None if lock never fell; negative if it fell before the ring left)."""
+    errors, lock = list(errors), list(lock)
+    if not errors or len(errors) != len(lock) or not 0 <= start < len(errors):
+        raise ValueError(f"{len(errors)} errors, {len(lock)} lock values and start {start} do not match")
+    if any(not math.isfinite(error) for error in errors[start:]):
+        raise ValueError("the ring was not running in every cycle after the step")
+    left = next((index for index in range(start, len(errors)) if abs(errors[index]) > limit), None)
+    if left is None:
+        return None, None
+    fell = first_high([not value for value in lock], start)
+    return left, None if fell is None else fell - left
+
+
+def lock_fell_late(left, fall, bound):
+    """True where the ring left the hold and lock fell more than bound cycles later, or never."""
+    if left is None:
+        return False
+    return fall is None or fall > bound
+
+
+def locked_error(errors, lock, start):
+    """Largest free-running error, as a fraction, over the cycles from start on with lock high."""
+    errors, lock = list(errors), list(lock)
+    if len(errors) != len(lock) or not 0 <= start < len(errors):
+        raise ValueError(f"{len(errors)} errors, {len(lock)} lock values and start {start} do not match")
+    held = [error for error, value in zip(errors[start:], lock[start:]) if value]
+    if not held:
+        raise ValueError(f"lock is never high from cycle {start} on")
+    return frequency_hold(held)

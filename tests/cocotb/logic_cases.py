@@ -10,7 +10,7 @@ from cocotb.triggers import ReadOnly
 
 from closed_loop import FS, ClosedLoop
 import figures
-from model import ALIGNED_STATE, Params
+from model import ALIGNED_STATE, Controls, Params
 
 PARAMS = Params.load(os.environ["LOGIC_PARAMS"])
 FIGURES = Path(os.environ["LOGIC_FIGURES"])
@@ -27,6 +27,9 @@ MONITOR_ERROR = 0.01
 STEP_RELOCK_US = 12.0                 # after a reference step in lock
 WINDOW_PERIOD = 67                    # cycles from one watch window to the next
 HOLD_WINDOWS = 4
+RELOCK_HOLD_WINDOWS = 16              # after a relock, long enough for tracking's walk back and the filter
+RUN_LIMIT = 512                       # the logic's one-sign run in tracking gear
+LOCK_FALL_CYCLES = RUN_LIMIT + 3      # the run, then the sample's path to lock
 THRESHOLD_DEFAULT = 2                 # monitor threshold register after reset
 
 # REGISTERS
@@ -59,11 +62,13 @@ def case(function):
     @functools.wraps(function)
     async def test(dut):
         record = Record(function.__name__)
+        before = ClosedLoop.simulated
         try:
             await function(dut, record)
         except AssertionError as error:
             record.misses.append(str(error))
         finally:
+            record.figures["reference_cycles"] = ClosedLoop.simulated - before
             record.save()
         assert not record.misses, "; ".join(record.misses)
     return cocotb.test()(test)
@@ -363,8 +368,19 @@ async def stop_and_return(dut, record, reference_hz, duration_s, lost_expected, 
         return None
     await lock_figures(loop, record)
     record.figures["band_trim_locked"] = [loop.outputs["band"], loop.outputs["trim"]]
-    await hold(loop, record)
+    relocked = len(loop.trace["lock"]) - 1
+    await hold(loop, record, windows=RELOCK_HOLD_WINDOWS)
+    locked_after(loop, record, relocked)
     return loop, band_before, trim_before
+
+
+def locked_after(loop, record, relocked):
+    """Worst free-running error over the cycles with lock high from the relock on, held to the specification."""
+    error_pct = 100 * figures.locked_error(loop.errors, loop.trace["lock"], relocked)
+    record.figures["locked_error_after_relock_pct"] = error_pct
+    record.check(error_pct <= FREQUENCY_HOLD_PCT,
+                 f"free-running error {error_pct:.3f} % with lock high after the relock, more than "
+                 f"{FREQUENCY_HOLD_PCT} %")
 
 
 def held_codes(loop, record, start, band_before, trim_before):
@@ -614,15 +630,24 @@ async def monitor_locked(dut, record):
 
 
 # REFERENCE STEP IN LOCK
-def widest_lock_range(params):
-    """Pmax/8 on the stronger side of the full-strength response, beyond which no step can be held."""
-    _, correction = params.response[max(params.response)]
-    return float(abs(correction).max()) / 8
+def lock_ranges(params):
+    """(advance, retard): each peak of the phase response at the logic's strength, over 8.
+
+    The advance peak (negative errors, a late ring) holds a ring that runs slow, so it bounds a step of the
+    reference up. The retard peak (positive errors) holds a fast ring and bounds a step down.
+    """
+    _, correction = params.response[Controls().inj_strength]
+    return float(-correction.min()) / 8, float(correction.max()) / 8
 
 
-async def reference_step(dut, record, step, limit_us):
+def step_lock_range(params, step):
+    advance, retard = lock_ranges(params)
+    return advance if step > 0 else retard
+
+
+async def reference_step(dut, record, step, reference_hz, limit_us):
     # Injection stays on, so the ring is pulled part of the way and the windows count what the output does.
-    loop, lock_us = await cold_start(dut, record, 500e6)
+    loop, lock_us = await cold_start(dut, record, reference_hz)
     if lock_us is None:
         return
     await hold(loop, record, windows=2)
@@ -639,34 +664,47 @@ async def reference_step(dut, record, step, limit_us):
         return 0 in loop.trace["lock"][onset:] and locked(loop)
     cycles = await loop.run(cycles_for(loop, limit_us), until=relocked)
     relock_us = since_us(loop, stepped) if relocked(loop) else None
-    relock_error = loop.errors[-1] if relock_us is not None else None
+    relock_at = len(loop.trace["lock"]) - 1 if relock_us is not None else None
     if relock_us is not None:
-        await loop.run(HOLD_WINDOWS * WINDOW_PERIOD)
+        await loop.run(RELOCK_HOLD_WINDOWS * WINDOW_PERIOD)
 
     lock = loop.trace["lock"]
     flags = [value & FREQUENCY_FLAG for value in loop.trace["reg_rdata"]]
     reads = figures.window_reads(loop.trace["cnt_en"], loop.counts, watching=loop.trace["inj_en"])
     after = [(cycle, count) for cycle, count in reads if cycle >= onset]
     searched = 0 in loop.trace["inj_en"][onset:]
-    drop = figures.first_high([not value for value in lock], onset)
+    left, fall = figures.lock_fall(loop.errors, lock, onset, FREQUENCY_HOLD_PCT / 100)
     flag = figures.first_high(flags, onset)
+    advance, retard = lock_ranges(PARAMS)
     record.figures.update(
         step_pct=100 * step,
-        lock_range_pct=100 * widest_lock_range(PARAMS),
-        lock_drop_cycles=None if drop is None else drop - onset,
+        reference_mhz=reference_hz / 1e6,
+        lock_range_pct=100 * min(advance, retard),
+        lock_range_advance_pct=100 * advance,
+        lock_range_retard_pct=100 * retard,
+        ring_left_cycles=None if left is None else left - onset,
+        lock_fall_cycles=fall,
         flag_cycles=None if flag is None else flag - onset,
         window_counts=[count for _, count in after[:12]],
         window_cycles=[cycle - onset for cycle, _ in after[:12]],
         relock_cycles=cycles if relock_us is not None else None,
         relock_us=relock_us,
-        free_running_error_at_relock_pct=None if relock_error is None else 100 * relock_error,
+        free_running_error_at_relock_pct=None if relock_at is None else 100 * loop.errors[relock_at],
+        lock_drops_after_relock=None if relock_at is None else figures.rising_edges(
+            [not value for value in lock[relock_at:]]),
         band_search=searched,
         band_before_after=[band_before, loop.outputs["band"]],
         trim_after=loop.outputs["trim"])
+    record.figures["locked_error_after_relock_pct"] = None
+    if relock_at is not None:
+        locked_after(loop, record, relock_at)
 
-    # what the architecture requires of a step beyond the lock range
-    if abs(step) > widest_lock_range(PARAMS):
-        record.check(drop is not None, f"lock never dropped after a {100 * step:+.1f} % step")
+    # what the architecture requires of a step in lock
+    if abs(step) > step_lock_range(PARAMS, step):
+        record.check(fall is not None, f"lock never dropped after a {100 * step:+.1f} % step")
+    record.check(not figures.lock_fell_late(left, fall, LOCK_FALL_CYCLES),
+                 f"lock fell {'never' if fall is None else f'{fall} cycles'} after the ring left "
+                 f"{FREQUENCY_HOLD_PCT} %, more than {LOCK_FALL_CYCLES}")
     wrong = figures.flag_mismatches(after, flags, THRESHOLD_DEFAULT)
     record.check(not wrong, f"frequency flag against the count (cycle, count, flag): {wrong[:4]}")
     false = figures.false_locks(reads, lock, onset)
@@ -675,16 +713,60 @@ async def reference_step(dut, record, step, limit_us):
     record.check(relock_us is not None, f"no lock within {limit_us} us of the step")
 
 
-@case
-async def reference_step_up_1pct(dut, record):
-    await reference_step(dut, record, 0.01, STEP_RELOCK_US)
+def step_case(step_pct, reference_mhz):
+    async def body(dut, record):
+        await reference_step(dut, record, step_pct / 100, reference_mhz * 1e6, STEP_RELOCK_US)
+    size = f"{abs(step_pct):g}".replace(".", "p")
+    body.__name__ = body.__qualname__ = (f"reference_step_{'up' if step_pct > 0 else 'down'}_{size}pct_"
+                                         f"{reference_mhz}mhz")
+    return case(body)
+
+
+reference_step_up_0p5pct_400mhz = step_case(0.5, 400)
+reference_step_down_0p5pct_400mhz = step_case(-0.5, 400)
+reference_step_up_1pct_400mhz = step_case(1, 400)
+reference_step_down_1pct_400mhz = step_case(-1, 400)
+reference_step_up_1p5pct_400mhz = step_case(1.5, 400)
+reference_step_down_1p5pct_400mhz = step_case(-1.5, 400)
+reference_step_up_0p5pct_500mhz = step_case(0.5, 500)
+reference_step_down_0p5pct_500mhz = step_case(-0.5, 500)
+reference_step_up_1pct_500mhz = step_case(1, 500)
+reference_step_down_1pct_500mhz = step_case(-1, 500)
+reference_step_up_1p5pct_500mhz = step_case(1.5, 500)
+reference_step_down_1p5pct_500mhz = step_case(-1.5, 500)
+
+
+# SLOW DRIFT OF THE RING
+# The ring slows as the die heats. The architecture keeps 2.3 % of trim reach for the whole -40 to 105 C move,
+# and we run that move in 1 ms, far faster than a die heats, so the ramp is 2.3 % a millisecond. 30000 cycles at
+# 500 MHz then move the ring 0.14 %, about six trim codes.
+RAMP_PER_S = -0.023 / 1e-3
+RAMP_CYCLES = 30000
+RAMP_STEP_CYCLES = 64                 # the tuning table is rescaled in steps of 0.013 code
 
 
 @case
-async def reference_step_down_1pct(dut, record):
-    await reference_step(dut, record, -0.01, STEP_RELOCK_US)
+async def ring_thermal_ramp(dut, record):
+    loop, lock_us = await cold_start(dut, record, 500e6)
+    if lock_us is None:
+        return
+    await hold(loop, record, windows=2)
+    start = len(loop.trace["lock"])
+    trim_before = loop.outputs["trim"]
+    scale = 1.0
+    for _ in range(RAMP_CYCLES // RAMP_STEP_CYCLES):
+        scale *= 1 + RAMP_PER_S * RAMP_STEP_CYCLES / loop.loop.reference_hz
+        loop.loop.params = tuning_copy(PARAMS, scale)
+        await loop.run(RAMP_STEP_CYCLES)
 
-
-@case
-async def reference_step_up_1p5pct(dut, record):
-    await reference_step(dut, record, 0.015, STEP_RELOCK_US)
+    lock = loop.trace["lock"][start:]
+    hold_pct = 100 * figures.frequency_hold(loop.errors[start:])
+    record.figures.update(
+        ramp_pct_per_ms=100 * RAMP_PER_S * 1e-3,
+        ring_move_pct=100 * (scale - 1),
+        trim_before_after=[trim_before, loop.outputs["trim"]],
+        lock_drops=figures.rising_edges([not value for value in lock]),
+        frequency_hold_pct=hold_pct)
+    record.check(0 not in lock, f"lock low in {lock.count(0)} cycles of the ramp")
+    record.check(hold_pct <= FREQUENCY_HOLD_PCT,
+                 f"free-running error {hold_pct:.3f} % over the ramp, more than {FREQUENCY_HOLD_PCT} %")
