@@ -86,7 +86,8 @@ module start_sequencer #(
   localparam logic [6:0] MID_FINE = 7'd64;
   localparam logic [8:0] LOW_REACH = 9'(TRIM_MARGIN);
   localparam logic [8:0] HIGH_REACH = 9'(511 - TRIM_MARGIN);
-  localparam logic [9:0] RUN_FULL = 10'(RUN_LIMIT - 1);
+  localparam int RUN_BITS = $clog2(RUN_LIMIT + 1);
+  localparam logic [RUN_BITS-1:0] RUN_FULL = RUN_BITS'(RUN_LIMIT - 1);
 
   logic [5:0]  timer;
   logic [2:0]  bit_index;
@@ -103,12 +104,12 @@ module start_sequencer #(
   logic        walking;         // no reversal of the sample since the count last led the walk
   logic        walk_seen;
   logic        walk_sign;
-  logic        gear_restart;    // one cycle of acquisition gear forced after a window missed in lock
+  logic        gear_restart;    // one cycle of acquisition gear forced after a missed window or a frequency error
   logic [1:0]  sample_pipe;
   logic [1:0]  early_pipe;
   logic [1:0]  late_pipe;
   logic [1:0]  valid_pipe;
-  logic [9:0]  run_length;      // accepted samples of one sign in tracking gear
+  logic [RUN_BITS-1:0] run_length;  // accepted samples of one sign in tracking gear
   logic        run_sign;
 
   // DECODES
@@ -260,7 +261,7 @@ module start_sequencer #(
   logic        next_walk_sign;
   logic        next_gear_restart;
   logic [1:0]  next_valid_pipe;
-  logic [9:0]  next_run_length;
+  logic [RUN_BITS-1:0] next_run_length;
   logic        next_run_sign;
   logic        next_div_rst;
   logic        next_lock;
@@ -301,7 +302,7 @@ module start_sequencer #(
     if (!acc_tracking) next_run_length = '0;
     else if (tracked_sample) begin
       next_run_sign = delayed_sample;
-      next_run_length = (run_length != '0 && delayed_sample == run_sign) ? run_length + 10'd1 : 10'd1;
+      next_run_length = (run_length != '0 && delayed_sample == run_sign) ? run_length + 1'b1 : RUN_BITS'(1);
     end
     next_valid_pipe = 2'b00;
     next_div_rst = 1'b0;

@@ -12,6 +12,7 @@ The ring runs at T(band, trim) from the tuning table, with the trim taken throug
 - Sampled error at the falling edge, four ring cycles after the injection: e_s = e - P(e) + 4 eps, which near the lock point is G eps with G = 4 (2/beta - 1).
 - Sampler offset at delay code c: delta + (c - c_delta) step - duty error, where delta was measured at code c_delta and step is the measured change of delta for one code up. A larger code delays the decision, so step is negative.
 - bb_sample is 1 when e_s T0 is above the offset, so tracking holds eps at offset / (G T0).
+- The window flops read the divider output at the same decision less w_early and plus w_late: bb_early is 1 when e_s T0 is above the offset plus w_early, and bb_late is 0 when e_s T0 is below the offset less w_late. The window is therefore centred on the tracking point, and at G and T0 it spans free-running errors of offset / (G T0) plus w_early / (G T0) and less w_late / (G T0).
 - Bias: a first-order lag from the trim code to the trim that the ring sees, through the measured pole, or with bypass high one that settles a full-scale step to one code within the measured number of reference cycles.
 - Noise: every ring cycle carries white period jitter sigma_c, with sigma_c^2 = L(1 MHz) (1 MHz)^2 / f0^3 from the white-FM level. Flicker FM and the starving bias's FM noise change the period once a reference cycle, the flicker from 13 first-order sources between 100 Hz and 100 MHz and the bias through its own pole. The injector's jitter moves the injection instant and the sampler's the decision instant.
 
@@ -30,6 +31,7 @@ The divider is a Johnson count stepped by every ring edge. div_rst high at a fal
 | duty error | reference high time minus half a period, so a late falling edge lowers the sampler offset |
 | sample_delay | delays the decision, so each code up lowers the offset by the magnitude of the step; `Controls` starts at the logic's reset code 8 |
 | div8_edges | times of q0's rising edges caused by the ring edges of the period, from rising edge n, divider delay included |
+| bb_early, bb_late | the divider output at the decision less w_early and plus w_late, with the sampler's jitter of that cycle shared by all three flops; 1 and 0 respectively mean the ring is fast or slow beyond the window |
 
 The ring starts cold. After bias_en rises it starts at the first rising edge that comes 50 ns or more later, at a random phase, with the trim settled at its code. bias_en low stops it at once, and the divider then holds its count. `Loop.preset(controls, phase_error_ui, divider_offset)` starts a warm ring instead, with the divider aligned or offset by whole ring cycles. `Loop.gap(duration_s, controls)` lets the ring run free between the last rising edge and the returning one. The next injection then pulls the ring to the nearest lock point, so a gap that is not a whole number of reference periods leaves the divider misaligned.
 

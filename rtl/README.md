@@ -19,6 +19,8 @@ The logic runs on the rising edge of the buffered reference. It calibrates the r
 | rst_n | in | 1 | asynchronous reset, active low, released after two rising edges of clk (and of div8 in the detector) |
 | div8 | in | 1 | ring divided by 8, clocks only the loss-of-reference detector |
 | bb_sample | in | 1 | sampled sign, 1 = ring fast |
+| bb_early | in | 1 | divider output w_early before the bb_sample decision, 1 = ring fast beyond the window |
+| bb_late | in | 1 | divider output w_late after the bb_sample decision, 0 = ring slow beyond the window |
 | div_state | in | 4 | the four divider bits from the sampler |
 | cnt | in | 11 | monitor counter |
 | reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | register write, taken on the rising edge |
@@ -29,9 +31,9 @@ The logic runs on the rising edge of the buffered reference. It calibrates the r
 | div_rst | out | 1 | one-cycle divider alignment pulse |
 | cnt_en, cnt_clr | out | 1, 1 | monitor window enable and counter clear |
 | bias_en | out | 1 | bias on, follows the enable bit |
-| bypass | out | 1 | starving filter bypassed, high in reset, the searches and a calibration failure |
+| bypass | out | 1 | starving filter bypassed, high in reset, the searches, the relock walk and a calibration failure |
 | sample_delay | out | 4 | delay trim of the sampled bit from its register |
-| lock | out | 1 | injection-locked, tracking gear, aligned, and the two latest windows counted exactly 512 |
+| lock | out | 1 | injection-locked, tracking gear, aligned, the two latest windows counted exactly 512, and no frequency error seen by the window or the run of one sign |
 | reg_rdata | out | 8 | read data for reg_addr, combinational |
 
 Every output except reg_rdata is decoded from registers of the reference domain, so the outputs change only just after a rising edge of clk. The reset values are band 16, trim 256, bias on, bypass on, injection off at strength 3, cnt_clr high, lock low and a status of zero.
@@ -42,6 +44,7 @@ Every output except reg_rdata is decoded from registers of the reference domain,
 | RELOCK_CYCLES | 1024 | reference cycles from the end of the relock walk to lock before the band search restarts |
 | WALK_SHIFT | 2 | step of the relock walk in 2^-shift LSB, a quarter code a cycle |
 | TRIM_MARGIN | 98 | trim codes that a search should leave either way (2.3 % at 0.0235 % a code) |
+| RUN_LIMIT | 512 | accepted samples of one sign in tracking gear taken as a frequency error |
 
 ## Start-up
 
@@ -58,7 +61,7 @@ A cold start walks through the states below. The state number is the one read in
 | 6 | recover | 32 | after a loss of reference: codes held, injection on, then align |
 | 7 | fail | | calibration failure: codes held, injection off, bypass on, lock low |
 
-Reset release takes two cycles, so track is entered 913 reference cycles after rst_n rises. Lock follows as soon as the accumulator has seen its sample reverse sign twice, provided the two latest windows counted 512. With the behavioural stand-in of the testbench (not the model) this gave lock after 1021 cycles at 500 MHz and 1085 cycles at 400 MHz, so the start-up stays near the 1120 cycles of the architecture. A fine search that has to try the neighbouring band (below) takes another 646 cycles.
+Reset release takes two cycles, so track is entered 913 reference cycles after rst_n rises. Lock follows as soon as the accumulator has seen its sample reverse sign twice, provided the two latest windows counted 512. With the behavioural stand-in of the testbench (tests/rtl/run.sh on commit ffce739, not the model) this gave lock after 1037 cycles at 500 MHz and 1101 cycles at 400 MHz, so the start-up stays near the 1120 cycles of the architecture. A fine search that has to try the neighbouring band (below) takes another 646 cycles.
 
 Each search step is one count of the ring. The counter is cleared for 8 cycles while the new code settles, enabled for the window and read two cycles after the window closes, so a step takes the window plus 10 cycles. The first band step starts one cycle late because the monitor follows the sequencer's state.
 
@@ -87,6 +90,15 @@ In state 5 the accumulator takes one sample a cycle in acquisition gear (2^-5 LS
 
 Lock is registered and is high only in state 5 with tracking gear, an aligned divider, no pending loss of reference and both of the two latest watch windows at exactly 512. A window that counts anything else drops lock at the edge that reads it, returns the accumulator to acquisition gear and starts a relock walk (see Recovery). Without that, a ring that the injection still holds far from its tracking point would count 512 again at once and regain lock in tracking gear, which needs about 512 cycles for every code it has to move. With the trim override set, the tracking-gear condition is waived because the accumulator does not run.
 
+### Frequency error in lock
+
+A reference step inside the lock range leaves every window at 512, because the injection holds the ring. Two detectors therefore watch the accepted samples in tracking gear, and either one drops lock, returns the accumulator to acquisition gear and starts a relock walk, as a missed window does:
+
+- The window. Two more sampler flops take the divider output w_early before and w_late after the bb_sample decision, on the same clock and delay code. bb_early high or bb_late low means the edge lies outside the window, and the first such sample trips it. The window is centred on the tracking point, not on zero error, and w is sized never to trip on tracking's dither (about 4.5 ps plus the largest delta), so it only catches large errors, within about 4 cycles.
+- The run. RUN_LIMIT accepted samples of one sign in a row. Steady dither and thermal drift make runs under about 80 samples, and the walk back after acquisition's overshoot makes up to about 410, so a run of 512 is an error that tracking's own dither cannot make. This sets the 0.1 % boundary, and lock falls within RUN_LIMIT + 3 cycles of the ring leaving it.
+
+bb_early and bb_late are captured on the falling edge and delayed with bb_sample, so each is judged in the cycle that its sample enters the accumulator. Neither detector acts in acquisition gear or under the trim override. No detector can drop lock at the instant of a step.
+
 ## Frequency monitor
 
 From state 3 on, the monitor runs watch windows back to back: one cycle of cnt_clr, 64 cycles of cnt_en and two cycles before the read, a window every 67 cycles. cnt_en is high for exactly 64 rising edges, so the circuits enable the counter for 64 falling edges. The count is read on the rising edge two cycles after cnt_en falls, and lock, the window history and the frequency flag change on that edge.
@@ -109,10 +121,12 @@ Note that a ring running more than four times faster than its target also looks 
 
 ## Recovery
 
-A realignment after lock (a misalignment, or the end of state 6), or a window that misses 512 in lock, starts a relock. The trim then walks at WALK_SHIFT, a quarter code a cycle:
+A realignment after lock (a misalignment, or the end of state 6), a window that misses 512 in lock, or a frequency error seen in tracking gear starts a relock. The trim then walks at WALK_SHIFT, a quarter code a cycle:
 
 - While the two latest watch windows both counted under 512, or both over, the trim follows the counts (up for a slow ring, down for a fast one), in state 4 as well as state 5. We steer by the counts here because a ring beyond the lock range slips every few cycles and is misaligned again before a sample can be accepted.
 - Once the counts stop it, the sample steers the trim at the same step until its sign reverses once. Acquisition gear and then tracking gear follow as at start-up.
+
+The starving filter stays bypassed through both parts of the walk. Through the filter (tau of about 32 reference cycles) the ring would trail a code that moves a quarter LSB a cycle by about 8 codes, and lock could return on a ring that then drifts 0.15 % off. The automatic gear is held off during the walk, so the reversal that ends the walk clears the count of reversals instead of counting toward the gear change, and acquisition needs two reversals of its own.
 
 The relock timer is held at zero while the counts lead the walk, and while the sample keeps one sign with the latest window at 512. From then on lock must come within RELOCK_CYCLES, and the count runs through every further realignment. A single window that spans a gap cannot start a walk, because two windows in a row must agree.
 
@@ -123,15 +137,20 @@ Two cases turn the injection off and restart from the band search (state 1):
 
 The alignment that follows the searches does not start a relock, so the first acquisition keeps its own gears. The restart search keeps no codes from before.
 
-With the typical parameters of tests/cases (logic bench on commit 4d657cd, model, Icarus and Verilator alike), reference steps at 500 MHz relock in the same band as below. The 1 us stops at 400 MHz with a 1.5 % drift of the ring or of the reference relock in 2.75 and 2.80 us, also without a band search.
+The logic bench on commit 65327bc ran every step below around the model with the tt parameters of tests/cases (model bench at tt on a9ac518, schematic) and window widths of 7.5 ps on each side, which the sampler has not yet measured. Icarus and Verilator gave the same figures. Every step tripped the window, so lock fell 3 or 4 cycles after the step (the ring's free-running error is past 0.1 % from the step on), and every relock kept the band. The locked error is the worst free-running error over the cycles with lock high from the relock to 16 windows later.
 
-| Step | Relock | Band search | Free-running error at relock |
-|---|---|---|---|
-| +1 % | 1.77 us | no | -0.20 % |
-| -1 % | 1.44 us | no | -0.21 % |
-| +1.5 % | 2.14 us | no | -0.20 % |
+| Step | 400 MHz relock | locked error | 500 MHz relock | locked error |
+|---|---|---|---|---|
+| +0.5 % | 0.33 us | 0.036 % | 0.28 us | 0.036 % |
+| -0.5 % | 0.24 us | 0.060 % | 0.27 us | 0.025 % |
+| +1 % | 0.70 us | 0.070 % | 0.55 us | 0.025 % |
+| -1 % | 0.52 us | 0.050 % | 0.39 us | 0.007 % |
+| +1.5 % | 1.20 us | 0.034 % | 0.87 us | 0.089 % |
+| -1.5 % | 1.03 us | 0.021 % | 0.82 us | 0.077 % |
 
-Before the walk (commit aac77a6), the +1 % and +1.5 % steps fell back to the band search after 1024 cycles and took 5.8 and 7.3 us, because the 16 cycles of state 4 outlast the 12 cycles between slips and no sample reached the accumulator. The -1 % step regained lock after 0.41 us with the ring still 0.80 % off.
+The 1 us stops at 400 MHz with a 1.5 % drift of the ring or of the reference relock in 1.02 and 1.27 us in the same band, with locked errors of 0.090 and 0.030 %. The largest locked errors come from the starving bias's noise while the walk runs bypassed (see the note on the relock walk's filter in doc/notes).
+
+Before the walk (commit aac77a6), the +1 % and +1.5 % steps fell back to the band search after 1024 cycles and took 5.8 and 7.3 us, because the 16 cycles of state 4 outlast the 12 cycles between slips and no sample reached the accumulator.
 
 ## Registers
 
@@ -203,9 +222,9 @@ Reset takes priority over load, load over hold, and hold over enable. Only cycle
 | sumilo_logic_reset_tb | no unknown output of sumilo_logic from reset onwards, with the sampler and counter unknown until they are first clocked or cleared, every read address, and a second reset in mid-run; prints `reset_unknown_outputs N` |
 | sumilo_logic_tb | the whole logic against `loop_standin`, a behavioural ring, divider and counter at reference-cycle level |
 
-`sumilo_logic_tb` covers cold starts at 500 and 400 MHz, the registers, every divider offset, a 50 ns reference stop, a 3 ns gap at a new phase, a 500 ns stop with 1.5 % of drift and a 1.5 % reference change (both relocked by the walk in the same band), a ring held 0.6 % fast whose one window of 513 starts the walk back, a divider that slips every 60 cycles until the relock timer starts a band search, a trim end with lock lost, a loss of reference during the band search, the monitor threshold, the overrides, calibration failures at both ends, an end band code and a band step too wide for the trim. The stand-in is not the model, and its figures only show that the sequence does what is written here. The closed loop around the model is the cocotb bench (benches/logic_loop.py).
+`sumilo_logic_tb` covers cold starts at 500 and 400 MHz, the registers, every divider offset, a 50 ns reference stop, a 3 ns gap at a new phase, a 500 ns stop with 1.5 % of drift and a 1.5 % reference change (both relocked by the walk in the same band), a ring held 0.6 % fast that trips the window, one held 0.2 % fast that only the run of 512 catches, a walk that must run bypassed and leave the count of reversals at zero, a window of 513 that starts the walk back when the window is too wide to trip, a divider that slips every 60 cycles until the relock timer starts a band search, a trim end with lock lost, a loss of reference during the band search, the monitor threshold, the overrides, calibration failures at both ends, an end band code and a band step too wide for the trim. The stand-in is not the model, and its figures only show that the sequence does what is written here. The closed loop around the model is the cocotb bench (benches/logic_loop.py).
 
-On commit 4d657cd, run.sh passed every testbench (sumilo_logic_tb 77 checks, reset test `reset_unknown_outputs 0`), and `verilator --lint-only -Wall` is clean with no waivers. run.sh does not build sumilo_logic_tb under Verilator.
+On commit 65327bc, run.sh passed every testbench (sumilo_logic_tb 85 checks, reset test `reset_unknown_outputs 0`), and `verilator --lint-only -Wall` is clean with no waivers. run.sh does not build sumilo_logic_tb under Verilator.
 
 ## Synthesis
 
@@ -213,4 +232,4 @@ On commit 4d657cd, run.sh passed every testbench (sumilo_logic_tb 77 checks, res
 yosys -p "read_slang rtl/*.sv; synth -top sumilo_logic; stat"
 ```
 
-Yosys 0.69 maps sumilo_logic on commit 4d657cd with no error to 1579 generic cells, of which 203 are flip-flops with asynchronous reset (142 of them with an enable). This is a generic mapping, not the ASAP7 flow, which has not been run on this logic.
+Yosys 0.69 maps sumilo_logic on commit 65327bc with no error to 1641 generic cells, of which 218 are flip-flops with asynchronous reset (152 of them with an enable). This is a generic mapping, not the ASAP7 flow, which has not been run on this logic.
