@@ -137,7 +137,7 @@ Two cases turn the injection off and restart from the band search (state 1):
 
 The alignment that follows the searches does not start a relock, so the first acquisition keeps its own gears. The restart search keeps no codes from before.
 
-The logic bench on commit 65327bc ran every step below around the model with the tt parameters of tests/cases (model bench at tt on a9ac518, schematic) and window widths of 7.5 ps on each side, which the sampler has not yet measured. Icarus and Verilator gave the same figures. Every step tripped the window, so lock fell 3 or 4 cycles after the step (the ring's free-running error is past 0.1 % from the step on), and every relock kept the band. The locked error is the worst free-running error over the cycles with lock high from the relock to 16 windows later.
+The logic bench on commits 65327bc and eb07875 (the same figures on both) ran every step below around the model with the tt parameters of tests/cases (model bench at tt on a9ac518, schematic) and window widths of 7.5 ps on each side, which the sampler has not yet measured. Icarus and Verilator gave the same figures. Every step tripped the window, so lock fell 3 or 4 cycles after the step (the ring's free-running error is past 0.1 % from the step on), and every relock kept the band. The locked error is the worst free-running error over the cycles with lock high from the relock to 16 windows later.
 
 | Step | 400 MHz relock | locked error | 500 MHz relock | locked error |
 |---|---|---|---|---|
@@ -224,7 +224,7 @@ Reset takes priority over load, load over hold, and hold over enable. Only cycle
 
 `sumilo_logic_tb` covers cold starts at 500 and 400 MHz, the registers, every divider offset, a 50 ns reference stop, a 3 ns gap at a new phase, a 500 ns stop with 1.5 % of drift and a 1.5 % reference change (both relocked by the walk in the same band), a ring held 0.6 % fast that trips the window, one held 0.2 % fast that only the run of 512 catches, a walk that must run bypassed and leave the count of reversals at zero, a window of 513 that starts the walk back when the window is too wide to trip, a divider that slips every 60 cycles until the relock timer starts a band search, a trim end with lock lost, a loss of reference during the band search, the monitor threshold, the overrides, calibration failures at both ends, an end band code and a band step too wide for the trim. The stand-in is not the model, and its figures only show that the sequence does what is written here. The closed loop around the model is the cocotb bench (benches/logic_loop.py).
 
-On commit 65327bc, run.sh passed every testbench (sumilo_logic_tb 85 checks, reset test `reset_unknown_outputs 0`), and `verilator --lint-only -Wall` is clean with no waivers. run.sh does not build sumilo_logic_tb under Verilator.
+On commit eb07875, run.sh passed every testbench (sumilo_logic_tb 85 checks, reset test `reset_unknown_outputs 0`), and `verilator --lint-only -Wall` is clean with no waivers. run.sh does not build sumilo_logic_tb under Verilator.
 
 ## Synthesis
 
@@ -232,4 +232,4 @@ On commit 65327bc, run.sh passed every testbench (sumilo_logic_tb 85 checks, res
 yosys -p "read_slang rtl/*.sv; synth -top sumilo_logic; stat"
 ```
 
-Yosys 0.69 maps sumilo_logic on commit 65327bc with no error to 1641 generic cells, of which 218 are flip-flops with asynchronous reset (152 of them with an enable). This is a generic mapping, not the ASAP7 flow, which has not been run on this logic.
+Yosys 0.69 maps sumilo_logic on commit eb07875 with no error to 1641 generic cells, of which 218 are flip-flops with asynchronous reset (152 of them with an enable). This is a generic mapping, not the ASAP7 flow, which has not been run on this logic.
