@@ -105,8 +105,15 @@ def test_figure_lines_print_each_figure_and_never_for_a_missing_one():
     assert "band search unknown" in large and "locked error after it never" in large
 
 
-def test_steps_printed_are_the_twelve_step_cases():
-    assert len(logic.STEPS) == 12 and all(case in logic_loop.CASES for case in logic.STEPS)
+def test_steps_printed_are_the_sixteen_step_cases():
+    assert len(logic.STEPS) == 16 and all(case in logic_loop.CASES for case in logic.STEPS)
+
+
+def test_steps_inside_the_window_follow_the_half_percent_steps_of_their_frequency():
+    for frequency, smaller in (("400", ("up_0p12pct", "down_0p13pct")), ("500", ("up_0p16pct", "down_0p16pct"))):
+        half = logic_loop.CASES.index(f"reference_step_down_0p5pct_{frequency}mhz")
+        placed = logic_loop.CASES[half + 1:half + 3]
+        assert placed == tuple(f"reference_step_{name}_{frequency}mhz" for name in smaller)
 
 
 def test_cpu_per_cycle_over_every_case_of_both_simulators():

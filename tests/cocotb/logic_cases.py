@@ -722,14 +722,24 @@ def step_case(step_pct, reference_mhz):
     return case(body)
 
 
+# The steps under 0.5 % stay inside the window, so that only the run of one sign can drop lock. Without noise
+# the model keeps a 0.2 % step inside the 7.5 ps windows at both frequencies, but the starving bias's frequency
+# noise carries the sampled error past the window's edge, and 0.2 % tripped it within 520 cycles in most seeds
+# of the model's tracked loop. Each of these steps tripped it in at most 2 of 18 seeds and leaves the ring
+# beyond 0.1 %. At 400 MHz the band between the two is narrow, and the down step is the larger one to clear
+# 0.1 % from the tracking point of about -0.01 %.
 reference_step_up_0p5pct_400mhz = step_case(0.5, 400)
 reference_step_down_0p5pct_400mhz = step_case(-0.5, 400)
+reference_step_up_0p12pct_400mhz = step_case(0.12, 400)
+reference_step_down_0p13pct_400mhz = step_case(-0.13, 400)
 reference_step_up_1pct_400mhz = step_case(1, 400)
 reference_step_down_1pct_400mhz = step_case(-1, 400)
 reference_step_up_1p5pct_400mhz = step_case(1.5, 400)
 reference_step_down_1p5pct_400mhz = step_case(-1.5, 400)
 reference_step_up_0p5pct_500mhz = step_case(0.5, 500)
 reference_step_down_0p5pct_500mhz = step_case(-0.5, 500)
+reference_step_up_0p16pct_500mhz = step_case(0.16, 500)
+reference_step_down_0p16pct_500mhz = step_case(-0.16, 500)
 reference_step_up_1pct_500mhz = step_case(1, 500)
 reference_step_down_1pct_500mhz = step_case(-1, 500)
 reference_step_up_1p5pct_500mhz = step_case(1.5, 500)
