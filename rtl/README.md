@@ -137,7 +137,7 @@ Two cases turn the injection off and restart from the band search (state 1):
 
 The alignment that follows the searches does not start a relock, so the first acquisition keeps its own gears. The restart search keeps no codes from before.
 
-The logic bench on commits 65327bc and eb07875 (the same figures on both) ran every step below around the model with the tt parameters of tests/cases (model bench at tt on a9ac518, schematic) and window widths of 7.5 ps on each side, which the sampler has not yet measured. Icarus and Verilator gave the same figures. Every step tripped the window, so lock fell 3 or 4 cycles after the step (the ring's free-running error is past 0.1 % from the step on), and every relock kept the band. The locked error is the worst free-running error over the cycles with lock high from the relock to 16 windows later.
+The logic bench on commits 65327bc, eb07875 and 8fbe1ce (the same figures on each) ran the steps of 0.5 % and more below around the model with the tt parameters of tests/cases (model bench at tt on a9ac518, schematic) and window widths of 7.5 ps on each side, which the sampler has not yet measured. The smaller steps ran on 8fbe1ce with the same parameters. Icarus and Verilator gave the same figures. The ring's free-running error is past 0.1 % from every step on. Every step of 0.5 % or more tripped the window, so lock fell 3 or 4 cycles after the step. The smaller steps lie inside the nominal window, and lock fell on the run 511 to 514 cycles after the step, except at +0.12 % and 400 MHz, where the bias's noise tripped the window after 86 cycles (see the note on the frequency error in lock in doc/notes). Every relock kept the band. The relock is counted from the step, and the locked error is the worst free-running error over the cycles with lock high from the relock to 16 windows later.
 
 | Step | 400 MHz relock | locked error | 500 MHz relock | locked error |
 |---|---|---|---|---|
@@ -147,6 +147,8 @@ The logic bench on commits 65327bc and eb07875 (the same figures on both) ran ev
 | -1 % | 0.52 us | 0.050 % | 0.39 us | 0.007 % |
 | +1.5 % | 1.20 us | 0.034 % | 0.87 us | 0.089 % |
 | -1.5 % | 1.03 us | 0.021 % | 0.82 us | 0.077 % |
+| +0.12 % (400), +0.16 % (500) | 0.34 us | 0.017 % | 1.15 us | 0.059 % |
+| -0.13 % (400), -0.16 % (500) | 1.38 us | 0.028 % | 1.28 us | 0.027 % |
 
 The 1 us stops at 400 MHz with a 1.5 % drift of the ring or of the reference relock in 1.02 and 1.27 us in the same band, with locked errors of 0.090 and 0.030 %. The largest locked errors come from the starving bias's noise while the walk runs bypassed (see the note on the relock walk's filter in doc/notes).
 

@@ -33,13 +33,14 @@ A reference gap keeps clk low from falling edge n until the duration after the r
 | registers | reads and writes in lock | reset values, live band and trim, a locked count of 512, writes that reach sample_delay and inj_strength, band and trim overrides, an unused address, disable, reset restoring every register |
 | monitor_latency | in lock, right after a window closes, injection is held off in the model and the reference steps 1 % up | frequency flag raised by the first whole window (latency at most 1), none before the error |
 | monitor_locked | 100 windows of a locked loop with the model's noise | no frequency flag, lock never drops |
-| reference_step_up_1pct, reference_step_down_1pct, reference_step_up_1p5pct | in lock at 500 MHz with injection on, right after a window closes, the reference steps +1, -1 or +1.5 % | lock drops when the step is beyond the lock range (Pmax/8), the frequency flag of every window read agrees with its count, lock is never high without two windows of 512 taken before it, no band search, lock again within 12 us |
+| reference_step_up_0p5pct_400mhz and the other steps | in lock at 400 or 500 MHz with injection on, right after a window closes, the reference steps by 0.5, 1 or 1.5 % either way, or by a step that stays inside the window (+0.12 and -0.13 % at 400 MHz, +0.16 and -0.16 % at 500 MHz) | lock drops when the step is beyond the lock range (Pmax/8 of its sign), lock low within 515 cycles of the ring's free-running error passing 0.1 %, the frequency flag of every window read agrees with its count, lock is never high without two windows of 512 taken before it, no band search, lock again within 12 us, free-running error within 0.1 % in every cycle with lock high over 16 windows from the relock |
+| ring_thermal_ramp | in lock at 500 MHz, the ring's tuning moves -2.3 % a millisecond for 30000 cycles, rescaled every 64 cycles | lock never low, free-running error within 0.1 % throughout |
 
 Band and trim are held from the state that follows the return (recover, or align after a misalignment) until tracking resumes, and must then be within one trim code of the codes at the stop. Until the flag reaches the reference domain the accumulator may still take the samples from before the stop, which can move the trim by the one code of tracking dither.
 
 The long stops run at 400 MHz because at 500 MHz a 1.5 % move either way leaves the typical tuning table's band 8 and lands between bands, which the band_overlap row already covers. The 1.5 % is more than the lock range, so both stops end in a relock walk, and in a new band search if the trim reaches its end first.
 
-The step cases print when lock drops and when the flag rises, counted in reference cycles from the step, the counts of the windows that follow, the relock time and whether a band search ran. They show behaviour and are judged only on what the architecture requires. With injection on, a ring that the injection holds has no output error, so neither a flag nor a lock drop is required of a step inside the lock range.
+The step cases print when lock drops, counted in reference cycles from the first cycle whose free-running error passes 0.1 %, when the flag rises, counted from the step, the counts of the windows that follow, the relock time from the step, the worst free-running error with lock high after the relock and whether a band search ran. A step of 0.5 % or more is meant for the window of the bb_early and bb_late flops, and the smaller steps for the run of 512 samples of one sign. The bound of 515 cycles is RUN_LIMIT plus the sample's three cycles to lock. With injection on, a ring that the injection holds has no output error, so neither a flag nor a window other than 512 is required of a step inside the lock range.
 
 ## Misses
 
@@ -51,37 +52,43 @@ A case that fails stays in and is listed in `tests/cocotb/misses.txt` with its s
 
 ## Results
 
-`make logic` (`signoff sim signoff/sumilo.toml logic`) on commit 4d657cd, with Icarus 13 and Verilator 5.046. Every figure comes from the model (tests/cases/model_params_tt.json, the typical corner) around the RTL. Both simulators gave the same figures in every case.
+`benches/logic_loop.py` ran every case on commit 8fbe1ce, once under Icarus 13 and once under Verilator 5.046. The parameters were a development copy of tests/cases/model_params_tt.json (model bench at tt on a9ac518, schematic) with window widths of 7.5 ps added on each side, because the file has no window fields yet and the sampler has not measured them. Every figure comes from the model around the RTL. Every case passed, both simulators gave the same figures in every case, and each run took 2.6 CPU-minutes beside other jobs. The signoff bench (`make logic`) was not run.
 
 | Case | Result | Key figures |
 |---|---|---|
-| cold_start_400 | fail (listed) | lock 5.56 us, band 13, trim 346, free-running error in lock 0.155 % |
-| cold_start_450 | fail (listed) | lock 4.46 us, band 10, trim 113, free-running error in lock 0.181 % |
-| cold_start_500 | fail (listed) | lock 3.56 us, band 8, trim 200, free-running error in lock 0.210 % |
-| calibration_failure | pass | failure state after 1503 cycles, bands 9 then 8 tried |
-| band_edge | fail (listed) | lock 4.86 us, band 8, trim 212, reach 1.40 % down and 1.95 % up |
-| handover_largest_error | fail (listed) | lock 5.33 us handed over 0.2 % fast, 1.72 us 0.2 % slow |
-| misalignment_k1 to _k7 | pass | lock low 1 cycle after the return, lock again after 0.31 us |
-| reference_gap_5ns | pass | no loss of reference, lock again after 0.31 us |
-| reference_stop_50ns | pass | loss of reference flagged, codes held at band 8 and trim 200, lock again after 0.41 us |
-| long_stop_ring_drift | pass | relock walk in band 13 (trim 346 to 109), lock again 2.75 us after the return |
-| long_stop_reference_change | pass | relock walk in band 13 (trim 346 to 106), lock again 2.80 us after the return |
-| reset_every_state | fail (listed) | all eight states reset to the reset values, lock 4.40 us after the last release |
-| registers | pass | sample delay reads its reset code of 8 |
-| monitor_latency | pass | flagged by the first whole errored window (count 506), read out 2 cycles after it closes |
+| cold_start_400 | pass | lock 2.19 us, band 14, trim 309, free-running error in lock 0.007 % |
+| cold_start_450 | pass | lock 2.22 us, band 10, trim 204, free-running error in lock 0.040 % |
+| cold_start_500 | pass | lock 2.16 us, band 8, trim 299, free-running error in lock 0.015 % |
+| calibration_failure | pass | failure state after 1503 cycles, bands 8 then 9 tried |
+| band_edge | pass | lock 1.81 us, band 8, trim 252, reach 9.63 % down and 4.60 % up |
+| handover_largest_error | pass | lock 2.40 us handed over 0.2 % fast, 2.29 us 0.2 % slow |
+| misalignment_k1 to _k7 | pass | lock low 1 cycle after the return, lock again after 0.38 us, the window across the gap counts 512 + k + 8 |
+| reference_gap_5ns | pass | no loss of reference, codes held at band 8 and trim 299, lock again after 0.38 us, locked error after it 0.036 % |
+| reference_stop_50ns | pass | loss of reference flagged, codes held at band 8 and trim 299, lock again after 0.27 us, locked error 0.036 % |
+| long_stop_ring_drift | pass | relock walk in band 14 (trim 309 to 244), lock again 1.02 us after the return, locked error 0.090 % |
+| long_stop_reference_change | pass | relock walk in band 14 (trim 309 to 246), lock again 1.27 us after the return, locked error 0.030 % |
+| reset_every_state | pass | all eight states reset to the reset values, lock 2.08 us after the last release |
+| registers | pass | every read, write and override as listed above |
+| monitor_latency | pass | flagged by the first whole errored window (count 507), read out 2 cycles after it closes |
 | monitor_locked | pass | no flag and no lock drop over 100 windows |
+| ring_thermal_ramp | pass | ring moved -0.138 %, trim 299 to 305, lock never low, free-running error within 0.039 % |
 
-| Reference step | Lock low after | Flag after | Windows after the step | Relock | Band search | Free-running error at relock |
+Every step below left the ring's free-running error past 0.1 % from the step's own cycle, so lock low is counted from the step. The relock is counted from the step as well, and the locked error is the worst free-running error over the cycles with lock high in the 16 windows after the relock. Every relock kept the band.
+
+| Step | 400 MHz lock low | relock | locked error | 500 MHz lock low | relock | locked error |
 |---|---|---|---|---|---|---|
-| +1 % | 9 cycles | 68 cycles | 507, 507, 506, 507, 508, 509, 510, 512 | 1.77 us | no | -0.20 % |
-| -1 % | 69 cycles | never | 513, 512, 512, 512, 511, 512 | 1.44 us | no | -0.21 % |
-| +1.5 % | 6 cycles | 68 cycles | 504, 504, 504, 505, 505, 506 | 2.14 us | no | -0.20 % |
+| +0.5 % | 4 cycles | 0.33 us | 0.036 % | 4 cycles | 0.28 us | 0.036 % |
+| -0.5 % | 3 cycles | 0.24 us | 0.060 % | 4 cycles | 0.27 us | 0.025 % |
+| +1 % | 3 cycles | 0.70 us | 0.070 % | 3 cycles | 0.55 us | 0.025 % |
+| -1 % | 3 cycles | 0.52 us | 0.050 % | 3 cycles | 0.39 us | 0.007 % |
+| +1.5 % | 3 cycles | 1.20 us | 0.034 % | 3 cycles | 0.87 us | 0.089 % |
+| -1.5 % | 3 cycles | 1.03 us | 0.021 % | 3 cycles | 0.82 us | 0.077 % |
+| +0.12 % (400), +0.16 % (500) | 86 cycles | 0.34 us | 0.017 % | 514 cycles | 1.15 us | 0.059 % |
+| -0.13 % (400), -0.16 % (500) | 511 cycles | 1.38 us | 0.028 % | 513 cycles | 1.28 us | 0.027 % |
 
-The bench printed `failures = 12`, `reset_unknown_outputs = 0` and `stale_misses = 0`, and took 2.7 CPU-minutes beside other runs.
+The steps of 0.5 % and more trip the window 3 or 4 cycles after the step. Only +1 %, +1.5 % and -1.5 % make the ring slip. Their windows count 505 to 518, and the flag rises 68 cycles after the step with the first whole window. Every other step leaves every window at 512 and raises no flag.
 
-Every step is beyond the widest lock range of these parameters (0.95 % on the retard side of the response, 0.64 % on the advance side). The +1 % and +1.5 % steps leave the ring slow, so it slips, the first whole window counts 507 or 504 and the flag rises with it. The relock walk then moves the trim up in band 8. The -1 % step leaves the ring 0.8 % fast, where the injection still holds it, so only the window that spans the pull-in counts 513 (inside the threshold of 2) and no flag rises. That window restarts acquisition, and the walk brings the trim down from 200 to 41 before lock returns. Lock is back within 2.2 us of every step, in the same band, with the free-running error at the tracking point that the sampler offset of these parameters gives (about -0.2 %).
-
-Every listed miss comes from the parameters rather than from the logic. The model's sampler offset at the reset code is -12.4 ps (delta_s of -17.2 ps plus 8 steps of 0.6 ps), so tracking settles where the ring runs about 0.2 % slow, and the acquisition gear walks there at 1/32 of a 0.0065 % code a cycle. On a copy of the parameters with the offset at zero (commit 4d657cd, Icarus), every cold start locks in 1.86 to 3.55 us and holds within 0.016 %, and only band_edge still fails, on the trim's span of 3.4 % (trim 244 leaves 1.61 % down and 1.74 % up). With every band's trim spanning 12 % as well, all six of these cases pass.
+Three of the four smaller steps stay inside the window, and lock falls on the run of 512, 511 to 514 cycles after the step, within the bound of 515. A run can end a little early because the last samples before the step may already have the new sign. Lock returns 42 to 127 cycles after it fell. The +0.12 % step at 400 MHz tripped the window 86 cycles after the step instead. Its mean error is inside the window, but the starving bias's frequency noise carried one sample past the window's edge. The model alone shows the same (the tracked loop of model/rows.py on the same parameter copy, 520 cycles after the step): without noise the window holds a 0.2 % step at both frequencies, while with the model's noise the window trips within 520 cycles in most seeds at 0.2 %, in 1 of 18 seeds at +0.12 % and 2 of 18 at -0.13 % (400 MHz), and in none of 18 at either sign of 0.16 % (500 MHz). With these windows the run alone therefore covers steps of about 0.11 to 0.14 % at 400 MHz and 0.11 to 0.17 % at 500 MHz, and the window usually trips first on anything larger (5 of 6 seeds at 0.15 % and 400 MHz, 3 to 5 of 6 at 0.19 % and 500 MHz). Either detector drops lock within the bound.
 
 ## Planted fault
 

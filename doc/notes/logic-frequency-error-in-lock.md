@@ -15,4 +15,22 @@ On commit ffce739 two detectors act on the accepted samples in tracking gear. Ei
 
 The same testbench on ffce739 drops lock 3 cycles after a 0.6 % drift (window) and 514 cycles after a 0.2 % drift that stays inside the window (run), and relocks both with the stand-in's ring within 0.1 %.
 
-Around the model (logic bench on 65327bc, tt parameters of tests/cases with window widths of 7.5 ps, Icarus and Verilator), every reference step of 0.5 to 1.5 % at 400 and 500 MHz tripped the window and dropped lock 3 or 4 cycles after the step, and a ring ramp of -2.3 % a millisecond over 30000 cycles at 500 MHz kept lock throughout with the free-running error within 0.039 %. No case in the model exercised the run alone, because the smallest step there (0.5 %) is well outside the window of 0.22 % (400 MHz) to 0.28 % (500 MHz) of free-running error.
+Around the model (logic bench on 65327bc, tt parameters of tests/cases with window widths of 7.5 ps, Icarus and Verilator), every reference step of 0.5 to 1.5 % at 400 and 500 MHz tripped the window and dropped lock 3 or 4 cycles after the step, and a ring ramp of -2.3 % a millisecond over 30000 cycles at 500 MHz kept lock throughout with the free-running error within 0.039 %. On that commit no case around the model exercised the run alone, because the smallest step (0.5 %) is well outside the window of 0.22 % (400 MHz) to 0.28 % (500 MHz) of free-running error.
+
+## The run around the model
+
+A reference step of 0.2 % lies inside the nominal window at both frequencies, but with the model's noise it trips the window. We checked this in the model alone, with the tracked loop of model/rows.py as on 8fbe1ce, the same parameters and 7.5 ps windows, seeds 1 to 6 and 11 to 22, counting window trips over the 520 cycles after the step (model, not RTL). Without noise, 0.2 % stays inside the window at both frequencies. With noise, the starving bias's frequency noise carries samples past the window's edge long before the mean error reaches it, and 0.2 % tripped the window in most seeds at both frequencies.
+
+| Step | 400 MHz seeds tripped | 500 MHz seeds tripped |
+|---|---|---|
+| none, 3000 cycles | 0 of 12 | 0 of 12 |
+| +0.12 % | 1 of 18 | |
+| -0.13 % | 2 of 18 | |
+| +0.15 %, -0.15 % | 5 of 6, 5 of 6 | 0 of 12, 0 of 12 |
+| +0.16 %, -0.16 % | 6 of 6, 5 of 6 | 0 of 18, 0 of 18 |
+| +0.18 %, -0.18 % | | 2 of 6, 1 of 6 |
+| +0.2 %, -0.2 % | 3 of 3, 3 of 3 | 8 of 9, 8 of 9 |
+
+The logic bench therefore steps the reference by +0.12 and -0.13 % at 400 MHz and by +0.16 and -0.16 % at 500 MHz. Each leaves the ring's free-running error past 0.1 % from the step on. On commit 8fbe1ce (logic bench, same parameter copy, Icarus and Verilator with the same figures) lock fell on the run 511, 513 and 514 cycles after three of these steps, within the bound of RUN_LIMIT + 3 = 515, and the locked error after the relock was at most 0.059 %. The +0.12 % step at 400 MHz tripped the window after 86 cycles, as 1 seed in 18 did in the model, and still dropped lock within the bound. Every relock kept its band.
+
+With these windows the run alone catches steps of about 0.11 to 0.14 % at 400 MHz, where the nominal window is narrower (0.22 % against 0.28 %), and of about 0.11 to 0.17 % at 500 MHz. Above that the window usually trips first, which drops lock sooner, so the bound holds for every step that we ran. The range will move with the window widths that the sampler measures.
