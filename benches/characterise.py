@@ -1,10 +1,13 @@
 import concurrent.futures
-import copy
+import json
 import math
+import os
 import re
 import resource
+import signal
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -47,6 +50,12 @@ REFERENCE = TARGET / 8
 DELAY_STEP = "1.25p"
 EDGE = 20e-12
 TRIM_CODES_RUN = (0, 8, 15)       # sampler delay trim
+
+# settled transistor loops for delta, and the logic's reference steps around the model
+LOOP_REFERENCES = (REFERENCE, 400e6)   # the first one's delta goes into the main parameter file
+SETTLED_RESULT = "settled.json"
+SETTLED_LOG = "settled.log"
+STEP_WAYS = ("up", "down")
 
 
 # NETLIST
@@ -811,16 +820,12 @@ def characterise(corner, report):
     order = buffer_order(corner)
     nets = [net for net in driven_nets(cells, "phase_buffer") if net != "aux"]
 
-    # the settled loop runs beside the block runs, in its own folder, once the lock point is known
-    pending = concurrent.futures.Future()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        settled = pool.submit(settled_loop, corner, pending)
-        try:
-            response = phase_response(corner, report)
-        except BaseException as error:
-            pending.set_exception(error)
-            raise
-        pending.set_result(response["figures"])
+    # the settled loops run beside the block runs, each in a process and folder of its own, and take the
+    # phase response's figures on their stdin once they are measured
+    loops = {reference_hz: start_settled(corner, reference_hz) for reference_hz in LOOP_REFERENCES}
+    try:
+        response = phase_response(corner, report)
+        hand_over(loops, response["figures"])
         report(f"phase response done, {cpu_minutes():.1f} CPU-minutes so far")
         _, probes = probed_bands(response["text"])
         band, code, table = tuning(corner, probes)
@@ -844,14 +849,16 @@ def characterise(corner, report):
         sources = noise_points(corner, band, code, run, order, nets, run["gains"])
         jitter = ring_noise(run, sources, nets, run["gains"], frequency)
         report(f"noise runs done, {cpu_minutes():.1f} CPU-minutes so far")
-        loop_result = settled.result()
-    report(f"settled loop: band {loop_result['band']} trim {loop_result['code']}, {loop_result['cycles']} cycles, "
-           f"locked {int(loop_result['locked'])}, delta by cycle ps "
-           f"{' '.join(f'{value * 1e12:.2f}' for value in loop_result['delta_by_cycle_s'])}, "
-           f"phase movement {loop_result['movement_s'] * 1e12:.2f} ps, loop gain {loop_result['gain']:.2f}")
-    timing["loop"] = loop_result
+        settled = {reference_hz: finish_settled(*started, reference_hz) for reference_hz, started in loops.items()}
+    finally:
+        stop_settled(loops)
+    for reference_hz, one in settled.items():
+        report(f"settled loop at {reference_hz / 1e6:.0f} MHz: band {one['band']} trim {one['code']}, "
+               f"{one['cycles']} cycles, locked {int(one['locked'])}, delta by cycle ps "
+               f"{' '.join(f'{value * 1e12:.2f}' for value in one['delta_by_cycle_s'])}, "
+               f"phase movement {one['movement_s'] * 1e12:.2f} ps, loop gain {one['gain']:.2f}")
     return {"band": band, "code": code, "table": table, "tuning": tune, "run": run, "sources": sources,
-            "noise": jitter, "timing": timing, "sampler_rms_s": sampler_rms, "response": response}
+            "noise": jitter, "timing": timing, "sampler_rms_s": sampler_rms, "response": response, "loops": settled}
 
 
 def frequency_at(table, band, code):
@@ -862,34 +869,114 @@ def grid_bands(table):
     return sorted(band for band in {one for one, _ in table} if all((band, trim) in table for trim in GRID_TRIMS))
 
 
-# DELTA FROM THE SETTLED TRANSISTOR LOOP
+# DELTA FROM THE SETTLED TRANSISTOR LOOPS
+
+def settled_folder(corner, reference_hz):
+    return corner.folder / f"loop_{reference_hz / 1e6:.0f}mhz"
+
+
+def start_settled(corner, reference_hz):
+    """Start the settled loop at one reference frequency as a child process of this script in a folder of its
+    own. benches/loop.py takes its reference from LOOP_REFERENCE when it is imported, so each frequency needs
+    a process of its own. The child's session is its own, so that stopping it also stops its ngspice."""
+    folder = settled_folder(corner, reference_hz)
+    folder.mkdir(exist_ok=True)
+    (folder / SETTLED_RESULT).unlink(missing_ok=True)
+    environment = dict(os.environ, SIGNOFF_HEADER=str(corner.header), SIGNOFF_NETLIST=str(corner.netlist),
+                       SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner.name, SIGNOFF_VDD=repr(corner.vdd),
+                       SIGNOFF_TEMP=repr(corner.temp), LOOP_REFERENCE=repr(float(reference_hz)))
+    with open(folder / SETTLED_LOG, "w") as log:
+        process = subprocess.Popen([sys.executable, str(Path(__file__).resolve()), "settled"], cwd=folder,
+                                   env=environment, stdin=subprocess.PIPE, stdout=log, stderr=subprocess.STDOUT,
+                                   text=True, start_new_session=True)
+    return process, folder
+
+
+def hand_over(loops, figures):
+    """Write the phase response's figures that the settled loops need to each child's stdin."""
+    line = json.dumps({"lock_point_ui": float(figures["lock_point_ui"]), "beta": float(figures["beta"])})
+    for process, _ in loops.values():
+        # a child that has already stopped is reported when it is waited for
+        try:
+            process.stdin.write(line + "\n")
+            process.stdin.close()
+        except BrokenPipeError:
+            pass
+
+
+def finish_settled(process, folder, reference_hz):
+    """Wait for one settled loop and read its result, which must be at the frequency asked for."""
+    process.wait()
+    log = (folder / SETTLED_LOG).read_text(errors="replace").strip().splitlines()
+    if process.returncode != 0:
+        raise BenchError(f"settled loop at {reference_hz / 1e6:.0f} MHz failed: "
+                         f"{log[-1] if log else 'no output'}; see {folder / SETTLED_LOG}")
+    path = folder / SETTLED_RESULT
+    if not path.is_file():
+        raise BenchError(f"settled loop at {reference_hz / 1e6:.0f} MHz wrote no {SETTLED_RESULT}")
+    result = json.loads(path.read_text())
+    if result.get("reference_hz") != reference_hz:
+        raise BenchError(f"the settled loop in {folder} ran at {result.get('reference_hz')} Hz, "
+                         f"not {reference_hz:.0f} Hz")
+    return result
+
+
+def stop_settled(loops):
+    """Stop every settled loop still running, with the ngspice run it started."""
+    for process, _ in loops.values():
+        if process.stdin and not process.stdin.closed:
+            process.stdin.close()
+        if process.poll() is None:
+            os.killpg(process.pid, signal.SIGTERM)
+            process.wait()
+
+
+class HandOver:
+    """The phase response's figures, which the model bench writes to this process's stdin once measured."""
+
+    def __init__(self, stream):
+        self.stream = stream
+
+    def result(self):
+        line = self.stream.readline()
+        if not line:
+            raise BenchError("the model bench stopped before it handed over the phase response")
+        try:
+            figures = json.loads(line)
+            return {"lock_point_ui": float(figures["lock_point_ui"]), "beta": float(figures["beta"])}
+        except (ValueError, KeyError, TypeError):
+            raise BenchError(f"the phase response handed over is not understood: {line.strip()[:80]}") from None
+
+
+def settled_main(corner):
+    """Body of a child process: the settled loop at the reference of LOOP_REFERENCE, written to its folder."""
+    result = settled_loop(corner, HandOver(sys.stdin))
+    (corner.folder / SETTLED_RESULT).write_text(json.dumps(result))
+
 
 def settled_loop(corner, pending):
     """The loop bench's closed loop at the logic's settings, settled as that bench settles it, and delta
-    taken as that bench takes it. pending gives the phase response's figures once they are measured."""
-    folder = corner.folder / "loop"
-    folder.mkdir(exist_ok=True)
-    own = copy.copy(corner)
-    own.folder = folder
-
-    band, code, preset_frequency, _ = loop.choose_codes(own)
+    taken as that bench takes it, in corner's folder at the loop bench's reference. pending gives the phase
+    response's figures once they are measured."""
+    folder = corner.folder
+    band, code, preset_frequency, _ = loop.choose_codes(corner)
     strength = registers.reset_settings()["strength"]
-    model = loop.logic_model(own, code)
-    held = loop.bias_point(own, code)
-    balance = loop.sampler_balance(own)
+    model = loop.logic_model(corner, code)
+    held = loop.bias_point(corner, code)
+    balance = loop.sampler_balance(corner)
     response = pending.result()
 
     # warm-up from uic, then a free run from its snapshot to place the first reference edge
     far = 50e-9
     control = ["save v(xip.n0)", f"tran {loop.STEP} {loop.WARM_UP:.6e} 0 {loop.STEP} uic", "wrnodev warm.ic"]
-    if not echoed(run_ngspice(loop.loop_deck(own, band, code, strength, far, model, held, control, cold=True),
+    if not echoed(run_ngspice(loop.loop_deck(corner, band, code, strength, far, model, held, control, cold=True),
                               folder, "warm"), "point"):
         raise BenchError("warm-up run of the settled loop did not finish")
     start = loop.restart_levels((folder / "warm.ic").read_text(), held)
     free_run = max(loop.FREE_RUN, loop.FIRST_EDGE_AFTER + 3 / preset_frequency)
     control = ["save v(xip.n0)", f"tran {loop.STEP} {free_run:.6e} 0 {loop.STEP}", "wrdata loop.txt v(xip.n0)"]
-    if not echoed(run_ngspice(loop.loop_deck(own, band, code, strength, far, model, start, control), folder, "free"),
-                  "point"):
+    if not echoed(run_ngspice(loop.loop_deck(corner, band, code, strength, far, model, start, control), folder,
+                              "free"), "point"):
         raise BenchError("free run of the settled loop did not finish")
     time, (node,) = read_wrdata(folder / "loop.txt")
     edges = measure.crossings(time, node, corner.vdd / 2)
@@ -900,21 +987,49 @@ def settled_loop(corner, pending):
     anchor = edges[np.searchsorted(edges, loop.FIRST_EDGE_AFTER)]
     first_edge = loop.first_reference_edge(anchor, response["lock_point_ui"], period)
 
-    control = loop.settle_control(own, first_edge, loop.PROBES)
+    control = loop.settle_control(corner, first_edge, loop.PROBES)
     duty = loop.DUTY_ERROR
-    text = run_ngspice(loop.loop_deck(own, band, code, strength, first_edge, model, start, control, duty=duty),
+    before = loop.cpu_minutes()
+    text = run_ngspice(loop.loop_deck(corner, band, code, strength, first_edge, model, start, control, duty=duty),
                        folder, "loop")
+    spent = loop.cpu_minutes() - before
     if ["loop", "done"] not in echoed(text, "point"):
         raise BenchError("closed-loop run did not finish")
+    parked = echoed(text, "park")
+    if not parked:
+        raise BenchError("closed-loop run did not reach its park point")
     trace, settled_at, _ = loop.settle_of_run(text)
-    figures = loop.settled_figures(own, "loop", balance, settled_at)
+    figures = loop.settled_figures(corner, "loop", balance, settled_at)
     locked = loop.lock_verdict(settled_at, figures["counts"], figures["reads"], preset_frequency > loop.target())
     slope = loop.loop_slope(trace["lag"])
     gain = loop.loop_gain(slope, response["beta"])
     delta = loop_delta(gain, preset_frequency / loop.target() - 1, figures["margin"])
     return {"locked": bool(locked), "band": band, "code": code, "cycles": len(trace["lag"]),
             "delta_by_cycle_s": [float(value) for value in delta], "gain": gain, "slope": slope,
-            "movement_s": float(figures["movement"]), "sample_delay": loop.sample_delay(own), "duty_s": duty}
+            "movement_s": float(figures["movement"]), "sample_delay": loop.sample_delay(corner), "duty_s": duty,
+            "reference_hz": loop.REFERENCE, "deck": str(folder / "loop.sp"), "deck_cpu_min": spent,
+            "deck_cycles": deck_cycles(parked[-1][0], loop.REFERENCE)}
+
+
+def deck_cycles(park, reference_hz):
+    """Reference cycles that the closed-loop deck ran, from the time of its park point echoed by the run."""
+    try:
+        seconds = float(park)
+    except (TypeError, ValueError):
+        raise BenchError(f"park point {park!r} of the closed-loop run is not a time") from None
+    if not math.isfinite(seconds) or seconds <= 0 or not reference_hz > 0:
+        raise BenchError(f"park point {park!r} or reference {reference_hz} is not usable")
+    return seconds * reference_hz
+
+
+def cycle_cost(result):
+    """CPU-minutes of one reference cycle of a settled loop's closed-loop deck."""
+    minutes, cycles = result.get("deck_cpu_min"), result.get("deck_cycles")
+    if not isinstance(minutes, (int, float)) or not isinstance(cycles, (int, float)):
+        raise BenchError("the settled loop does not say what its deck cost")
+    if not (math.isfinite(minutes) and minutes > 0 and math.isfinite(cycles) and cycles >= 1):
+        raise BenchError(f"the settled loop's deck took {minutes} CPU-minutes over {cycles} cycles")
+    return minutes / cycles
 
 
 def loop_delta(gain, preset_error, margins):
@@ -990,7 +1105,8 @@ def response_table(response, strength):
                             "correction_ui": [round(point[1], 6) for point in points]}}
 
 
-def parameters(corner, result, revision):
+def parameters(corner, result, revision, settled):
+    """The model's parameters from the block runs, with delta from the settled loop given."""
     noise_result = result["noise"]
     timing = result["timing"]
     response = result["response"]
@@ -998,7 +1114,7 @@ def parameters(corner, result, revision):
     f0 = table[band, code]
     trims, rows, measured = full_table(table)
     logic = registers.reset_settings()
-    if timing["loop"]["sample_delay"] != logic["sample_delay"]:
+    if settled["sample_delay"] != logic["sample_delay"]:
         raise BenchError("the settled loop ran at another sample delay code than the logic's")
 
     white = noise_result["white_s2_per_s"]
@@ -1016,7 +1132,6 @@ def parameters(corner, result, revision):
     settle = max(math.log(511) / (2 * math.pi * result["sources"]["bypassed_pole_hz"]) * REFERENCE, 0.5)
     probed = " and ".join(str(one) for (one, trim) in sorted(table) if trim == MID_CODE and one not in measured)
     run = f"model bench at {corner.name}, {revision}, schematic"
-    settled = timing["loop"]
     source = [
         f"Parameters written by the model bench (benches/characterise.py) at {corner.name} from its own ngspice runs "
         f"on the schematic, {revision}.",
@@ -1034,10 +1149,11 @@ def parameters(corner, result, revision):
         f"timing: lock point from the injection bench's stable point; divider delay (ring node n0 to q0) from the "
         f"divider and sampler on the ring's taps with a 500 MHz reference through 50 ohm ({run}); delta is the mean "
         f"over {len(settled['delta_by_cycle_s'])} cycles of the loop bench's delta in the transistor loop settled "
-        f"by that bench's own functions at sample delay code {settled['sample_delay']}, band {settled['band']}, "
-        f"trim {settled['code']}, after {settled['cycles']} cycles ({run}); the sample delay step is the change of "
-        "delta for one code up, the sampler's clock delay from its lowest to its highest code run with its sign "
-        f"turned, because a later clock takes the decision later; the loop's reference ran {loop.DUTY_ERROR * 1e12:.0f} ps "
+        f"by that bench's own functions with a {settled['reference_hz'] / 1e6:.0f} MHz reference at sample delay "
+        f"code {settled['sample_delay']}, band {settled['band']}, trim {settled['code']}, after {settled['cycles']} "
+        f"cycles ({run}); the sample delay step is the change of delta for one code up, the sampler's clock delay "
+        "from its lowest to its highest code run with its sign turned, because a later clock takes the decision "
+        f"later; the loop's reference ran {settled['duty_s'] * 1e12:.0f} ps "
         "over half a period high, and delta is referred to zero duty error by adding that back; duty error zero.",
         f"bias: pole from the impedance of vtn in the noise deck with bypass low ({run}); the bypass settling is "
         "the time for a full-scale trim step through the pole of the same impedance with bypass high to settle "
@@ -1089,20 +1205,31 @@ def write_plot(params_path, path):
     rows.plot_phase_noise(package.Params.load(params_path), path)
 
 
+def params_file(reference_hz):
+    """The main parameter file carries the delta of the bench's own reference, and every other frequency's
+    goes to a file of its own beside it."""
+    return "model_params.json" if reference_hz == REFERENCE else f"model_params_{reference_hz / 1e6:.0f}mhz.json"
+
+
 def bench(corner):
     def report(text):
         print(text, file=sys.stderr)
 
+    # the commit is taken before the runs, which the parameter files name
+    commit = revision()
     try:
         result = characterise(corner, report)
     except measure.MeasureError as error:
         raise BenchError(str(error)) from None
-    data = parameters(corner, result, revision())
     package, rows = import_model()
-    path = corner.folder / "model_params.json"
-    params = package.Params.from_dict(data)
-    params.save(path)
-    report(f"parameters written to {path}")
+    written, paths = {}, {}
+    for reference_hz in LOOP_REFERENCES:
+        data = parameters(corner, result, commit, result["loops"][reference_hz])
+        written[reference_hz] = package.Params.from_dict(data)
+        paths[reference_hz] = corner.folder / params_file(reference_hz)
+        written[reference_hz].save(paths[reference_hz])
+        report(f"parameters with the delta of {reference_hz / 1e6:.0f} MHz written to {paths[reference_hz]}")
+    params, path = written[REFERENCE], paths[REFERENCE]
 
     # BLOCK FIGURES
     figure("f0_ghz", params.f0_hz / 1e9)
@@ -1118,9 +1245,11 @@ def bench(corner):
     figure("pulse_width_ps", params.pulse_width_s * 1e12)
     figure("lock_point_ps", params.lock_point_s * 1e12)
     figure("divider_delay_ps", params.divider_delay_s * 1e12)
-    figure("delta_zero_duty_ps", params.delta_s * 1e12)
+    for reference_hz in LOOP_REFERENCES:
+        mhz = f"{reference_hz / 1e6:.0f}"
+        figure(f"delta_zero_duty_{mhz}_ps", written[reference_hz].delta_s * 1e12)
+        figure(f"loop_settle_{mhz}_cycles", result["loops"][reference_hz]["cycles"])
     figure("delta_code", params.delta_code)
-    figure("loop_settle_cycles", result["timing"]["loop"]["cycles"])
     figure("sample_delay_step_ps", params.sample_delay_step_s * 1e12)
     figure("sample_delay_centre", centred_code(params))
     figure("bias_pole_mhz", params.pole_hz / 1e6)
@@ -1130,6 +1259,12 @@ def bench(corner):
     figure("bias_dbc", params.bias_dbc)
     figure("buffer_rms_fs", params.buffer_rms_s * 1e15)
     figure("sampler_rms_fs", params.sampler_rms_s * 1e15)
+    cost = {reference_hz: cycle_cost(one) for reference_hz, one in result["loops"].items()}
+    figure("cpu_cycle_min", cost[REFERENCE])
+    report(f"cpu_cycle_min is from the settled loop's closed-loop deck {result['loops'][REFERENCE]['deck']}")
+    for reference_hz, one in result["loops"].items():
+        report(f"closed-loop deck at {reference_hz / 1e6:.0f} MHz: {one['deck_cycles']:.1f} reference cycles, "
+               f"{one['deck_cpu_min']:.1f} CPU-minutes, {cost[reference_hz]:.3f} a cycle")
 
     # CROSS-CHECK OF THE BIAS PART
     # The model takes the bias as white FM at its 1 MHz level, so the measured density, flicker
@@ -1145,7 +1280,7 @@ def bench(corner):
 
     # MODEL ROWS AT THE LOGIC'S DELAY CODE
     code = registers.reset_settings()["sample_delay"]
-    if package.Controls().sample_delay != code or params.delta_code != code:
+    if package.Controls().sample_delay != code or any(one.delta_code != code for one in written.values()):
         raise BenchError(f"the model's reset delay code or delta's code is not the logic's {code}")
     print("rj_rms_ps is an estimate from the impulse sensitivity and .noise, through the model", file=sys.stderr)
     sampler = rows.sampler_part_s(params)
@@ -1157,7 +1292,6 @@ def bench(corner):
         figure("tracking_bw_mhz", rows.tracking_bw_mhz(params))
     except RuntimeError as error:
         report(f"tracking_bw_mhz not measured: {error}")
-    figure("freq_hold_pct", rows.freq_hold_pct(params, sample_delay=code))
     # the transistors' side of this comparison is the loop bench's
     step = rows.step_response(params)
     if step["slipped"]:
@@ -1177,7 +1311,82 @@ def bench(corner):
         else:
             report(f"{name} not measured: the model with the logic read {logic[name]}")
     report(f"monitor read-out delay {logic['monitor_readout_cycles']} reference cycles")
+
+    # FREQUENCY HOLD OVER THE REFERENCE RANGE
+    # the step cases run last, so that a logic bench without them still leaves every other figure printed
+    missed = hold_figures(rows, written, paths, code, corner.folder, report)
+
     figure("cpu_min", cpu_minutes())
+    if missed:
+        raise BenchError(f"freq_hold_pct not measured: {missed}")
+
+
+def step_cases(reference_hz):
+    """The logic bench's 1 % reference steps of either sign at one reference frequency."""
+    return [f"reference_step_{way}_1pct_{reference_hz / 1e6:.0f}mhz" for way in STEP_WAYS]
+
+
+def step_holds(results, cases):
+    """Worst free-running error in % over the cycles with lock high after each step case's relock, from the
+    logic bench's results. A case that is absent, wrote no figures or not this one, or whose lock never
+    returned (a null figure), fails, so that no case reads as a hold of zero."""
+    found = {}
+    verdicts = results.get("cases") if isinstance(results, dict) else None
+    if not isinstance(verdicts, dict):
+        raise BenchError("the logic bench's results hold no cases")
+    for case in cases:
+        if case not in verdicts:
+            raise BenchError(f"{case} is not in the logic bench's results")
+        figures = verdicts[case].get("figures") or {}
+        if "locked_error_after_relock_pct" not in figures:
+            raise BenchError(f"{case} wrote no locked_error_after_relock_pct ({verdicts[case].get('reason')})")
+        value = figures["locked_error_after_relock_pct"]
+        if value is None:
+            raise BenchError(f"{case}: lock never returned after the step")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise BenchError(f"{case}: locked_error_after_relock_pct {value!r} is not an error in %")
+        found[case] = float(value)
+    return found
+
+
+def hold_figures(rows, written, paths, code, folder, report):
+    """freq_hold over the reference range: at each frequency the settled loop's hold (the model from its
+    settled code, with that frequency's delta) and the logic's 1 % steps of either sign with their relock,
+    around the model with the same parameters. Prints the parts and the worst, and returns why the row could
+    not be measured, or None."""
+    import logic_loop
+
+    parts, missed = {}, []
+    for reference_hz, params in written.items():
+        mhz = f"{reference_hz / 1e6:.0f}"
+        settled = rows.freq_hold_pct(params, reference_hz=reference_hz, sample_delay=code)
+        figure(f"freq_hold_settled_{mhz}_pct", settled)
+        parts[reference_hz] = {f"settled loop at {mhz} MHz": settled}
+    for reference_hz, params_path in paths.items():
+        cases = step_cases(reference_hz)
+        try:
+            results = logic_loop.run(params_path, cases, "icarus", folder / f"logic_steps_{reference_hz / 1e6:.0f}mhz")
+            parts[reference_hz] |= step_holds(results, cases)
+        except (logic_loop.LoopError, BenchError) as error:
+            missed.append(str(error))
+            report(f"reference steps at {reference_hz / 1e6:.0f} MHz not measured: {error}")
+            continue
+        for case in cases:
+            verdict = results["cases"][case]
+            fall = verdict["figures"].get("lock_fall_cycles")
+            report(f"{case}: {'pass' if verdict['passed'] else 'FAIL ' + verdict['reason']}, worst error with lock "
+                   f"high after the relock {parts[reference_hz][case]:.4f} %, lock fell "
+                   + ("never" if fall is None else f"{fall} cycles after the ring left 0.1 %"))
+    if missed:
+        return "; ".join(missed)
+
+    for reference_hz, found in parts.items():
+        value, _ = rows.worst_hold(found)
+        figure(f"freq_hold_{reference_hz / 1e6:.0f}_pct", value)
+    value, name = rows.worst_hold({part: hold for found in parts.values() for part, hold in found.items()})
+    figure("freq_hold_pct", value)
+    report(f"freq_hold_pct is set by {name}")
+    return None
 
 
 def centred_code(params):
@@ -1212,7 +1421,9 @@ def cpu_minutes():
 
 
 if __name__ == "__main__":
-    if len(sys.argv) == 4 and sys.argv[1] == "plot":
+    if len(sys.argv) == 2 and sys.argv[1] == "settled":
+        main(settled_main)
+    elif len(sys.argv) == 4 and sys.argv[1] == "plot":
         write_plot(sys.argv[2], sys.argv[3])
     elif len(sys.argv) == 5 and sys.argv[1] == "publish":
         try:

@@ -237,6 +237,20 @@ def freq_hold_pct(params, reference_hz=500e6, sample_delay=Controls.sample_delay
     return worst * 100
 
 
+def worst_hold(parts):
+    """Largest of the hold figures, in % by name, and the name that set it. A figure that is None (lock never
+    returned) or not a finite error fails, and so does an empty set."""
+    if not parts:
+        raise ValueError("no hold figure to take the worst of")
+    for name, value in parts.items():
+        if value is None:
+            raise ValueError(f"{name}: no hold figure, lock never returned")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ValueError(f"{name}: hold figure {value!r} is not an error in %")
+    name = max(parts, key=lambda key: parts[key])
+    return float(parts[name]), name
+
+
 # STEP RESPONSE
 def step_response(params, reference_hz=500e6, step=0.005, cycles=10, preset_error=None):
     """Sampled phase error, ps, from the cycle before a reference step to cycles after it.

@@ -639,3 +639,162 @@ def test_publish_of_a_garbled_file_fails(tmp_path):
     with pytest.raises(ParamsError):
         characterise.publish(path, tmp_path / "typical.json", "make params")
     assert not (tmp_path / "typical.json").exists()
+
+
+# FREQUENCY HOLD OVER THE REFERENCE RANGE
+
+def test_step_cases_name_the_frequency_and_both_signs():
+    import characterise
+    assert characterise.step_cases(400e6) == ["reference_step_up_1pct_400mhz", "reference_step_down_1pct_400mhz"]
+    assert characterise.step_cases(500e6) == ["reference_step_up_1pct_500mhz", "reference_step_down_1pct_500mhz"]
+
+
+def test_params_file_of_each_reference():
+    import characterise
+    assert characterise.params_file(500e6) == "model_params.json"
+    assert characterise.params_file(400e6) == "model_params_400mhz.json"
+
+
+def step_results(figures, reasons=None):
+    reasons = reasons or {}
+    return {"cases": {case: {"passed": case not in reasons, "reason": reasons.get(case, ""), "figures": values}
+                      for case, values in figures.items()}}
+
+
+def test_step_holds_read_each_case():
+    import characterise
+    cases = characterise.step_cases(500e6)
+    results = step_results({cases[0]: {"locked_error_after_relock_pct": 0.043, "lock_fall_cycles": 515},
+                            cases[1]: {"locked_error_after_relock_pct": 0.081, "lock_fall_cycles": None}},
+                           {cases[1]: "a check failed"})
+    # a case that failed a check still gives its figure
+    assert characterise.step_holds(results, cases) == {cases[0]: 0.043, cases[1]: 0.081}
+
+
+@pytest.mark.parametrize("figures", [
+    {"reference_step_up_1pct_500mhz": {"locked_error_after_relock_pct": 0.04}},
+    {"reference_step_up_1pct_500mhz": {"locked_error_after_relock_pct": 0.04}, "reference_step_down_1pct_500mhz": {}},
+    {"reference_step_up_1pct_500mhz": {"locked_error_after_relock_pct": 0.04},
+     "reference_step_down_1pct_500mhz": {"locked_error_after_relock_pct": None, "lock_fall_cycles": 514}},
+    {"reference_step_up_1pct_500mhz": {"locked_error_after_relock_pct": 0.04},
+     "reference_step_down_1pct_500mhz": {"locked_error_after_relock_pct": "0.05"}},
+    {"reference_step_up_1pct_500mhz": {"locked_error_after_relock_pct": -0.04},
+     "reference_step_down_1pct_500mhz": {"locked_error_after_relock_pct": 0.05}},
+])
+def test_step_holds_of_a_missing_null_or_garbled_case_fail(figures):
+    import characterise
+    from benchlib import BenchError
+    with pytest.raises(BenchError):
+        characterise.step_holds(step_results(figures), characterise.step_cases(500e6))
+    with pytest.raises(BenchError):
+        characterise.step_holds({}, characterise.step_cases(500e6))
+
+
+class FakeRows:
+    """The model's hold at a settled code, set per reference, and the real choice of the worst."""
+
+    def __init__(self, settled):
+        from model import rows
+        self.settled = settled
+        self.worst_hold = rows.worst_hold
+
+    def freq_hold_pct(self, params, reference_hz, sample_delay):
+        return self.settled[reference_hz]
+
+
+def made_up_logic(tmp_path, monkeypatch, figures):
+    """logic_loop.run replaced by one that reads made-up figure files, one a case, as the logic bench writes
+    them, and notes the parameter file that each case ran with."""
+    import logic_loop
+    folder = tmp_path / "figures"
+    folder.mkdir()
+    for case, values in figures.items():
+        (folder / f"{case}.json").write_text(json.dumps(values))
+    ran = {}
+
+    def run(params_path, cases, simulator, where):
+        if any(case not in figures for case in cases):
+            raise logic_loop.LoopError(f"unknown cases: {', '.join(case for case in cases if case not in figures)}")
+        ran.update({case: (str(params_path), simulator) for case in cases})
+        return step_results({case: json.loads((folder / f"{case}.json").read_text()) for case in cases})
+
+    monkeypatch.setattr(logic_loop, "run", run)
+    return ran
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+@pytest.mark.parametrize("settled, errors, worst, name", [
+    # the worst from a step at 400 MHz
+    ({500e6: 0.058, 400e6: 0.049}, (0.031, 0.012, 0.094, 0.027), 0.094, "reference_step_up_1pct_400mhz"),
+    # the same values in the other order: the worst from the settled loop at 500 MHz
+    ({500e6: 0.094, 400e6: 0.049}, (0.031, 0.012, 0.058, 0.027), 0.094, "settled loop at 500 MHz"),
+    ({500e6: 0.031, 400e6: 0.049}, (0.058, 0.094, 0.012, 0.027), 0.094, "reference_step_down_1pct_500mhz"),
+])
+def test_hold_figures_take_the_worst_over_both_references(tmp_path, monkeypatch, capsys, settled, errors, worst, name):
+    import characterise
+    cases = characterise.step_cases(500e6) + characterise.step_cases(400e6)
+    ran = made_up_logic(tmp_path, monkeypatch, {case: {"locked_error_after_relock_pct": error, "lock_fall_cycles": 515}
+                                                for case, error in zip(cases, errors)})
+    paths = {500e6: tmp_path / "model_params.json", 400e6: tmp_path / "model_params_400mhz.json"}
+    notes = []
+    assert characterise.hold_figures(FakeRows(settled), {500e6: None, 400e6: None}, paths, 8, tmp_path,
+                                     notes.append) is None
+    shown = printed(capsys.readouterr().out)
+    assert shown["freq_hold_pct"] == pytest.approx(worst)
+    assert shown["freq_hold_500_pct"] == pytest.approx(max(settled[500e6], *errors[:2]))
+    assert shown["freq_hold_400_pct"] == pytest.approx(max(settled[400e6], *errors[2:]))
+    assert shown["freq_hold_settled_400_pct"] == pytest.approx(settled[400e6])
+    assert f"freq_hold_pct is set by {name}" in notes
+    # each frequency's steps run under Icarus with that frequency's parameters
+    assert ran == {case: (str(paths[500e6 if case.endswith("500mhz") else 400e6]), "icarus") for case in cases}
+
+
+@pytest.mark.parametrize("drop", ["reference_step_down_1pct_400mhz", None])
+def test_hold_figures_without_the_step_cases_print_no_hold(tmp_path, monkeypatch, capsys, drop):
+    import characterise
+    cases = characterise.step_cases(500e6) + characterise.step_cases(400e6)
+    figures = {case: {"locked_error_after_relock_pct": 0.03, "lock_fall_cycles": 515} for case in cases}
+    if drop:
+        figures.pop(drop)
+    else:
+        figures["reference_step_up_1pct_500mhz"]["locked_error_after_relock_pct"] = None
+    made_up_logic(tmp_path, monkeypatch, figures)
+    paths = {500e6: tmp_path / "model_params.json", 400e6: tmp_path / "model_params_400mhz.json"}
+    missed = characterise.hold_figures(FakeRows({500e6: 0.05, 400e6: 0.04}), {500e6: None, 400e6: None}, paths, 8,
+                                       tmp_path, lambda text: None)
+    assert missed and (drop or "reference_step_up_1pct_500mhz") in missed
+    shown = printed(capsys.readouterr().out)
+    assert not {"freq_hold_pct", "freq_hold_400_pct", "freq_hold_500_pct"} & set(shown)
+    assert shown["freq_hold_settled_500_pct"] == pytest.approx(0.05)
+
+
+# SETTLED LOOPS IN THEIR OWN PROCESSES
+
+def test_hand_over_reads_the_phase_response_figures():
+    import io
+    import characterise
+    from benchlib import BenchError
+    figures = characterise.HandOver(io.StringIO('{"lock_point_ui": 0.31, "beta": 0.5, "pmax_ui": 0.06}\n')).result()
+    assert figures == {"lock_point_ui": 0.31, "beta": 0.5}
+    for text in ("", '{"beta": 0.5}\n', "{0.31\n", '{"lock_point_ui": null, "beta": 0.5}\n'):
+        with pytest.raises(BenchError):
+            characterise.HandOver(io.StringIO(text)).result()
+
+
+def test_deck_cycles_and_their_cost():
+    import characterise
+    from benchlib import BenchError
+    # parked at 34.2 ns with a 500 MHz reference: 17.1 cycles; at 400 MHz 13.68
+    assert characterise.deck_cycles("3.42e-08", 500e6) == pytest.approx(17.1)
+    assert characterise.deck_cycles("3.42e-08", 400e6) == pytest.approx(13.68)
+    assert characterise.cycle_cost({"deck_cpu_min": 12.0, "deck_cycles": 20.0}) == pytest.approx(0.6)
+    for park in ("", "nan", "-1e-9", None):
+        with pytest.raises(BenchError):
+            characterise.deck_cycles(park, 500e6)
+    for result in ({"deck_cpu_min": 12.0}, {"deck_cpu_min": 0.0, "deck_cycles": 20.0},
+                   {"deck_cpu_min": 12.0, "deck_cycles": 0.5}, {"deck_cpu_min": None, "deck_cycles": 20.0}):
+        with pytest.raises(BenchError):
+            characterise.cycle_cost(result)

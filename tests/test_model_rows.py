@@ -143,6 +143,24 @@ def test_freq_hold_takes_the_worse_duty_sign(quiet):
     assert both == pytest.approx(4e-12 * 4e9 / params.gain() * 100, abs=0.01)
 
 
+def test_worst_hold_takes_the_largest_in_either_order():
+    parts = {"settled loop at 500 MHz": 0.058, "reference_step_down_1pct_400mhz": 0.091,
+             "reference_step_up_1pct_400mhz": 0.012}
+    assert rows.worst_hold(parts) == (0.091, "reference_step_down_1pct_400mhz")
+    assert rows.worst_hold(dict(reversed(list(parts.items())))) == (0.091, "reference_step_down_1pct_400mhz")
+    flipped = {"settled loop at 500 MHz": 0.091, "reference_step_down_1pct_400mhz": 0.058}
+    assert rows.worst_hold(flipped) == (0.091, "settled loop at 500 MHz")
+    assert rows.worst_hold(dict(reversed(list(flipped.items())))) == (0.091, "settled loop at 500 MHz")
+
+
+@pytest.mark.parametrize("parts", [{}, {"settled loop at 500 MHz": 0.05, "reference_step_up_1pct_500mhz": None},
+                                   {"reference_step_up_1pct_500mhz": math.nan}, {"reference_step_up_1pct_500mhz": -0.02},
+                                   {"reference_step_up_1pct_500mhz": "0.02"}, {"reference_step_up_1pct_500mhz": True}])
+def test_worst_hold_of_a_missing_or_garbled_figure_fails(parts):
+    with pytest.raises(ValueError):
+        rows.worst_hold(parts)
+
+
 def test_bandwidth_step_is_a_quarter_of_the_jitter_or_one_code():
     # 2 ps at 4 GHz, G 10 and an LSB of 0.0001 give 2 codes; 0.5 ps would give half a code
     assert rows.bandwidth_step_codes(2e-12, 4e9, 10.0, 1e-4) == pytest.approx(2.0)
