@@ -39,9 +39,11 @@ Every field is required, and `Params.load` fails on a missing, extra or garbled 
 
 - Tuning: every band that 8 times a 400 to 500 MHz reference uses, with a neighbour on each side, at trims 0, 128, 256, 384 and 511. Each trim is one transient from its own operating point at 2 ps a step (125 steps a period at 4 GHz), stopped after each band's segment, its band sources changed and resumed. The frequency is read over the last two periods of each segment. Bands outside the grid are estimates on the period's straight line over the band code.
 - Injection: P(e), beta, Pmax and the pulse width from the injection bench at the strength that the logic applies after reset (3), with no scaling to other strengths. The response holds eight points over the period and two at 0.04 UI either side of the stable point.
-- delta: the loop bench's own delta (the sampled lead G eps T0 less the sampler's margin), in the whole transistor loop settled by `benches/loop.py`'s functions at the logic's strength and delay code, averaged over its measured cycles. It runs beside the block runs in its own folder.
+- delta: the loop bench's own delta (the sampled lead G eps T0 less the sampler's margin), in the whole transistor loop settled by `benches/loop.py`'s functions at the logic's strength and delay code, averaged over its measured cycles. The loop is settled twice, with a 500 MHz and with a 400 MHz reference. `model_params.json` carries the 500 MHz delta, and `model_params_400mhz.json` beside it holds the same block parameters with the 400 MHz delta.
 - Delay step: the sampler alone, its clock delay from refb at codes 0, 8 and 15, from the lowest to the highest code, with its sign turned.
 - Noise: as the note on the model bench's method describes.
+
+Each settled loop is a child process of the bench with a folder of its own (`loop_500mhz/`, `loop_400mhz/`), because `benches/loop.py` takes its reference from LOOP_REFERENCE when it is imported. Both start with the bench and run beside the block runs, one ngspice process at a time each, and wait for the lock point and slope of the phase response, which the bench writes to their stdin. While the five trims of the tuning grid run side by side the bench therefore runs seven ngspice processes at once, and otherwise three. `cpu_cycle_min` is the CPU-minutes of one reference cycle of the 500 MHz loop's closed-loop deck in the same run, and the bench names that deck on stderr beside the 400 MHz deck's rate.
 
 The tt values in `tests/cases/model_params_tt.json`, from the model bench at tt on commit a9ac518 (the bench of `make model CORNER=tt`, schematic), copied into the file by `benches/characterise.py publish`:
 
@@ -69,7 +71,7 @@ The tt values in `tests/cases/model_params_tt.json`, from the model bench at tt 
 - `rj_rms_ps` integrates the time-error spectrum of every source from 10 kHz to 250 MHz at 8 fref. The ring's white and flicker FM and the starving bias pass the injection's high-pass, whose corner is beta fref / (2 pi). The injector's jitter passes its low-pass, and the buffers add a white floor. It is an estimate, and `rj_parts_ps` gives the parts by source for `plot_phase_noise`.
 - The sampler reaches the output only through the trim. `sampler_part_s` runs the tracked loop for 2^17 reference cycles with the sampler as its only noise and again with no noise, and takes the in-band power of the ring edge's wander against its lock point in the first, less that in the second. The noiseless loop's wander is the trim's dither between two codes, which is deterministic and belongs to dj, so a sampler whose noise is small against that dither adds nothing. The wander is taken at the reference edge, before the injection, which overstates the output's by up to beta/2.
 - `tracking_bw_mhz` steps the reference by a quarter of the sampled jitter's worth of frequency, but never by less than one trim code (below a code the loop follows only by the duty of its dither, and a 0.17-code step at tt reached about half its trim change in 14248 cycles), in lock with the behavioural accumulator (9 integer and 9 fraction bits, as the logic's tracking accumulator). It runs a stepped and an unstepped copy of each seed with the same noise, and the bandwidth is 1/(2 pi tau), with tau the time that their mean difference takes to reach 63 % of the needed trim change.
-- `freq_hold_pct` is the largest free-running error over 4 seeds of 4000 tracked cycles at either sign of a 1 ps duty error.
+- `freq_hold_pct` is the worst over 400 and 500 MHz, each frequency with its own delta, of two parts. The settled part is the largest free-running error over 4 seeds of 4000 tracked cycles from the settled code, at either sign of a 1 ps duty error. The relock part is the logic bench's `locked_error_after_relock_pct` for its +1 % and -1 % reference steps at that frequency (`reference_step_up_1pct_400mhz` and the like), the worst free-running error over the cycles with lock high after the step and the relock that follows, with the logic under Icarus around the model on that frequency's parameter file. A step case that is missing, or whose lock never returned, leaves the row unmeasured and fails the bench after its other figures. The bench prints `freq_hold_400_pct`, `freq_hold_500_pct` and the settled parts (`freq_hold_settled_400_pct`, `freq_hold_settled_500_pct`), and names the part that set the worst on stderr.
 - `step_response` takes a +0.5 % reference step from the tracked lock without noise and gives the change of the sampled error 10 cycles later, the figure that the loop bench compares with the transistors.
 
 The rows at tt, printed by the same run (model bench at tt, commit a9ac518, model on the parameters above). `doc/sweeps.md` gives ss and ff.
@@ -79,7 +81,7 @@ The rows at tt, printed by the same run (model bench at tt, commit a9ac518, mode
 | random jitter, an estimate | at most 4 ps (3 ps stretch) | 0.852 ps |
 | cold start, worst of 400 and 500 MHz, with the logic | at most 4 us | 2.16 us |
 | tracking bandwidth | at most 1 MHz | 0.090 MHz |
-| frequency hold | at most 0.1 % | 0.0578 % |
+| frequency hold, settled part at 500 MHz only | at most 0.1 % | 0.0578 % |
 | monitor latency | at most 1 window | 1 |
 | monitor false flags | 0 | 0 |
 | step response, change 10 cycles after the step | within 20 % of the transistors | -18.03 ps |
@@ -90,7 +92,7 @@ The random jitter splits into 0.70 ps of starving bias, 0.48 ps of ring white FM
 
 - The phase response is one table, at the logic's strength, so the dead zone and the pulse-width effects are only as good as its nineteen points. A register write of another strength stops the model.
 - The trim reaches the ring through one pole. Band changes act at once.
-- delta is taken from one settled loop at 500 MHz and at one preset, and the model holds it at every reference frequency.
+- delta is taken from one settled loop at 400 MHz and one at 500 MHz, each from one preset. The frequency hold takes each frequency's own delta, and every other row takes the 500 MHz delta, the cold start at 400 MHz included.
 - The cold start is a fixed delay and a random phase, not the bias's own start-up.
 - The monitor is the counter alone, with no synchroniser timing.
 - Reference noise is not modelled, so the reference is ideal in every row.
