@@ -86,6 +86,17 @@ The rows at tt, printed by the same run (model bench at tt, commit a9ac518, mode
 | monitor false flags | 0 | 0 |
 | step response, change 10 cycles after the step | within 20 % of the transistors | -18.03 ps |
 
+The model bench at tt on commit 9b074d0 (schematic parameters, model rows) printed the same block figures and rows as above, and the settled parts of the hold over the reference range below. It printed no `freq_hold_pct`, because the logic bench of that commit has no 1 % step cases at 400 and 500 MHz, so the bench failed on them after its other figures.
+
+| Figure | 500 MHz | 400 MHz |
+|---|---|---|
+| delta without duty error (schematic, settled loop) | -0.37 ps | -0.90 ps |
+| settled loop: band, trim, cycles, G | 8, 304, 17, 11.9 | 14, 314, 16, 12.1 |
+| settled part of the hold (model) | 0.0578 % | 0.0714 % |
+| closed-loop deck, CPU-minutes a reference cycle | 1.79 | 2.17 |
+
+That run took 160.5 CPU-minutes and 62 minutes of wall time, with other benches sharing the machine.
+
 The random jitter splits into 0.70 ps of starving bias, 0.48 ps of ring white FM, 0.05 ps of ring flicker, 0.07 ps through the sampler, 0.10 ps of injector and 0.01 ps of buffers, all estimates. The step response has no transistor side yet, because the loop bench does not take the reference step.
 
 ## Limits
