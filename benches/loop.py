@@ -25,7 +25,6 @@ CYCLES = 36  # cap on the reference cycles run before the settle rule holds; 41 
 MEASURE_CYCLES = 4
 SETTLE_LEFT = 0.1e-12  # movement still to come at which the phase counts as settled
 RATIO_MOVES = 4  # moves whose median size ratio gives r
-STEADY_SPREAD = 5e-15  # moves that agree this closely are a steady drift, not a pull-in
 SLOPE_MOVES = (0.1e-12, 2e-12)  # moves that read the small-signal slope, above the measure's few fs
 WARM_UP = 0.4e-9
 FREE_RUN = 1.0e-9
@@ -303,12 +302,11 @@ def settle_control(corner, first_edge, probes, cap=CYCLES, monitor=True, name="l
     # A measure keeps seven digits, 10 fs at 30 ns, which is as coarse as the last moves. The lag is
     # therefore measured as one interval, and echoed in whole femtoseconds and a fraction.
     sizes = [f"size{index}" for index in range(RATIO_MOVES)]
-    signed = [f"signed{index}" for index in range(RATIO_MOVES)]
     ratios = [f"ratio{index}" for index in range(1, RATIO_MOVES)]
     lines = [
         f"let mark = {first_edge - 0.25 * period:.6e}",
         "let cycle = 0", "let lag = 0", "let move = 0", "let moves = 0", "let left = 1", "let settled = -1",
-        "let window = 0", *[f"let {size} = 0" for size in sizes + signed],
+        "let window = 0", *[f"let {size} = 0" for size in sizes],
         f"stop when time > {first_edge + 0.3 * period:.6e}",
         "save " + " ".join(probes),
         f"tran {STEP} {first_edge + (cap + MEASURE_CYCLES + 3) * period:.6e} 0 {STEP}",
@@ -325,8 +323,6 @@ def settle_control(corner, first_edge, probes, cap=CYCLES, monitor=True, name="l
         "    end",
         *[f"    let {older} = {newer}" for older, newer in zip(sizes[:-1], sizes[1:])],
         f"    let {sizes[-1]} = abs(move)",
-        *[f"    let {older} = {newer}" for older, newer in zip(signed[:-1], signed[1:])],
-        f"    let {signed[-1]} = move",
         "    let moves = moves + 1",
         "  end",
         "  let lag = now",
@@ -352,15 +348,6 @@ def settle_control(corner, first_edge, probes, cap=CYCLES, monitor=True, name="l
         f"      let left = {sizes[-1]} * ratio / (1 - ratio)",
         "    else",
         "      let left = 1",
-        "    end",
-        "    let lowest = " + signed[0], "    let highest = " + signed[0]]
-    for move in signed[1:]:
-        lines += [f"    if {move} lt lowest", f"      let lowest = {move}", "    end",
-                  f"    if {move} gt highest", f"      let highest = {move}", "    end"]
-    # a steady drift, as measure.steady_drift
-    lines += [
-        f"    if highest - lowest lt {STEADY_SPREAD:.6e} and lowest gt {-SETTLE_LEFT:.6e} and highest lt {SETTLE_LEFT:.6e}",
-        "      let left = 0",
         "    end",
         "  end",
         "  let whole = floor(lag * 1e15)",
@@ -445,11 +432,27 @@ def settle_point(trace, reference_period, ring_period, limit=SETTLE_LEFT, count=
     left = np.inf
     for cycle in range(1, cycles.size):
         left = measure.remaining_movement(moves[:cycle], count)
-        if measure.steady_drift(moves[:cycle], count, STEADY_SPREAD, limit):
-            return cycle, 0.0
         if left < limit:
             return cycle, left
     return None, left
+
+
+def trace_lines(lags, ring_period, count=RATIO_MOVES):
+    """One line a cycle: the injection-instant phase, the move into it and the movement still to come, all as
+    settle_point reads them; a cycle with too few moves behind it shows no movement still to come."""
+    lags = np.asarray(lags, dtype=float)
+    if lags.ndim != 1 or not np.all(np.isfinite(lags)):
+        raise BenchError("settling trace holds a non-finite value")
+    moves = phase_moves(lags, ring_period)
+    lines = []
+    for cycle, lag in enumerate(lags):
+        if cycle == 0:
+            lines.append(f"{cycle:3d} {lag * 1e12:9.3f}")
+            continue
+        left = measure.remaining_movement(moves[:cycle], count)
+        shown = f"{left * 1e12:9.4f}" if math.isfinite(left) else "        -"
+        lines.append(f"{cycle:3d} {lag * 1e12:9.3f} {moves[cycle - 1] * 1e12:+9.4f} {shown}")
+    return lines
 
 
 def lock_verdict(settled_at, counts, reads=None, fast=None, cycles=MEASURE_CYCLES, ratio=8):
@@ -674,7 +677,9 @@ def bench(corner):
     figure("reference_mhz", REFERENCE / 1e6)
     print(f"preset: ring cycles per reference cycle {list(preset['counts'])}, samples {list(preset['reads'])}, "
           f"delta by cycle ps {[round(float(value) * 1e12, 2) for value in delta]}", file=sys.stderr)
-    print("injection-instant phase by cycle, ps: " + " ".join(f"{lag * 1e12:.3f}" for lag in trace["lag"]), file=sys.stderr)
+    print("settle trace: cycle, injection-instant phase, move and movement still to come, ps", file=sys.stderr)
+    for line in trace_lines(trace["lag"], 1 / target()):
+        print(line, file=sys.stderr)
 
     # TRACKING'S TWO CODES
     toggling(corner, band, code, preset_frequency, trim_slope, strength, preset, slope or response["beta"], gain,

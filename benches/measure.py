@@ -100,7 +100,6 @@ def locked(ring_edges, ref_edges, cycles=4, ratio=8, settle_s=1e-12):
     return bool(np.all(counts == ratio) and movement < settle_s), counts, movement
 
 
-
 def remaining_movement(moves, count=4):
     """Movement still to come of a geometric pull-in: the last move times r / (1 - r).
 
@@ -125,22 +124,3 @@ def remaining_movement(moves, count=4):
     if not ratio < 1:
         return math.inf
     return float(sizes[-1] * ratio / (1 - ratio))
-
-
-def steady_drift(moves, count=4, spread=5e-15, largest=0.1e-12):
-    """True when the last count moves agree in sign and size within spread, each under largest. The pull-in
-    has then ended, and what still moves is a steady drift (the trim's walk through the bias filter), which
-    r / (1 - r) would count as endless."""
-    try:
-        moves = np.asarray(moves, dtype=float)
-    except (TypeError, ValueError):
-        return False
-    if moves.ndim != 1 or count < 2 or moves.size < count or not np.all(np.isfinite(moves)):
-        return False
-    last = moves[-count:]
-    return bool(np.ptp(last) < spread and np.all(np.abs(last) < largest))
-
-
-def settled(moves, limit=0.1e-12, count=4):
-    """True once the movement still to come is under limit, or the pull-in has given way to a steady drift."""
-    return remaining_movement(moves, count) < limit or steady_drift(moves, count)

@@ -225,12 +225,27 @@ def test_preset_beyond_any_lock_range_stops_the_bench():
         loop.check_preset(loop.target() * 1.02, 31, 0)
 
 
-def test_settle_point_takes_a_steady_drift_as_settled():
+def test_settle_point_never_takes_a_steady_drift_as_settled():
     # a ring 1.5e-5 slow against 8 fref: the lag grows by 30 fs every 2 ns cycle, with no pull-in
     cycles = np.arange(10)
     trace = {"cycle": cycles, "reference": 1e-9 + 2e-9 * cycles, "lag": 50e-12 + 30e-15 * cycles}
     settled_at, left = loop.settle_point(trace, 2e-9, 250e-12)
-    assert settled_at == 4 and left == 0.0
+    assert settled_at is None and left == float("inf")
     # 0.2 ps a cycle is a ring walking away
     trace["lag"] = 50e-12 + 0.2e-12 * cycles
     assert loop.settle_point(trace, 2e-9, 250e-12)[0] is None
+
+
+
+def test_trace_lines_show_each_move_and_what_is_still_to_come():
+    lines = loop.trace_lines(pull_in(0.5, 7), 250e-12)
+    assert len(lines) == 7
+    assert lines[0].split() == ["0", "10.000"]
+    # moves 15, 7.5, 3.75 and 1.875 ps: the fourth move is the first with r read, and r = 0.5 leaves the last move
+    assert lines[1].split() == ["1", "25.000", "+15.0000", "-"]
+    assert lines[3].split()[3] == "-"
+    assert lines[4].split() == ["4", "38.125", "+1.8750", "1.8750"]
+    # a retreating pull-in shows its moves with their sign
+    assert loop.trace_lines([40e-12, 30e-12, 25e-12], 250e-12)[1].split()[2] == "-10.0000"
+    with pytest.raises(BenchError):
+        loop.trace_lines([40e-12, float("nan")], 250e-12)

@@ -84,41 +84,51 @@ def test_garbled_waveforms_fail():
 
 
 # SETTLE RULE
+def settled(moves, limit=0.1e-12):
+    return measure.remaining_movement(moves) < limit
+
+
 def test_pull_in_with_1_ps_to_come_is_not_settled():
     moves = np.array([0.87, 0.63, 0.45, 0.33]) * 1e-12
     assert measure.remaining_movement(moves) == pytest.approx(0.87e-12, rel=0.02)
-    assert not measure.settled(moves)
+    assert not settled(moves)
     # the slow corner's last moves, ratio about 0.9 and about 5 ps to come
     assert measure.remaining_movement([0.75e-12, 0.68e-12, 0.61e-12, 0.54e-12]) > 4e-12
-    assert not measure.settled([0.75e-12, 0.68e-12, 0.61e-12, 0.54e-12])
+    assert not settled([0.75e-12, 0.68e-12, 0.61e-12, 0.54e-12])
 
 
 def test_converged_pull_in_is_settled():
     moves = 6e-12 * 0.5 ** np.arange(10)
     assert measure.remaining_movement(moves) == pytest.approx(moves[-1], rel=1e-9)
-    assert measure.settled(moves)
-    assert not measure.settled(moves[:5])
+    assert settled(moves)
+    assert not settled(moves[:5])
     # the sign of the moves does not matter
-    assert measure.settled(-moves)
+    assert settled(-moves)
+
+
+def test_movement_to_come_at_a_known_ratio():
+    # r = 0.2: a quarter of the last move is still to come, and r = 0.8 leaves four times it
+    assert measure.remaining_movement(1e-12 * 0.2 ** np.arange(5)) == pytest.approx(0.25 * 1.6e-15, rel=1e-9)
+    assert measure.remaining_movement(1e-12 * 0.8 ** np.arange(5)) == pytest.approx(4 * 0.4096e-12, rel=1e-9)
 
 
 def test_growing_or_alternating_moves_are_never_settled():
     growing = 0.01e-12 * 1.2 ** np.arange(6)
     assert measure.remaining_movement(growing) == float("inf")
-    assert not measure.settled(growing)
+    assert not settled(growing)
     # a steady drift above the limit is a ring walking away, not a settled loop
-    assert not measure.settled(np.full(6, 0.2e-12))
+    assert not settled(np.full(6, 0.2e-12))
     alternating = 0.05e-12 * (-1.0) ** np.arange(6)
-    assert not measure.settled(alternating)
+    assert not settled(alternating)
     # a slowly shrinking alternation still has far to go
-    assert not measure.settled(0.3e-12 * (-0.9) ** np.arange(6))
+    assert not settled(0.3e-12 * (-0.9) ** np.arange(6))
 
 
 def test_median_ratio_takes_no_single_noisy_move():
     # ratios 0.5, 1.5 and 0.17: the median keeps r at 0.5, where the mean would give 0.72
     moves = np.array([0.4, 0.2, 0.3, 0.05]) * 1e-12
     assert measure.remaining_movement(moves) == pytest.approx(0.05e-12, rel=1e-9)
-    assert measure.settled(moves)
+    assert settled(moves)
 
 
 @pytest.mark.parametrize("moves", [[], [0.01e-12, 0.005e-12], [0.04e-12, np.nan, 0.01e-12, 0.005e-12],
@@ -126,30 +136,17 @@ def test_median_ratio_takes_no_single_noisy_move():
                                    "garbled", [[0.04e-12, 0.02e-12], [0.01e-12, 0.005e-12]]])
 def test_missing_or_non_finite_moves_are_not_settled(moves):
     assert measure.remaining_movement(moves) == float("inf")
-    assert not measure.settled(moves)
 
 
 def test_a_move_after_a_standstill_is_not_settled():
-    assert not measure.settled([0.04e-12, 0.0, 0.01e-12, 0.02e-12])
-    assert measure.settled([0.0, 0.0, 0.0, 0.0])
+    assert not settled([0.04e-12, 0.0, 0.01e-12, 0.02e-12])
+    assert settled([0.0, 0.0, 0.0, 0.0])
 
 
-def test_pull_in_that_gives_way_to_a_steady_drift_is_settled():
-    # the ss trace of the loop bench on acecaf6: the pull-in ends in a drift of about 30 fs a cycle
+def test_a_steady_drift_is_never_settled():
+    # the ss trace of the loop bench on acecaf6: the pull-in ends in a drift of about 30 fs a cycle, which is
+    # the accumulator's first step arriving through the starving filter, not a settled phase
     moves = np.array([69.07, 55.4, 64.85, 29.53, 30.52, 30.7, 30.57]) * 1e-15
     assert measure.remaining_movement(moves) == float("inf")
-    assert not measure.steady_drift(moves[:6])
-    assert not measure.settled(moves[:6])
-    assert measure.steady_drift(moves)
-    assert measure.settled(moves)
-    assert measure.settled(-moves)
-
-
-def test_steady_drift_needs_agreement_and_small_moves():
-    assert not measure.steady_drift([30e-15, -30e-15, 30e-15, -30e-15])
-    assert not measure.steady_drift([30e-15, 30e-15, 36e-15, 30e-15])
-    assert measure.steady_drift([30e-15, 30e-15, 34e-15, 30e-15])
-    assert not measure.steady_drift(np.full(4, 0.12e-12))
-    assert not measure.steady_drift([30e-15, 30e-15, 30e-15])
-    assert not measure.steady_drift([30e-15, np.nan, 30e-15, 30e-15])
-    assert not measure.steady_drift("garbled")
+    assert not settled(moves)
+    assert not settled(-moves)
