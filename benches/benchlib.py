@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -18,6 +19,24 @@ FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
 
 class BenchError(RuntimeError):
     pass
+
+
+# COST
+STEPS_PER_CYCLE = 1000  # time steps of one reference cycle at 125 steps a ring period
+
+
+def cpu_minutes():
+    """CPU-minutes of every child process that has finished so far."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
+
+
+def cycle_cost(cpu, units, per_cycle=STEPS_PER_CYCLE):
+    """CPU-minutes of per_cycle units of work (time steps, or solves with per_cycle 1) at the mean rate of
+    cpu minutes over units."""
+    if not (math.isfinite(cpu) and cpu >= 0 and math.isfinite(units) and units > 0 and per_cycle > 0):
+        raise BenchError(f"no cost a cycle from {cpu} CPU-minutes over {units} units")
+    return cpu / units * per_cycle
 
 
 class Corner:

@@ -2,14 +2,13 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from benchlib import BenchError, read_snapshot
+from benchlib import STEPS_PER_CYCLE, BenchError, cpu_minutes, cycle_cost, read_snapshot
 import settings
 
 # ring node of each output phase, ph0 to ph15
@@ -23,6 +22,8 @@ SWEEP_POINTS = 8
 DENSE_STEP_UI = 0.01              # dense points around the stable point
 DENSE_HALF_SPAN_UI = 0.05
 BETA_HALF_SPAN_UI = 0.02          # the dense points that set the slope at lock
+WIDE_GAP_UI = 0.03                # largest gap between points beyond the dense ones
+WIDE_HALF_SPAN_UI = 0.15          # reach of those points either side of the stable point
 GATE_LAG_LIMIT_UI = 0.3           # the locked ring edge must lie this close to the gate edge
 TRAIN_EDGES = 2                   # reference edges before the measured one
 TRAIN_START_PERIODS = 1.0         # from the rough start to the first edge of the train
@@ -210,6 +211,31 @@ def dense_offsets():
     return [step * DENSE_STEP_UI for step in range(-count, count + 1)]
 
 
+def wide_offsets(known, inner=DENSE_HALF_SPAN_UI, outer=WIDE_HALF_SPAN_UI, gap=WIDE_GAP_UI):
+    """Offsets from the stable point to measure beyond the dense points, so that with the known points
+    (the sweep's offsets) no gap from inner out to outer exceeds gap on either side. Each gap is split
+    evenly, and a new last point lies at outer unless a known point no more than gap past it ends the side."""
+    known = np.asarray(known, dtype=float).ravel()
+    if not (np.all(np.isfinite(known)) and 0 < gap and 0 < inner < outer):
+        raise MeasureError("known offsets or span not finite")
+    added = []
+    for sign in (-1, 1):
+        marks = [inner]
+        for offset in sorted(offset for offset in sign * known if offset > inner):
+            if marks[-1] >= outer or offset > outer + gap:
+                break
+            marks.append(offset)
+        reached = marks[-1] >= outer
+        if not reached:
+            marks.append(outer)
+        for low, high in zip(marks[:-1], marks[1:]):
+            pieces = math.ceil((high - low) / gap - 1e-9)
+            added += [sign * float(low + (high - low) * piece / pieces) for piece in range(1, pieces)]
+        if not reached:
+            added.append(sign * float(outer))
+    return sorted(added)
+
+
 def local_slope(points, centre, half_span=BETA_HALF_SPAN_UI):
     """Least-squares slope and zero crossing of the (phase, shift) points within half_span of centre."""
     if not math.isfinite(centre):
@@ -230,23 +256,41 @@ def local_slope(points, centre, half_span=BETA_HALF_SPAN_UI):
     return float(gradient), float(wrap_ui(centre - intercept / gradient))
 
 
-def figures(sweep_phases, sweep_shifts, dense_points, centre):
-    """Pmax, beta, lock range and correction cap from the measured phase response.
+def lock_ranges(positive, negative):
+    """Lock range of each sign and the smaller of the two, in % of 8 fref.
 
-    dense_points holds (phase, shift) around the stable point centre, and beta is
-    their fitted slope near it. Pmax is the smaller of the two sampled peaks, so
-    that the lock range holds both ways and errs low; the cap takes the refined
-    peaks, so it errs high.
+    A positive shift advances the ring, which holds a ring that runs slow of 8 fref (a
+    reference above the ring's own frequency); a negative shift retards it, which holds a
+    fast ring. Pmax is the smaller peak, so the lock range holds both ways.
     """
-    positive, negative = peaks(sweep_phases, sweep_shifts)
+    if not (math.isfinite(positive) and math.isfinite(negative)):
+        raise MeasureError("peak of the phase response not finite")
     if not (positive > 0 > negative):
         raise MeasureError("response does not change sign")
+    pmax = min(positive, -negative)
+    return {"pmax_ui": pmax, "lock_range_pct": 100.0 * pmax / 8.0,
+            "lock_range_advance_pct": 100.0 * positive / 8.0,
+            "lock_range_retard_pct": -100.0 * negative / 8.0}
+
+
+def figures(sweep_phases, sweep_shifts, dense_points, centre):
+    """Pmax, beta, lock ranges and correction cap from the measured phase response.
+
+    dense_points holds (phase, shift) around the stable point centre, and beta is
+    their fitted slope near it. Each peak is the largest shift of that sign over every
+    measured point, so the lock ranges err low; the cap takes the sweep's refined
+    peaks as well, so it errs high.
+    """
+    sweep_phases, sweep_shifts = sorted_samples(sweep_phases, sweep_shifts)
+    shifts = np.concatenate([sweep_shifts, [shift for _, shift in dense_points]])
+    if not np.all(np.isfinite(shifts)):
+        raise MeasureError("phase sample not finite")
+    result = lock_ranges(float(shifts.max()), float(shifts.min()))
     beta, stable = local_slope(dense_points, centre)
     refined_positive, refined_negative = peaks(sweep_phases, sweep_shifts, refine=True)
-    largest = max([refined_positive, -refined_negative] + [abs(shift) for _, shift in dense_points])
-    pmax = min(positive, -negative)
-    return {"pmax_ui": pmax, "beta": beta, "lock_range_pct": 100.0 * pmax / 8.0,
-            "pulse_cap_ui": largest, "lock_point_ui": stable}
+    largest = max([refined_positive, -refined_negative] + [abs(shift) for shift in shifts])
+    result.update({"beta": beta, "pulse_cap_ui": largest, "lock_point_ui": stable})
+    return result
 
 
 def gate_lag(gate_fall, node_rises, period):
@@ -533,6 +577,7 @@ def measure_window(instant, period):
 
 
 def run(header, netlist, folder, corner, vdd, report):
+    started = cpu_minutes()
     bench = Bench(header, netlist, folder, corner, vdd, report)
 
     # BAND NEAR 4 GHZ
@@ -595,6 +640,14 @@ def run(header, netlist, folder, corner, vdd, report):
         raise MeasureError("no dense point at the stable point")
     report("ring edge at the stable point %+.2f ps after the gate's falling edge" % (lag * 1e12))
 
+    # WIDER POINTS OUT TO 0.15 UI
+    # They carry on the dense points' names, because the model bench reads every point under one of the
+    # two names.
+    known = [float(wrap_ui(phase - zero)) for phase in phases]
+    for index, offset in enumerate(wide_offsets(known), len(dense)):
+        phase, shift, _, _ = measure("dense%d" % index, float((-(zero + offset)) % 1.0))
+        dense.append((phase, shift))
+
     result = figures(phases, shifts, dense, zero)
     result.update({"pulse_width_ps": width * 1e12, "pulse_width_t": width / period, "band": band,
                    "strength": bench.strength, "period_ps": period * 1e12, "gate_lag_ps": lag * 1e12,
@@ -603,6 +656,12 @@ def run(header, netlist, folder, corner, vdd, report):
            % (corner, band, bench.strength, period * 1e12, 1e-9 / period, result["lock_point_ui"]))
     report("steady pulse width %.2f ps, %.3f of the period" % (width * 1e12, width / period))
     report("ngspice runs %d, time points %d" % (bench.runs, bench.steps))
+    try:
+        result["cpu_cycle_min"] = cycle_cost(cpu_minutes() - started, bench.steps)
+    except BenchError as error:
+        raise MeasureError(str(error)) from None
+    report("cpu_cycle_min: CPU-minutes of %d time points of the injection deck (ring, injector, bias and "
+           "buffers), one reference cycle at 125 steps a ring period" % STEPS_PER_CYCLE)
     return result
 
 
@@ -649,12 +708,13 @@ def main():
     except MeasureError as error:
         report("injection bench failed: %s" % error)
         return 1
-    for name in ("pmax_ui", "beta", "lock_range_pct", "pulse_cap_ui", "lock_point_ui",
+    for name in ("pmax_ui", "beta", "lock_range_pct", "lock_range_advance_pct", "lock_range_retard_pct",
+                 "pulse_cap_ui", "lock_point_ui",
                  "pulse_width_ps", "pulse_width_t", "gate_lag_ps", "injector_power_uw", "band",
                  "strength"):
         print("%s = %.6g" % (name, result[name]))
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("cpu_min = %.3g" % ((used.ru_utime + used.ru_stime) / 60))
+    print("cpu_min = %.3g" % cpu_minutes())
+    print("cpu_cycle_min = %.3g" % result["cpu_cycle_min"])
     return 0
 
 

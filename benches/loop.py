@@ -2,13 +2,12 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 
 import numpy as np
 
-from benchlib import ROOT, BenchError, echoed, figure, main, read_snapshot, read_wrdata, run_ngspice
+from benchlib import ROOT, BenchError, cpu_minutes, cycle_cost, echoed, figure, main, read_snapshot, read_wrdata, run_ngspice
 import injection
 import measure
 import ring
@@ -567,9 +566,14 @@ def loop_gain(slope, beta):
     return 4 * (2 / chosen - 1)
 
 
-def cpu_minutes():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (used.ru_utime + used.ru_stime) / 60
+def slope_ratio(measured, in_loop):
+    """The phase-response bench's slope over the slope that the loop's own settling read, or None where the
+    trace gave none."""
+    if in_loop is None:
+        return None
+    if not (math.isfinite(measured) and math.isfinite(in_loop) and measured > 0 and in_loop > 0):
+        raise BenchError(f"no slope ratio from {measured} and {in_loop}")
+    return measured / in_loop
 
 
 def bench(corner):
@@ -623,7 +627,11 @@ def bench(corner):
     parked = echoed(text, "park")
     if not parked:
         raise BenchError("closed-loop run did not reach its park point")
-    figure("cpu_cycle_min", (looped - prepared) / (float(parked[-1][0]) * REFERENCE))
+    cycles = float(parked[-1][0]) * REFERENCE
+    figure("cpu_cycle_min", cycle_cost(looped - prepared, cycles, 1))
+    print(f"cpu_cycle_min: CPU-minutes of one reference cycle of the whole loop deck, over the closed-loop run's "
+          f"{cycles:.1f} cycles; the injection bench's own deck took {response['cpu_cycle_min']:.3g} a cycle",
+          file=sys.stderr)
     print(f"CPU-minutes: search {searched:.1f}, phase response {responded - searched:.1f}, balance and "
           f"warm-up {prepared - responded:.1f}, closed loop {looped - prepared:.1f}", file=sys.stderr)
     window_state = echoed(text, "point window")
@@ -649,10 +657,15 @@ def bench(corner):
     figure("loop_gain", gain)
     figure("pmax_ui", response["pmax_ui"])
     figure("lock_range_pct", response["lock_range_pct"])
+    figure("lock_range_advance_pct", response["lock_range_advance_pct"])
+    figure("lock_range_retard_pct", response["lock_range_retard_pct"])
     figure("beta", response["beta"])
     figure("pulse_width_t", response["pulse_width_t"])
     if slope is not None:
         figure("beta_loop", slope)
+        figure("beta_ratio", slope_ratio(response["beta"], slope))
+    else:
+        print("the settling trace gave no slope, so no beta_loop or beta_ratio", file=sys.stderr)
     figure("preset_error_pct", (preset_frequency / target() - 1) * 100)
     figure("initial_error_ui", initial)
     figure("phase_movement_ps", preset["movement"] * 1e12)

@@ -188,8 +188,9 @@ def test_cap_errs_high_and_pmax_low_between_samples():
 
 
 def test_figures_need_both_signs():
+    # every point counts towards the peaks, so the dense points too lie above zero
     phases = np.arange(8) / 8
-    dense = line_points(0.4, 0.0, injection.dense_offsets())
+    dense = [(phase, shift + 0.03) for phase, shift in line_points(0.4, 0.0, injection.dense_offsets())]
     with pytest.raises(MeasureError):
         injection.figures(phases, np.full(8, 0.01), dense, 0.0)
 
@@ -235,6 +236,90 @@ def test_local_slope_across_the_wrap():
 def test_local_slope_rejects_bad_points(dense):
     with pytest.raises(MeasureError):
         injection.local_slope(dense, 0.1)
+
+
+def covered(known, added, inner=0.05, outer=0.15):
+    """Largest gap from inner outwards on either side, and the smallest reach of the two sides."""
+    gaps, reaches = [], []
+    for sign in (-1, 1):
+        side = sorted(offset for offset in sign * np.concatenate([known, added]) if offset > inner)
+        marks = [inner] + [offset for offset in side if offset <= outer + 0.03]
+        gaps.append(max(np.diff(marks)))
+        reaches.append(marks[-1])
+    return max(gaps), min(reaches)
+
+
+def test_wide_offsets_alone_reach_0p15_ui_in_even_steps():
+    added = injection.wide_offsets([])
+    assert added == pytest.approx([-0.15, -0.125, -0.1, -0.075, 0.075, 0.1, 0.125, 0.15])
+    assert covered(np.array([]), added) == pytest.approx((0.025, 0.15))
+
+
+def test_wide_offsets_take_a_sweep_point_in_the_gap():
+    # a sweep point at +0.09 leaves two gaps on that side, 0.04 (one point) and 0.06 (two, ending at 0.15)
+    added = injection.wide_offsets([0.09, -0.41])
+    assert [offset for offset in added if offset > 0] == pytest.approx([0.07, 0.12, 0.15])
+    assert len([offset for offset in added if offset < 0]) == 4
+    gap, reach = covered(np.array([0.09, -0.41]), added)
+    assert gap <= 0.03 + 1e-12 and reach >= 0.15 - 1e-12
+
+
+def test_wide_offsets_end_at_a_sweep_point_just_past_0p15_ui():
+    added = injection.wide_offsets([-0.17])
+    assert [offset for offset in added if offset < 0] == pytest.approx([-0.14, -0.11, -0.08])
+    # farther than one gap past 0.15 the sweep point is no use
+    assert [offset for offset in injection.wide_offsets([-0.19]) if offset < 0] == pytest.approx(
+        [-0.15, -0.125, -0.1, -0.075])
+
+
+@pytest.mark.parametrize("start", np.linspace(0.0, 0.125, 11))
+def test_wide_offsets_cover_either_side_wherever_the_sweep_falls(start):
+    known = injection.wrap_ui(start + np.arange(8) / 8)
+    added = injection.wide_offsets(known)
+    gap, reach = covered(known, added)
+    assert gap <= 0.03 + 1e-12 and reach >= 0.15 - 1e-12
+    # never more points than without the sweep, and the same in either order
+    assert len(added) <= 8
+    assert injection.wide_offsets(known[::-1]) == pytest.approx(added)
+
+
+@pytest.mark.parametrize("known", [[0.1, float("nan")], [float("inf")]])
+def test_wide_offsets_reject_a_garbled_sweep(known):
+    with pytest.raises(MeasureError):
+        injection.wide_offsets(known)
+
+
+# LOCK RANGES
+
+@pytest.mark.parametrize("positive,negative,advance,retard",
+                         [(0.07, -0.05, 0.875, 0.625), (0.05, -0.07, 0.625, 0.875)])
+def test_lock_ranges_of_each_sign_and_the_smaller(positive, negative, advance, retard):
+    ranges = injection.lock_ranges(positive, negative)
+    assert ranges["pmax_ui"] == pytest.approx(0.05)
+    assert ranges["lock_range_pct"] == pytest.approx(0.625)
+    assert ranges["lock_range_advance_pct"] == pytest.approx(advance)
+    assert ranges["lock_range_retard_pct"] == pytest.approx(retard)
+
+
+@pytest.mark.parametrize("positive,negative", [(0.07, 0.01), (-0.01, -0.07), (float("nan"), -0.05), (0.0, -0.05)])
+def test_lock_ranges_need_both_signs(positive, negative):
+    with pytest.raises(MeasureError):
+        injection.lock_ranges(positive, negative)
+
+
+def test_peaks_take_every_measured_point():
+    # the sweep samples 0.06 at its peaks, and a wider point near the lock point reads 0.064 of advance
+    phases = np.arange(8) / 8
+    shifts = 0.06 * np.array([0.0, 0.6, 1.0, 0.6, 0.0, -0.6, -1.0, -0.6])
+    dense = line_points(0.4, 0.0, injection.dense_offsets()) + [(0.15, 0.064), (-0.15, -0.055)]
+    result = injection.figures(phases, shifts, dense, 0.0)
+    assert result["lock_range_advance_pct"] == pytest.approx(0.8)
+    assert result["lock_range_retard_pct"] == pytest.approx(0.75)
+    assert result["pmax_ui"] == pytest.approx(0.06)
+    assert result["beta"] == pytest.approx(0.4)
+    flipped = injection.figures(phases, shifts, dense[:-2] + [(0.15, 0.055), (-0.15, -0.064)], 0.0)
+    assert flipped["lock_range_advance_pct"] == pytest.approx(0.75)
+    assert flipped["lock_range_retard_pct"] == pytest.approx(0.8)
 
 
 # GATE LAG

@@ -249,3 +249,12 @@ def test_trace_lines_show_each_move_and_what_is_still_to_come():
     assert loop.trace_lines([40e-12, 30e-12, 25e-12], 250e-12)[1].split()[2] == "-10.0000"
     with pytest.raises(BenchError):
         loop.trace_lines([40e-12, float("nan")], 250e-12)
+
+
+def test_slope_ratio_is_bench_over_loop_in_either_order():
+    assert loop.slope_ratio(0.543, 0.504) == pytest.approx(1.0774, abs=1e-4)
+    assert loop.slope_ratio(0.504, 0.543) == pytest.approx(0.9282, abs=1e-4)
+    assert loop.slope_ratio(0.5, None) is None
+    for measured, in_loop in ((0.5, 0.0), (float("nan"), 0.4), (0.5, -0.4), (0.5, float("inf"))):
+        with pytest.raises(BenchError):
+            loop.slope_ratio(measured, in_loop)

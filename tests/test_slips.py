@@ -124,3 +124,18 @@ def test_true_gmin_stepping_completion_passes_its_warning():
             "Note: True gmin stepping completed\nDoing analysis\n")
     assert benchlib.FATAL.search(benchlib.settled_warnings(text)) is None
     assert benchlib.FATAL.search(benchlib.settled_warnings(text.replace("completed", "failed"))) is not None
+
+
+# COST A CYCLE
+def test_cycle_cost_scales_the_mean_rate_to_one_cycle():
+    # 20 CPU-minutes over 40 000 time steps: 0.5 a reference cycle of 1000 steps
+    assert benchlib.cycle_cost(20.0, 40000) == pytest.approx(0.5)
+    assert benchlib.cycle_cost(40000, 20.0) == pytest.approx(2e6)
+    # per solve: 4 CPU-minutes over 4617 solves
+    assert benchlib.cycle_cost(4.0, 4617, 1) == pytest.approx(4.0 / 4617)
+
+
+@pytest.mark.parametrize("cpu,units", [(1.0, 0), (1.0, -5), (float("nan"), 10), (-1.0, 10), (1.0, float("inf"))])
+def test_cycle_cost_without_work_or_with_a_bad_time_fails(cpu, units):
+    with pytest.raises(benchlib.BenchError):
+        benchlib.cycle_cost(cpu, units)
