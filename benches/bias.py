@@ -1,17 +1,19 @@
 """Bias bench: DC transfer of the trim DAC over every code, nominal and under threshold mismatch."""
 import re
-import resource
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benchlib import ROOT, BenchError, figure, main, read_snapshot, read_wrdata, run_ngspice
+from benchlib import ROOT, BenchError, cpu_minutes, cycle_cost, figure, main, read_snapshot, read_wrdata, run_ngspice
 import lockstate
 
 CODES = 512
 BITS = 9
 SEEDS = range(1, 9)
-WORKERS = 9  # every run side by side, one thread each
+# One ngspice process at a time, because signoff's run starts 8 bench runs at once (the Makefile's -j 8) and
+# the whole run must keep to 8 processes on the 8 cores.
+WORKERS = 1
 # Plain Newton from zero fails on this circuit, so a code that has no first guess goes straight to gmin stepping.
 SCRATCH = "noopiter"
 # At the default tolerance Newton from the guess stopped up to 3 uV away from the gmin-stepping answer.
@@ -242,7 +244,11 @@ def one_run(corner, cells, load_text, seed):
     else:
         subckt, text = lockstate.with_mismatch(cells, "bias", seed)
 
+    solves = 0
+
     def run_deck(code, table, snapshot, guess, options):
+        nonlocal solves
+        solves += 1
         return deck(corner, subckt, text, load_text, code, table, snapshot, guess, options)
 
     rows, used = [], {}
@@ -260,7 +266,7 @@ def one_run(corner, cells, load_text, seed):
     table = corner.folder / f"{name}_codes.txt"
     np.savetxt(table, rows, header="code vtn vtp")
     codes, vtn, vtp = np.array(rows).T
-    return read_transfer(codes, vtn, vtp, name), used
+    return read_transfer(codes, vtn, vtp, name), used, solves
 
 
 def bench(corner):
@@ -274,10 +280,11 @@ def bench(corner):
     runs = [None, *SEEDS]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         pending = [pool.submit(one_run, corner, cells, load_text, seed) for seed in runs]
-    done, routes_used, failures = {}, {}, []
+    done, routes_used, solves, failures = {}, {}, 0, []
     for seed, job in zip(runs, pending):
         try:
-            done[seed], routes_used[seed] = job.result()
+            done[seed], routes_used[seed], count = job.result()
+            solves += count
         except BenchError as error:
             failures.append(str(error))
 
@@ -293,8 +300,11 @@ def bench(corner):
     results = dac_figures(done[None], {seed: done[seed] for seed in SEEDS})
     for name, value in results.items():
         figure(name, value)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_min", (used.ru_utime + used.ru_stime) / 60)
+    cpu = cpu_minutes()
+    figure("cpu_min", cpu)
+    figure("cpu_cycle_min", cycle_cost(cpu, solves, 1))
+    print(f"cpu_cycle_min: CPU-minutes of one DC code solve, over the {solves} solves of this run (failed first "
+          "routes included)", file=sys.stderr)
 
 
 if __name__ == "__main__":

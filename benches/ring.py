@@ -1,10 +1,11 @@
 """Ring bench: free-running frequency over every band at both trim ends, band-change creep and start-up."""
 import re
 import resource
+import sys
 
 import numpy as np
 
-from benchlib import BenchError, echoed, figure, main, read_wrdata, run_ngspice
+from benchlib import STEPS_PER_CYCLE, BenchError, cpu_minutes, cycle_cost, echoed, figure, main, read_wrdata, run_ngspice
 import measure
 
 BANDS = 32
@@ -208,6 +209,13 @@ class Runs:
             raise BenchError(f"run {name} did not finish")
         return log
 
+    def cycle_cost(self):
+        """CPU-minutes of one reference cycle (STEPS_PER_CYCLE time steps) over every run so far."""
+        if not self.rows:
+            raise BenchError("no run to take the cost from")
+        return cycle_cost(sum(cpu for *_, cpu in self.rows) / 60,
+                          sum(stop / step for _, step, stop, _ in self.rows))
+
     def write(self):
         (self.corner.folder / "runs.csv").write_text("run,step_ps,stop_ns,steps,cpu_s\n" + "".join(
             f"{name},{step * 1e12:.4f},{stop * 1e9:.4f},{stop / step:.0f},{cpu:.1f}\n"
@@ -397,8 +405,11 @@ def bench(corner):
     figure("start_latched", 1.0 if startup(runs, "latched", step, span) else 0.0)
     figure("start_symmetric", 1.0 if startup(runs, "symmetric", step, span) else 0.0)
     runs.write()
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_min", (used.ru_utime + used.ru_stime) / 60)
+    figure("cpu_min", cpu_minutes())
+    figure("cpu_cycle_min", runs.cycle_cost())
+    print(f"cpu_cycle_min: CPU-minutes of one reference period of the ring bench's deck, {STEPS_PER_CYCLE} time "
+          f"steps (8 ring periods at {STEPS_PER_PERIOD} steps), at the mean rate of its {len(runs.rows)} runs",
+          file=sys.stderr)
 
 
 if __name__ == "__main__":

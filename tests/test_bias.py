@@ -269,3 +269,29 @@ def test_a_code_that_no_route_solves_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bias, "run_ngspice", fake_ngspice([bias.GUESSED, bias.SCRATCH]))
     with pytest.raises(BenchError, match="code 3"):
         bias.solve_code(Folder(tmp_path), "seed1", point_deck, 3, {"vtn": 0.4})
+
+
+# SOLVES COUNTED FOR THE COST
+def counting_ngspice(fails):
+    """ngspice stand-in that writes the code's own row, a gate drive of 1 mV a code, and fails the routes
+    whose options are in fails."""
+    def run(text, folder, name):
+        if any(f".options {options}" in text for options in fails):
+            raise BenchError("no convergence")
+        code = int(text.split("code ")[1])
+        (folder / f"{name}_point.txt").write_text(f" 0 {code} 0 {0.3 + 0.001 * code} 0 0.3\n")
+        (folder / f"{name}_nodes.txt").write_text(f".ic v(vtn) = {0.3 + 0.001 * code}\n.ic v(vtp) = 0.3\n")
+        return "point run done\n"
+    return run
+
+
+@pytest.mark.parametrize("fails,solves", [([], CODES), ([bias.GUESSED], 2 * CODES - 1 - BITS)])
+def test_every_route_tried_counts_as_a_solve(tmp_path, monkeypatch, fails, solves):
+    # code 0 and the first flip of each of the 9 bits have no guess and go to scratch alone
+    monkeypatch.setattr(bias, "run_ngspice", counting_ngspice(fails))
+    monkeypatch.setattr(bias, "deck", lambda corner, subckt, text, load, code, table, snapshot, guess, options:
+                        f".options {options}\ncode {code}")
+    values, used, count = bias.one_run(Folder(tmp_path), {}, "", None)
+    assert count == solves
+    assert values == pytest.approx(0.001 * np.arange(CODES))
+    assert sum(used.values()) == CODES

@@ -197,3 +197,25 @@ def test_snapshot_for_another_code_leaves_the_bias_out():
 def test_snapshot_without_ring_nodes_fails(text):
     with pytest.raises(benchlib.BenchError):
         ring.snapshot_ic(text)
+
+
+# COST A CYCLE
+def runs_with(rows):
+    runs = ring.Runs(None)
+    runs.rows = rows
+    return runs
+
+
+def test_cycle_cost_weighs_each_run_by_its_steps():
+    # 60 s over 2 ns at 2 ps (1000 steps) and 180 s over 4 ns at 1 ps (4000 steps): 0.8 CPU-minutes a cycle
+    rows = [("pilot", 2e-12, 2e-9, 60.0), ("chain", 1e-12, 4e-9, 180.0)]
+    assert runs_with(rows).cycle_cost() == pytest.approx(0.8)
+    assert runs_with(rows[::-1]).cycle_cost() == pytest.approx(0.8)
+    # the same CPU over twice the steps costs half as much a cycle
+    assert runs_with([("chain", 1e-12, 8e-9, 240.0)]).cycle_cost() == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("rows", [[], [("chain", 1e-12, 0.0, 60.0)], [("chain", 1e-12, 4e-9, float("nan"))]])
+def test_cycle_cost_without_a_run_or_with_a_garbled_one_fails(rows):
+    with pytest.raises(benchlib.BenchError):
+        runs_with(rows).cycle_cost()
