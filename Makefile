@@ -22,19 +22,31 @@ unit: build
 	$(PYTHON) -m pytest -q tests
 	bash tests/rtl/run.sh $(BUILD)/rtl_tests
 
-# signoff's own exit code carries the verdict: 0 for PASS and OPEN, 1 for FAIL, 2 for ERROR
+# signoff's own exit code carries the verdict: 0 for PASS and OPEN, 1 for FAIL, 2 for ERROR.
+# 8 bench runs at once, because every bench runs one ngspice process at a time and the whole run must keep
+# to 8 processes on the 8 cores (more than that once made the same benches 2.2 times slower).
+SIGNOFF_JOBS := 8
 signoff: build
-	signoff run $(CONFIG); status=$$?; \
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG); status=$$?; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
 test: unit signoff
 
 # the main job: the closed loop on transistors at one corner, with its figures (REFERENCE=400e6 for the
 # lowest reference)
+# signoff sim also fails on the rows that the loop bench does not print yet, so its exit status is not the
+# verdict. The loop counts as locked only when the bench ran through to its last figure (cpu_min) and
+# signoff read locked 1 at the corner.
+LOOP_RUN := $(BUILD)/signoff/sumilo.sim.loop/spec
 loop: build
-	LOOP_REFERENCE=$(REFERENCE) signoff sim $(CONFIG) loop --corner $(CORNER)
+	rm -f $(LOOP_RUN)/values.csv $(LOOP_RUN)/loop/$(CORNER)/command.log
+	LOOP_REFERENCE=$(REFERENCE) signoff sim $(CONFIG) loop --corner $(CORNER) || \
+	  echo "signoff sim exited with $$?; the lock is judged from the bench's own run below"
+	@grep -q '^cpu_min = ' $(LOOP_RUN)/loop/$(CORNER)/command.log 2>/dev/null || \
+	  { echo "the loop bench did not run to its figures at $(CORNER)"; exit 1; }
 	@awk -F, '$$1 == "lock" && $$2 == "$(CORNER)" && $$3 + 0 >= 1 { locked = 1 } END { exit !locked }' \
-	  build/signoff/sumilo.sim.loop/spec/values.csv || { echo "loop not locked at $(CORNER)"; exit 1; }
+	  $(LOOP_RUN)/values.csv 2>/dev/null || { echo "loop not locked at $(CORNER)"; exit 1; }
+	@echo "loop locked at $(CORNER)"
 
 # the loop at one corner, then restarts at tracking's two trim codes for the deterministic jitter; its
 # own entry in signoff/sweeps.toml, because the restarts run one after another past the loop's 90 minutes

@@ -1,3 +1,7 @@
+import os
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -5,6 +9,8 @@ from benchlib import BenchError
 import loop
 import settings
 import measure
+
+ROOT = loop.ROOT
 
 
 def test_worse_duty_takes_the_margin_farther_from_the_preset_error():
@@ -258,3 +264,50 @@ def test_slope_ratio_is_bench_over_loop_in_either_order():
     for measured, in_loop in ((0.5, 0.0), (float("nan"), 0.4), (0.5, -0.4), (0.5, float("inf"))):
         with pytest.raises(BenchError):
             loop.slope_ratio(measured, in_loop)
+
+
+# EXIT STATUS OF THE MAIN JOB
+LOCKED_LOG = "locked = 1\npower_mw = 1.82\ncpu_min = 20.1\n"
+LOCKED_VALUES = "row,where,value,unit,netlist\nlock_tt,tt,1,,schematic\nlock,tt,1,,schematic\n"
+
+
+def make_loop(tmp_path, log, values, status):
+    """make loop with signoff sim stood in by a script that leaves the bench's log and signoff's values file
+    as given (None for a missing file) and exits with status."""
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    run = tmp_path / "build/signoff/sumilo.sim.loop/spec"
+    lines = ["#!/bin/sh", f"mkdir -p {run}/loop/tt"]
+    if log is not None:
+        lines.append(f"printf '%s' '{log}' > {run}/loop/tt/command.log")
+    if values is not None:
+        lines.append(f"printf '%s' '{values}' > {run}/values.csv")
+    lines.append(f"exit {status}")
+    fake = tools / "signoff"
+    fake.write_text("\n".join(lines) + "\n")
+    fake.chmod(0o755)
+    (tmp_path / "Makefile").write_text((ROOT / "Makefile").read_text())
+    make = shutil.which("make")
+    assert make is not None, "make is not installed"
+    # the build step is not this test's concern, so make takes it as done
+    environ = dict(os.environ, PATH=f"{tools}{os.pathsep}{os.environ['PATH']}")
+    return subprocess.run([make, "-o", "build", "loop", "CORNER=tt"], cwd=tmp_path, env=environ,
+                          capture_output=True, text=True).returncode
+
+
+@pytest.mark.parametrize("status", [0, 1, 2])
+def test_make_loop_passes_a_locked_loop_whatever_signoff_sim_exits_with(tmp_path, status):
+    assert make_loop(tmp_path, LOCKED_LOG, LOCKED_VALUES, status) == 0
+
+
+@pytest.mark.parametrize("log,values", [
+    (LOCKED_LOG, LOCKED_VALUES.replace("lock,tt,1", "lock,tt,0")),
+    (LOCKED_LOG.replace("locked = 1", "locked = 0"), LOCKED_VALUES.replace(",1,", ",0,")),
+    (LOCKED_LOG.replace("cpu_min = 20.1\n", "bench failed: closed-loop run did not finish\n"), LOCKED_VALUES),
+    (None, LOCKED_VALUES),
+    (LOCKED_LOG, None),
+    (LOCKED_LOG, "row,where,value,unit,netlist\nlock,ss,1,,schematic\n"),
+    (LOCKED_LOG, "garbled\n"),
+])
+def test_make_loop_fails_an_unlocked_loop_a_crash_or_a_missing_file(tmp_path, log, values):
+    assert make_loop(tmp_path, log, values, 2) != 0
