@@ -39,6 +39,17 @@ The pulse is 0.498 to 0.509 of the period, so it holds within 0.011 T over the c
 In lock the ring's n0 edge follows the falling edge of gpa by 9.7 to 13.2 ps, a spread of 3.5 ps over the corners. With the old injector the sampler's delta spread over 22.9 ps (loop bench, CI run of c96318d).
 The supply is taken at about 500 MHz of reference. It is well inside the 0.7 mW that the divider, sampler, monitor and injector share, where the divider takes about 48 uW and the monitor about 30 uW at 4 GHz (their own results notes).
 
+## Points out to 0.15 UI
+Between 0.05 and 0.15 UI from the stable point on either side the bench now adds points until no gap there is wider than 0.03 UI, counting the sweep points that already fall in that stretch (`injection.wide_offsets`). Each is one more short transient from the train's snapshot, like the dense points, and it is logged under the dense points' name so that the model bench reads it. Advance and retard are now the largest shifts of either sign over every measured point, not only the sweep's.
+
+The loop bench at tt on f3b5d37 (schematic, `make loop` in a fresh clone) added 7 such points, one fewer than it would without the sweep point at +0.067 UI. Offsets are from the sweep's zero crossing at +0.3078 UI, around which the bench places the points (the fitted stable point is +0.3089 UI), and shifts are the advance in UI.
+
+| Offset (UI) | -0.150 | -0.127 | -0.104 | -0.081 | -0.058 (sweep) | -0.050 | +0.050 | +0.067 (sweep) | +0.095 | +0.122 | +0.150 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Shift (UI) | -0.0623 | -0.0554 | -0.0475 | -0.0389 | -0.0292 | -0.0257 | +0.0253 | +0.0340 | +0.0461 | +0.0533 | +0.0569 |
+
+The slope between neighbouring points falls steadily from about 0.5 next to the dense points to 0.30 at -0.15 UI and 0.13 at +0.15 UI, with no step between them. The run took 31 ngspice runs and 14,275 time points for the whole phase response, against 24 without them.
+
 ## Ring-node load
 Every ring node now carries dummy followers of 8 fins where it carried 6, the same as the active taps at strength 3.
 The ring bench (`signoff sim signoff/sumilo.toml ring --corner ss`, schematic, commit c42fcd3, 25.2 CPU-minutes) still meets its rows at ss, where range_high is thinnest:

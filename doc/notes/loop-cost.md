@@ -58,3 +58,17 @@ signoff refuses the loop bench on d486de3 because the injector's replica instant
 note, and in the sampler notes of the same runs, was made with `signoff sim` on a copy of
 signoff/sumilo.toml under build/ whose injector cell names circuits/injector.sp and circuits/ring.sp
 as its schematic. The project's own configuration was not changed.
+
+## Cost a cycle, as each bench prints it
+Every bench now prints `cpu_cycle_min` beside `cpu_min`, and a line on stderr says what the cycle is. The loop bench divides the closed loop's CPU by the reference cycles it ran. The injection and ring benches count 1000 time steps, one reference cycle at 125 steps a ring period, at the mean rate of their own runs. The bias bench counts one DC solve of one code, failed first routes included.
+
+| Bench | Corner | Commit | cpu_min | cpu_cycle_min | Cycle |
+|---|---|---|---|---|---|
+| loop (`make loop`, fresh clone) | tt | f3b5d37 | 52.2 | 1.535 | whole loop deck, 16.1 cycles |
+| injection, inside that run | tt | f3b5d37 | 20.4 | 1.43 | 1000 steps of its deck, 31 runs and 14,275 steps |
+| ring | tt | f3b5d37 | 28.6 | 1.70 | 1000 steps of its deck, 11 runs |
+| bias | tt | 7dbb2c5 | 4.2 | 0.00091 | one solve, 4608 solves |
+
+All four ran on the schematic while other simulations loaded the 8-core machine to a load average of about 12, so the rates are those of an oversubscribed machine and compare only with each other. The loop bench split its 52.2 minutes into search 4.7, phase response 20.4, balance and warm-up 2.4 and closed loop 24.7. The injection deck costs nearly as much a step as the whole loop deck because its runs are short (about 460 steps each), and each one reads the models and solves an operating point first.
+
+signoff's own run now starts 8 bench runs at once (`signoff run -j 8` in the Makefile), and every bench in it runs one ngspice process at a time, the bias bench included, so the whole run keeps to 8 processes.

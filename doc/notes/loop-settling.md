@@ -26,8 +26,8 @@ The old rule would have stopped at cycle 11 and measured cycles 8 to 11, over wh
 - The closed loop now runs until the movement still to come is under 0.1 ps. That movement is the
   last move times r / (1 - r), with r the median ratio of successive move sizes over the last 4
   moves. An r of 1 or more, a missing move or a non-finite move never counts as settled
-  (`measure.remaining_movement`, tests/test_measure.py). Four moves that agree within 5 fs, each under
-  0.1 ps, are a steady drift and count as settled (see the note on the settle drift).
+  (`measure.remaining_movement`, tests/test_measure.py). A steady drift never counts as settled (see the
+  note on the settle drift).
 - The cap is 36 reference cycles, so that a run that never settles (41 cycles at about 1.7
   CPU-minutes each, after 14 minutes of search and phase response) still ends inside the bench's
   90-minute limit.
