@@ -1,3 +1,7 @@
+import os
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -5,6 +9,8 @@ from benchlib import BenchError
 import loop
 import settings
 import measure
+
+ROOT = loop.ROOT
 
 
 def test_worse_duty_takes_the_margin_farther_from_the_preset_error():
@@ -225,12 +231,83 @@ def test_preset_beyond_any_lock_range_stops_the_bench():
         loop.check_preset(loop.target() * 1.02, 31, 0)
 
 
-def test_settle_point_takes_a_steady_drift_as_settled():
+def test_settle_point_never_takes_a_steady_drift_as_settled():
     # a ring 1.5e-5 slow against 8 fref: the lag grows by 30 fs every 2 ns cycle, with no pull-in
     cycles = np.arange(10)
     trace = {"cycle": cycles, "reference": 1e-9 + 2e-9 * cycles, "lag": 50e-12 + 30e-15 * cycles}
     settled_at, left = loop.settle_point(trace, 2e-9, 250e-12)
-    assert settled_at == 4 and left == 0.0
+    assert settled_at is None and left == float("inf")
     # 0.2 ps a cycle is a ring walking away
     trace["lag"] = 50e-12 + 0.2e-12 * cycles
     assert loop.settle_point(trace, 2e-9, 250e-12)[0] is None
+
+
+
+def test_trace_lines_show_each_move_and_what_is_still_to_come():
+    lines = loop.trace_lines(pull_in(0.5, 7), 250e-12)
+    assert len(lines) == 7
+    assert lines[0].split() == ["0", "10.000"]
+    # moves 15, 7.5, 3.75 and 1.875 ps: the fourth move is the first with r read, and r = 0.5 leaves the last move
+    assert lines[1].split() == ["1", "25.000", "+15.0000", "-"]
+    assert lines[3].split()[3] == "-"
+    assert lines[4].split() == ["4", "38.125", "+1.8750", "1.8750"]
+    # a retreating pull-in shows its moves with their sign
+    assert loop.trace_lines([40e-12, 30e-12, 25e-12], 250e-12)[1].split()[2] == "-10.0000"
+    with pytest.raises(BenchError):
+        loop.trace_lines([40e-12, float("nan")], 250e-12)
+
+
+def test_slope_ratio_is_bench_over_loop_in_either_order():
+    assert loop.slope_ratio(0.543, 0.504) == pytest.approx(1.0774, abs=1e-4)
+    assert loop.slope_ratio(0.504, 0.543) == pytest.approx(0.9282, abs=1e-4)
+    assert loop.slope_ratio(0.5, None) is None
+    for measured, in_loop in ((0.5, 0.0), (float("nan"), 0.4), (0.5, -0.4), (0.5, float("inf"))):
+        with pytest.raises(BenchError):
+            loop.slope_ratio(measured, in_loop)
+
+
+# EXIT STATUS OF THE MAIN JOB
+LOCKED_LOG = "locked = 1\npower_mw = 1.82\ncpu_min = 20.1\n"
+LOCKED_VALUES = "row,where,value,unit,netlist\nlock_tt,tt,1,,schematic\nlock,tt,1,,schematic\n"
+
+
+def make_loop(tmp_path, log, values, status):
+    """make loop with signoff sim stood in by a script that leaves the bench's log and signoff's values file
+    as given (None for a missing file) and exits with status."""
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    run = tmp_path / "build/signoff/sumilo.sim.loop/spec"
+    lines = ["#!/bin/sh", f"mkdir -p {run}/loop/tt"]
+    if log is not None:
+        lines.append(f"printf '%s' '{log}' > {run}/loop/tt/command.log")
+    if values is not None:
+        lines.append(f"printf '%s' '{values}' > {run}/values.csv")
+    lines.append(f"exit {status}")
+    fake = tools / "signoff"
+    fake.write_text("\n".join(lines) + "\n")
+    fake.chmod(0o755)
+    (tmp_path / "Makefile").write_text((ROOT / "Makefile").read_text())
+    make = shutil.which("make")
+    assert make is not None, "make is not installed"
+    # the build step is not this test's concern, so make takes it as done
+    environ = dict(os.environ, PATH=f"{tools}{os.pathsep}{os.environ['PATH']}")
+    return subprocess.run([make, "-o", "build", "loop", "CORNER=tt"], cwd=tmp_path, env=environ,
+                          capture_output=True, text=True).returncode
+
+
+@pytest.mark.parametrize("status", [0, 1, 2])
+def test_make_loop_passes_a_locked_loop_whatever_signoff_sim_exits_with(tmp_path, status):
+    assert make_loop(tmp_path, LOCKED_LOG, LOCKED_VALUES, status) == 0
+
+
+@pytest.mark.parametrize("log,values", [
+    (LOCKED_LOG, LOCKED_VALUES.replace("lock,tt,1", "lock,tt,0")),
+    (LOCKED_LOG.replace("locked = 1", "locked = 0"), LOCKED_VALUES.replace(",1,", ",0,")),
+    (LOCKED_LOG.replace("cpu_min = 20.1\n", "bench failed: closed-loop run did not finish\n"), LOCKED_VALUES),
+    (None, LOCKED_VALUES),
+    (LOCKED_LOG, None),
+    (LOCKED_LOG, "row,where,value,unit,netlist\nlock,ss,1,,schematic\n"),
+    (LOCKED_LOG, "garbled\n"),
+])
+def test_make_loop_fails_an_unlocked_loop_a_crash_or_a_missing_file(tmp_path, log, values):
+    assert make_loop(tmp_path, log, values, 2) != 0
