@@ -566,7 +566,7 @@ def delay_deck(corner, cells, probes, falling, band, code):
         for net in words[1:-1]:
             if net in ("vdd", "vss") or net in tokens:
                 continue
-            if net in ports and net not in ("ref", "refb") and not net.startswith(("div_state", "bb_sample", "cnt")):
+            if net in ports and net not in ("ref", "refb") and not net.startswith(("div_state", "bb_", "cnt")):
                 # logic inputs held low; the divider runs from its start state, because its reset is
                 # retimed on refb's falling edge, which comes only once here
                 body += [f"V{net} {net}_src 0 0", f"X{net}_drive {net}_src {net} vdd 0 logic_out"]
@@ -696,7 +696,7 @@ def delay_trim(corner, codes=TRIM_CODES_RUN):
              *[f"Vd{index} d{index} 0 0" for index in range(5)],
              *[f"Vdly{index} dly{index} 0 {{vdd*(floor(code/{2 ** index})-2*floor(code/{2 ** (index + 1)}))}}"
                for index in range(4)],
-             "Xsampler refb d0 d1 d2 d3 d4 dly0 dly1 dly2 dly3 q0 q1 q2 q3 q4 vdd 0 sampler",
+             "Xsampler refb d0 d1 d2 d3 d4 dly0 dly1 dly2 dly3 q0 q1 q2 q3 q4 qe ql vdd 0 sampler",
              *[f"Xread{index} q{index} vdd 0 logic_in" for index in range(5)],
              ".control"]
     for code in codes:

@@ -167,7 +167,7 @@ def sampler_balance(corner, steps=13):
              "Xd0 d0src d0 vdd 0 logic_out",
              "Vd1 d1 0 0", "Vd2 d2 0 0", "Vd3 d3 0 0", "Vd4 d4 0 0",
              *[f"Vdly{index} dly{index} 0 {corner.vdd if bit else 0}" for index, bit in enumerate(bits(sample_delay(corner), 4))],
-             "Xsampler refb d0 d1 d2 d3 d4 dly0 dly1 dly2 dly3 q0 q1 q2 q3 q4 vdd 0 sampler",
+             "Xsampler refb d0 d1 d2 d3 d4 dly0 dly1 dly2 dly3 q0 q1 q2 q3 q4 qe ql vdd 0 sampler",
              "Xread q0 vdd 0 logic_in",
              ".control"]
     # the sample clock trails the reference by up to about 100 ps at ss, so the window leans late
@@ -268,10 +268,10 @@ def loop_deck(corner, band, code, strength, first_edge, model, start, control, c
     trims = " ".join(f"trim{index}" for index in range(9))
     lines += ["* IP",
               f"Xip ref inj_en str0 str1 band0 band1 band2 band3 band4 bias_en bypass {trims} div_rst cnt_en cnt_clr dly0 dly1 dly2 dly3 "
-              f"refb bb_sample div_state0 div_state1 div_state2 div_state3 {cnt} {phases} vdd 0 sumilo",
+              f"refb bb_sample div_state0 div_state1 div_state2 div_state3 bb_early bb_late {cnt} {phases} vdd 0 sumilo",
               "* LOADS"]
     lines += [f"Xlane{k} ph{k} 0 lane_load" for k in range(16)]
-    lines += [f"Xread_{net} {net} vddl 0 logic_in" for net in ["refb", "bb_sample", "div_state0", "div_state1", "div_state2", "div_state3"]
+    lines += [f"Xread_{net} {net} vddl 0 logic_in" for net in ["refb", "bb_sample", "div_state0", "div_state1", "div_state2", "div_state3", "bb_early", "bb_late"]
               + [f"cnt{index}" for index in range(11)]]
     # A cold start (uic) puts the ring on a travelling edge; a restart takes every other node from
     # the snapshot and lets the operating point solve the device-internal ones.

@@ -1,4 +1,4 @@
-* sampler: five TSPC flip-flops on the reference's falling edge, clocked through a replica of the ring's path
+* sampler: seven TSPC flip-flops on the reference's falling edge, clocked through a replica of the ring's path
 
 * FLIP-FLOP WITH KEEPERS
 * The outputs must hold for a whole reference cycle, so y and m carry weak keepers that the clocked
@@ -33,7 +33,7 @@ Cwsm sm vss {cwire}
 Nn ctl node ctl vss nmos_lvt nfin={nfin} l=21n asej={nfin*27n*44n} adej={nfin*27n*44n} psej={2*(nfin*27n+44n)} pdej={2*(nfin*27n+44n)}
 .ends
 
-.subckt sampler refb d0 d1 d2 d3 d4 dly0 dly1 dly2 dly3 q0 q1 q2 q3 q4 vdd vss offset_fins=4
+.subckt sampler refb d0 d1 d2 d3 d4 dly0 dly1 dly2 dly3 q0 q1 q2 q3 q4 qe ql vdd vss offset_fins=4
 
 * INJECTOR PATH REPLICA
 * refb leaves the injector through the first stage of its pulse replica, as the pulse clock does, so the
@@ -137,7 +137,7 @@ Xcopy0 dt vdd vss sampler_trim_load nfin=3
 Xcopy1 dt vdd vss sampler_trim_load nfin=6
 Xcopy2 dt vdd vss sampler_trim_load nfin=13
 Xcopy3 dt vss vss sampler_trim_load nfin=31
-Ndbdn vss db vss vss nmos_lvt nfin=6 l=21n asej={6*27n*44n} adej={6*27n*44n} psej={2*(6*27n+44n)} pdej={2*(6*27n+44n)} $ the clock's extra load, state clock buffer and flop clock
+Ndbdn vss db vss vss nmos_lvt nfin=7 l=21n asej={7*27n*44n} adej={7*27n*44n} psej={2*(7*27n+44n)} pdej={2*(7*27n+44n)} $ the clock's extra load, state clock buffer and flop clock, one fin for the window taps
 Ndbdp vdd db vdd vdd pmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ the clock's extra load, state clock buffer and flop clock
 Xflop0 db sclk q0 vdd vss sampler_flop
 
@@ -152,6 +152,35 @@ Xflop1 d1 sclk2 q1 vdd vss sampler_flop
 Xflop2 d2 sclk2 q2 vdd vss sampler_flop
 Xflop3 d3 sclk2 q3 vdd vss sampler_flop
 Xflop4 d4 sclk2 q4 vdd vss sampler_flop
+
+* WINDOW FLOPS
+* The early flop takes a delayed copy of db on a plain copy of sclk, and the late flop a plain copy of db
+* on a delayed copy of sclk, so the window follows the delay code. sclk and db each feed one 2-fin
+* inverter, so flop 0's two paths gain the same load. The delay is a PMOS pass device that carries the
+* timed falling edge with little overdrive. Its delay moves far less over the corners than an
+* inverter's, which scales by 1.3 at ss and 0.8 at ff.
+Nwc1n wc1 sclk vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ same load on sclk as on db
+Nwc1p wc1 sclk vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ same load on sclk as on db
+Nwd1n wd1 db vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ same load on db as on sclk
+Nwd1p wd1 db vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ same load on db as on sclk
+Nwcen wce wc1 vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ matches the data side
+Nwcep wce wc1 vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ matches the data side
+Nwdln wdl wd1 vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ matches the clock side
+Nwdlp wdl wd1 vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ matches the clock side
+Nwdldn vss wdl vss vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ with the data pin, a flop clock load
+Nwdldp vdd wdl vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ with the data pin, a flop clock load
+Nwcp wcp vss wc1 vdd pmos_lvt nfin=10 l=21n asej={10*27n*44n} adej={10*27n*44n} psej={2*(10*27n+44n)} pdej={2*(10*27n+44n)} $ 10 fins set the window near 7.5 ps
+Nwdp wdp vss wd1 vdd pmos_lvt nfin=10 l=21n asej={10*27n*44n} adej={10*27n*44n} psej={2*(10*27n+44n)} pdej={2*(10*27n+44n)} $ 10 fins set the window near 7.5 ps
+Nwcln wcl wcp vss vss nmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ restores the low level, a sharp edge for the late clock
+Nwclp wcl wcp vdd vdd pmos_lvt nfin=4 l=21n asej={4*27n*44n} adej={4*27n*44n} psej={2*(4*27n+44n)} pdej={2*(4*27n+44n)} $ restores the low level, a sharp edge for the late clock
+Nwcldn vss wcl vss vss nmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+44n)} pdej={2*(3*27n+44n)} $ trims the late side
+Nwcldp vdd wcl vdd vdd pmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+44n)} pdej={2*(3*27n+44n)} $ trims the late side
+Nwden wde wdp vss vss nmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ restores the pass device's low level
+Nwdep wde wdp vdd vdd pmos_lvt nfin=2 l=21n asej={2*27n*44n} adej={2*27n*44n} psej={2*(2*27n+44n)} pdej={2*(2*27n+44n)} $ restores the pass device's low level
+Nwdedn vss wde vss vss nmos_lvt nfin=5 l=21n asej={5*27n*44n} adej={5*27n*44n} psej={2*(5*27n+44n)} pdej={2*(5*27n+44n)} $ trims the early side
+Nwdedp vdd wde vdd vdd pmos_lvt nfin=3 l=21n asej={3*27n*44n} adej={3*27n*44n} psej={2*(3*27n+44n)} pdej={2*(3*27n+44n)} $ trims the early side
+Xflope wde wce qe vdd vss sampler_flop
+Xflopl wdl wcl ql vdd vss sampler_flop
 
 * LOCAL WIRES
 Cwda da vss {cwire}
@@ -180,6 +209,14 @@ Cwdlyb2 dlyb2 vss {cwire}
 Cwdlyb3 dlyb3 vss {cwire}
 Cwc1 c1 vss {cwire}
 Cwsclk2 sclk2 vss {cwire}
+Cwwc1 wc1 vss {cwire}
+Cwwd1 wd1 vss {cwire}
+Cwwce wce vss {cwire}
+Cwwdl wdl vss {cwire}
+Cwwcp wcp vss {cwire}
+Cwwdp wdp vss {cwire}
+Cwwcl wcl vss {cwire}
+Cwwde wde vss {cwire}
 Cwr8 r8 vss {3*cwire} $ scaled with the stage
 Cwrq rq vss {3*cwire} $ scaled with the stage
 .ends

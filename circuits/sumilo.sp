@@ -1,6 +1,6 @@
 * sumilo: ring, injector, phase buffers, divider, sampler, bias and monitor front end
 
-.subckt sumilo ref inj_en str0 str1 band0 band1 band2 band3 band4 bias_en bypass trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 div_rst cnt_en cnt_clr dly0 dly1 dly2 dly3 refb bb_sample div_state0 div_state1 div_state2 div_state3 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdd vss
+.subckt sumilo ref inj_en str0 str1 band0 band1 band2 band3 band4 bias_en bypass trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 div_rst cnt_en cnt_clr dly0 dly1 dly2 dly3 refb bb_sample div_state0 div_state1 div_state2 div_state3 bb_early bb_late cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdd vss
 
 * BIAS AND RING
 Xbias bias_en bypass trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vtn vtp vdd vss bias
@@ -29,7 +29,7 @@ Xbuffer15 n7 ph15 aux15 vdd vss phase_buffer
 * DIVIDER, SAMPLER, MONITOR
 * aux0 carries the injected phase; div_rst and cnt_en are retimed on refb inside the blocks
 Xdiv8 aux0 refb div_rst div0 copy0 copy1 copy2 copy3 vdd vss div8
-Xsampler srefb div0 copy0 copy1 copy2 copy3 dly0 dly1 dly2 dly3 bb_sample div_state0 div_state1 div_state2 div_state3 vdd vss sampler
+Xsampler srefb div0 copy0 copy1 copy2 copy3 dly0 dly1 dly2 dly3 bb_sample div_state0 div_state1 div_state2 div_state3 bb_early bb_late vdd vss sampler
 * the monitor counts aux2 and synchronises its enable on aux10, half a period away
 Xclock2 aux2 clock2 vdd vss div8_clock_buffer
 Xclock10 aux10 clock10 vdd vss div8_clock_buffer
