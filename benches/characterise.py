@@ -18,6 +18,7 @@ import measure
 import noise
 import ring
 import settings as registers
+import window
 
 TARGET = 4.0e9
 OUTPUT_RANGE = (3.2e9, 4.0e9)     # 8 times a 400 to 500 MHz reference
@@ -837,6 +838,9 @@ def characterise(corner, report):
         report("sampler nets: " + ", ".join(f"{net.split('.', 1)[1]} {value * 1e15:.0f} fs"
                                             for net, value in parts.items()))
         timing["trim_delays_s"] = delay_trim(corner)
+        timing["window"] = window.window(corner, registers.reset_settings()["sample_delay"])
+        report(f"window flops {timing['window']['window_early'] * 1e12:.2f} ps early and "
+               f"{timing['window']['window_late'] * 1e12:.2f} ps late of bb_sample's decision")
         report(f"delays and sampler done, {cpu_minutes():.1f} CPU-minutes so far")
 
         run = main_run(corner, band, code, table, order, nets)
@@ -1143,8 +1147,9 @@ def parameters(corner, result, revision, settled):
         "the nearest measured band.",
         f"injection: the pulse width, beta, Pmax and P(e) at strength {response['strength']}, the strength that the "
         f"logic applies after reset, from the injection bench (benches/injection.py, {corner.name}, on a train of "
-        f"reference edges, {response['sweep_points']} points over the period and {response['dense_points']} every "
-        f"{injection.DENSE_STEP_UI} UI within {injection.DENSE_HALF_SPAN_UI} UI of the stable point); no "
+        f"reference edges, {response['sweep_points']} points over the period and {response['dense_points']} more, "
+        f"every {injection.DENSE_STEP_UI} UI within {injection.DENSE_HALF_SPAN_UI} UI of the stable point and no "
+        f"more than {injection.WIDE_GAP_UI} UI apart out to {injection.WIDE_HALF_SPAN_UI} UI either side); no "
         "other strength was measured, so the model has no response at another strength.",
         f"timing: lock point from the injection bench's stable point; divider delay (ring node n0 to q0) from the "
         f"divider and sampler on the ring's taps with a 500 MHz reference through 50 ohm ({run}); delta is the mean "
@@ -1154,7 +1159,9 @@ def parameters(corner, result, revision, settled):
         f"cycles ({run}); the sample delay step is the change of delta for one code up, the sampler's clock delay "
         "from its lowest to its highest code run with its sign turned, because a later clock takes the decision "
         f"later; the loop's reference ran {settled['duty_s'] * 1e12:.0f} ps "
-        "over half a period high, and delta is referred to zero duty error by adding that back; duty error zero.",
+        "over half a period high, and delta is referred to zero duty error by adding that back; duty error zero; "
+        "the window widths are the balance skews of the early and late flops against bb_sample's flop, each found "
+        f"by bisection at the logic's delay code with a real reference and data edge (benches/window.py, {run}).",
         f"bias: pole from the impedance of vtn in the noise deck with bypass low ({run}); the bypass settling is "
         "the time for a full-scale trim step through the pole of the same impedance with bypass high to settle "
         "within one code, which leaves out the trim DAC's own settling (estimate); the start time of 50 ns is the "
@@ -1175,7 +1182,9 @@ def parameters(corner, result, revision, settled):
                       "response": response_table(response, logic["strength"])},
         "timing": {"lock_point_s": response["lock_point_s"], "divider_delay_s": timing["divider_delay_s"],
                    "delta_s": settled_delta(settled), "delta_code": settled["sample_delay"],
-                   "sample_delay_step_s": delta_step(timing["trim_delays_s"]), "duty_error_s": 0.0},
+                   "sample_delay_step_s": delta_step(timing["trim_delays_s"]), "duty_error_s": 0.0,
+                   "window_early_s": timing["window"]["window_early"],
+                   "window_late_s": timing["window"]["window_late"]},
         "bias": {"pole_hz": pole, "bypass_settle_cycles": settle, "start_s": 50e-9},
         "noise": {"f0_hz": f0, "ring_white_dbc": white_dbc, "ring_flicker_corner_hz": corner_hz,
                   "bias_dbc": bias_dbc, "buffer_rms_s": buffer_rms, "injector_rms_s": 0.2e-12,
@@ -1251,6 +1260,8 @@ def bench(corner):
         figure(f"loop_settle_{mhz}_cycles", result["loops"][reference_hz]["cycles"])
     figure("delta_code", params.delta_code)
     figure("sample_delay_step_ps", params.sample_delay_step_s * 1e12)
+    figure("window_early_ps", params.window_early_s * 1e12)
+    figure("window_late_ps", params.window_late_s * 1e12)
     figure("sample_delay_centre", centred_code(params))
     figure("bias_pole_mhz", params.pole_hz / 1e6)
     figure("bypass_settle_cycles", params.bypass_settle_cycles)
