@@ -649,6 +649,7 @@ def run(header, netlist, folder, corner, vdd, report):
         dense.append((phase, shift))
 
     result = figures(phases, shifts, dense, zero)
+    result["points"] = sorted(zip(phases, shifts)) + sorted(dense)
     result.update({"pulse_width_ps": width * 1e12, "pulse_width_t": width / period, "band": band,
                    "strength": bench.strength, "period_ps": period * 1e12, "gate_lag_ps": lag * 1e12,
                    "injector_power_uw": power * 1e6})

@@ -576,6 +576,36 @@ def slope_ratio(measured, in_loop):
     return measured / in_loop
 
 
+def operating_slope(points, stable, preset_error, reach=injection.WIDE_HALF_SPAN_UI):
+    """Slope of the measured phase response where a loop with its ring preset_error off 8 fref settles, and
+    that point's offset from the stable point. There the injection takes 8 preset_error off each cycle, which
+    the bench reads as a shift of the opposite sign. The response bends away from the stable point, so this
+    is the slope that the loop's own settling sees, not the one at the stable point."""
+    if not (math.isfinite(stable) and math.isfinite(preset_error)):
+        raise BenchError(f"stable point {stable} or preset error {preset_error} is not usable")
+    offsets, shifts = [], []
+    for phase, shift in points:
+        if not (math.isfinite(phase) and math.isfinite(shift)):
+            raise BenchError("a phase-response point is not finite")
+        offset = float(injection.wrap_ui(phase - stable))
+        if abs(offset) <= reach:
+            offsets.append(offset)
+            shifts.append(shift)
+    order = np.argsort(offsets)
+    offsets, shifts = np.asarray(offsets)[order], np.asarray(shifts)[order] + 8 * preset_error
+    crossings = [offsets[index] - shifts[index] * (offsets[index + 1] - offsets[index]) / (shifts[index + 1] - shifts[index])
+                 for index in range(offsets.size - 1)
+                 if shifts[index] * shifts[index + 1] <= 0 and shifts[index] != shifts[index + 1]]
+    if not crossings:
+        raise BenchError(f"the phase response never gives the steady correction of a ring {preset_error:+.4%} off")
+    point = min(crossings, key=abs)
+    try:
+        slope, _ = injection.local_slope(points, stable + point)
+    except injection.MeasureError as error:
+        raise BenchError(f"no slope at the operating point: {error}") from None
+    return slope, point
+
+
 def bench(corner):
     # preset codes and the free-running error
     band, code, preset_frequency, trim_slope = choose_codes(corner)
@@ -664,6 +694,12 @@ def bench(corner):
     if slope is not None:
         figure("beta_loop", slope)
         figure("beta_ratio", slope_ratio(response["beta"], slope))
+        operating, offset = operating_slope(response["points"], response["lock_point_ui"],
+                                            preset_frequency / target() - 1)
+        print(f"the preset ring settles {offset:+.4f} UI from the stable point, where the measured response's "
+              f"slope is {operating:.4f}", file=sys.stderr)
+        figure("beta_operating", operating)
+        figure("beta_operating_ratio", slope_ratio(operating, slope))
     else:
         print("the settling trace gave no slope, so no beta_loop or beta_ratio", file=sys.stderr)
     figure("preset_error_pct", (preset_frequency / target() - 1) * 100)

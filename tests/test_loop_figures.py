@@ -311,3 +311,42 @@ def test_make_loop_passes_a_locked_loop_whatever_signoff_sim_exits_with(tmp_path
 ])
 def test_make_loop_fails_an_unlocked_loop_a_crash_or_a_missing_file(tmp_path, log, values):
     assert make_loop(tmp_path, log, values, 2) != 0
+
+
+# SLOPE AT THE LOOP'S OPERATING POINT
+def bent_response(stable=0.31, step=0.01, span=0.15):
+    """Bench points of a response whose slope falls on one side and rises on the other: shift = 0.5 x + 1.5 x^2."""
+    offsets = np.arange(-span, span + step / 2, step)
+    return [(stable + offset, 0.5 * offset + 1.5 * offset ** 2) for offset in offsets]
+
+
+def test_operating_slope_sits_where_the_injection_takes_off_the_preset_error():
+    # a ring 0.2 % fast needs a steady correction of 0.016 UI, a shift of -0.016: 0.5 x + 1.5 x^2 = -0.016
+    slope, offset = loop.operating_slope(bent_response(), 0.31, 0.002)
+    assert offset == pytest.approx(-0.0359, abs=1e-3)
+    assert slope == pytest.approx(0.392, abs=0.01)
+    # a slow ring sits on the other side, where the slope is steeper
+    steep, other = loop.operating_slope(bent_response(), 0.31, -0.002)
+    assert other == pytest.approx(0.0294, abs=1e-3) and steep == pytest.approx(0.58, abs=0.015)
+
+
+def test_operating_slope_doubles_its_offset_with_the_error():
+    _, single = loop.operating_slope(bent_response(), 0.31, 0.001)
+    _, double = loop.operating_slope(bent_response(), 0.31, 0.002)
+    assert double / single == pytest.approx(2.13, abs=0.05)
+
+
+def test_operating_slope_wraps_the_phase():
+    slope, offset = loop.operating_slope(bent_response(stable=0.98), 0.98, 0.002)
+    assert offset == pytest.approx(-0.0359, abs=1e-3) and slope == pytest.approx(0.392, abs=0.01)
+
+
+def test_operating_slope_fails_without_a_crossing_or_on_bad_points():
+    with pytest.raises(BenchError):
+        loop.operating_slope(bent_response(), 0.31, 0.05)
+    points = bent_response()
+    points[3] = (points[3][0], float("nan"))
+    with pytest.raises(BenchError):
+        loop.operating_slope(points, 0.31, 0.002)
+    with pytest.raises(BenchError):
+        loop.operating_slope(bent_response()[:2], 0.31, 0.002)
