@@ -397,3 +397,141 @@ design review).
      - moderate
      - A trim range of at least 12.7 %.
      - ring bench ``trim_range_pct`` at every corner
+
+Review of the tracking point
+----------------------------
+
+After the tracking point was put on target at the logic's own settings, the whole ``.ci/run`` of 0b88ee6
+was repeated in a fresh clone, the settled loop's waveforms were read, and held-out cases were run
+against the logic around the model and on the loop bench (section "Review of the tracking point" of the
+design review).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 30 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 42
+     - After a +1 % reference step the relock walk moves the trim through the unbypassed starving
+       filter, so lock returns on a ring that then drifts 0.15 % off.
+     - serious
+     - The filter stays bypassed while the relock walk runs, and the reversal count is cleared when the
+       walk ends.
+     - logic bench cases ``reference_step_*_1pct_*`` and ``*_1p5pct_*`` at 400 and 500 MHz and the long stops print ``locked_error_after_relock_pct`` and fail over 0.1 %; the model bench's ``freq_hold_pct`` takes the 1 % steps' relock; ``doc/notes/logic-relock-filter.md``
+   * - 43
+     - The trim DAC's carries under mismatch jump the ring 0.6 to 1.1 %, inside or past the lock range.
+     - serious
+     - Three attempts are recorded (degenerated units, unary segmentation sized to the measured mismatch,
+       the resistor string of branch dac3); the DAC comes back first once the whole specification
+       stands.
+     - ``trim_monotonic`` in ``signoff/pending`` with its three attempts; bias bench ``step_min_lsb``
+   * - 44
+     - The accumulator's fraction started at zero, so its first sample moved the code, and the settle
+       rule's steady-drift clause hid the step still arriving through the filter.
+     - moderate
+     - The fraction starts at one half on reset and on every load; the steady-drift clause is gone, so
+       settled means the movement still to come is under 0.1 ps.
+     - ``tests/rtl/tracking_accumulator_tb.sv``; loop bench ``settle_cycles`` and its settle trace at every corner (``.ci/run``); ``doc/notes/loop-settle-drift.md``
+   * - 45
+     - The spacing and reference-stop benches placed their first edge from a lock delay typed from an
+       old run, and opened their windows during the pull-in.
+     - moderate
+     - The lock point comes from the injection run of the same invocation, and every measured window
+       opens only after the settle rule.
+     - spacing and reference-stop benches (``make spacing``, ``make refstop``); ``doc/notes/lockstate-placement.md``
+   * - 46
+     - The model's step response rested on an unmeasured stretch of the phase response between 0.059 and
+       0.184 UI, and took the bench slope where the loop reads another.
+     - moderate
+     - Points no more than 0.03 UI apart out to at least 0.15 UI either side of the lock point; the loop
+       bench prints the bench slope, the loop's slope and their ratio.
+     - injection bench points (``injection.wide_offsets``); loop bench ``beta``, ``beta_loop``, ``beta_ratio``, ``beta_operating`` and ``beta_operating_ratio`` at every corner (``.ci/run``)
+   * - 47
+     - The simulation plan was set in seconds, which moved 2.2 times between two runs.
+     - serious
+     - Plans by counts; every bench prints ``cpu_cycle_min`` beside ``cpu_min``.
+     - every bench prints ``cpu_min`` and ``cpu_cycle_min``; CI wall time
+   * - 48
+     - One name for two lock ranges: the injection and loop benches printed the smaller peak over 8, the
+       logic bench the larger.
+     - moderate
+     - One definition, the smaller peak over 8 (``lock_range_pct``), and each sign's own range under its
+       own name.
+     - ``lock_range_pct``, ``lock_range_advance_pct`` and ``lock_range_retard_pct`` in the injection, loop and logic benches
+   * - 49
+     - A reference step inside the lock range never drops lock, and the ring stays over 0.1 % off for
+       thousands of cycles.
+     - serious
+     - A one-sign run of 512 samples and a window of two sample flops drop lock and return the
+       accumulator to the acquisition gear.
+     - logic bench steps of 0.12 to 1.5 % at 400 and 500 MHz and the thermal ramp; ``tests/rtl/sumilo_logic_tb.sv``; ``doc/notes/logic-frequency-error-in-lock.md``
+   * - 50
+     - ``make loop`` exited 2 on a locked loop because ``signoff sim`` failed on rows the loop bench does
+       not print yet.
+     - moderate
+     - The main job's exit status follows the lock figure alone, and a bench that did not run to its
+       figures still fails it.
+     - ``make loop`` in a fresh clone with an empty HOME (tt, exit 0); ``tests/test_loop_figures.py`` runs the target against a stand-in for a crash, a missing file and an unlocked loop
+   * - 51
+     - freq_hold was judged at 500 MHz alone, and the hold budget misses at 400 MHz at ss and ff and at the
+       fast and hot crossing.
+     - serious
+     - The model's freq_hold takes its worst over 400 and 500 MHz with delta from its own settled loop at
+       each. The design change that holds the offset over band and temperature is separate work.
+     - model bench ``freq_hold_400_pct`` and ``freq_hold_500_pct`` (``make model``, not yet in signoff's runs); ``freq_hold`` in ``signoff/pending``
+   * - 52
+     - No bench that starts the ring reaches an operating point at the slow and cold crossing.
+     - serious
+     - Mended with the crossings; open until then.
+     - ``crossings_run`` in ``signoff/pending``
+
+Review of the changed plan, second reading
+------------------------------------------
+
+The plan as changed by the review above was read once more, by arithmetic and a small stand-alone
+bang-bang toy that is not the project's model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 30 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 53
+     - A window of sample flops centred on the tracking point either hides a 0.1 % error or trips on
+       dither.
+     - serious
+     - The window only catches large steps and is sized never to trip; the one-sign run sets the 0.1 %
+       boundary.
+     - ``doc/notes/sampler-window.md`` (window widths at every corner and code); logic bench ``monitor_locked`` (no lock drop over the locked windows) and the steps inside the window
+   * - 54
+     - A one-sign run rule with N of 100 to 256 trips on its own relock, and no detector can drop lock at
+       the instant of a step.
+     - serious
+     - N = 512, and the logic bench prints the cycles from the ring leaving 0.1 % until lock falls
+       (at most 515) and the worst locked error after the relock.
+     - logic bench ``lock_fall_cycles`` on every step case, at most 515
+   * - 55
+     - Delay-code calibrations by two samples k cycles apart or by two strengths are biased.
+     - serious
+     - No calibration is built yet; the offset held over band and temperature is separate work.
+     - ``sampler_delta`` in ``signoff/pending``
+   * - 56
+     - The CPU table left out runs and started up to 72 ngspice processes on 8 cores.
+     - serious
+     - At most 8 ngspice processes at once over the whole signoff run (signoff's ``-j`` times each
+       bench's pool).
+     - ``make signoff`` runs ``signoff run -j 8`` and every bench of ``signoff/sumilo.toml`` runs one ngspice process at a time
+   * - 57
+     - A row on delta against the model's compares unlike readings.
+     - moderate
+     - No such row is added; the tracking point read without G between the two toggling codes comes with
+       the loop bench's restarts in signoff's runs.
+     - ``dj`` and ``step_agreement`` in ``signoff/pending``

@@ -94,8 +94,8 @@ are installed from `requirements.txt` by the first make step):
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: builds the logic and runs the closed loop on transistors at the typical corner, printing its figures (`CORNER=ss` or `ff` for the others); it exits non-zero when the loop is not locked |
-| `make test` | the tests: unit tests of the measurements and the logic, then `signoff run signoff/sumilo.toml` whole, then prints `signoff/pending` |
+| `make loop` | the main job: builds the logic and runs the closed loop on transistors at the typical corner, printing its figures (`CORNER=ss` or `ff` for the others); it exits 0 when the loop locked and non-zero when it did not lock or the bench stopped before its last figure, whatever rows the bench does not print yet |
+| `make test` | the tests: unit tests of the measurements and the logic, then `signoff run -j 8 signoff/sumilo.toml` whole (eight bench runs at once, each one ngspice process), then prints `signoff/pending` |
 
 `make ring CORNER=tt` runs the ring bench alone, `make bias CORNER=tt` the trim DAC's bias bench, and `make logic` the logic bench. `make loop
 REFERENCE=400e6` runs the loop at another reference frequency. The benches take the injection strength

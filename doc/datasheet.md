@@ -29,8 +29,12 @@ from the buffered reference.
 | refb | out | buffered reference for the logic |
 | bb_sample | out | sampled divider output at the reference's falling edge, 1 when the ring runs fast |
 | div_state[3:0] | out | divider bits q3 to q0 taken half a ring cycle from the sampled edge, 1110 when aligned |
+| bb_early | out | divider output sampled w_early before bb_sample's decision, 1 when the ring runs fast beyond the window |
+| bb_late | out | divider output sampled w_late after bb_sample's decision, 0 when the ring runs slow beyond the window |
 | cnt[10:0] | out | monitor count |
 | vdd, vss | supply | 0.7 V |
+
+The window flops follow the delay code with bb_sample's flop. At code 8, w_early is 7.97 / 7.02 / 8.03 ps and w_late 8.45 / 7.26 / 8.91 ps at tt / ss / ff (`benches/window.py` on e8de6aa, schematic).
 
 ## Figures
 
@@ -48,7 +52,7 @@ Device counts are transistors, with every subcircuit expanded.
 | phase buffer | circuits/phase_buffer.sp | 6 | 20-fin input stage, 12/13-fin output and tap drivers |
 | tap clock buffer | circuits/div8.sp (`div8_clock_buffer`) | 4 | 6-fin input and 16-fin output; one on every auxiliary tap, the divider's own included |
 | div8 | circuits/div8.sp | 127 | TSPC Johnson counter behind its tap clock buffer, reset retimed on refb's falling edge, copies of the four bits for the alignment check |
-| sampler | circuits/sampler.sp | 150 | TSPC flip-flops with keepers, clocked from the injector's sample clock through a replica of the pulse gate, segment driver, injection device and divider clock path with a 4-fin offset load, 4-bit delay trim of binary-weighted loads |
+| sampler | circuits/sampler.sp | 198 | TSPC flip-flops with keepers (bb_sample, the four divider bits, and the early and late window flops behind 10-fin PMOS pass delays), clocked from the injector's sample clock through a replica of the pulse gate, segment driver, injection device and divider clock path with a 4-fin offset load, 4-bit delay trim of binary-weighted loads |
 | bias | circuits/bias.sp | 113 | beta multiplier, footer replica, 9-bit current-steered DACs for vtn and vtp, 400 kOhm and 100 fF filters with a bypass switch across each resistor |
 | monitor front end | circuits/monitor_counter.sp | 354 | enable retimed on refb's falling edge and synchronised on a ring phase, TSPC first bit, static master-slave upper bits |
 
