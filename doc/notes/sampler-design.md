@@ -10,6 +10,8 @@ The sampler is five TSPC flip-flops clocked on the falling edge of refb. Flop 0 
 | dly0 to dly3 | in | sample delay trim code from the logic, 2 fins each |
 | q0 | out | bb_sample |
 | q1 to q4 | out | div_state0 to div_state3 |
+| qe | out | bb_early, the divider output w_early before q0's decision |
+| ql | out | bb_late, the divider output w_late after q0's decision |
 | vdd, vss | supply | |
 
 The subcircuit parameter offset_fins (default 2) sets the fixed offset of the bb_sample path.
