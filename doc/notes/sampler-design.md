@@ -1,6 +1,6 @@
 # Sampler design
 
-The sampler is five TSPC flip-flops clocked on the falling edge of refb. Flop 0 takes the divider output q0 and gives bb_sample, and flops 1 to 4 take the divider's half-cycle copies and give div_state[3:0]. The sample clock does not come straight from refb. It passes through a replica of the path that the ring's edge takes from the reference to the divider output, so that flop 0 compares q0 with the reference's falling edge as the ring would see it.
+The sampler is seven TSPC flip-flops clocked on the falling edge of refb. Flop 0 takes the divider output q0 and gives bb_sample, flops 1 to 4 take the divider's half-cycle copies and give div_state[3:0], and the early and late flops form the window of doc/notes/sampler-window.md. The sample clock does not come straight from refb. It passes through a replica of the path that the ring's edge takes from the reference to the divider output, so that flop 0 compares q0 with the reference's falling edge as the ring would see it.
 
 | Port | Direction | Function |
 |---|---|---|
