@@ -10,7 +10,8 @@ The frequency and kick runs use the ring bench's deck (ring, injector with injec
 |---|---|
 | `injection/` | the phase response on a train of reference edges (`injection.run`) at the logic's strength, read from its report; its free-running runs at mid-trim also give the bands that the grid must hold |
 | `grid_N` | one chained transient for each trim N of 0, 128, 256, 384 and 511, from its own operating point, stepping through every band that 8 times a 400 to 500 MHz reference uses and one more on each side; the five run side by side |
-| `loop/` | the whole transistor loop at the logic's strength and delay code, settled as the loop bench settles it (`benches/loop.py`'s own functions), for delta; it runs beside the other runs in its own folder |
+| `loop_500mhz/`, `loop_400mhz/` | the whole transistor loop at the logic's strength and delay code with a 500 and a 400 MHz reference, settled as the loop bench settles it (`benches/loop.py`'s own functions), for delta at each frequency; each runs in a process and folder of its own beside the other runs |
+| `balance_*` | the balance skews of the bb_sample, early and late flops by bisection at the logic's delay code (`benches/window.py`), for the window widths |
 | `delays` | divider and sampler on the ring's taps at the grid's band and code for 4.0 GHz, 500 MHz reference through 50 ohm with 20 ps edges, injection off |
 | `sampler_noise` | .noise at the crossing of each switching net of the sampler, all its nets held |
 | `delay_trim` | the sampler alone, its clock delay from refb at codes 0, 8 and 15 of the delay trim |
