@@ -1,6 +1,8 @@
 """Locked-ring deck, mismatch, trim search and lock runs for the spacing and reference-stop benches."""
 import math
 import re
+import resource
+import sys
 import zlib
 from pathlib import Path
 
@@ -23,14 +25,13 @@ SOURCE_OHMS = 50
 # uses its result take this same step.
 STEP = "2p"
 BAND_PERIODS = 2  # enough to place the band; the trim runs take three
+BAND_8_LONGEST = 2.0  # band 8 at mid-trim runs at 1.48 target periods at ss
 LANE_LOAD = "lane_load"
 # every control pin of the top level and its level in lock; a pin missing here stops the bench
 CONTROL_LEVELS = {"inj_en": 1, "bias_en": 1, "bypass": 0, "div_rst": 1, "cnt_en": 0, "cnt_clr": 1}
 SUPPLIES = ("vdd", "vss")
 SIGMA_TWO_FINS = 0.015
-# reference edge to the locked ph0 edge, from the lock point of the loop bench's phase response
-# (.ci/run of 9be08d0: 0.174 / 0.241 / 0.134 UI at tt / ss / ff)
-LOCK_DELAY = {"tt": 43.6e-12, "ss": 58.3e-12, "ff": 33.5e-12}
+PLACE_AFTER = 0.3e-9  # the placing run's first edges still carry its cold start
 
 
 def target_period():
@@ -396,10 +397,11 @@ def transient(stop, probes):
 
 
 # FREE-RUNNING FREQUENCY AND TRIM
-def free_frequency(design, name, band, code, start=None, seed=None, periods=3):
-    """Free-running frequency with injection off, from a snapshot or a travelling edge."""
+def free_frequency(design, name, band, code, start=None, seed=None, periods=3, longest=1.15):
+    """Free-running frequency with injection off, from a snapshot or a travelling edge. The run is long
+    enough for the periods at up to `longest` times the target period."""
     lead = 0.15e-9 if start else 0.35e-9
-    stop = lead + (periods + 1.3) * target_period() * 1.15
+    stop = lead + (periods + 1.3) * target_period() * longest
     control = transient(stop, ["v(ph0)"]) + [f"wrdata {name}.txt v(ph0)"]
     design.run(name, band, code, "0", control, start or travelling_start(design.corner.vdd), seed, inject=False)
     time, (phase,) = read_wrdata(design.corner.folder / f"{name}.txt")
@@ -414,7 +416,7 @@ def choose_band(design):
     """Band whose mid-code free-running frequency is nearest 8 fref, from the period's straight line."""
     goal = 1 / target_period()
     seen = {0: free_frequency(design, "band_0", 0, 256, periods=BAND_PERIODS)}
-    seen[8] = free_frequency(design, "band_8", 8, 256, periods=BAND_PERIODS)
+    seen[8] = free_frequency(design, "band_8", 8, 256, periods=BAND_PERIODS, longest=BAND_8_LONGEST)
     step = (1 / seen[8] - 1 / seen[0]) / 8
     if step <= 0:
         raise BenchError("period does not grow with the band code")
@@ -470,26 +472,44 @@ def reference_source(first_edge, stop_after=None):
     return "PWL(" + " ".join(points) + ")"
 
 
-def first_reference_edge(design, band, code, start, seed=None):
-    """Time of a reference edge that lands on the ring's lock phase, from a short free-running run
-    from the same start, placed by the lock point of the loop bench's phase response; the lock run
-    pulls in the few ps that it misses."""
+def lock_point(corner):
+    """Lock point of the phase response at the logic's reset strength, in UI, from the injection bench run in
+    this bench's own folder."""
+    folder = corner.folder / "injection"
+    folder.mkdir(exist_ok=True)
+    try:
+        response = injection.run(corner.header, corner.netlist, folder, corner.name, corner.vdd,
+                                 lambda text: print(text, file=sys.stderr))
+    except injection.MeasureError as error:
+        raise BenchError(f"phase response failed: {error}") from None
+    return response["lock_point_ui"]
+
+
+def placed_edge(anchor, lock_point_ui, period):
+    """Reference edge (the middle of its ramp) that puts a free-running n0 edge at anchor on the lock point.
+    The phase response times the reference from the start of its ramp, half an edge earlier."""
+    if not (math.isfinite(anchor) and math.isfinite(lock_point_ui) and period > 0):
+        raise BenchError("anchor, lock point or period is not finite")
+    if not -0.5 <= lock_point_ui <= 0.5:
+        raise BenchError(f"lock point {lock_point_ui} UI lies outside half a period")
+    return anchor - lock_point_ui * period + EDGE / 2
+
+
+def first_reference_edge(design, band, code, start, lock_point_ui, seed=None):
+    """Reference edge that lands on the ring's lock point, from a short free-running run from the same start,
+    and the free-running period; the lock run settles the few ps that the placement misses."""
     name = "place" if seed is None else f"place_{seed}"
     stop = 0.9e-9
-    control = transient(stop, ["v(ph0)"]) + [f"wrdata {name}.txt v(ph0)"]
-    design.run(name, band, code, "0", control, start, seed, inject=False)
-    time, (phase,) = read_wrdata(design.corner.folder / f"{name}.txt")
-    edges = measure.crossings(time, phase, design.corner.vdd / 2)
-    edges = edges[edges > 0.3e-9]
+    control = transient(stop, ["v(xip.n0)"]) + [f"wrdata {name}.txt v(xip.n0)"]
+    # injection stays enabled with the reference low, so the deck is the lock run's up to its first edge
+    design.run(name, band, code, "0", control, start, seed)
+    time, (node,) = read_wrdata(design.corner.folder / f"{name}.txt")
+    edges = measure.crossings(time, node, design.corner.vdd / 2)
+    edges = edges[edges > PLACE_AFTER]
     if edges.size < 2:
         raise BenchError("ring did not run in the placing run")
-    return float(edges[0] - lock_delay(design.corner.name)), float(np.mean(np.diff(edges)))
-
-
-def lock_delay(corner):
-    if corner not in LOCK_DELAY:
-        raise BenchError(f"no lock delay for corner {corner}")
-    return LOCK_DELAY[corner]
+    period = float(np.mean(np.diff(edges)))
+    return placed_edge(float(edges[0]), lock_point_ui, period), period
 
 
 def phase_probes(design):
@@ -522,3 +542,213 @@ def lock_run(design, name, band, code, reference, stop, probes, start, seed=None
         return time, columns, None
     levels = restart_levels((design.corner.folder / f"{name}.ic").read_text(), design.bias_nets)
     return time, columns, levels
+
+
+# SETTLED LOCK RUN
+SETTLE_LEFT = 0.1e-12  # movement still to come at which a lock counts as settled
+RATIO_MOVES = 4  # moves whose median size ratio gives r
+SETTLE_CAP = 20  # reference cycles a lock run may take before the settle rule holds
+
+
+def cpu_minutes():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
+
+
+def settle_control(first_edge, probes, after, park, cap, name, snapshot, half):
+    """Control lines of a lock run that pauses after every reference edge, echoes the injection-instant phase
+    (reference edge to the next ph0 edge) and applies the settle rule to its last RATIO_MOVES moves. It
+    runs on for `after` reference edges once the rule holds, or stops at cap, and ends `park` of a
+    reference period after its last reference edge."""
+    period = 1 / REFERENCE
+    ring_period = target_period()
+    sizes = [f"size{index}" for index in range(RATIO_MOVES)]
+    ratios = [f"ratio{index}" for index in range(1, RATIO_MOVES)]
+    lines = [
+        f"let mark = {first_edge - 0.25 * period:.6e}",
+        "let cycle = 0", "let lag = 0", "let move = 0", "let moves = 0", "let left = 1", "let settled = -1",
+        *[f"let {size} = 0" for size in sizes],
+        f"stop when time > {first_edge + 0.3 * period:.6e}",
+        "save " + " ".join(probes),
+        f"tran {STEP} {first_edge + (cap + after + 3) * period:.6e} 0 {STEP}",
+        f"while cycle le {cap + after + 1}",
+        f"  meas tran refedge when v(ref)={half:.4f} rise=1 td=$&mark",
+        f"  meas tran now trig v(ref) val={half:.4f} rise=1 td=$&mark targ v(ph0) val={half:.4f} rise=1 td=$&refedge",
+        "  if cycle gt 0",
+        "    let move = now - lag",
+        f"    if move gt {ring_period / 2:.6e}",
+        f"      let move = move - {ring_period:.6e}",
+        "    end",
+        f"    if move lt {-ring_period / 2:.6e}",
+        f"      let move = move + {ring_period:.6e}",
+        "    end",
+        *[f"    let {older} = {newer}" for older, newer in zip(sizes[:-1], sizes[1:])],
+        f"    let {sizes[-1]} = abs(move)",
+        "    let moves = moves + 1",
+        "  end",
+        "  let lag = now",
+        f"  if moves ge {RATIO_MOVES}"]
+    # a move after a zero move counts as an infinite ratio, as in measure.remaining_movement
+    for ratio, before, following in zip(ratios, sizes[:-1], sizes[1:]):
+        lines += [f"    if {before} gt 0",
+                  f"      let {ratio} = {following} / {before}",
+                  "    else",
+                  f"      let {ratio} = 0",
+                  f"      if {following} gt 0",
+                  f"        let {ratio} = 1e9",
+                  "      end",
+                  "    end"]
+    # median of three ratios as their sum less the lowest and the highest
+    lines += ["    let low = " + ratios[0], "    let high = " + ratios[0]]
+    for ratio in ratios[1:]:
+        lines += [f"    if {ratio} lt low", f"      let low = {ratio}", "    end",
+                  f"    if {ratio} gt high", f"      let high = {ratio}", "    end"]
+    lines += [
+        "    let ratio = " + " + ".join(ratios) + " - low - high",
+        "    if ratio lt 1",
+        f"      let left = {sizes[-1]} * ratio / (1 - ratio)",
+        "    else",
+        "      let left = 1",
+        "    end",
+        "  end",
+        # seven digits of a measure are 10 fs at 30 ns, so the lag goes out as whole femtoseconds and a fraction
+        "  let whole = floor(lag * 1e15)",
+        "  let part = lag * 1e15 - whole",
+        "  echo settle $&cycle $&refedge $&whole $&part",
+        f"  if settled lt 0 and left lt {SETTLE_LEFT:.6e}",
+        "    let settled = cycle",
+        "  end",
+        f"  if settled ge 0 and cycle ge settled + {after}",
+        "    break",
+        "  end",
+        f"  if settled lt 0 and cycle ge {cap}",
+        "    break",
+        "  end",
+        "  let cycle = cycle + 1",
+        f"  let mark = mark + {period:.6e}",
+        f"  let next = mark + {0.55 * period:.6e}",
+        "  delete all",
+        "  stop when time > $&next",
+        "  resume",
+        "end",
+        f"let park = refedge + {park * period:.6e}",
+        "delete all",
+        "stop when time > $&park",
+        "resume",
+        "echo park $&park"]
+    if snapshot:
+        lines.append(f"wrnodev {name}.ic")
+    lines.append(f"wrdata {name}.txt {' '.join(probes)}")
+    return lines
+
+
+def settle_trace(text, reference_period, ring_period):
+    """Reference edges and injection-instant phases that a lock run echoed, cycle by cycle. A cut or
+    unparsed line, a skipped cycle, an edge out of step or a phase outside one ring period means a measure
+    failed, and the trace is refused."""
+    rows = echoed(text, "settle")
+    if not rows or any(len(row) != 4 for row in rows):
+        raise measure.MeasureError("the lock run echoed no settle line, or one cut short or too long")
+    try:
+        values = np.array([[float(value) for value in row] for row in rows])
+    except ValueError:
+        raise measure.MeasureError("a settle line of the lock run does not parse") from None
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError("a settle line holds a non-finite value")
+    if not np.array_equal(values[:, 0], np.arange(len(rows))):
+        raise measure.MeasureError("the settle trace skips or repeats a cycle")
+    references = values[:, 1]
+    lags = (values[:, 2] + values[:, 3]) * 1e-15
+    if np.any(np.abs(np.diff(references) - reference_period) > 0.05 * reference_period):
+        raise measure.MeasureError("a reference edge of the settle trace is out of step")
+    if np.any(lags < 0) or np.any(lags > 1.05 * ring_period):
+        raise measure.MeasureError("a phase of the settle trace lies outside one ring period")
+    return references, lags
+
+
+def settled_cycle(lags, ring_period, limit=SETTLE_LEFT, count=RATIO_MOVES):
+    """First cycle at which the movement still to come (measure.remaining_movement over the moves of the
+    injection-instant phase so far) is under limit, and that movement; None for the cycle when the rule
+    never holds. A phase measured past the next ring edge wraps by a ring period."""
+    lags = np.asarray(lags, dtype=float)
+    if lags.ndim != 1 or lags.size == 0 or not np.all(np.isfinite(lags)) or not ring_period > 0:
+        raise measure.MeasureError("injection-instant phases must be a finite 1-D trace")
+    moves = (np.diff(lags) + ring_period / 2) % ring_period - ring_period / 2
+    left = math.inf
+    for cycle in range(1, lags.size):
+        left = measure.remaining_movement(moves[:cycle], count)
+        if left < limit:
+            return cycle, left
+    return None, left
+
+
+def window_edges(references, settled, cycles):
+    """Reference edges of a measured window of the given cycles. It opens at the first reference edge after
+    the cycle at which the settle rule held, so no injection before it is still pulling in."""
+    references = np.asarray(references, dtype=float)
+    if settled is None:
+        raise measure.MeasureError("the settle rule never held, so no window opens")
+    if references.ndim != 1 or not np.all(np.isfinite(references)) or np.any(np.diff(references) <= 0):
+        raise measure.MeasureError("reference edges must be increasing finite times")
+    if not 0 <= settled < references.size or cycles < 1:
+        raise measure.MeasureError(f"settled cycle {settled} or window of {cycles} cycles does not fit the trace")
+    window = references[settled + 1:settled + cycles + 2]
+    if window.size != cycles + 1:
+        raise measure.MeasureError(f"the run ended {cycles + 1 - window.size} reference edges short of its window")
+    return window
+
+
+def lock_held(ring_edges, references, ratio=8):
+    """True when every reference interval holds exactly ratio ring cycles."""
+    counts = measure.cycles_per_interval(ring_edges, references)
+    if counts.size == 0:
+        raise measure.MeasureError("no whole reference interval to count")
+    return bool(np.all(counts == ratio)), counts
+
+
+class SettledRun:
+    """Waveforms, settle trace and cost of one lock run."""
+
+    def __init__(self, name, time, columns, references, lags, settled, left, levels, cpu, cycles):
+        self.name = name
+        self.time = time
+        self.columns = columns
+        self.references = references
+        self.lags = lags
+        self.settled = settled
+        self.left = left
+        self.levels = levels
+        self.cpu = cpu
+        self.cycles = cycles
+
+    def cost_line(self):
+        return (f"cpu_cycle_min from lock run {self.name} (deck {self.name}.sp, {self.cycles:.2f} reference cycles, "
+                f"{self.cpu:.2f} CPU-minutes)")
+
+
+def settled_lock_run(design, name, band, code, first_edge, probes, start, after, park, seed=None, snapshot=True,
+                     cap=SETTLE_CAP):
+    """A lock run from a placed first reference edge, settled by count. probes must hold v(ref) and v(ph0),
+    which the settle rule reads. The settled cycle is read again from the echoed trace with the bench's own
+    rule; None means the cap stopped the run."""
+    if "v(ref)" not in probes or "v(ph0)" not in probes:
+        raise BenchError("a settled lock run must save v(ref) and v(ph0)")
+    control = settle_control(first_edge, probes, after, park, cap, name, snapshot, design.corner.vdd / 2)
+    before = cpu_minutes()
+    text = design.run(name, band, code, reference_source(first_edge), control, start, seed)
+    cpu = cpu_minutes() - before
+    parked = echoed(text, "park")
+    if not parked:
+        raise BenchError(f"lock run {name} did not reach its park point")
+    echoed_edges, lags = settle_trace(text, 1 / REFERENCE, target_period())
+    settled, left = settled_cycle(lags, target_period())
+    time, columns = read_wrdata(design.corner.folder / f"{name}.txt")
+    # the echo keeps six digits, so the windows take the reference edges from the waveform
+    references = measure.crossings(time, columns[probes.index("v(ref)")], design.corner.vdd / 2)
+    if references.size != echoed_edges.size or np.any(np.abs(references - echoed_edges) > 1e-12):
+        raise measure.MeasureError(f"lock run {name}: the reference edges of the waveform and the settle trace differ")
+    levels = None
+    if snapshot:
+        levels = restart_levels((design.corner.folder / f"{name}.ic").read_text(), design.bias_nets)
+    return SettledRun(name, time, columns, references, lags, settled, left, levels, cpu,
+                      float(parked[-1][0]) * REFERENCE)

@@ -1,5 +1,4 @@
 """Reference-stop bench: shortest output pulse while the reference stops and returns at eight phases."""
-import resource
 import sys
 
 import numpy as np
@@ -8,10 +7,8 @@ from benchlib import BenchError, figure, main
 import lockstate
 import measure
 
-# The loop bench's reference-to-ph0 delay places the first edge about 20 ps early for the injector on
-# stages 7 and 0, so the lock takes six cycles to come within a few ps before the stop.
-LOCK_CYCLES = 6
-WINDOW_BEFORE = 8e-9  # the first reference cycle and a half pull in from the placed start and are not counted
+LOCKED_CYCLES = 6  # reference edges after the settle rule holds; the window then runs 11 ns to the stop
+PARK = 0.75  # share of a reference period from the last edge to the lock run's end, with the reference low
 STOP = 10e-9  # stands for the 50 ns stop: the bench prints the drift that shows the state is settled
 RETURNS = 8
 INJECTIONS = 3  # reference edges of each return run
@@ -68,6 +65,15 @@ def joined(first, second, offset):
 
 
 # BENCH
+def shortest_return(widths):
+    """Shortest pulse over the returns and the index of its return; a missing return fails."""
+    widths = np.asarray(list(widths), dtype=float)
+    if widths.ndim != 1 or widths.size == 0 or not np.all(np.isfinite(widths)) or np.any(widths <= 0):
+        raise measure.MeasureError("every return must give a positive finite pulse")
+    index = int(np.argmin(widths))
+    return float(widths[index]), index
+
+
 def return_edges(time, phase, level, stop_end, delay):
     """Reference edges of the return runs, relative to the restart: the first lands on the ring's lock
     phase after RETURN_DELAY, the others step by an eighth of the free-running period. The lock phase is
@@ -105,33 +111,47 @@ def drift(time, phase, bias, level, start, end):
 def bench(corner):
     design = lockstate.Design(corner)
     band, code, frequency, _ = lockstate.nominal_codes(design)
+    lock_point = lockstate.lock_point(corner)
     reference_period = 1 / lockstate.REFERENCE
     half = corner.vdd / 2
+    probes = lockstate.phase_probes(design) + ["v(ref)"]
 
-    # lock, then the stop, in one run
+    # lock until settled, then LOCKED_CYCLES more reference edges, parked in the low half after the last
     cold = lockstate.travelling_start(corner.vdd)
-    first_edge, _ = lockstate.first_reference_edge(design, band, code, cold)
-    last_edge = first_edge + (LOCK_CYCLES - 1) * reference_period
-    stop_start = last_edge + reference_period / 2
-    stop_end = stop_start + STOP
-    bias = sorted(design.bias_nets)
-    probes = lockstate.phase_probes(design) + ["v(ref)"] + [f"v({net})" for net in bias]
-    time, columns, start = lockstate.lock_run(design, "stop", band, code,
-                                              lockstate.reference_source(first_edge, last_edge), stop_end, probes, cold)
-    outputs = lockstate.phase_columns(design, columns)
-    reference = measure.crossings(time, columns[16], half)
-    ring_edges = measure.crossings(time, outputs[0], half)
-    counts = measure.cycles_per_interval(ring_edges, reference)
-    if reference.size != LOCK_CYCLES or not np.all(counts[-3:] == 8):
+    first_edge, _ = lockstate.first_reference_edge(design, band, code, cold, lock_point)
+    lock = lockstate.settled_lock_run(design, "lock", band, code, first_edge, probes, cold, LOCKED_CYCLES, PARK)
+    print(lock.cost_line(), file=sys.stderr)
+    figure("cpu_cycle_min", lock.cpu / lock.cycles)
+    print("injection-instant phase by cycle, ps: " + " ".join(f"{lag * 1e12:.3f}" for lag in lock.lags),
+          file=sys.stderr)
+    if lock.settled is None:
+        raise BenchError(f"the lock did not settle within {lockstate.SETTLE_CAP} reference cycles, so no stop is run "
+                         f"(movement still to come {lock.left * 1e12:.3f} ps)")
+    window = lockstate.window_edges(lock.references, lock.settled, LOCKED_CYCLES - 1)
+    outputs = lockstate.phase_columns(design, lock.columns)
+    ring_edges = measure.crossings(lock.time, outputs[0], half)
+    held, counts = lockstate.lock_held(ring_edges, window)
+    if not held:
         raise BenchError(f"not locked before the stop: ring cycles per reference cycle {list(counts)}")
-    delay = float(measure.first_after(ring_edges, reference[-2:]).mean())
-    change, bias_shift, span = drift(time, outputs[0], columns[17:], half, stop_start, stop_end)
-    window_start = stop_start - WINDOW_BEFORE
-    keep = time >= window_start
-    before = {index: (time[keep], outputs[index][keep]) for index in range(16)}
+    delay = float(measure.first_after(ring_edges, window).mean())
+    window_start = window[0] + delay - lockstate.target_period() / 32
+    stop_start = window[-1] + reference_period / 2
+    park = float(lock.time[-1])
+    stop_end = stop_start + STOP
+
+    # the stop, from the parked state
+    probes += [f"v({net})" for net in sorted(design.bias_nets)]
+    stop_time, stop_columns, start = lockstate.lock_run(design, "stop", band, code, "0", stop_end - park, probes,
+                                                        lock.levels)
+    stop_outputs = lockstate.phase_columns(design, stop_columns)
+    change, bias_shift, span = drift(stop_time + park, stop_outputs[0], stop_columns[17:], half, stop_start,
+                                     stop_end)
+    keep = lock.time >= window_start
+    before = {index: joined((lock.time[keep], outputs[index][keep]), (stop_time, stop_outputs[index]), park)
+              for index in range(16)}
 
     # returns at eight phases over one ring period
-    edges, period = return_edges(time, outputs[0], half, stop_end, delay)
+    edges, period = return_edges(stop_time + park, stop_outputs[0], half, stop_end, delay)
     reach = (INJECTIONS - 1) * reference_period
     shortest = []
     for index, edge in enumerate(edges):
@@ -152,19 +172,23 @@ def bench(corner):
               f"shortest pulse {width / lockstate.target_period() * 100:.1f} % on ph{output}, "
               f"{last / lockstate.target_period() * 100:.1f} % after the last reference edge")
 
-    figure("min_pulse_pct", min(shortest) / lockstate.target_period() * 100)
+    width, _ = shortest_return(shortest)
+    figure("min_pulse_pct", width / lockstate.target_period() * 100)
     figure("stop_period_change_pct", change)
     figure("stop_bias_shift_mv", bias_shift * 1e3)
     figure("band", band)
     figure("trim", code)
     figure("free_running_error_pct", (frequency * lockstate.target_period() - 1) * 100)
+    figure("lock_point_ui", lock_point)
     figure("lock_delay_ps", delay * 1e12)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_min", (used.ru_utime + used.ru_stime) / 60)
-    print(f"window: {WINDOW_BEFORE * 1e9:.0f} ns before the stop to {(reach + AFTER_LAST) * 1e9:.1f} ns after the first "
-          f"reference edge of each return ({INJECTIONS} injections), "
-          f"against 10 ns and 40 ns in the architecture; the stop ran {STOP * 1e9:.0f} ns on transistors against 50 ns, "
-          f"with the period and bias compared {span * 1e9:.1f} ns apart inside it", file=sys.stderr)
+    figure("settle_cycles", lock.settled)
+    figure("settle_left_ps", lock.left * 1e12)
+    figure("cpu_min", lockstate.cpu_minutes())
+    print(f"window: {(stop_start - window_start) * 1e9:.1f} ns before the stop, from the first reference edge after "
+          f"the settle rule held (cycle {lock.settled}), to {(reach + AFTER_LAST) * 1e9:.1f} ns after the first "
+          f"reference edge of each return ({INJECTIONS} injections), against 10 ns and 40 ns in the architecture; "
+          f"the stop ran {STOP * 1e9:.0f} ns on transistors against 50 ns, with the period and bias compared "
+          f"{span * 1e9:.1f} ns apart inside it", file=sys.stderr)
 
 
 def checked(corner):

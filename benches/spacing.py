@@ -1,5 +1,4 @@
 """Spacing bench: adjacent phase-spacing error in lock at 4.0 GHz under threshold mismatch, 8 fixed seeds."""
-import resource
 import sys
 
 import numpy as np
@@ -126,82 +125,101 @@ def seed_trim(design, seed, band, code, slope, start):
 
 
 def seed_run(design, seed, band, code, slope, start, lead):
-    """Trim the seed, then lock it and return its pair errors and lock facts."""
-    reference_period = 1 / lockstate.REFERENCE
+    """Trim the seed, lock it until the settle rule holds and return its pair errors and lock facts, or
+    None for the errors when the cap stopped the run."""
     band, seed_code, seed_frequency, measured = seed_trim(design, seed, band, code, slope, start)
-    stop = lead + MEASURE_CYCLES * reference_period + 0.15e-9
     probes = lockstate.phase_probes(design) + ["v(ref)"]
-    time, columns, _ = lockstate.lock_run(design, f"seed_{seed}", band, seed_code, lockstate.reference_source(lead),
-                                          stop, probes, start, seed, snapshot=False)
-    outputs = lockstate.phase_columns(design, columns)
+    run = lockstate.settled_lock_run(design, f"seed_{seed}", band, seed_code, lead, probes, start,
+                                     MEASURE_CYCLES + 1, WINDOW_END, seed=seed, snapshot=False)
+    residual = (seed_frequency * lockstate.target_period() - 1) * 100
+    facts = {"band": band, "code": seed_code, "residual": residual, "measured": measured, "settled": run.settled,
+             "left": run.left}
+    if run.settled is None:
+        return None, facts
+    outputs = lockstate.phase_columns(design, run.columns)
     half = design.corner.vdd / 2
-    reference = measure.crossings(time, columns[16], half)
-    if reference.size < MEASURE_CYCLES + 1:
-        raise BenchError(f"seed {seed}: {reference.size} reference edges, too few")
-    window = reference[:MEASURE_CYCLES + 1]
-    rising = [measure.crossings(time, outputs[index], half) for index in range(16)]
-    counts = measure.cycles_per_interval(rising[0], window)
-    if not np.all(counts == 8):
+    window = lockstate.window_edges(run.references, run.settled, MEASURE_CYCLES)
+    rising = [measure.crossings(run.time, outputs[index], half) for index in range(16)]
+    held, counts = lockstate.lock_held(rising[0], window)
+    if not held:
         raise BenchError(f"seed {seed} is not locked: ring cycles per reference cycle {list(counts)}")
     phase = measure.first_after(rising[0], window[:-1])
-    # The window opens midway between ph15 and ph0, so no output has an edge near either end and
-    # every output counts the same cycles while the lock phase still moves by a few ps.
-    opening = window[0] + phase[0] - lockstate.target_period() / 32
-    errors = spacing_errors(rising, opening, opening + MEASURE_CYCLES * reference_period, lockstate.target_period())
-    residual = (seed_frequency * lockstate.target_period() - 1) * 100
-    return errors, band, seed_code, residual, measured, float(np.ptp(phase))
+    opening = window_opening(window[0], phase[0])
+    errors = spacing_errors(rising, opening, opening + MEASURE_CYCLES / lockstate.REFERENCE,
+                            lockstate.target_period())
+    facts["movement"] = float(np.ptp(phase))
+    return errors, facts
+
+
+def window_opening(reference_edge, lag):
+    """Start of the spacing window: midway between ph15 and ph0 before the first ph0 edge after the opening
+    reference edge, so no output has an edge near either end and every output counts the same cycles."""
+    if not (np.isfinite(reference_edge) and np.isfinite(lag)) or not 0 <= lag < 1.05 * lockstate.target_period():
+        raise measure.MeasureError("opening edge or lag is not a finite time within one ring period")
+    return reference_edge + lag - lockstate.target_period() / 32
 
 
 def bench(corner):
     design = lockstate.Design(corner)
     band, code, frequency, slope = lockstate.nominal_codes(design)
+    lock_point = lockstate.lock_point(corner)
     reference_period = 1 / lockstate.REFERENCE
 
-    # mismatch-free lock from a placed reference edge
+    # mismatch-free lock from a placed reference edge, settled, its state written before the next edge
     cold = lockstate.travelling_start(corner.vdd)
-    first_edge, _ = lockstate.first_reference_edge(design, band, code, cold)
-    lead = SNAPSHOT_LEAD * reference_period
-    stop = first_edge + NOMINAL_CYCLES * reference_period - lead
-    time, (phase, reference), start = lockstate.lock_run(design, "nominal", band, code,
-                                                         lockstate.reference_source(first_edge), stop,
-                                                         ["v(ph0)", "v(ref)"], cold)
+    first_edge, _ = lockstate.first_reference_edge(design, band, code, cold, lock_point)
+    nominal = lockstate.settled_lock_run(design, "nominal", band, code, first_edge, ["v(ph0)", "v(ref)"], cold,
+                                         0, 1 - SNAPSHOT_LEAD)
+    print(nominal.cost_line(), file=sys.stderr)
+    figure("cpu_cycle_min", nominal.cpu / nominal.cycles)
+    print("nominal injection-instant phase by cycle, ps: " + " ".join(f"{lag * 1e12:.3f}" for lag in nominal.lags),
+          file=sys.stderr)
+    if nominal.settled is None:
+        raise BenchError(f"the mismatch-free lock did not settle within {lockstate.SETTLE_CAP} cycles, so no seed runs")
     half = corner.vdd / 2
-    counts = measure.cycles_per_interval(measure.crossings(time, phase, half), measure.crossings(time, reference, half))
-    if counts.size != NOMINAL_CYCLES - 1 or not np.all(counts == 8):
+    held, counts = lockstate.lock_held(measure.crossings(nominal.time, nominal.columns[0], half),
+                                       nominal.references)
+    if not held:
         raise BenchError(f"mismatch-free ring is not locked: ring cycles per reference cycle {list(counts)}")
+    lead = SNAPSHOT_LEAD * reference_period
 
-    # A seed that cannot be trimmed or locked fails the bench, after the others have run.
+    # A seed that cannot be trimmed, settled or locked fails the bench, after the others have run.
     worst, every, failed = [], [], []
     for seed in SEEDS:
         try:
-            errors, seed_band, seed_code, residual, measured, movement = seed_run(design, seed, band, code, slope,
-                                                                                  start, lead)
+            errors, facts = seed_run(design, seed, band, code, slope, nominal.levels, lead)
         except (BenchError, measure.MeasureError) as error:
             print(f"seed {seed} failed: {error}")
+            failed.append(seed)
+            continue
+        if errors is None:
+            print(f"seed {seed}: the settle rule did not hold within {lockstate.SETTLE_CAP} reference cycles "
+                  f"(movement still to come {facts['left'] * 1e12:.3f} ps), so it prints no figure")
             failed.append(seed)
             continue
         pair, value = worst_pair(errors)
         worst.append(value)
         every.append(errors)
         print(f"seed {seed}: worst pair ph{pair}-ph{(pair + 1) % 16} {errors[pair] * 1e12:+.3f} ps, "
-              f"band {seed_band}, trim {seed_code}, "
-              f"free-running error {residual:+.3f} % ({'run' if measured else 'line through two runs'}), "
-              f"injection-instant phase moved {movement * 1e12:.2f} ps; "
-              "pairs ps: " + " ".join(f"{error * 1e12:+.2f}" for error in errors))
+              f"band {facts['band']}, trim {facts['code']}, free-running error {facts['residual']:+.3f} % "
+              f"({'run' if facts['measured'] else 'line through two runs'}), settled at cycle {facts['settled']} "
+              f"with {facts['left'] * 1e12:.3f} ps to come, injection-instant phase moved "
+              f"{facts['movement'] * 1e12:.2f} ps over the window; pairs ps: "
+              + " ".join(f"{error * 1e12:+.2f}" for error in errors))
         figure(f"seed{seed}_spacing_error_ps", value * 1e12)
 
     figure("band", band)
     figure("trim", code)
     figure("free_running_error_pct", (frequency * lockstate.target_period() - 1) * 100)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_min", (used.ru_utime + used.ru_stime) / 60)
+    figure("lock_point_ui", lock_point)
+    figure("cpu_min", lockstate.cpu_minutes())
     if failed:
         raise BenchError(f"seeds {', '.join(map(str, failed))} of {len(SEEDS)} were not measured, so spacing_error_ps "
                          "is not printed")
     figure("spacing_error_ps", measure.worst(worst) * 1e12)
     print("mean over the seeds by pair, ps: " + " ".join(f"{error * 1e12:+.2f}" for error in np.mean(every, axis=0)))
-    print(f"step {lockstate.STEP}, {MEASURE_CYCLES} reference cycles measured per seed from its first injection",
-          file=sys.stderr)
+    print(f"step {lockstate.STEP}, {MEASURE_CYCLES} reference cycles measured per seed once the movement still to "
+          f"come was under {lockstate.SETTLE_LEFT * 1e12:.1f} ps", file=sys.stderr)
 
 
 def checked(corner):

@@ -100,8 +100,15 @@ def test_returns_start_on_the_lock_phase():
     assert np.diff(edges) == pytest.approx(np.full(RETURNS - 1, period / RETURNS), abs=1e-13)
 
 
-def test_lock_delay_known_corners_and_unknown_one():
-    assert lockstate.lock_delay("ss") > lockstate.lock_delay("tt") > lockstate.lock_delay("ff") > 0
-    assert lockstate.lock_delay("tt") == pytest.approx(43.6e-12)
-    with pytest.raises(BenchError):
-        lockstate.lock_delay("nokit")
+def test_shortest_return_in_both_orders():
+    from refstop import shortest_return
+    assert shortest_return([112e-12, 104e-12, 118e-12]) == (pytest.approx(104e-12), 1)
+    assert shortest_return([118e-12, 112e-12, 104e-12]) == (pytest.approx(104e-12), 2)
+    assert shortest_return([104e-12, 118e-12]) == (pytest.approx(104e-12), 0)
+
+
+@pytest.mark.parametrize("widths", [[], [110e-12, np.nan], [110e-12, 0.0], [110e-12, -5e-12]])
+def test_shortest_return_refuses_a_missing_or_garbled_return(widths):
+    from refstop import shortest_return
+    with pytest.raises(measure.MeasureError):
+        shortest_return(widths)
