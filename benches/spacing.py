@@ -8,12 +8,9 @@ import lockstate
 import measure
 
 SEEDS = range(1, 9)
-NOMINAL_CYCLES = 3  # reference cycles of the mismatch-free lock whose end state starts every seed
-# The window opens at the first injection of each seed's run. The seed starts from the mismatch-free
-# lock state, so its own lock phase is a few ps away and most of that is pulled in by the first
-# injection; the bench prints how far the injection-instant phase still moves.
 MEASURE_CYCLES = 4
 SNAPSHOT_LEAD = 0.2  # share of a reference period from the snapshot to the next rising edge
+WINDOW_END = 0.5  # share of a reference period that a seed's run goes on past its last reference edge
 FREE_PERIODS = 2
 REACH = 0.001  # a trim code at a range end must still come this close to 8 fref
 
