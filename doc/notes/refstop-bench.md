@@ -4,10 +4,11 @@ The reference-stop bench (benches/refstop.py) gives `refstop.min_pulse_pct` for 
 
 ## Sequence
 
-1. Band and trim for 8 fref from free-running runs, and a free-running run that places the first reference edge on the lock phase.
-2. One run locks for 6 reference cycles, then holds the reference low after its last falling edge for 10 ns, and writes its end state with `wrnodev`. The bench fails unless the last three cycles before the stop count 8 ring cycles each, and it takes the lock phase (`lock_delay_ps`, reference edge to the next ph0 edge) from the last two.
-3. Eight runs restart from that state (`.ic` with an operating point, the bias left to the operating point) and return the reference with its first rising edge at 0, 1/8, ... 7/8 of the free-running period after the ring's lock phase. Each run holds three reference edges and ends 0.4 ns after the third, 4.4 ns after the first.
-4. For every output, the stretch before the restart and each return run are joined end to end, and the shortest high or low time between alternating mid-supply crossings is taken over all outputs and runs, in % of T = 250 ps.
+1. Band and trim for 8 fref from free-running runs, and the injection bench's lock point, run in the bench's own folder at the logic's reset strength.
+2. A free-running run places the first reference edge on that lock point (see the note on placing the first reference edge). The lock run then pauses at every reference edge and runs until the movement still to come of the injection-instant phase is under 0.1 ps, at most 20 reference cycles, and 6 reference edges more. It ends 0.75 of a reference period after the last edge, with the reference low, and writes its state with `wrnodev`. A run that the cap stops prints no figure.
+3. The stop run restarts from that state with the reference held low and runs to 10 ns after the last falling edge, then writes its own end state. The bench fails unless the 5 reference cycles of the window count 8 ring cycles each, and it takes the lock phase (`lock_delay_ps`, reference edge to the next ph0 edge) as the mean over the window's 6 edges.
+4. Eight runs restart from the stop's end state (`.ic` with an operating point, the bias left to the operating point) and return the reference with its first rising edge at 0, 1/8, ... 7/8 of the free-running period after the ring's lock phase. Each run holds three reference edges and ends 0.4 ns after the third, 4.4 ns after the first.
+5. For every output, the window of the lock run, the stop and each return run are joined end to end, and the shortest high or low time between alternating mid-supply crossings is taken over all outputs and runs, in % of T = 250 ps.
 
 Runs save only the vectors that the bench reads. The return runs write no snapshot.
 
@@ -15,41 +16,43 @@ Runs save only the vectors that the bench reads. The return runs write no snapsh
 
 The stop runs 10 ns on transistors in place of 50 ns. With the reference stopped the ring only runs free, and the state that it reaches differs from that at 50 ns only in its phase, which the eight returns sweep anyway, as long as nothing slow is still moving. The bench shows this with two figures taken between a stretch early in the stop and its last 2 ns, about 7 ns apart: `stop_period_change_pct`, the change of the free-running period, and `stop_bias_shift_mv`, the largest change of the bias outputs averaged over whole cycles.
 
-The window also runs short of the architecture's figure definition (10 ns before the stop to 40 ns after the return). It starts 8 ns before the stop, because the first reference cycle and a half pull in from the placed start, and it ends 0.4 ns after the third injection of each return. The bench prints the window it ran.
+The window also runs short of the architecture's figure definition (10 ns before the stop to 40 ns after the return). It opens at the first reference edge after the settle rule held, 6 reference edges and 10.9 ns before the stop, and it ends 0.4 ns after the third injection of each return. The bench prints the window it ran.
 
 One injection moves an edge by at most Pmax, and the eight returns start 1/8 of a period apart, so one of them meets a correction near Pmax at its first injection. A return far from the lock phase is not followed through its whole pull-in. The shortest pulse after the last reference edge of each run is printed beside the run's shortest, and where the two are close the pull-in was still under way at the end of the run.
 
 ## Results
 
-Schematic, bench `refstop` at tt, commit d486de3 plus the changes in this clone. signoff stops on the injector's schematic, which uses `ring_stage` from the ring's file, so the bench was run with `signoff sim` on a copy of signoff/sumilo.toml whose injector entry names circuits/injector.sp as its netlist. The circuits are the same text. Band 5 and trim 319 put the free-running ring 0.002 % below 8 fref.
+Schematic, `signoff sim signoff/sweeps.toml refstop --corner tt` on 1174197 (the bench and lockstate.py as on the branch head), while other runs shared the 8-core machine (load 9 to 13). The injection bench put the lock point at 0.309 UI (band 8, 252.0 ps). The ring sat in band 8 at trim 288, 0.0004 % below 8 fref.
 
 | Return, share of a ring period after the lock phase | Shortest pulse (%) | Output | Shortest after the last reference edge (%) |
 |---|---|---|---|
-| 0.000 | 48.9 | ph9 | 48.9 |
-| 0.125 | 49.1 | ph9 | 49.7 |
-| 0.250 | 49.1 | ph9 | 49.7 |
-| 0.375 | 49.1 | ph9 | 49.7 |
-| 0.500 | 46.7 | ph13 | 47.4 |
-| 0.625 | 44.4 | ph9 | 44.4 |
-| 0.750 | 44.4 | ph9 | 44.7 |
-| 0.875 | 45.5 | ph14 | 47.3 |
+| 0.000 | 47.8 | ph9 | 47.9 |
+| 0.125 | 47.8 | ph9 | 49.0 |
+| 0.250 | 47.8 | ph9 | 49.7 |
+| 0.375 | 47.8 | ph9 | 49.7 |
+| 0.500 | 45.4 | ph13 | 49.1 |
+| 0.625 | 43.7 | ph13 | 43.7 |
+| 0.750 | 43.7 | ph9 | 44.0 |
+| 0.875 | 44.3 | ph14 | 46.7 |
 
 | Figure | tt |
 |---|---|
-| min_pulse_pct (at least 40 %) | 44.38 |
-| stop_period_change_pct, over 7.0 ns of the stop | -0.0018 |
-| stop_bias_shift_mv | 0.050 |
-| lock_delay_ps | 55.1 |
-| cpu_min | 39.6 |
+| min_pulse_pct (at least 40 %) | 43.68 |
+| stop_period_change_pct, over 7.0 ns of the stop | 0.0002 |
+| stop_bias_shift_mv | 0.004 |
+| lock_delay_ps | 88.72 |
+| settle_cycles, settle_left_ps | 6, 0.094 |
+| cpu_cycle_min (lock run, 12.9 reference cycles) | 1.125 |
+| cpu_min | 65.9 |
 
-The row holds at tt with 4.4 % of margin. The shortest pulses come from returns 0.625 and 0.75 of a period after the lock phase, and the one at 0.625 is as short after its third injection as anywhere, so that pull-in was still under way at the end of the run. The 49.1 % of returns 0.125 to 0.375 is a pulse of the locked stretch before the stop, which still pulls in by about 2 ps a cycle there. In the stop itself the shortest pulse is 49.7 %. The free-running period moved by 0.002 % over 7 ns of the stop and the bias outputs by 0.05 mV, so the state at the end of the 10 ns stop stands for that of a 50 ns stop up to the ring's phase.
+The row holds at tt with 3.7 % of margin. The 47.8 % of returns 0 to 3 is the settled lock itself: in every window cycle ph9 has a high pulse of 47.8 % that starts 16 ps before the reference edge, so the injection shortens one pulse a cycle by 5.5 ps in steady lock. The shortest pulses come from returns 0.625 and 0.75 of a period after the lock phase, and the one at 0.625 is as short after its third injection as anywhere, so that pull-in was still under way at the end of the run.
 
-The reference-to-ph0 delay of the loop bench (31 ps at tt) places the first edge well short of this injector's lock phase. In the stop run the injection-instant phase read 30.9, 40.4, 46.9, 51.1, 54.1 and 56.2 ps over the six reference cycles, each move about 0.7 of the one before, so it was still about 5 ps from its lock point at the stop. `lock_delay_ps` is the mean of the last two, and the returns are placed from it.
+The injection-instant phase of the lock run read 78.2, 84.2, 86.7, 87.8, 88.3, 88.5 and 88.6 ps over cycles 0 to 6, where the rule held with 0.094 ps to come. The phase then moved 0.17 ps more over the 6 window cycles, in moves of 60 fs falling to 15 fs whose ratio rose from 0.6 to 0.9. A slower part of the settling is left after the fast pull-in, and the rule, which takes one ratio, reads it as about 0.09 ps to come at every later cycle. Its source has not been isolated. It is 0.07 % of T over the window, which no pulse figure here resolves.
 
 ## Open points
 
-- Only tt has run. The ss and ff runs are still to be made.
-- The bench takes 39.6 CPU-minutes at tt against 10 in the architecture's CPU table. The stop run (6 reference cycles and 10 ns, 21.6 ns) took 9.5 minutes and each return run 2.5 to 3.3 minutes. The deck holds 1001 devices of the IP and about 90 of drivers and loads, and a time step costs about 55 ms here on an 8-core machine shared with other runs (about 4 Newton iterations a step, so about 50 us per device and step), against the 653 devices at 23 to 28 us per device and step that the architecture's CPU table assumed. Its sequence (lock, 10 ns stopped, 8 returns of 6 ns) would take about 35 minutes at that rate.
+- Only tt has run with this sequence. At ss the shared band choice stopped before this change (see the note on the band 8 probe).
+- The bench took 65.9 CPU-minutes at tt, 14.5 of them in the lock run at 1.125 CPU-minutes a reference cycle, more than twice the rate of 0.5 that the architecture's CPU table takes for the reduced deck.
 - The returns hold three injections, 4.4 ns, against 6 ns in the architecture's CPU table. The return at 0.625 was still pulling in at its end, so a longer run could find a shorter pulse there.
-- The window is shorter than the architecture's on both sides, as described above.
-- Every run takes the spacing bench's 2 ps step (125 steps a period). No run has compared the figure at two steps.
+- The window is shorter than the architecture's after the return, as described above.
+- Every run takes the 2 ps step (125 steps a period). No run has compared the figure at two steps.

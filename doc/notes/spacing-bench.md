@@ -26,22 +26,20 @@ The cell netlist may name a block's own file through `.include` instead of copyi
 ## Sequence
 
 1. Band and trim of the mismatch-free ring for 8 fref, from free-running runs: the band from the period's straight line over the band code (two periods a run), then secant steps on the trim (three periods a run).
-2. A free-running run places the first reference edge on the lock phase, and a lock run of 3 reference cycles writes its end state, 0.4 ns before a reference edge. The bench fails unless the last two of those cycles count 8 ring cycles each.
+2. The injection bench runs in the bench's own folder and gives the lock point of the phase response. A free-running run places the first reference edge on it (see the note on placing the first reference edge), and the mismatch-free lock runs until the settle rule holds (the movement still to come under 0.1 ps, at most 20 reference cycles), then writes its end state 0.4 ns before the next reference edge. The bench fails unless every one of its cycles counts 8 ring cycles.
 3. For each seed, two free-running runs of two periods start from that state: one at the nominal code and one a secant step away on the nominal slope. The seed's code is the one nearest 8 fref on the line through the two, because the mismatch can halve the trim slope. Tracking leaves the ring there when the sampler's offset is within its budget.
 4. Where that line ends at code 0 or 511 more than 0.1 % from 8 fref, the seed moves to the neighbouring band, as the band search would, and step 3 is repeated there once on the seed's own slope. A seed that still misses is reported as failed.
-5. The seed then runs in lock from the same state for four reference cycles, 8.55 ns.
+5. The seed then runs in lock from the same state until the settle rule holds for its own injection-instant phase, and four reference cycles more. A seed that the cap of 20 cycles stops prints no figure and fails.
 
 A seed that fails its trim or its lock does not stop the others. The bench then prints every measured seed and exits with the list of failed seeds, without `spacing_error_ps`.
 
-For each of the 16 adjacent pairs (ph15 to ph0 included) the bench takes the mean delay from each rising edge of the first output to the next rising edge of the second, over the four cycles, and subtracts T/16 with T = 250 ps. The window opens midway between ph15 and ph0 just before the first injection, so no output has an edge near either end of it. A seed's figure is its largest magnitude, and `spacing_error_ps` is the worst seed. Every seed must count exactly 8 ring cycles in each measured reference cycle, or it fails.
-
-The window starts at the seed's first injection, with no settling cycle. A seed starts from the mismatch-free lock state, so its own lock phase is a few ps away, and the injection pulls that in while the window runs. The bench prints how far the injection-instant phase moved over the four cycles. A pull-in of d spread over the 32 ring cycles of the window moves the injected pairs (ph7-ph8 and ph15-ph0) by about d/32, which is 0.15 ps for seed 2 and 0.43 ps for seed 6 at tt.
+For each of the 16 adjacent pairs (ph15 to ph0 included) the bench takes the mean delay from each rising edge of the first output to the next rising edge of the second, over the four cycles, and subtracts T/16 with T = 250 ps. The window opens at the first reference edge after the cycle at which the settle rule held, midway between ph15 and ph0 before the next ph0 edge, so no output has an edge near either end of it. A seed's figure is its largest magnitude, and `spacing_error_ps` is the worst seed. Every seed must count exactly 8 ring cycles in each measured reference cycle, or it fails. The bench prints the settled cycle of each seed, the movement still to come there and how far the injection-instant phase moved over the window.
 
 Every run takes a 2 ps step (125 steps a period), the searches included. No run has compared the spacing at two steps.
 
 ## Results
 
-Schematic, bench `spacing` at tt, commit d486de3 plus the changes in this clone. signoff stops on the injector's schematic, which uses `ring_stage` from the ring's file, so the bench was run with `signoff sim` on a copy of signoff/sumilo.toml whose injector entry names circuits/injector.sp as its netlist. The circuits are the same text.
+These figures come from the sequence before the settle rule, in which every seed measured from its first injection. Schematic, bench `spacing` at tt, commit d486de3 plus the changes in this clone. signoff stops on the injector's schematic, which uses `ring_stage` from the ring's file, so the bench was run with `signoff sim` on a copy of signoff/sumilo.toml whose injector entry names circuits/injector.sp as its netlist. The circuits are the same text.
 
 The mismatch-free ring sits in band 5 at trim 319, 0.002 % below 8 fref. Seeds 1 to 5 ran in that signoff run, which stopped at seed 6 (see the note on a seed that the trim could not bring to 8 fref). Seeds 6 to 8 were then run by hand from the same run's written lock state, band, trim and nominal slope, calling the bench's own functions as they now stand (seed trim with the band move, lock run and measurement). Each seed prints its worst pair, its band and trim, its free-running error there (from a run, or from the line through two runs), the movement of the injection-instant phase over the four cycles, and all 16 pair errors.
 
@@ -64,12 +62,12 @@ The mismatch-free lock that every seed starts from was still pulling in when its
 
 The signoff run printed no `cpu_min`, because it stopped at seed 6. From the times of its runs, on an 8-core machine shared with other runs, the nominal search took 9 minutes (4 band runs, 3 trim runs, the placing run and the 6 ns lock), and each seed about 6.3 minutes, of which 4.6 are its 8.55 ns lock run and 1.7 its two free-running runs. Eight seeds then come to about 60 CPU-minutes a corner, against 12 in the architecture's CPU table.
 
-The table assumed 653 devices at 23 to 28 us per device and time step. The deck holds 1001 devices of the IP (the injector's replica stages alone are 316) and about 90 of drivers and loads, and a 2 ps step costs about 55 ms, about 4 Newton iterations of 13 ms. The table's own sequence (a 12 ns lock, then 8 seeds of 8 ns) comes to about 45 minutes at that rate, so the table's 12 minutes cannot be met by the sequence alone. This version already takes the table's shape: one written lock state for every seed, two short free-running runs per seed, no settling cycle, and only the probed vectors saved. The signoff time-out of the bench is 120 minutes, so that a loaded machine does not stop it.
+The table assumed 653 devices at 23 to 28 us per device and time step. The deck holds 1001 devices of the IP (the injector's replica stages alone are 316) and about 90 of drivers and loads, and a 2 ps step costs about 55 ms, about 4 Newton iterations of 13 ms. The table's own sequence (a 12 ns lock, then 8 seeds of 8 ns) comes to about 45 minutes at that rate, so the table's 12 minutes cannot be met by the sequence alone. The bench takes the table's shape: one written lock state for every seed, two short free-running runs per seed, and only the probed vectors saved. It now also runs the injection bench and settles the nominal lock and every seed, and its signoff time-out is 240 minutes.
 
 ## Open points
 
 - Only tt has run. The ss and ff runs are still to be made.
 - No whole signoff run of the bench as it now stands has been made; seeds 6 to 8 ran by hand as described above.
-- The mismatch-free lock runs 3 reference cycles, short of the 12 ns in the architecture's CPU table, and was about 10 ps from its lock phase when its state was written. Six cycles (as the reference-stop bench now runs) would bring it within about 5 ps for 2.2 more CPU-minutes, but that has not been run.
+- The results above come from the earlier sequence (a typed lock delay, 3 nominal cycles, no settling). The settled sequence has not yet printed a figure (see the note on placing the first reference edge).
 - The nominal trim slope that the first secant step takes is measured between the last two codes of the trim search, which at tt were one code apart (0.0192 % a code). The seeds' lines do not depend on it.
 - The trim target is 8 fref exactly. The offset term of the tracking loop (delta/G) would move it, and the sampler's delta is not yet within its 2 ps budget.
