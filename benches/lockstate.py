@@ -545,8 +545,6 @@ def lock_run(design, name, band, code, reference, stop, probes, start, seed=None
 
 
 # SETTLED LOCK RUN
-SETTLE_LEFT = 0.1e-12  # movement still to come at which a lock counts as settled
-RATIO_MOVES = 4  # moves whose median size ratio gives r
 SETTLE_CAP = 20  # reference cycles a lock run may take before the settle rule holds
 
 
@@ -557,65 +555,25 @@ def cpu_minutes():
 
 def settle_control(first_edge, probes, after, park, cap, name, snapshot, half):
     """Control lines of a lock run that pauses after every reference edge, echoes the injection-instant phase
-    (reference edge to the next ph0 edge) and applies the settle rule to its last RATIO_MOVES moves. It
+    (reference edge to the next ph0 edge) and applies the settle rule to its last measure.RATIO_MOVES moves. It
     runs on for `after` reference edges once the rule holds, or stops at cap, and ends `park` of a
     reference period after its last reference edge."""
     period = 1 / REFERENCE
     ring_period = target_period()
-    sizes = [f"size{index}" for index in range(RATIO_MOVES)]
-    ratios = [f"ratio{index}" for index in range(1, RATIO_MOVES)]
     lines = [
         f"let mark = {first_edge - 0.25 * period:.6e}",
         "let cycle = 0", "let lag = 0", "let move = 0", "let moves = 0", "let left = 1", "let settled = -1",
-        *[f"let {size} = 0" for size in sizes],
+        *[f"let size{index} = 0" for index in range(measure.RATIO_MOVES)],
         f"stop when time > {first_edge + 0.3 * period:.6e}",
         "save " + " ".join(probes),
         f"tran {STEP} {first_edge + (cap + after + 3) * period:.6e} 0 {STEP}",
         f"while cycle le {cap + after + 1}",
-        f"  meas tran refedge when v(ref)={half:.4f} rise=1 td=$&mark",
-        f"  meas tran now trig v(ref) val={half:.4f} rise=1 td=$&mark targ v(ph0) val={half:.4f} rise=1 td=$&refedge",
-        "  if cycle gt 0",
-        "    let move = now - lag",
-        f"    if move gt {ring_period / 2:.6e}",
-        f"      let move = move - {ring_period:.6e}",
-        "    end",
-        f"    if move lt {-ring_period / 2:.6e}",
-        f"      let move = move + {ring_period:.6e}",
-        "    end",
-        *[f"    let {older} = {newer}" for older, newer in zip(sizes[:-1], sizes[1:])],
-        f"    let {sizes[-1]} = abs(move)",
-        "    let moves = moves + 1",
-        "  end",
-        "  let lag = now",
-        f"  if moves ge {RATIO_MOVES}"]
-    # a move after a zero move counts as an infinite ratio, as in measure.remaining_movement
-    for ratio, before, following in zip(ratios, sizes[:-1], sizes[1:]):
-        lines += [f"    if {before} gt 0",
-                  f"      let {ratio} = {following} / {before}",
-                  "    else",
-                  f"      let {ratio} = 0",
-                  f"      if {following} gt 0",
-                  f"        let {ratio} = 1e9",
-                  "      end",
-                  "    end"]
-    # median of three ratios as their sum less the lowest and the highest
-    lines += ["    let low = " + ratios[0], "    let high = " + ratios[0]]
-    for ratio in ratios[1:]:
-        lines += [f"    if {ratio} lt low", f"      let low = {ratio}", "    end",
-                  f"    if {ratio} gt high", f"      let high = {ratio}", "    end"]
-    lines += [
-        "    let ratio = " + " + ".join(ratios) + " - low - high",
-        "    if ratio lt 1",
-        f"      let left = {sizes[-1]} * ratio / (1 - ratio)",
-        "    else",
-        "      let left = 1",
-        "    end",
-        "  end",
+        *measure.settle_rule_lines(half, ring_period),
         # seven digits of a measure are 10 fs at 30 ns, so the lag goes out as whole femtoseconds and a fraction
         "  let whole = floor(lag * 1e15)",
         "  let part = lag * 1e15 - whole",
         "  echo settle $&cycle $&refedge $&whole $&part",
-        f"  if settled lt 0 and left lt {SETTLE_LEFT:.6e}",
+        f"  if settled lt 0 and left lt {measure.SETTLE_LEFT:.6e}",
         "    let settled = cycle",
         "  end",
         f"  if settled ge 0 and cycle ge settled + {after}",
@@ -666,7 +624,7 @@ def settle_trace(text, reference_period, ring_period):
     return references, lags
 
 
-def settled_cycle(lags, ring_period, limit=SETTLE_LEFT, count=RATIO_MOVES):
+def settled_cycle(lags, ring_period, limit=measure.SETTLE_LEFT, count=measure.RATIO_MOVES):
     """First cycle at which the movement still to come (measure.remaining_movement over the moves of the
     injection-instant phase so far) is under limit, and that movement; None for the cycle when the rule
     never holds. A phase measured past the next ring edge wraps by a ring period."""

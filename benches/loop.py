@@ -22,8 +22,6 @@ PHASE_ERROR_UI = 0.2
 PRESET_LIMIT = 0.01  # beyond the largest lock range that the architecture allows
 CYCLES = 36  # cap on the reference cycles run before the settle rule holds; 41 cycles stay inside the bench time limit
 MEASURE_CYCLES = 4
-SETTLE_LEFT = 0.1e-12  # movement still to come at which the phase counts as settled
-RATIO_MOVES = 4  # moves whose median size ratio gives r
 SLOPE_MOVES = (0.1e-12, 2e-12)  # moves that read the small-signal slope, above the measure's few fs
 WARM_UP = 0.4e-9
 FREE_RUN = 1.0e-9
@@ -290,7 +288,7 @@ def loop_deck(corner, band, code, strength, first_edge, model, start, control, c
 def settle_control(corner, first_edge, probes, cap=CYCLES, monitor=True, name="loop"):
     """Control lines of a closed-loop run. It pauses after every reference edge, measures the
     injection-instant phase and applies the settle rule of measure.remaining_movement to the last
-    RATIO_MOVES moves. Once the rule holds it runs MEASURE_CYCLES + 1 further cycles, with the monitor
+    measure.RATIO_MOVES moves. Once the rule holds it runs MEASURE_CYCLES + 1 further cycles, with the monitor
     window open over the first MEASURE_CYCLES of them, so that the counter is gated and static when it is
     read. Without settling it stops at cap. The run then goes on to the low half of the reference and
     writes every node for the runs that restart from it.
@@ -300,59 +298,19 @@ def settle_control(corner, first_edge, probes, cap=CYCLES, monitor=True, name="l
     half = corner.vdd / 2
     # A measure keeps seven digits, 10 fs at 30 ns, which is as coarse as the last moves. The lag is
     # therefore measured as one interval, and echoed in whole femtoseconds and a fraction.
-    sizes = [f"size{index}" for index in range(RATIO_MOVES)]
-    ratios = [f"ratio{index}" for index in range(1, RATIO_MOVES)]
     lines = [
         f"let mark = {first_edge - 0.25 * period:.6e}",
         "let cycle = 0", "let lag = 0", "let move = 0", "let moves = 0", "let left = 1", "let settled = -1",
-        "let window = 0", *[f"let {size} = 0" for size in sizes],
+        "let window = 0", *[f"let size{index} = 0" for index in range(measure.RATIO_MOVES)],
         f"stop when time > {first_edge + 0.3 * period:.6e}",
         "save " + " ".join(probes),
         f"tran {STEP} {first_edge + (cap + MEASURE_CYCLES + 3) * period:.6e} 0 {STEP}",
         f"while cycle le {cap + MEASURE_CYCLES + 1}",
-        f"  meas tran refedge when v(ref)={half:.4f} rise=1 td=$&mark",
-        f"  meas tran now trig v(ref) val={half:.4f} rise=1 td=$&mark targ v(ph0) val={half:.4f} rise=1 td=$&refedge",
-        "  if cycle gt 0",
-        "    let move = now - lag",
-        f"    if move gt {ring_period / 2:.6e}",
-        f"      let move = move - {ring_period:.6e}",
-        "    end",
-        f"    if move lt {-ring_period / 2:.6e}",
-        f"      let move = move + {ring_period:.6e}",
-        "    end",
-        *[f"    let {older} = {newer}" for older, newer in zip(sizes[:-1], sizes[1:])],
-        f"    let {sizes[-1]} = abs(move)",
-        "    let moves = moves + 1",
-        "  end",
-        "  let lag = now",
-        f"  if moves ge {RATIO_MOVES}"]
-    # a move after a zero move counts as an infinite ratio
-    for ratio, before, after in zip(ratios, sizes[:-1], sizes[1:]):
-        lines += [f"    if {before} gt 0",
-                  f"      let {ratio} = {after} / {before}",
-                  "    else",
-                  f"      let {ratio} = 0",
-                  f"      if {after} gt 0",
-                  f"        let {ratio} = 1e9",
-                  "      end",
-                  "    end"]
-    # median of the ratios as their sum less the lowest and the highest
-    lines += ["    let low = " + ratios[0], "    let high = " + ratios[0]]
-    for ratio in ratios[1:]:
-        lines += [f"    if {ratio} lt low", f"      let low = {ratio}", "    end",
-                  f"    if {ratio} gt high", f"      let high = {ratio}", "    end"]
-    lines += [
-        "    let ratio = " + " + ".join(ratios) + " - low - high",
-        "    if ratio lt 1",
-        f"      let left = {sizes[-1]} * ratio / (1 - ratio)",
-        "    else",
-        "      let left = 1",
-        "    end",
-        "  end",
+        *measure.settle_rule_lines(half, ring_period),
         "  let whole = floor(lag * 1e15)",
         "  let part = lag * 1e15 - whole",
         "  echo settle $&cycle $&refedge $&whole $&part $&move $&left $&window",
-        f"  if settled lt 0 and left lt {SETTLE_LEFT:.6e}",
+        f"  if settled lt 0 and left lt {measure.SETTLE_LEFT:.6e}",
         "    let settled = cycle",
         "    echo settled $&cycle $&left"]
     if monitor:
@@ -410,7 +368,7 @@ def phase_moves(lags, ring_period):
     return (moves + ring_period / 2) % ring_period - ring_period / 2
 
 
-def settle_point(trace, reference_period, ring_period, limit=SETTLE_LEFT, count=RATIO_MOVES):
+def settle_point(trace, reference_period, ring_period, limit=measure.SETTLE_LEFT, count=measure.RATIO_MOVES):
     """First cycle at which the movement still to come is under limit, with that movement; None for the cycle
     when the rule never holds. The trace must run cycle by cycle on the reference, with every lag inside a
     ring period, or a measure failed and the trace is rejected."""
@@ -436,7 +394,7 @@ def settle_point(trace, reference_period, ring_period, limit=SETTLE_LEFT, count=
     return None, left
 
 
-def trace_lines(lags, ring_period, count=RATIO_MOVES):
+def trace_lines(lags, ring_period, count=measure.RATIO_MOVES):
     """One line a cycle: the injection-instant phase, the move into it and the movement still to come, all as
     settle_point reads them; a cycle with too few moves behind it shows no movement still to come."""
     lags = np.asarray(lags, dtype=float)

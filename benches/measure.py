@@ -100,7 +100,63 @@ def locked(ring_edges, ref_edges, cycles=4, ratio=8, settle_s=1e-12):
     return bool(np.all(counts == ratio) and movement < settle_s), counts, movement
 
 
-def remaining_movement(moves, count=4):
+# SETTLE RULE
+SETTLE_LEFT = 0.1e-12  # movement still to come at which a locked phase counts as settled
+RATIO_MOVES = 4  # moves whose median size ratio gives r
+
+
+def settle_rule_lines(half, ring_period, count=RATIO_MOVES):
+    """ngspice control lines, run once a reference cycle inside the caller's loop, that measure the
+    injection-instant phase as lag (the reference edge after mark to the next ph0 edge), its move from the
+    cycle before, wrapped by a ring period, and, once count moves are known, the movement still to come as
+    left, from the median ratio of successive moves as remaining_movement takes it. The caller starts moves,
+    lag and left, and size0 to size(count-1), at zero, one and zero."""
+    sizes = [f"size{index}" for index in range(count)]
+    ratios = [f"ratio{index}" for index in range(1, count)]
+    lines = [
+        f"  meas tran refedge when v(ref)={half:.4f} rise=1 td=$&mark",
+        f"  meas tran now trig v(ref) val={half:.4f} rise=1 td=$&mark targ v(ph0) val={half:.4f} rise=1 td=$&refedge",
+        "  if cycle gt 0",
+        "    let move = now - lag",
+        f"    if move gt {ring_period / 2:.6e}",
+        f"      let move = move - {ring_period:.6e}",
+        "    end",
+        f"    if move lt {-ring_period / 2:.6e}",
+        f"      let move = move + {ring_period:.6e}",
+        "    end",
+        *[f"    let {older} = {newer}" for older, newer in zip(sizes[:-1], sizes[1:])],
+        f"    let {sizes[-1]} = abs(move)",
+        "    let moves = moves + 1",
+        "  end",
+        "  let lag = now",
+        f"  if moves ge {count}"]
+    # a move after a zero move counts as an infinite ratio
+    for ratio, before, after in zip(ratios, sizes[:-1], sizes[1:]):
+        lines += [f"    if {before} gt 0",
+                  f"      let {ratio} = {after} / {before}",
+                  "    else",
+                  f"      let {ratio} = 0",
+                  f"      if {after} gt 0",
+                  f"        let {ratio} = 1e9",
+                  "      end",
+                  "    end"]
+    # median of the ratios as their sum less the lowest and the highest
+    lines += ["    let low = " + ratios[0], "    let high = " + ratios[0]]
+    for ratio in ratios[1:]:
+        lines += [f"    if {ratio} lt low", f"      let low = {ratio}", "    end",
+                  f"    if {ratio} gt high", f"      let high = {ratio}", "    end"]
+    lines += [
+        "    let ratio = " + " + ".join(ratios) + " - low - high",
+        "    if ratio lt 1",
+        f"      let left = {sizes[-1]} * ratio / (1 - ratio)",
+        "    else",
+        "      let left = 1",
+        "    end",
+        "  end"]
+    return lines
+
+
+def remaining_movement(moves, count=RATIO_MOVES):
     """Movement still to come of a geometric pull-in: the last move times r / (1 - r).
 
     r is the median ratio of successive move sizes over the last count moves, so one noisy move does not

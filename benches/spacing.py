@@ -216,7 +216,7 @@ def bench(corner):
     figure("spacing_error_ps", measure.worst(worst) * 1e12)
     print("mean over the seeds by pair, ps: " + " ".join(f"{error * 1e12:+.2f}" for error in np.mean(every, axis=0)))
     print(f"step {lockstate.STEP}, {MEASURE_CYCLES} reference cycles measured per seed once the movement still to "
-          f"come was under {lockstate.SETTLE_LEFT * 1e12:.1f} ps", file=sys.stderr)
+          f"come was under {measure.SETTLE_LEFT * 1e12:.1f} ps", file=sys.stderr)
 
 
 def checked(corner):

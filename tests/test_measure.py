@@ -150,3 +150,14 @@ def test_a_steady_drift_is_never_settled():
     assert measure.remaining_movement(moves) == float("inf")
     assert not settled(moves)
     assert not settled(-moves)
+
+
+def test_settle_rule_lines_take_the_median_of_count_less_one_ratios():
+    lines = measure.settle_rule_lines(0.35, 250e-12, count=5)
+    text = "\n".join(lines)
+    assert "if moves ge 5" in text and "let size3 = size4" in text
+    assert "let ratio = ratio1 + ratio2 + ratio3 + ratio4 - low - high" in text
+    assert "move gt 1.250000e-10" in text and "move - 2.500000e-10" in text
+    assert "v(ref)=0.3500" in text
+    # the same rule as the Python form's default count
+    assert "if moves ge 4" in "\n".join(measure.settle_rule_lines(0.35, 250e-12))

@@ -436,7 +436,7 @@ def test_placed_edge_refuses_a_bad_lock_point(anchor, point, period):
 def test_settle_control_stops_on_the_rule_and_parks():
     lines = lockstate.settle_control(1e-9, ["v(ph0)", "v(ref)"], 5, 0.8, 20, "nominal", True, 0.35)
     text = "\n".join(lines)
-    assert f"left lt {lockstate.SETTLE_LEFT:.6e}" in text
+    assert f"left lt {measure.SETTLE_LEFT:.6e}" in text
     assert "cycle ge settled + 5" in text and "cycle ge 20" in text
     assert "wrnodev nominal.ic" in text and lines[-1] == "wrdata nominal.txt v(ph0) v(ref)"
     assert f"let park = refedge + {0.8 * 2e-9:.6e}" in text
