@@ -74,6 +74,16 @@ against 0.1 %. Power was 1.67 mW and the bench took 49.6 CPU-minutes.
 
 ## Reference-stop and phase-spacing runs
 
-`make refstop` and `make spacing` last ran on a1d74bd, with the injector and sampler of 9be08d0. The
-reference-stop bench still stops for 10 ns rather than the 50 ns that the row names, and the spacing
-bench does not yet trim each seed to its tracking point.
+Both benches now take the lock point from an injection run of their own invocation and open every measured
+window only after the settle rule holds (doc/notes/lockstate-placement.md). `make refstop` ran at tt on
+1174197 (schematic, through `signoff/sweeps.toml`): the ring locked in band 8 at trim 288, settled at cycle 6
+with 0.094 ps still to come, and the shortest pulse over the 10.9 ns before the stop and the eight returns was
+43.68 % of a period, from the returns at 0.625 and 0.75 of a period after the lock phase (row refstop_pulse,
+at least 40 %). The stop is still 10 ns, not the 50 ns that the row names. The bench took 65.9 CPU-minutes and
+1.125 CPU-minutes a reference cycle of its lock deck, on a machine at a load of 9 to 13.
+
+`make spacing` at tt on 65cbd92 was stopped after two of its eight seeds, when the run that started it ended.
+Seed 1 read a worst adjacent pair of 0.469 ps (ph14 to ph15) and seed 2 0.714 ps (ph7 to ph8), each settled at
+cycle 4 and trimmed to zero free-running error, not yet to its tracking point. No spacing figure of the whole
+bench exists. The runs at ss, which had stopped in their band choice, now pass it
+(doc/notes/lockstate-band-probe.md); a reference-stop run at ss on 65cbd92 was stopped in its injection run.
