@@ -47,19 +47,20 @@ Every field is required, and `Params.load` fails on a missing, extra or garbled 
 
 Each settled loop is a child process of the bench with a folder of its own (`loop_500mhz/`, `loop_400mhz/`), because `benches/loop.py` takes its reference from LOOP_REFERENCE when it is imported. Both start with the bench and run beside the block runs, one ngspice process at a time each, and wait for the lock point and slope of the phase response, which the bench writes to their stdin. While the five trims of the tuning grid run side by side the bench therefore runs seven ngspice processes at once, and otherwise three. `cpu_cycle_min` is the CPU-minutes of one reference cycle of the 500 MHz loop's closed-loop deck in the same run, and the bench names that deck on stderr beside the 400 MHz deck's rate.
 
-The tt values in `tests/cases/model_params_tt.json`, from the model bench at tt on commit a9ac518 (the bench of `make model CORNER=tt`, schematic), copied into the file by `benches/characterise.py publish`:
+The tt values in `tests/cases/model_params_tt.json`, from the model bench at tt on commit f1a24c6 (`make params`, schematic), copied into the file by `benches/characterise.py publish`:
 
 | Field | Meaning | tt |
 |---|---|---|
-| tuning.frequency_hz | frequency over band (rows) and trim (columns 0, 128, 256, 384, 511) | bands 4 to 18 measured, 4.000 GHz at band 8 and trim 300 (schematic); the other bands estimates |
-| trim LSB | derived from the table | 0.0264 % mean in band 8, about 0.041 % at the bottom of the trim and 0.013 % at the top (schematic) |
-| injection.response | P(e) at the measured strength | strength 3 only, eight points over the period and eleven 0.01 UI apart within 0.05 UI of the lock point (schematic) |
+| tuning.frequency_hz | frequency over band (rows) and trim (columns 0, 128, 256, 384, 511) | bands 4 to 18 measured, 4.013 GHz at band 7 and trim 172 (schematic); the other bands estimates |
+| trim LSB | derived from the table | 0.0263 % mean in band 7 (schematic) |
+| injection.response | P(e) at the measured strength | strength 3 only, 26 points: eight over the period, eleven 0.01 UI apart within 0.05 UI of the lock point, and seven more that leave no gap over 0.03 UI out to 0.15 UI either side (schematic) |
 | injection.pmax_ui, beta | smaller peak and slope at the lock point, strength 3 | 0.0605 UI, 0.543 (schematic) |
 | injection.pulse_width_s | steady pulse on a train of edges | 127.7 ps (schematic) |
 | timing.lock_point_s | ring edge after the reference's rising edge, in lock | 77.8 ps (schematic) |
 | timing.divider_delay_s | ring edge to q0 | 31.9 ps (schematic) |
-| timing.delta_s, delta_code | delta without duty error in the settled loop and the code it was taken at | -0.37 ps at code 8 (schematic) |
-| timing.sample_delay_step_s | change of delta for one code up | -0.59 ps (schematic) |
+| timing.delta_s, delta_code | delta without duty error in the settled loop and the code it was taken at | -0.39 ps at code 8 with a 500 MHz reference, -1.67 ps in the 400 MHz file (schematic) |
+| timing.sample_delay_step_s | change of delta for one code up | -0.60 ps (schematic) |
+| timing.window_early_s, window_late_s | the early and late window flops' decisions against bb_sample's | 7.97 ps and 8.45 ps (schematic) |
 | timing.duty_error_s | reference duty error | 0, and the rows apply 1 ps of either sign; the settled loop runs with its reference 1 ps over half high, and the model bench adds that 1 ps back to delta |
 | bias.pole_hz, bypass_settle_cycles, start_s | starving-bias filter and start | 2.54 MHz, 8.5 cycles (estimate from the pole), 50 ns (estimate) |
 | noise.ring_white_dbc, ring_flicker_corner_hz | ring white FM at 1 MHz from f0, flicker corner | -86.5 dBc/Hz at 4.01 GHz, 70 kHz (estimates from ISF and .noise) |
@@ -76,36 +77,26 @@ The tt values in `tests/cases/model_params_tt.json`, from the model bench at tt 
 - `freq_hold_pct` is the worst over 400 and 500 MHz, each frequency with its own delta, of two parts. The settled part is the largest free-running error over 4 seeds of 4000 tracked cycles from the settled code, at either sign of a 1 ps duty error. The relock part is the logic bench's `locked_error_after_relock_pct` for its +1 % and -1 % reference steps at that frequency (`reference_step_up_1pct_400mhz` and the like), the worst free-running error over the cycles with lock high after the step and the relock that follows, with the logic under Icarus around the model on that frequency's parameter file. A step case that is missing, or whose lock never returned, leaves the row unmeasured and fails the bench after its other figures. The bench prints `freq_hold_400_pct`, `freq_hold_500_pct` and the settled parts (`freq_hold_settled_400_pct`, `freq_hold_settled_500_pct`), and names the part that set the worst on stderr.
 - `step_response` takes a +0.5 % reference step from the tracked lock without noise and gives the change of the sampled error 10 cycles later, the figure that the loop bench compares with the transistors.
 
-The rows at tt, printed by the same run (model bench at tt, commit a9ac518, model on the parameters above). `doc/sweeps.md` gives ss and ff.
+The rows at tt, printed by the same run (model bench at tt, commit f1a24c6, model on the parameters above). `doc/sweeps.md` gives ss and ff.
 
 | Row | Specification | Model, tt |
 |---|---|---|
-| random jitter, an estimate | at most 4 ps (3 ps stretch) | 0.852 ps |
-| cold start, worst of 400 and 500 MHz, with the logic | at most 4 us | 2.16 us |
-| tracking bandwidth | at most 1 MHz | 0.090 MHz |
-| frequency hold, settled part at 500 MHz only | at most 0.1 % | 0.0578 % |
+| random jitter, an estimate | at most 4 ps (3 ps stretch) | 0.85 ps |
+| cold start, worst of 400 and 500 MHz, with the logic | at most 4 us | 2.19 us |
+| tracking bandwidth | at most 1 MHz | 0.104 MHz |
+| frequency hold, worst of 400 and 500 MHz and of the settled loop and the 1 % steps' relock | at most 0.1 % | 0.0931 %, the settled part at 400 MHz |
 | monitor latency | at most 1 window | 1 |
 | monitor false flags | 0 | 0 |
-| step response, change 10 cycles after the step | within 20 % of the transistors | -18.03 ps |
+| step response, change 10 cycles after the step | within 20 % of the transistors | -15.26 ps |
 
-The model bench at tt on commit 9b074d0 (schematic parameters, model rows) printed the same block figures and rows as above, and the settled parts of the hold over the reference range below. It printed no `freq_hold_pct`, because the logic bench of that commit has no 1 % step cases at 400 and 500 MHz, so the bench failed on them after its other figures.
+The same run printed the parts of the hold over the reference range below.
 
 | Figure | 500 MHz | 400 MHz |
 |---|---|---|
-| delta without duty error (schematic, settled loop) | -0.37 ps | -0.90 ps |
-| settled loop: band, trim, cycles, G | 8, 304, 17, 11.9 | 14, 314, 16, 12.1 |
-| settled part of the hold (model) | 0.0578 % | 0.0714 % |
-| closed-loop deck, CPU-minutes a reference cycle | 1.79 | 2.17 |
+| delta without duty error (schematic, settled loop) | -0.39 ps | -1.67 ps |
+| settled loop: band, trim, cycles, G | 8, 304, 16, 12.3 | 14, 314, 15, 11.2 |
+| settled part of the hold (model) | 0.0578 % | 0.0931 % |
+| worst error with lock high after the +1 % step's relock (model with the logic) | 0.0653 % | 0.0920 % |
+| the same after the -1 % step | 0.0070 % | 0.0800 % |
 
-That run took 160.5 CPU-minutes and 62 minutes of wall time, with other benches sharing the machine.
-
-The random jitter splits into 0.70 ps of starving bias, 0.48 ps of ring white FM, 0.05 ps of ring flicker, 0.07 ps through the sampler, 0.10 ps of injector and 0.01 ps of buffers, all estimates. The step response has no transistor side yet, because the loop bench does not take the reference step.
-
-## Limits
-
-- The phase response is one table, at the logic's strength, so the dead zone and the pulse-width effects are only as good as its nineteen points. A register write of another strength stops the model.
-- The trim reaches the ring through one pole. Band changes act at once.
-- delta is taken from one settled loop at 400 MHz and one at 500 MHz, each from one preset. The frequency hold takes each frequency's own delta, and every other row takes the 500 MHz delta, the cold start at 400 MHz included.
-- The cold start is a fixed delay and a random phase, not the bias's own start-up.
-- The monitor is the counter alone, with no synchroniser timing.
-- Reference noise is not modelled, so the reference is ideal in every row.
+The 400 MHz delta moved from -0.90 ps (model bench at tt on 9b074d0) to -1.67 ps, mostly through G: the loop reads its slope from the settling moves, and with the accumulator's fraction starting at one half no code step falls inside the settling any more, so the in-loop slope at 400 MHz now reads 0.526 (G 11.2) against 0.497 (G 12.1). At the preset's lead of about 7 ps a G 8 % lower takes about 0.6 ps off delta. The tracking point read without G, between the two toggling codes, is not built yet. That run took 171.7 CPU-minutes, with the model benches of ss and ff and a loop run sharing the machine.
