@@ -99,4 +99,4 @@ The same run printed the parts of the hold over the reference range below.
 | worst error with lock high after the +1 % step's relock (model with the logic) | 0.0653 % | 0.0920 % |
 | the same after the -1 % step | 0.0070 % | 0.0800 % |
 
-The 400 MHz delta moved from -0.90 ps (model bench at tt on 9b074d0) to -1.67 ps, mostly through G: the loop reads its slope from the settling moves, and with the accumulator's fraction starting at one half no code step falls inside the settling any more, so the in-loop slope at 400 MHz now reads 0.526 (G 11.2) against 0.497 (G 12.1). At the preset's lead of about 7 ps a G 8 % lower takes about 0.6 ps off delta. The tracking point read without G, between the two toggling codes, is not built yet. That run took 171.7 CPU-minutes, with the model benches of ss and ff and a loop run sharing the machine.
+The 400 MHz delta moved from -0.90 ps (model bench at tt on 9b074d0) to -1.67 ps, mostly through G. The loop reads its slope from the settling moves, and the in-loop slope at 400 MHz now reads 0.526 (G 11.2) against 0.497 (G 12.1); at the preset's lead of about 7 ps a G 8 % lower takes about 0.6 ps off delta. The likely reason is that, with the accumulator's fraction starting at one half, no code step falls inside the settling any more, but no run isolates it. The tracking point read without G, between the two toggling codes, is not built yet. That run took 171.7 CPU-minutes, with the model benches of ss and ff and a loop run sharing the machine.
