@@ -14,33 +14,42 @@ each of those rows, with its commit, stands in `signoff/pending` as the record o
 
 ## Model bench
 
-The model bench ran at tt, ss and ff on commit a9ac518, the present circuits, one corner to a work
-tree, the three side by side with two loop runs, through a development configuration that gives it a
-longer time limit than `signoff/sweeps.toml`. Its phase response now holds the injection bench's
-eleven dense points near lock as well as the eight over the period (doc/notes/model_bench-dense-points.md).
-Every row is met at every corner. rj is an estimate from the impulse sensitivity and .noise.
+The model bench ran at tt, ss and ff on commit f1a24c6, the present circuits with the sampler's window
+flops, the three side by side: tt by `make params`, ss and ff each in a work tree of the same commit through a
+development configuration that gives the bench 240 minutes instead of the 120 of `signoff/sweeps.toml`, at
+the lowest scheduling priority. Every row figure comes from the model with the parameters that the same run
+measured on the schematic. rj is an estimate from the impulse sensitivity and .noise. freq_hold is the worst
+over 400 and 500 MHz, each with delta from the run's own settled loop at that frequency, of the settled loop's
+hold and the worst error with lock high after the +1 % and -1 % steps' relock (doc/model.md, Rows).
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| rj, 10 kHz to 250 MHz (estimate) | 0.852 ps | 0.846 ps | 0.435 ps | at most 4 ps |
-| cold_start | 2.16 us | 2.24 us | 2.44 us | at most 4 us |
-| tracking_bw | 0.090 MHz | 0.128 MHz | 0.215 MHz | at most 1 MHz |
-| freq_hold | 0.0578 % | 0.0629 % | 0.0718 % | at most 0.1 % |
+| rj, 10 kHz to 250 MHz (estimate) | 0.850 ps | 0.856 ps | 0.435 ps | at most 4 ps |
+| cold_start | 2.19 us | 2.27 us | 2.57 us | at most 4 us |
+| tracking_bw | 0.104 MHz | not measured (see below) | 0.219 MHz | at most 1 MHz |
+| freq_hold | 0.0931 % | 0.0965 % | 0.0712 % | at most 0.1 % |
 | monitor_latency | 1 window | 1 window | 1 window | at most 1 |
 | monitor_false | 0 | 0 | 0 | at most 0 |
-| model's sampled phase change 10 cycles after a +0.5 % step | -18.03 ps | -17.68 ps | -16.91 ps | (the loop bench's side is not built) |
-| delta without duty error, from the settled transistor loop | -0.37 ps | -0.07 ps | +0.85 ps | |
-| CPU-minutes | 108.5 | 86.0 | 113.0 | 18 in the table |
+| model's sampled phase change 10 cycles after a +0.5 % step | -15.26 ps | -17.03 ps | -15.96 ps | (the loop bench's side is not built) |
+| CPU-minutes | 171.7 | 151.3 | 177.1 | 42 in the table |
 
-These runs replace those of the same bench on 849be48, whose phase response held only the eight
-points over the period. Earlier runs with the 2-fin sampler offset missed freq_hold at ff
-(doc/notes/sampler-delta-corners.md), and found the bench's single probed band at ss and its tracking
-step under one code (doc/notes/model_bench-single-probe.md, doc/notes/model_bench-tracking-step.md).
+| Part of freq_hold | tt | ss | ff |
+|---|---|---|---|
+| delta without duty error, settled loop at 500 MHz | -0.39 ps | -0.72 ps | -0.66 ps |
+| delta without duty error, settled loop at 400 MHz | -1.67 ps | -2.48 ps | -0.67 ps |
+| settled hold at 500 MHz | 0.0578 % | 0.0627 % | 0.0712 % |
+| settled hold at 400 MHz | 0.0931 % | 0.0965 % | 0.0514 % |
+| locked error after the +1 % / -1 % relock at 500 MHz | 0.0653 / 0.0070 % | 0.0407 / 0.0571 % | 0.0343 / 0.0360 % |
+| locked error after the +1 % / -1 % relock at 400 MHz | 0.0920 / 0.0800 % | 0.0836 / 0.0670 % | 0.0326 / 0.0415 % |
+| window widths, early and late | 7.97, 8.45 ps | 7.02, 7.26 ps | 8.03, 8.91 ps |
 
-The logic bench's parameter file, `tests/cases/model_params_tt.json`, holds the parameters of the tt
-run above, copied by `python3 benches/characterise.py publish`. The logic bench on them (`make logic`
-on 7caafa7, and the `.ci/run` of 1a13a2d) read failures = 0 and reset_unknown_outputs = 0, with cold starts locked in 2.16, 2.22 and
-2.12 us at 400, 450 and 500 MHz.
+freq_hold is met at every corner, with 0.007 % of margin at tt and 0.0035 % at ss, both set by the settled loop
+at 400 MHz. At ss the tracking bandwidth was not measured: the bench's 1-code step reached 0.54 of its trim
+change in the 4393 cycles that its rate estimate allowed (doc/notes/model_bench-tracking-cycles.md).
+
+The logic bench's parameter file, `tests/cases/model_params_tt.json`, holds the parameters of the tt run
+above, copied by `make params`. The logic bench on them (`make logic` on fa6a469, Icarus and Verilator with
+identical figures) read failures = 0 and reset_unknown_outputs = 0 over its 38 cases.
 
 ## Deterministic jitter and the tracking point
 
