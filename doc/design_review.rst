@@ -442,7 +442,7 @@ design review).
      - moderate
      - The lock point comes from the injection run of the same invocation, and every measured window
        opens only after the settle rule.
-     - spacing and reference-stop benches (``make spacing``, ``make refstop``); ``doc/notes/lockstate-placement.md``
+     - spacing and reference-stop benches (``make spacing``, ``make refstop``): the reference-stop bench at tt on 1174197 read 43.68 %; the spacing bench was stopped after two seeds; ``doc/notes/lockstate-placement.md``
    * - 46
      - The model's step response rested on an unmeasured stretch of the phase response between 0.059 and
        0.184 UI, and took the bench slope where the loop reads another.
@@ -482,7 +482,7 @@ design review).
      - serious
      - The model's freq_hold takes its worst over 400 and 500 MHz with delta from its own settled loop at
        each. The design change that holds the offset over band and temperature is separate work.
-     - model bench ``freq_hold_400_pct`` and ``freq_hold_500_pct`` (``make model``, not yet in signoff's runs); ``freq_hold`` in ``signoff/pending``
+     - model bench ``freq_hold_400_pct`` and ``freq_hold_500_pct`` (``make model``, not yet in signoff's runs): freq_hold 0.0931 / 0.0965 / 0.0712 % at tt / ss / ff on f1a24c6, set at tt and ss by the settled loop at 400 MHz; ``freq_hold`` in ``signoff/pending``
    * - 52
      - No bench that starts the ring reaches an operating point at the slow and cold crossing.
      - serious
