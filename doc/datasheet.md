@@ -63,7 +63,7 @@ The tuning and lock plots are written by `benches/plots.py` from the folders of 
 - `doc/tuning.png`: free-running frequency of every band at trim codes 0 and 511 at tt, ss and ff,
   from the ring bench (schematic) in the `.ci/run` of commit 1a13a2d.
 - `doc/phase_noise.png`: phase noise at 4.0 GHz by source from the model with the parameters that the
-  model bench measured at tt on commit a9ac518 (the bench of `make model`, schematic), an estimate from the impulse
+  model bench measured at tt on commit f1a24c6 (`make params`, schematic), an estimate from the impulse
   sensitivity and .noise.
 - `doc/lock_transient.png`: the ph0 edge after each reference edge in the loop bench at tt, from the
   preset phase error until the settle rule held and the 4 cycles after (schematic, the `.ci/run` of
