@@ -482,7 +482,7 @@ design review).
      - serious
      - The model's freq_hold takes its worst over 400 and 500 MHz with delta from its own settled loop at
        each. The design change that holds the offset over band and temperature is separate work.
-     - model bench ``freq_hold_400_pct`` and ``freq_hold_500_pct`` (``make model``, not yet in signoff's runs): freq_hold 0.0931 / 0.0965 / 0.0712 % at tt / ss / ff on f1a24c6, set at tt and ss by the settled loop at 400 MHz; ``freq_hold`` in ``signoff/pending``
+     - model bench ``freq_hold_400_pct`` and ``freq_hold_500_pct`` (``make model``, not yet in signoff's runs): freq_hold 0.0931 / 0.0965 / 0.0712 % at tt / ss / ff on f1a24c6, set at tt and ss by the settled loop at 400 MHz; ``freq_hold`` in ``signoff/pending``. Our run disagrees with the review's 0.116 and 0.115 % at 400 MHz at ss and ff: the review added a whole LSB at a DNL of 0.5 to a tracking point from G, while the model dithers on its measured tuning table, and its settled loop at 400 MHz at ff read delta -0.67 ps, not +2.78 ps. We keep the model's figure, with 0.0035 % of margin at ss
    * - 52
      - No bench that starts the ring reaches an operating point at the slow and cold crossing.
      - serious
