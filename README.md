@@ -23,11 +23,11 @@ models of the ASAP7 PDK.
 
 ## Results
 
-Every figure below is from the schematic. Each was printed by the whole `.ci/run` of commit 1a13a2d
-in a fresh clone on 2026-12-21 (`signoff run signoff/sumilo.toml`, every bench at every corner
-sharing the 8-core machine; later commits change only documents). The benches ran at the settings
-that the logic applies after reset (injection strength 3, sample delay code 8). "Target" marks a
-block figure of the architecture rather than a row of the specification.
+Every figure in the table is from the schematic. Each was printed by the whole `.ci/run` of commit fa6a469
+in a fresh clone on 2026-12-22 (`signoff run -j 8 signoff/sumilo.toml`, every bench at every corner
+sharing the 8-core machine, one ngspice process a bench; later commits change only documents). The benches
+ran at the settings that the logic applies after reset (injection strength 3, sample delay code 8). "Target"
+marks a block figure of the architecture rather than a row of the specification.
 
 | Figure | Specification | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -42,49 +42,54 @@ block figure of the architecture rather than a row of the specification.
 | trim DAC nominal DNL on vtn - vtp | at most 0.5 LSB | 0.224 LSB | 0.283 LSB | 0.263 LSB | bias |
 | trim DAC smallest step over nominal and 8 mismatch seeds | above 0 LSB | -26.21 LSB | -19.24 LSB | -38.40 LSB | bias |
 | locked: settled, then 4 cycles of exactly 8 with the right sample sign | 1 | 1 | 1 | 1 | loop |
-| reference cycles until the movement still to come is under 0.1 ps |  | 11 | 11 | 12 | loop |
-| power, sixteen buffers loaded | at most 7 mW | 1.82 mW | 1.33 mW | 2.48 mW | loop |
+| reference cycles until the movement still to come is under 0.1 ps |  | 10 | 11 | 12 | loop |
+| power, sixteen buffers loaded | at most 7 mW | 1.83 mW | 1.33 mW | 2.49 mW | loop |
 | monitor count over 4 settled reference cycles | 32 | 32 | 32 | 32 | loop |
 | band used at 4.0 GHz |  | 8 | 0 | 22 | loop |
 | Pmax of the phase response at strength 3 | 0.055 to 0.08 UI (target) | 0.0605 | 0.0574 | 0.0596 | loop (injection.py) |
-| slope at the lock point, bench and in the loop | 0.35 to 0.5 (target) | 0.543, 0.504 | 0.506, 0.448 | 0.518, 0.425 | loop |
+| lock range, smaller peak over 8, and advance / retard | | 0.756 % (0.756 / 0.860) | 0.717 % (0.717 / 0.801) | 0.745 % (0.745 / 0.779) | loop (injection.py) |
+| slope at the lock point, bench and in the loop | 0.35 to 0.5 (target) | 0.543, 0.490 | 0.506, 0.465 | 0.518, 0.479 | loop |
+| bench slope where the preset ring settles, over the loop's | within 5 % | 1.022 | 0.991 | 0.929 | loop |
 | steady injection pulse on a train of edges | 0.47 to 0.5 T (target) | 0.507 T | 0.509 T | 0.498 T | loop (injection.py) |
-| timing offset delta in lock with the reference 1 ps over half high, mean of 4 cycles |  | -1.37 ps | -1.08 ps | -0.15 ps | loop |
-| tracking point (free-running error) at the worse sign of the 1 ps duty error, from G |  | -0.046 % | -0.031 % | +0.050 % | loop |
-| hold budget, tracking point plus LSB (1 + 0.5) | under 0.1 % (target) | 0.090 % | 0.078 % | 0.093 % | loop and ring |
-| CPU-minutes of the loop bench | | 42.5 | 37.0 | 45.9 | loop |
+| timing offset delta in lock with the reference 1 ps over half high, mean of 4 cycles |  | -1.39 ps | -1.72 ps | -1.66 ps | loop |
+| tracking point (free-running error) at the worse sign of the 1 ps duty error, from G |  | -0.045 % | -0.052 % | -0.052 % | loop |
+| hold budget, tracking point plus LSB (1 + 0.5) | under 0.1 % (target) | 0.089 % | 0.099 % | 0.096 % | loop and ring |
+| CPU-minutes of the loop bench, and a reference cycle of its whole deck | | 43.7, 1.31 | 40.1, 1.32 | 48.3, 1.35 | loop |
 
 The ring covers 3.2 to 4.0 GHz at every corner with at least 7.8 % of band overlap, and both start
 states oscillate. The injection pulse runs between two taps of one chain of the ring's own stage, eight
 stages apart, so it is half a period at every corner, and the sample clock leaves the same chain one
 stage after the pulse starts. The loop locks at every corner from a preset 0.2 % fast and a 0.2 UI
-phase error, at the logic's own strength and delay code.
+phase error, at the logic's own strength and delay code. The tracking accumulator now starts its fraction
+at one half, so no code step falls inside the settling, and the settle rule has no steady-drift clause:
+the loop counts as settled once the movement still to come is under 0.1 ps, after 10, 11 and 12 cycles.
+The phase response is measured out to 0.15 UI either side of the lock point with no gap over 0.03 UI. The
+bench's slope at the lock point is 8 to 11 % over the slope that the loop reads, because the preset ring
+settles about 0.03 UI from the lock point, where the response is flatter. At that point the bench's slope
+is within 2.2 % of the loop's at tt and 0.9 % at ss, but 7.1 % at ff.
 
 delta is taken from the sampler's margin and the preset's lead G e T, with G = 4 (2 / beta - 1) and
-beta the slope that the loop's own settling moves of 0.1 to 2 ps read. The sampler's offset (4 fins)
-centres delta without duty error over the corners (-0.37, -0.08 and +0.85 ps), so with the duty error
-of 1 ps either way the tracking point stays within 0.05 % of 8 fref and the hold budget within 0.1 % at
-every corner, with little margin at ff. At tt with a 400 MHz reference the loop bench on 62a39a3 read
-delta -1.90 ps with the same duty error, a tracking point of -0.050 % and a hold budget of 0.094 %
-(`doc/sweeps.md`). The tracking point above is an estimate from G. `make dj` on 62a39a3 searched
-tracking's two codes and found them at tt (293 and 294, 1.6 codes above G's estimate) and at ss (182
-and 183), with dj 3.55 and 3.83 ps against 4 ps, and at ff its three runs left the pair open. The
-bench slope is over 0.5 at every corner and the in-loop slope at tt, and the trim DAC is not
-monotonic under mismatch (smallest step -38 LSB at ff). A resistor-string DAC on branch dac3 is
-monotonic at tt but settles too slowly and grows the bias fourfold (`doc/notes/bias-dac.md`). These
-stand in `signoff/pending`.
+beta the slope that the loop's own settling reads, so it and the tracking point are estimates from G. With
+the worse sign of the duty error the hold budget stays under 0.1 % at every corner, with 0.001 % of margin
+at ss. The model bench on f1a24c6 (the model, with parameters measured on the schematic by the same run) takes
+freq_hold as the worst over 400 and 500 MHz of the settled loop's hold and the worst error with lock high
+after a +1 % and a -1 % step's relock, and reads 0.0931 / 0.0965 / 0.0712 % at tt / ss / ff, set at tt and ss
+by the settled loop at 400 MHz (`doc/sweeps.md`). The trim DAC is not monotonic under mismatch (smallest
+step -38 LSB at ff), and the bench slope at the lock point is over 0.5 at every corner. These stand in
+`signoff/pending`.
+
+The logic drops lock on a frequency error that tracking's dither cannot make: a window of two sample flops
+about 7 to 9 ps either side of the bb_sample decision (`doc/notes/sampler-window.md`) and a one-sign run of
+512 samples. The logic bench ran its 38 cases under Icarus and Verilator against the model with the typical
+parameters of `tests/cases`, which the model bench's tt run on f1a24c6 measured: failures = 0, and the reset
+test found no unknown output after reset. Every reference step from 0.12 to 1.5 % at 400 and 500 MHz drops
+lock within 3 or 4 cycles of the ring leaving 0.1 % (the window) or within 511 to 515 cycles (the run of
+one sign, for the steps that stay inside the window), and after every relock the ring stays within 0.077 %
+while lock is high; a thermal ramp of the ring never drops lock.
 
 The deterministic jitter, the reference step, the model's rows, phase spacing and the reference stop
 are not printed by signoff's runs yet, and the benches that print them run from make
-(`doc/sweeps.md`). The model bench at tt, ss and ff on a9ac518 (the model, with parameters measured
-on the schematic by the same run) meets every model row at every corner: rj 0.85 / 0.85 / 0.43 ps (an
-estimate from the impulse sensitivity and .noise), freq_hold 0.058 / 0.063 / 0.072 %, tracking_bw
-0.090 / 0.128 / 0.215 MHz and cold_start 2.16 / 2.24 / 2.44 us at tt / ss / ff; the rows stay in
-`signoff/pending` while signoff's runs do not print them. The logic bench ran its 24 cases under
-Icarus and Verilator against the model with the typical parameters of `tests/cases`, which the model
-bench's tt run on a9ac518 measured: failures = 0, and the reset test found no unknown output after
-reset (`reset_unknown_outputs = 0`).
-`signoff/pending` lists each unmet or unbuilt item with its reason and its best figure.
+(`doc/sweeps.md`). `signoff/pending` lists each unmet or unbuilt item with its reason and its best figure.
 
 ## Running it
 

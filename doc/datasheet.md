@@ -61,28 +61,30 @@ Device counts are transistors, with every subcircuit expanded.
 The tuning and lock plots are written by `benches/plots.py` from the folders of a signoff run (`make plots`). The phase-noise plot is written by `python3 benches/characterise.py plot PARAMS doc/phase_noise.png` from a model bench run's parameter file.
 
 - `doc/tuning.png`: free-running frequency of every band at trim codes 0 and 511 at tt, ss and ff,
-  from the ring bench (schematic) in the `.ci/run` of commit 1a13a2d.
+  from the ring bench (schematic) in the `.ci/run` of commit fa6a469.
 - `doc/phase_noise.png`: phase noise at 4.0 GHz by source from the model with the parameters that the
   model bench measured at tt on commit f1a24c6 (`make params`, schematic), an estimate from the impulse
   sensitivity and .noise.
 - `doc/lock_transient.png`: the ph0 edge after each reference edge in the loop bench at tt, from the
   preset phase error until the settle rule held and the 4 cycles after (schematic, the `.ci/run` of
-  commit 1a13a2d).
+  commit fa6a469).
 
 ## CPU time
 
-CPU time of each command bench at one corner, as printed by the bench (`cpu_min`) in the whole
-`.ci/run` of commit 1a13a2d in a fresh clone on 2026-12-21, with the ten bench runs sharing the
-8-core machine. The signoff step took 47 minutes and the whole `.ci/run` 48 minutes.
+CPU time of each command bench at one corner, as printed by the bench (`cpu_min`, and `cpu_cycle_min` for one
+reference cycle of its own deck) in the whole `.ci/run` of commit fa6a469 in a fresh clone on 2026-12-22, with
+`signoff run -j 8`, every bench one ngspice process at a time, so no more than 8 at once. The signoff step took
+49 minutes (the spec group 2916 s) and the whole `.ci/run` 51 minutes.
 
-| Bench | tt | ss | ff | Architecture's table |
-|---|---|---|---|---|
-| ring (pilot, eight chained transients at about 125 steps a period, creep, two starts) | 21.9 | 20.2 | 22.9 | 20 |
-| loop (code search, phase response with dense points, sampler balance, warm-up, free run, closed loop until the movement still to come is under 0.1 ps, then 4 cycles) | 42.5 | 37.0 | 45.9 | 55 |
-| bias (an operating point at each of 512 codes from the previous code's solution, nominal and 8 mismatch seeds side by side) | 3.4 | 3.5 | 3.3 | 2 |
-| logic (24 cases under Icarus and Verilator, reset test), once | 1.4 | | | 15 with the flow |
+| Bench | tt | ss | ff | cpu_cycle_min (tt) | Architecture's table |
+|---|---|---|---|---|---|
+| ring (pilot, eight chained transients at about 125 steps a period, creep, two starts) | 22.9 | 20.4 | 23.4 | 1.36, a reference period of its deck | 10 |
+| loop (code search, phase response with 26 points, sampler balance, warm-up, free run, closed loop until the movement still to come is under 0.1 ps, then 4 cycles) | 43.7 | 40.1 | 48.3 | 1.31, a reference cycle of the whole loop deck | 42 |
+| bias (an operating point at each of 512 codes from the previous code's solution, nominal and 8 mismatch seeds one after another) | 4.2 | 4.0 | 4.0 | 0.0009, one code's solve | 2 |
+| logic (38 cases under Icarus and Verilator, reset test), once | 4.4 | | | 1.8e-5, a simulated reference cycle | 6 with the flow |
 
-The model bench (108.5 / 86.0 / 113.0 CPU-minutes at tt / ss / ff on a9ac518, the three corners
-sharing the machine with two loop runs), the loop bench's restarts for dj (`make dj`, 104.1 / 78.3 /
-97.1 CPU-minutes for the whole bench on 62a39a3), the spacing bench and the reference-stop bench run
-from make.
+Inside the loop bench the phase response took 15.9 / 10.2 / 15.6 CPU-minutes and the closed loop 24.4 / 22.5 /
+21.1. The model bench (171.7 / 151.3 / 177.1 CPU-minutes at tt / ss / ff on f1a24c6, the three corners
+sharing the machine), the loop bench's restarts for dj (`make dj`, 104.1 / 78.3 / 97.1 CPU-minutes for the whole
+bench on 62a39a3), the spacing bench and the reference-stop bench (65.9 CPU-minutes at tt on 1174197) run from
+make.
