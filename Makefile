@@ -82,6 +82,6 @@ clean:
 RUNS := build/signoff/sumilo/spec
 plots: deps
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	cd benches && $(PYTHON) plots.py --out ../doc \
-	  --ring $(foreach corner,tt ss ff,$(corner)=../$(RUNS)/ring/$(corner)) \
-	  --loop ../$(RUNS)/loop/tt
+	$(PYTHON) benches/lib/plots.py --out doc \
+	  --ring $(foreach corner,tt ss ff,$(corner)=$(RUNS)/ring/$(corner)) \
+	  --loop $(RUNS)/loop/tt

@@ -5,6 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import lib  # noqa: F401  puts benches/lib, the shared measurement code, on the import path
 from benchlib import ROOT, BenchError, cpu_minutes, cycle_cost, figure, main, read_snapshot, read_wrdata, run_ngspice
 import lockstate
 

@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benchlib import FATAL, ROOT, BenchError, echoed, figure, main, read_wrdata, run_ngspice
+import lib  # noqa: F401  puts benches/lib, the shared measurement code, on the import path
+from benchlib import FATAL, ROOT, BenchError, echoed, figure, main, ngspice_slot, read_wrdata, run_ngspice
 import injection
 import loop
 import measure
@@ -453,7 +454,7 @@ def run_tolerant(deck, folder, name):
     errors = folder / f"{name}.err"
     deck_path.write_text(deck)
     # stderr goes to its own file, so that its warnings cannot split the echoed lines
-    with open(log, "w") as out, open(errors, "w") as err:
+    with open(log, "w") as out, open(errors, "w") as err, ngspice_slot():
         done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=out, stderr=err,
                               stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace") + "\n" + errors.read_text(errors="replace")
@@ -1146,7 +1147,7 @@ def parameters(corner, result, revision, settled):
         f"free-running runs of bands {probed or 'none'} at trim {MID_CODE} (3 ps a step), with the trim shape of "
         "the nearest measured band.",
         f"injection: the pulse width, beta, Pmax and P(e) at strength {response['strength']}, the strength that the "
-        f"logic applies after reset, from the injection bench (benches/injection.py, {corner.name}, on a train of "
+        f"logic applies after reset, from the injection bench (benches/lib/injection.py, {corner.name}, on a train of "
         f"reference edges, {response['sweep_points']} points over the period and {response['dense_points']} more, "
         f"every {injection.DENSE_STEP_UI} UI within {injection.DENSE_HALF_SPAN_UI} UI of the stable point and no "
         f"more than {injection.WIDE_GAP_UI} UI apart out to {injection.WIDE_HALF_SPAN_UI} UI either side); no "

@@ -6,10 +6,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import lib  # noqa: F401  puts benches/lib, the shared measurement code, on the import path
 import logic_loop
 from logic_loop import CASES, SIMULATORS, LoopError
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[1]
 PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
 RESET_BENCH = "sumilo_logic_reset_tb"
 RESET_COUNT = re.compile(r"^reset_unknown_outputs (\d+)$", re.M)

@@ -7,6 +7,7 @@ import sys
 
 import numpy as np
 
+import lib  # noqa: F401  puts benches/lib, the shared measurement code, on the import path
 from benchlib import ROOT, BenchError, cpu_minutes, cycle_cost, echoed, figure, main, read_snapshot, read_wrdata, run_ngspice
 import injection
 import measure

@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+import lib  # noqa: F401  puts benches/lib, the shared measurement code, on the import path
 from benchlib import STEPS_PER_CYCLE, BenchError, cpu_minutes, cycle_cost, echoed, figure, main, read_wrdata, run_ngspice
 import measure
 

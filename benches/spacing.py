@@ -3,6 +3,7 @@ import sys
 
 import numpy as np
 
+import lib  # noqa: F401  puts benches/lib, the shared measurement code, on the import path
 from benchlib import BenchError, figure, main
 import lockstate
 import measure

@@ -2,6 +2,7 @@
 import math
 import resource
 
+import lib  # noqa: F401  puts benches/lib, the shared measurement code, on the import path
 from benchlib import BenchError, echoed, figure, main, read_wrdata, run_ngspice
 import loop
 

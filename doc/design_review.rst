@@ -187,7 +187,7 @@ stands in ``signoff/pending``.
      - div_rst is retimed on aux4, so some logic delays misalign the divider by a ring cycle.
      - serious
      - div_rst and cnt_en are retimed on refb's falling edge inside the divider and the monitor.
-     - ``benches/tspc_dev/div8_alignment.sp`` at tt: 400 and 500 MHz, div_rst at 0 to 0.95 of a
+     - ``dev/div8_sampler/div8_alignment.sp`` at tt: 400 and 500 MHz, div_rst at 0 to 0.95 of a
        reference period, q0 rises 47.95 ps after refb's falling edge at every point
    * - 20
      - The sampler's offset was sized for a tt lock point and measured while the phase moved.
@@ -251,7 +251,7 @@ review). The figures in the last column are from the runs named there.
        never applies.
      - serious
      - Benches read the strength (3) and the sample delay code from the RTL's reset values through
-       ``benches/settings.py``; the delay code resets to mid-code 8. No bench keeps a per-corner
+       ``benches/lib/settings.py``; the delay code resets to mid-code 8. No bench keeps a per-corner
        register table.
      - ``tests/test_settings.py`` (known answer, garbled RTL fails); the loop bench prints ``strength`` and
        ``sample_delay`` at every corner

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SPEC = importlib.util.spec_from_file_location("injection", ROOT / "benches" / "injection.py")
+SPEC = importlib.util.spec_from_file_location("injection", ROOT / "benches" / "lib" / "injection.py")
 injection = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(injection)
 MeasureError = injection.MeasureError

@@ -9,7 +9,7 @@
 .include ../../circuits/phase_buffer.sp
 .include ../../circuits/div8.sp
 .include ../../circuits/sampler.sp
-.include ../lib/fixtures.sp
+.include ../../benches/lib/fixtures.sp
 
 * edge_fins at 30 nm into 4 fF set the ring node's rise to 17 ps (20 to 80 %): 6 at tt, 11 at ss, 3 at ff
 .subckt ring_edge in out vdd vss

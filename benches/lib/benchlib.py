@@ -1,15 +1,18 @@
 """Shared plumbing for the command benches: corner, decks, ngspice runs and logs."""
+import contextlib
+import fcntl
 import math
 import os
 import re
 import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 
 # ngspice lines that void a run; measures are checked one by one by the caller
 FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|"
@@ -63,6 +66,43 @@ class Corner:
                           f'.include "{ROOT}/circuits/sumilo.sp"', f'.include "{ROOT}/benches/lib/fixtures.sp"', ""])
 
 
+# PROCESS CAP
+SLOTS = 8  # ngspice processes at once in the whole signoff run, one a core (the architecture's verification section)
+SLOT_WAIT = 0.2  # seconds between looks for a free slot; it bounds no run
+
+
+def slot_folder(environ=os.environ):
+    """Folder of the slot lock files: SUMILO_SLOTS if set, else build/slots under the project root, which every
+    bench of one signoff run shares."""
+    return Path(environ.get("SUMILO_SLOTS") or ROOT / "build" / "slots")
+
+
+@contextlib.contextmanager
+def ngspice_slot(folder=None, slots=SLOTS):
+    """Hold one of `slots` lock files for as long as one ngspice process runs. Every ngspice run of every bench
+    takes a slot, so that signoff's -j times each bench's own pool never runs more than `slots` at once; a run
+    that finds none free waits for one. The kernel drops a lock when its holder dies, so no slot is lost."""
+    if slots < 1:
+        raise BenchError(f"a cap of {slots} ngspice processes runs nothing")
+    folder = Path(folder) if folder is not None else slot_folder()
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for number in range(slots):
+            handle = open(folder / f"slot{number}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield number
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_WAIT)
+
+
 def settled_warnings(text):
     """The log without the singular-matrix warnings that gmin or source stepping printed and then got past.
     Such warnings, with the notes that start the stepping between them, run up to the stepping's completion note
@@ -78,7 +118,7 @@ def run_ngspice(deck_text, folder, name):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    with open(log, "w") as out:
+    with open(log, "w") as out, ngspice_slot():
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")

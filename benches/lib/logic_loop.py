@@ -5,7 +5,7 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 CASE_DIR = ROOT / "tests" / "cocotb"
 MISSES = CASE_DIR / "misses.txt"
 SIMULATORS = ("icarus", "verilator")
@@ -122,12 +122,12 @@ def read_misses(path=MISSES):
 
 # BUILD AND RUN
 def search_path():
-    """This process's sys.path with the case folder and the project root ahead of benches/, so that the
+    """This process's sys.path with the case folder and the project root ahead of benches/ and benches/lib/, so that the
     model package is found first, both here and inside the simulator, which takes its PYTHONPATH from this
     list."""
-    benches = str(ROOT / "benches")
+    benches = (str(ROOT / "benches"), str(ROOT / "benches" / "lib"))
     return [str(CASE_DIR), str(ROOT)] + [path for path in sys.path
-                                          if path not in (benches, str(CASE_DIR), str(ROOT), "")]
+                                          if path not in benches + (str(CASE_DIR), str(ROOT), "")]
 
 
 def aligned_state():

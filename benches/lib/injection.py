@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benchlib import STEPS_PER_CYCLE, BenchError, cpu_minutes, cycle_cost, read_snapshot
+from benchlib import STEPS_PER_CYCLE, BenchError, cpu_minutes, cycle_cost, ngspice_slot, read_snapshot
 import settings
 
 # ring node of each output phase, ph0 to ph15
@@ -458,8 +458,9 @@ class Bench:
         text = deck(self.header, self.netlist, band, self.strength, inject, ref_edge, stop, step,
                     measures, self.restart, snapshot, ref_period)
         (self.folder / (name + ".sp")).write_text(text)
-        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.folder,
-                                capture_output=True, text=True)
+        with ngspice_slot():
+            result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.folder,
+                                    capture_output=True, text=True)
         log = result.stdout + "\n" + result.stderr
         (self.folder / (name + ".log")).write_text(log)
         self.runs += 1

@@ -5,7 +5,7 @@
 .param vdd=0.7 cwire=0.15f cap_scale=1 res_scale=1
 .param code=8
 .include ../../circuits/sampler.sp
-.include ../lib/fixtures.sp
+.include ../../benches/lib/fixtures.sp
 
 Vsupply vdd 0 {vdd}
 

@@ -7,7 +7,7 @@
 .include ../../circuits/injector.sp
 .include ../../circuits/div8.sp
 .include ../../circuits/sampler.sp
-.include ../lib/fixtures.sp
+.include ../../benches/lib/fixtures.sp
 
 Vsupply vdd 0 {vdd}
 

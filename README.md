@@ -128,8 +128,9 @@ not met yet.
 | `circuits/` | one hand-written SPICE subcircuit per block, and `sumilo.sp`, the analog top level |
 | `rtl/` | the logic in SystemVerilog, its co-simulation shell and its register map (`rtl/README.md`) |
 | `model/` | the edge-by-edge model of the loop in Python (`doc/model.md`) |
-| `benches/` | the command benches that signoff runs (`ring.py`, `loop.py` with `injection.py`, `bias.py`, `logic.py` with `logic_loop.py`), those run from make (`characterise.py` with `noise.py` for the model, `spacing.py` and `refstop.py` with `lockstate.py`), their measurement code, bench fixtures, and each block's development decks |
-| `benches/dev/` | the co-simulation check of the tracking accumulator in ngspice (`run_cosim.sh`) |
+| `benches/` | the command benches that signoff runs: `ring.py`, `loop.py`, `bias.py`, `logic.py`, the model bench `characterise.py`, `spacing.py`, `refstop.py`, and `window.py`, which the model bench runs |
+| `benches/lib/` | the measurement code that the benches share (`benchlib.py`, `measure.py`, `injection.py`, `lockstate.py`, `noise.py`, `settings.py`, `logic_loop.py`), the bench fixtures, and the datasheet's plots (`plots.py`) |
+| `dev/` | each block's development decks (`injector/`, `phase_buffer/`, `monitor/`, `div8_sampler/`), run by `dev/run_dev.sh` at one corner, and the co-simulation check of the tracking accumulator in ngspice (`accumulator/run_cosim.sh`) |
 | `tests/` | unit tests of the measurements, the model and the logic; `tests/rtl/` the Icarus benches, `tests/cocotb/` the logic's cases around the model, `tests/faults/` the planted faults, `tests/cases/` inputs written here |
 | `doc/` | the datasheet, the review table, one note for every design failure, and the record of the benches run from make (`sweeps.md`) |
 | `signoff/` | the configuration, the locked limits, the pending list, and `sweeps.toml` for the benches run from make |

@@ -224,7 +224,7 @@ Reset takes priority over load, load over hold, and hold over enable. Only cycle
 | sumilo_logic_reset_tb | no unknown output of sumilo_logic from reset onwards, with the sampler and counter unknown until they are first clocked or cleared, every read address, and a second reset in mid-run; prints `reset_unknown_outputs N` |
 | sumilo_logic_tb | the whole logic against `loop_standin`, a behavioural ring, divider and counter at reference-cycle level |
 
-`sumilo_logic_tb` covers cold starts at 500 and 400 MHz, the registers, every divider offset, a 50 ns reference stop, a 3 ns gap at a new phase, a 500 ns stop with 1.5 % of drift and a 1.5 % reference change (both relocked by the walk in the same band), a ring held 0.6 % fast that trips the window, one held 0.2 % fast that only the run of 512 catches, a walk that must run bypassed and leave the count of reversals at zero, a window of 513 that starts the walk back when the window is too wide to trip, a divider that slips every 60 cycles until the relock timer starts a band search, a trim end with lock lost, a loss of reference during the band search, the monitor threshold, the overrides, calibration failures at both ends, an end band code and a band step too wide for the trim. The stand-in is not the model, and its figures only show that the sequence does what is written here. The closed loop around the model is the cocotb bench (benches/logic_loop.py).
+`sumilo_logic_tb` covers cold starts at 500 and 400 MHz, the registers, every divider offset, a 50 ns reference stop, a 3 ns gap at a new phase, a 500 ns stop with 1.5 % of drift and a 1.5 % reference change (both relocked by the walk in the same band), a ring held 0.6 % fast that trips the window, one held 0.2 % fast that only the run of 512 catches, a walk that must run bypassed and leave the count of reversals at zero, a window of 513 that starts the walk back when the window is too wide to trip, a divider that slips every 60 cycles until the relock timer starts a band search, a trim end with lock lost, a loss of reference during the band search, the monitor threshold, the overrides, calibration failures at both ends, an end band code and a band step too wide for the trim. The stand-in is not the model, and its figures only show that the sequence does what is written here. The closed loop around the model is the cocotb bench (benches/lib/logic_loop.py).
 
 On commit eb07875, run.sh passed every testbench (sumilo_logic_tb 85 checks, reset test `reset_unknown_outputs 0`), and `verilator --lint-only -Wall` is clean with no waivers. run.sh does not build sumilo_logic_tb under Verilator.
 

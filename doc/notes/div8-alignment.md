@@ -4,7 +4,7 @@ The divider used to take div_rst on the tap of ph4. That flop sampled correctly 
 
 ## Testbench
 
-benches/tspc_dev/div8_alignment.sp drives the injector's two reference buffer stages from a PULSE source through 50 ohm, and a ring-like edge on n0 at eight times the reference that rises 16 ps after each rising reference edge, where the loop bench at tt finds the locked ring. n0 feeds a phase buffer, and its tap drives the divider and the sampler at trim code 8. div_rst comes from a logic output cell, high for one reference period from a set fraction of the period after a rising edge. The testbench reads the delay from each of two later falling edges of refb to the next rising edge of q0, and bb_sample and div_state[3:0] before the next rising edge. It runs as `sh benches/lib/run_dev.sh benches/tspc_dev/div8_alignment.sp tt RUNDIR reference=2n` (or 2.5n).
+dev/div8_sampler/div8_alignment.sp drives the injector's two reference buffer stages from a PULSE source through 50 ohm, and a ring-like edge on n0 at eight times the reference that rises 16 ps after each rising reference edge, where the loop bench at tt finds the locked ring. n0 feeds a phase buffer, and its tap drives the divider and the sampler at trim code 8. div_rst comes from a logic output cell, high for one reference period from a set fraction of the period after a rising edge. The testbench reads the delay from each of two later falling edges of refb to the next rising edge of q0, and bb_sample and div_state[3:0] before the next rising edge. It runs as `sh dev/run_dev.sh dev/div8_sampler/div8_alignment.sp tt RUNDIR reference=2n` (or 2.5n).
 
 ## Results
 

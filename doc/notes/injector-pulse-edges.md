@@ -22,7 +22,7 @@ With equal paths the pulse was still short:
 | one more 8-fin inverter, final | 0.507 T | see the results note | see the results note | bb8c195 |
 | one more 3-fin inverter | 0.522 T | not run | not run | f5485d2, reverted |
 
-These are steady pulses of the reference train in the injection bench (`benches/injection.py` under `signoff sim` with a development configuration, schematic).
+These are steady pulses of the reference train in the injection bench (`benches/lib/injection.py` under `signoff sim` with a development configuration, schematic).
 The tt figure of the first row was taken with 4-fin injection switches, the others with the final segments.
 The 3-fin inverter was tried to soften the slope at lock and raised it instead (see the note on the slope at lock).
 

@@ -19,7 +19,7 @@ The reference's falling edge passes that stage as the rising edge does, so by co
 | 3, after reset | 3 | 8 |
 
 ## Phase response at strength 3
-Every figure below is from the schematic, printed by the injection bench (`benches/injection.py`) under `signoff sim` with a development configuration that adds the bench to the project's, at the commit named in each row.
+Every figure below is from the schematic, printed by the injection bench (`benches/lib/injection.py`) under `signoff sim` with a development configuration that adds the bench to the project's, at the commit named in each row.
 The bench chooses the band nearest 4 GHz, runs a train of reference edges every 8 periods with injection on, and measures each point of the response on the third pulse of the train.
 Advance and retard are the largest shifts of the 8-point sweep, and Pmax is the smaller of the two.
 Eleven dense points 0.01 UI apart are then run around the stable point, and the slope is the least-squares fit over the five of them within 0.02 UI of it.

@@ -12,7 +12,7 @@ edges after the 0.35 ns lead count. In that ss run band 0 ran at 244 ps, but ban
 GHz, 1.48 target periods), so its edges fell at 0.57 and 0.94 ns and the third came after the end.
 
 ## Fix
-The band 8 probe is sized for up to twice the target period (`BAND_8_LONGEST` in benches/lockstate.py), a
+The band 8 probe is sized for up to twice the target period (`BAND_8_LONGEST` in benches/lib/lockstate.py), a
 run of 2.0 ns in place of 1.3 ns. The other free-running runs are near 8 fref and keep 1.15. In
 `signoff sim signoff/sweeps.toml refstop --corner ss` on 65cbd92 the band 8 probe ran 2.0 ns and showed four
 edges 370.1 to 370.6 ps apart, band 0 read 244.2 ps and band 1 257.3 ps, and the bench went on to the trim

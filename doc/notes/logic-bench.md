@@ -4,7 +4,7 @@ The logic bench runs `sumilo_logic` in Icarus and in Verilator through cocotb, w
 
 ## Closing the loop
 
-`benches/logic_loop.py` builds the logic with the cocotb Python runner and runs the cases of `tests/cocotb/logic_cases.py`. The harness in `tests/cocotb/closed_loop.py` steps one reference cycle at a time:
+`benches/lib/logic_loop.py` builds the logic with the cocotb Python runner and runs the cases of `tests/cocotb/logic_cases.py`. The harness in `tests/cocotb/closed_loop.py` steps one reference cycle at a time:
 
 | Time in cycle n | Harness action |
 |---|---|
@@ -52,7 +52,7 @@ A case that fails stays in and is listed in `tests/cocotb/misses.txt` with its s
 
 ## Results
 
-`benches/logic_loop.py` ran every case on commit 8fbe1ce, once under Icarus 13 and once under Verilator 5.046. The parameters were a development copy of tests/cases/model_params_tt.json (model bench at tt on a9ac518, schematic) with window widths of 7.5 ps added on each side, because the file has no window fields yet and the sampler has not measured them. Every figure comes from the model around the RTL. Every case passed, both simulators gave the same figures in every case, and each run took 2.6 CPU-minutes beside other jobs. The signoff bench (`make logic`) was not run.
+`benches/lib/logic_loop.py` ran every case on commit 8fbe1ce, once under Icarus 13 and once under Verilator 5.046. The parameters were a development copy of tests/cases/model_params_tt.json (model bench at tt on a9ac518, schematic) with window widths of 7.5 ps added on each side, because the file has no window fields yet and the sampler has not measured them. Every figure comes from the model around the RTL. Every case passed, both simulators gave the same figures in every case, and each run took 2.6 CPU-minutes beside other jobs. The signoff bench (`make logic`) was not run.
 
 | Case | Result | Key figures |
 |---|---|---|

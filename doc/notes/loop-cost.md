@@ -1,7 +1,7 @@
 # Loop bench: cost of a reference cycle
 
 The loop bench runs, in order: the free-running search for the preset band and trim, the phase-response
-bench (benches/injection.py, about 15 runs), the sampler's balance point, a 0.4 ns warm-up from uic, a
+bench (benches/lib/injection.py, about 15 runs), the sampler's balance point, a 0.4 ns warm-up from uic, a
 1 ns free-running run that places the first reference edge, and the closed loop, which pauses after
 every reference edge and stops once the phase has settled. The CPU table of the architecture gives the
 loop row 20 CPU-minutes a corner for the settling run, 4 cycles at each of tracking's two trim codes,

@@ -19,11 +19,11 @@ The counter counts rising edges of `clk` (ph2's tap, through its tap clock buffe
 
 ## Testbench
 
-benches/monitor_dev/monitor_counter.sp feeds `clk` and `sclk` from ring-like edges at 4 GHz (PULSE source, 50 ohm, two 16-fin inverters, 12 fF, then circuits/phase_buffer.sp with its taps). `en` and `clr` come from PWL sources through 50 ohm and two 2-fin inverters, and every `cnt` output drives a 2-fin inverter input. `en` rises 60 ps after a reference edge and falls `window` reference cycles later at the same phase. The testbench reads the count two cycles after the close (read 1) and after the hold (read 2), clears it (read 3), and counts a second window from zero (read 4). It is run with benches/lib/run_dev.sh, for example `run_dev.sh benches/monitor_dev/monitor_counter.sp ss RUNDIR window=3 hold=100n`.
+dev/monitor/monitor_counter.sp feeds `clk` and `sclk` from ring-like edges at 4 GHz (PULSE source, 50 ohm, two 16-fin inverters, 12 fF, then circuits/phase_buffer.sp with its taps). `en` and `clr` come from PWL sources through 50 ohm and two 2-fin inverters, and every `cnt` output drives a 2-fin inverter input. `en` rises 60 ps after a reference edge and falls `window` reference cycles later at the same phase. The testbench reads the count two cycles after the close (read 1) and after the hold (read 2), clears it (read 3), and counts a second window from zero (read 4). It is run with dev/run_dev.sh, for example `run_dev.sh dev/monitor/monitor_counter.sp ss RUNDIR window=3 hold=100n`.
 
 ## Figures
 
-The table below was measured before the enable was retimed on `refb` and before the taps had clock buffers, with `en` driven directly into the synchroniser. The counter itself is unchanged. benches/monitor_dev/monitor_counter.sp now drives `refb` and the tap clock buffers; its results with the retimed enable are at the end of this note.
+The table below was measured before the enable was retimed on `refb` and before the taps had clock buffers, with `en` driven directly into the synchroniser. The counter itself is unchanged. dev/monitor/monitor_counter.sp now drives `refb` and the tap clock buffers; its results with the retimed enable are at the end of this note.
 
 All rows are at 4 GHz except the last.
 
@@ -41,7 +41,7 @@ ff_hot is the crossing with the FF models at 105 C and 0.665 V, where these mode
 
 ## Results with the retimed enable
 
-Schematic, tt, commit d47f656 plus the changes in this clone, `run_dev.sh benches/monitor_dev/monitor_counter.sp tt RUNDIR window=4 second_window=2 hold=3n`. `refb` falls half a reference period after each rising edge, and `en` changes 60 ps after a rising edge.
+Schematic, tt, commit d47f656 plus the changes in this clone, `run_dev.sh dev/monitor/monitor_counter.sp tt RUNDIR window=4 second_window=2 hold=3n`. `refb` falls half a reference period after each rising edge, and `en` changes 60 ps after a rising edge.
 
 | Read 1 / 2 / 3 / 4 | Expected | Enable rise: after clk fall / before clk rise (ps) | Enable fall: after / before (ps) | Power counting (uW) |
 |---|---|---|---|---|

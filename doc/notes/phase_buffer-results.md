@@ -4,13 +4,13 @@ The buffer is two inverters. The input inverter has 20 fins per device at 21 nm 
 
 ## Testbenches
 
-- benches/buffer_dev/phase_buffer.sp drives `in` at 4 GHz from a PULSE source through 50 ohm and two 16-fin inverters at 30 nm. The node carries `node_load` (12 fF by default, scaled by cap_scale) for the rest of the ring node's load, which gives the edge of a ring node at 4 GHz at tt (16 ps rise and 12 ps fall, 20 to 80 %). `out` carries 3 fF plus wire, and `aux` drives a 4-fin inverter input plus wire. The delay sigma adds the shifts from one device at a time, each offset by its own threshold sigma.
-- benches/buffer_dev/ring_loaded.sp runs circuits/ring.sp with sixteen loaded buffers and measures the buffer on n0.
-- benches/lib/run_dev.sh takes a deck, a corner and a run folder, plus optional parameter overrides (for example `band=1 trim=1`).
+- dev/phase_buffer/phase_buffer.sp drives `in` at 4 GHz from a PULSE source through 50 ohm and two 16-fin inverters at 30 nm. The node carries `node_load` (12 fF by default, scaled by cap_scale) for the rest of the ring node's load, which gives the edge of a ring node at 4 GHz at tt (16 ps rise and 12 ps fall, 20 to 80 %). `out` carries 3 fF plus wire, and `aux` drives a 4-fin inverter input plus wire. The delay sigma adds the shifts from one device at a time, each offset by its own threshold sigma.
+- dev/phase_buffer/ring_loaded.sp runs circuits/ring.sp with sixteen loaded buffers and measures the buffer on n0.
+- dev/run_dev.sh takes a deck, a corner and a run folder, plus optional parameter overrides (for example `band=1 trim=1`).
 
 ## Figures at 4 GHz (phase_buffer.sp)
 
-Schematic runs of benches/buffer_dev/phase_buffer.sp on commit d47f656 plus the changes in this clone, with the 20-fin input stage, 12/13-fin drivers and a 6 + 6-fin tap clock buffer input on `aux`.
+Schematic runs of dev/phase_buffer/phase_buffer.sp on commit d47f656 plus the changes in this clone, with the 20-fin input stage, 12/13-fin drivers and a 6 + 6-fin tap clock buffer input on `aux`.
 
 | Corner | node_load | Input edge rise / fall (ps) | Delay rise / fall (ps) | Aux delay rise / fall (ps) | Duty error (%) | Power per buffer (uW) | Sixteen buffers (mW) | Delay sigma rise / fall (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ The figures of the 8-fin buffer that these rows replace were:
 
 ## Figures in the ring (ring_loaded.sp)
 
-The earlier figures of the 8-fin buffer in the ring no longer hold, because the 20-fin input adds about 1.4 fF to every ring node and moves the band that reaches 4 GHz. benches/buffer_dev/ring_loaded.sp now loads every tap with the tap clock buffer. We ran it once at tt with its default band 2 and trim 0.5, where the ring runs at 5.40 GHz rather than 4 GHz: node edges 13.6 ps rising and 10.6 ps falling, delay 11.14 / 11.41 ps, duty error +0.15 %, and 0.69 mW for the sixteen buffers with their tap clock buffers (schematic, commit d47f656 plus the changes in this clone). The closed loop at tt drew 1.22 mW in all, against 0.97 mW before.
+The earlier figures of the 8-fin buffer in the ring no longer hold, because the 20-fin input adds about 1.4 fF to every ring node and moves the band that reaches 4 GHz. dev/phase_buffer/ring_loaded.sp now loads every tap with the tap clock buffer. We ran it once at tt with its default band 2 and trim 0.5, where the ring runs at 5.40 GHz rather than 4 GHz: node edges 13.6 ps rising and 10.6 ps falling, delay 11.14 / 11.41 ps, duty error +0.15 %, and 0.69 mW for the sixteen buffers with their tap clock buffers (schematic, commit d47f656 plus the changes in this clone). The closed loop at tt drew 1.22 mW in all, against 0.97 mW before.
 
 ## Tap load
 

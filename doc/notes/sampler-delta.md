@@ -8,7 +8,7 @@ delta is the loop bench's timing offset of the sampler in lock: the ring's lead 
 
 ## Replica against the real path
 
-benches/tspc_dev/sampler_aperture.sp bisects the reference timing against a ring-like edge until bb_sample turns, and gives the offset of the sampler against the injection gate (a more negative offset means more delay in front of flop 0, which raises the loop's delta by the same amount). Schematic runs, commit d47f656 plus the changes in this clone:
+dev/div8_sampler/sampler_aperture.sp bisects the reference timing against a ring-like edge until bb_sample turns, and gives the offset of the sampler against the injection gate (a more negative offset means more delay in front of flop 0, which raises the loop's delta by the same amount). Schematic runs, commit d47f656 plus the changes in this clone:
 
 | Design | Corner | Replica, refb to sample clock (ps) | Offset to the gate (ps) |
 |---|---|---|---|

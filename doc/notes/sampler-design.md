@@ -44,7 +44,7 @@ The data path of flop 0 has two loaded inverters (the first carries offset_fins 
 | 8 | 95.44 |
 | 15 | 99.78 |
 
-These are schematic figures at tt from benches/tspc_dev/sampler_trim.sp (commit d47f656 plus the changes in this clone). The mean step is 0.59 ps, and the step from 7 to 8 is 0.43 ps. A higher code delays the sample clock, which lowers the loop bench's delta by about 0.6 ps a step.
+These are schematic figures at tt from dev/div8_sampler/sampler_trim.sp (commit d47f656 plus the changes in this clone). The mean step is 0.59 ps, and the step from 7 to 8 is 0.43 ps. A higher code delays the sample clock, which lowers the loop bench's delta by about 0.6 ps a step.
 
 ## Timing offset
 

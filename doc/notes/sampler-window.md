@@ -48,7 +48,7 @@ codes about 9 to 10 at one corner.
 ## Figures
 
 Schematic, `benches/window.py` on commit e8de6aa, run outside signoff with the development headers of
-`benches/injector_dev` (tt 25 C 0.70 V, ss 105 C 0.665 V, ff -40 C 0.735 V) and a netlist that includes
+`dev/injector` (tt 25 C 0.70 V, ss 105 C 0.665 V, ff -40 C 0.735 V) and a netlist that includes
 `circuits/sampler.sp`.
 
 | Corner | Code | q0 balance (ps) | w_early (ps) | w_late (ps) |
@@ -89,7 +89,7 @@ compensating dummy sits behind a copy of the trim stage held at code 8. A fixed 
 out a code-dependent move, and one more fin there would move tt at code 0 to about -0.2 ps. It is open.
 
 The two copy paths and the two pass delays by themselves are printed by
-`benches/tspc_dev/sampler_window.sp` (schematic, code 8, through `benches/lib/run_dev.sh`, on e8de6aa
+`dev/div8_sampler/sampler_window.sp` (schematic, code 8, through `dev/run_dev.sh`, on e8de6aa
 with the same circuits):
 
 | Path (ps) | tt | ss | ff |

@@ -15,7 +15,7 @@ The deck is the top level of circuits/sumilo.sp with the divider, sampler and mo
 | clock2 | monitor clk | 2 / 2 |
 | clock10 | monitor sclk | 2 / 2 |
 
-The tap buffers of aux2 and aux10 and the dummy tap loads stay as they are in the top level. The control pins of the left-out blocks (div_rst, cnt_en, cnt_clr, dly0 to dly3) and their outputs drop out with them. The reference is a 500 MHz pulse with 20 ps edges behind 50 ohm, every control bit comes from a logic driver, and every phase output carries 3 fF of lane samplers plus wire. The top-level pins and their levels in lock are listed once, in benches/lockstate.py, and a pin with no known role stops the bench. The IP in the deck holds 1001 devices, 464 of them in the injector (316 in its replica stages).
+The tap buffers of aux2 and aux10 and the dummy tap loads stay as they are in the top level. The control pins of the left-out blocks (div_rst, cnt_en, cnt_clr, dly0 to dly3) and their outputs drop out with them. The reference is a 500 MHz pulse with 20 ps edges behind 50 ohm, every control bit comes from a logic driver, and every phase output carries 3 fF of lane samplers plus wire. The top-level pins and their levels in lock are listed once, in benches/lib/lockstate.py, and a pin with no known role stops the bench. The IP in the deck holds 1001 devices, 464 of them in the injector (316 in its replica stages).
 
 ## Mismatch
 
