@@ -23,9 +23,11 @@ unit: build
 	bash tests/rtl/run.sh $(BUILD)/rtl_tests
 
 # signoff's own exit code carries the verdict: 0 for PASS and OPEN, 1 for FAIL, 2 for ERROR.
-# 8 bench runs at once, because every bench runs one ngspice process at a time and the whole run must keep
-# to 8 processes on the 8 cores (more than that once made the same benches 2.2 times slower).
+# Every ngspice run of every bench holds one of 8 slot locks in SUMILO_SLOTS, so 8 benches at once, each with
+# its own pool, still run 8 ngspice processes on the 8 cores (more than that once made the same benches 2.2
+# times slower). The folder is absolute because signoff runs each planted fault in a copy of the project.
 SIGNOFF_JOBS := 8
+export SUMILO_SLOTS ?= $(CURDIR)/$(BUILD)/slots
 signoff: build
 	signoff run -j $(SIGNOFF_JOBS) $(CONFIG); status=$$?; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
