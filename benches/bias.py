@@ -43,6 +43,15 @@ def steps_lsb(values):
     return np.diff(values) / ((values[-1] - values[0]) / (CODES - 1))
 
 
+def step_extremes(values):
+    """Largest and smallest step of one run in LSB, each with the code that the step enters."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (CODES,) or not np.all(np.isfinite(values)):
+        raise BenchError(f"transfer is not {CODES} finite values")
+    steps = steps_lsb(values)
+    return steps.max(), int(steps.argmax()) + 1, steps.min(), int(steps.argmin()) + 1
+
+
 def dac_figures(nominal, seeds):
     """Nominal DNL, worst DNL over the seeds and the smallest step of any run, in LSB.
 
@@ -291,10 +300,10 @@ def bench(corner):
 
     # every finished run is shown before a failed one fails the bench
     for seed, values in done.items():
-        steps = steps_lsb(values)
+        largest, largest_code, smallest, smallest_code = step_extremes(values)
         label = "nominal" if seed is None else f"seed {seed}"
-        print(f"{label}: vtn - vtp {values[0]:.4f} to {values[-1]:.4f} V, largest step {steps.max():.3f} LSB "
-              f"at code {steps.argmax() + 1}, smallest {steps.min():.3f} LSB at code {steps.argmin() + 1}")
+        print(f"{label}: vtn - vtp {values[0]:.4f} to {values[-1]:.4f} V, largest step {largest:.3f} LSB "
+              f"at code {largest_code}, smallest {smallest:.3f} LSB at code {smallest_code}")
         print(f"{label} codes by route: " + ", ".join(f"{route} {count}" for route, count in sorted(routes_used[seed].items())))
     if failures:
         raise BenchError("; ".join(failures))

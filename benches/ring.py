@@ -11,8 +11,6 @@ import measure
 
 BANDS = 32
 TRIM_ENDS = (0, 511)
-STEP = "1.25p"
-PERIODS = 2
 STEPS_PER_PERIOD = 125
 PHASES = 16
 
@@ -37,6 +35,7 @@ CREEP_PERIODS = 4
 START_CHECK = 1.5e-9
 START_STEPS_PER_PERIOD = 64
 START_BAND, START_CODE = 15, 256
+PHASE_TOLERANCE = 0.03            # of a period
 SNAPSHOT_LINE = re.compile(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*\S+", re.I)
 BENCH_NODES = re.compile(r"vdd|ref|refsrc|xinjector\.\S+|\w+src\d*|band\d|trim\d|x(band|trim|biasen|bypass|injen|str)\d*\.\w+")
 BIAS_NODES = re.compile(r"vtn|vtp|xbias\.\S+")
@@ -98,28 +97,6 @@ START = ".ic v(n0)=0 v(p0)={vdd} " + " ".join(
 # The even single-ended loop's static state: pk = nk, alternating along the ring, p0 20 mV apart
 LATCHED = ".ic v(n0)=0 v(p0)=0.02 " + " ".join(
     f"v(p{k})={{vdd*{k % 2}}} v(n{k})={{vdd*{k % 2}}}" for k in range(1, 8))
-
-
-def sweep(corner, points, stop_of, name):
-    """Separate runs at fixed band and code, each from the travelling edge, at the fixed STEP."""
-    lines = [".control"]
-    for band, code in points:
-        lines += [f"alterparam band={band}", f"alterparam code={code}", "reset",
-                  f"tran {STEP} {stop_of(band):.4g}",
-                  f"wrdata {name}_{band}_{code}.txt v(ph0)", f"echo point {band} {code} done", "destroy all"]
-    lines += [".endc"]
-    text = run_ngspice(deck(corner, START + "\n" + "\n".join(lines)), corner.folder, name)
-    done = echoed(text, "point")
-    if len(done) != len(points):
-        raise BenchError(f"{name}: {len(done)} of {len(points)} points ran")
-    result = {}
-    for band, code in points:
-        time, (value,) = read_wrdata(corner.folder / f"{name}_{band}_{code}.txt")
-        edges = measure.crossings(time, value, corner.vdd / 2)
-        result[band, code] = measure.mean_frequency(edges[1:], PERIODS - 1) if edges.size > PERIODS else np.nan
-        if not np.isfinite(result[band, code]):
-            raise BenchError(f"band {band} code {code}: {edges.size} rising edges, too few to measure")
-    return result
 
 
 # SNAPSHOTS
@@ -191,6 +168,29 @@ def creep_figure(edges, start, period):
     return (early / late - 1) * 100, 1 / late
 
 
+def chain_spans(bands, predicted, creep=False):
+    """Each band's segment of a chain as (band, start, stop), the creep segment last, and the run's length.
+    The first band waits FIRST_SETTLE_PERIODS of its own period before its window."""
+    # A band change takes about 100 ps at tt, set by the band-bit drivers and not by the band's period,
+    # so every segment waits the same share of the fastest period.
+    settle = SETTLE_SHARE * min(predicted.values())
+    spans = []
+    time = 0.0
+    for index, band in enumerate(bands):
+        length = (FIRST_SETTLE_PERIODS * predicted[band] if index == 0 else settle) + WINDOW_PERIODS * predicted[band]
+        spans.append((band, time, time + length))
+        time += length
+    if creep:
+        spans.append((0, time, time + 2 * CREEP_DELAY))
+        time += 2 * CREEP_DELAY
+    return spans, time
+
+
+def band_frequencies(edges, spans, predicted):
+    """Frequency of each band over the last WINDOW_PERIODS of its predicted period in its segment."""
+    return {band: 1 / window_period(edges, stop - WINDOW_PERIODS * predicted[band], stop) for band, _, stop in spans}
+
+
 # RUNS
 class Runs:
     """ngspice runs of one bench invocation, with the CPU that each took."""
@@ -243,18 +243,7 @@ def chain(runs, code, bands, predicted, snapshot, name, creep=False):
     # the middle of the chain's periods gets STEPS_PER_PERIOD, so its ends get about 110 and 140
     timed = [predicted[band] for band in (*bands, 0)] if creep else [predicted[band] for band in bands]
     step = np.sqrt(min(timed) * max(timed)) / STEPS_PER_PERIOD
-    # A band change takes about 100 ps at tt, set by the band-bit drivers and not by the band's period,
-    # so every segment waits the same share of the fastest period.
-    settle = SETTLE_SHARE * min(predicted.values())
-    spans = []
-    time = 0.0
-    for index, band in enumerate(bands):
-        length = (FIRST_SETTLE_PERIODS * predicted[band] if index == 0 else settle) + WINDOW_PERIODS * predicted[band]
-        spans.append((band, time, time + length))
-        time += length
-    if creep:
-        spans.append((0, time, time + 2 * CREEP_DELAY))
-        time += 2 * CREEP_DELAY
+    spans, time = chain_spans(bands, predicted, creep)
     control = [".control", f"save {PHASE_VECTORS}", *[f"stop when time={start:.6g}" for _, start, _ in spans[1:]],
                f"tran {step:.4g} {time:.6g} 0 {step:.4g}"]
     for band, _, _ in spans[1:]:
@@ -266,9 +255,7 @@ def chain(runs, code, bands, predicted, snapshot, name, creep=False):
         raise BenchError(f"chain {name}: {stops} of {len(spans) - 1} band changes were made")
     time_points, phases = read_wrdata(corner.folder / f"{name}.txt")
     edges = phase_edges(time_points, phases, corner.vdd)
-    result = {}
-    for band, start, stop in spans[:len(bands)]:
-        result[band] = 1 / window_period(edges, stop - WINDOW_PERIODS * predicted[band], stop)
+    result = band_frequencies(edges, spans[:len(bands)], predicted)
     creep_pct = None
     if creep:
         creep_pct, result[0] = creep_figure(edges, spans[-1][1], predicted[0])
@@ -294,8 +281,14 @@ def predict(measured, fallback):
 
 
 # START-UP
+def phase_order(lag1, lag8):
+    """True when ph1 trails ph0 by a sixteenth of a period and ph8 by half, within PHASE_TOLERANCE. Lags
+    are in periods, from each ph0 edge to the next edge of the other output."""
+    return bool(abs(lag1 - 1 / 16) < PHASE_TOLERANCE and abs(lag8 - 0.5) < PHASE_TOLERANCE)
+
+
 def started(time, ph0, ph1, ph8, vdd, after):
-    """True when ph0, ph1 and ph8 run in order: ph1 a sixteenth and ph8 half a period after ph0."""
+    """True when ph0, ph1 and ph8 run in order after the given time, on their rising edges."""
     late = time > after
     edges0 = measure.crossings(time[late], ph0[late], vdd / 2)
     edges1 = measure.crossings(time[late], ph1[late], vdd / 2)
@@ -308,7 +301,7 @@ def started(time, ph0, ph1, ph8, vdd, after):
         lag8 = measure.first_after(edges8, edges0[:-1]).mean() / period
     except measure.MeasureError:
         return False
-    return bool(abs(lag1 - 1 / 16) < 0.03 and abs(lag8 - 0.5) < 0.03)
+    return phase_order(lag1, lag8)
 
 
 def start_span(slowest):

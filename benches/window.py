@@ -43,6 +43,20 @@ def sampled(output, vdd):
     return after > vdd / 2
 
 
+def narrowed(low, high, skew, sampled_high):
+    """The search interval after one run at skew. An edge that arrives in time is sampled high, so the
+    decision then lies later."""
+    return (skew, high) if sampled_high else (low, skew)
+
+
+def turnover(low, high):
+    """Middle of the last interval. An interval that still touches an end of SEARCH means that the flop
+    decided the same way over the whole search, so the balance lies outside it or the flop never turned."""
+    if low <= SEARCH[0] + 1e-12 or high >= SEARCH[1] - 1e-12:
+        raise BenchError(f"balance lies outside {SEARCH[0] * 1e12:g} to {SEARCH[1] * 1e12:g} ps")
+    return (low + high) / 2
+
+
 def balance(corner, flop, code, steps=STEPS):
     """d0's skew on the reference's falling edge, at the sources, at which the flop's decision turns over."""
     if flop not in FLOPS:
@@ -54,14 +68,11 @@ def balance(corner, flop, code, steps=STEPS):
         if not echoed(text, "point balance"):
             raise BenchError(f"balance run of the {flop} flop did not finish")
         _, (output,) = read_wrdata(corner.folder / "balance.txt")
-        # an edge that arrives in time is sampled high, so the decision lies later
-        if sampled(output, corner.vdd):
-            low = skew
-        else:
-            high = skew
-    if low <= SEARCH[0] + 1e-12 or high >= SEARCH[1] - 1e-12:
-        raise BenchError(f"the {flop} flop's balance lies outside {SEARCH[0] * 1e12:g} to {SEARCH[1] * 1e12:g} ps")
-    return (low + high) / 2
+        low, high = narrowed(low, high, skew, sampled(output, corner.vdd))
+    try:
+        return turnover(low, high)
+    except BenchError as error:
+        raise BenchError(f"the {flop} flop's {error}") from None
 
 
 def window_widths(sample, early, late):

@@ -3,7 +3,7 @@ import pytest
 
 from benchlib import BenchError
 from bias import (BITS, CODES, changed_bit, dac_figures, deck, first_guess, gray_order, loaded_stages, node_change,
-                  read_transfer, routes, solver_steps, steps_lsb, transfer)
+                  read_transfer, routes, solver_steps, step_extremes, steps_lsb, transfer)
 import bias
 import lockstate
 
@@ -58,6 +58,7 @@ def test_worst_seed_is_taken_in_either_order(order):
     runs = [with_step(32, 1.3), with_step(128, 1.8)]
     results = dac_figures(ramp(), seeds_of(*(runs[index] for index in order)))
     assert results["dnl_worst_lsb"] == pytest.approx(0.8, abs=0.01)
+    assert abs(results["dnl_lsb"]) < 1e-9
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -295,3 +296,49 @@ def test_every_route_tried_counts_as_a_solve(tmp_path, monkeypatch, fails, solve
     assert count == solves
     assert values == pytest.approx(0.001 * np.arange(CODES))
     assert sum(used.values()) == CODES
+
+
+# STEPS AT THE ENDS OF THE CODE RANGE
+def ramp_with_end_steps(first, last):
+    """A ramp whose first step (into code 1) and last step (into code 511) are the given sizes in LSB of
+    the ramp's own mean step."""
+    steps = np.ones(CODES - 1)
+    steps[0], steps[-1] = first, last
+    steps[1:-1] = (CODES - 1 - first - last) / (CODES - 3)
+    return 0.1 + LSB * np.concatenate([[0.0], np.cumsum(steps)])
+
+
+@pytest.mark.parametrize("first, last", [(1.6, 0.3), (0.3, 1.6)])
+def test_step_extremes_name_the_code_each_step_enters(first, last):
+    largest, largest_code, smallest, smallest_code = step_extremes(ramp_with_end_steps(first, last))
+    assert largest == pytest.approx(1.6, rel=1e-9) and smallest == pytest.approx(0.3, rel=1e-9)
+    assert (largest_code, smallest_code) == ((1, CODES - 1) if first > last else (CODES - 1, 1))
+
+
+@pytest.mark.parametrize("first, last", [(1.6, 0.3), (0.3, 1.6)])
+def test_figures_take_the_end_steps_of_the_nominal_run(first, last):
+    results = dac_figures(ramp_with_end_steps(first, last), seeds_of(ramp()))
+    assert results["dnl_lsb"] == pytest.approx(0.6, rel=1e-9)
+    assert results["step_min_lsb"] == pytest.approx(0.3, rel=1e-9)
+    assert results["dnl_worst_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_figures_take_the_end_steps_of_the_last_seed(order):
+    runs = [ramp_with_end_steps(1.2, 0.9), ramp_with_end_steps(0.4, 1.7)]
+    results = dac_figures(ramp(), seeds_of(ramp(), *(runs[index] for index in order)))
+    assert results["dnl_worst_lsb"] == pytest.approx(0.7, rel=1e-9)
+    assert results["step_min_lsb"] == pytest.approx(0.4, rel=1e-9)
+    assert abs(results["dnl_lsb"]) < 1e-9
+
+
+@pytest.mark.parametrize("values", [ramp()[:-1], np.append(ramp()[:-1], np.inf)])
+def test_extremes_of_a_short_or_garbled_run_fail(values):
+    with pytest.raises(BenchError):
+        step_extremes(values)
+
+
+@pytest.mark.parametrize("values", [ramp()[:-1], np.append(ramp()[:-1], np.nan)])
+def test_figures_of_a_short_or_garbled_seed_fail(values):
+    with pytest.raises(BenchError):
+        dac_figures(ramp(), seeds_of(ramp(), values))

@@ -41,20 +41,20 @@ def test_lock_sees_phase_drift_below_a_count():
                                    for k, start in enumerate(ref)]))
     is_locked, counts, movement = measure.locked(ring, ref)
     assert list(counts) == [8, 8, 8, 8]
-    assert movement == pytest.approx(2e-12, rel=1e-6)
+    assert movement == pytest.approx(2e-12, rel=1e-6, abs=0)
     assert not is_locked
 
 
 def test_tie_of_a_sawtooth():
     period = 250e-12
     edges = np.arange(16) * period + np.tile(np.arange(8) * 0.5e-12, 2)
-    assert measure.tie_peak_to_peak(edges, period) == pytest.approx(3.5e-12, rel=1e-6)
+    assert measure.tie_peak_to_peak(edges, period) == pytest.approx(3.5e-12, rel=1e-6, abs=0)
     assert measure.tie_peak_to_peak(np.arange(16) * period, period) == pytest.approx(0.0, abs=1e-18)
 
 
 def test_tie_of_an_off_frequency_ring_grows():
     edges = np.arange(32) * 251e-12
-    assert measure.tie_peak_to_peak(edges, 250e-12) == pytest.approx(31e-12, rel=1e-6)
+    assert measure.tie_peak_to_peak(edges, 250e-12) == pytest.approx(31e-12, rel=1e-6, abs=0)
 
 
 def test_worst_in_both_orders():
@@ -90,7 +90,7 @@ def settled(moves, limit=0.1e-12):
 
 def test_pull_in_with_1_ps_to_come_is_not_settled():
     moves = np.array([0.87, 0.63, 0.45, 0.33]) * 1e-12
-    assert measure.remaining_movement(moves) == pytest.approx(0.87e-12, rel=0.02)
+    assert measure.remaining_movement(moves) == pytest.approx(0.87e-12, rel=0.02, abs=0)
     assert not settled(moves)
     # the slow corner's last moves, ratio about 0.9 and about 5 ps to come
     assert measure.remaining_movement([0.75e-12, 0.68e-12, 0.61e-12, 0.54e-12]) > 4e-12
@@ -99,7 +99,7 @@ def test_pull_in_with_1_ps_to_come_is_not_settled():
 
 def test_converged_pull_in_is_settled():
     moves = 6e-12 * 0.5 ** np.arange(10)
-    assert measure.remaining_movement(moves) == pytest.approx(moves[-1], rel=1e-9)
+    assert measure.remaining_movement(moves) == pytest.approx(moves[-1], rel=1e-9, abs=0)
     assert settled(moves)
     assert not settled(moves[:5])
     # the sign of the moves does not matter
@@ -108,8 +108,8 @@ def test_converged_pull_in_is_settled():
 
 def test_movement_to_come_at_a_known_ratio():
     # r = 0.2: a quarter of the last move is still to come, and r = 0.8 leaves four times it
-    assert measure.remaining_movement(1e-12 * 0.2 ** np.arange(5)) == pytest.approx(0.25 * 1.6e-15, rel=1e-9)
-    assert measure.remaining_movement(1e-12 * 0.8 ** np.arange(5)) == pytest.approx(4 * 0.4096e-12, rel=1e-9)
+    assert measure.remaining_movement(1e-12 * 0.2 ** np.arange(5)) == pytest.approx(0.25 * 1.6e-15, rel=1e-9, abs=0)
+    assert measure.remaining_movement(1e-12 * 0.8 ** np.arange(5)) == pytest.approx(4 * 0.4096e-12, rel=1e-9, abs=0)
 
 
 def test_growing_or_alternating_moves_are_never_settled():
@@ -127,7 +127,7 @@ def test_growing_or_alternating_moves_are_never_settled():
 def test_median_ratio_takes_no_single_noisy_move():
     # ratios 0.5, 1.5 and 0.17: the median keeps r at 0.5, where the mean would give 0.72
     moves = np.array([0.4, 0.2, 0.3, 0.05]) * 1e-12
-    assert measure.remaining_movement(moves) == pytest.approx(0.05e-12, rel=1e-9)
+    assert measure.remaining_movement(moves) == pytest.approx(0.05e-12, rel=1e-9, abs=0)
     assert settled(moves)
 
 
@@ -161,3 +161,121 @@ def test_settle_rule_lines_take_the_median_of_count_less_one_ratios():
     assert "v(ref)=0.3500" in text
     # the same rule as the Python form's default count
     assert "if moves ge 4" in "\n".join(measure.settle_rule_lines(0.35, 250e-12))
+
+
+# FREQUENCY OVER THE LAST PERIODS
+def test_frequency_leaves_out_the_settling_periods():
+    # five periods of 260 ps while settling, then four of 250 ps
+    edges = np.concatenate([np.arange(6) * 260e-12, 5 * 260e-12 + np.arange(1, 5) * 250e-12])
+    assert measure.mean_frequency(edges, 4) == pytest.approx(4e9, rel=1e-9)
+    assert measure.mean_frequency(edges, 5) == pytest.approx(5 / (260e-12 + 4 * 250e-12), rel=1e-9)
+
+
+@pytest.mark.parametrize("edges", [[0.0, 250e-12, np.nan, 750e-12], [0.0, 500e-12, 250e-12, 750e-12],
+                                   [750e-12, 500e-12, 250e-12, 0.0]])
+def test_frequency_of_garbled_edges_fails(edges):
+    with pytest.raises(measure.MeasureError):
+        measure.mean_frequency(edges, 3)
+
+
+def test_frequency_of_no_period_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.mean_frequency([0.0, 250e-12], 0)
+
+
+# COUNTS AND FIRST EDGES
+def test_counts_differ_by_interval_in_either_order():
+    marks = np.array([0.0, 2e-9, 4e-9, 6e-9])
+    fast = np.arange(9) * 2e-9 / 9 + 1e-12
+    slow = np.arange(7) * 2e-9 / 7 + 1e-12
+    forward = np.concatenate([fast, 2e-9 + slow, 4e-9 + np.arange(8) * 250e-12 + 1e-12])
+    backward = np.concatenate([slow, 2e-9 + fast, 4e-9 + np.arange(8) * 250e-12 + 1e-12])
+    assert list(measure.cycles_per_interval(forward, marks)) == [9, 7, 8]
+    assert list(measure.cycles_per_interval(backward, marks)) == [7, 9, 8]
+
+
+def test_an_edge_on_a_mark_counts_in_the_interval_it_opens():
+    assert list(measure.cycles_per_interval([0.0, 1e-9, 2e-9], [0.0, 1e-9, 2e-9, 3e-9])) == [1, 1, 1]
+
+
+@pytest.mark.parametrize("marks", [[0.0], [0.0, 2e-9, 1e-9], [0.0, np.nan, 2e-9], [0.0, 1e-9, 1e-9]])
+def test_counts_with_garbled_marks_fail(marks):
+    with pytest.raises(measure.MeasureError):
+        measure.cycles_per_interval(np.arange(0.0, 3e-9, 250e-12), marks)
+
+
+def test_first_after_gives_each_marks_own_delay():
+    edges = np.array([13e-12, 260e-12, 505e-12, 760e-12, 1000e-12])
+    delays = measure.first_after(edges, [0.0, 250e-12, 500e-12, 750e-12, 1000e-12])
+    assert delays == pytest.approx([13e-12, 10e-12, 5e-12, 10e-12, 0.0], abs=1e-18)
+
+
+@pytest.mark.parametrize("edges", [[1e-9, np.nan, 3e-9], [1e-9, 2e-9, np.inf], []])
+def test_first_after_with_garbled_edges_fails(edges):
+    with pytest.raises(measure.MeasureError):
+        measure.first_after(edges, [0.5e-9, 1.5e-9])
+
+
+# WORST OF SIXTEEN OUTPUTS
+@pytest.mark.parametrize("place", [0, 7, 15])
+def test_worst_finds_the_largest_wherever_it_sits(place):
+    values = np.linspace(1.0, 2.0, 16)[::-1].copy()
+    values[[0, place]] = values[[place, 0]]
+    assert measure.worst(values) == 2.0
+    assert measure.worst(values[::-1]) == 2.0
+
+
+def test_worst_is_the_largest_value_not_the_largest_magnitude():
+    assert measure.worst([-5.0, 1.0, 0.5]) == 1.0
+    assert measure.worst([-3.0, -1.0]) == -1.0
+
+
+# LOCK TOLERANCE
+def ring_with_phases(ref, phases, per_cycle=8):
+    period = (ref[1] - ref[0]) / per_cycle
+    return np.sort(np.concatenate([start + phase + np.arange(per_cycle) * period for start, phase in zip(ref, phases)]))
+
+
+def test_lock_tolerance_is_one_picosecond():
+    ref = np.arange(0, 20e-9, 2e-9)
+    settling = [40e-12, 25e-12, 15e-12, 10e-12, 8e-12]
+    near = ring_with_phases(ref, settling + [5e-12, 5.6e-12, 5.2e-12, 5.5e-12, 5.3e-12])
+    far = ring_with_phases(ref, settling + [5e-12, 6.2e-12, 5.2e-12, 5.5e-12, 5.3e-12])
+    is_locked, _, movement = measure.locked(near, ref)
+    assert is_locked and movement == pytest.approx(0.6e-12, rel=1e-6, abs=0)
+    is_locked, _, movement = measure.locked(far, ref)
+    assert not is_locked and movement == pytest.approx(1.2e-12, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("moves", [[1.2e-12, 0.2e-12, 0.1e-12, 0.05e-12], [0.05e-12, 0.1e-12, 0.2e-12, -1.2e-12]])
+def test_lock_takes_the_largest_move_in_either_order(moves):
+    ref = np.arange(0, 20e-9, 2e-9)
+    phases = list(30e-12 - np.arange(6) * 3e-12) + list(15e-12 + np.cumsum(moves))
+    is_locked, counts, movement = measure.locked(ring_with_phases(ref, phases), ref)
+    assert list(counts) == [8, 8, 8, 8]
+    assert movement == pytest.approx(1.2e-12, rel=1e-6, abs=0)
+    assert not is_locked
+
+
+def test_lock_with_one_short_and_one_long_cycle_fails():
+    ref = np.arange(0, 20e-9, 2e-9)
+    ring = ring_with_phases(ref, [5e-12] * 10)
+    extra = np.sort(np.append(np.delete(ring, 70), ring[62] + 125e-12))
+    is_locked, counts, _ = measure.locked(extra, ref)
+    assert sorted(counts) != [8, 8, 8, 8] and not is_locked
+
+
+def test_lock_with_too_few_reference_edges_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.locked(np.arange(0, 8e-9, 250e-12), np.arange(0, 8e-9, 2e-9))
+
+
+# INTERPOLATION OFF THE MIDDLE
+@pytest.mark.parametrize("level", [0.1, 0.3, 0.55])
+def test_crossings_interpolate_at_any_level(level):
+    # 5 ps points on a straight 20 ps edge from 2.5 ps, so the level falls anywhere between two points
+    time = np.arange(0.0, 60e-12, 5e-12)
+    value = np.clip((time - 2.5e-12) / 20e-12, 0.0, 1.0) * 0.7
+    expected = 2.5e-12 + level / 0.7 * 20e-12
+    assert measure.crossings(time, value, level) == pytest.approx([expected], rel=1e-9, abs=0)
+    assert measure.crossings(time, 0.7 - value, 0.7 - level, "fall") == pytest.approx([expected], rel=1e-9, abs=0)

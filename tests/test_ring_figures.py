@@ -86,15 +86,15 @@ def phase_edges(period, stop, offset=0.0):
 
 def test_window_period_known_answer():
     edges = phase_edges(200e-12, 2e-9, offset=3e-12)
-    assert window_period(edges, 0.5e-9, 0.8e-9) == pytest.approx(200e-12, rel=1e-9)
+    assert window_period(edges, 0.5e-9, 0.8e-9) == pytest.approx(200e-12, rel=1e-9, abs=0)
 
 
 def test_window_period_reads_the_window_not_the_whole_run():
     early = phase_edges(200e-12, 1e-9)
     late = phase_edges(210e-12, 2e-9, offset=1e-9)
     edges = [np.concatenate([a[a < 1e-9], b]) for a, b in zip(early, late)]
-    assert window_period(edges, 0.6e-9, 0.99e-9) == pytest.approx(200e-12, rel=1e-9)
-    assert window_period(edges, 1.5e-9, 1.9e-9) == pytest.approx(210e-12, rel=1e-9)
+    assert window_period(edges, 0.6e-9, 0.99e-9) == pytest.approx(200e-12, rel=1e-9, abs=0)
+    assert window_period(edges, 1.5e-9, 1.9e-9) == pytest.approx(210e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("fault", ["lost edge", "extra edge", "short window", "one sense only"])
@@ -141,14 +141,14 @@ def test_creep_without_second_window_fails():
 def test_predict_extends_by_the_mean_step():
     measured = {band: 1 / (200e-12 * 1.05 ** band) for band in range(8)}
     predicted = ring.predict(measured, {})
-    assert predicted[7] == pytest.approx(200e-12 * 1.05 ** 7)
-    assert predicted[20] == pytest.approx(200e-12 * 1.05 ** 20)
+    assert predicted[7] == pytest.approx(200e-12 * 1.05 ** 7, rel=1e-9, abs=0)
+    assert predicted[20] == pytest.approx(200e-12 * 1.05 ** 20, rel=1e-9, abs=0)
 
 
 def test_predict_prefers_measured_bands_over_the_fallback():
     predicted = ring.predict({3: 1 / 300e-12}, {band: 250e-12 + band * 10e-12 for band in range(32)})
-    assert predicted[3] == pytest.approx(300e-12)
-    assert predicted[4] == pytest.approx(290e-12)
+    assert predicted[3] == pytest.approx(300e-12, rel=1e-9, abs=0)
+    assert predicted[4] == pytest.approx(290e-12, rel=1e-9, abs=0)
 
 
 def test_start_span_holds_three_periods_at_any_phase():
@@ -219,3 +219,152 @@ def test_cycle_cost_weighs_each_run_by_its_steps():
 def test_cycle_cost_without_a_run_or_with_a_garbled_one_fails(rows):
     with pytest.raises(benchlib.BenchError):
         runs_with(rows).cycle_cost()
+
+
+# OVERLAP AND TRIM AT EITHER END OF THE TABLE
+@pytest.mark.parametrize("place", ["first", "last"])
+def test_overlap_takes_the_worst_pair_at_either_end(place):
+    low = np.array([6.0e9, 5.7e9, 5.45e9, 5.2e9, 4.95e9])
+    ranges = np.array([1.14, 1.14, 1.14, 1.14, 1.14])
+    ranges[1 if place == "first" else 4] = 1.0965
+    result = tuning_figures(low, low * ranges)
+    overlap = (low[1:] * ranges[1:] - low[:-1]) / low[:-1] * 100
+    worst = overlap[0] if place == "first" else overlap[-1]
+    assert worst == pytest.approx(overlap.min(), rel=1e-12)
+    assert result["overlap_min_pct"] == pytest.approx(worst, rel=1e-9)
+    assert result["trim_range_pct"] == pytest.approx(9.65, rel=1e-9)
+    assert result["trim_lsb_min_pct"] == pytest.approx(9.65 / 511, rel=1e-9)
+    assert result["trim_lsb_max_pct"] == pytest.approx(14.0 / 511, rel=1e-9)
+
+
+def test_negative_overlap_is_kept_with_its_sign():
+    low = np.array([6.0e9, 5.5e9, 5.0e9])
+    result = tuning_figures(low, low * np.array([1.12, 1.05, 1.12]))
+    assert result["overlap_min_pct"] == pytest.approx((5.5 * 1.05 / 6.0 - 1) * 100, rel=1e-9)
+    assert result["overlap_min_pct"] < 0
+
+
+# WINDOW SPREAD
+def edges_with_one_slow_phase(slow, stop=2e-9, period=200e-12):
+    edges = phase_edges(period, stop)
+    edges[3] = np.arange(3 / 16 * period, stop, period * slow)
+    return edges
+
+
+def test_window_period_keeps_a_spread_under_a_tenth():
+    # one phase 6 % slow, the mean of 32 outputs moves with it
+    period = window_period(edges_with_one_slow_phase(1.06), 0.4e-9, 1.8e-9)
+    assert 200e-12 < period < 201e-12
+
+
+def test_window_period_refuses_a_spread_over_a_tenth():
+    with pytest.raises(benchlib.BenchError):
+        window_period(edges_with_one_slow_phase(1.14), 0.4e-9, 1.8e-9)
+
+
+def test_window_period_takes_rising_and_falling_edges_alike():
+    # a 40 % duty: every fall is 0.1 of a period early, and the period is unchanged
+    edges = phase_edges(200e-12, 2e-9, offset=3e-12)
+    edges = edges[:16] + [rises + 80e-12 for rises in edges[:16]]
+    assert window_period(edges, 0.5e-9, 1.2e-9) == pytest.approx(200e-12, rel=1e-9, abs=0)
+
+
+# CREEP WITH THE PLATES SETTLING
+def test_creep_leaves_out_the_plates_settling():
+    # the band change's first 0.4 ns run 1 % slow, then the band holds 200 ps and drifts to 199.9 ps
+    settle, period, drift = 0.4e-9, 200e-12, 199.9e-12
+    settling = phase_edges(1.01 * period, settle)
+    steady = phase_edges(period, ring.CREEP_DELAY, offset=settle)
+    late = phase_edges(drift, 2.2 * ring.CREEP_DELAY, offset=ring.CREEP_DELAY)
+    edges = [np.concatenate([a, b[b > a[-1]], c]) for a, b, c in zip(settling, steady, late)]
+    creep, frequency = creep_figure(edges, 0.0, period)
+    assert creep == pytest.approx((period / drift - 1) * 100, rel=1e-6)
+    assert frequency == pytest.approx(1 / drift, rel=1e-9)
+
+
+# CHAIN SEGMENTS
+PREDICTED = {band: 200e-12 * 1.04 ** band for band in range(32)}
+
+
+def test_chain_spans_wait_the_settle_share_of_the_fastest_period():
+    spans, stop = ring.chain_spans((3, 2, 6), PREDICTED)
+    settle = ring.SETTLE_SHARE * 200e-12
+    first = (ring.FIRST_SETTLE_PERIODS + ring.WINDOW_PERIODS) * PREDICTED[3]
+    assert spans[0] == (3, 0.0, pytest.approx(first, rel=1e-12))
+    assert spans[1][1] == pytest.approx(first, rel=1e-12)
+    assert spans[1][2] - spans[1][1] == pytest.approx(settle + ring.WINDOW_PERIODS * PREDICTED[2], rel=1e-12)
+    assert spans[2][2] - spans[2][1] == pytest.approx(settle + ring.WINDOW_PERIODS * PREDICTED[6], rel=1e-12)
+    assert stop == pytest.approx(spans[2][2], rel=1e-12)
+
+
+def test_chain_spans_end_with_the_creep_segment_at_band_0():
+    spans, stop = ring.chain_spans((1, 3), PREDICTED, creep=True)
+    assert [band for band, _, _ in spans] == [1, 3, 0]
+    assert spans[2][2] - spans[2][1] == pytest.approx(2 * ring.CREEP_DELAY, rel=1e-12)
+    assert stop == pytest.approx(spans[2][2], rel=1e-12)
+
+
+def chain_edges(spans, actual, settling):
+    """Rising and falling edges of sixteen outputs over a chain whose period moves to each band's own
+    actual period a settling time after its segment starts, from the period before."""
+    time = np.linspace(0.0, spans[-1][2], 400001)
+    period = np.full_like(time, actual[spans[0][0]])
+    for (band, start, _), (before, _, _) in zip(spans[1:], spans[:-1]):
+        period[time >= start] = actual[before]
+        period[time >= start + settling] = actual[band]
+    phase = np.concatenate([[0.0], np.cumsum(np.diff(time) / period[:-1])])
+    return [np.interp(np.arange(k / 16 + half, phase[-1], 1.0), phase, time) for half in (0, 0.5) for k in range(16)]
+
+
+def test_band_frequencies_read_each_band_after_its_change():
+    # the bands run 3 % off the prediction and take 100 ps to change
+    bands = (3, 2, 6, 7)
+    spans, _ = ring.chain_spans(bands, PREDICTED)
+    actual = {band: 1.03 * PREDICTED[band] for band in bands}
+    result = ring.band_frequencies(chain_edges(spans, actual, 100e-12), spans, PREDICTED)
+    assert sorted(result) == sorted(bands)
+    for band in bands:
+        assert result[band] == pytest.approx(1 / actual[band], rel=2e-5)
+
+
+def test_band_frequencies_of_a_chain_cut_short_fail():
+    bands = (3, 2, 6)
+    spans, _ = ring.chain_spans(bands, PREDICTED)
+    actual = {band: PREDICTED[band] for band in bands}
+    edges = chain_edges(spans, actual, 100e-12)
+    cut = [phase[phase < spans[2][1] + 50e-12] for phase in edges]
+    with pytest.raises(benchlib.BenchError):
+        ring.band_frequencies(cut, spans, PREDICTED)
+
+
+# PHASE ORDER AT START-UP
+@pytest.mark.parametrize("lag1, lag8, expected", [
+    (1 / 16, 0.5, True),
+    (1 / 16 + 0.02, 0.5 - 0.02, True),
+    (1 / 16 - 0.04, 0.5, False),
+    (1 / 16, 0.5 + 0.04, False),
+    (15 / 16, 0.5, False),       # ph1 leads: the ring runs backwards
+    (1 / 16, 0.0, False),        # ph8 in phase with ph0: the latched state
+    (1 / 16 + 0.5, 0.5, False),  # ph1 read on the wrong edge
+    (float("nan"), 0.5, False),
+])
+def test_phase_order(lag1, lag8, expected):
+    assert ring.phase_order(lag1, lag8) is expected
+
+
+def test_started_judges_only_the_time_after_the_check():
+    time = np.linspace(0, 3e-9, 30001)
+    period = 250e-12
+
+    def clock(delay, until=None, early_delay=None):
+        wave = 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * (time - delay) / period))
+        if until is not None:
+            early = 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * (time - early_delay) / (1.3 * period)))
+            wave = np.where(time < until, early, wave)
+        return wave
+
+    # wrong order while starting, right after the check: started
+    assert ring.started(time, clock(0), clock(period / 16, 1.2e-9, period / 2), clock(period / 2, 1.2e-9, 0.0),
+                        0.7, 1.5e-9)
+    # right order until the check, wrong after it: not started
+    assert not ring.started(time, clock(0), clock(period / 2, 1.6e-9, period / 16), clock(period / 2), 0.7, 1.5e-9)

@@ -49,7 +49,7 @@ def test_crossings_interpolate_between_coarse_points():
 # FIRST EDGE AFTER A MARK
 def test_first_after_needs_an_edge_after_every_mark():
     edges = np.array([1e-9, 2e-9, 3e-9])
-    assert measure.first_after(edges, [0.5e-9, 2.5e-9]) == pytest.approx([0.5e-9, 0.5e-9])
+    assert measure.first_after(edges, [0.5e-9, 2.5e-9]) == pytest.approx([0.5e-9, 0.5e-9], rel=1e-9, abs=0)
     with pytest.raises(measure.MeasureError):
         measure.first_after(edges, [0.5e-9, 3.5e-9])
 

@@ -43,7 +43,7 @@ def mean_frequency(edges, periods):
     if periods < 1 or edges.size < periods + 1:
         raise MeasureError(f"{periods} periods need {periods + 1} edges, found {edges.size}")
     span = edges[-1] - edges[-1 - periods]
-    if not span > 0:
+    if not span > 0 or not np.all(np.diff(edges[-1 - periods:]) > 0):
         raise MeasureError("edges do not increase")
     return periods / span
 
@@ -52,8 +52,10 @@ def cycles_per_interval(edges, marks):
     """Number of edges in each interval [marks[i], marks[i+1])."""
     edges = np.asarray(edges, dtype=float)
     marks = np.asarray(marks, dtype=float)
-    if marks.size < 2:
+    if marks.ndim != 1 or marks.size < 2:
         raise MeasureError("need two or more marks")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(marks))) or np.any(np.diff(marks) <= 0):
+        raise MeasureError("edges and marks must be finite and the marks must increase")
     return np.array([np.count_nonzero((edges >= start) & (edges < stop)) for start, stop in zip(marks[:-1], marks[1:])])
 
 
@@ -61,6 +63,8 @@ def first_after(edges, marks):
     """For every mark, the delay to the first edge at or after it."""
     edges = np.sort(np.asarray(edges, dtype=float))
     marks = np.asarray(marks, dtype=float)
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(marks))):
+        raise MeasureError("an edge or a mark is not a finite time")
     index = np.searchsorted(edges, marks)
     if np.any(index >= edges.size):
         raise MeasureError("a mark has no edge after it")
