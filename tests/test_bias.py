@@ -1,3 +1,7 @@
+import re
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -342,3 +346,35 @@ def test_extremes_of_a_short_or_garbled_run_fail(values):
 def test_figures_of_a_short_or_garbled_seed_fail(values):
     with pytest.raises(BenchError):
         dac_figures(ramp(), seeds_of(ramp(), values))
+
+
+# PLANTED FAULT
+FAULT = bias.ROOT / "tests" / "faults" / "bias_vtp_bit1_unit.patch"
+
+
+def unit_fins(text):
+    """Fins of every DAC unit by name, from a bias netlist."""
+    return {line.split()[0]: int(re.search(r"\bnfin=(\d+)", line).group(1)) for line in text.splitlines()
+            if re.match(r"N[np]_unit\d\s", line)}
+
+
+def test_the_design_has_binary_units():
+    fins = unit_fins((bias.ROOT / "circuits" / "bias.sp").read_text())
+    assert fins == {f"N{side}_unit{bit}": 2 ** bit for side in "np" for bit in range(BITS)}
+
+
+def test_bias_fault_says_it_is_deliberate():
+    assert FAULT.read_text().splitlines()[0].lower().startswith("deliberate test bug")
+
+
+def test_bias_fault_draws_the_vtp_bit1_unit_at_4_fins(tmp_path):
+    assert shutil.which("patch"), "patch is not installed"
+    shutil.copytree(bias.ROOT / "circuits", tmp_path / "circuits")
+    done = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    touched = [line[6:] for line in FAULT.read_text().splitlines() if line.startswith("+++ b/")]
+    assert touched == ["circuits/bias.sp"]
+    fins = unit_fins((tmp_path / "circuits" / "bias.sp").read_text())
+    expected = {f"N{side}_unit{bit}": 2 ** bit for side in "np" for bit in range(BITS)}
+    expected["Np_unit1"] = 4
+    assert fins == expected
