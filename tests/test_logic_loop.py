@@ -156,6 +156,25 @@ def test_worst_cold_start_needs_a_run():
         worst_cold_start()
 
 
+@pytest.mark.parametrize("times", [(float("nan"), 2.4), (2.4, float("nan")), (2.4, "3.1 us"), (-1.0, 2.4),
+                                   (2.4, True)])
+def test_worst_cold_start_of_a_garbled_time_fails(times):
+    with pytest.raises(LoopError):
+        worst_cold_start(*times)
+
+
+def test_latency_counts_windows_and_never_is_infinite():
+    assert logic_loop.latency_windows(1) == 1
+    assert logic_loop.latency_windows(0) == 0
+    assert logic_loop.latency_windows(None) == float("inf")
+
+
+@pytest.mark.parametrize("value", [-1, 1.5, "1", float("nan"), True])
+def test_latency_of_a_garbled_count_fails(value):
+    with pytest.raises(LoopError):
+        logic_loop.latency_windows(value)
+
+
 def test_model_rows_refuse_a_case_without_figures(tmp_path, monkeypatch):
     def fake_run(params_path, cases, simulator, folder, settings=None):
         verdicts = {case: {"passed": True, "reason": "", "figures": {"lock_us": 2.0}} for case in cases}

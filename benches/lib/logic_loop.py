@@ -1,4 +1,5 @@
 import json
+import math
 import re
 import shutil
 import sys
@@ -243,7 +244,7 @@ def model_rows(params_path, folder, windows=1000):
         rows = {
             "cold_start_us": worst_cold_start(figures["cold_start_400"]["lock_us"],
                                               figures["cold_start_500"]["lock_us"]),
-            "monitor_latency_windows": float("inf") if latency is None else latency,
+            "monitor_latency_windows": latency_windows(latency),
             "monitor_readout_cycles": figures["monitor_latency"]["readout_cycles"],
             "monitor_false_flags": figures["monitor_locked"]["flags"],
             "monitor_windows": figures["monitor_locked"]["windows"],
@@ -259,7 +260,24 @@ def worst_cold_start(*lock_us):
     """Worst cold start; a start that never locked (None) is infinite."""
     if not lock_us:
         raise LoopError("no cold start was run")
-    return max(float("inf") if value is None else float(value) for value in lock_us)
+    times = []
+    for value in lock_us:
+        if value is None:
+            times.append(float("inf"))
+        elif isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value >= 0:
+            times.append(float(value))
+        else:
+            raise LoopError(f"cold start time {value!r} is not a time")
+    return max(times)
+
+
+def latency_windows(value):
+    """Monitor latency in whole windows; an error that was never flagged (None) is infinite."""
+    if value is None:
+        return float("inf")
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise LoopError(f"monitor latency {value!r} is not a count of windows")
+    return value
 
 
 if __name__ == "__main__":
