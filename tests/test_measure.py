@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import benchlib
 import measure
 
 
@@ -279,3 +280,64 @@ def test_crossings_interpolate_at_any_level(level):
     expected = 2.5e-12 + level / 0.7 * 20e-12
     assert measure.crossings(time, value, level) == pytest.approx([expected], rel=1e-9, abs=0)
     assert measure.crossings(time, 0.7 - value, 0.7 - level, "fall") == pytest.approx([expected], rel=1e-9, abs=0)
+
+
+# SETTLE RULE IN NGSPICE
+REFERENCE_PERIOD = 2e-9
+RING_PERIOD = REFERENCE_PERIOD / 8
+
+
+def settle_rule_deck(lags, count=measure.RATIO_MOVES):
+    """A reference and a ring locked at the given lag in each reference cycle, and the settle rule run over
+    them once a cycle. A lag below zero puts the ring's edge just before the reference edge, so the measured
+    lag is a whole ring period later."""
+    start = 1e-9
+    ramp = 10e-12
+    points = ["0 0"]
+    for cycle, lag in enumerate(lags):
+        for index in range(8):
+            edge = start + cycle * REFERENCE_PERIOD + lag + index * RING_PERIOD
+            points += [f"{edge - ramp / 2:.12e} 0", f"{edge + ramp / 2:.12e} 0.7",
+                       f"{edge + RING_PERIOD / 2 - ramp / 2:.12e} 0.7", f"{edge + RING_PERIOD / 2 + ramp / 2:.12e} 0"]
+    stop = start + (len(lags) + 0.5) * REFERENCE_PERIOD
+    lines = ["* settle rule", f"Vref ref 0 PULSE(0 0.7 {start - ramp / 2:.6e} {ramp:.1e} {ramp:.1e} "
+             f"{REFERENCE_PERIOD / 2 - ramp:.6e} {REFERENCE_PERIOD:.6e})",
+             "Vph ph0 0 PWL(" + " ".join(points) + ")", "Rref ref 0 1k", "Rph ph0 0 1k",
+             ".control", "set numdgt=10", f"tran 1p {stop:.6e}",
+             f"let mark = {start - 0.25 * REFERENCE_PERIOD:.6e}",
+             "let cycle = 0", "let lag = 0", "let move = 0", "let moves = 0", "let left = 1",
+             *[f"let size{index} = 0" for index in range(count)],
+             f"while cycle lt {len(lags)}",
+             *measure.settle_rule_lines(0.35, RING_PERIOD, count),
+             "  echo settle $&cycle $&move $&left",
+             "  let cycle = cycle + 1",
+             f"  let mark = mark + {REFERENCE_PERIOD:.6e}",
+             "end", "echo point rule done", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("lags", [
+    # a pull-in from 9 ps, r = 0.6, alternating
+    list(np.cumsum([9.0, -4.0, 2.4, -1.44, 0.864, -0.518, 0.311, -0.187, 0.112]) * 1e-12),
+    # the same pull-in about the reference edge, so the lag wraps by a ring period
+    list(np.cumsum([0.7, -4.0, 2.4, -1.44, 0.864, -0.518, 0.311, -0.187, 0.112]) * 1e-12),
+    # r = 0.8 alternating about the reference edge, so the lag wraps both ways every cycle
+    list(np.cumsum([-8.0, 20.0, -16.0, 12.8, -10.24, 8.19, -6.55, 5.24]) * 1e-12),
+    # a slow pull-in, r = 0.9 growing to 1.1, which never settles
+    list(np.cumsum([20.0, 2.0, 1.8, 1.62, 1.46, 1.6, 1.76, 1.94]) * 1e-12),
+])
+def test_settle_rule_in_ngspice_agrees_with_the_python_rule(tmp_path, lags):
+    text = benchlib.run_ngspice(settle_rule_deck(lags), tmp_path, "rule")
+    assert "point rule done" in text
+    rows = [line.split()[1:] for line in text.splitlines() if line.startswith("settle ")]
+    assert len(rows) == len(lags)
+    moves = np.diff(lags)
+    for cycle, (_, move, left) in enumerate(rows):
+        if cycle == 0:
+            continue
+        assert float(move) == pytest.approx(moves[cycle - 1], rel=1e-3, abs=2e-15)
+        expected = measure.remaining_movement(moves[:cycle])
+        if np.isfinite(expected):
+            assert float(left) == pytest.approx(expected, rel=1e-2, abs=2e-16)
+        else:
+            assert float(left) >= 1
