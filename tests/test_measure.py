@@ -341,3 +341,20 @@ def test_settle_rule_in_ngspice_agrees_with_the_python_rule(tmp_path, lags):
             assert float(left) == pytest.approx(expected, rel=1e-2, abs=2e-16)
         else:
             assert float(left) >= 1
+
+
+# TIME-INTERVAL ERROR
+def test_tie_takes_the_peak_to_peak_wherever_the_extremes_sit():
+    period = 250e-12
+    error = np.array([0.0, 0.4, -0.3, 0.1, 0.9, 0.2, -0.6, 0.0]) * 1e-12
+    for order in (1, -1):
+        edges = np.arange(8) * period + error[::order]
+        assert measure.tie_peak_to_peak(edges, period) == pytest.approx(1.5e-12, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("edges, period", [([0.0, 250e-12, np.nan], 250e-12), ([0.0, 250e-12, 500e-12], 0.0),
+                                           ([0.0, 250e-12, 500e-12], -250e-12), ([0.0], 250e-12),
+                                           ([0.0, 500e-12, 250e-12], 250e-12)])
+def test_tie_of_garbled_edges_fails(edges, period):
+    with pytest.raises(measure.MeasureError):
+        measure.tie_peak_to_peak(edges, period)
