@@ -1,12 +1,14 @@
 """Bias bench: DC transfer of the trim DAC over every code, nominal and under threshold mismatch."""
 import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 import lib  # noqa: F401  puts benches/lib, the shared measurement code, on the import path
-from benchlib import ROOT, BenchError, cpu_minutes, cycle_cost, figure, main, read_snapshot, read_wrdata, run_ngspice
+from benchlib import (FATAL, ROOT, BenchError, cpu_minutes, cycle_cost, figure, main, ngspice_slot, read_snapshot,
+                      read_wrdata, run_ngspice, settled_warnings)
 import lockstate
 
 CODES = 512
@@ -19,6 +21,9 @@ WORKERS = 1
 SCRATCH = "noopiter"
 # At the default tolerance Newton from the guess stopped up to 3 uV away from the gmin-stepping answer.
 GUESSED = "reltol=1e-6"
+# ngspice slows a little with every circuit it has held, even with each one's plots destroyed, so a session
+# starts a fresh process after this many solves.
+SESSION_SOLVES = 128
 
 
 # FIGURES
@@ -218,9 +223,87 @@ def read_transfer(codes, vtn, vtp, name):
     return (np.asarray(vtn, dtype=float) - np.asarray(vtp, dtype=float))[order]
 
 
-def solve_code(corner, name, run_deck, code, guess):
+# NGSPICE SESSION
+class Session:
+    """One ngspice process that solves the codes of one run one after another, so that the process starts and
+    loads its device models once. Each code's deck is still sourced whole and removed after its solve, so its
+    nodesets and options are those of a run of its own. The session holds one ngspice slot while it lives."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.process = None
+        self.slot = None
+        self.solves = 0
+        self.held = 0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        self.close()
+
+    def close(self):
+        if self.process is not None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+            self.process.stdout.read()
+            self.process.wait()
+            self.process = None
+        if self.slot is not None:
+            self.slot.__exit__(None, None, None)
+            self.slot = None
+
+    def open(self):
+        self.slot = ngspice_slot()
+        self.slot.__enter__()
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.held = 0
+
+    def run(self, deck_text, folder, name):
+        """Source one deck, as run_ngspice runs it, and return its part of the session's output. A fatal line
+        fails the solve, and a session that ends before the solve's marker is closed, so the next solve
+        starts a new one."""
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(deck_text)
+        if self.held >= SESSION_SOLVES:
+            self.close()
+        if self.process is None:
+            self.open()
+        self.solves += 1
+        self.held += 1
+        marker = f"session solve {self.solves} finished"
+        lines = []
+        try:
+            # the plots of every solve stay in memory until destroyed, and each one slows the next solve
+            self.process.stdin.write(f"source {deck.name}\nremcirc\ndestroy all\necho {marker}\n")
+            self.process.stdin.flush()
+            for line in self.process.stdout:
+                if line.strip() == marker:
+                    break
+                lines.append(line)
+            else:
+                raise OSError("ngspice ended")
+        except OSError as error:
+            log.write_text("".join(lines))
+            self.close()
+            raise BenchError(f"ngspice session ended during {name} ({error}); see {log}") from None
+        text = "".join(lines)
+        log.write_text(text)
+        bad = FATAL.search(settled_warnings(text))
+        if bad:
+            raise BenchError(f"ngspice run {name} failed ({bad.group(0).strip()}); see {log}")
+        return text
+
+
+def solve_code(corner, name, run_deck, code, guess, run=None):
     """Operating point of one code by the first route that reaches one: the table row, the node voltages and
-    the route."""
+    the route. run takes a deck, a folder and a name, as run_ngspice does."""
+    run = run_ngspice if run is None else run
     table = corner.folder / f"{name}_point.txt"
     snapshot = corner.folder / f"{name}_nodes.txt"
     failures = []
@@ -228,7 +311,7 @@ def solve_code(corner, name, run_deck, code, guess):
         table.unlink(missing_ok=True)
         snapshot.unlink(missing_ok=True)
         try:
-            log = run_ngspice(run_deck(code, table.name, snapshot.name, start, options), corner.folder, name)
+            log = run(run_deck(code, table.name, snapshot.name, start, options), corner.folder, name)
             if not re.search(r"(?m)^point run done\s*$", log):
                 raise BenchError("the run did not finish")
             steps = solver_steps(log)
@@ -263,15 +346,16 @@ def one_run(corner, cells, load_text, seed):
 
     rows, used = [], {}
     previous_code, previous, changes = None, None, {}
-    for code in gray_order():
-        bit = None if previous_code is None else changed_bit(previous_code, code)
-        guess = first_guess(previous, changes.get(bit))
-        row, nodes, route = solve_code(corner, name, run_deck, code, guess)
-        if bit is not None:
-            changes[bit] = node_change(previous, nodes)
-        previous_code, previous = code, nodes
-        rows.append(row)
-        used[route] = used.get(route, 0) + 1
+    with Session(corner.folder) as session:
+        for code in gray_order():
+            bit = None if previous_code is None else changed_bit(previous_code, code)
+            guess = first_guess(previous, changes.get(bit))
+            row, nodes, route = solve_code(corner, name, run_deck, code, guess, session.run)
+            if bit is not None:
+                changes[bit] = node_change(previous, nodes)
+            previous_code, previous = code, nodes
+            rows.append(row)
+            used[route] = used.get(route, 0) + 1
 
     table = corner.folder / f"{name}_codes.txt"
     np.savetxt(table, rows, header="code vtn vtp")

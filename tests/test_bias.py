@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -293,7 +294,8 @@ def counting_ngspice(fails):
 @pytest.mark.parametrize("fails,solves", [([], CODES), ([bias.GUESSED], 2 * CODES - 1 - BITS)])
 def test_every_route_tried_counts_as_a_solve(tmp_path, monkeypatch, fails, solves):
     # code 0 and the first flip of each of the 9 bits have no guess and go to scratch alone
-    monkeypatch.setattr(bias, "run_ngspice", counting_ngspice(fails))
+    fake = counting_ngspice(fails)
+    monkeypatch.setattr(bias.Session, "run", lambda session, text, folder, name: fake(text, folder, name))
     monkeypatch.setattr(bias, "deck", lambda corner, subckt, text, load, code, table, snapshot, guess, options:
                         f".options {options}\ncode {code}")
     values, used, count = bias.one_run(Folder(tmp_path), {}, "", None)
@@ -378,3 +380,92 @@ def test_bias_fault_draws_the_vtp_bit1_unit_at_4_fins(tmp_path):
     expected = {f"N{side}_unit{bit}": 2 ** bit for side in "np" for bit in range(BITS)}
     expected["Np_unit1"] = 4
     assert fins == expected
+
+
+# NGSPICE SESSION
+FAKE_SESSION = """#!/usr/bin/env python3
+import sys
+for line in sys.stdin:
+    words = line.split()
+    if not words:
+        continue
+    print("ngspice 1 -> " + line.strip(), flush=True)
+    if words[0] == "quit":
+        break
+    if words[0] == "source":
+        text = open(words[1]).read()
+        if "crash" in text:
+            sys.exit(3)
+        for output in text.splitlines():
+            if output.startswith("say "):
+                print(output[4:], flush=True)
+    elif words[0] == "echo":
+        print(" ".join(words[1:]), flush=True)
+"""
+
+
+@pytest.fixture
+def fake_session(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(FAKE_SESSION)
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SUMILO_SLOTS", str(tmp_path / "slots"))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder
+
+
+def test_session_returns_each_solves_own_output(fake_session):
+    with bias.Session(fake_session) as session:
+        first = session.run("say point run done\nsay first\n", fake_session, "seed1")
+        second = session.run("say point run done\nsay second\n", fake_session, "seed1")
+        assert session.process is not None
+    assert session.process is None
+    assert "first" in first and "second" not in first
+    assert "second" in second and "first" not in second
+    assert "second" in (fake_session / "seed1.log").read_text()
+    assert (fake_session / "seed1.sp").read_text().startswith("say point run done")
+
+
+def test_session_fails_a_fatal_solve_and_goes_on(fake_session):
+    with bias.Session(fake_session) as session:
+        with pytest.raises(BenchError, match="singular matrix"):
+            session.run("say Warning: singular matrix: check node x\n", fake_session, "nominal")
+        assert "point run done" in session.run("say point run done\n", fake_session, "nominal")
+
+
+def test_session_that_ends_fails_the_solve_and_restarts(fake_session):
+    with bias.Session(fake_session) as session:
+        with pytest.raises(BenchError, match="ended"):
+            session.run("say half\ncrash\n", fake_session, "nominal")
+        assert session.process is None and session.slot is None
+        assert "point run done" in session.run("say point run done\n", fake_session, "nominal")
+
+
+def test_a_code_whose_session_ends_falls_back_to_scratch(fake_session):
+    def run_deck(code, table, snapshot, guess, options):
+        if options == bias.GUESSED:
+            return "crash\n"
+        (fake_session / table).write_text(" 0.7 3 0.7 0.40 0.7 0.30\n")
+        (fake_session / snapshot).write_text(".ic v(vtn) = 0.40\n.ic v(vtp) = 0.30\n")
+        return "say point run done\n"
+
+    with bias.Session(fake_session) as session:
+        row, _, route = bias.solve_code(Folder(fake_session), "seed2", run_deck, 3, {"vtn": 0.4}, session.run)
+    assert row == pytest.approx([3, 0.40, 0.30])
+    assert route == "Newton from scratch"
+    assert (fake_session / "seed2_code3_guess.log").is_file()
+
+
+def test_session_starts_a_fresh_process_after_its_solves(fake_session, monkeypatch):
+    monkeypatch.setattr(bias, "SESSION_SOLVES", 2)
+    with bias.Session(fake_session) as session:
+        processes = []
+        for _ in range(5):
+            session.run("say point run done\n", fake_session, "nominal")
+            processes.append(session.process.pid)
+    assert len(set(processes)) == 3
+    assert processes[0] == processes[1] != processes[2] == processes[3] != processes[4]
