@@ -14,6 +14,6 @@ Every figure below is from the bias bench on the schematic, run with `signoff si
 | ss | 0.2834 LSB | 1.554 LSB | 2.554 LSB at code 2 | -0.032 LSB at code 492 |
 | ff | 0.2631 LSB | 1.503 LSB | 2.503 LSB at code 2 | -0.045 LSB at code 284 |
 
-The row's limit is 0.5 LSB, so trim_dnl is met at every corner without the fault and missed at every corner with it. Without the fault the largest nominal step is at code 1 at ss and ff (1.283 and 1.263 LSB). The step lines of the tt run without the fault were not kept. trim_monotonic is missed with and without the fault, because the binary DAC is not monotonic under mismatch (-26.21, -19.24 and -38.40 LSB at tt, ss and ff without it).
+The row's limit is 0.5 LSB, so trim_dnl is met at every corner without the fault and missed at every corner with it. Without the fault the largest nominal step is at code 1 at every corner (1.224, 1.283 and 1.263 LSB at tt, ss and ff, the tt figure from the bench's run on commit ab49d06, which prints the same figures as 82ae068). trim_monotonic is missed with and without the fault, because the binary DAC is not monotonic under mismatch (-26.21, -19.24 and -38.40 LSB at tt, ss and ff without it).
 
 Each run took 1.9 to 2.3 CPU-minutes (cpu_min) and 2.7 to 7.5 wall minutes, with other benches holding most of the eight ngspice slots.
