@@ -13,7 +13,7 @@ We timed the bench's own ss deck of one code by hand (ngspice, one thread, 40 ru
 | one FinFET added | 7.5 ms |
 | the bench's deck of one code (Newton from the guess) | 19.4 ms |
 
-About a third of a solve is starting ngspice and loading the device library, a third is reading the deck and a third is the operating point. Each code needs its own nodesets, and a second `op` in one process after `alter` of a bit started again from the junction guesses and needed gmin stepping (418 iterations against 6), so the deck must still be read for every code. In one process that sources the decks one after another, the time of a solve grew from 14 to 66 ms over 300 solves, because every `op` leaves a plot in memory. With `destroy all` after each solve it grew from about 13 to 18 ms.
+About a third of a solve is starting ngspice and loading the device library, a third is reading the deck and a third is the operating point. Each code needs its own nodesets, and a second `op` in one process after `alter` of a bit started again from the junction guesses and needed gmin stepping (about 400 iterations against 6), so the deck must still be read for every code. In one process that sources the decks one after another, the time of a solve grew from 14 to 66 ms over 300 solves, because every `op` leaves a plot in memory. With `destroy all` after each solve it grew from about 13 to 18 ms.
 
 ## Fix
 Each run of the bench (nominal or one seed) now keeps one ngspice process in pipe mode. For every code it writes the same deck as before, sources it, removes the circuit and destroys its plots, and reads the output up to a marker. A fresh process is started after 128 solves, and a solve whose process ends fails that route only, so the bench falls back to its next route as before. The process holds one ngspice slot while it lives.
