@@ -1,9 +1,14 @@
+import os
+import re
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
 from benchlib import BenchError
 from bias import (BITS, CODES, changed_bit, dac_figures, deck, first_guess, gray_order, loaded_stages, node_change,
-                  read_transfer, routes, solver_steps, steps_lsb, transfer)
+                  read_transfer, routes, solver_steps, step_extremes, steps_lsb, transfer)
 import bias
 import lockstate
 
@@ -58,6 +63,7 @@ def test_worst_seed_is_taken_in_either_order(order):
     runs = [with_step(32, 1.3), with_step(128, 1.8)]
     results = dac_figures(ramp(), seeds_of(*(runs[index] for index in order)))
     assert results["dnl_worst_lsb"] == pytest.approx(0.8, abs=0.01)
+    assert abs(results["dnl_lsb"]) < 1e-9
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -288,10 +294,178 @@ def counting_ngspice(fails):
 @pytest.mark.parametrize("fails,solves", [([], CODES), ([bias.GUESSED], 2 * CODES - 1 - BITS)])
 def test_every_route_tried_counts_as_a_solve(tmp_path, monkeypatch, fails, solves):
     # code 0 and the first flip of each of the 9 bits have no guess and go to scratch alone
-    monkeypatch.setattr(bias, "run_ngspice", counting_ngspice(fails))
+    fake = counting_ngspice(fails)
+    monkeypatch.setattr(bias.Session, "run", lambda session, text, folder, name: fake(text, folder, name))
     monkeypatch.setattr(bias, "deck", lambda corner, subckt, text, load, code, table, snapshot, guess, options:
                         f".options {options}\ncode {code}")
     values, used, count = bias.one_run(Folder(tmp_path), {}, "", None)
     assert count == solves
     assert values == pytest.approx(0.001 * np.arange(CODES))
     assert sum(used.values()) == CODES
+
+
+# STEPS AT THE ENDS OF THE CODE RANGE
+def ramp_with_end_steps(first, last):
+    """A ramp whose first step (into code 1) and last step (into code 511) are the given sizes in LSB of
+    the ramp's own mean step."""
+    steps = np.ones(CODES - 1)
+    steps[0], steps[-1] = first, last
+    steps[1:-1] = (CODES - 1 - first - last) / (CODES - 3)
+    return 0.1 + LSB * np.concatenate([[0.0], np.cumsum(steps)])
+
+
+@pytest.mark.parametrize("first, last", [(1.6, 0.3), (0.3, 1.6)])
+def test_step_extremes_name_the_code_each_step_enters(first, last):
+    largest, largest_code, smallest, smallest_code = step_extremes(ramp_with_end_steps(first, last))
+    assert largest == pytest.approx(1.6, rel=1e-9) and smallest == pytest.approx(0.3, rel=1e-9)
+    assert (largest_code, smallest_code) == ((1, CODES - 1) if first > last else (CODES - 1, 1))
+
+
+@pytest.mark.parametrize("first, last", [(1.6, 0.3), (0.3, 1.6)])
+def test_figures_take_the_end_steps_of_the_nominal_run(first, last):
+    results = dac_figures(ramp_with_end_steps(first, last), seeds_of(ramp()))
+    assert results["dnl_lsb"] == pytest.approx(0.6, rel=1e-9)
+    assert results["step_min_lsb"] == pytest.approx(0.3, rel=1e-9)
+    assert results["dnl_worst_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_figures_take_the_end_steps_of_the_last_seed(order):
+    runs = [ramp_with_end_steps(1.2, 0.9), ramp_with_end_steps(0.4, 1.7)]
+    results = dac_figures(ramp(), seeds_of(ramp(), *(runs[index] for index in order)))
+    assert results["dnl_worst_lsb"] == pytest.approx(0.7, rel=1e-9)
+    assert results["step_min_lsb"] == pytest.approx(0.4, rel=1e-9)
+    assert abs(results["dnl_lsb"]) < 1e-9
+
+
+@pytest.mark.parametrize("values", [ramp()[:-1], np.append(ramp()[:-1], np.inf)])
+def test_extremes_of_a_short_or_garbled_run_fail(values):
+    with pytest.raises(BenchError):
+        step_extremes(values)
+
+
+@pytest.mark.parametrize("values", [ramp()[:-1], np.append(ramp()[:-1], np.nan)])
+def test_figures_of_a_short_or_garbled_seed_fail(values):
+    with pytest.raises(BenchError):
+        dac_figures(ramp(), seeds_of(ramp(), values))
+
+
+# PLANTED FAULT
+FAULT = bias.ROOT / "tests" / "faults" / "bias_vtp_bit1_unit.patch"
+
+
+def unit_fins(text):
+    """Fins of every DAC unit by name, from a bias netlist."""
+    return {line.split()[0]: int(re.search(r"\bnfin=(\d+)", line).group(1)) for line in text.splitlines()
+            if re.match(r"N[np]_unit\d\s", line)}
+
+
+def test_the_design_has_binary_units():
+    fins = unit_fins((bias.ROOT / "circuits" / "bias.sp").read_text())
+    assert fins == {f"N{side}_unit{bit}": 2 ** bit for side in "np" for bit in range(BITS)}
+
+
+def test_bias_fault_says_it_is_deliberate():
+    assert FAULT.read_text().splitlines()[0].lower().startswith("deliberate test bug")
+
+
+def test_bias_fault_draws_the_vtp_bit1_unit_at_4_fins(tmp_path):
+    assert shutil.which("patch"), "patch is not installed"
+    shutil.copytree(bias.ROOT / "circuits", tmp_path / "circuits")
+    done = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    touched = [line[6:] for line in FAULT.read_text().splitlines() if line.startswith("+++ b/")]
+    assert touched == ["circuits/bias.sp"]
+    fins = unit_fins((tmp_path / "circuits" / "bias.sp").read_text())
+    expected = {f"N{side}_unit{bit}": 2 ** bit for side in "np" for bit in range(BITS)}
+    expected["Np_unit1"] = 4
+    assert fins == expected
+
+
+# NGSPICE SESSION
+FAKE_SESSION = """#!/usr/bin/env python3
+import sys
+for line in sys.stdin:
+    words = line.split()
+    if not words:
+        continue
+    print("ngspice 1 -> " + line.strip(), flush=True)
+    if words[0] == "quit":
+        break
+    if words[0] == "source":
+        text = open(words[1]).read()
+        if "crash" in text:
+            sys.exit(3)
+        for output in text.splitlines():
+            if output.startswith("say "):
+                print(output[4:], flush=True)
+    elif words[0] == "echo":
+        print(" ".join(words[1:]), flush=True)
+"""
+
+
+@pytest.fixture
+def fake_session(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(FAKE_SESSION)
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SUMILO_SLOTS", str(tmp_path / "slots"))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder
+
+
+def test_session_returns_each_solves_own_output(fake_session):
+    with bias.Session(fake_session) as session:
+        first = session.run("say point run done\nsay first\n", fake_session, "seed1")
+        second = session.run("say point run done\nsay second\n", fake_session, "seed1")
+        assert session.process is not None
+    assert session.process is None
+    assert "first" in first and "second" not in first
+    assert "second" in second and "first" not in second
+    assert "second" in (fake_session / "seed1.log").read_text()
+    assert (fake_session / "seed1.sp").read_text().startswith("say point run done")
+
+
+def test_session_fails_a_fatal_solve_and_goes_on(fake_session):
+    with bias.Session(fake_session) as session:
+        with pytest.raises(BenchError, match="singular matrix"):
+            session.run("say Warning: singular matrix: check node x\n", fake_session, "nominal")
+        assert "point run done" in session.run("say point run done\n", fake_session, "nominal")
+
+
+def test_session_that_ends_fails_the_solve_and_restarts(fake_session):
+    with bias.Session(fake_session) as session:
+        with pytest.raises(BenchError, match="ended"):
+            session.run("say half\ncrash\n", fake_session, "nominal")
+        assert session.process is None and session.slot is None
+        assert "point run done" in session.run("say point run done\n", fake_session, "nominal")
+
+
+def test_a_code_whose_session_ends_falls_back_to_scratch(fake_session):
+    def run_deck(code, table, snapshot, guess, options):
+        if options == bias.GUESSED:
+            return "crash\n"
+        (fake_session / table).write_text(" 0.7 3 0.7 0.40 0.7 0.30\n")
+        (fake_session / snapshot).write_text(".ic v(vtn) = 0.40\n.ic v(vtp) = 0.30\n")
+        return "say point run done\n"
+
+    with bias.Session(fake_session) as session:
+        row, _, route = bias.solve_code(Folder(fake_session), "seed2", run_deck, 3, {"vtn": 0.4}, session.run)
+    assert row == pytest.approx([3, 0.40, 0.30])
+    assert route == "Newton from scratch"
+    assert (fake_session / "seed2_code3_guess.log").is_file()
+
+
+def test_session_starts_a_fresh_process_after_its_solves(fake_session, monkeypatch):
+    monkeypatch.setattr(bias, "SESSION_SOLVES", 2)
+    with bias.Session(fake_session) as session:
+        processes = []
+        for _ in range(5):
+            session.run("say point run done\n", fake_session, "nominal")
+            processes.append(session.process.pid)
+    assert len(set(processes)) == 3
+    assert processes[0] == processes[1] != processes[2] == processes[3] != processes[4]
