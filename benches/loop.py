@@ -1,16 +1,21 @@
 """Loop bench: the whole transistor loop with the tracking accumulator in co-simulation, from preset codes."""
+import concurrent.futures
 import math
 import os
 import re
 import subprocess
 import sys
+from time import monotonic
 
 import numpy as np
 
 import lib  # noqa: F401  puts benches/lib, the shared measurement code, on the import path
 from benchlib import ROOT, BenchError, cpu_minutes, cycle_cost, echoed, figure, main, read_snapshot, read_wrdata, run_ngspice
 import injection
+import loop_figures
+from loop_figures import lock_verdict
 import measure
+import noise
 import ring
 import settings
 
@@ -32,11 +37,16 @@ LOGIC_DELAY = 30e-12
 # the free-running frequency.
 STEP = "2p"
 FIRST_EDGE_AFTER = 0.6e-9
-# Restarts that look for tracking's two codes. Each costs about 10 CPU-minutes, which the CPU table can't
-# hold in every signoff run, so signoff runs none and `make dj` runs three.
-TOGGLE_RUNS = int(os.environ.get("LOOP_TOGGLE_RUNS", "0"))
-TOGGLE_CYCLES = 30
-
+# Restarts at tracking's two codes settle from a reference placed at their own lock phase, so a few cycles
+# serve; the cap only stops a restart that does not settle.
+TOGGLE_CYCLES = 16
+TOGGLE_ROUNDS = 2
+REFERENCE_STEP = 0.005
+STEP_CYCLES = 10
+# The loop's phase error stays within about 0.05 UI of the stable point (the preset, tracking's codes and
+# the step at a slope of 0.45), so its phase-response points stop at 0.08 UI; the model bench takes them
+# out to 0.15 UI for its larger steps.
+RESPONSE_REACH_UI = 0.08
 
 # nodes held by the bench's own sources
 BENCH_DRIVEN = re.compile(r"vdd|vddl|ref|refsrc|logic_high|logic_low|trim_l\d+|\w+_src")
@@ -65,8 +75,16 @@ def free_frequency(corner, band, code, lowest=None):
 
 
 def choose_codes(corner):
+    """Preset band, trim code, its free-running frequency and the trim slope there (see search_codes)."""
+    band, code, table, slope = search_codes(corner)
+    return band, code, table[code], slope
+
+
+def search_codes(corner):
     """Band from the period's straight line over the band code, then the trim by secant, for a ring
-    PRESET_ERROR fast. The band capacitors add period in equal steps, so two end points place it."""
+    PRESET_ERROR fast. The band capacitors add period in equal steps, so two end points place it. Returns
+    the band, the code, every code measured in that band with its frequency, and the last secant's slope;
+    a second code is always measured, so that the slope is the ring's own."""
     goal = target() * (1 + PRESET_ERROR)
     ends = {0: free_frequency(corner, 0, 256)}
     ends[8] = free_frequency(corner, 8, 256, ends[0] / 2)
@@ -95,9 +113,15 @@ def choose_codes(corner):
         if slope <= 0:
             raise BenchError(f"frequency does not rise with the trim code in band {band}")
         code = following
+    if len(codes) < 2:
+        other = code + 16 if code + 16 <= 511 else code - 16
+        codes[other] = free_frequency(corner, band, other)
+        slope = (codes[other] - codes[code]) / (other - code)
+        if slope <= 0:
+            raise BenchError(f"frequency does not rise with the trim code in band {band}")
     code = min(codes, key=lambda one: abs(codes[one] - goal))
     check_preset(codes[code], band, code)
-    return band, code, codes[code], slope
+    return band, code, codes, slope
 
 
 def check_preset(frequency, band, code):
@@ -109,20 +133,20 @@ def check_preset(frequency, band, code):
 
 
 # CLOSED-LOOP DECK
-def logic_model(corner, code):
-    """Compile the accumulator with the preset code as its reset value, into the run folder."""
+def logic_model(corner, code, name="accumulator"):
+    """Compile the accumulator with the preset code as its reset value, into the run folder under name."""
     folder = corner.folder / "cosim"
     folder.mkdir(exist_ok=True)
     sources = [ROOT / "rtl/tracking_accumulator.sv", ROOT / "rtl/cosim/tracking_accumulator_cosim.sv"]
     done = subprocess.run(["iverilog", "-g2012", "-s", "tracking_accumulator_cosim",
-                           f"-Ptracking_accumulator_cosim.RESET_TRIM={code}", "-o", str(folder / "accumulator.vvp"),
+                           f"-Ptracking_accumulator_cosim.RESET_TRIM={code}", "-o", str(folder / f"{name}.vvp"),
                            *map(str, sources)], capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"iverilog failed: {done.stderr.strip()[:300]}")
-    return f'.model accumulator d_cosim simulation="ivlng" sim_args=["{folder / "accumulator.vvp"}"] delay=2.013p'
+    return f'.model accumulator d_cosim simulation="ivlng" sim_args=["{folder / f"{name}.vvp"}"] delay=2.013p'
 
 
-def bias_point(corner, code):
+def bias_point(corner, code, name="bias_op"):
     """Node voltages of the bias at a trim code, from an operating point of the bias alone.
 
     The bias sits inside a shell instance named like the IP, so its node names match the loop deck's.
@@ -138,7 +162,7 @@ def bias_point(corner, code):
               f"Xbias bias_en bypass {trims} vtn vtp vdd vss bias", ".ends",
               f"Xip bias_en bypass {trims} vdd 0 bias_shell",
               ".control", "op", "print all", "echo point op done", ".endc", ".end"]
-    text = run_ngspice("\n".join(lines), corner.folder, "bias_op")
+    text = run_ngspice("\n".join(lines), corner.folder, name)
     if not echoed(text, "point"):
         raise BenchError("bias operating point did not finish")
     held = {}
@@ -208,18 +232,21 @@ def bits(value, count):
 
 
 def loop_deck(corner, band, code, strength, first_edge, model, start, control, cold=False, duty=DUTY_ERROR,
-              aligned=False):
+              aligned=False, reference=None):
     """The whole IP with its loads, the reference and the accumulator. An aligned deck restarts a settled
-    loop: the divider is already released and the trim is held at the code."""
+    loop: the divider is already released and the trim is held at the code. reference, where given, is the
+    reference source's waveform in place of the steady pulse train."""
     vdd = corner.vdd
     period = 1 / REFERENCE
     width = period / 2 + duty - EDGE
+    if reference is None:
+        reference = f"PULSE(0 {{vdd}} {first_edge - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {period:.6e})"
     # 1 GOhm from every node, as in the injection bench, for the operating point at ff
     lines = [corner.preamble("closed loop"), ".options method=trap rshunt=1e9",
              "* IP SUPPLY AND BENCH LOGIC SUPPLY",
              "Vdd vdd 0 {vdd}", "Vlogic vddl 0 {vdd}",
              "* REFERENCE",
-             f"Vref refsrc 0 PULSE(0 {{vdd}} {first_edge - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {period:.6e})",
+             f"Vref refsrc 0 {reference}",
              f"Rref refsrc ref {SOURCE_OHMS}",
              "* STATIC CONTROLS"]
     static = {f"band{index}": bit for index, bit in enumerate(bits(band, 5))}
@@ -413,18 +440,6 @@ def trace_lines(lags, ring_period, count=measure.RATIO_MOVES):
     return lines
 
 
-def lock_verdict(settled_at, counts, reads=None, fast=None, cycles=MEASURE_CYCLES, ratio=8):
-    """Locked only when the settle rule held, each measured cycle counts exactly ratio ring cycles and, where
-    a preset sign is given, every sample reads it."""
-    counts = np.asarray(counts)
-    if settled_at is None or counts.size != cycles or not np.all(counts == ratio):
-        return False
-    if fast is None:
-        return True
-    reads = np.asarray(reads if reads is not None else [])
-    return bool(reads.size == cycles and np.all(reads == int(fast)))
-
-
 def restart_levels(snapshot, held):
     """Start levels from a written snapshot. The bias takes its own operating point, so that the
     transient's operating point also solves its device-internal nodes; the bench's sources set the nodes
@@ -481,9 +496,14 @@ def settled_figures(corner, name, balance, settled_at, cycles=MEASURE_CYCLES):
     falls = falls[(falls > window[0]) & (falls < window[-1])]
     if falls.size != cycles:
         raise BenchError(f"{falls.size} falling reference edges in {cycles} cycles")
-    clock_edges = measure.first_after(measure.crossings(time, clock, half), falls) + falls
     data_edges = measure.first_after(measure.crossings(time, data, half), falls) + falls
-    margin = clock_edges + balance - data_edges
+    margin = loop_figures.sample_margins(measure.crossings(time, clock, half), data_edges, falls, balance)
+    # the divider delay serves only the model's side of the step, so a run that gives none still measures
+    try:
+        delay = loop_figures.divider_delay(measure.crossings(time, node, half), data_edges, 1 / target())
+    except BenchError as error:
+        print(f"{name}: no divider delay ({error})", file=sys.stderr)
+        delay = None
     # lock point: the injected node's rising edge against the start of the pull-up pulse
     gate_edges = measure.crossings(time, gate, half, "fall")
     gate_edges = gate_edges[(gate_edges >= window[0]) & (gate_edges < window[-1])]
@@ -492,6 +512,7 @@ def settled_figures(corner, name, balance, settled_at, cycles=MEASURE_CYCLES):
     node_lag = signed_lag(measure.crossings(time, node, half), gate_edges, 0.5 / target())
     return {"locked": lock_verdict(settled_at, per_cycle), "counts": per_cycle, "movement": movement, "reads": reads, "tie": tie,
             "power": power, "margin": margin, "node_after_gate": node_lag, "counts_bits": counts,
+            "divider_delay": delay,
             "window": window, "ring_edges": ring_edges}
 
 
@@ -566,13 +587,16 @@ def operating_slope(points, stable, preset_error, reach=injection.WIDE_HALF_SPAN
 
 
 def bench(corner):
+    begun = monotonic()
     # preset codes and the free-running error
-    band, code, preset_frequency, trim_slope = choose_codes(corner)
+    band, code, tuning, _ = search_codes(corner)
+    preset_frequency = tuning[code]
     searched = cpu_minutes()
     (corner.folder / "injection").mkdir(exist_ok=True)
     response = injection.run(corner.header, corner.netlist, corner.folder / "injection", corner.name, corner.vdd,
-                             lambda text: print(text, file=sys.stderr))
+                             lambda text: print(text, file=sys.stderr), band, 1 / tuning[256], RESPONSE_REACH_UI)
     responded = cpu_minutes()
+    responded_at = monotonic()
     strength = settings.reset_settings()["strength"]
     model = logic_model(corner, code)
     held = bias_point(corner, code)
@@ -608,6 +632,7 @@ def bench(corner):
     # CLOSED LOOP FROM PRESET CODES, SETTLED BY COUNT
     control = settle_control(corner, first_edge, PROBES)
     prepared = cpu_minutes()
+    measured_at = monotonic()
     text = run_ngspice(loop_deck(corner, band, code, strength, first_edge, model, start, control), corner.folder, "loop")
     if ["loop", "done"] not in echoed(text, "point"):
         raise BenchError("closed-loop run did not finish")
@@ -689,129 +714,276 @@ def bench(corner):
     for line in trace_lines(trace["lag"], 1 / target()):
         print(line, file=sys.stderr)
 
-    # TRACKING'S TWO CODES
-    toggling(corner, band, code, preset_frequency, trim_slope, strength, preset, slope or response["beta"], gain,
-             preset_lead, response["lock_range_pct"], balance)
+    # SIDE BY SIDE FROM THE WRITTEN STATE
+    side = side_by_side(corner, band, code, tuning, strength, response, preset, balance, locked, delta)
+    print(f"CPU-minutes: side-by-side runs {cpu_minutes() - looped:.1f}; wall minutes: search and phase response "
+          f"{(responded_at - begun) / 60:.1f}, balance, warm-up and free run {(measured_at - responded_at) / 60:.1f}, "
+          f"closed loop and its figures {(side['begun'] - measured_at) / 60:.1f}, side-by-side runs "
+          f"{(monotonic() - side['begun']) / 60:.1f}, whole bench {(monotonic() - begun) / 60:.1f}", file=sys.stderr)
     figure("cpu_min", cpu_minutes())
+    if side["failures"]:
+        raise BenchError("; ".join(side["failures"]))
 
 
-def toggle_codes(preset_error, margin, gain, slope_per_code, preset_frequency, code):
-    """Trim codes on either side of the point where tracking settles. The sampled error moves by G dT with
-    the free-running error, and the sample turns over where it has used up the sampler's margin."""
-    if not gain > 0 or slope_per_code <= 0:
-        raise BenchError("no loop gain or no trim slope to place the tracking point")
-    error = preset_error - margin / (gain / target())
-    frequency = target() * (1 + error)
-    point = code + (frequency - preset_frequency) / slope_per_code
-    return error, point, int(np.floor(point))
-
-
-def next_code(margins, reads):
-    """Next trim code to run while no two adjacent codes read opposite samples, or None once they do. The
-    sampler's margin grows with the code (a faster ring brings the divider's edge earlier), so a straight
-    line through the margins seen places the turn-over; the next code is the untried one nearest it that
-    lies between the codes already known to read fast and slow."""
-    fast = [one for one, seen in reads.items() if seen == {1}]
-    slow = [one for one, seen in reads.items() if seen == {0}]
-    if fast and slow and min(fast) - max(slow) == 1:
-        return None
-    lowest = max(slow) + 1 if slow else 0
-    highest = min(fast) - 1 if fast else 511
-    codes = sorted(margins)
-    if len(codes) >= 2:
-        slope, intercept = np.polyfit(codes, [margins[one] for one in codes], 1)
-        if slope > 0:
-            point = -intercept / slope
-            tries = [one for one in (int(np.floor(point)), int(np.floor(point)) + 1)
-                     if lowest <= one <= highest and one not in margins]
-            if tries:
-                return min(tries, key=lambda one: abs(one - point))
-    # no usable line: step outwards from the codes that read one sign only
-    if fast and not slow:
-        return min(fast) - 1
-    if slow and not fast:
-        return max(slow) + 1
-    untried = [one for one in range(lowest, highest + 1) if one not in margins]
-    return untried[0] if untried else None
-
-
-def worse_duty(margin_plus, preset_lead):
-    """Duty-error sign that puts the tracking point farther from zero error, with the sampler's margin under
-    it. A falling edge 2 ps earlier samples 2 ps earlier, which takes 2 ps off the margin. Tracking settles
-    where the sampled error has used up the margin, so the worse sign is the one whose margin lies farther
-    from the preset's own sampled error."""
-    margin_minus = margin_plus - 2 * DUTY_ERROR
-    if abs(preset_lead - margin_plus) >= abs(preset_lead - margin_minus):
-        return DUTY_ERROR, margin_plus
-    return -DUTY_ERROR, margin_minus
-
-
-def toggling(corner, band, code, preset_frequency, trim_slope, strength, preset, slope, gain, preset_lead,
-             lock_range_pct, balance):
-    """Restart the settled loop at the codes on either side of the tracking point, with the worse sign of duty
-    error, and take the deterministic jitter at both."""
-    duty, margin = worse_duty(float(np.mean(preset["margin"])), preset_lead)
-    preset_error = preset_frequency / target() - 1
-    error, point, low = toggle_codes(preset_error, margin, gain, trim_slope, preset_frequency, code)
-    print(f"tracking point {error * 100:+.4f} %, code {point:.2f}, duty error {duty * 1e12:+.0f} ps", file=sys.stderr)
-    figure("tracking_error_pct", error * 100)
-    if abs(error) * 100 >= lock_range_pct:
-        print("the tracking point lies outside the lock range, so tracking cannot hold lock there; "
-              "dj is not printed", file=sys.stderr)
-        figure("toggle_found", 0)
-        return
-    if TOGGLE_RUNS < 1:
-        print("tracking's codes are not searched in this run; make dj searches them", file=sys.stderr)
-        return
+# TRACKING'S TWO CODES AND THE STEP
+def side_by_side(corner, band, code, tuning, strength, response, preset, balance, locked, delta):
+    """From the settled run's written state, in separate ngspice processes at once: the two trim codes that
+    tracking toggles between, placed from the measured response and trim slope, at the worse duty sign, and
+    the reference step. A second pair runs only where the first gave no adjacent codes of opposite sample.
+    A part that fails leaves its figures unprinted and is named in failures, and the others still print."""
+    failures = []
+    begun = monotonic()
+    if not locked:
+        return {"failures": ["the settled loop did not lock, so tracking's codes and the step were not run"],
+                "begun": begun}
     snapshot = (corner.folder / "loop.ic").read_text()
-    period = 1 / REFERENCE
-    runs = {}
-    # the preset run is the first point of the line; its margin is moved to the duty sign in use
-    seen_margins = {code: margin}
-    seen_reads = {code: set(int(read) for read in preset["reads"])} if duty == DUTY_ERROR else {}
-    candidates = [low if point - low < 0.5 else low + 1]
-    while candidates and len(runs) < TOGGLE_RUNS:
-        trial = candidates.pop(0)
-        if not 0 <= trial <= 511 or trial in runs:
-            continue
-        frequency = preset_frequency + (trial - code) * trim_slope
-        # The ring's phase at injection moves by 8 dT / slope; the reference is placed there so that the
-        # restart settles in a few cycles.
-        shift = -8 * (frequency / preset_frequency - 1) / slope * period / 8
-        first_edge = 0.25 * period - shift
-        name = f"code{trial}"
-        held = bias_point(corner, trial)
-        start = restart_levels(snapshot, held)
-        model = logic_model(corner, trial)
-        control = settle_control(corner, first_edge, PROBES, cap=TOGGLE_CYCLES, monitor=False, name=name)
-        deck = loop_deck(corner, band, trial, strength, first_edge, model, start, control, duty=duty, aligned=True)
-        text = run_ngspice(deck, corner.folder, name)
-        if ["loop", "done"] not in echoed(text, "point"):
-            raise BenchError(f"closed-loop run at code {trial} did not finish")
-        _, settled_at, left = settle_of_run(text)
-        runs[trial] = settled_figures(corner, name, balance, settled_at)
-        result = runs[trial]
-        print(f"code {trial}: locked {int(result['locked'])}, counts {list(result['counts'])}, samples "
-              f"{list(result['reads'])}, dj {measure.worst(result['tie']) * 1e12:.2f} ps, settled at cycle "
-              f"{settled_at} with {left * 1e12:.3f} ps to come", file=sys.stderr)
-        seen_margins[trial] = float(np.mean(result["margin"]))
-        seen_reads[trial] = set(int(read) for read in result["reads"])
-        if not candidates:
-            following = next_code(seen_margins, seen_reads)
-            if following is None:
+    ring_period = 1 / target()
+    preset_error = tuning[code] / target() - 1
+    phases, shifts = zip(*response["points"])
+    points = noise.response_points(phases, shifts, response["lock_point_ui"])
+    lock_point = response["lock_point_ui"]
+
+    try:
+        duty, margin, estimate = loop_figures.worse_duty(points, lock_point, preset_error,
+                                                         float(np.mean(preset["margin"])), ring_period, DUTY_ERROR)
+        place = loop_figures.code_at(tuning, target() * (1 + estimate))
+        pair = loop_figures.toggle_pair(place)
+    except BenchError as error:
+        failures.append(f"tracking's codes not placed: {error}")
+        duty, pair = DUTY_ERROR, ()
+    else:
+        figure("tracking_estimate_pct", estimate * 100)
+        print(f"tracking point from the measured response {estimate:+.4%} at code {place:.2f}, duty error "
+              f"{duty * 1e12:+.0f} ps; codes {pair[0]} and {pair[1]} run", file=sys.stderr)
+
+    def toggle(trial):
+        error = loop_figures.frequency_at(tuning, trial) / target() - 1
+        shift = loop_figures.steady_error(points, error) - loop_figures.steady_error(points, preset_error)
+        return restart(corner, band, trial, strength, balance, snapshot, 0.25 / REFERENCE + shift * ring_period,
+                       duty, f"code{trial}")
+
+    runs, errors, found = {}, {}, None
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        stepped = pool.submit(step_run, corner, band, code, strength, balance, snapshot)
+        pending = {pool.submit(toggle, trial): trial for trial in pair}
+        for attempt in range(TOGGLE_ROUNDS if pair else 0):
+            for future in concurrent.futures.as_completed(pending):
+                trial = pending[future]
+                try:
+                    runs[trial] = future.result()
+                except Exception as error:
+                    errors[trial] = str(error)
+                    print(f"code {trial} failed: {error}", file=sys.stderr)
+                    continue
+                result = runs[trial]
+                print(f"code {trial}: locked {int(result['locked'])}, counts {list(result['counts'])}, bb_sample "
+                      f"{list(result['reads'])}, margin ps {[round(float(value) * 1e12, 3) for value in result['margin']]}, "
+                      f"dj {measure.worst(result['tie']) * 1e12:.3f} ps, settled at cycle {result['settled_at']} "
+                      f"with {result['left'] * 1e12:.3f} ps to come", file=sys.stderr)
+            found = loop_figures.adjacent_pair({trial: (run["locked"], run["reads"]) for trial, run in runs.items()})
+            if found or errors or attempt + 1 == TOGGLE_ROUNDS:
                 break
-            candidates.append(following)
-    fast = [one for one, run in runs.items() if set(run["reads"]) == {1} and run["locked"]]
-    slow = [one for one, run in runs.items() if set(run["reads"]) == {0} and run["locked"]]
-    pair = (max(slow), min(fast)) if fast and slow and min(fast) - max(slow) == 1 else None
-    if pair is None:
-        print("no pair of adjacent locked codes with opposite samples was found; dj is not printed", file=sys.stderr)
+            try:
+                following = loop_figures.next_pair({trial: float(np.mean(run["margin"])) for trial, run in runs.items()},
+                                                   {trial: run["reads"] for trial, run in runs.items()})
+            except BenchError as error:
+                failures.append(f"no second pair: {error}")
+                break
+            print(f"bb_sample did not change sign between codes {sorted(runs)}; codes {following} run", file=sys.stderr)
+            if not following:
+                break
+            pending = {pool.submit(toggle, trial): trial for trial in following}
+        try:
+            step = stepped.result()
+        except Exception as error:
+            step = None
+            failures.append(f"reference step: {error}")
+
+    figure("toggle_runs", len(runs) + len(errors))
+    if errors:
+        failures.append("; ".join(f"code {trial}: {text}" for trial, text in sorted(errors.items())))
+    if pair and found is None:
         figure("toggle_found", 0)
-        return
+        failures.append(f"no adjacent locked codes with opposite bb_sample among {sorted(runs)}, so no dj")
+    elif found is not None:
+        try:
+            pair_figures(tuning, runs, found, duty)
+        except BenchError as error:
+            failures.append(f"tracking's codes: {error}")
+
+    if step is not None:
+        try:
+            step_comparison(corner, band, code, tuning, response, points, preset, step, delta)
+        except Exception as error:
+            failures.append(f"step agreement: {error}")
+    return {"failures": failures, "begun": begun}
+
+
+def pair_figures(tuning, runs, pair, duty):
+    """dj, the samples and the tracking point read between the two codes of the pair."""
+    low, high = pair
     figure("toggle_found", 1)
-    figure("toggle_low", pair[0])
+    figure("toggle_low", low)
+    figure("bb_sample_low", loop_figures.sign_of(runs[low]["reads"]))
+    figure("bb_sample_high", loop_figures.sign_of(runs[high]["reads"]))
+    print(f"bb_sample reads {list(runs[low]['reads'])} at code {low} and {list(runs[high]['reads'])} at code "
+          f"{high}", file=sys.stderr)
     figure("dj_duty_ps", duty * 1e12)
-    figure("dj_pp_ps", max(measure.worst(runs[one]["tie"]) for one in pair) * 1e12)
+    figure("dj_pp_ps", loop_figures.worst_jitter({one: runs[one]["tie"] for one in pair}, pair) * 1e12)
+    errors = [loop_figures.frequency_at(tuning, one) / target() - 1 for one in pair]
+    margins = [float(np.mean(runs[one]["margin"])) for one in pair]
+    print(f"free-running error {errors[0]:+.4%} and {errors[1]:+.4%}, mean margin {margins[0] * 1e12:+.3f} and "
+          f"{margins[1] * 1e12:+.3f} ps", file=sys.stderr)
+    figure("tracking_point_pct", loop_figures.tracking_point(errors, margins) * 100)
+    # the run's later falling edge samples duty later, which adds duty to every margin
+    figure("tracking_point_zero_duty_pct", loop_figures.tracking_point(errors, margins, -duty, extend=True) * 100)
+
+
+def restart(corner, band, code, strength, balance, snapshot, first_edge, duty, name):
+    """The settled loop restarted from its written state with the trim held at code, settled by the rule and
+    measured over the cycles after it."""
+    held = bias_point(corner, code, f"bias_{name}")
+    start = restart_levels(snapshot, held)
+    model = logic_model(corner, code, name)
+    control = settle_control(corner, first_edge, PROBES, cap=TOGGLE_CYCLES, monitor=False, name=name)
+    deck = loop_deck(corner, band, code, strength, first_edge, model, start, control, duty=duty, aligned=True)
+    text = run_ngspice(deck, corner.folder, name)
+    if ["loop", "done"] not in echoed(text, "point"):
+        raise BenchError(f"restart {name} did not finish")
+    _, settled_at, left = settle_of_run(text)
+    result = settled_figures(corner, name, balance, settled_at)
+    result.update(settled_at=settled_at, left=left)
+    return result
+
+
+def step_reference(first_edge, period, duty, step, cycles):
+    """PWL of a reference that runs one cycle of period from first_edge and then cycles + 1 of
+    period / (1 + step), high for half its period plus duty."""
+    lengths = [period] + [period / (1 + step)] * (cycles + 1)
+    rise = first_edge
+    values = ["0 0"]
+    for length in lengths:
+        fall = rise + length / 2 + duty
+        values += [f"{rise - EDGE / 2:.9e} 0", f"{rise + EDGE / 2:.9e} {{vdd}}",
+                   f"{fall - EDGE / 2:.9e} {{vdd}}", f"{fall + EDGE / 2:.9e} 0"]
+        rise += length
+    return "PWL(" + " ".join(values) + ")"
+
+
+def step_run(corner, band, code, strength, balance, snapshot, name="step"):
+    """The settled loop restarted from its written state at the preset code, one cycle before the reference
+    steps up and STEP_CYCLES after. Returns the sampled error (the sampler's margin) at each falling edge, the
+    cycle before the step first."""
+    period = 1 / REFERENCE
+    first_edge = 0.25 * period
+    held = bias_point(corner, code, f"bias_{name}")
+    start = restart_levels(snapshot, held)
+    model = logic_model(corner, code, name)
+    reference = step_reference(first_edge, period, DUTY_ERROR, REFERENCE_STEP, STEP_CYCLES)
+    stop = first_edge + period + (STEP_CYCLES + 0.3) * period / (1 + REFERENCE_STEP)
+    control = ["save " + " ".join(PROBES), f"tran {STEP} {stop:.6e} 0 {STEP}", f"wrdata {name}.txt {' '.join(PROBES)}"]
+    deck = loop_deck(corner, band, code, strength, first_edge, model, start, control, aligned=True,
+                     reference=reference)
+    text = run_ngspice(deck, corner.folder, name)
+    if ["loop", "done"] not in echoed(text, "point"):
+        raise BenchError("step run did not finish")
+    time, columns = read_wrdata(corner.folder / f"{name}.txt")
+    half = corner.vdd / 2
+    reference_wave, clock, data = columns[16], columns[19], columns[20]
+    rises = measure.crossings(time, reference_wave, half)
+    if rises.size != STEP_CYCLES + 2:
+        raise BenchError(f"the step run shows {rises.size} rising reference edges, not {STEP_CYCLES + 2}")
+    counts = measure.cycles_per_interval(measure.crossings(time, columns[0], half), rises)
+    falls = measure.crossings(time, reference_wave, half, "fall")
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if falls.size != STEP_CYCLES + 1:
+        raise BenchError(f"the step run shows {falls.size} falling reference edges, not {STEP_CYCLES + 1}")
+    data_edges = measure.crossings(time, data, half)
+    margins = loop_figures.sample_margins(measure.crossings(time, clock, half), data_edges, falls, balance)
+    return {"counts": counts, "margin": margins}
+
+
+def step_comparison(corner, band, code, tuning, response, points, preset, step, delta):
+    """step_agreement: the transistors' sampled error after the step against the model's, at the same corner
+    with its parameters from this run."""
+    counts = np.asarray(step["counts"])
+    print(f"step: ring cycles per reference cycle {list(counts)}", file=sys.stderr)
+    if not np.all(counts == 8):
+        raise BenchError("the ring slipped a cycle after the reference step")
+    if preset["divider_delay"] is None:
+        raise BenchError("the settled run gave no divider delay for the model")
+    params = model_parameters(corner, band, code, tuning, response, preset, delta)
+    package, rows = model_package()
+    preset_error = tuning[code] / target() - 1
+    model = rows.step_response(params, REFERENCE, REFERENCE_STEP, STEP_CYCLES, preset_error=preset_error)
+    if model["slipped"]:
+        raise BenchError("the model slipped a ring cycle after the reference step")
+    loop_sampled = np.asarray(step["margin"]) * 1e12
+    model_sampled = np.asarray(model["sample_error_ps"])
+    print("step: cycle, sampled error change of the transistors and of the model, ps", file=sys.stderr)
+    for cycle, (one, other) in enumerate(zip(loop_figures.step_changes(loop_sampled),
+                                             loop_figures.step_changes(model_sampled)), 1):
+        print(f"{cycle:3d} {one:+9.3f} {other:+9.3f}", file=sys.stderr)
+    print(f"step: sampled error before the step {loop_sampled[0]:+.3f} ps against {np.mean(preset['margin']) * 1e12:+.3f} "
+          f"ps over the settled run's measured cycles", file=sys.stderr)
+    figure("step_change_ps", loop_sampled[-1] - loop_sampled[0])
+    figure("step_model_change_ps", model_sampled[-1] - model_sampled[0])
+    figure("step_agreement_pct", loop_figures.step_agreement(loop_sampled, model_sampled))
+
+
+# MODEL'S SIDE OF THE STEP
+# A noiseless step at a held trim never reads these entries of the model's parameter set: the accumulator's
+# fraction starts at one half and moves 1/512 of a code a cycle, so in the model's 211 cycles no code
+# changes, the starving filter carries no step, and bb_early and bb_late feed nothing back. The bench does not
+# measure them.
+UNREAD_BY_THE_STEP = {"window_early_s": 1e-12, "window_late_s": 1e-12, "pole_hz": 2.5e6,
+                      "bypass_settle_cycles": 8.0, "start_s": 50e-9}
+
+
+def model_package():
+    from characterise import import_model
+    return import_model()
+
+
+def model_parameters(corner, band, code, tuning, response, preset, delta):
+    """The model's parameter set from this run's own measurements, through the model bench's assembly of the
+    phase response and of delta: P(e), beta, Pmax and the pulse at the logic's strength from the phase
+    response, the local tuning of the preset band, the lock point, the divider delay and delta of the settled
+    loop. Noise is off."""
+    from characterise import response_table, settled_delta
+    package, _ = model_package()
+    logic = settings.reset_settings()
+    period = response["period_ps"] * 1e-12
+    phases, shifts = zip(*response["points"])
+    table = response_table({"strength": response["strength"],
+                            "points": noise.response_points(phases, shifts, response["lock_point_ui"])},
+                           logic["strength"])
+    codes = sorted(tuning)
+    data = {
+        "source": [f"Written by the loop bench (benches/loop.py) at {corner.name} from its own ngspice runs on the "
+                   "schematic: the phase response, the free-running codes of the preset band, the divider delay "
+                   "and delta of the settled loop. Noise is off, and the window, bias and start entries are not "
+                   "measured, because a noiseless step at a held trim never reads them."],
+        "corner": corner.name,
+        "tuning": {"bands": [band], "trims": codes, "frequency_hz": [[float(tuning[one]) for one in codes]]},
+        "injection": {"beta": float(response["beta"]), "pmax_ui": float(response["pmax_ui"]),
+                      "pulse_width_s": response["pulse_width_ps"] * 1e-12, "response": table},
+        "timing": {"lock_point_s": response["lock_point_ui"] * period, "divider_delay_s": preset["divider_delay"],
+                   "delta_s": settled_delta({"locked": True, "delta_by_cycle_s": [float(one) for one in delta],
+                                             "duty_s": DUTY_ERROR}),
+                   "delta_code": sample_delay(corner), "sample_delay_step_s": 0.0, "duty_error_s": 0.0,
+                   "window_early_s": UNREAD_BY_THE_STEP["window_early_s"],
+                   "window_late_s": UNREAD_BY_THE_STEP["window_late_s"]},
+        "bias": {name: UNREAD_BY_THE_STEP[name] for name in ("pole_hz", "bypass_settle_cycles", "start_s")},
+        "noise": {"f0_hz": float(tuning[code]), "ring_white_dbc": -300.0, "ring_flicker_corner_hz": 0.0,
+                  "bias_dbc": -300.0, "buffer_rms_s": 0.0, "injector_rms_s": 0.0, "sampler_rms_s": 0.0},
+    }
+    try:
+        params = package.Params.from_dict(data)
+    except package.ParamsError as error:
+        raise BenchError(f"the model's parameters from this run are not usable: {error}") from None
+    params.save(corner.folder / "step_params.json")
+    return params
 
 
 if __name__ == "__main__":

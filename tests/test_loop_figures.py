@@ -13,38 +13,6 @@ import measure
 ROOT = loop.ROOT
 
 
-def test_worse_duty_takes_the_margin_farther_from_the_preset_error():
-    # preset sampled error 6 ps; margins 3 ps (+1 ps duty) and 1 ps (-1 ps): the second is farther
-    assert loop.worse_duty(3e-12, 6e-12) == (pytest.approx(-1e-12), pytest.approx(1e-12))
-    # margins 9 ps and 7 ps against 6 ps: the first is farther
-    assert loop.worse_duty(9e-12, 6e-12) == (pytest.approx(1e-12), pytest.approx(9e-12))
-    # a slow preset, sampled error -6 ps
-    assert loop.worse_duty(-3e-12, -6e-12) == (pytest.approx(1e-12), pytest.approx(-3e-12))
-
-
-def test_toggle_codes_use_up_the_margin():
-    target = loop.target()
-    preset = target * 1.002
-    # G = 12 and a 250 ps ring period: 0.1 % of frequency moves the sampled error by 3 ps
-    error, point, low = loop.toggle_codes(0.002, 3e-12, 12, 1e-4 * target, preset, 300)
-    assert error == pytest.approx(0.001)
-    assert point == pytest.approx(290, abs=1e-6)
-    assert low in (289, 290)
-    # a negative margin puts the point on the fast side of the preset
-    error, point, _ = loop.toggle_codes(0.002, -3e-12, 12, 1e-4 * target, preset, 300)
-    assert error == pytest.approx(0.003)
-    assert point == pytest.approx(310, abs=1e-6)
-    # twice the gain, half the move
-    assert loop.toggle_codes(0.002, 3e-12, 24, 1e-4 * target, preset, 300)[0] == pytest.approx(0.0015)
-
-
-def test_toggle_codes_need_a_gain_and_a_slope():
-    with pytest.raises(BenchError):
-        loop.toggle_codes(0.002, 3e-12, 0.0, 1e5, loop.target(), 300)
-    with pytest.raises(BenchError):
-        loop.toggle_codes(0.002, 3e-12, 12, 0.0, loop.target(), 300)
-
-
 def test_loop_slope_from_a_geometric_settling():
     lags = [40e-12 - 30e-12 * 0.6 ** n for n in range(10)]
     assert loop.loop_slope(lags) == pytest.approx(0.4, abs=1e-6)
@@ -149,32 +117,6 @@ def test_settle_control_stops_after_the_measured_cycles():
     assert any(line.startswith("  if settled lt 0 and left lt 1.0") for line in lines)
     quiet = loop.settle_control(Corner, 1e-9, ["v(ref)", "v(ph0)"], monitor=False)
     assert not any("vcnt_en" in line for line in quiet)
-
-
-def test_next_code_follows_the_margins_to_the_turn_over():
-    # margin 1 ps a code, zero at 243.4: after 239 and 240 read slow, try 243
-    margins = {239: -4.4e-12, 240: -3.4e-12}
-    reads = {239: {0}, 240: {0}}
-    assert loop.next_code(margins, reads) == 243
-    # the same line seen from the fast side
-    margins = {250: 6.6e-12, 248: 4.6e-12}
-    reads = {250: {1}, 248: {1}}
-    assert loop.next_code(margins, reads) == 243
-
-
-def test_next_code_stops_at_an_adjacent_pair_and_stays_between_known_signs():
-    assert loop.next_code({243: -0.4e-12, 244: 0.6e-12}, {243: {0}, 244: {1}}) is None
-    # a line that points past a code already known to read fast is held inside the bracket
-    assert 241 <= loop.next_code({240: -3e-12, 246: 0.5e-12, 247: 9e-12}, {240: {0}, 246: {1}, 247: {1}}) <= 245
-    # a line whose zero falls among codes that read slow steps on past the highest of them
-    assert loop.next_code({240: -9e-12, 241: -8e-12, 244: 2e-12}, {240: {0}, 241: {0}, 244: {0}}) == 245
-
-
-def test_next_code_steps_outwards_without_a_usable_line():
-    assert loop.next_code({240: -3e-12}, {240: {0}}) == 241
-    assert loop.next_code({240: 3e-12}, {240: {1}}) == 239
-    # margins falling with the code give no line
-    assert loop.next_code({240: 3e-12, 241: 1e-12}, {240: {1}, 241: {1}}) == 239
 
 
 def test_loop_gain_takes_the_in_loop_slope_only_where_it_is_one():

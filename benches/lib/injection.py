@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
+import concurrent.futures
 import math
 import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
 
-from benchlib import STEPS_PER_CYCLE, BenchError, cpu_minutes, cycle_cost, ngspice_slot, read_snapshot
+from benchlib import SLOTS, STEPS_PER_CYCLE, BenchError, cpu_minutes, cycle_cost, ngspice_slot, read_snapshot
 import settings
 
 # ring node of each output phase, ph0 to ph15
@@ -452,6 +454,7 @@ class Bench:
         self.restart = None
         self.runs = 0
         self.steps = 0
+        self.count_lock = threading.Lock()
 
     def simulate(self, name, band, inject, ref_edge, stop, step, measures, names, snapshot=None,
                  ref_period=None):
@@ -463,14 +466,16 @@ class Bench:
                                     capture_output=True, text=True)
         log = result.stdout + "\n" + result.stderr
         (self.folder / (name + ".log")).write_text(log)
-        self.runs += 1
+        with self.count_lock:
+            self.runs += 1
         if result.returncode != 0:
             raise MeasureError("ngspice exited with %d in %s" % (result.returncode, name))
         check_log(log)
         rows = re.search(r"No\. of Data Rows\s*:\s*(\d+)", log)
         if rows is None:
             raise MeasureError("no transient result in %s" % name)
-        self.steps += int(rows.group(1))
+        with self.count_lock:
+            self.steps += int(rows.group(1))
         return parse_measures(log, names)
 
     def free_period(self, name, band, stop, longest, snapshot=None):
@@ -577,22 +582,36 @@ def measure_window(instant, period):
     return instant + (PULSE_ESTIMATE_UI + SETTLE_PERIODS) * period
 
 
-def run(header, netlist, folder, corner, vdd, report):
+def side_by_side(task, jobs):
+    """Every job's task at once, one thread and one ngspice process each under the machine's slot cap, with
+    the results in the jobs' order. A failure is raised once every job has ended."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(jobs), SLOTS)) as pool:
+        futures = [pool.submit(task, *job) for job in jobs]
+        concurrent.futures.wait(futures)
+    return [future.result() for future in futures]
+
+
+def run(header, netlist, folder, corner, vdd, report, band=None, period_guess=None, reach=WIDE_HALF_SPAN_UI):
+    """The phase response at the band nearest 4 GHz, or at band with its period where they are given, with
+    points out to reach either side of the stable point."""
     started = cpu_minutes()
     bench = Bench(header, netlist, folder, corner, vdd, report)
 
     # BAND NEAR 4 GHZ
-    band, period_guess, per_code = bench.choose_band()
-    # the period bends upwards over the band code, so the straight line can miss by one code
-    if per_code is not None:
-        longest = 1.15 * period_guess
-        period_check = bench.free_period("check%d" % band, band, 2.1 * longest + 0.8 * period_guess,
-                                         longest)
-        step = max(-1, min(1, int(round((period_check - TARGET_PERIOD) / per_code))))
-        if step and 0 <= band - step <= 31:
-            band -= step
-            period_check -= step * per_code
-        period_guess = period_check
+    if band is None:
+        band, period_guess, per_code = bench.choose_band()
+        # the period bends upwards over the band code, so the straight line can miss by one code
+        if per_code is not None:
+            longest = 1.15 * period_guess
+            period_check = bench.free_period("check%d" % band, band, 2.1 * longest + 0.8 * period_guess,
+                                             longest)
+            step = max(-1, min(1, int(round((period_check - TARGET_PERIOD) / per_code))))
+            if step and 0 <= band - step <= 31:
+                band -= step
+                period_check -= step * per_code
+            period_guess = period_check
+    elif not (period_guess is not None and 0 < period_guess < 2 * TARGET_PERIOD):
+        raise MeasureError("a band given without a usable period")
 
     # TRAIN OF REFERENCE EDGES AND FREE-RUNNING EDGES
     train_widths, power = bench.train(band, period_guess)
@@ -621,33 +640,28 @@ def run(header, netlist, folder, corner, vdd, report):
         return phase, shift, width, lag
 
     # SWEEP OVER ONE PERIOD
-    phases, shifts, width = [], [], None
-    for index in range(SWEEP_POINTS):
-        phase, shift, probe, _ = measure("sweep%d" % index, index / SWEEP_POINTS, index == 0)
-        phases.append(phase)
-        shifts.append(shift)
-        width = probe if probe is not None else width
-    width = steady_width(train_widths + [width], period)
+    swept = side_by_side(measure, [("sweep%d" % index, index / SWEEP_POINTS, index == 0)
+                                   for index in range(SWEEP_POINTS)])
+    phases = [phase for phase, _, _, _ in swept]
+    shifts = [shift for _, shift, _, _ in swept]
+    width = steady_width(train_widths + [swept[0][2]], period)
 
-    # DENSE POINTS AROUND THE STABLE POINT
+    # DENSE POINTS AROUND THE STABLE POINT, AND WIDER ONES OUT TO REACH
+    # The wider points carry on the dense points' names, because the model bench reads every point under
+    # one of the two names.
     zero = lock_point(phases, shifts)
-    dense, lag = [], None
-    for index, offset in enumerate(dense_offsets()):
-        phase, shift, _, probe = measure("dense%d" % index, float((-(zero + offset)) % 1.0),
-                                         lag_probe=(offset == 0))
-        dense.append((phase, shift))
-        lag = probe if probe is not None else lag
-    if lag is None:
-        raise MeasureError("no dense point at the stable point")
-    report("ring edge at the stable point %+.2f ps after the gate's falling edge" % (lag * 1e12))
-
-    # WIDER POINTS OUT TO 0.15 UI
-    # They carry on the dense points' names, because the model bench reads every point under one of the
-    # two names.
     known = [float(wrap_ui(phase - zero)) for phase in phases]
-    for index, offset in enumerate(wide_offsets(known), len(dense)):
-        phase, shift, _, _ = measure("dense%d" % index, float((-(zero + offset)) % 1.0))
-        dense.append((phase, shift))
+    offsets = dense_offsets()
+    offsets += wide_offsets(known, outer=reach)
+    jobs = [("dense%d" % index, float((-(zero + offset)) % 1.0), False, offset == 0)
+            for index, offset in enumerate(offsets)]
+    measured = side_by_side(measure, jobs)
+    dense = [(phase, shift) for phase, shift, _, _ in measured]
+    lags = [lag for _, _, _, lag in measured if lag is not None]
+    if len(lags) != 1:
+        raise MeasureError("no dense point at the stable point")
+    lag = lags[0]
+    report("ring edge at the stable point %+.2f ps after the gate's falling edge" % (lag * 1e12))
 
     result = figures(phases, shifts, dense, zero)
     result["points"] = sorted(zip(phases, shifts)) + sorted(dense)
