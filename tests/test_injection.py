@@ -490,3 +490,40 @@ def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch, capsys, script)
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert injection.main() != 0
     assert "=" not in capsys.readouterr().out
+
+
+def test_wide_offsets_out_to_the_loop_reach():
+    # the tt sweep of the loop bench, 0.059 and 0.066 UI either side: one point at 0.08 on each side
+    added = injection.wide_offsets([-0.059, 0.066, -0.184, 0.191], outer=0.08)
+    assert added == pytest.approx([-0.08, 0.08])
+    gap, reach = covered(np.array([-0.059, 0.066, -0.184, 0.191]), added, outer=0.08)
+    assert gap <= 0.03 + 1e-12 and reach >= 0.08 - 1e-12
+    with pytest.raises(MeasureError):
+        injection.wide_offsets([], outer=0.04)
+
+
+def test_side_by_side_keeps_the_order_of_the_jobs():
+    import time
+
+    def task(name, delay):
+        time.sleep(delay)
+        return name
+
+    jobs = [("first", 0.05), ("second", 0.0), ("third", 0.02)]
+    assert injection.side_by_side(task, jobs) == ["first", "second", "third"]
+
+
+def test_side_by_side_raises_a_failure_once_every_job_has_ended():
+    import time
+    ended = []
+
+    def task(name, delay):
+        time.sleep(delay)
+        ended.append(name)
+        if name == "bad":
+            raise MeasureError("a point failed")
+        return name
+
+    with pytest.raises(MeasureError):
+        injection.side_by_side(task, [("bad", 0.0), ("slow", 0.05)])
+    assert sorted(ended) == ["bad", "slow"]
