@@ -41,6 +41,7 @@ FIRST_EDGE_AFTER = 0.6e-9
 # serve; the cap only stops a restart that does not settle.
 TOGGLE_CYCLES = 16
 TOGGLE_ROUNDS = 2
+SETTLED_PERIODS = 16  # free-running periods at each of tracking's codes, the last 6 read
 REFERENCE_STEP = 0.005
 STEP_CYCLES = 10
 # The loop's phase error stays within about 0.05 UI of the stable point (the preset, tracking's codes and
@@ -74,6 +75,19 @@ def free_frequency(corner, band, code, lowest=None):
     return measure.mean_frequency(edges[1:], 1)
 
 
+def settled_frequency(corner, band, code):
+    """Free-running frequency of the ring bench's deck at one band and trim code once its start has died
+    away. The search's short runs read the first periods, which run up to about 0.15 % long at tt."""
+    name = f"settled_{band}_{code}"
+    control = [".control", "save v(ph0)", f"tran {STEP} {SETTLED_PERIODS / (0.9 * target()):.4g} 0 {STEP}",
+               f"wrdata {name}.txt v(ph0)", "echo point settled done", ".endc"]
+    text = run_ngspice(ring.deck(corner, "\n".join([ring.START, *control]), band=band, code=code), corner.folder, name)
+    if not echoed(text, "point"):
+        raise BenchError(f"free-running run at band {band} code {code} did not finish")
+    time, (value,) = read_wrdata(corner.folder / f"{name}.txt")
+    return loop_figures.settled_frequency(measure.crossings(time, value, corner.vdd / 2))
+
+
 def choose_codes(corner):
     """Preset band, trim code, its free-running frequency and the trim slope there (see search_codes)."""
     band, code, table, slope = search_codes(corner)
@@ -93,10 +107,12 @@ def search_codes(corner):
         raise BenchError("period does not grow with the band code")
     band = int(min(max(round((1 / goal - 1 / ends[0]) / step), 0), 31))
     seen = dict(ends)
-    seen.setdefault(band, free_frequency(corner, band, 256))
+    if band not in seen:
+        seen[band] = free_frequency(corner, band, 256)
     neighbour = band + 1 if seen[band] > goal else band - 1
     if 0 <= neighbour <= 31:
-        seen.setdefault(neighbour, free_frequency(corner, neighbour, 256))
+        if neighbour not in seen:
+            seen[neighbour] = free_frequency(corner, neighbour, 256)
         if abs(seen[neighbour] - goal) < abs(seen[band] - goal):
             band = neighbour
 
@@ -759,8 +775,16 @@ def side_by_side(corner, band, code, tuning, strength, response, preset, balance
     def toggle(trial):
         error = loop_figures.frequency_at(tuning, trial) / target() - 1
         shift = loop_figures.steady_error(points, error) - loop_figures.steady_error(points, preset_error)
-        return restart(corner, band, trial, strength, balance, snapshot, 0.25 / REFERENCE + shift * ring_period,
-                       duty, f"code{trial}")
+        result = restart(corner, band, trial, strength, balance, snapshot, 0.25 / REFERENCE + shift * ring_period,
+                         duty, f"code{trial}")
+        result["line_error"] = error
+        # the tracking point needs this frequency and dj does not, so a failure here spoils the first alone
+        try:
+            result["free_frequency"] = settled_frequency(corner, band, trial)
+        except BenchError as failure:
+            result["free_frequency"] = None
+            print(f"code {trial}: {failure}", file=sys.stderr)
+        return result
 
     runs, errors, found = {}, {}, None
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
@@ -830,10 +854,13 @@ def pair_figures(tuning, runs, pair, duty):
           f"{high}", file=sys.stderr)
     figure("dj_duty_ps", duty * 1e12)
     figure("dj_pp_ps", loop_figures.worst_jitter({one: runs[one]["tie"] for one in pair}, pair) * 1e12)
-    errors = [loop_figures.frequency_at(tuning, one) / target() - 1 for one in pair]
+    if any(runs[one]["free_frequency"] is None for one in pair):
+        raise BenchError("a code of the pair has no settled free-running frequency, so no tracking point")
+    errors = [runs[one]["free_frequency"] / target() - 1 for one in pair]
     margins = [float(np.mean(runs[one]["margin"])) for one in pair]
-    print(f"free-running error {errors[0]:+.4%} and {errors[1]:+.4%}, mean margin {margins[0] * 1e12:+.3f} and "
-          f"{margins[1] * 1e12:+.3f} ps", file=sys.stderr)
+    print(f"free-running error once settled {errors[0]:+.4%} and {errors[1]:+.4%} (on the search's line "
+          f"{runs[low]['line_error']:+.4%} and {runs[high]['line_error']:+.4%}), mean margin "
+          f"{margins[0] * 1e12:+.3f} and {margins[1] * 1e12:+.3f} ps", file=sys.stderr)
     figure("tracking_point_pct", loop_figures.tracking_point(errors, margins) * 100)
     # the run's later falling edge samples duty later, which adds duty to every margin
     figure("tracking_point_zero_duty_pct", loop_figures.tracking_point(errors, margins, -duty, extend=True) * 100)

@@ -62,6 +62,32 @@ def test_divider_delay_from_the_last_ring_edge_before_each_divider_edge():
         figures.divider_delay(ring, [np.nan], RING)
 
 
+# FREE-RUNNING FREQUENCY
+def start_then_steady(settled=252.28e-12, first=253.3e-12, ratio=0.45, count=17):
+    periods = [settled + (first - settled) * ratio ** index for index in range(count)]
+    return 0.2e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+
+
+def test_settled_frequency_reads_past_the_start():
+    edges = start_then_steady()
+    assert figures.settled_frequency(edges) == pytest.approx(1 / 252.28e-12, rel=2e-6)
+    # the first periods alone read 0.2 % slow
+    assert 1 / np.mean(np.diff(edges)[:3]) < 0.998 / 252.28e-12
+
+
+def test_settled_frequency_fails_while_the_period_still_moves_or_on_bad_edges():
+    with pytest.raises(BenchError):
+        figures.settled_frequency(start_then_steady(ratio=0.9))
+    with pytest.raises(BenchError):
+        figures.settled_frequency(start_then_steady(count=10))
+    edges = start_then_steady()
+    edges[9] = np.nan
+    with pytest.raises(BenchError):
+        figures.settled_frequency(edges)
+    with pytest.raises(BenchError):
+        figures.settled_frequency(start_then_steady()[::-1])
+
+
 # TRACKING POINT FROM THE MEASURED RESPONSE
 def test_steady_error_balances_the_frequency_error():
     # slope 0.5: a ring 0.2 % fast is held 0.032 UI early, one 0.3 % slow 0.048 UI late
@@ -367,9 +393,16 @@ def stand_in(monkeypatch, tmp_path, turn_over):
     def step_run(corner, band, code, strength, balance, snapshot):
         return {"counts": np.full(11, 8), "margin": np.array(settling(3.0, -15.0)) * 1e-12}
 
+    def settled_frequency(corner, band, code):
+        return figures.frequency_at(TUNING_STAND_IN, code)
+
     monkeypatch.setattr(loop, "restart", restart)
     monkeypatch.setattr(loop, "step_run", step_run)
+    monkeypatch.setattr(loop, "settled_frequency", settled_frequency)
     return Corner, started
+
+
+TUNING_STAND_IN = {256: loop.target() * (1.002 - 48 * 0.00025), 304: 1.002 * loop.target()}
 
 
 def side_inputs():

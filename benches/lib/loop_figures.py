@@ -70,6 +70,21 @@ def divider_delay(ring_edges, data_edges, ring_period):
     return float(np.mean(delays))
 
 
+# FREE-RUNNING FREQUENCY
+def settled_frequency(edges, count=6, tolerance=2e-4):
+    """Frequency over the last count periods of a free-running run, whose first periods still carry the start.
+    The two halves of those periods must agree within tolerance, or the ring is still moving."""
+    edges = finite(edges, "free-running edges")
+    if edges.size < 2 * count + 1 or np.any(np.diff(edges) <= 0):
+        raise BenchError(f"{edges.size} free-running edges, too few or out of order for {count} settled periods")
+    periods = np.diff(edges)[-count:]
+    half = count // 2
+    early, late = periods[:half].mean(), periods[-half:].mean()
+    if abs(early / late - 1) > tolerance:
+        raise BenchError(f"the free-running period still moves by {abs(early / late - 1):.3%} over its last {count} periods")
+    return float(1 / periods.mean())
+
+
 # TRACKING POINT FROM THE MEASURED RESPONSE
 def checked_response(points):
     """(error, correction) points of P(e) in the model's convention, rising in error."""
