@@ -41,7 +41,7 @@ FIRST_EDGE_AFTER = 0.6e-9
 # serve; the cap only stops a restart that does not settle.
 TOGGLE_CYCLES = 16
 TOGGLE_ROUNDS = 2
-SETTLED_PERIODS = 16  # free-running periods at each of tracking's codes, the last 6 read
+SETTLED_PERIODS = 18  # free-running periods at each of tracking's codes, the last 8 read
 REFERENCE_STEP = 0.005
 STEP_CYCLES = 10
 # The loop's phase error stays within about 0.05 UI of the stable point (the preset, tracking's codes and

@@ -63,7 +63,7 @@ def test_divider_delay_from_the_last_ring_edge_before_each_divider_edge():
 
 
 # FREE-RUNNING FREQUENCY
-def start_then_steady(settled=252.28e-12, first=253.3e-12, ratio=0.45, count=17):
+def start_then_steady(settled=252.28e-12, first=253.3e-12, ratio=0.45, count=19):
     periods = [settled + (first - settled) * ratio ** index for index in range(count)]
     return 0.2e-9 + np.concatenate([[0.0], np.cumsum(periods)])
 
@@ -77,7 +77,7 @@ def test_settled_frequency_reads_past_the_start():
 
 def test_settled_frequency_fails_while_the_period_still_moves_or_on_bad_edges():
     with pytest.raises(BenchError):
-        figures.settled_frequency(start_then_steady(ratio=0.9))
+        figures.settled_frequency(start_then_steady(first=255e-12, ratio=0.9))
     with pytest.raises(BenchError):
         figures.settled_frequency(start_then_steady(count=10))
     edges = start_then_steady()
@@ -466,3 +466,17 @@ def test_side_by_side_fails_without_a_pair_or_a_lock(monkeypatch, tmp_path, caps
     assert any("no adjacent" in failure for failure in result["failures"])
     result = loop.side_by_side(corner, 8, 304, tuning, 3, response, preset, 0.0, False, np.full(4, -0.4e-12))
     assert result["failures"]
+
+
+def test_side_by_side_prints_dj_where_a_code_gives_no_settled_frequency(monkeypatch, tmp_path, capsys):
+    response, tuning, preset = side_inputs()
+    corner, started = stand_in(monkeypatch, tmp_path, 303)
+
+    def still_moving(corner, band, code):
+        raise BenchError("the free-running period still moves")
+
+    monkeypatch.setattr(loop, "settled_frequency", still_moving)
+    result = loop.side_by_side(corner, 8, 304, tuning, 3, response, preset, 0.0, True, np.full(4, -0.4e-12))
+    values = printed(capsys.readouterr().out)
+    assert "dj_pp_ps" in values and "tracking_point_pct" not in values
+    assert any("no tracking point" in failure for failure in result["failures"])

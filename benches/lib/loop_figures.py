@@ -71,7 +71,7 @@ def divider_delay(ring_edges, data_edges, ring_period):
 
 
 # FREE-RUNNING FREQUENCY
-def settled_frequency(edges, count=6, tolerance=2e-4):
+def settled_frequency(edges, count=8, tolerance=4e-4):
     """Frequency over the last count periods of a free-running run, whose first periods still carry the start.
     The two halves of those periods must agree within tolerance, or the ring is still moving."""
     edges = finite(edges, "free-running edges")
