@@ -85,10 +85,15 @@ its three band probes.
 | B | loop, tt, 500 MHz | ef9541e | schematic |
 | C | loop, tt, 500 MHz, with the settled free-running frequency at tracking's codes | 04801f5 | schematic |
 
-Runs A and B shared the 8-core machine with other benches under the cap of 8 ngspice processes, at a
+Runs A, B and C shared the 8-core machine with other benches under the cap of 8 ngspice processes, at a
 load average of about 8. The bench was not run at ss or ff, and not at 400 MHz.
 
-### Tracking's codes, dj and the step (run B)
+### Tracking's codes, dj and the step (runs B and C)
+
+Run C repeated run B's codes, samples, margins, dj and step to the printed digit. It differs only in the
+free-running errors of the pair, which it takes from 18-period runs at each code (note on the search's
+start).
+
 
 The measured response placed the tracking point at -0.0671 % (code 292.34) with the worse duty error of
 +1 ps. Codes 292 and 293 both read slow (mean margins -0.76 and -0.16 ps), so the line through their
@@ -103,8 +108,10 @@ margins sent the second round to code 294 alone, which read fast.
 | Figure | Value |
 |---|---|
 | dj_pp_ps (codes 293 and 294, +1 ps duty error) | 3.547 |
-| tracking_point_pct, free-running errors on the search's line | -0.0456 |
-| tracking_point_zero_duty_pct, same line | -0.0095 |
+| tracking_point_pct, free-running errors on the search's line (run B) | -0.0456 |
+| tracking_point_zero_duty_pct, same line (run B) | -0.0095 |
+| tracking_point_pct, settled free-running errors +0.0083 % and +0.0339 % (run C) | +0.0144 |
+| tracking_point_zero_duty_pct, same errors (run C) | +0.0531 |
 | step_change_ps, transistors | -14.51 |
 | step_model_change_ps | -14.44 |
 | step_agreement_pct | 1.58 |
@@ -150,3 +157,6 @@ the operating point do not move.
 | settled run, 16.1 cycles (0.802 a cycle) | 12.9 | 12.9 |
 | tracking's codes (three restarts) and the step, side by side | 32.8 | 22.1 |
 | whole bench (`cpu_min`) | 56.2 | 42.9 |
+
+Run C took 54.2 CPU-minutes (search 1.5, phase response 5.7, balance and warm-up 1.1, settled run 11.6 at
+0.722 a cycle, side-by-side runs 34.4 with the two settled free-running runs) and 44.5 wall minutes.
