@@ -2,7 +2,6 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-
 import lib  # noqa: F401  puts benches/lib, the shared measurement code, on the import path
 from benchlib import ROOT, BenchError, figure, main, read_wrdata
 import injection
