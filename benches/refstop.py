@@ -22,8 +22,9 @@ LIMITS = ROOT / "signoff" / "sumilo.limits.toml"
 
 # With the reference stopped the ring only runs free, and the coarse step moves nothing but its phase, which the
 # returns sweep. From the lock state 8 ps already stops on "timestep too small" at the ref node, so the stop
-# takes 4 ps. The returns take the lock run's 2 ps. Every run repeats its worst return at 4 ps from a tail at 4 ps, and 4 ps may serve
-# for the returns only where that moves the figure by less than a tenth of its margin (doc/notes/refstop-step.md).
+# takes 4 ps. The returns take the lock run's 2 ps. Every run repeats its worst return at 4 ps from a tail at
+# 4 ps, and 4 ps may serve for the returns only where that moves the figure by less than a tenth of its margin
+# (doc/notes/refstop-step.md).
 STOP_STEP = "4p"
 RETURN_STEP = lockstate.STEP
 CHECK_STEP = "4p"
