@@ -269,3 +269,23 @@ def test_stop_drift_refuses_a_short_stop_or_missing_edges():
         stop_drift(PERIOD * np.arange(10), 0.0, 3e-9, 2e-9)
     with pytest.raises(measure.MeasureError):
         stop_drift(np.array([1.1e-9, 1.2e-9]), 0.0, 50e-9, 2e-9)
+
+
+def test_shortest_pulse_in_a_settling_train():
+    # periods settle from 262 ps towards 250 ps; the third high time is cut to 44 % of its period by an injection
+    periods = 250e-12 + 12e-12 * 0.5 ** np.arange(8)
+    highs = periods / 2
+    highs[2] = 0.44 * periods[2]
+    lows = periods - highs
+    width, _ = shortest_pulse([train(highs, lows)])
+    assert width == pytest.approx(0.44 * (250e-12 + 3e-12))
+    assert width / PERIOD * 100 == pytest.approx(44.528, abs=1e-3)
+
+
+def test_shortest_pulse_after_the_last_edge_of_a_settling_train():
+    periods = 250e-12 + 12e-12 * 0.5 ** np.arange(8)
+    highs = periods / 2
+    highs[1], highs[6] = 0.43 * periods[1], 0.47 * periods[6]
+    rises, falls = train(highs, periods - highs)
+    assert shortest_pulse([(rises, falls)])[0] == pytest.approx(0.43 * periods[1])
+    assert shortest_pulse([(rises, falls)], after=rises[4])[0] == pytest.approx(0.47 * periods[6])

@@ -56,11 +56,56 @@ to the end of its pull-in.
 
 ## Results
 
-No run of this sequence has finished yet.
+Schematic, `signoff sim signoff/sweeps.toml refstop --corner tt` on 1a02104 (the bench as on 0ace4b7 but
+for one comment), while other benches shared the 8-core machine and its 8 ngspice slots. The injection
+bench put the lock point at 0.309 UI with Pmax 0.0605 UI. The ring sat in band 8 at trim 288, 0.0004 %
+below 8 fref, and the lock run settled at cycle 6 with 0.094 ps still to come. The first edge of return 0
+came 50.01 ns after the last falling edge.
+
+| Return, share of a ring period after the lock phase | Corrections by edge (ps) | Passed the peak at edge | Shortest pulse (%) | Output | Shortest after the last edge (%) |
+|---|---|---|---|---|---|
+| 0.000 | +2.05 +0.62 | 2 | 47.71 | ph15 | 47.84 |
+| 0.125 | +16.47 +8.68 | 2 | 47.71 | ph15 | 49.01 |
+| 0.250 | +19.55 +18.97 | 2 | 47.71 | ph15 | 49.66 |
+| 0.375 | +2.02 +19.58 +19.54 | 3 | 47.71 | ph15 | 49.67 |
+| 0.500 | +9.49 +17.31 +19.35 +2.07 | 4 | 45.49 | ph13 | 49.67 |
+| 0.625 | -12.55 -12.56 -12.41 | 3 | 43.68 | ph9 | 43.73 |
+| 0.750 | -12.26 -11.71 | 2 | 43.70 | ph9 | 44.03 |
+| 0.875 | -8.17 -4.58 | 2 | 44.34 | ph14 | 46.63 |
+
+| Figure | tt |
+|---|---|
+| min_pulse_pct (at least 40 %) | 43.68 |
+| worst_return_offset | 0.625 |
+| return_step_pct (returns 0.875 and 0) | 3.37 |
+| max_correction_ui | 0.0783 |
+| follow_edges_max, follow_edges_sum | 5, 28 |
+| step_change_pct, coarse_step_serves | -0.099, 1 |
+| stop_pulse_pct | 49.67 |
+| stop_period_change_pct, over 45.5 ns of the stop | -0.012 |
+| cpu_cycle_min (lock run, 12.9 reference cycles) | 0.421 |
+| cpu_min | 39.3 |
+| wall time | 33 minutes |
+
+The CPU-minutes split into 10.2 for the band and trim search and the injection bench, 5.4 for the lock run,
+9.0 for the stop and the two tails, 13.5 for the eight returns and 0.9 for the worst return at 4 ps. The
+returns took 28 reference edges in all, the 8 x 3.5 of the architecture's table.
+
+The row holds at tt with 3.7 % of margin, the same figure as the earlier bench with a 10 ns stop, and again
+from ph9 in the return 0.625 of a period after the lock phase. The 47.71 % of returns 0 to 3 is the settled
+lock before the stop. The largest correction, 19.6 ps (0.078 UI), is under the 0.08 UI cap but above the
+injection bench's Pmax of 0.0605 UI, which is taken on a train of edges from lock rather than after a stop.
 
 ## Open points
 
+- ss and ff: see the runs listed in the project's sweep record once they have finished.
+- Returns 0.625 and 0.75 move on a flat stretch of the phase response, about 12.5 ps an edge. The peak rule
+  stopped return 0.625 on a fall of 0.15 ps, and its shortest pulse after the last edge (43.73 %) is within
+  0.05 % of its shortest, so its pulses were still being shortened at the same rate when it stopped. The
+  injection bench's response is flat there and falls towards the lock point, so a later edge is not expected
+  to shorten a pulse more, but no run has followed that return further.
 - The window before the stop opens at the first reference edge after the settle rule held, about 11 ns
   before the stop, against the 10 ns of the architecture's figure definition.
-- The stop takes 8 ps, not the 16 ps of the architecture's CPU table, and the returns take 2 ps, not 4 ps
+- The stop takes 4 ps, not the 16 ps of the architecture's CPU table, and the returns take 2 ps, not 4 ps
   (see the note on the time steps).
+- The bench took 39.3 CPU-minutes at tt against 24 in the architecture's table.

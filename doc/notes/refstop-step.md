@@ -36,11 +36,20 @@ times the cost that the table plans for it.
 
 ## Returns
 
-At 4 ps the free-running ring reads 0.49 % slower than at 1 ps (table above). Locked, that costs about
-8 x 0.49 % = 0.04 UI of steady correction an injection, about 10 ps, ten times the tenth of the margin
-(0.37 % of a period, 0.9 ps, at the 43.68 % of the earlier 10 ns bench) that the architecture allows a
-coarser step to move the figure. The returns therefore keep 2 ps.
+The bench checks the 4 ps lever on every run. It reruns its worst return at 4 ps, from a tail at 4 ps that
+starts from the same stop and places the return on that tail's own ring phase, and prints `step_change_pct`
+(the figure at 2 ps less the figure at 4 ps, in % of a period) and `coarse_step_serves` (1 where the change is
+under a tenth of the margin that the 2 ps run leaves over the row's 40 %).
 
-The bench still checks the 4 ps lever on every run. It reruns its worst return at 4 ps, from a tail at
-4 ps that starts from the same stop, and prints `step_change_pct` (the figure at 2 ps less the figure at
-4 ps, in % of a period) and `coarse_step_serves` (1 where the change is under a tenth of the margin).
+At tt on 1a02104 (schematic, the bench run of the note on the reference-stop bench) the worst return, 0.625
+of a ring period after the lock phase, read 43.68 % at 2 ps and 43.78 % at 4 ps. The change of -0.10 % is
+under a tenth of the 3.68 % margin (0.37 %), so by the architecture's rule 4 ps serves at tt.
+
+The returns still take 2 ps, for two reasons:
+
+- At 4 ps the free-running ring reads 0.49 % slower than at 1 ps (table above), about 10 ps of drift a
+  reference cycle against the trim found at 2 ps. The 4 ps return read corrections of -4.99 and -4.53 ps
+  where the 2 ps one read -12.55, -12.56 and -12.41 ps, so the peak rule stopped it one edge earlier, and the
+  two runs agree on the shortest pulse more closely than on the pull-in behind it.
+- Only tt has been compared. The check is printed at every corner, and 4 ps can be taken once ss and ff show
+  the same. It would save about 7 of the 13.5 CPU-minutes that the returns took at tt.
