@@ -3,7 +3,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import lib  # noqa: F401  puts benches/lib, the shared measurement code, on the import path
-from benchlib import ROOT, BenchError, figure, main, read_wrdata
+from benchlib import ROOT, BenchError, echoed, figure, main, read_wrdata
 import injection
 import lockstate
 import measure
@@ -99,7 +99,8 @@ def follow_return(design, name, band, code, edge, start, step, before, offset):
     half = design.corner.vdd / 2
     text = design.run(name, band, code, lockstate.reference_source(edge),
                       follow_control(edge, probes, name, step, half), start)
-    references, lags = lockstate.settle_trace(text, 1 / lockstate.REFERENCE, lockstate.target_period())
+    references, lags = figures.return_trace(echoed(text, "settle"), 1 / lockstate.REFERENCE,
+                                            lockstate.target_period())
     moves = figures.corrections(lags, lockstate.target_period())
     passed = figures.passed_peak(moves)
     if passed is None:

@@ -3,8 +3,8 @@ import pytest
 
 import measure
 from refstop_figures import (correction_peak, corrections, high_low_times, joined, neighbour_step, passed_peak,
-                             phase_error_ui, return_edges, return_offsets, shortest_pulse, shortest_return,
-                             step_serves, stop_drift)
+                             phase_error_ui, return_edges, return_offsets, return_trace, shortest_pulse,
+                             shortest_return, step_serves, stop_drift)
 
 PERIOD = 250e-12
 
@@ -155,7 +155,42 @@ def test_corrections_wrap_the_short_way_round_a_ring_period():
     assert corrections([5e-12, 245e-12], PERIOD) == pytest.approx([-10e-12])
 
 
-@pytest.mark.parametrize("lags", [[100e-12], [100e-12, np.nan], [100e-12, -3e-12], [100e-12, 300e-12],
+def test_a_retarded_edge_past_one_ring_period_wraps_to_a_small_correction():
+    # return 4 at ss on 0ace4b7: 245.97, 263.62 and 16.19 ps, the middle one past a whole period
+    moves = corrections([245.966e-12, 263.619e-12, 16.19e-12], PERIOD)
+    assert moves == pytest.approx([17.653e-12, 2.571e-12], abs=1e-15)
+    assert passed_peak(moves) == 2
+
+
+def test_trace_reads_back_edges_and_phases():
+    rows = [["0", "4.97057E-10", "236162", "0.7"], ["1", "2.49706E-09", "245966", "0.7"],
+            ["2", "4.49706E-09", "263619", "0.1"]]
+    references, lags = return_trace(rows, 2e-9, PERIOD)
+    assert references == pytest.approx([0.497057e-9, 2.49706e-9, 4.49706e-9])
+    assert lags == pytest.approx([236.1627e-12, 245.9667e-12, 263.6191e-12], abs=1e-18)
+
+
+@pytest.mark.parametrize("damage", ["cut", "word", "skip", "step", "reach", "empty"])
+def test_trace_refuses_a_garbled_echo(damage):
+    rows = [["0", "4.97057E-10", "236162", "0.7"], ["1", "2.49706E-09", "245966", "0.7"],
+            ["2", "4.49706E-09", "263619", "0.1"]]
+    if damage == "cut":
+        rows[1] = rows[1][:3]
+    elif damage == "word":
+        rows[2][2] = "x"
+    elif damage == "skip":
+        rows[2][0] = "3"
+    elif damage == "step":
+        rows[2][1] = "5.2E-09"
+    elif damage == "reach":
+        rows[2][2] = "320000"
+    else:
+        rows = []
+    with pytest.raises(measure.MeasureError):
+        return_trace(rows, 2e-9, PERIOD)
+
+
+@pytest.mark.parametrize("lags", [[100e-12], [100e-12, np.nan], [100e-12, -3e-12], [100e-12, 320e-12],
                                   [[100e-12, 90e-12]]])
 def test_corrections_refuse_a_missing_or_garbled_trace(lags):
     with pytest.raises(measure.MeasureError):

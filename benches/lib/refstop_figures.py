@@ -89,14 +89,40 @@ def return_edges(ring_edges, end, delay, offsets, earliest):
 
 
 # CORRECTIONS
+LAG_REACH = 1.25  # ring periods; an injection that retards the ring pushes the next ph0 rise past one period
+
+
+def return_trace(rows, reference_period, ring_period):
+    """Reference edges and injection-instant phases that a return echoed as rows of (cycle, edge, whole fs,
+    fraction of a fs). A cut or unparsed row, a skipped cycle, an edge out of step or a phase outside
+    LAG_REACH ring periods fails."""
+    if not rows or any(len(row) != 4 for row in rows):
+        raise measure.MeasureError("the return echoed no trace row, or one cut short or too long")
+    try:
+        values = np.array([[float(value) for value in row] for row in rows])
+    except ValueError:
+        raise measure.MeasureError("a trace row of the return does not parse") from None
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError("a trace row holds a non-finite value")
+    if not np.array_equal(values[:, 0], np.arange(len(rows))):
+        raise measure.MeasureError("the trace skips or repeats a cycle")
+    references = values[:, 1]
+    lags = (values[:, 2] + values[:, 3]) * 1e-15
+    if np.any(np.abs(np.diff(references) - reference_period) > 0.05 * reference_period):
+        raise measure.MeasureError("a reference edge of the trace is out of step")
+    if np.any(lags < 0) or np.any(lags > LAG_REACH * ring_period):
+        raise measure.MeasureError("a phase of the trace lies outside its reach")
+    return references, lags
+
+
 def corrections(lags, ring_period):
     """Moves of the injection-instant phase from one reference edge to the next, each the short way round a
     ring period, so that a phase measured past the next ring edge does not read as a whole period."""
     lags = np.asarray(lags, dtype=float)
     if lags.ndim != 1 or lags.size < 2 or not np.all(np.isfinite(lags)) or not ring_period > 0:
         raise measure.MeasureError("need two or more finite injection-instant phases and a ring period")
-    if np.any(lags < 0) or np.any(lags > 1.05 * ring_period):
-        raise measure.MeasureError("an injection-instant phase lies outside a ring period")
+    if np.any(lags < 0) or np.any(lags > LAG_REACH * ring_period):
+        raise measure.MeasureError("an injection-instant phase lies outside its reach")
     return (np.diff(lags) + ring_period / 2) % ring_period - ring_period / 2
 
 

@@ -98,7 +98,12 @@ injection bench's Pmax of 0.0605 UI, which is taken on a train of edges from loc
 
 ## Open points
 
-- ss and ff: see the runs listed in the project's sweep record once they have finished.
+- At ss on 0ace4b7 the bench locked (settled at cycle 6) and ran its stop and all eight returns, then
+  failed in its measurement: return 0.5 echoed an injection-instant phase of 263.6 ps, past the 1.05 ring
+  periods that the lock run's trace allows, because its injection retarded the next ph0 rise beyond a
+  period. Its corrections were +9.80, +17.65 and +2.57 ps, so the run had passed its peak at edge 3. The
+  returns now read their trace with `return_trace`, which allows 1.25 ring periods, and the wrapped
+  corrections are unchanged. No ss or ff run of the mended bench has been made.
 - Returns 0.625 and 0.75 move on a flat stretch of the phase response, about 12.5 ps an edge. The peak rule
   stopped return 0.625 on a fall of 0.15 ps, and its shortest pulse after the last edge (43.73 %) is within
   0.05 % of its shortest, so its pulses were still being shortened at the same rate when it stopped. The
