@@ -12,6 +12,7 @@ ACQUIRE_SHIFT = 5
 TRACK_SHIFT = 9
 RJ_BAND_HZ = (1e4, 250e6)
 SAMPLER_CYCLES = 1 << 17          # 262 us at 500 MHz, so the band's 10 kHz edge holds two periods
+STEP_STRETCHES = 16               # stretches of the bandwidth run before it gives up
 
 
 class Accumulator:
@@ -54,6 +55,35 @@ def code_for(params, band, error, reference_hz):
 def settled_error(params, reference_hz, sample_delay=Controls.sample_delay):
     """Free-running error at which tracking holds the sampled error at the sampler's offset: offset / (G T)."""
     return params.offset(sample_delay) * 8 * reference_hz / params.gain()
+
+
+def sampled_error_ui(params, error, reference_hz=500e6, cycles=400, tolerance=1e-9):
+    """Sampled phase error, in UI, of the noiseless model with injection holding a ring that runs free at error
+    from 8 fref, once it moves less than tolerance a cycle; a ring that slips or is still moving after cycles
+    has none."""
+    if not (math.isfinite(error) and abs(error) < 0.05):
+        raise ValueError(f"free-running error {error!r} is not usable")
+    held = params.noiseless()
+    held = held.replace(frequency_hz=np.full_like(np.asarray(held.frequency_hz, dtype=float),
+                                                  8 * reference_hz * (1 + error)))
+    loop = Loop(held, reference_hz=reference_hz, seed=1)
+    controls = Controls(band=held.bands[0], inj_en=1, bypass=0)
+    loop.preset(controls)
+    last = math.inf
+    for _ in range(cycles):
+        observation = loop.cycle(controls)
+        if observation.ring_cycles != 8:
+            raise ValueError(f"a ring {error:+.4%} off slipped under injection")
+        if abs(observation.sample_error_ui - last) < tolerance:
+            return observation.sample_error_ui
+        last = observation.sample_error_ui
+    raise ValueError(f"a ring {error:+.4%} off still moved after {cycles} cycles")
+
+
+def tracking_delta(params, error, reference_hz=500e6):
+    """delta at which the model's tracking point lies at the given free-running error: the sampled error there,
+    in seconds of the ring's own period. bb_sample turns over where the sampled error equals the offset."""
+    return sampled_error_ui(params, error, reference_hz) / (8 * reference_hz * (1 + error))
 
 
 def tracked_loop(params, reference_hz, seed, sample_delay=Controls.sample_delay, warm_cycles=3000,
@@ -190,10 +220,31 @@ def bandwidth_step_codes(jitter_s, output_hz, gain, lsb):
     return max(0.25 * jitter_s * output_hz / gain / lsb, 1.0)
 
 
-def tracking_bw_mhz(params, reference_hz=500e6, shift=TRACK_SHIFT, seeds=16, step_codes=None, cycles=None):
+def rise_cycles(response, width):
+    """Cycles until the response, smoothed over width cycles, first reaches 1 - 1/e, or None where it never
+    does."""
+    response = np.asarray(response, dtype=float)
+    if response.ndim != 1 or response.size == 0 or not np.all(np.isfinite(response)) or width < 1:
+        raise ValueError("the step response must be a finite 1-D trace and the width a whole count")
+    smooth = np.convolve(response, np.ones(width) / width, mode="same")
+    crossed = np.nonzero(smooth >= 1 - math.exp(-1))[0]
+    return int(crossed[0]) + 1 if crossed.size else None
+
+
+def tracking_cycles(params, band, jitter_s, step_codes, reference_hz=500e6, shift=TRACK_SHIFT):
+    """Cycles of one stretch of the bandwidth run: eight time constants of the bang-bang loop's linear rate from
+    the loop gain, the trim LSB and the sampled jitter, 200 to 100000."""
+    rate = 2.0 ** -shift * params.trim_lsb(band) * params.gain() / (8 * reference_hz) * math.sqrt(2 / math.pi) \
+        / max(jitter_s, 1e-15)
+    return int(min(max(8 / rate, 200), 100000))
+
+
+def tracking_bw_mhz(params, reference_hz=500e6, shift=TRACK_SHIFT, seeds=16, step_codes=None, cycles=None,
+                    stretches=STEP_STRETCHES):
     """Bandwidth of the frequency tracking loop from a small reference step, 1 / (2 pi tau) with tau
     the time to 63 % of the trim change that the step needs. Each seed runs the stepped loop beside
-    an unstepped copy with the same noise, and their difference is averaged over the seeds."""
+    an unstepped copy with the same noise, and their difference is averaged over the seeds. The run goes on
+    a stretch of cycles at a time, up to stretches of them, until the mean response has crossed 63 %."""
     band = lock_band(params, reference_hz)
     lsb = params.trim_lsb(band)
     output_hz = 8 * reference_hz
@@ -201,27 +252,26 @@ def tracking_bw_mhz(params, reference_hz=500e6, shift=TRACK_SHIFT, seeds=16, ste
     if step_codes is None:
         step_codes = bandwidth_step_codes(jitter, output_hz, params.gain(), lsb)
     if cycles is None:
-        rate = 2.0 ** -shift * lsb * params.gain() / output_hz * math.sqrt(2 / math.pi) / max(jitter, 1e-15)
-        cycles = int(min(max(8 / rate, 200), 100000))
+        cycles = tracking_cycles(params, band, jitter, step_codes, reference_hz, shift)
 
-    differences = []
+    pairs = []
     for seed in range(1, seeds + 1):
         steady, accumulator, controls = tracked_loop(params, reference_hz, seed, shift=shift)
         stepped, stepped_accumulator, stepped_controls = copy.deepcopy((steady, accumulator, controls))
         stepped.reference_hz = reference_hz * (1 + step_codes * lsb)
-        trace = []
-        for _ in range(cycles):
-            track(steady, accumulator, controls)
-            track(stepped, stepped_accumulator, stepped_controls)
-            trace.append(stepped_accumulator.value - accumulator.value)
-        differences.append(trace)
-    response = np.mean(differences, axis=0) / step_codes
-    width = max(cycles // 50, 1)
-    smooth = np.convolve(response, np.ones(width) / width, mode="same")
-    crossed = np.nonzero(smooth >= 1 - math.exp(-1))[0]
-    if crossed.size == 0:
-        raise RuntimeError(f"tracking reached {smooth.max():.2f} of a {step_codes:.2f}-code step in {cycles} cycles")
-    return reference_hz / (2 * math.pi * (crossed[0] + 1)) / 1e6
+        pairs.append(((steady, accumulator, controls), (stepped, stepped_accumulator, stepped_controls), []))
+    for stretch in range(stretches):
+        for (steady, accumulator, controls), (stepped, stepped_accumulator, stepped_controls), trace in pairs:
+            for _ in range(cycles):
+                track(steady, accumulator, controls)
+                track(stepped, stepped_accumulator, stepped_controls)
+                trace.append(stepped_accumulator.value - accumulator.value)
+        response = np.mean([trace for _, _, trace in pairs], axis=0) / step_codes
+        rise = rise_cycles(response, max(cycles // 50, 1))
+        if rise is not None:
+            return reference_hz / (2 * math.pi * rise) / 1e6
+    raise RuntimeError(f"tracking reached {response.max():.2f} of a {step_codes:.2f}-code step in "
+                       f"{stretches} stretches of {cycles} cycles")
 
 
 def freq_hold_pct(params, reference_hz=500e6, sample_delay=Controls.sample_delay, seeds=4, cycles=4000,

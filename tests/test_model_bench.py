@@ -299,68 +299,31 @@ def test_switching_variance_against_closed_form():
 # SAMPLER DELAY TRIM
 
 def test_delay_step_lowers_delta_as_the_clock_grows_later():
-    import characterise
+    import model_delays
     delays = {0: 50.0e-12, 8: 54.6e-12, 15: 59.0e-12}
-    assert characterise.delta_step(delays) == pytest.approx(-0.6e-12, rel=1e-9)
-    assert characterise.delta_step(dict(reversed(list(delays.items())))) == pytest.approx(-0.6e-12, rel=1e-9)
+    assert model_delays.delta_step(delays) == pytest.approx(-0.6e-12, rel=1e-9)
+    assert model_delays.delta_step(dict(reversed(list(delays.items())))) == pytest.approx(-0.6e-12, rel=1e-9)
     # the sign is the measurement's own
-    assert characterise.delta_step({0: 59.0e-12, 15: 50.0e-12}) == pytest.approx(0.6e-12, rel=1e-9)
+    assert model_delays.delta_step({0: 59.0e-12, 15: 50.0e-12}) == pytest.approx(0.6e-12, rel=1e-9)
 
 
 @pytest.mark.parametrize("delays", [{8: 54.0e-12}, {0: 50e-12, 15: 50e-12}, {0: 50e-12, 15: math.nan},
                                     {0: 50e-12, 16: 59e-12}, {0: -1e-12, 15: 59e-12}])
 def test_delay_step_from_a_garbled_trim_run_fails(delays):
-    import characterise
+    import model_delays
     from benchlib import BenchError
     with pytest.raises(BenchError):
-        characterise.delta_step(delays)
+        model_delays.delta_step(delays)
 
 
 def test_centred_code_moves_against_delta():
-    import characterise
+    import model_delays
     from tests.test_model_cases import synthetic
     params = synthetic()
-    assert characterise.centred_code(params.replace(delta_s=3e-12)) == 13
-    assert characterise.centred_code(params.replace(delta_s=-3e-12)) == 3
-    assert characterise.centred_code(params.replace(delta_s=-6e-12)) == 0
-    assert characterise.centred_code(params.replace(delta_s=3e-12, sample_delay_step_s=0.6e-12)) == 3
-
-
-# DELTA FROM THE SETTLED LOOP
-
-def test_loop_delta_is_the_sampled_lead_less_the_margin():
-    import characterise
-    # G 12 and 0.2 % fast lead by 12 x 0.002 x 250 ps = 6 ps
-    delta = characterise.loop_delta(12.0, 0.002, [4e-12, 5e-12])
-    assert delta == pytest.approx([2e-12, 1e-12], abs=1e-18)
-    assert characterise.loop_delta(12.0, -0.002, [-4e-12]) == pytest.approx([-2e-12], abs=1e-18)
-
-
-@pytest.mark.parametrize("gain, error, margins", [(12.0, 0.002, []), (12.0, 0.002, [math.nan]),
-                                                  (0.0, 0.002, [1e-12]), (12.0, math.nan, [1e-12])])
-def test_loop_delta_from_garbled_figures_fails(gain, error, margins):
-    import characterise
-    from benchlib import BenchError
-    with pytest.raises(BenchError):
-        characterise.loop_delta(gain, error, margins)
-
-
-def test_settled_delta_needs_lock():
-    import characterise
-    from benchlib import BenchError
-    result = {"locked": True, "delta_by_cycle_s": [1e-12, 2e-12, 3e-12, 6e-12], "duty_s": 1e-12}
-    # a high time 1 ps long samples 1 ps late, so delta without duty error is 1 ps more
-    assert characterise.settled_delta(result) == pytest.approx(4e-12)
-    assert characterise.settled_delta(result | {"duty_s": -1e-12}) == pytest.approx(2e-12)
-    assert characterise.settled_delta(result | {"duty_s": 0.0}) == pytest.approx(3e-12)
-    with pytest.raises(BenchError):
-        characterise.settled_delta(result | {"locked": False})
-    with pytest.raises(BenchError):
-        characterise.settled_delta(result | {"delta_by_cycle_s": []})
-    with pytest.raises(BenchError):
-        characterise.settled_delta({key: value for key, value in result.items() if key != "duty_s"})
-    with pytest.raises(BenchError):
-        characterise.settled_delta(result | {"duty_s": float("nan")})
+    assert model_delays.centred_code(params.replace(delta_s=3e-12)) == 13
+    assert model_delays.centred_code(params.replace(delta_s=-3e-12)) == 3
+    assert model_delays.centred_code(params.replace(delta_s=-6e-12)) == 0
+    assert model_delays.centred_code(params.replace(delta_s=3e-12, sample_delay_step_s=0.6e-12)) == 3
 
 
 # PHASE RESPONSE FROM THE INJECTION BENCH'S REPORT
@@ -376,8 +339,8 @@ REPORT = "\n".join(
 
 
 def test_response_from_a_known_report():
-    import characterise
-    found = characterise.read_response(REPORT)
+    import model_params
+    found = model_params.read_response(REPORT)
     assert found["lock_point_s"] == pytest.approx(0.181 * 255.66e-12, rel=1e-9)
     assert found["pulse_width_s"] == pytest.approx(121.30e-12, rel=1e-9)
     assert found["strength"] == 1
@@ -391,66 +354,66 @@ def test_response_from_a_known_report():
 
 
 def test_report_without_a_stable_point_or_with_a_bad_number_fails():
-    import characterise
+    import model_params
     from benchlib import BenchError
     with pytest.raises(BenchError):
-        characterise.read_response(REPORT.replace("stable point", "stable"))
+        model_params.read_response(REPORT.replace("stable point", "stable"))
     with pytest.raises(BenchError):
-        characterise.read_response(REPORT.replace("period 255.66 ps", "period 2556.6 ps"))
+        model_params.read_response(REPORT.replace("period 255.66 ps", "period 2556.6 ps"))
     with pytest.raises(BenchError):
-        characterise.read_response("\n".join(REPORT.splitlines()[:4]))
+        model_params.read_response("\n".join(REPORT.splitlines()[:4]))
 
 
 def test_report_without_the_dense_points_fails():
-    import characterise
+    import model_params
     from benchlib import BenchError
     with pytest.raises(BenchError):
-        characterise.read_response("\n".join(line for line in REPORT.splitlines() if not line.startswith("dense")))
+        model_params.read_response("\n".join(line for line in REPORT.splitlines() if not line.startswith("dense")))
 
 
 def test_response_is_kept_at_the_logic_strength_only():
-    import characterise
+    import model_params
     from benchlib import BenchError
     response = {"strength": 3, "points": [(-0.1, 0.05), (0.0, 0.0), (0.1, -0.07)]}
-    tables = characterise.response_table(response, 3)
+    tables = model_params.response_table(response, 3)
     assert tables == {"3": {"error_ui": [-0.1, 0.0, 0.1], "correction_ui": [0.05, 0.0, -0.07]}}
     with pytest.raises(BenchError):
-        characterise.response_table(response, 1)
+        model_params.response_table(response, 1)
     with pytest.raises(BenchError):
-        characterise.response_table({"strength": 3, "points": [(0.1, 0.0), (0.1, 0.01), (0.2, 0.0)]}, 3)
+        model_params.response_table({"strength": 3, "points": [(0.1, 0.0), (0.1, 0.01), (0.2, 0.0)]}, 3)
 
 
 def test_band_and_free_frequencies_from_the_report():
-    import characterise
+    import model_tuning
     text = "probe0: band 0 free-running period 204.81 ps\nprobe12: band 12 free-running period 329.77 ps\n" \
            "check4: band 4 free-running period 244.63 ps\n" + REPORT.replace("band 8", "band 5")
-    band, table = characterise.probed_bands(text)
+    band, table = model_tuning.probed_bands(text)
     assert band == 5
     assert table == pytest.approx({(0, 256): 1e12 / 204.81, (12, 256): 1e12 / 329.77, (4, 256): 1e12 / 244.63})
 
 
 def test_report_without_a_band_or_a_free_run_fails():
-    import characterise
+    import model_tuning
     from benchlib import BenchError
     with pytest.raises(BenchError):
-        characterise.probed_bands("probe0: band 0 free-running period 204.81 ps\n")
+        model_tuning.probed_bands("probe0: band 0 free-running period 204.81 ps\n")
     with pytest.raises(BenchError):
-        characterise.probed_bands(REPORT)
+        model_tuning.probed_bands(REPORT)
     with pytest.raises(BenchError):
-        characterise.probed_bands("probe0: band 0 free-running period 0 ps\n" + REPORT)
+        model_tuning.probed_bands("probe0: band 0 free-running period 0 ps\n" + REPORT)
 
 
 def test_bypass_held_low_and_its_source_named():
-    import characterise
+    import model_noise
     from benchlib import BenchError
     deck = "Vbypass bypasssrc 0 0.7\nXbypass bypasssrc bypass vdd 0 logic_out\nVinjen injensrc 0 0.7\n"
-    held, source = characterise.hold_bypass_low(deck)
+    held, source = model_noise.hold_bypass_low(deck)
     assert source == "vbypass"
     assert "Vbypass bypasssrc 0 0\n" in held and "Vinjen injensrc 0 0.7" in held
     with pytest.raises(BenchError):
-        characterise.hold_bypass_low(deck.replace("Xbypass", "* Xbypass"))
+        model_noise.hold_bypass_low(deck.replace("Xbypass", "* Xbypass"))
     with pytest.raises(BenchError):
-        characterise.hold_bypass_low(deck.replace("Vbypass bypasssrc", "Vbypass other"))
+        model_noise.hold_bypass_low(deck.replace("Vbypass bypasssrc", "Vbypass other"))
 
 
 # TUNING TABLE
@@ -466,61 +429,61 @@ def grid_table(bands, reverse=False):
 
 
 def test_bands_to_run_from_the_probes():
-    import characterise
+    import model_tuning
     probes = {(0, 256): line_frequency(0), (12, 256): line_frequency(12)}
     # 4.28 GHz is band 3.4 and 2.98 GHz band 13.6 on the line, so bands 2 to 15 run
-    assert characterise.bands_to_run(probes) == list(range(2, 16))
-    assert characterise.bands_to_run(dict(reversed(list(probes.items())))) == list(range(2, 16))
+    assert model_tuning.bands_to_run(probes) == list(range(2, 16))
+    assert model_tuning.bands_to_run(dict(reversed(list(probes.items())))) == list(range(2, 16))
 
 
 def test_bands_to_run_needs_a_rising_period():
-    import characterise
+    import model_tuning
     from benchlib import BenchError
     with pytest.raises(BenchError):
-        characterise.bands_to_run({(0, 256): line_frequency(0)})
+        model_tuning.bands_to_run({(0, 256): line_frequency(0)})
     with pytest.raises(BenchError):
-        characterise.bands_to_run({(0, 256): line_frequency(12), (12, 256): line_frequency(0)})
+        model_tuning.bands_to_run({(0, 256): line_frequency(12), (12, 256): line_frequency(0)})
 
 
 def test_line_band_stays_inside_the_band_code():
-    import characterise
-    assert [characterise.line_band(band) for band in (0, 5, 27, 28, 31)] == [4, 9, 31, 24, 27]
+    import model_tuning
+    assert [model_tuning.line_band(band) for band in (0, 5, 27, 28, 31)] == [4, 9, 31, 24, 27]
 
 
 def test_second_probe_only_where_one_band_was_probed(monkeypatch):
-    import characterise
+    import model_tuning
     seen = []
 
     def chained(corner, name, band, code, segments):
         seen.append((band, code, segments))
         return [line_frequency(band)], None, None
 
-    monkeypatch.setattr(characterise, "chained", chained)
+    monkeypatch.setattr(model_tuning, "chained", chained)
     two = {(0, 256): line_frequency(0), (12, 256): line_frequency(12)}
-    assert characterise.second_probe(None, two) == {}
+    assert model_tuning.second_probe(None, two) == {}
     assert seen == []
 
-    added = characterise.second_probe(None, {(0, 256): line_frequency(0)})
+    added = model_tuning.second_probe(None, {(0, 256): line_frequency(0)})
     assert added == {(4, 256): line_frequency(4)}
     (band, code, segments), = seen
     assert (band, code) == (4, 256)
     # 3.5 periods of a ring a third slower than the 5 GHz probe, after the 0.1 ns start
     assert segments[0][0] == pytest.approx(0.1e-9 + 3.5 * 1.5 * 200e-12)
-    assert characterise.bands_to_run({(0, 256): line_frequency(0)} | added)
+    assert model_tuning.bands_to_run({(0, 256): line_frequency(0)} | added)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_bands_in_use_hold_a_neighbour_each_side(reverse):
-    import characterise
+    import model_tuning
     # 4.0 GHz is band 5 at mid-trim and 3.2 GHz band 11.25; the trim's 12 % reaches a band either way
     table = grid_table(range(0, 20), reverse)
-    used = characterise.bands_in_use(table)
+    used = model_tuning.bands_in_use(table)
     assert used[0] == 3 and used[-1] == 14
     assert used == list(range(3, 15))
 
 
 def test_probes_stay_only_for_bands_outside_the_grid(monkeypatch):
-    import characterise
+    import model_tuning
     probes = {(0, 256): line_frequency(0) * 0.995, (12, 256): line_frequency(12) * 0.995}
     runs = []
 
@@ -528,56 +491,56 @@ def test_probes_stay_only_for_bands_outside_the_grid(monkeypatch):
         runs.append(list(bands))
         return grid_table(bands)
 
-    monkeypatch.setattr(characterise, "grid", grid)
-    band, code, table = characterise.tuning(None, probes)
+    monkeypatch.setattr(model_tuning, "grid", grid)
+    band, code, table = model_tuning.tuning(None, probes)
     assert runs == [list(range(2, 16))]
     assert (band, code) == (5, 256)
     assert table[0, 256] == probes[0, 256]
     assert table[12, 256] == line_frequency(12)
-    assert characterise.grid_bands(table) == list(range(2, 16))
+    assert model_tuning.grid_bands(table) == list(range(2, 16))
 
 
 def test_bands_in_use_from_a_garbled_grid_fails():
-    import characterise
+    import model_tuning
     from benchlib import BenchError
     table = grid_table(range(0, 20))
     del table[7, 384]
     with pytest.raises(BenchError):
-        characterise.bands_in_use(table)
+        model_tuning.bands_in_use(table)
     with pytest.raises(BenchError):
-        characterise.bands_in_use(grid_table(range(25, 32)))
+        model_tuning.bands_in_use(grid_table(range(25, 32)))
 
 
 def test_centre_code_interpolates_the_grid():
-    import characterise
+    import model_tuning
     table = grid_table(range(0, 20))
-    band, code = characterise.centre_code(table)
+    band, code = model_tuning.centre_code(table)
     assert band == 5
     assert code == 256
     # 3 % above band 5's middle lies nearer band 4's
     target = line_frequency(5) * 1.03
-    band, code = characterise.centre_code(table, target=target)
+    band, code = model_tuning.centre_code(table, target=target)
     assert band == 4 and code == round(256 + (target / line_frequency(4) - 1) / 0.12 * 511)
     # a ring that can't reach the target sits at a trim end
-    assert characterise.centre_code(grid_table(range(8, 12)), target=4.0e9) == (8, 511)
+    assert model_tuning.centre_code(grid_table(range(8, 12)), target=4.0e9) == (8, 511)
 
 
 def test_centre_code_fails_on_a_trim_that_falls():
-    import characterise
+    import model_tuning
     from benchlib import BenchError
     table = grid_table(range(0, 20))
     table[5, 384] = table[5, 128]
     with pytest.raises(BenchError):
-        characterise.centre_code(table)
+        model_tuning.centre_code(table)
 
 
 def test_tuning_table_keeps_the_grid_and_estimates_the_rest():
-    import characterise
+    import model_tuning
     table = grid_table(range(4, 15))
     table[0, 256] = line_frequency(0)
     table[20, 256] = line_frequency(20)
     table[7, 511] *= 1.001
-    trims, rows, measured = characterise.full_table(table)
+    trims, rows, measured = model_tuning.full_table(table)
     assert trims == [0, 128, 256, 384, 511]
     assert measured == list(range(4, 15))
     assert rows[7][4] == table[7, 511]
@@ -590,12 +553,12 @@ def test_tuning_table_keeps_the_grid_and_estimates_the_rest():
 
 
 def test_tuning_table_whose_period_falls_fails():
-    import characterise
+    import model_tuning
     from benchlib import BenchError
     table = grid_table(range(4, 15))
     table[20, 256] = line_frequency(2)
     with pytest.raises(BenchError):
-        characterise.full_table(table)
+        model_tuning.full_table(table)
 
 
 # TYPICAL PARAMETER FILE
@@ -609,10 +572,10 @@ def run_file(tmp_path, first_line, corner="tt"):
 
 
 def test_publish_names_the_command_and_the_commit(tmp_path):
-    import characterise
+    import model_params
     from model import Params
     source = run_file(tmp_path, "Parameters written by the model bench at tt, commit abc1234.")
-    characterise.publish(source, tmp_path / "typical.json", "make params")
+    model_params.publish(source, tmp_path / "typical.json", "make params")
     written = Params.load(tmp_path / "typical.json")
     assert "`make params`" in written.source[0] and "commit abc1234" in written.source[0]
     assert written.source[1:] == Params.load(source).source
@@ -625,34 +588,34 @@ def test_publish_names_the_command_and_the_commit(tmp_path):
     ("Parameters written by the model bench at tt, commit unknown.", "tt"),
 ])
 def test_publish_refuses_another_corner_or_an_unnamed_commit(tmp_path, first_line, corner):
-    import characterise
+    import model_params
     from benchlib import BenchError
     with pytest.raises(BenchError):
-        characterise.publish(run_file(tmp_path, first_line, corner), tmp_path / "typical.json", "make params")
+        model_params.publish(run_file(tmp_path, first_line, corner), tmp_path / "typical.json", "make params")
 
 
 def test_publish_of_a_garbled_file_fails(tmp_path):
-    import characterise
+    import model_params
     from model import ParamsError
     path = tmp_path / "model_params.json"
     path.write_text("{")
     with pytest.raises(ParamsError):
-        characterise.publish(path, tmp_path / "typical.json", "make params")
+        model_params.publish(path, tmp_path / "typical.json", "make params")
     assert not (tmp_path / "typical.json").exists()
 
 
 # FREQUENCY HOLD OVER THE REFERENCE RANGE
 
 def test_step_cases_name_the_frequency_and_both_signs():
-    import characterise
-    assert characterise.step_cases(400e6) == ["reference_step_up_1pct_400mhz", "reference_step_down_1pct_400mhz"]
-    assert characterise.step_cases(500e6) == ["reference_step_up_1pct_500mhz", "reference_step_down_1pct_500mhz"]
+    import model_bench
+    assert model_bench.step_cases(400e6) == ["reference_step_up_1pct_400mhz", "reference_step_down_1pct_400mhz"]
+    assert model_bench.step_cases(500e6) == ["reference_step_up_1pct_500mhz", "reference_step_down_1pct_500mhz"]
 
 
 def test_params_file_of_each_reference():
-    import characterise
-    assert characterise.params_file(500e6) == "model_params.json"
-    assert characterise.params_file(400e6) == "model_params_400mhz.json"
+    import model_params
+    assert model_params.params_file(500e6) == "model_params.json"
+    assert model_params.params_file(400e6) == "model_params_400mhz.json"
 
 
 def step_results(figures, reasons=None):
@@ -662,13 +625,13 @@ def step_results(figures, reasons=None):
 
 
 def test_step_holds_read_each_case():
-    import characterise
-    cases = characterise.step_cases(500e6)
+    import model_bench
+    cases = model_bench.step_cases(500e6)
     results = step_results({cases[0]: {"locked_error_after_relock_pct": 0.043, "lock_fall_cycles": 515},
                             cases[1]: {"locked_error_after_relock_pct": 0.081, "lock_fall_cycles": None}},
                            {cases[1]: "a check failed"})
     # a case that failed a check still gives its figure
-    assert characterise.step_holds(results, cases) == {cases[0]: 0.043, cases[1]: 0.081}
+    assert model_bench.step_holds(results, cases) == {cases[0]: 0.043, cases[1]: 0.081}
 
 
 @pytest.mark.parametrize("figures", [
@@ -682,12 +645,12 @@ def test_step_holds_read_each_case():
      "reference_step_down_1pct_500mhz": {"locked_error_after_relock_pct": 0.05}},
 ])
 def test_step_holds_of_a_missing_null_or_garbled_case_fail(figures):
-    import characterise
+    import model_bench
     from benchlib import BenchError
     with pytest.raises(BenchError):
-        characterise.step_holds(step_results(figures), characterise.step_cases(500e6))
+        model_bench.step_holds(step_results(figures), model_bench.step_cases(500e6))
     with pytest.raises(BenchError):
-        characterise.step_holds({}, characterise.step_cases(500e6))
+        model_bench.step_holds({}, model_bench.step_cases(500e6))
 
 
 class FakeRows:
@@ -734,13 +697,13 @@ def printed(text):
     ({500e6: 0.031, 400e6: 0.049}, (0.058, 0.094, 0.012, 0.027), 0.094, "reference_step_down_1pct_500mhz"),
 ])
 def test_hold_figures_take_the_worst_over_both_references(tmp_path, monkeypatch, capsys, settled, errors, worst, name):
-    import characterise
-    cases = characterise.step_cases(500e6) + characterise.step_cases(400e6)
+    import model_bench
+    cases = model_bench.step_cases(500e6) + model_bench.step_cases(400e6)
     ran = made_up_logic(tmp_path, monkeypatch, {case: {"locked_error_after_relock_pct": error, "lock_fall_cycles": 515}
                                                 for case, error in zip(cases, errors)})
     paths = {500e6: tmp_path / "model_params.json", 400e6: tmp_path / "model_params_400mhz.json"}
     notes = []
-    assert characterise.hold_figures(FakeRows(settled), {500e6: None, 400e6: None}, paths, 8, tmp_path,
+    assert model_bench.hold_figures(FakeRows(settled), {500e6: None, 400e6: None}, paths, 8, tmp_path,
                                      notes.append) is None
     shown = printed(capsys.readouterr().out)
     assert shown["freq_hold_pct"] == pytest.approx(worst)
@@ -754,8 +717,8 @@ def test_hold_figures_take_the_worst_over_both_references(tmp_path, monkeypatch,
 
 @pytest.mark.parametrize("drop", ["reference_step_down_1pct_400mhz", None])
 def test_hold_figures_without_the_step_cases_print_no_hold(tmp_path, monkeypatch, capsys, drop):
-    import characterise
-    cases = characterise.step_cases(500e6) + characterise.step_cases(400e6)
+    import model_bench
+    cases = model_bench.step_cases(500e6) + model_bench.step_cases(400e6)
     figures = {case: {"locked_error_after_relock_pct": 0.03, "lock_fall_cycles": 515} for case in cases}
     if drop:
         figures.pop(drop)
@@ -763,38 +726,9 @@ def test_hold_figures_without_the_step_cases_print_no_hold(tmp_path, monkeypatch
         figures["reference_step_up_1pct_500mhz"]["locked_error_after_relock_pct"] = None
     made_up_logic(tmp_path, monkeypatch, figures)
     paths = {500e6: tmp_path / "model_params.json", 400e6: tmp_path / "model_params_400mhz.json"}
-    missed = characterise.hold_figures(FakeRows({500e6: 0.05, 400e6: 0.04}), {500e6: None, 400e6: None}, paths, 8,
+    missed = model_bench.hold_figures(FakeRows({500e6: 0.05, 400e6: 0.04}), {500e6: None, 400e6: None}, paths, 8,
                                        tmp_path, lambda text: None)
     assert missed and (drop or "reference_step_up_1pct_500mhz") in missed
     shown = printed(capsys.readouterr().out)
     assert not {"freq_hold_pct", "freq_hold_400_pct", "freq_hold_500_pct"} & set(shown)
     assert shown["freq_hold_settled_500_pct"] == pytest.approx(0.05)
-
-
-# SETTLED LOOPS IN THEIR OWN PROCESSES
-
-def test_hand_over_reads_the_phase_response_figures():
-    import io
-    import characterise
-    from benchlib import BenchError
-    figures = characterise.HandOver(io.StringIO('{"lock_point_ui": 0.31, "beta": 0.5, "pmax_ui": 0.06}\n')).result()
-    assert figures == {"lock_point_ui": 0.31, "beta": 0.5}
-    for text in ("", '{"beta": 0.5}\n', "{0.31\n", '{"lock_point_ui": null, "beta": 0.5}\n'):
-        with pytest.raises(BenchError):
-            characterise.HandOver(io.StringIO(text)).result()
-
-
-def test_deck_cycles_and_their_cost():
-    import characterise
-    from benchlib import BenchError
-    # parked at 34.2 ns with a 500 MHz reference: 17.1 cycles; at 400 MHz 13.68
-    assert characterise.deck_cycles("3.42e-08", 500e6) == pytest.approx(17.1)
-    assert characterise.deck_cycles("3.42e-08", 400e6) == pytest.approx(13.68)
-    assert characterise.cycle_cost({"deck_cpu_min": 12.0, "deck_cycles": 20.0}) == pytest.approx(0.6)
-    for park in ("", "nan", "-1e-9", None):
-        with pytest.raises(BenchError):
-            characterise.deck_cycles(park, 500e6)
-    for result in ({"deck_cpu_min": 12.0}, {"deck_cpu_min": 0.0, "deck_cycles": 20.0},
-                   {"deck_cpu_min": 12.0, "deck_cycles": 0.5}, {"deck_cpu_min": None, "deck_cycles": 20.0}):
-        with pytest.raises(BenchError):
-            characterise.cycle_cost(result)

@@ -7,7 +7,7 @@ import pytest
 from model import Params, rows
 from tests.test_model_cases import synthetic
 
-LOW, HIGH = rows.RJ_BAND_HZ
+LOW, HIGH = 1e4, 250e6              # the specification's band, typed here
 
 
 @pytest.fixture(scope="module")
@@ -40,6 +40,24 @@ def test_buffer_and_injector_parts_against_their_closed_forms(quiet):
     injector = 0.4 * math.sqrt(2 * corner / 500e6 * (math.atan(HIGH / corner) - math.atan(LOW / corner)))
     assert parts["injector"] == pytest.approx(injector, rel=0.005)
     assert parts["ring white"] < 1e-6 and parts["sampler"] == 0.0
+
+
+def test_band_of_the_rows_is_the_specification_band():
+    assert rows.RJ_BAND_HZ == (1e4, 250e6)
+
+
+def test_total_of_several_sources_against_a_hand_sum(quiet):
+    # ring white -90 dBc/Hz at 1 MHz under the injection's high-pass, whose corner is beta 500 MHz / 2 pi =
+    # 39.79 MHz at beta 0.5: 2 x 1e3 / 39.79e6 x (atan(250 / 39.79) - atan(0.01 / 39.79)) = 7.101e-5 rad^2,
+    # 0.3353 ps at 4 GHz; buffers 0.3 ps x sqrt(249.99 MHz / 2 GHz) = 0.1061 ps; injector
+    # 0.4 ps x sqrt(2 x 39.79 / 500 x 1.4127) = 0.1897 ps; sampler 0.2 ps.
+    # In power 0.1124 + 0.01125 + 0.03597 + 0.04 = 0.1996, so 0.4468 ps.
+    params = quiet.replace(ring_white_dbc=-90.0, buffer_rms_s=0.3e-12, injector_rms_s=0.4e-12, beta=0.5)
+    parts = rows.rj_parts_ps(params, sampler_s=0.2e-12)
+    assert parts["ring white"] == pytest.approx(0.3353, rel=0.005)
+    assert parts["buffers"] == pytest.approx(0.1061, rel=0.005)
+    assert parts["injector"] == pytest.approx(0.1897, rel=0.005)
+    assert rows.rj_rms_ps(params, sampler_s=0.2e-12) == pytest.approx(0.4468, rel=0.005)
 
 
 def test_injection_bandwidth_shapes_the_ring(quiet):
