@@ -37,7 +37,7 @@ def characterise(corner, report):
     for reference_hz in LOOP_REFERENCES:
         one = model_tracking.band_for(table, 8 * reference_hz)
         grid[reference_hz] = (one, {trim: table[one, trim] for trim in model_tuning.GRID_TRIMS})
-    points, tracking_cost = model_tracking.tracking_points(corner, grid, response["figures"]["lock_point_ui"], report)
+    points, tracking_cost = model_tracking.tracking_points(corner, grid, response["figures"], report)
     report(f"tracking points done, {cpu_minutes():.1f} CPU-minutes so far")
 
     # DIVIDER, SAMPLER AND WINDOW

@@ -42,20 +42,35 @@ def test_tracking_point_from_garbled_runs_fails(errors, margins):
 
 
 def test_settled_margin_is_the_mean_once_in_lock():
-    assert model_tracking.settled_margin([8, 8, 8], [1e-12, 2e-12, 6e-12], 0.02e-12) == pytest.approx(3e-12)
+    assert model_tracking.settled_margin([8, 8, 8], [1.0e-12, 1.05e-12, 1.2e-12]) == pytest.approx(1.0833e-12, rel=1e-4)
+    # a slow drift inside the tolerance, either way
+    assert model_tracking.settled_margin([8, 8, 8], [4.2e-12, 4.1e-12, 4.0e-12]) == pytest.approx(4.1e-12)
 
 
-@pytest.mark.parametrize("counts, margins, left", [
-    ([8, 9, 8], [1e-12, 2e-12, 3e-12], 0.02e-12),    # a slip
-    ([8, 8, 7], [1e-12, 2e-12, 3e-12], 0.02e-12),
-    ([8, 8, 8], [1e-12, 2e-12, 3e-12], 0.15e-12),    # still pulling in
-    ([8, 8, 8], [1e-12, 2e-12, 3e-12], math.inf),
-    ([8, 8, 8], [1e-12, math.nan, 3e-12], 0.02e-12),
-    ([], [], 0.02e-12),
+@pytest.mark.parametrize("counts, margins", [
+    ([8, 9, 8], [1e-12, 1e-12, 1e-12]),              # a slip
+    ([8, 8, 7], [1e-12, 1e-12, 1e-12]),
+    ([8, 8, 8], [10.27e-12, 10.84e-12, 11.19e-12]),  # still pulling in
+    ([8, 8, 8], [11.19e-12, 10.84e-12, 10.27e-12]),
+    ([8, 8, 8], [1e-12, math.nan, 1e-12]),
+    ([8, 8, 8], [1e-12]),
+    ([], []),
 ])
-def test_settled_margin_of_a_run_out_of_lock_fails(counts, margins, left):
+def test_settled_margin_of_a_run_out_of_lock_fails(counts, margins):
     with pytest.raises(BenchError):
-        model_tracking.settled_margin(counts, margins, left)
+        model_tracking.settled_margin(counts, margins)
+
+
+def test_steady_offset_on_a_straight_response():
+    # slope 0.5 through a lock point at 0.3 UI: a ring 0.1 % fast sits 8 x 0.001 / 0.5 = 0.016 UI early
+    points = [(0.3 + offset, 0.5 * offset) for offset in np.linspace(-0.15, 0.15, 31)]
+    response = {"points": points, "lock_point_ui": 0.3}
+    assert model_tracking.steady_offset(response, 0.001) == pytest.approx(-0.016, abs=1e-9)
+    assert model_tracking.steady_offset(response, -0.002) == pytest.approx(0.032, abs=1e-9)
+    with pytest.raises(BenchError):
+        model_tracking.steady_offset(response, 0.02)
+    with pytest.raises(BenchError):
+        model_tracking.steady_offset({"lock_point_ui": 0.3}, 0.001)
 
 
 # TRIMS EITHER SIDE OF 8 FREF
@@ -83,11 +98,11 @@ def test_bracket_codes_either_side_of_the_goal():
 
 
 def test_brackets_needs_one_run_slow_and_one_fast():
-    assert model_tracking.brackets([-0.0024, 0.0031])
-    assert not model_tracking.brackets([0.0024, 0.0031])
-    assert not model_tracking.brackets([-0.0031, -0.0024])
-    assert not model_tracking.brackets([-0.0002, 0.0031])
-    assert not model_tracking.brackets([-0.0024, 0.0091])
+    assert model_tracking.brackets([-0.0014, 0.0021])
+    assert not model_tracking.brackets([0.0014, 0.0021])
+    assert not model_tracking.brackets([-0.0021, -0.0014])
+    assert not model_tracking.brackets([-0.0002, 0.0021])
+    assert not model_tracking.brackets([-0.0014, 0.0051])
 
 
 def test_band_for_the_goal_as_the_model_takes_it():

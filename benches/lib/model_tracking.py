@@ -17,8 +17,11 @@ import settings as registers
 STEP = "2p"
 EDGE = 20e-12
 SOURCE_OHMS = 50
-BRACKET = 0.0025                  # free-running error of each fixed trim, either side of 8 fref
-BRACKET_LIMITS = (0.0008, 0.006)  # measured error of a trim that still serves
+BRACKET = 0.0015                  # free-running error of each fixed trim, either side of 8 fref
+BRACKET_LIMITS = (0.0005, 0.004)  # measured error of a trim that still serves
+# 0.25 ps of margin moves the tracking point by 0.008 % at G 12 and 500 MHz, inside the 0.01 % within which
+# the loop bench must agree with it
+MARGIN_SPREAD = 0.25e-12
 LOCK_CYCLES = 10
 MEASURED_CYCLES = 3
 ALIGN_CYCLE = 1
@@ -54,17 +57,17 @@ def tracking_point(errors, margins):
     return point
 
 
-def settled_margin(counts, margins, left, limit=measure.SETTLE_LEFT, ratio=8):
+def settled_margin(counts, margins, limit=MARGIN_SPREAD, ratio=8):
     """Mean margin over the measured cycles of a lock run. Each reference cycle must count exactly ratio ring
-    cycles and the injection-instant phase must have less than limit still to come, or the run is not in lock."""
+    cycles and the margins must agree within limit, or the run is not in lock or still pulling in."""
     counts = np.asarray(counts)
     margins = np.asarray(margins, dtype=float)
-    if counts.size == 0 or margins.size == 0 or not np.all(np.isfinite(margins)):
-        raise BenchError("a lock run measured no margin")
+    if counts.size == 0 or margins.size < 2 or not np.all(np.isfinite(margins)):
+        raise BenchError("a lock run measured too few margins")
     if not np.all(counts == ratio):
         raise BenchError(f"a lock run counted {list(counts)} ring cycles a reference cycle, not {ratio}")
-    if not (math.isfinite(left) and left < limit):
-        raise BenchError(f"a lock run still had {left * 1e12:.3f} ps to move")
+    if np.ptp(margins) >= limit:
+        raise BenchError(f"the margins of a lock run still spread over {np.ptp(margins) * 1e12:.3f} ps")
     return float(np.mean(margins))
 
 
@@ -250,13 +253,26 @@ def free_run(corner, design, one, code, snapshot, held):
     return start, frequency, anchor
 
 
-def lock_run(corner, design, one, code, lock_point_ui, balance):
+def steady_offset(response, error):
+    """Offset from the lock point, in UI, where a ring that runs free at error sits in lock: the measured phase
+    response there takes 8 error off each cycle. The first reference edge is placed there, so that the lock
+    run has little to pull in."""
+    try:
+        _, offset = loop.operating_slope(response["points"], response["lock_point_ui"], error)
+    except (BenchError, KeyError, TypeError) as failure:
+        raise BenchError(f"no steady phase for a ring {error:+.4%} off: {failure}") from None
+    return offset
+
+
+def lock_run(corner, design, one, code, response, balance):
     """The injector holds the ring at a fixed trim for LOCK_CYCLES reference cycles, the divider released after
     ALIGN_CYCLE of them, with no accumulator. Returns the sampler's mean margin over the last MEASURED_CYCLES,
     the samples, and the run's time points."""
     name = f"lock_{one.mhz}_{code}"
     period = 1 / one.reference_hz
-    first_edge = lockstate.placed_edge(one.placed[code], lock_point_ui, 1 / one.free[code])
+    error = one.free[code] / one.goal - 1
+    lag = response["lock_point_ui"] + steady_offset(response, error)
+    first_edge = lockstate.placed_edge(one.placed[code], lag, 1 / one.free[code])
     release = first_edge + ALIGN_CYCLE * period + LOGIC_DELAY
     stop = first_edge + (LOCK_CYCLES - 0.15) * period
     control = [f"save {' '.join(PROBES)}", f"tran {STEP} {stop:.6e} 0 {STEP}", f"wrdata {name}.txt {' '.join(PROBES)}"]
@@ -279,7 +295,7 @@ def lock_run(corner, design, one, code, lock_point_ui, balance):
     data_edges = measure.first_after(measure.crossings(time, data, half), measured)
     margins = clock_edges + balance - data_edges
     reads = (np.interp(rises[window:] - 30e-12, time, sample) > half).astype(int)
-    return {"margin": settled_margin(counts, margins, left), "margins": margins, "reads": reads, "left": left,
+    return {"margin": settled_margin(counts, margins), "margins": margins, "reads": reads, "left": left,
             "lags": lags, "points": time.size, "first_edge": first_edge}
 
 
@@ -291,10 +307,11 @@ def side_by_side(job, items):
         return list(pool.map(lambda item: job(*item), items))
 
 
-def tracking_points(corner, rows, lock_point_ui, report):
+def tracking_points(corner, rows, response, report):
     """The tracking point at each reference frequency from two lock runs either side of 8 fref. rows maps a
-    reference frequency to its band and that band's grid row ({trim: frequency}). The runs go into their own
-    folder, so that their balance runs do not meet the window's."""
+    reference frequency to its band and that band's grid row ({trim: frequency}); response is the phase
+    response (its lock point and points). The runs go into their own folder, so that their balance runs do
+    not meet the window's."""
     corner = copy.copy(corner)
     corner.folder = corner.folder / "tracking"
     corner.folder.mkdir(exist_ok=True)
@@ -335,7 +352,7 @@ def tracking_points(corner, rows, lock_point_ui, report):
     # LOCK RUNS SIDE BY SIDE
     before = cpu_minutes()
     jobs = [(one, code) for one in found for code in one.codes]
-    runs = side_by_side(lambda one, code: lock_run(corner, design, one, code, lock_point_ui, balance), jobs)
+    runs = side_by_side(lambda one, code: lock_run(corner, design, one, code, response, balance), jobs)
     spent = cpu_minutes() - before
     points = {}
     for (one, code), result in zip(jobs, runs):
