@@ -129,9 +129,9 @@ def bench(corner):
     figure("sampler_rms_fs", params.sampler_rms_s * 1e15)
     cost = result["tracking_cost"]
     figure("cpu_cycle_min", cost["cpu_cycle_min"])
-    report(f"cpu_cycle_min is from the four lock runs of the tracking point (the IP less its monitor, "
-           f"{cost['cycles']:.1f} reference cycles at 500 MHz's length, {cost['cpu_min']:.1f} CPU-minutes) a "
-           f"{model_tuning.STEP} step's 1000 time points")
+    report(f"cpu_cycle_min is the rate of the four lock runs of the tracking point (the IP less its monitor), "
+           f"{cost['cpu_min']:.1f} CPU-minutes over {cost['cycles']:.1f} reference cycles of 500 MHz's length, "
+           f"a reference cycle taken as 1000 time points of the {model_tuning.STEP} step")
 
     # CROSS-CHECK OF THE BIAS PART
     # The model takes the bias as white FM at its 1 MHz level, so the measured density, flicker
