@@ -178,3 +178,45 @@ def test_tracking_bandwidth_runs_on_past_a_short_count():
 
 def test_bench_integrates_over_the_specification_band():
     assert model_noise.JITTER_BAND == (10e3, 250e6)
+
+
+# LOCK DECK
+
+class FakeCorner:
+    vdd = 0.7
+
+    @staticmethod
+    def preamble(title):
+        return f"* {title}\n"
+
+
+PORTS = (["ref", "inj_en", "str0", "str1"] + [f"band{index}" for index in range(5)] + ["bias_en", "bypass"]
+         + [f"trim{index}" for index in range(9)] + ["div_rst"] + [f"dly{index}" for index in range(4)]
+         + ["refb", "bb_sample", "div_state0", "bb_early", "bb_late"] + [f"ph{index}" for index in range(16)]
+         + ["vdd", "vss"])
+
+
+def test_lock_deck_holds_the_logic_settings_and_no_accumulator():
+    import settings
+    reset = settings.reset_settings()
+    deck = model_tracking.lock_deck(FakeCorner, (PORTS, "* cells"), 8, 293, "PULSE(0 {vdd} 1n)", 3.03e-9,
+                                    ["tran 2p 20n"], {"xip.n0": 0.1})
+    lines = deck.splitlines()
+    assert not [line for line in lines if "d_cosim" in line or line.startswith("A")]
+    # trim 293 = 1 0010 0101, band 8 = 01000
+    assert "Vtrim0 trim0_src 0 0.7" in lines and "Vtrim1 trim1_src 0 0" in lines and "Vtrim8 trim8_src 0 0.7" in lines
+    assert "Vband3 band3_src 0 0.7" in lines and "Vband0 band0_src 0 0" in lines
+    assert f"Vstr0 str0_src 0 {0.7 if reset['strength'] & 1 else 0}" in lines
+    assert f"Vdly3 dly3_src 0 {0.7 if reset['sample_delay'] & 8 else 0}" in lines
+    assert "Vbypass bypass_src 0 0" in lines and "Vinj_en inj_en_src 0 0.7" in lines
+    assert "Vdiv_rst div_rst_src 0 PWL(0 {vdd} 3.030000e-09 {vdd} 3.050000e-09 0)" in lines
+    assert "Rref refsrc ref 50" in lines
+    initial = [line for line in lines if line.startswith(".ic")][0]
+    assert "v(xip.n0)=0.1" in initial and "v(trim0)=0.7" in initial and "v(div_rst)=0.7" in initial
+    held = model_tracking.lock_deck(FakeCorner, (PORTS, "* cells"), 8, 293, "0", None, [], {})
+    assert "Vdiv_rst div_rst_src 0 {vdd}" in held.splitlines()
+
+
+def test_lock_deck_with_an_unknown_control_fails():
+    with pytest.raises(BenchError):
+        model_tracking.lock_deck(FakeCorner, (PORTS + ["str2"], "* cells"), 8, 293, "0", None, [], {})
