@@ -31,6 +31,17 @@ Model bench at tt on 889f8e5, schematic.
 | margin, mean of the last 3 cycles | -5.004, +4.090 ps | -4.939, +5.007 ps |
 | tracking point | +0.0157 % | -0.0020 % |
 
+## Results at ss
+
+Model bench at ss on 889f8e5 (one untracked note in the work tree, no code changed), schematic. The model's freq_hold there is 0.1204 %, set by the relock after the -1 % step at 500 MHz, and misses its 0.1 % limit; the settled holds are 0.0946 % (500 MHz) and 0.1113 % (400 MHz).
+
+| Figure | 500 MHz | 400 MHz |
+|---|---|---|
+| band | 0 | 5 |
+| trims run, free-running error | 178, 188: -0.1127, +0.2113 % | 344, 359: -0.1630, +0.1437 % |
+| margin, mean of the last 3 cycles | -4.821, +4.950 ps | -7.378, +2.517 ps |
+| tracking point | +0.0472 % | +0.0657 % |
+
 ## Hazards met while building it
 
 - Placed on the injection bench's lock point, a ring 0.39 % fast still had 0.18 to 0.31 ps to move after 10 cycles (a development run of the lock runs at tt with the tuning table and lock point of the typical parameter file, code of 88dfad5 with the bias operating points taken one after another), because the response bends and its slope falls away from the lock point. The bench now places the first edge at the steady phase read from the measured response and keeps the trims within about 0.15 % of 8 fref.

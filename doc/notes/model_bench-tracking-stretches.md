@@ -10,8 +10,9 @@ The unit tests run the same step with a first stretch of 10 cycles, far too shor
 
 ## Results
 
-Model bench on 889f8e5, schematic parameters of the same run, figures from the model.
+Model bench on 889f8e5, schematic parameters of the same run, figures from the model. The ss run started with one untracked note in the work tree, so its parameter file names 889f8e5 plus the changes in the work tree; no code differed. ff was not run.
 
 | Corner | tracking_bw |
 |---|---|
 | tt | 0.0891 MHz |
+| ss | 0.0576 MHz |
