@@ -968,7 +968,7 @@ UNREAD_BY_THE_STEP = {"window_early_s": 1e-12, "window_late_s": 1e-12, "pole_hz"
 
 
 def model_package():
-    from characterise import import_model
+    from model_params import import_model
     return import_model()
 
 
@@ -977,7 +977,7 @@ def model_parameters(corner, band, code, tuning, response, preset, delta):
     phase response and of delta: P(e), beta, Pmax and the pulse at the logic's strength from the phase
     response, the local tuning of the preset band, the lock point, the divider delay and delta of the settled
     loop. Noise is off."""
-    from characterise import response_table, settled_delta
+    from model_params import response_table
     package, _ = model_package()
     logic = settings.reset_settings()
     period = response["period_ps"] * 1e-12
@@ -996,7 +996,7 @@ def model_parameters(corner, band, code, tuning, response, preset, delta):
         "injection": {"beta": float(response["beta"]), "pmax_ui": float(response["pmax_ui"]),
                       "pulse_width_s": response["pulse_width_ps"] * 1e-12, "response": table},
         "timing": {"lock_point_s": response["lock_point_ui"] * period, "divider_delay_s": preset["divider_delay"],
-                   "delta_s": settled_delta({"locked": True, "delta_by_cycle_s": [float(one) for one in delta],
+                   "delta_s": loop_figures.settled_delta({"locked": True, "delta_by_cycle_s": [float(one) for one in delta],
                                              "duty_s": DUTY_ERROR}),
                    "delta_code": sample_delay(corner), "sample_delay_step_s": 0.0, "duty_error_s": 0.0,
                    "window_early_s": UNREAD_BY_THE_STEP["window_early_s"],

@@ -480,3 +480,21 @@ def test_side_by_side_prints_dj_where_a_code_gives_no_settled_frequency(monkeypa
     values = printed(capsys.readouterr().out)
     assert "dj_pp_ps" in values and "tracking_point_pct" not in values
     assert any("no tracking point" in failure for failure in result["failures"])
+
+
+# DELTA OF THE SETTLED LOOP
+
+def test_settled_delta_adds_back_the_duty_error():
+    result = {"locked": True, "delta_by_cycle_s": [-1.0e-12, -3.0e-12], "duty_s": 1.0e-12}
+    assert figures.settled_delta(result) == pytest.approx(-1.0e-12, abs=1e-16)
+    result["duty_s"] = -1.0e-12
+    assert figures.settled_delta(result) == pytest.approx(-3.0e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("broken", [{"locked": False}, {"delta_by_cycle_s": []}, {"duty_s": None},
+                                    {"duty_s": float("nan")}, {"delta_by_cycle_s": [1e-12, float("nan")]}])
+def test_settled_delta_refuses_an_unusable_run(broken):
+    result = {"locked": True, "delta_by_cycle_s": [-1.0e-12, -3.0e-12], "duty_s": 1.0e-12}
+    result.update(broken)
+    with pytest.raises(BenchError):
+        figures.settled_delta(result)

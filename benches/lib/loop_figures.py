@@ -287,3 +287,19 @@ def step_agreement(loop_sampled, model_sampled):
     if not scale > 0:
         raise BenchError("the model's sampled error does not move after the step")
     return float(np.max(np.abs(loop_change - model_change)) / scale * 100)
+
+
+def settled_delta(result):
+    """Mean delta of a settled loop, which must hold lock, referred to a reference without duty error. The loop
+    ran with its high time longer by duty_s, and that later falling edge samples later, so delta read duty_s less."""
+    if not result["locked"]:
+        raise BenchError("the settled loop did not lock, so it gives no delta")
+    values = result["delta_by_cycle_s"]
+    if not values:
+        raise BenchError("the settled loop measured no cycle")
+    duty = result.get("duty_s")
+    if duty is None or not math.isfinite(duty):
+        raise BenchError("the settled loop does not say the duty error it ran with")
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError("the settled loop's delta is not finite in every cycle")
+    return float(np.mean(values)) + duty
