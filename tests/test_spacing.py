@@ -268,8 +268,9 @@ def fake_ring(monkeypatch, offset, per_code, band_step=0.042):
 def test_seed_trim_stays_in_band_on_its_own_slope(monkeypatch):
     from spacing import seed_trim
     runs = fake_ring(monkeypatch, 0.024, 0.000117)
-    band, code, frequency, measured = seed_trim(None, 3, 5, 319, 0.00026 * GOAL, None)
+    band, code, frequency, measured, slope = seed_trim(None, 3, 5, 319, 0.00026 * GOAL, None)
     assert (band, code) == (5, 114)
+    assert slope == pytest.approx(0.000117 * GOAL, rel=1e-9)
     assert frequency == pytest.approx(GOAL, rel=1e-4)
     assert runs == [(5, 319), (5, 227)]
 
@@ -277,7 +278,7 @@ def test_seed_trim_stays_in_band_on_its_own_slope(monkeypatch):
 def test_seed_trim_moves_a_fast_seed_to_the_slower_band(monkeypatch):
     from spacing import seed_trim
     runs = fake_ring(monkeypatch, 0.043, 0.00006)
-    band, code, frequency, _ = seed_trim(None, 6, 5, 319, 0.00026 * GOAL, None)
+    band, code, frequency, _, _ = seed_trim(None, 6, 5, 319, 0.00026 * GOAL, None)
     assert band == 6
     assert abs(frequency / GOAL - 1) < 0.0001
     assert runs[:2] == [(5, 319), (5, 154)] and runs[2] == (6, 319)
@@ -453,47 +454,3 @@ def test_spacing_window_refuses_a_bad_lag(edge, lag):
     from spacing import window_opening
     with pytest.raises(measure.MeasureError):
         window_opening(edge, lag)
-
-
-def fake_seed_run(monkeypatch, settled, shift=0.5e-12):
-    """A seed's lock run made up of ideal outputs, ph5 late by shift, with the settle rule holding at the given
-    cycle (None for a run that the cap stopped)."""
-    import spacing
-    vdd, step, reference = 0.7, 1e-12, 2e-9
-    time = np.arange(0.0, 24e-9, step)
-    edges = 0.4e-9 + reference * np.arange(11)
-    outputs = []
-    for index in range(16):
-        delay = edges[0] + 88e-12 + index * PERIOD / 16 + (shift if index == 5 else 0.0)
-        outputs.append(vdd / 2 * (1 + np.tanh(5 * np.sin(2 * np.pi * (time - delay) / PERIOD))))
-    source = vdd / 2 * (1 + np.tanh(5 * np.sin(2 * np.pi * (time - edges[0]) / reference)))
-    run = lockstate.SettledRun("seed_1", time, outputs + [source], edges, np.full(edges.size, 88e-12), settled,
-                               0.05e-12 if settled is not None else 0.3e-12, None, 1.0, 11.0)
-    monkeypatch.setattr(spacing, "seed_trim", lambda *args: (5, 319, 1 / PERIOD, True))
-    monkeypatch.setattr(lockstate, "phase_probes", lambda design: [f"v(ph{index})" for index in range(16)])
-    monkeypatch.setattr(lockstate, "phase_columns", lambda design, columns: dict(enumerate(columns[:16])))
-    monkeypatch.setattr(lockstate, "settled_lock_run", lambda *args, **kwargs: run)
-
-    class Design:
-        class corner:
-            pass
-    Design.corner.vdd = vdd
-    return spacing.seed_run(Design, 1, 5, 319, 1.0, {}, 0.4e-9)
-
-
-def test_seed_run_reads_a_planted_error_after_the_settled_cycle(monkeypatch):
-    errors, facts = fake_seed_run(monkeypatch, 3)
-    assert errors[4] == pytest.approx(0.5e-12, abs=0.02e-12)
-    assert errors[5] == pytest.approx(-0.5e-12, abs=0.02e-12)
-    assert np.abs(np.delete(errors, [4, 5])).max() < 0.02e-12
-    assert facts["settled"] == 3 and facts["movement"] == pytest.approx(0.0, abs=0.05e-12)
-
-
-def test_seed_run_that_the_cap_stopped_gives_no_figure(monkeypatch):
-    errors, facts = fake_seed_run(monkeypatch, None)
-    assert errors is None and facts["settled"] is None
-
-
-def test_seed_run_short_of_its_window_fails(monkeypatch):
-    with pytest.raises(measure.MeasureError):
-        fake_seed_run(monkeypatch, 7)

@@ -29,6 +29,8 @@ BAND_8_LONGEST = 2.0  # band 8 at mid-trim runs at 1.48 target periods at ss
 LANE_LOAD = "lane_load"
 # every control pin of the top level and its level in lock; a pin missing here stops the bench
 CONTROL_LEVELS = {"inj_en": 1, "bias_en": 1, "bypass": 0, "div_rst": 1, "cnt_en": 0, "cnt_clr": 1}
+# outputs of a kept divider and sampler, each read by one logic input
+READ_OUTPUTS = re.compile(r"bb_sample|bb_early|bb_late|div_state\d+")
 SUPPLIES = ("vdd", "vss")
 SIGMA_TWO_FINS = 0.015
 PLACE_AFTER = 0.3e-9  # the placing run's first edges still carry its cold start
@@ -199,8 +201,8 @@ def gate_load(subckts, cell, pin, params=None, depth=0):
     return nfins, pfins, capacitance
 
 
-def reduced_top(subckts, top_text):
-    """The top level with LEFT_OUT blocks replaced by their gate loads, as subcircuit text, and its ports.
+def reduced_top(subckts, top_text, left_out=LEFT_OUT):
+    """The top level with the left-out blocks replaced by their gate loads, as subcircuit text, and its ports.
 
     Ports that only the left-out blocks used are dropped."""
     tops = parse_subckts(top_text)
@@ -209,12 +211,12 @@ def reduced_top(subckts, top_text):
     top = tops[TOP]
     kept, removed = [], []
     for line in top.lines:
-        if line[0] in "Xx" and instance_parts(line)[1] in LEFT_OUT:
+        if line[0] in "Xx" and instance_parts(line)[1] in left_out:
             removed.append(line)
         else:
             kept.append(line)
-    if len(removed) != len(LEFT_OUT):
-        raise BenchError(f"expected one instance each of {', '.join(LEFT_OUT)} in the top level")
+    if len(removed) != len(left_out):
+        raise BenchError(f"expected one instance each of {', '.join(left_out)} in the top level")
     touched = set()
     for line in kept:
         if line[0] in "Xx":
@@ -297,16 +299,18 @@ def with_mismatch(subckts, root, seed):
 class Design:
     """Cells, reduced top level and ports, read once per bench run."""
 
-    def __init__(self, corner):
+    def __init__(self, corner, left_out=LEFT_OUT):
         self.corner = corner
         cells = parse_subckts(netlist_text(corner.netlist))
         top_text = (ROOT / "circuits" / f"{TOP}.sp").read_text()
-        self.ports, core, others = reduced_top(cells, top_text)
+        self.ports, core, others = reduced_top(cells, top_text, left_out)
         self.subckts = dict(cells) | others | parse_subckts(core)
         self.nominal_text = core + "\n\n" + "\n\n".join(
             f".subckt {sub.name} {' '.join(sub.ports)} {sub.params}\n" + "\n".join(sub.lines) + "\n.ends"
             for sub in others.values())
-        self.strength = settings.reset_settings()["strength"]
+        reset = settings.reset_settings()
+        self.strength = reset["strength"]
+        self.sample_delay = reset["sample_delay"]
         biases = [instance_parts(line)[0] for line in self.subckts[f"{TOP}_core"].lines
                   if line[0] in "Xx" and instance_parts(line)[1] == "bias"]
         if len(biases) != 1:
@@ -319,9 +323,9 @@ class Design:
 
     @staticmethod
     def role(port):
-        if port in SUPPLIES or port in ("ref", "refb") or port in CONTROL_LEVELS:
+        if port in SUPPLIES or port in ("ref", "refb") or port in CONTROL_LEVELS or READ_OUTPUTS.fullmatch(port):
             return True
-        return bool(re.fullmatch(r"(band|trim|str)\d+|ph\d+", port))
+        return bool(re.fullmatch(r"(band|trim|str|dly)\d+|ph\d+", port))
 
     def circuit(self, seed):
         """Cell text and the subcircuit name to instantiate, nominal for seed None."""
@@ -335,24 +339,31 @@ class Design:
         for port in self.ports:
             if port in CONTROL_LEVELS:
                 levels[port] = CONTROL_LEVELS[port]
-            match = re.fullmatch(r"(band|trim|str)(\d+)", port)
+            match = re.fullmatch(r"(band|trim|str|dly)(\d+)", port)
             if match:
-                value = {"band": band, "trim": code, "str": self.strength}[match.group(1)]
+                value = {"band": band, "trim": code, "str": self.strength, "dly": self.sample_delay}[match.group(1)]
                 levels[port] = (value >> int(match.group(2))) & 1
         levels["inj_en"] = int(inject)
         return levels
 
-    def deck(self, title, band, code, reference, control, start=None, seed=None, inject=True):
+    def deck(self, title, band, code, reference, control, start=None, seed=None, inject=True, sources=None):
         """A whole deck: reference through its source resistance, controls through logic drivers,
-        every phase output loaded by its lane samplers, refb by nothing beyond the stubs."""
+        every phase output loaded by its lane samplers, refb by nothing beyond the stubs. sources replaces
+        the level of a control pin by a source of its own (the divider's reset release)."""
         vdd = self.corner.vdd
         name, cells = self.circuit(seed)
         levels = self.levels(band, code, inject)
         lines = [self.corner.preamble(title).replace(f'.include "{ROOT}/circuits/sumilo.sp"\n', ""),
                  cells, "", ".options method=trap", "Vdd vdd 0 {vdd}", "Vlogic vddl 0 {vdd}",
                  f"Vref refsrc 0 {reference}", f"Rref refsrc ref {SOURCE_OHMS}"]
+        sources = sources or {}
+        unknown = set(sources) - set(levels)
+        if unknown:
+            raise BenchError(f"no control pin {', '.join(sorted(unknown))} in the deck")
         for port, bit in levels.items():
-            lines += [f"V{port} {port}_src 0 {vdd if bit else 0}", f"X{port} {port}_src {port} vddl 0 logic_out"]
+            value = sources.get(port, vdd if bit else 0)
+            lines += [f"V{port} {port}_src 0 {value}", f"X{port} {port}_src {port} vddl 0 logic_out"]
+        lines += [f"Xread_{port} {port} vddl 0 logic_in" for port in self.ports if READ_OUTPUTS.fullmatch(port)]
         nodes = [{"vss": "0"}.get(port, port) for port in self.ports]
         lines.append(f"Xip {' '.join(nodes)} {name}")
         lines += [f"Xlane{port[2:]} {port} 0 {LANE_LOAD}" for port in self.ports if re.fullmatch(r"ph\d+", port)]
@@ -685,7 +696,7 @@ class SettledRun:
 
 
 def settled_lock_run(design, name, band, code, first_edge, probes, start, after, park, seed=None, snapshot=True,
-                     cap=SETTLE_CAP):
+                     cap=SETTLE_CAP, sources=None):
     """A lock run from a placed first reference edge, settled by count. probes must hold v(ref) and v(ph0),
     which the settle rule reads. The settled cycle is read again from the echoed trace with the bench's own
     rule; None means the cap stopped the run."""
@@ -693,7 +704,7 @@ def settled_lock_run(design, name, band, code, first_edge, probes, start, after,
         raise BenchError("a settled lock run must save v(ref) and v(ph0)")
     control = settle_control(first_edge, probes, after, park, cap, name, snapshot, design.corner.vdd / 2)
     before = cpu_minutes()
-    text = design.run(name, band, code, reference_source(first_edge), control, start, seed)
+    text = design.run(name, band, code, reference_source(first_edge), control, start, seed, sources=sources)
     cpu = cpu_minutes() - before
     parked = echoed(text, "park")
     if not parked:
