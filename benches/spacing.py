@@ -373,7 +373,7 @@ def bench(corner):
         balance = balanced.result()
 
     # mismatch-free lock, alone so that its cost a cycle is its own
-    cold = lockstate.travelling_start(corner.vdd)
+    cold = design.cold_start()
     first_edge, _ = lockstate.first_reference_edge(design, band, code, cold, lock_point)
     nominal, sloped, per_code = nominal_lock(design, band, code, first_edge, cold, balance)
     print(nominal.run.cost_line(), file=sys.stderr)

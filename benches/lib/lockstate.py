@@ -29,6 +29,8 @@ BAND_8_LONGEST = 2.0  # band 8 at mid-trim runs at 1.48 target periods at ss
 LANE_LOAD = "lane_load"
 # every control pin of the top level and its level in lock; a pin missing here stops the bench
 CONTROL_LEVELS = {"inj_en": 1, "bias_en": 1, "bypass": 0, "div_rst": 1, "cnt_en": 0, "cnt_clr": 1}
+# TSPC blocks, whose dynamic nodes have no DC operating point; a cold start holds their inner nets low
+DYNAMIC = ("div8", "sampler", "monitor_counter")
 # outputs of a kept divider and sampler, each read by one logic input
 READ_OUTPUTS = re.compile(r"bb_sample|bb_early|bb_late|div_state\d+")
 SUPPLIES = ("vdd", "vss")
@@ -251,6 +253,30 @@ def reduced_top(subckts, top_text, left_out=LEFT_OUT):
     return ports, "\n\n".join(stubs + [subckt_text]), others
 
 
+def inner_nets(subckts, cell, prefix):
+    """Every net inside an instance of cell, its children's included, as hierarchical names; its ports
+    belong to the level above."""
+    if cell not in subckts:
+        raise BenchError(f"cell {cell} is not in the netlist")
+    subckt = subckts[cell]
+    nets = []
+    for line in subckt.lines:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "x":
+            ports, child, _ = instance_parts(line)
+            if child in subckts:
+                nets += inner_nets(subckts, child, f"{prefix}.{words[0].lower()}")
+        elif kind in "nm":
+            ports = [word.lower() for word in words[1:5]]
+        elif kind in "cr":
+            ports = [word.lower() for word in words[1:3]]
+        else:
+            continue
+        nets += [f"{prefix}.{net}" for net in ports if net not in subckt.ports and net not in ("0", "gnd")]
+    return list(dict.fromkeys(nets))
+
+
 # MISMATCH
 def offset(seed, path):
     """Standard normal draw for one device, fixed by the seed and the device's path."""
@@ -320,6 +346,16 @@ class Design:
         unknown = [port for port in self.ports if not self.role(port)]
         if unknown:
             raise BenchError(f"top-level pins with no known role: {', '.join(unknown)}")
+
+    def cold_start(self):
+        """Ring nodes on a travelling edge, and the inner nets of every kept TSPC block held low, so that the
+        operating point has a value for their dynamic nodes."""
+        levels = travelling_start(self.corner.vdd)
+        for line in self.subckts[f"{TOP}_core"].lines:
+            if line[0] in "Xx" and instance_parts(line)[1] in DYNAMIC:
+                for net in inner_nets(self.subckts, instance_parts(line)[1], f"xip.{line.split()[0].lower()}"):
+                    levels[net] = 0.0
+        return levels
 
     @staticmethod
     def role(port):
@@ -414,7 +450,7 @@ def free_frequency(design, name, band, code, start=None, seed=None, periods=3, l
     lead = 0.15e-9 if start else 0.35e-9
     stop = lead + (periods + 1.3) * target_period() * longest
     control = transient(stop, ["v(ph0)"]) + [f"wrdata {name}.txt v(ph0)"]
-    design.run(name, band, code, "0", control, start or travelling_start(design.corner.vdd), seed, inject=False)
+    design.run(name, band, code, "0", control, start or design.cold_start(), seed, inject=False)
     time, (phase,) = read_wrdata(design.corner.folder / f"{name}.txt")
     edges = measure.crossings(time, phase, design.corner.vdd / 2)
     edges = edges[edges > lead]
