@@ -18,6 +18,9 @@ MEASURE_CYCLES = 4
 SNAPSHOT_LEAD = 0.2  # share of a reference period from a written state to the next rising edge
 FREE_PERIODS = 2
 REACH = 0.001  # a trim code at a range end must still come this close to 8 fref
+# Two free-running runs of two periods read a trim slope only over many codes; the trim search's last
+# step of one or two codes gave slopes up to 4 times off at tt.
+SLOPE_SPAN = 32
 # The divider and sampler stay in every deck, because the tracking point is where their bb_sample turns
 # over. Only the monitor front end is replaced by its gate loads.
 LEFT_OUT = ("monitor_counter",)
@@ -213,8 +216,10 @@ def seed_trim(design, seed, band, code, slope, start):
     the nominal code and one a secant step away, and the seed's own slope from the two, because the
     mismatch can halve it. Where the trim cannot reach 8 fref, the neighbouring band is tried once at the
     nominal code, as the band search would choose it. Returns band, code, frequency there, whether that
-    frequency was run rather than read off the line, and the seed's slope."""
+    frequency was run rather than read off the line, and the seed's slope, which is the nominal one where the
+    two runs lie under SLOPE_SPAN codes apart."""
     goal = 1 / lockstate.target_period()
+    nominal = own = slope
     for attempt in range(2):
         name = f"free_{seed}_{band}"
         frequency = lockstate.free_frequency(design, f"{name}_{code}", band, code, start, seed, FREE_PERIODS)
@@ -226,12 +231,13 @@ def seed_trim(design, seed, band, code, slope, start):
                                               FREE_PERIODS)
             chosen, estimate = code_on_line((code, frequency), (following, second), goal)
             slope = (second - frequency) / (following - code)
+            own = slope if abs(following - code) >= SLOPE_SPAN else nominal
             measured = chosen in (code, following)
             if measured:
                 estimate = frequency if chosen == code else second
         moved = next_band(band, chosen, estimate, goal)
         if moved is None and abs(estimate / goal - 1) <= REACH:
-            return band, chosen, estimate, measured, slope
+            return band, chosen, estimate, measured, own
         if moved is None:
             break
         tried, band = band, moved
@@ -325,22 +331,38 @@ def seed_run(design, seed, band, code, slope, start, balance, per_code, offset_c
     return None, runs, facts
 
 
+def trim_slope(design, band, code, start):
+    """Free-running trim slope of the mismatch-free ring in Hz a code, from two runs SLOPE_SPAN codes apart
+    from the written lock state, as the seeds read theirs."""
+    other = code + SLOPE_SPAN if code + SLOPE_SPAN <= 511 else code - SLOPE_SPAN
+    frequencies = [lockstate.free_frequency(design, f"free_{band}_{one}", band, one, start, None, FREE_PERIODS)
+                   for one in (code, other)]
+    slope = (frequencies[1] - frequencies[0]) / (other - code)
+    if not slope > 0:
+        raise BenchError(f"frequency does not rise with the trim code between codes {code} and {other}")
+    return slope
+
+
 def nominal_lock(design, band, code, first_edge, cold, balance):
-    """Mismatch-free lock from a placed first edge with the divider aligned, settled and written, and a
-    second one a few codes toward the turn-over from its state, for the margin slope."""
+    """Mismatch-free lock from a placed first edge with the divider aligned, settled and written; then side by
+    side a second lock a few codes toward the turn-over from its state, for the margin slope, and the trim
+    slope."""
     first = Lock(design, "nominal", band, code, first_edge, cold, balance, align=True, phases=False)
     if first.margins is None:
         raise BenchError(f"the mismatch-free lock did not settle within {lockstate.SETTLE_CAP} cycles, so no seed runs")
     other = code - NOMINAL_STEP_CODES if first.margin > 0 else code + NOMINAL_STEP_CODES
-    second = Lock(worker(design, "nominal_slope"), "nominal_slope", band, other, SNAPSHOT_LEAD / lockstate.REFERENCE,
-                  first.run.levels, balance, phases=False)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        sloped = pool.submit(trim_slope, worker(design, "nominal_trim"), band, code, first.run.levels)
+        locked = pool.submit(Lock, worker(design, "nominal_slope"), "nominal_slope", band, other,
+                             SNAPSHOT_LEAD / lockstate.REFERENCE, first.run.levels, balance, phases=False)
+        slope, second = sloped.result(), locked.result()
     if second.margins is None:
         raise BenchError(f"the second mismatch-free lock did not settle within {lockstate.SETTLE_CAP} cycles")
     per_code = (second.margin - first.margin) / (other - code)
     if not per_code > 0:
         raise BenchError(f"the sampler's margin does not grow with the code ({first.margin * 1e12:+.3f} ps at "
                          f"{code}, {second.margin * 1e12:+.3f} ps at {other})")
-    return first, second, per_code
+    return first, second, per_code, slope
 
 
 def chosen_seeds():
@@ -375,15 +397,15 @@ def bench(corner):
     # mismatch-free lock, alone so that its cost a cycle is its own
     cold = design.cold_start()
     first_edge, _ = lockstate.first_reference_edge(design, band, code, cold, lock_point)
-    nominal, sloped, per_code = nominal_lock(design, band, code, first_edge, cold, balance)
+    nominal, sloped, per_code, slope = nominal_lock(design, band, code, first_edge, cold, balance)
     print(nominal.run.cost_line(), file=sys.stderr)
     figure("cpu_cycle_min", nominal.run.cpu / nominal.run.cycles)
     print("nominal injection-instant phase by cycle, ps: "
           + " ".join(f"{lag * 1e12:.3f}" for lag in nominal.run.lags), file=sys.stderr)
     offset_codes = turn_over({code: nominal.margin}, per_code) - code
     print(f"nominal sampler margin {nominal.margin * 1e12:+.3f} ps at code {code}, {sloped.margin * 1e12:+.3f} ps at "
-          f"code {sloped.code}, {per_code * 1e12:.3f} ps a code, turn-over {offset_codes:+.2f} codes from code {code}",
-          file=sys.stderr)
+          f"code {sloped.code}, {per_code * 1e12:.3f} ps a code, turn-over {offset_codes:+.2f} codes from code {code}; "
+          f"trim slope {slope / frequency * 100:.4f} % a code", file=sys.stderr)
 
     # seeds side by side, each in its own folder and process
     results, failed = {}, []
@@ -426,6 +448,7 @@ def bench(corner):
     figure("sampler_balance_ps", balance * 1e12)
     figure("nominal_margin_ps", nominal.margin * 1e12)
     figure("margin_per_code_ps", per_code * 1e12)
+    figure("trim_lsb_pct", slope / frequency * 100)
     figure("cpu_min", lockstate.cpu_minutes())
     print(f"step {lockstate.STEP}, {MEASURE_CYCLES} reference cycles measured per seed once the movement still to "
           f"come was under {measure.SETTLE_LEFT * 1e12:.1f} ps", file=sys.stderr)

@@ -301,3 +301,37 @@ def test_kept_divider_and_sampler_pins_have_roles():
         assert lockstate.Design.role(port)
     for port in ("cnt3x", "sample", "dly"):
         assert not lockstate.Design.role(port)
+
+
+# TRIM SLOPES
+def test_seed_slope_is_the_nominal_one_over_a_short_span(monkeypatch):
+    goal = 1 / PERIOD
+    # 0.5 % a code on the seed against 0.02 % nominal: a wide step reads the seed's own slope
+    monkeypatch.setattr(lockstate, "target_period", lambda: PERIOD)
+    monkeypatch.setattr(lockstate, "free_frequency",
+                        lambda design, name, band, code, *rest: goal * (1 + 0.0001 * (code - 305)))
+    *_, slope = spacing.seed_trim(None, 2, 8, 300, 0.0002 * goal, None)
+    assert slope == pytest.approx(0.0002 * goal)
+    monkeypatch.setattr(lockstate, "free_frequency",
+                        lambda design, name, band, code, *rest: goal * (1 + 0.0001 * (code - 380)))
+    band, code, _, _, slope = spacing.seed_trim(None, 2, 8, 300, 0.0002 * goal, None)
+    assert code == 380 and slope == pytest.approx(0.0001 * goal)
+
+
+def test_nominal_trim_slope_over_its_span(monkeypatch):
+    goal = 1 / PERIOD
+    codes = []
+
+    def free(design, name, band, code, *rest):
+        codes.append(code)
+        return goal * (1 + 0.00019 * (code - 290))
+
+    monkeypatch.setattr(lockstate, "free_frequency", free)
+    assert spacing.trim_slope(None, 8, 290, {}) == pytest.approx(0.00019 * goal)
+    assert codes == [290, 290 + spacing.SLOPE_SPAN]
+    codes.clear()
+    spacing.trim_slope(None, 8, 500, {})
+    assert codes == [500, 500 - spacing.SLOPE_SPAN]
+    monkeypatch.setattr(lockstate, "free_frequency", lambda *args: goal)
+    with pytest.raises(BenchError):
+        spacing.trim_slope(None, 8, 290, {})
