@@ -27,7 +27,8 @@ LEFT_OUT = ("monitor_counter",)
 ALIGN_DELAY = 30e-12  # div_rst falls this long after the second reference edge, as the logic releases it
 NOMINAL_STEP_CODES = 3  # second mismatch-free lock, this many codes toward the turn-over, for the margin slope
 TRACK_RUNS = 3  # lock runs a seed may take to reach a code next to its turn-over
-# 125 steps a period, as the architecture plans for timing runs (see the note on the spacing step)
+# 125 steps a period. A 4 ps step moved seed 3's worst pair by 0.105 ps at tt, not under a tenth of the
+# figure's margin, so it is not taken (doc/notes/spacing-step.md).
 STEP = "2p"
 SAMPLING_PROBES = ["v(ref)", "v(xip.xsampler.sclk)", "v(xip.xsampler.db)", "v(bb_sample)"]
 
