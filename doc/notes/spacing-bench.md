@@ -45,42 +45,44 @@ Every run of the bench, the searches included, takes the same step, 2 ps (125 st
 
 ## Results
 
-Schematic, `signoff sim signoff/sweeps.toml spacing --corner tt` on 4e60cb0, at 2 ps, while other benches shared the 8 ngspice slots of the machine. The run had not ended when this note was written, so the figures below were read offline from each lock run's saved waveforms with the bench's own functions (`settled_spacing`, `worst_pair`, `sampler_margins`, `turn_over`, `tracking_code`). The bench itself has not printed `spacing_error_ps` at tt.
+Schematic, `signoff sim signoff/sweeps.toml spacing --corner tt` on 4e60cb0, at 2 ps, while other benches shared the 8 ngspice slots of the machine. The bench printed seeds 1, 2, 4 and 8 and failed seeds 3, 5, 6 and 7, so it printed no `spacing_error_ps`. It took 221.2 CPU-minutes and 75 minutes of wall time, of which the search, injection bench, balance and the two mismatch-free locks took the first 30. The margins and pair errors of runs that the bench did not choose were read offline from their saved waveforms with the bench's own functions.
 
-The mismatch-free ring sat in band 8 at trim 288 (0.0229 % a code). Its lock took 0.591 CPU-minutes a reference cycle over 11.95 cycles, settled at cycle 6, and read a sampler margin of -4.03 ps at code 288 and -2.64 ps at code 291 (0.463 ps a code), which puts its own turn-over 8.7 codes up, at code 296.7.
+The mismatch-free ring sat in band 8 at trim 288 (0.0229 % a code, 0.0004 % below 8 fref). Its lock took 0.591 CPU-minutes a reference cycle over 11.95 cycles (`cpu_cycle_min`), settled at cycle 6, and read a sampler margin of -4.03 ps at code 288 and -2.64 ps at code 291 (0.463 ps a code), which puts its own turn-over 8.7 codes up. The balance point of bb_sample's flop was 16.87 ps.
 
 | Seed | Code | Sampler margin (ps) | Injection-instant phase (ps) | Worst pair | Error (ps) |
 |---|---|---|---|---|---|
 | 1 | 318 | +6.80 | 80.4 | ph7-ph8 | +0.567 |
 | 1 | 303 | -1.65 | 88.8 | ph12-ph13 | +0.481 |
-| 1 | 306 (turn-over 306.9) | -1.38 | 88.5 | ph12-ph13 | +0.483 |
+| 1 | **306** (turn-over 306.9) | -1.38 | 88.5 | ph12-ph13 | **+0.483** |
 | 2 | 375 | +13.54 | 73.9 | ph7-ph8 | +1.187 |
 | 2 | 333 | -13.41 | 99.3 | ph15-ph0 | -0.911 |
-| 2 | 354 (turn-over 353.6) | +0.58 | 87.3 | ph15-ph0 | -0.692 |
-| 3 | 211 | +8.89 | 74.8 | ph0-ph1 | -0.899 |
+| 2 | **354** (turn-over 353.6) | +0.58 | 87.3 | ph15-ph0 | **-0.692** |
+| 3 | 211 | +8.88 | 74.8 | ph0-ph1 | -0.899 |
 | 3 | 196 | -15.20 | 97.9 | ph1-ph2 | +0.960 |
+| 3 | 205 | -3.41 | | | |
 | 4 | 297 | +6.13 | 77.1 | ph7-ph8 | +1.011 |
 | 4 | 284 | -9.45 | 92.3 | ph15-ph0 | -0.940 |
+| 4 | **292** (turn-over 291.8) | +0.55 | | ph7-ph8 | **+0.764** |
 | 5 | 287 | +6.07 | 77.4 | ph3-ph4 | +0.734 |
 | 5 | 274 | -5.79 | 88.9 | ph15-ph0 | -0.916 |
 | 5 | 280 | -2.28 | 85.9 | ph15-ph0 | -0.784 |
 | 7 | 317 | not settled | | | |
-| 8 | 283 | +4.88 | 82.5 | ph3-ph4 | +0.530 |
+| 8 | 283 | +4.87 | 82.5 | ph3-ph4 | +0.530 |
 | 8 | 272 | -1.79 | 88.7 | ph3-ph4 | +0.569 |
+| 8 | **275** (turn-over 274.8) | +0.26 | | ph3-ph4 | **+0.548** |
 
-Seeds 3, 4 and 8 were on their third lock run (codes 205, 292 and 275) and seed 6, which moved to band 9, had not started its lock run when this was written. Seeds 1 and 2 reached a code next to their turn-over, with worst pairs of 0.483 and 0.692 ps. Seed 5 used up its 3 runs 1.06 codes from the line's crossing, so the bench fails it. The largest error of any run is 1.187 ps (seed 2 at code 375, 13.5 ps of margin from its turn-over), against the specification's 2.0 ps.
+Bold rows are the bench's printed seed figures. Seeds 3 and 5 used up their 3 lock runs without a code within one of the line's crossing. Seed 6 read +0.63 % at code 0 in band 9 after its move from band 8, so its trim could not reach 8 fref (see the note on a seed that the trim could not bring to 8 fref). Seed 7 did not settle. Over the four printed seeds the worst is 0.764 ps (seed 4, ph7-ph8), and the largest error of any run is 1.187 ps (seed 2 at code 375, 13.5 ps of margin from its turn-over), against the specification's 2.0 ps.
 
-Three things came out of this run that the bench does not yet handle:
+Four things came out of this run that the bench does not yet handle:
 
 - The margin is far from straight in the code. Seed 1 moved 0.09 ps a code between codes 303 and 306 and 0.68 ps a code between 306 and 318, and seed 3 moved 1.6 ps a code between 196 and 211, against 0.463 for the mismatch-free ring. The injection-instant phase moves with it (seed 2 by 25 ps over 42 codes), which fits a phase response that is flat near its lock point. A straight line through the runs then takes 3 runs or more, and a bracketing search on the margin's sign would serve better.
 - Under mismatch the seeds' margins at the mismatch-free ring's offset to its turn-over spread from -13 to +13.5 ps, so a seed's own offset moves its tracking point by tens of codes.
 - Seed 7 did not settle within the cap of 20 reference cycles. After the pull-in its injection-instant phase kept moving by about 60 fs a cycle with a ratio near 0.95 (80.7 ps at cycle 7, 79.8 ps at cycle 20), which the rule reads as about 1 ps still to come.
-
-Wall time of the run was about 60 minutes to the seeds' third runs, of which the nominal search, injection bench, balance and two mismatch-free locks took the first 30.
+- Seed 6's bias leaves it outside the trim's reach in two bands, as before.
 
 ## Open points
 
-- No run of the bench has printed `spacing_error_ps`. Only tt has run, and ss and ff have not.
+- No run of the bench has printed `spacing_error_ps`. Only tt has run (4 of 8 seeds), and ss and ff have not.
 - The turn-over search needs a bracketing rule for a margin that bends, and the settle rule needs an answer for a seed whose phase creeps after its pull-in (seed 7).
 - The seed's own offset in bb_sample's flop is not in its tracking point.
 - The bias of seed 6 at band 5 runs close to its rails (see the note on a seed that the trim could not bring to 8 fref). The bench moves such a seed one band, as the band search would.
