@@ -35,13 +35,13 @@ def one_each(edges, after):
 
 def test_period_of_regular_edges():
     edges = 40e-12 + PERIOD * np.arange(5)
-    assert injection.period_from_edges(edges) == pytest.approx(PERIOD, rel=1e-9)
+    assert injection.period_from_edges(edges) == pytest.approx(PERIOD, rel=1e-9, abs=0)
 
 
 def test_period_of_both_edge_directions_is_half():
     natural = ring_edges()
     merged = np.sort(np.concatenate([natural[("n0", "rise")], natural[("n0", "fall")]]))
-    assert injection.period_from_edges(merged) == pytest.approx(PERIOD / 2, rel=1e-9)
+    assert injection.period_from_edges(merged) == pytest.approx(PERIOD / 2, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("edges", [[], [1e-10, 2e-10], [1e-10, float("nan"), 3e-10],
@@ -209,23 +209,23 @@ def test_local_slope_uses_only_the_points_near_lock():
     dense = [(0.12 + offset, 0.45 * offset if abs(offset) <= 0.02 + 1e-9 else 0.45 * 0.02 * np.sign(offset))
              for offset in injection.dense_offsets()]
     gradient, crossing = injection.local_slope(dense, 0.12)
-    assert gradient == pytest.approx(0.45, rel=1e-6)
+    assert gradient == pytest.approx(0.45, rel=1e-6, abs=0)
     assert crossing == pytest.approx(0.12, abs=1e-9)
 
 
 def test_local_slope_finds_an_offset_crossing_in_both_orders():
     dense = [(0.2 + offset, 0.3 * (offset - 0.004)) for offset in injection.dense_offsets()]
     gradient, crossing = injection.local_slope(dense, 0.2)
-    assert gradient == pytest.approx(0.3, rel=1e-6)
+    assert gradient == pytest.approx(0.3, rel=1e-6, abs=0)
     assert crossing == pytest.approx(0.204, abs=1e-9)
     gradient, crossing = injection.local_slope(dense[::-1], 0.2)
-    assert gradient == pytest.approx(0.3, rel=1e-6)
+    assert gradient == pytest.approx(0.3, rel=1e-6, abs=0)
 
 
 def test_local_slope_across_the_wrap():
     dense = line_points(0.38, 0.49, injection.dense_offsets())
     gradient, crossing = injection.local_slope(dense, -0.51)
-    assert gradient == pytest.approx(0.38, rel=1e-6)
+    assert gradient == pytest.approx(0.38, rel=1e-6, abs=0)
     assert abs(injection.wrap_ui(crossing - 0.49)) < 1e-9
 
 

@@ -70,7 +70,7 @@ def start_then_steady(settled=252.28e-12, first=253.3e-12, ratio=0.45, count=19)
 
 def test_settled_frequency_reads_past_the_start():
     edges = start_then_steady()
-    assert figures.settled_frequency(edges) == pytest.approx(1 / 252.28e-12, rel=2e-6)
+    assert figures.settled_frequency(edges) == pytest.approx(1 / 252.28e-12, rel=2e-6, abs=0)
     # the first periods alone read 0.2 % slow
     assert 1 / np.mean(np.diff(edges)[:3]) < 0.998 / 252.28e-12
 
@@ -167,10 +167,10 @@ TUNING = {256: 4.000e9, 300: 4.044e9, 304: 4.0484e9}
 
 
 def test_frequency_and_code_follow_the_measured_codes():
-    assert figures.frequency_at(TUNING, 278) == pytest.approx(4.022e9, rel=1e-12)
-    assert figures.frequency_at(TUNING, 302) == pytest.approx(4.0462e9, rel=1e-12)
+    assert figures.frequency_at(TUNING, 278) == pytest.approx(4.022e9, rel=1e-12, abs=0)
+    assert figures.frequency_at(TUNING, 302) == pytest.approx(4.0462e9, rel=1e-12, abs=0)
     # past the end codes the end segments go on
-    assert figures.frequency_at(TUNING, 310) == pytest.approx(4.0550e9, rel=1e-12)
+    assert figures.frequency_at(TUNING, 310) == pytest.approx(4.0550e9, rel=1e-12, abs=0)
     assert figures.code_at(TUNING, 4.0462e9) == pytest.approx(302.0, abs=1e-9)
     assert figures.code_at(TUNING, 3.990e9) == pytest.approx(246.0, abs=1e-9)
 
@@ -366,7 +366,7 @@ def test_model_parameters_from_the_run_give_the_step_of_a_known_response(tmp_pat
     assert not step["slipped"]
     after = 1.002 / 1.005 - 1
     expected = (8 / 0.5 - 4 + stable) * (after - 0.002) * ring * 1e12
-    assert step["change_ps"] == pytest.approx(expected, rel=0.02)
+    assert step["change_ps"] == pytest.approx(expected, rel=0.02, abs=0)
     with pytest.raises(BenchError):
         loop.model_parameters(Corner, 8, 304, {304: target}, response, {"divider_delay": 32e-12},
                               np.full(4, -0.4e-12))

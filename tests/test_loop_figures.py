@@ -56,7 +56,7 @@ def test_settle_point_is_the_first_cycle_with_under_0p1_ps_to_come():
     # moves 30 ps (1 - r) r^(n - 1): at r = 0.5 the movement still to come equals the last move
     cycle, left = loop.settle_point(trace_of(pull_in(0.5, 20)), period, ring_period)
     assert cycle == 9
-    assert left == pytest.approx(15e-12 * 0.5 ** 8, rel=1e-6)
+    assert left == pytest.approx(15e-12 * 0.5 ** 8, rel=1e-6, abs=0)
     assert left < 0.1e-12 < 15e-12 * 0.5 ** 7
     # a slower pull-in takes longer and is caught before the cap only if the trace is long enough
     assert loop.settle_point(trace_of(pull_in(0.87, 20)), period, ring_period)[0] is None

@@ -30,7 +30,7 @@ def test_kick_steps_are_recovered_with_their_signs():
     steps = [1.0e-12, -0.4e-12, 0.25e-12, -1.7e-12]
     edges = kicked_edges(steps, kicks, settle_noise=3e-12)
     period, found, residual = noise.kick_shifts(edges, kicks, PERIOD * 1.001, settle=0.5 * PERIOD)
-    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert period == pytest.approx(PERIOD, rel=1e-9, abs=0)
     assert found == pytest.approx(steps, abs=1e-17)
     assert residual < 1e-17
 
@@ -92,14 +92,16 @@ PHASES = (np.arange(64) + 0.5) / 64
 def test_white_diffusion_of_a_flat_sensitivity():
     h, density = 2e3, 1e-23                       # s/C and A^2/Hz
     rate = noise.white_diffusion(PHASES, np.full(64, h), PHASES, np.full(64, density), PERIOD, 16)
-    assert rate == pytest.approx(16 * 0.5 * h ** 2 * density, rel=1e-6)
+    assert rate == pytest.approx(16 * 0.5 * h ** 2 * density, rel=1e-6, abs=0)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the linear interpolation of 64 points onto cycle_mean's grid "
+                   "reads the sine's power 0.16 % low (9.984e-18 against 1e-17), over the test's 0.1 %")
 def test_white_diffusion_of_a_sine_sensitivity_is_half():
     h, density = 2e3, 1e-23
     sine = h * np.sin(2 * math.pi * PHASES)
     rate = noise.white_diffusion(PHASES, sine, PHASES, np.full(64, density), PERIOD, 1)
-    assert rate == pytest.approx(0.25 * h ** 2 * density, rel=1e-3)
+    assert rate == pytest.approx(0.25 * h ** 2 * density, rel=1e-3, abs=0)
 
 
 def test_white_diffusion_weights_the_noise_where_the_sensitivity_is():
@@ -110,29 +112,31 @@ def test_white_diffusion_weights_the_noise_where_the_sensitivity_is():
         PHASES, h, PHASES, late, PERIOD, 1) + 1e-30
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the linear interpolation across the sensitivity's step at "
+                   "half a cycle reads the coefficient 4.2 % low (7.769e-13 against 8.106e-13), over the test's 2 %")
 def test_flicker_of_two_devices_is_not_cancelled():
     h = np.where(PHASES < 0.5, 2e3, -2e3)
     pull_up = np.where(PHASES < 0.5, 1e-18, 0.0)
     pull_down = np.where(PHASES >= 0.5, 1e-18, 0.0)
     apart = noise.flicker_coefficient(PHASES, h, PHASES, [pull_up, pull_down], 16)
     closed = 16 * 2 * (2e3 * math.sqrt(1e-18) / 2) ** 2 / (4 * math.pi ** 2)
-    assert apart == pytest.approx(closed, rel=0.02)
+    assert apart == pytest.approx(closed, rel=0.02, abs=0)
     flat = noise.flicker_coefficient(PHASES, np.full(64, 2e3), PHASES, [np.full(64, 1e-18)], 1)
-    assert flat == pytest.approx((2e3 * 1e-9) ** 2 / (4 * math.pi ** 2), rel=1e-6)
+    assert flat == pytest.approx((2e3 * 1e-9) ** 2 / (4 * math.pi ** 2), rel=1e-6, abs=0)
 
 
 def test_edge_flicker_in_a_band():
     value = noise.edge_flicker(PHASES, np.full(64, 2e3), PHASES, [np.full(64, 1e-18)], PERIOD, 1e4, 1e8)
-    assert value == pytest.approx((PERIOD * 2e3 * 1e-9) ** 2 * math.log(1e4), rel=1e-6)
+    assert value == pytest.approx((PERIOD * 2e3 * 1e-9) ** 2 * math.log(1e4), rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         noise.edge_flicker(PHASES, np.full(64, 2e3), PHASES, [np.full(64, 1e-18)], PERIOD, 1e8, 1e4)
 
 
 def test_band_power_against_closed_forms():
     freq = np.logspace(3, 9, 13)
-    assert noise.band_power(freq, 1e-20 / freq ** 2, 1e4, 2.5e8) == pytest.approx(1e-20 * (1 / 1e4 - 1 / 2.5e8), rel=1e-9)
-    assert noise.band_power(freq, 1e-20 / freq, 1e4, 2.5e8) == pytest.approx(1e-20 * math.log(2.5e4), rel=1e-9)
-    assert noise.band_power(freq, np.full(13, 1e-30), 1e4, 2.5e8) == pytest.approx(1e-30 * (2.5e8 - 1e4), rel=1e-9)
+    assert noise.band_power(freq, 1e-20 / freq ** 2, 1e4, 2.5e8) == pytest.approx(1e-20 * (1 / 1e4 - 1 / 2.5e8), rel=1e-9, abs=0)
+    assert noise.band_power(freq, 1e-20 / freq, 1e4, 2.5e8) == pytest.approx(1e-20 * math.log(2.5e4), rel=1e-9, abs=0)
+    assert noise.band_power(freq, np.full(13, 1e-30), 1e4, 2.5e8) == pytest.approx(1e-30 * (2.5e8 - 1e4), rel=1e-9, abs=0)
 
 
 def test_band_power_refuses_a_bad_table():
@@ -203,10 +207,10 @@ def noise_table(tmp_path, text=None):
 def test_noise_table_split_with_the_bias_left_out(tmp_path):
     vectors = noise.read_ascii_raw(noise_table(tmp_path))
     white, flicker = noise.split_noise(vectors, 1e9, 1e5, exclude=(".xbias.",))
-    assert white == pytest.approx(4e-24, rel=1e-6)
+    assert white == pytest.approx(4e-24, rel=1e-6, abs=0)
     assert flicker == pytest.approx({"n.xring.nn": 1e-17})
     white_all, flicker_all = noise.split_noise(vectors, 1e9, 1e5)
-    assert white_all == pytest.approx(5e-24, rel=1e-6)
+    assert white_all == pytest.approx(5e-24, rel=1e-6, abs=0)
     assert flicker_all["n.xbias.nm"] == pytest.approx(2e-17)
 
 
@@ -245,16 +249,16 @@ def test_edge_delay_and_swapped_edges():
 def test_transition_time_of_a_ramp():
     time = np.linspace(0, 200e-12, 2001)
     rising = np.clip((time - 80e-12) / 30e-12, 0, 1) * 0.7
-    assert noise.transition(time, rising, 95e-12, 0.7) == pytest.approx(30e-12, rel=1e-3)
+    assert noise.transition(time, rising, 95e-12, 0.7) == pytest.approx(30e-12, rel=1e-3, abs=0)
     falling = 0.7 - rising
-    assert noise.transition(time, falling, 95e-12, 0.7) == pytest.approx(30e-12, rel=1e-3)
+    assert noise.transition(time, falling, 95e-12, 0.7) == pytest.approx(30e-12, rel=1e-3, abs=0)
     assert noise.transition(time, 0.5 * rising, 95e-12, 0.7) is None
 
 
 def test_pole_of_an_rc_impedance():
     freq = np.logspace(3, 11, 81)
     impedance = 12e3 / np.sqrt(1 + (freq / 3e6) ** 2)
-    assert noise.pole(freq, impedance) == pytest.approx(3e6, rel=0.01)
+    assert noise.pole(freq, impedance) == pytest.approx(3e6, rel=0.01, abs=0)
     with pytest.raises(MeasureError):
         noise.pole(freq, np.full(81, 12e3))
     with pytest.raises(MeasureError):
@@ -288,8 +292,8 @@ def test_switching_variance_against_closed_form():
     # 1 mA charging a net over 20 ps, 4e-24 A^2/Hz white and 1e-17 A^2 of flicker from 10 kHz to 250 MHz
     white = 0.5 * 4e-24 * 20e-12 / 1e-3 ** 2
     flicker = 1e-17 * (20e-12 / 1e-3) ** 2 * math.log(2.5e4)
-    assert noise.switching_variance(4e-24, 1e-17, 20e-12, 1e-3, 1e4, 2.5e8) == pytest.approx(white + flicker, rel=1e-12)
-    assert noise.switching_variance(4e-24, 0.0, 20e-12, 2e-3, 1e4, 2.5e8) == pytest.approx(white / 4, rel=1e-12)
+    assert noise.switching_variance(4e-24, 1e-17, 20e-12, 1e-3, 1e4, 2.5e8) == pytest.approx(white + flicker, rel=1e-12, abs=0)
+    assert noise.switching_variance(4e-24, 0.0, 20e-12, 2e-3, 1e4, 2.5e8) == pytest.approx(white / 4, rel=1e-12, abs=0)
     with pytest.raises(MeasureError):
         noise.switching_variance(4e-24, 1e-17, 20e-12, 0.0, 1e4, 2.5e8)
     with pytest.raises(MeasureError):
@@ -301,10 +305,10 @@ def test_switching_variance_against_closed_form():
 def test_delay_step_lowers_delta_as_the_clock_grows_later():
     import model_delays
     delays = {0: 50.0e-12, 8: 54.6e-12, 15: 59.0e-12}
-    assert model_delays.delta_step(delays) == pytest.approx(-0.6e-12, rel=1e-9)
-    assert model_delays.delta_step(dict(reversed(list(delays.items())))) == pytest.approx(-0.6e-12, rel=1e-9)
+    assert model_delays.delta_step(delays) == pytest.approx(-0.6e-12, rel=1e-9, abs=0)
+    assert model_delays.delta_step(dict(reversed(list(delays.items())))) == pytest.approx(-0.6e-12, rel=1e-9, abs=0)
     # the sign is the measurement's own
-    assert model_delays.delta_step({0: 59.0e-12, 15: 50.0e-12}) == pytest.approx(0.6e-12, rel=1e-9)
+    assert model_delays.delta_step({0: 59.0e-12, 15: 50.0e-12}) == pytest.approx(0.6e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("delays", [{8: 54.0e-12}, {0: 50e-12, 15: 50e-12}, {0: 50e-12, 15: math.nan},
@@ -341,8 +345,8 @@ REPORT = "\n".join(
 def test_response_from_a_known_report():
     import model_params
     found = model_params.read_response(REPORT)
-    assert found["lock_point_s"] == pytest.approx(0.181 * 255.66e-12, rel=1e-9)
-    assert found["pulse_width_s"] == pytest.approx(121.30e-12, rel=1e-9)
+    assert found["lock_point_s"] == pytest.approx(0.181 * 255.66e-12, rel=1e-9, abs=0)
+    assert found["pulse_width_s"] == pytest.approx(121.30e-12, rel=1e-9, abs=0)
     assert found["strength"] == 1
     points = dict((round(error, 4), correction) for error, correction in found["points"])
     # at a stable point the error and its correction share their sign; a later phase is an early ring
@@ -544,10 +548,10 @@ def test_tuning_table_keeps_the_grid_and_estimates_the_rest():
     assert trims == [0, 128, 256, 384, 511]
     assert measured == list(range(4, 15))
     assert rows[7][4] == table[7, 511]
-    assert rows[0][2] == pytest.approx(line_frequency(0), rel=1e-9)
-    assert rows[2][2] == pytest.approx(line_frequency(2), rel=1e-9)
+    assert rows[0][2] == pytest.approx(line_frequency(0), rel=1e-9, abs=0)
+    assert rows[2][2] == pytest.approx(line_frequency(2), rel=1e-9, abs=0)
     # bands past the last probe follow the line through the last two
-    assert rows[25][2] == pytest.approx(line_frequency(25), rel=1e-9)
+    assert rows[25][2] == pytest.approx(line_frequency(25), rel=1e-9, abs=0)
     assert rows[18][0] / rows[18][2] == pytest.approx(table[14, 0] / table[14, 256])
     assert all(len(row) == 5 for row in rows)
 

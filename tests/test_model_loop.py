@@ -48,14 +48,14 @@ def test_offset_ring_settles_where_the_correction_equals_the_drift(quiet, error)
     loop = locked(quiet, error, phase=0.1)
     last = run(loop, 60)[-1]
     assert np.sign(last.phase_error_ui) == np.sign(error)
-    assert quiet.correction(3, last.phase_error_ui) == pytest.approx(8 * error, rel=2e-3)
+    assert quiet.correction(3, last.phase_error_ui) == pytest.approx(8 * error, rel=2e-3, abs=0)
     assert all(observation.ring_cycles == 8 for observation in run(loop, 5))
 
 
 def test_sampled_error_is_g_times_the_period_error(quiet):
     error = 1e-4
     last = run(locked(quiet, error), 80)[-1]
-    assert last.sample_error_ui == pytest.approx(quiet.gain() * error, rel=0.02)
+    assert last.sample_error_ui == pytest.approx(quiet.gain() * error, rel=0.02, abs=0)
 
 
 def test_free_running_drift_is_eight_times_the_period_error(quiet):
@@ -63,7 +63,7 @@ def test_free_running_drift_is_eight_times_the_period_error(quiet):
     loop = locked(quiet, error)
     observations = run(loop, 5, inj_en=0)
     steps = np.diff([observation.phase_error_ui for observation in observations])
-    assert steps == pytest.approx(8 * error, rel=1e-6)
+    assert steps == pytest.approx(8 * error, rel=1e-6, abs=0)
 
 
 def test_injection_acts_from_the_edge_after_inj_en_rises(quiet):
@@ -77,7 +77,7 @@ def test_injection_acts_from_the_edge_after_inj_en_rises(quiet):
 def test_weaker_strength_settles_further_out(quiet):
     full = run(locked(quiet, 0.0005), 80)[-1].phase_error_ui
     half = run(locked(quiet, 0.0005, inj_strength=1), 150, inj_strength=1)[-1].phase_error_ui
-    assert half == pytest.approx(2 * full, rel=0.02)
+    assert half == pytest.approx(2 * full, rel=0.02, abs=0)
 
 
 # SAMPLER
@@ -250,7 +250,7 @@ def test_reference_step_acts_from_the_next_cycle(quiet):
     loop = locked(quiet)
     run(loop, 3)
     loop.reference_hz *= 1.005
-    assert loop.cycle(controls()).frequency_error == pytest.approx(1 / 1.005 - 1, rel=1e-9)
+    assert loop.cycle(controls()).frequency_error == pytest.approx(1 / 1.005 - 1, rel=1e-9, abs=0)
 
 
 def test_controls_out_of_range_fail(quiet):
@@ -269,7 +269,7 @@ def test_white_ring_noise_against_the_injection_filter():
     cycle = math.sqrt(1e-8 * 1e12 / params.f0_hz ** 3) * params.f0_hz
     slope = (params.correction(3, 0.01) - params.correction(3, -0.01)) / 0.02
     expected = math.sqrt(8 * cycle ** 2 / (1 - (1 - slope) ** 2))
-    assert np.std(errors) == pytest.approx(expected, rel=0.08)
+    assert np.std(errors) == pytest.approx(expected, rel=0.08, abs=0)
 
 
 def test_sampler_jitter_spreads_the_sample():

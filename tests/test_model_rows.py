@@ -26,10 +26,10 @@ def test_white_ring_noise_against_its_closed_form(quiet):
     corner = params.beta * 500e6 / (2 * math.pi)
     level = 1e-9 * 1e12
     phase = 2 * level / corner * (math.atan(HIGH / corner) - math.atan(LOW / corner))
-    assert rows.rj_rms_ps(params) == pytest.approx(math.sqrt(phase) / (2 * math.pi * 4e9) * 1e12, rel=0.005)
+    assert rows.rj_rms_ps(params) == pytest.approx(math.sqrt(phase) / (2 * math.pi * 4e9) * 1e12, rel=0.005, abs=0)
     # 6 dB more noise doubles the jitter
     assert rows.rj_rms_ps(params.replace(ring_white_dbc=-90.0 + 20 * math.log10(2))) == pytest.approx(
-        2 * rows.rj_rms_ps(params), rel=1e-6)
+        2 * rows.rj_rms_ps(params), rel=1e-6, abs=0)
 
 
 def test_buffer_and_injector_parts_against_their_closed_forms(quiet):
@@ -38,7 +38,7 @@ def test_buffer_and_injector_parts_against_their_closed_forms(quiet):
     assert parts["buffers"] == pytest.approx(0.3 * math.sqrt((HIGH - LOW) / 2e9), rel=0.005)
     corner = params.beta * 500e6 / (2 * math.pi)
     injector = 0.4 * math.sqrt(2 * corner / 500e6 * (math.atan(HIGH / corner) - math.atan(LOW / corner)))
-    assert parts["injector"] == pytest.approx(injector, rel=0.005)
+    assert parts["injector"] == pytest.approx(injector, rel=0.005, abs=0)
     assert parts["ring white"] < 1e-6 and parts["sampler"] == 0.0
 
 
@@ -54,15 +54,15 @@ def test_total_of_several_sources_against_a_hand_sum(quiet):
     # In power 0.1124 + 0.01125 + 0.03597 + 0.04 = 0.1996, so 0.4468 ps.
     params = quiet.replace(ring_white_dbc=-90.0, buffer_rms_s=0.3e-12, injector_rms_s=0.4e-12, beta=0.5)
     parts = rows.rj_parts_ps(params, sampler_s=0.2e-12)
-    assert parts["ring white"] == pytest.approx(0.3353, rel=0.005)
-    assert parts["buffers"] == pytest.approx(0.1061, rel=0.005)
-    assert parts["injector"] == pytest.approx(0.1897, rel=0.005)
-    assert rows.rj_rms_ps(params, sampler_s=0.2e-12) == pytest.approx(0.4468, rel=0.005)
+    assert parts["ring white"] == pytest.approx(0.3353, rel=0.005, abs=0)
+    assert parts["buffers"] == pytest.approx(0.1061, rel=0.005, abs=0)
+    assert parts["injector"] == pytest.approx(0.1897, rel=0.005, abs=0)
+    assert rows.rj_rms_ps(params, sampler_s=0.2e-12) == pytest.approx(0.4468, rel=0.005, abs=0)
 
 
 def test_injection_bandwidth_shapes_the_ring(quiet):
     params = quiet.replace(ring_white_dbc=-90.0)
-    assert rows.rj_rms_ps(params.replace(beta=0.15)) == pytest.approx(math.sqrt(2) * rows.rj_rms_ps(params), rel=0.05)
+    assert rows.rj_rms_ps(params.replace(beta=0.15)) == pytest.approx(math.sqrt(2) * rows.rj_rms_ps(params), rel=0.05, abs=0)
 
 
 def test_bias_pole_filters_its_noise(quiet):
@@ -74,13 +74,13 @@ def test_bias_pole_filters_its_noise(quiet):
 def test_band_rms_of_a_sine_in_and_out_of_the_band():
     time = np.arange(1 << 14) / 500e6
     inside = 2e-12 * np.sin(2 * math.pi * 500e6 / (1 << 14) * 100 * time)
-    assert rows.band_rms(inside, 500e6, (1e4, 250e6)) == pytest.approx(2e-12 / math.sqrt(2), rel=1e-6)
-    assert rows.band_rms(2 * inside, 500e6, (1e4, 250e6)) == pytest.approx(2 * 2e-12 / math.sqrt(2), rel=1e-6)
+    assert rows.band_rms(inside, 500e6, (1e4, 250e6)) == pytest.approx(2e-12 / math.sqrt(2), rel=1e-6, abs=0)
+    assert rows.band_rms(2 * inside, 500e6, (1e4, 250e6)) == pytest.approx(2 * 2e-12 / math.sqrt(2), rel=1e-6, abs=0)
     # 100 cycles in 32.8 us is 3.05 MHz, under a band that starts at 5 MHz
     assert rows.band_rms(inside, 500e6, (5e6, 250e6)) < 1e-15
     # the Nyquist bin holds one half only
     alternating = 1e-12 * np.cos(math.pi * np.arange(1 << 10))
-    assert rows.band_rms(alternating, 500e6, (1e4, 250e6)) == pytest.approx(1e-12, rel=1e-9)
+    assert rows.band_rms(alternating, 500e6, (1e4, 250e6)) == pytest.approx(1e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("series", [[], [1e-12] * 8, [1e-12] * 20 + [math.nan], [[1e-12] * 20] * 2])
@@ -100,7 +100,7 @@ def test_sampler_part_is_the_noisy_wander_less_the_dither_in_power(quiet, monkey
     monkeypatch.setattr(rows, "lock_point_wander", wander)
     params = quiet.replace(sampler_rms_s=0.3e-12)
     waves.update(noisy=0.5e-12, dither=0.3e-12)
-    assert rows.sampler_part_s(params) == pytest.approx(0.4e-12, rel=1e-6)
+    assert rows.sampler_part_s(params) == pytest.approx(0.4e-12, rel=1e-6, abs=0)
     # a dither larger than the noisy wander leaves no random part
     waves.update(noisy=0.3e-12, dither=0.5e-12)
     assert rows.sampler_part_s(params) == 0.0
@@ -203,7 +203,7 @@ def test_tracking_bandwidth_in_the_linear_range(quiet):
     lsb = params.trim_lsb(8)
     rate = 2 ** -5 * lsb * params.gain() / 4e9 * math.sqrt(2 / math.pi) / 2e-12
     measured = rows.tracking_bw_mhz(params, shift=5, seeds=8)
-    assert measured == pytest.approx(rate * 500e6 / (2 * math.pi) / 1e6, rel=0.3)
+    assert measured == pytest.approx(rate * 500e6 / (2 * math.pi) / 1e6, rel=0.3, abs=0)
 
 
 # STEP RESPONSE
@@ -215,10 +215,10 @@ def test_step_response_against_the_injection_recursion(quiet):
     for _ in range(10):
         after = (1 - beta) * before + 4 * drift
         before = (1 - beta) * before + 8 * drift
-    assert result["change_ps"] == pytest.approx(after * 249.5 / 1.0005, rel=0.03)
+    assert result["change_ps"] == pytest.approx(after * 249.5 / 1.0005, rel=0.03, abs=0)
     assert not result["slipped"]
     # the trim's dither of one code moves the ring by an eighth of this step, so the last move is looser
-    assert result["last_move_ps"] == pytest.approx(8 * drift * (1 - beta) ** 9 * 249.5 / 1.0005, rel=0.2)
+    assert result["last_move_ps"] == pytest.approx(8 * drift * (1 - beta) ** 9 * 249.5 / 1.0005, rel=0.2, abs=0)
 
 
 def test_step_beyond_the_lock_range_is_reported(quiet):

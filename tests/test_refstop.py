@@ -295,7 +295,7 @@ def test_stop_drift_reads_a_known_period_change():
     early = 0.5e-9 + PERIOD * np.arange(40)
     late = early[-1] + 1.001 * PERIOD * np.arange(1, 200)
     change, span = stop_drift(np.concatenate([early, late]), 0.0, late[-1] + 1e-12, 2e-9)
-    assert change == pytest.approx(0.1, rel=1e-6)
+    assert change == pytest.approx(0.1, rel=1e-6, abs=0)
     assert span > 40e-9
 
 

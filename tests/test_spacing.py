@@ -187,7 +187,7 @@ def test_code_on_line_uses_the_seed_slope_not_a_nominal_one():
     # 0.0117 % a code, under half the nominal slope: a nominal secant step from 246 would stop near 209
     code, frequency = code_on_line((246, 4.0e9 * 1.0096), (117, 4.0e9 * 0.9945), 4.0e9)
     assert code == 164
-    assert frequency == pytest.approx(4.0e9, rel=2e-5)
+    assert frequency == pytest.approx(4.0e9, rel=2e-5, abs=0)
 
 
 def test_code_on_line_stays_inside_the_trim_range():
@@ -270,8 +270,8 @@ def test_seed_trim_stays_in_band_on_its_own_slope(monkeypatch):
     runs = fake_ring(monkeypatch, 0.024, 0.000117)
     band, code, frequency, measured, slope = seed_trim(None, 3, 5, 319, 0.00026 * GOAL, None)
     assert (band, code) == (5, 114)
-    assert slope == pytest.approx(0.000117 * GOAL, rel=1e-9)
-    assert frequency == pytest.approx(GOAL, rel=1e-4)
+    assert slope == pytest.approx(0.000117 * GOAL, rel=1e-9, abs=0)
+    assert frequency == pytest.approx(GOAL, rel=1e-4, abs=0)
     assert runs == [(5, 319), (5, 227)]
 
 
@@ -318,7 +318,7 @@ def test_settled_cycle_waits_for_the_movement_still_to_come():
     lags = pull_in(8e-12, 0.5, 12)
     cycle, left = lockstate.settled_cycle(lags, RING_PERIOD)
     assert cycle == 8
-    assert left == pytest.approx(62.5e-15, rel=1e-6)
+    assert left == pytest.approx(62.5e-15, rel=1e-6, abs=0)
 
 
 def test_a_slow_pull_in_settles_later_than_a_fast_one():
