@@ -4,7 +4,7 @@ REFERENCE ?= 500e6
 BUILD := build
 CONFIG := signoff/sumilo.toml
 
-.PHONY: all deps build unit signoff test loop dj ring bias logic model spacing refstop params clean plots
+.PHONY: all deps build unit signoff test loop ring bias logic model spacing refstop params clean plots
 
 all: build
 
@@ -50,11 +50,6 @@ loop: build
 	  $(LOOP_RUN)/values.csv 2>/dev/null || { echo "loop not locked at $(CORNER)"; exit 1; }
 	@echo "loop locked at $(CORNER)"
 
-# the loop at one corner, then restarts at tracking's two trim codes for the deterministic jitter; its
-# own entry in signoff/sweeps.toml, because the restarts run one after another past the loop's 90 minutes
-dj: build
-	LOOP_REFERENCE=$(REFERENCE) LOOP_TOGGLE_RUNS=3 signoff sim signoff/sweeps.toml dj --corner $(CORNER)
-
 ring: deps
 	signoff sim $(CONFIG) ring --corner $(CORNER)
 
@@ -65,7 +60,7 @@ bias: deps
 logic: deps
 	signoff sim $(CONFIG) logic
 
-# benches outside signoff's own runs, for their CPU time (signoff/sweeps.toml)
+# benches outside signoff's own runs: their CPU a corner is over the architecture's table (signoff/sweeps.toml)
 SWEEPS := signoff/sweeps.toml
 model spacing refstop: deps
 	signoff sim $(SWEEPS) $@ --corner $(CORNER)
@@ -75,7 +70,7 @@ PARAMS_RUN := $(BUILD)/signoff/sumilo.sim.model/spec/model/tt/model_params.json
 params: deps
 	rm -f $(PARAMS_RUN)
 	-signoff sim $(SWEEPS) model --corner tt
-	$(PYTHON) benches/characterise.py publish $(PARAMS_RUN) tests/cases/model_params_tt.json "make params"
+	$(PYTHON) benches/model_bench.py publish $(PARAMS_RUN) tests/cases/model_params_tt.json "make params"
 
 clean:
 	rm -rf $(BUILD)

@@ -87,9 +87,10 @@ lock within 3 or 4 cycles of the ring leaving 0.1 % (the window) or within 511 t
 one sign, for the steps that stay inside the window), and after every relock the ring stays within 0.077 %
 while lock is high; a thermal ramp of the ring never drops lock.
 
-The deterministic jitter, the reference step, the model's rows, phase spacing and the reference stop
-are not printed by signoff's runs yet, and the benches that print them run from make
-(`doc/sweeps.md`). `signoff/pending` lists each unmet or unbuilt item with its reason and its best figure.
+The loop bench prints the deterministic jitter at tracking's two codes and the reference step against the
+model in every run. The model's rows, phase spacing and the reference stop are not printed by signoff's
+runs yet: their benches take more CPU than the architecture's table holds (see `signoff/pending`), and
+they run from make. `signoff/pending` lists each unmet or unbuilt item with its reason and its best figure.
 
 ## Running it
 
@@ -100,18 +101,14 @@ are installed from `requirements.txt` by the first make step):
 | Command | What it does |
 |---|---|
 | `make loop` | the main job: builds the logic and runs the closed loop on transistors at the typical corner, printing its figures (`CORNER=ss` or `ff` for the others); it exits 0 when the loop locked and non-zero when it did not lock or the bench stopped before its last figure, whatever rows the bench does not print yet |
-| `make test` | the tests: unit tests of the measurements and the logic, then `signoff run -j 8 signoff/sumilo.toml` whole (eight bench runs at once, each one ngspice process), then prints `signoff/pending` |
+| `make test` | the tests: unit tests of the measurements and the logic, then `signoff run -j 8 signoff/sumilo.toml` whole (eight bench runs at once, and no more than 8 ngspice processes over the whole run), then prints `signoff/pending` |
 
 `make ring CORNER=tt` runs the ring bench alone, `make bias CORNER=tt` the trim DAC's bias bench, and `make logic` the logic bench. `make loop
 REFERENCE=400e6` runs the loop at another reference frequency. The benches take the injection strength
-and the sample delay code that the logic applies after reset (3 and 8), read from the RTL. `make dj
-CORNER=tt` runs the loop bench and then restarts the settled loop at the two trim codes that tracking
-toggles between, for the deterministic jitter; it took 78 to 104 CPU-minutes a corner on 62a39a3,
-against 37 to 46 for `make loop`, so signoff's own runs leave it out and it runs from its own entry in
-`signoff/sweeps.toml`, with a longer time limit. `make model`, `make spacing` and `make refstop` (with `CORNER`)
-run the model bench, the phase-spacing bench and the reference-stop bench from `signoff/sweeps.toml`,
-a configuration that adds them to `signoff/sumilo.toml`; each takes 30 to 90 CPU-minutes a corner,
-more than the CPU table of signoff's own runs holds. `make params` runs the model bench at tt and
+and the sample delay code that the logic applies after reset (3 and 8), read from the RTL. `make model`, `make spacing` and `make refstop` (with `CORNER`) run the model bench,
+the phase-spacing bench and the reference-stop bench from `signoff/sweeps.toml`, a configuration that adds
+them to `signoff/sumilo.toml`, because each takes more CPU a corner than the table of signoff's own runs
+holds. `make params` runs the model bench at tt and
 writes the typical parameter file of the logic bench, `tests/cases/model_params_tt.json`. CI runs `.ci/run`, which installs the packages
 it uses and then runs `make test`.
 
@@ -128,8 +125,8 @@ not met yet.
 | `circuits/` | one hand-written SPICE subcircuit per block, and `sumilo.sp`, the analog top level |
 | `rtl/` | the logic in SystemVerilog, its co-simulation shell and its register map (`rtl/README.md`) |
 | `model/` | the edge-by-edge model of the loop in Python (`doc/model.md`) |
-| `benches/` | the command benches that signoff runs: `ring.py`, `loop.py`, `bias.py`, `logic.py`, the model bench `characterise.py`, `spacing.py`, `refstop.py`, and `window.py`, which the model bench runs |
-| `benches/lib/` | the measurement code that the benches share (`benchlib.py`, `measure.py`, `injection.py`, `lockstate.py`, `noise.py`, `settings.py`, `logic_loop.py`), the bench fixtures, and the datasheet's plots (`plots.py`) |
+| `benches/` | the command benches that signoff runs: `ring.py`, `loop.py`, `bias.py`, `logic.py`, the model bench `model_bench.py`, `spacing.py`, `refstop.py`, and `window.py`, which the model bench runs |
+| `benches/lib/` | the measurement code that the benches share (`benchlib.py`, `measure.py`, `injection.py`, `lockstate.py`, `noise.py`, `settings.py`, `logic_loop.py`, the model bench's parts `model_*.py`, and the figure choices of the loop and reference-stop benches), the bench fixtures, and the datasheet's plots (`plots.py`) |
 | `dev/` | each block's development decks (`injector/`, `phase_buffer/`, `monitor/`, `div8_sampler/`), run by `dev/run_dev.sh` at one corner, and the co-simulation check of the tracking accumulator in ngspice (`accumulator/run_cosim.sh`) |
 | `tests/` | unit tests of the measurements, the model and the logic; `tests/rtl/` the Icarus benches, `tests/cocotb/` the logic's cases around the model, `tests/faults/` the planted faults, `tests/cases/` inputs written here |
 | `doc/` | the datasheet, the review table, one note for every design failure, and the record of the benches run from make (`sweeps.md`) |

@@ -58,7 +58,7 @@ Device counts are transistors, with every subcircuit expanded.
 
 ## Plots
 
-The tuning and lock plots are written by `benches/lib/plots.py` from the folders of a signoff run (`make plots`). The phase-noise plot is written by `python3 benches/characterise.py plot PARAMS doc/phase_noise.png` from a model bench run's parameter file.
+The tuning and lock plots are written by `benches/lib/plots.py` from the folders of a signoff run (`make plots`). The phase-noise plot is written by `python3 benches/model_bench.py plot PARAMS doc/phase_noise.png` from a model bench run's parameter file.
 
 - `doc/tuning.png`: free-running frequency of every band at trim codes 0 and 511 at tt, ss and ff,
   from the ring bench (schematic) in the `.ci/run` of commit fa6a469.

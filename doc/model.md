@@ -47,7 +47,7 @@ Every field is required, and `Params.load` fails on a missing, extra or garbled 
 
 Each settled loop is a child process of the bench with a folder of its own (`loop_500mhz/`, `loop_400mhz/`), because `benches/loop.py` takes its reference from LOOP_REFERENCE when it is imported. Both start with the bench and run beside the block runs, one ngspice process at a time each, and wait for the lock point and slope of the phase response, which the bench writes to their stdin. While the five trims of the tuning grid run side by side the bench therefore runs seven ngspice processes at once, and otherwise three. `cpu_cycle_min` is the CPU-minutes of one reference cycle of the 500 MHz loop's closed-loop deck in the same run, and the bench names that deck on stderr beside the 400 MHz deck's rate.
 
-The tt values in `tests/cases/model_params_tt.json`, from the model bench at tt on commit f1a24c6 (`make params`, schematic), copied into the file by `benches/characterise.py publish`:
+The tt values in `tests/cases/model_params_tt.json`, from the model bench at tt on commit f1a24c6 (`make params`, schematic), copied into the file by the model bench's `publish` step (then `benches/characterise.py`, now `benches/model_bench.py`):
 
 | Field | Meaning | tt |
 |---|---|---|

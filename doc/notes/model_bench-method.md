@@ -1,6 +1,6 @@
 # Model bench
 
-The model bench (`benches/characterise.py`, bench `model`) measures the blocks at one corner on transistors, writes the loop model's parameters into the run folder as `model_params.json`, and runs the model's rows on them. Every figure before the rows is from the schematic. The rows are from the model, and random jitter is an estimate from the impulse sensitivity and .noise.
+The model bench (`benches/model_bench.py`, bench `model`) measures the blocks at one corner on transistors, writes the loop model's parameters into the run folder as `model_params.json`, and runs the model's rows on them. Every figure before the rows is from the schematic. The rows are from the model, and random jitter is an estimate from the impulse sensitivity and .noise.
 
 ## Runs
 
@@ -10,7 +10,7 @@ The frequency and kick runs use the ring bench's deck (ring, injector with injec
 |---|---|
 | `injection/` | the phase response on a train of reference edges (`injection.run`) at the logic's strength, read from its report; its free-running runs at mid-trim also give the bands that the grid must hold |
 | `grid_N` | one chained transient for each trim N of 0, 128, 256, 384 and 511, from its own operating point, stepping through every band that 8 times a 400 to 500 MHz reference uses and one more on each side; the five run side by side |
-| `loop_500mhz/`, `loop_400mhz/` | the whole transistor loop at the logic's strength and delay code with a 500 and a 400 MHz reference, settled as the loop bench settles it (`benches/loop.py`'s own functions), for delta at each frequency; each runs in a process and folder of its own beside the other runs |
+| `lock_*` | four lock runs on the lock deck (the IP with the monitor as its gate loads, no accumulator) at two fixed trims either side of 8 fref at 400 and at 500 MHz, side by side; the sampler's margin crosses zero between each pair at the tracking point (`model_bench-tracking-point.md`) |
 | `balance_*` | the balance skews of the bb_sample, early and late flops by bisection at the logic's delay code (`benches/window.py`), for the window widths |
 | `delays` | divider and sampler on the ring's taps at the grid's band and code for 4.0 GHz, 500 MHz reference through 50 ohm with 20 ps edges, injection off |
 | `sampler_noise` | .noise at the crossing of each switching net of the sampler, all its nets held |
@@ -47,6 +47,8 @@ delta comes from the whole transistor loop. The bench runs the loop bench's own 
 - Bands outside the grid lie on the period's piecewise straight line over the band code through the grid's bands and the injection bench's other mid-trim bands, with the trim shape of the nearest grid band. The injection bench runs free at 3 ps a step, which reads those bands up to about 0.5 % low. No 400 to 500 MHz reference uses them.
 
 ## Results at tt
+
+The figures below are of commit 95edbe9, when the bench still ran two settled transistor loops for delta. The present bench's runs are in `model_bench-cpu.md` and `model_bench-tracking-point.md`.
 
 `make params` ran the bench at tt on commit 95edbe9 (schematic), with the other benches of the machine running beside it. The block figures are from the schematic. The rows are from the model on the parameters that the same run wrote, and random jitter is an estimate from the impulse sensitivity and .noise. ss and ff have not run on this bench.
 
