@@ -243,9 +243,11 @@ review). The figures in the last column are from the runs named there.
      - Nine rows and dj have figures only from make targets at tt, so ss and ff are never judged.
      - serious
      - Every bench that prints a row runs in ``signoff/sumilo.toml`` at every corner.
-     - rows ``rj``, ``cold_start``, ``tracking_bw``, ``freq_hold``, ``monitor_latency``, ``monitor_false``,
-       ``phase_spacing``, ``refstop_pulse``, ``step_agreement`` and ``dj`` stay in ``signoff/pending``; the
-       model, spacing and reference-stop benches still run from make (``signoff/sweeps.toml``)
+     - the loop bench prints ``dj`` and ``step_agreement`` in every run, from tracking's two codes and the
+       0.5 % step side by side; rows ``rj``, ``cold_start``, ``tracking_bw``, ``freq_hold``,
+       ``monitor_latency``, ``monitor_false``, ``phase_spacing`` and ``refstop_pulse`` stay in
+       ``signoff/pending``, because the model, spacing and reference-stop benches still cost 71, 221 and 39
+       CPU-minutes at tt against 14, 33 and 24 and run from make (``doc/sweeps.md``)
    * - 26
      - The loop bench judged the loop at a delay code and strength chosen per corner, which the logic
        never applies.
@@ -332,22 +334,26 @@ review). The figures in the last column are from the runs named there.
      - The spacing bench trims each seed to zero error rather than its tracking point and measures
        during its own pull-in.
      - moderate
-     - Trim each seed to its tracking point and measure once settled; this is part of putting the
-       spacing bench in signoff's runs, which is not done yet.
+     - Each seed is trimmed by lock runs to the code next to its bb_sample's turn-over and measured once
+       settled, the 8 seeds side by side; at tt on 4e60cb0 four seeds failed (``doc/sweeps.md``).
      - ``spacing_bench``, row ``phase_spacing`` (pending)
    * - 35
      - The reference-stop bench stops for 10 ns, not 50 ns, and its returns still pull in.
      - serious
-     - A 50 ns stop and returns followed past the peak of their corrections; not done yet, with the
-       reference-stop bench's move into signoff's runs.
+     - A 50 ns stop (at 4 ps, because 8 to 16 ps stop on 'timestep too small' in our runs, against the
+       architecture's 16 ps) and eight returns side by side, each followed past the peak of its
+       corrections: 43.68 % at tt on 1a02104; still run from make.
      - ``refstop_bench``, row ``refstop_pulse`` (pending)
    * - 36
      - The measurement tests let 14 of 16 planted slips pass; figure choices sit inline in bench code.
      - serious
-     - Each figure choice written or changed since moves into a small tested function (the settle rule,
-       the reset settings, the DAC figures); the remaining inline choices of the spacing,
-       reference-stop and model benches are not moved yet.
-     - ``tests/test_measure.py``, ``tests/test_settings.py``, ``tests/test_injection.py``
+     - Every figure choice of the benches is a small tested function (``benches/lib/loop_figures.py``,
+       ``refstop_figures.py``, the model bench's ``model_*.py``, and the ring, bias, window and spacing
+       benches' own), tested with unequal values in both orders, the worst on the wrap-around pair,
+       settling inputs and garbled input; the tests of seconds no longer pass through pytest's absolute
+       floor of 1e-12, and two noise tests that then fail are listed misses (``noise_interpolation``).
+     - ``tests/test_*_figures.py``, ``tests/test_loop_choices.py``, ``tests/test_refstop.py``,
+       ``tests/test_measure.py``, ``tests/test_model_*.py``
 
 Review of the changed plan
 --------------------------
@@ -390,8 +396,9 @@ design review).
      - serious
      - A table of cycles times measured cost, coarser steps where a doubled-step run shows the figure
        unmoved, starts near the end state; measured against 90 minutes of CI before anything is added.
-     - every bench prints ``cpu_min``; the model, spacing and reference-stop benches stay out of signoff's
-       runs until they fit the table
+     - every bench prints ``cpu_min``; every ngspice run holds one of 8 slot locks, so the whole run
+       never has more than 8 processes; the model, spacing and reference-stop benches stay out of
+       signoff's runs until they fit the table (``model_bench_cpu`` and the pending rows of the benches)
    * - 41
      - A band chosen on 16-cycle counts can leave the trim only 1.97 % of reach against 2.3 %.
      - moderate
