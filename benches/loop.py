@@ -843,6 +843,9 @@ def side_by_side(corner, band, code, tuning, strength, response, preset, balance
     return {"failures": failures, "begun": begun}
 
 
+TRACKING_REACH = 1.0  # spacings of the pair past its codes
+
+
 def pair_figures(tuning, runs, pair, duty):
     """dj, the samples and the tracking point read between the two codes of the pair."""
     low, high = pair
@@ -861,7 +864,12 @@ def pair_figures(tuning, runs, pair, duty):
     print(f"free-running error once settled {errors[0]:+.4%} and {errors[1]:+.4%} (on the search's line "
           f"{runs[low]['line_error']:+.4%} and {runs[high]['line_error']:+.4%}), mean margin "
           f"{margins[0] * 1e12:+.3f} and {margins[1] * 1e12:+.3f} ps", file=sys.stderr)
-    figure("tracking_point_pct", loop_figures.tracking_point(errors, margins) * 100)
+    # bb_sample's flop can turn over where the mean margin is a few tenths of a ps from zero (0.30 and 0.89 ps at
+    # ff on 4648890), so the line may be taken up to one spacing of the pair past the two codes
+    if margins[0] * margins[1] > 0:
+        print("the mean margins of the pair do not bracket zero, so the tracking point is read on the line past "
+              "them", file=sys.stderr)
+    figure("tracking_point_pct", loop_figures.tracking_point(errors, margins, reach=TRACKING_REACH) * 100)
     # the run's later falling edge samples duty later, which adds duty to every margin
     figure("tracking_point_zero_duty_pct", loop_figures.tracking_point(errors, margins, -duty, extend=True) * 100)
 

@@ -498,3 +498,18 @@ def test_settled_delta_refuses_an_unusable_run(broken):
     result.update(broken)
     with pytest.raises(BenchError):
         figures.settled_delta(result)
+
+
+def test_tracking_point_reaches_past_the_pair_only_as_far_as_allowed():
+    errors = [0.001, 0.00126]
+    # margins 0.3 and 0.9 ps cross zero half a spacing below the lower code
+    assert figures.tracking_point(errors, [0.3e-12, 0.9e-12], reach=1.0) == pytest.approx(0.00087, abs=1e-12)
+    assert figures.tracking_point(errors[::-1], [0.9e-12, 0.3e-12], reach=1.0) == pytest.approx(0.00087, abs=1e-12)
+    with pytest.raises(BenchError):
+        figures.tracking_point(errors, [0.3e-12, 0.9e-12], reach=0.4)
+    # margins 0.9 and 0.3 ps, falling with the error, cross half a spacing above the higher code
+    assert figures.tracking_point(errors, [0.9e-12, 0.3e-12], reach=1.0) == pytest.approx(0.00139, abs=1e-12)
+    with pytest.raises(BenchError):
+        figures.tracking_point(errors, [1.5e-12, 0.3e-12], reach=0.2)
+    with pytest.raises(BenchError):
+        figures.tracking_point(errors, [0.3e-12, 0.9e-12], reach=-1.0)

@@ -252,19 +252,25 @@ def worst_jitter(ties, pair):
     return max(worst)
 
 
-def tracking_point(errors, margins, shift=0.0, extend=False):
+def tracking_point(errors, margins, shift=0.0, extend=False, reach=0.0):
     """Free-running error at which the sampler's margin crosses zero, on the straight line through the two
-    codes' (error, margin). The margins must bracket zero unless extend is set, which takes the line past
-    them (margins moved by shift, for a figure referred to another duty error)."""
+    codes' (error, margin), with the margins moved by shift for a figure referred to another duty error. The
+    margins must bracket zero, or the crossing lie no more than reach times the pair's spacing beyond the
+    nearer code, unless extend is set, which takes the line as far as it goes."""
     errors = finite(errors, "free-running errors")
     margins = finite(margins, "margins") + shift
     if errors.size != 2 or margins.size != 2:
         raise BenchError("the tracking point takes exactly two codes")
     if errors[0] == errors[1] or margins[0] == margins[1]:
         raise BenchError("the two codes give one error or one margin")
-    if not extend and margins[0] * margins[1] > 0:
-        raise BenchError("the margins of the two codes do not bracket zero")
-    return float(errors[0] - margins[0] * (errors[1] - errors[0]) / (margins[1] - margins[0]))
+    if not reach >= 0:
+        raise BenchError("the reach past the pair must not be negative")
+    point = float(errors[0] - margins[0] * (errors[1] - errors[0]) / (margins[1] - margins[0]))
+    past = max(0.0, min(abs(point - errors[0]), abs(point - errors[1])) if margins[0] * margins[1] > 0 else 0.0)
+    if not extend and past > reach * abs(errors[1] - errors[0]):
+        raise BenchError("the margins of the two codes do not bracket zero, and the crossing lies "
+                         f"{past / abs(errors[1] - errors[0]):.2f} of the pair's spacing beyond them")
+    return point
 
 
 # STEP AGREEMENT
