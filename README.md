@@ -23,11 +23,11 @@ models of the ASAP7 PDK.
 
 ## Results
 
-Every figure in the table is from the schematic. Each was printed by the whole `.ci/run` of commit fa6a469
+Every figure in the table is from the schematic. Each was printed by the whole `.ci/run` of commit 767334c
 in a fresh clone on 2026-12-22 (`signoff run -j 8 signoff/sumilo.toml`, every bench at every corner
-sharing the 8-core machine, one ngspice process a bench; later commits change only documents). The benches
-ran at the settings that the logic applies after reset (injection strength 3, sample delay code 8). "Target"
-marks a block figure of the architecture rather than a row of the specification.
+sharing the 8-core machine, no more than 8 ngspice processes at once; later commits change only documents).
+The benches ran at the settings that the logic applies after reset (injection strength 3, sample delay code
+8). "Target" marks a block figure of the architecture rather than a row of the specification.
 
 | Figure | Specification | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -48,13 +48,16 @@ marks a block figure of the architecture rather than a row of the specification.
 | band used at 4.0 GHz |  | 8 | 0 | 22 | loop |
 | Pmax of the phase response at strength 3 | 0.055 to 0.08 UI (target) | 0.0605 | 0.0574 | 0.0596 | loop (injection.py) |
 | lock range, smaller peak over 8, and advance / retard | | 0.756 % (0.756 / 0.860) | 0.717 % (0.717 / 0.801) | 0.745 % (0.745 / 0.779) | loop (injection.py) |
-| slope at the lock point, bench and in the loop | 0.35 to 0.5 (target) | 0.543, 0.490 | 0.506, 0.465 | 0.518, 0.479 | loop |
-| bench slope where the preset ring settles, over the loop's | within 5 % | 1.022 | 0.991 | 0.929 | loop |
+| slope at the lock point, bench and in the loop | 0.35 to 0.5 (target) | 0.544, 0.489 | 0.507, 0.470 | 0.519, 0.479 | loop |
+| bench slope where the preset ring settles, over the loop's | within 5 % | 1.023 | 0.981 | 0.927 | loop |
 | steady injection pulse on a train of edges | 0.47 to 0.5 T (target) | 0.507 T | 0.509 T | 0.498 T | loop (injection.py) |
-| timing offset delta in lock with the reference 1 ps over half high, mean of 4 cycles |  | -1.39 ps | -1.72 ps | -1.66 ps | loop |
-| tracking point (free-running error) at the worse sign of the 1 ps duty error, from G |  | -0.045 % | -0.052 % | -0.052 % | loop |
-| hold budget, tracking point plus LSB (1 + 0.5) | under 0.1 % (target) | 0.089 % | 0.099 % | 0.096 % | loop and ring |
-| CPU-minutes of the loop bench, and a reference cycle of its whole deck | | 43.7, 1.31 | 40.1, 1.32 | 48.3, 1.35 | loop |
+| timing offset delta in lock with the reference 1 ps over half high, mean of 4 cycles |  | -1.38 ps | -1.80 ps | -1.65 ps | loop |
+| deterministic jitter, worst peak-to-peak TIE of the 16 outputs at tracking's two codes, duty error +1 ps | at most 4.0 ps | 3.547 ps | 3.837 ps | 3.557 ps | loop |
+| tracking's two codes, and bb_sample at each | | 293 / 294, 0 / 1 | 182 / 183, 0 / 1 | 286 / 287, 0 / 1 | loop |
+| tracking point read without G between the two codes, duty error +1 ps | | +0.0144 % | +0.0624 % | -0.0556 % | loop |
+| 0.5 % reference step, change of the sampled error after 10 cycles, transistors / model | | -14.51 / -14.44 ps | -15.29 / -15.79 ps | -15.33 / -15.46 ps | loop |
+| step agreement, worst cycle of 10 over the model's change | at most 20 % | 1.58 % | 3.17 % | 1.73 % | loop |
+| CPU-minutes of the loop bench, and a reference cycle of its whole deck | | 57.6, 0.67 | 45.0, 0.65 | 52.3, 0.72 | loop |
 
 The ring covers 3.2 to 4.0 GHz at every corner with at least 7.8 % of band overlap, and both start
 states oscillate. The injection pulse runs between two taps of one chain of the ring's own stage, eight
@@ -66,17 +69,15 @@ the loop counts as settled once the movement still to come is under 0.1 ps, afte
 The phase response is measured out to 0.15 UI either side of the lock point with no gap over 0.03 UI. The
 bench's slope at the lock point is 8 to 11 % over the slope that the loop reads, because the preset ring
 settles about 0.03 UI from the lock point, where the response is flatter. At that point the bench's slope
-is within 2.2 % of the loop's at tt and 0.9 % at ss, but 7.1 % at ff.
+is within 2.3 % of the loop's at tt and 1.9 % at ss, but 7.3 % at ff.
 
 delta is taken from the sampler's margin and the preset's lead G e T, with G = 4 (2 / beta - 1) and
-beta the slope that the loop's own settling reads, so it and the tracking point are estimates from G. With
-the worse sign of the duty error the hold budget stays under 0.1 % at every corner, with 0.001 % of margin
-at ss. The model bench on f1a24c6 (the model, with parameters measured on the schematic by the same run) takes
-freq_hold as the worst over 400 and 500 MHz of the settled loop's hold and the worst error with lock high
-after a +1 % and a -1 % step's relock, and reads 0.0931 / 0.0965 / 0.0712 % at tt / ss / ff, set at tt and ss
-by the settled loop at 400 MHz (`doc/sweeps.md`). The trim DAC is not monotonic under mismatch (smallest
-step -38 LSB at ff), and the bench slope at the lock point is over 0.5 at every corner. These stand in
-`signoff/pending`.
+beta the slope that the loop's own settling reads, so it is an estimate from G. The tracking point is also
+read without G, between the two codes at which bb_sample turns over. The model bench on 889f8e5 (the model,
+with parameters measured on the schematic by the same run, from make) reads freq_hold, the worst over 400 and
+500 MHz, as 0.0717 % at tt and 0.1204 % at ss, a miss set by the relock after the -1 % step
+(`doc/sweeps.md`). The trim DAC is not monotonic under mismatch (smallest step -38 LSB at ff), and the bench
+slope at the lock point is over 0.5 at every corner. These stand in `signoff/pending`.
 
 The logic drops lock on a frequency error that tracking's dither cannot make: a window of two sample flops
 about 7 to 9 ps either side of the bb_sample decision (`doc/notes/sampler-window.md`) and a one-sign run of

@@ -61,30 +61,29 @@ Device counts are transistors, with every subcircuit expanded.
 The tuning and lock plots are written by `benches/lib/plots.py` from the folders of a signoff run (`make plots`). The phase-noise plot is written by `python3 benches/model_bench.py plot PARAMS doc/phase_noise.png` from a model bench run's parameter file.
 
 - `doc/tuning.png`: free-running frequency of every band at trim codes 0 and 511 at tt, ss and ff,
-  from the ring bench (schematic) in the `.ci/run` of commit fa6a469.
+  from the ring bench (schematic) in the `.ci/run` of commit 767334c.
 - `doc/phase_noise.png`: phase noise at 4.0 GHz by source from the model with the parameters that the
   model bench measured at tt on commit f1a24c6 (`make params`, schematic), an estimate from the impulse
   sensitivity and .noise.
 - `doc/lock_transient.png`: the ph0 edge after each reference edge in the loop bench at tt, from the
   preset phase error until the settle rule held and the 4 cycles after (schematic, the `.ci/run` of
-  commit fa6a469).
+  commit 767334c).
 
 ## CPU time
 
 CPU time of each command bench at one corner, as printed by the bench (`cpu_min`, and `cpu_cycle_min` for one
-reference cycle of its own deck) in the whole `.ci/run` of commit fa6a469 in a fresh clone on 2026-12-22, with
-`signoff run -j 8`, every bench one ngspice process at a time, so no more than 8 at once. The signoff step took
-49 minutes (the spec group 2916 s) and the whole `.ci/run` 51 minutes.
+reference cycle of its own deck) in the whole `.ci/run` of commit 767334c in a fresh clone on 2026-12-22, with
+`signoff run -j 8` and every ngspice run holding one of 8 slot locks, so no more than 8 processes at once. The
+spec group took 2210 s, the two planted faults 132 s, and the whole `.ci/run` 40 minutes.
 
 | Bench | tt | ss | ff | cpu_cycle_min (tt) | Architecture's table |
 |---|---|---|---|---|---|
-| ring (pilot, eight chained transients at about 125 steps a period, creep, two starts) | 22.9 | 20.4 | 23.4 | 1.36, a reference period of its deck | 10 |
-| loop (code search, phase response with 26 points, sampler balance, warm-up, free run, closed loop until the movement still to come is under 0.1 ps, then 4 cycles) | 43.7 | 40.1 | 48.3 | 1.31, a reference cycle of the whole loop deck | 42 |
-| bias (an operating point at each of 512 codes from the previous code's solution, nominal and 8 mismatch seeds one after another) | 4.2 | 4.0 | 4.0 | 0.0009, one code's solve | 2 |
-| logic (38 cases under Icarus and Verilator, reset test), once | 4.4 | | | 1.8e-5, a simulated reference cycle | 6 with the flow |
+| ring (eight chained transients at about 125 steps a period, creep, two starts) | 10.6 | 9.5 | 10.9 | 0.63, a reference period of its deck | 10 |
+| loop (code search, phase response with its points side by side, sampler balance, warm-up, free run, closed loop until the movement still to come is under 0.1 ps and 4 cycles, then tracking's codes and the 0.5 % step side by side) | 57.6 | 45.0 | 52.3 | 0.67, a reference cycle of the whole loop deck | 42 |
+| bias (512 codes in one ngspice session a run, nominal and 8 mismatch seeds) | 1.6 | 1.5 | 1.4 | 0.00035, one code's solve | 2 |
+| logic (38 cases under Icarus and Verilator, reset test), once | 1.6 | | | 6.4e-6, a simulated reference cycle | 6 with the flow |
 
-Inside the loop bench the phase response took 15.9 / 10.2 / 15.6 CPU-minutes and the closed loop 24.4 / 22.5 /
-21.1. The model bench (171.7 / 151.3 / 177.1 CPU-minutes at tt / ss / ff on f1a24c6, the three corners
-sharing the machine), the loop bench's restarts for dj (`make dj`, 104.1 / 78.3 / 97.1 CPU-minutes for the whole
-bench on 62a39a3), the spacing bench and the reference-stop bench (65.9 CPU-minutes at tt on 1174197) run from
-make.
+Inside the loop bench the phase response took 5.7 / 3.7 / 5.6 CPU-minutes, the closed loop 10.7 / 11.2 / 13.1
+and the side-by-side runs at tracking's codes and the step 38.4 / 27.0 / 30.0 (three runs at tt, where the first
+pair read one sign). The model bench (71.2 / 56.1 CPU-minutes at tt / ss on 889f8e5), the spacing bench (221.2
+at tt on 4e60cb0) and the reference-stop bench (39.3 at tt on 1a02104) run from make.
